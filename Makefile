@@ -1,0 +1,46 @@
+# aleph-tripler: make (the loop at typical) and make test (pytest and signoff).
+# Leaf cells are xschem schematics in cells/; they are netlisted here into build/cells/.
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
+PYTHON     ?= python3
+export HOME ?= /tmp
+
+.PHONY: all check-env netlist loop test pytest signoff clean
+
+all: loop
+
+check-env:
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "make: PDK_ROOT ($(PDK_ROOT)) has no sky130A kit; set PDK_ROOT" >&2; exit 1; }
+	@for t in xschem ngspice signoff $(PYTHON); do command -v $$t >/dev/null || { echo "make: the tool $$t is not on PATH" >&2; exit 1; }; done
+	@mkdir -p "$(HOME)/.xschem"
+
+# One netlist a leaf: xschem in batch, with the top as a .subckt (ports in the order of the pins).
+build/cells/%.spice: cells/%.sch cells/%.sym | check-env
+	@mkdir -p build/cells
+	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) \
+	  -o build/cells -N $*.spice $< > build/cells/$*.xschem.log 2>&1
+	@test -s $@ || { echo "make: xschem wrote no netlist for $*; see build/cells/$*.xschem.log" >&2; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "make: $@ has no .subckt $*" >&2; exit 1; }
+
+netlist: $(NETLISTS)
+
+# The main job: the whole transistor loop at typical, 200 MHz, printing its figures.
+loop: netlist
+	signoff sim signoff/tripler.toml loop --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/tripler.toml
+
+test: netlist pytest signoff
+	@echo "--- signoff/pending: the figures not met yet and the parts not built yet"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

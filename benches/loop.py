@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""Bench `loop`: the whole transistor tripler at 200 MHz and the corner of the run, trim off (codes 8).
+
+Run by signoff as a command (env SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_REF_DUTY).
+1. Band search, standing in for the logic until it is built: vctrl held at V_hi, MSB first, keep the slowest
+   band whose corrected taps 1..7 all read low on tap0 rising (architecture: Start-up, step 2), read from the
+   transistor samplers. Three short transients.
+2. Lock run: hold for 200 ns, then hold released and the PFD enabled (on a tap0 rising edge, inside the PFD).
+3. Figures from the waveforms: the tap check (corrected taps on tap0 rising: 1..5 low, 7..11 high; on tap0
+   falling: the inverse) and vctrl inside V_lo..V_hi, judged at each rising edge of clk_div, the logic's
+   clock; locked = 1 once it passes 8 times in a row. duty_pct: the worst of the three output cycles of a
+   reference period (R8), over the last 20 reference periods.
+Prints `name = number` lines; exits non-zero when a simulation or a measurement fails.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from measure import edges, duty  # noqa: E402
+
+V_LO, V_HI = 0.35, 1.35          # the control window (architecture: Bands and the control window)
+F_REF = 200e6
+T = 1.0 / F_REF
+T_HOLD = 200e-9                  # vctrl clamped to V_hi, PFD off
+T_STOP = 2.0e-6                  # the lock run; the row allows at most 5 us simulated
+N_PASS = 8                       # the check passes this many clk_div edges in a row: locked
+SEARCH_STOP = 120e-9             # one band trial: vctrl settles at V_hi, then samples are read
+TAPS = range(1, 12)
+
+
+def env(name, default=None):
+    v = os.environ.get(name, default)
+    if v is None:
+        sys.exit(f"loop: the environment variable {name} is not set (run it through signoff)")
+    return v
+
+
+def deck(band, hold_release, t_stop, duty_frac, vdd, vectors, out):
+    b2, b1, b0 = (band >> 2) & 1, (band >> 1) & 1, band & 1
+    lv = lambda bit: f"{vdd if bit else 0}"
+    if hold_release is None:      # hold for the whole run, PFD off
+        hold = f"vhold hold 0 {vdd}\nven en 0 0"
+    else:
+        t1 = hold_release
+        hold = (f"vhold hold 0 PWL(0 {vdd} {t1:.4e} {vdd} {t1 + 100e-12:.4e} 0)\n"
+                f"ven en 0 PWL(0 0 {t1:.4e} 0 {t1 + 100e-12:.4e} {vdd})")
+    tr = 60e-12
+    return f"""* loop bench: tripler at 200 MHz, band {band}
+.include {env('SIGNOFF_HEADER')}
+.include {env('SIGNOFF_NETLIST')}
+.include {ROOT}/spice/line.spice
+.include {ROOT}/spice/tripler.spice
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vref ref 0 PULSE(0 {vdd} 1n {tr} {tr} {duty_frac * T - tr:.5e} {T:.5e})
+{hold}
+vhlo hlo 0 0
+vrst rst_n 0 PWL(0 0 20n 0 20.1n {vdd})
+vben bias_en 0 {vdd}
+vb2 b2 0 {lv(b2)}
+vb1 b1 0 {lv(b1)}
+vb0 b0 0 {lv(b0)}
+* codes 8 (trim off): c3 = 1
+vc3 chi 0 {vdd}
+vc0 clo 0 0
+cload clk_out 0 150f
+xtop ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en chi clo clo clo chi clo clo clo chi clo clo clo
++ clk_div s_r1 s_r2 s_r3 s_r4 s_r5 s_r6 s_r7 s_r8 s_r9 s_r10 s_r11
++ s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11 vdd vss tripler
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {t_stop:.4e} 0 {T / 100:.4e}
+wrdata {out} {' '.join(vectors)}
+.endc
+.end
+"""
+
+
+def run(name, text):
+    d = env('SIGNOFF_DIR')
+    path = os.path.join(d, name + '.cir')
+    with open(path, 'w') as f:
+        f.write(text)
+    log = os.path.join(d, name + '.log')
+    with open(log, 'w') as f:
+        r = subprocess.run(['ngspice', '-b', path], stdout=f, stderr=subprocess.STDOUT, cwd=d)
+    txt = open(log).read()
+    if r.returncode != 0 or 'Error' in txt or 'error:' in txt.lower():
+        sys.exit(f"loop: ngspice failed on {path}; see {log}")
+
+
+def bits_at(w, t, names, vdd):
+    idx = min(np.searchsorted(w['time'], t), len(w['time']) - 1)
+    return [int(w[n][idx] > vdd / 2) for n in names]
+
+
+def main():
+    vdd = float(env('SIGNOFF_VDD'))
+    duty_pct = float(os.environ.get('SIGNOFF_REF_DUTY', '50'))
+    dfrac = duty_pct / 100.0
+    d = env('SIGNOFF_DIR')
+    rise_names = [f'v(s_r{k})' for k in TAPS]
+    fall_names = [f'v(s_f{k})' for k in TAPS]
+
+    # 1. band search at V_hi, MSB first: keep the slowest band whose corrected taps 1..7 read low
+    band = 0
+    for bit in (4, 2, 1):
+        trial = band | bit
+        out = os.path.join(d, f'search_b{trial}.dat')
+        run(f'search_b{trial}', deck(trial, None, SEARCH_STOP, dfrac, vdd, ['v(xtop.tap0)'] + rise_names, out))
+        w = edges.read_wrdata(out)
+        t0r = edges.crossings(w['time'], w['v(xtop.tap0)'], vdd / 2, 'rise')
+        t0r = t0r[t0r > SEARCH_STOP - 4 * T]
+        if len(t0r) < 2:
+            sys.exit("loop: tap0 did not toggle in a band trial")
+        # the samplers' outputs a quarter period after the last tap0 rising edge
+        bits = bits_at(w, t0r[-2] + T / 4, rise_names, vdd)
+        ok = not any(bits[:7])
+        print(f"# band trial {trial}: corrected taps 1..11 on tap0 rising {''.join(map(str, bits))}"
+              f" -> {'kept' if ok else 'too slow'}")
+        if ok:
+            band = trial
+    print(f"band = {band}")
+
+    # 2. lock run
+    vec = ['v(vctrl)', 'v(xtop.tap0)', 'v(xtop.tap6)', 'v(xtop.tap12)', 'v(clk_out)', 'v(ref)', 'v(clk_div)'] \
+        + rise_names + fall_names
+    out = os.path.join(d, 'lock.dat')
+    run('lock', deck(band, T_HOLD, T_STOP, dfrac, vdd, vec, out))
+    w = edges.read_wrdata(out)
+    t = w['time']
+
+    # 3. the check at each clk_div rising edge after release
+    tdiv = edges.crossings(t, w['v(clk_div)'], vdd / 2, 'rise')
+    tdiv = tdiv[tdiv > T_HOLD]
+    run_len, t_lock, bits_lock = 0, None, None
+    for td in tdiv:
+        ts = td + 0.1 * T
+        if ts > t[-1]:
+            break
+        r = bits_at(w, ts, rise_names, vdd)
+        f = bits_at(w, ts, fall_names, vdd)
+        v = float(np.interp(ts, t, w['v(vctrl)']))
+        ok = (not any(r[0:5]) and all(r[6:11]) and all(f[0:5]) and not any(f[6:11])
+              and V_LO <= v <= V_HI)
+        run_len = run_len + 1 if ok else 0
+        if run_len == N_PASS and t_lock is None:
+            t_lock, bits_lock = ts, (r, f)
+    locked = int(t_lock is not None)
+    print(f"locked = {locked}")
+    if locked:
+        print(f"lock_time_us = {(t_lock - T_HOLD) * 1e6:.4f}")
+        r, f = bits_lock
+        raw_r = [b ^ (k % 2) for k, b in zip(TAPS, r)]
+        raw_f = [b ^ (k % 2) for k, b in zip(TAPS, f)]
+        print(f"# taps 1..11 at lock, tap0 rising:  raw {''.join(map(str, raw_r))}  corrected {''.join(map(str, r))}")
+        print(f"# taps 1..11 at lock, tap0 falling: raw {''.join(map(str, raw_f))}  corrected {''.join(map(str, f))}")
+
+    # the end of the run: vctrl, line delay against T, output duty
+    tend = t[-1]
+    sel = t > tend - 20 * T
+    print(f"vctrl_end_v = {float(np.mean(w['v(vctrl)'][sel])):.4f}")
+    t0 = edges.crossings(t, w['v(xtop.tap0)'], vdd / 2, 'rise')
+    t6 = edges.crossings(t, w['v(xtop.tap6)'], vdd / 2, 'rise')
+    t12 = edges.crossings(t, w['v(xtop.tap12)'], vdd / 2, 'rise')
+    errs = []
+    for ta in t0[t0 > tend - 20 * T][:-2]:
+        tb = t6[t6 > ta][0]          # tap6 lags tap0 by about T/2: unambiguous
+        tc = t12[t12 > tb][0]        # and tap12 lags tap6 by about T/2
+        errs.append(tc - ta - T)
+    print(f"line_error_ps = {abs(np.mean(errs)) * 1e12:.2f}")
+    cr = edges.crossings(t, w['v(clk_out)'], vdd / 2, 'rise')
+    cf = edges.crossings(t, w['v(clk_out)'], vdd / 2, 'fall')
+    tref = edges.crossings(t, w['v(ref)'], vdd / 2, 'rise')
+    res = duty.output_duty(cr, cf, ref_rises=tref[tref > tend - 21 * T])
+    print(f"duty_pct = {res.worst * 100:.3f}")
+    for k, m in enumerate(res.position_mean):
+        print(f"duty_cycle{k}_pct = {m * 100:.3f}")
+    print(f"duty_worst_single_pct = {res.worst_cycle * 100:.3f}")
+    print(f"ref_duty_pct = {duty_pct:.1f}")
+
+
+if __name__ == '__main__':
+    main()

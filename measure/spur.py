@@ -1,0 +1,171 @@
+"""Spur at f_out/3 of the tripled clock, in dBc against the carrier at f_out = 3/T.
+
+The output y = p0 ^ p4 ^ p8 repeats with the reference period T, so its spectrum holds
+only the harmonics n/T: the carrier is n = 3, the spur at f_out/3 is n = 1 (and the one at
+2 f_out/3 is n = 2; pass harmonic=2). Both measurements take a whole number N of reference
+periods, over which the Fourier coefficients at n/T are exact without a window:
+  spur_from_edges:   from the rising and falling edge times of the two-level wave, the
+                     coefficients of the piecewise-constant wave in closed form (sum over
+                     high intervals of (exp(-jw s) - exp(-jw e)) / jw): no sampling error;
+                     edge shape is not seen, only the crossing times.
+  spur_from_samples: from the sampled waveform, interpolated linearly onto a uniform grid
+                     of M points a period (M a multiple of 3, so that a perfectly spaced
+                     wave aliases nothing into n = 1 or 2) and transformed; sees the edge
+                     shape, so rising and falling edges of different form count as they do.
+
+Closed forms (phases of duty d rising at kT/3 + a_k, falling at kT/3 + dT + b_k,
+k = 0, 1, 2 for p0, p4, p8; 1/3 < d < 2/3 and no edge passing another). A phase's
+rising edge makes y fall and its falling edge makes y rise; integrating by parts,
+    C_n = (exp(-j2 pi n d) B_n - A_n) / (j 2 pi n),
+    A_n = sum_k exp(-j2 pi n (k/3 + a_k/T)),   B_n = sum_k exp(-j2 pi n (k/3 + b_k/T)),
+    spur = 20 log10 |C_1 / C_3|                                  (spur_closed_form, exact)
+One tap off by delta (rising and falling edges alike), d = 1/2:
+    |C_1 / C_3| = 6 |sin(pi delta / T)| / sqrt(5 + 4 cos(6 pi delta / T))
+               ~= 2 pi delta / T                                 (spur_small_delta)
+At T = 5 ns (600 MHz out): -30 dBc is 25.2 ps, -35 dBc 14.2 ps (delta_for_spur).
+Small errors, any d near 1/2: the spur phasor is the mean of the rising- and falling-edge
+phasors, |C_1 / C_3| ~= (2 pi / T) |sum_k w^k (a_k + b_k) / 2|, w = exp(-j 2 pi / 3)
+(spur_phasor): rising and falling edges count alike, and e4, e8 add as phasors 120
+degrees apart: |e4 w + e8 w^2| = sqrt(e4^2 + e8^2 - e4 e8). A static error e
+(e4 = e/3, e8 = 2e/3) gives 2 pi e / (sqrt(3) T).
+"""
+
+import numpy as np
+
+from .edges import MeasureError, merge_edges
+
+W = np.exp(-2j * np.pi / 3.0)
+
+
+def _window(t_first, t_last, T, n_periods, t_start, name):
+    if not T > 0:
+        raise MeasureError("%s: period T must be positive" % name)
+    span = t_last - t_first
+    if n_periods is None:
+        n_periods = int(np.floor(span / T * (1 + 1e-12)))
+    if n_periods < 1:
+        raise MeasureError("%s: record spans %g, less than one reference period %g"
+                           % (name, span, T))
+    if t_start is None:
+        t_start = t_last - n_periods * T
+    t_stop = t_start + n_periods * T
+    tol = 1e-9 * T
+    if t_start < t_first - tol or t_stop > t_last + tol:
+        raise MeasureError("%s: window %g .. %g (%d periods) outside the record %g .. %g"
+                           % (name, t_start, t_stop, n_periods, t_first, t_last))
+    return n_periods, t_start, t_stop
+
+
+def fourier_from_edges(rises, falls, T, harmonics=(1, 3), n_periods=None, t_start=None,
+                       name="output"):
+    """Exact Fourier coefficients at n/T (n in harmonics) of the wave that is 1 from each
+    rising to the next falling edge and 0 otherwise, over n_periods whole periods.
+    Default window: the last whole number of periods before the last edge."""
+    tt, ss = merge_edges(rises, falls, name)
+    n_periods, t_start, t_stop = _window(tt[0], tt[-1], T, n_periods, t_start, name)
+    # level at the window start: after the last edge at or before it
+    k = np.searchsorted(tt, t_start, side="right") - 1
+    level0 = ss[max(k, 0)] > 0 if k >= 0 else ss[0] < 0
+    inside = tt[(tt > t_start) & (tt < t_stop)]
+    bounds = np.concatenate([[t_start], inside, [t_stop]]) - t_start
+    levels = np.empty(bounds.size - 1, dtype=bool)
+    levels[0::2] = level0
+    levels[1::2] = not level0
+    s, e = bounds[:-1][levels], bounds[1:][levels]
+    L = n_periods * T
+    out = {}
+    for n in harmonics:
+        if n == 0:
+            out[n] = np.sum(e - s) / L
+            continue
+        w = 2.0 * np.pi * n / T
+        out[n] = np.sum(np.exp(-1j * w * s) - np.exp(-1j * w * e)) / (1j * w * L)
+    return out
+
+
+def _dbc(c, n, name):
+    if not abs(c[3]) > 1e-3 * abs(c[n]):
+        raise MeasureError("%s: no carrier at 3/T (60 dB or more under the 'spur'): "
+                           "not a tripled clock" % name)
+    if abs(c[n]) == 0:
+        return -np.inf
+    return float(20.0 * np.log10(abs(c[n]) / abs(c[3])))
+
+
+def spur_from_edges(rises, falls, T, n_periods=None, t_start=None, harmonic=1, name="output"):
+    """Spur at harmonic/T (default f_out/3) in dBc of the carrier 3/T, from edge times."""
+    c = fourier_from_edges(rises, falls, T, (harmonic, 3), n_periods, t_start, name)
+    return _dbc(c, harmonic, name)
+
+
+def fourier_from_samples(t, v, T, harmonics=(1, 3), n_periods=None, t_start=None,
+                         points_per_period=3 * 4096, name="output"):
+    """Fourier coefficients at n/T of a sampled waveform over n_periods whole periods,
+    after linear interpolation onto points_per_period uniform points a period."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("%s: time and value arrays differ in shape or are too short" % name)
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("%s: time decreases" % name)
+    if points_per_period % 3 or points_per_period < 3 * max(max(harmonics), 3):
+        raise MeasureError("%s: points_per_period must be a multiple of 3 and hold the "
+                           "harmonics" % name)
+    n_periods, t_start, t_stop = _window(t[0], t[-1], T, n_periods, t_start, name)
+    npts = n_periods * points_per_period
+    grid = t_start + (np.arange(npts) / points_per_period) * T
+    vv = np.interp(grid, t, v)
+    spec = np.fft.rfft(vv) / npts
+    return {n: spec[n * n_periods] for n in harmonics}
+
+
+def spur_from_samples(t, v, T, n_periods=None, t_start=None, harmonic=1,
+                      points_per_period=3 * 4096, name="output"):
+    """Spur at harmonic/T (default f_out/3) in dBc of the carrier 3/T, from samples."""
+    c = fourier_from_samples(t, v, T, (harmonic, 3), n_periods, t_start,
+                             points_per_period, name)
+    return _dbc(c, harmonic, name)
+
+
+def spur_closed_form(T, rise, fall=None, duty=0.5, harmonic=1):
+    """Exact spur (dBc) of p0 ^ p4 ^ p8 for phase rising-edge errors rise = (a0, a4, a8)
+    and falling-edge errors fall = (b0, b4, b8) (default: equal to rise), phase duty d."""
+    a = np.asarray(rise, dtype=float)
+    b = a if fall is None else np.asarray(fall, dtype=float)
+    k = np.arange(3)
+
+    def coef(n):
+        A = np.sum(np.exp(-2j * np.pi * n * (k / 3.0 + a / T)))
+        B = np.sum(np.exp(-2j * np.pi * n * (k / 3.0 + b / T)))
+        return (np.exp(-2j * np.pi * n * duty) * B - A) / (2j * np.pi * n)
+
+    c1, c3 = coef(harmonic), coef(3)
+    if abs(c1) == 0:
+        return -np.inf
+    return float(20.0 * np.log10(abs(c1) / abs(c3)))
+
+
+def spur_one_tap_exact(delta, T):
+    """Exact spur (dBc) for one tap off by delta, rising and falling edges alike, d = 1/2."""
+    x = np.pi * delta / T
+    return float(20.0 * np.log10(6.0 * abs(np.sin(x)) / np.sqrt(5.0 + 4.0 * np.cos(6.0 * x))))
+
+
+def spur_small_delta(delta, T):
+    """20 log10(2 pi |delta| / T): one tap off by delta, small delta."""
+    return float(20.0 * np.log10(2.0 * np.pi * abs(delta) / T))
+
+
+def delta_for_spur(dbc, T):
+    """Single-tap offset giving a spur of dbc by the small-delta form."""
+    return T * 10.0 ** (dbc / 20.0) / (2.0 * np.pi)
+
+
+def spur_phasor(T, rise, fall=None):
+    """Small-error spur (dBc): 20 log10((2 pi / T) |sum_k w^k (a_k + b_k) / 2|)."""
+    a = np.asarray(rise, dtype=float)
+    b = a if fall is None else np.asarray(fall, dtype=float)
+    p = np.sum(W ** np.arange(3) * (a + b) / 2.0)
+    if abs(p) == 0:
+        return -np.inf
+    return float(20.0 * np.log10(2.0 * np.pi * abs(p) / T))

@@ -1,0 +1,96 @@
+* aleph-tripler: the analog top. Hand-written SPICE over the xschem leaves (cells/) and the line (line.spice).
+*
+* ref -> line (ibuf, d0..d12, dummy d13) -> taps 0..12. Every tap carries the same load (R6): the next dcell,
+* one pi input (real at taps 0, 2, 4, 6, 8, 10; dummy pis elsewhere), one tbuf input (tap0: the samplers'
+* clocks; taps 1..11: that tap's data to its two samplers, so clock and data pass through equal buffers;
+* tap12: a dummy) and one PFD input (the real PFD at taps 0 and 12; PFDs held off elsewhere).
+* pi0 (taps 0, 2), pi4 (4, 6), pi8 (8, 10) -> p0 p4 p8 -> xor3 -> obuf -> clk_out (3 f_ref).
+* pfd (tap0 against tap12) -> cp (currents k x Is, replica-matched; hold clamps vctrl to V_hi, hlo to V_lo)
+* -> loopcap -> vctrl -> lctl (Is = G (vctrl - Vt) + floor from biasgen) -> vbn/vbp of every dcell, and the
+* copy of Is that sets the pump current.
+* Samplers: 11 sflops on tap0 rising (clk tbuf out), 11 on tap0 falling (tbuf outb); odd taps are inverted in
+* the line, so their corrected sample is qb (R1). s_rK / s_fK: corrected tap K sampled on tap0 rising / falling.
+* Until the logic drives them, band, codes, hold, hlo, en and rst_n are ports.
+
+.subckt tripler ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en
++ c0_3 c0_2 c0_1 c0_0 c4_3 c4_2 c4_1 c4_0 c8_3 c8_2 c8_1 c8_0
++ clk_div s_r1 s_r2 s_r3 s_r4 s_r5 s_r6 s_r7 s_r8 s_r9 s_r10 s_r11
++ s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11 vdd vss
+
+* delay line and its control
+xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vbn vbp b2 b1 b0 vdd vss line
+xbias bias_en ib1 ib2 ib3 ib4 vdd vss biasgen
+xlctl vctrl ib1 vbn vbp is vdd vss lctl
+* ib2..ib4 feed the spacing detector, window comparators and reference detector (not built yet): sunk from vdd
+vib2 ib2 vdd 0
+vib3 ib3 vdd 0
+vib4 ib4 vdd 0
+
+* phase detector, pump, loop capacitor
+xpfd tap0 tap12 en up upb dn dnb vdd vss pfd
+xcp up upb dn dnb hold hlo is vctrl vdd vss cp
+xcap vctrl vss loopcap
+
+* phase interpolators at taps 0, 4, 8, and dummies giving every other tap one pi input (code 8)
+xpi0 tap0 tap2 c0_3 c0_2 c0_1 c0_0 p0 vdd vss pi
+xpi4 tap4 tap6 c4_3 c4_2 c4_1 c4_0 p4 vdd vss pi
+xpi8 tap8 tap10 c8_3 c8_2 c8_1 c8_0 p8 vdd vss pi
+xpid1 tap1 tap3 vdd vss vss vss pd1 vdd vss pi
+xpid5 tap5 tap7 vdd vss vss vss pd5 vdd vss pi
+xpid9 tap9 tap11 vdd vss vss vss pd9 vdd vss pi
+xpid12 tap12 vss vdd vss vss vss pd12 vdd vss pi
+
+* edge combiner and output buffer
+xxor p0 p4 p8 x3 vdd vss xor3
+xobuf x3 clk_out vdd vss obuf
+
+* PFDs held off (en = 0), one input on each of taps 1..11
+xpfdd1 tap1 tap2 vss ud1 udb1 dd1 ddb1 vdd vss pfd
+xpfdd3 tap3 tap4 vss ud3 udb3 dd3 ddb3 vdd vss pfd
+xpfdd5 tap5 tap6 vss ud5 udb5 dd5 ddb5 vdd vss pfd
+xpfdd7 tap7 tap8 vss ud7 udb7 dd7 ddb7 vdd vss pfd
+xpfdd9 tap9 tap10 vss ud9 udb9 dd9 ddb9 vdd vss pfd
+xpfdd11 tap11 vss vss ud11 udb11 dd11 ddb11 vdd vss pfd
+
+* tap buffers: tap0's clocks the samplers; taps 1..11 carry data; tap12's is a dummy
+xtb0 tap0 clkr clkf vdd vss tbuf
+xtb1 tap1 dt1 dtb1 vdd vss tbuf
+xtb2 tap2 dt2 dtb2 vdd vss tbuf
+xtb3 tap3 dt3 dtb3 vdd vss tbuf
+xtb4 tap4 dt4 dtb4 vdd vss tbuf
+xtb5 tap5 dt5 dtb5 vdd vss tbuf
+xtb6 tap6 dt6 dtb6 vdd vss tbuf
+xtb7 tap7 dt7 dtb7 vdd vss tbuf
+xtb8 tap8 dt8 dtb8 vdd vss tbuf
+xtb9 tap9 dt9 dtb9 vdd vss tbuf
+xtb10 tap10 dt10 dtb10 vdd vss tbuf
+xtb11 tap11 dt11 dtb11 vdd vss tbuf
+xtb12 tap12 dt12 dtb12 vdd vss tbuf
+
+* samplers: even taps give q, odd taps qb (the corrected sample)
+xsr1 dt1 clkr sr1q s_r1 vdd vss sflop
+xsf1 dt1 clkf sf1q s_f1 vdd vss sflop
+xsr2 dt2 clkr s_r2 sr2b vdd vss sflop
+xsf2 dt2 clkf s_f2 sf2b vdd vss sflop
+xsr3 dt3 clkr sr3q s_r3 vdd vss sflop
+xsf3 dt3 clkf sf3q s_f3 vdd vss sflop
+xsr4 dt4 clkr s_r4 sr4b vdd vss sflop
+xsf4 dt4 clkf s_f4 sf4b vdd vss sflop
+xsr5 dt5 clkr sr5q s_r5 vdd vss sflop
+xsf5 dt5 clkf sf5q s_f5 vdd vss sflop
+xsr6 dt6 clkr s_r6 sr6b vdd vss sflop
+xsf6 dt6 clkf s_f6 sf6b vdd vss sflop
+xsr7 dt7 clkr sr7q s_r7 vdd vss sflop
+xsf7 dt7 clkf sf7q s_f7 vdd vss sflop
+xsr8 dt8 clkr s_r8 sr8b vdd vss sflop
+xsf8 dt8 clkf s_f8 sf8b vdd vss sflop
+xsr9 dt9 clkr sr9q s_r9 vdd vss sflop
+xsf9 dt9 clkf sf9q s_f9 vdd vss sflop
+xsr10 dt10 clkr s_r10 sr10b vdd vss sflop
+xsf10 dt10 clkf s_f10 sf10b vdd vss sflop
+xsr11 dt11 clkr sr11q s_r11 vdd vss sflop
+xsf11 dt11 clkf sf11q s_f11 vdd vss sflop
+
+* the logic's clock
+xdiv ref rst_n clk_div vdd vss div4
+.ends tripler
