@@ -2,10 +2,12 @@
 """Bench `loop`: the whole transistor tripler at 200 MHz and the corner of the run, trim off (codes 8).
 
 Run by signoff as a command (env SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_REF_DUTY).
+One ngspice session (the kit's subcircuits expand once, which costs minutes for the whole top):
 1. Band search, standing in for the logic until it is built: vctrl held at V_hi, MSB first, keep the slowest
    band whose corrected taps 1..7 all read low on tap0 rising (architecture: Start-up, step 2), read from the
-   transistor samplers. Three short transients.
-2. Lock run: hold for 200 ns, then hold released and the PFD enabled (on a tap0 rising edge, inside the PFD).
+   transistor samplers a quarter period before the last tap0 rising edge. Three short transients; the band
+   sources keep the band found so far (ngspice alter).
+2. Lock run: hold for 100 ns, then hold released and the PFD enabled (on a tap0 rising edge, inside the PFD).
 3. Figures from the waveforms: the tap check (corrected taps on tap0 rising: 1..5 low, 7..11 high; on tap0
    falling: the inverse) and vctrl inside V_lo..V_hi, judged at each rising edge of clk_div, the logic's
    clock; locked = 1 once it passes 8 times in a row. duty_pct: the worst of the three output cycles of a
@@ -25,10 +27,10 @@ from measure import edges, duty  # noqa: E402
 V_LO, V_HI = 0.35, 1.35          # the control window (architecture: Bands and the control window)
 F_REF = 200e6
 T = 1.0 / F_REF
-T_HOLD = 200e-9                  # vctrl clamped to V_hi, PFD off
-T_STOP = 2.0e-6                  # the lock run; the row allows at most 5 us simulated
+T_HOLD = 100e-9                  # vctrl clamped to V_hi, PFD off
+T_STOP = 1.0e-6                  # the lock run; the row allows at most 5 us simulated
 N_PASS = 8                       # the check passes this many clk_div edges in a row: locked
-SEARCH_STOP = 120e-9             # one band trial: vctrl settles at V_hi, then samples are read
+SEARCH_STOP = 45e-9              # one band trial: 8 reference periods at V_hi
 TAPS = range(1, 12)
 
 
@@ -39,17 +41,27 @@ def env(name, default=None):
     return v
 
 
-def deck(band, hold_release, t_stop, duty_frac, vdd, vectors, out):
-    b2, b1, b0 = (band >> 2) & 1, (band >> 1) & 1, band & 1
-    lv = lambda bit: f"{vdd if bit else 0}"
-    if hold_release is None:      # hold for the whole run, PFD off
-        hold = f"vhold hold 0 {vdd}\nven en 0 0"
-    else:
-        t1 = hold_release
-        hold = (f"vhold hold 0 PWL(0 {vdd} {t1:.4e} {vdd} {t1 + 100e-12:.4e} 0)\n"
-                f"ven en 0 PWL(0 0 {t1:.4e} 0 {t1 + 100e-12:.4e} {vdd})")
+def search_lines(vdd):
+    """ngspice control lines: the MSB-first band search on the samplers (sources vb2 vb1 vb0 hold the band)."""
+    vth = vdd / 2
+    out = ["let band = 0"]
+    for bit, src in ((4, "vb2"), (2, "vb1"), (1, "vb0")):
+        out += [f"alter {src} dc = {vdd}",
+                f"tran 2p {SEARCH_STOP:.4e} 0 {T / 100:.4e}",
+                f"meas tran tl when v(xtop.tap0)={vth} rise=LAST",
+                f"let ts = tl - {T / 4:.4e}"]
+        out += [f"meas tran s{k} find v(s_r{k}) at=$&ts" for k in TAPS]
+        out += ["let nhigh = " + " + ".join(f"(s{k} gt {vth})" for k in range(1, 8))]
+        out += [f"echo \"search trial {bit}: " + " ".join(f"$&s{k}" for k in TAPS) + "\""]
+        out += ["if nhigh lt 0.5", f"  let band = band + {bit}", "else", f"  alter {src} dc = 0", "end"]
+    out += ['echo "search band = $&band"']
+    return "\n".join(out)
+
+
+def deck(duty_frac, vdd, vectors, out):
     tr = 60e-12
-    return f"""* loop bench: tripler at 200 MHz, band {band}
+    t1 = T_HOLD
+    return f"""* loop bench: tripler at 200 MHz, band search then lock
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
 .include {ROOT}/spice/line.spice
@@ -57,13 +69,14 @@ def deck(band, hold_release, t_stop, duty_frac, vdd, vectors, out):
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vref ref 0 PULSE(0 {vdd} 1n {tr} {tr} {duty_frac * T - tr:.5e} {T:.5e})
-{hold}
+vhold hold 0 PWL(0 {vdd} {t1:.4e} {vdd} {t1 + 100e-12:.4e} 0)
+ven en 0 PWL(0 0 {t1:.4e} 0 {t1 + 100e-12:.4e} {vdd})
 vhlo hlo 0 0
 vrst rst_n 0 PWL(0 0 20n 0 20.1n {vdd})
 vben bias_en 0 {vdd}
-vb2 b2 0 {lv(b2)}
-vb1 b1 0 {lv(b1)}
-vb0 b0 0 {lv(b0)}
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
 * codes 8 (trim off): c3 = 1
 vc3 chi 0 {vdd}
 vc0 clo 0 0
@@ -76,7 +89,8 @@ xtop ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en chi clo clo clo chi cl
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p {t_stop:.4e} 0 {T / 100:.4e}
+{search_lines(vdd)}
+tran 2p {T_STOP:.4e} 0 {T / 100:.4e}
 wrdata {out} {' '.join(vectors)}
 .endc
 .end
@@ -94,6 +108,7 @@ def run(name, text):
     txt = open(log).read()
     if r.returncode != 0 or 'Error' in txt or 'error:' in txt.lower():
         sys.exit(f"loop: ngspice failed on {path}; see {log}")
+    return txt
 
 
 def bits_at(w, t, names, vdd):
@@ -109,31 +124,25 @@ def main():
     rise_names = [f'v(s_r{k})' for k in TAPS]
     fall_names = [f'v(s_f{k})' for k in TAPS]
 
-    # 1. band search at V_hi, MSB first: keep the slowest band whose corrected taps 1..7 read low
-    band = 0
-    for bit in (4, 2, 1):
-        trial = band | bit
-        out = os.path.join(d, f'search_b{trial}.dat')
-        run(f'search_b{trial}', deck(trial, None, SEARCH_STOP, dfrac, vdd, ['v(xtop.tap0)'] + rise_names, out))
-        w = edges.read_wrdata(out)
-        t0r = edges.crossings(w['time'], w['v(xtop.tap0)'], vdd / 2, 'rise')
-        t0r = t0r[t0r > SEARCH_STOP - 4 * T]
-        if len(t0r) < 2:
-            sys.exit("loop: tap0 did not toggle in a band trial")
-        # the samplers' outputs a quarter period after the last tap0 rising edge
-        bits = bits_at(w, t0r[-2] + T / 4, rise_names, vdd)
-        ok = not any(bits[:7])
-        print(f"# band trial {trial}: corrected taps 1..11 on tap0 rising {''.join(map(str, bits))}"
-              f" -> {'kept' if ok else 'too slow'}")
-        if ok:
-            band = trial
-    print(f"band = {band}")
-
-    # 2. lock run
     vec = ['v(vctrl)', 'v(xtop.tap0)', 'v(xtop.tap6)', 'v(xtop.tap12)', 'v(clk_out)', 'v(ref)', 'v(clk_div)'] \
         + rise_names + fall_names
     out = os.path.join(d, 'lock.dat')
-    run('lock', deck(band, T_HOLD, T_STOP, dfrac, vdd, vec, out))
+    log = run('loop', deck(dfrac, vdd, vec, out))
+
+    # 1. the band search's trials, as ngspice echoed them
+    band = None
+    for line in log.splitlines():
+        if line.startswith('search trial'):
+            head, vals = line.split(':', 1)
+            bits = [int(float(x) > vdd / 2) for x in vals.split()]
+            ok = not any(bits[:7])
+            print(f"# band {head.split()[-1]} tried: corrected taps 1..11 on tap0 rising "
+                  f"{''.join(map(str, bits))} -> {'kept' if ok else 'too slow'}")
+        elif line.startswith('search band ='):
+            band = int(float(line.split('=')[1]))
+    if band is None:
+        sys.exit("loop: the band search printed no band")
+    print(f"band = {band}")
     w = edges.read_wrdata(out)
     t = w['time']
 

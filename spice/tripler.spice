@@ -1,9 +1,10 @@
 * aleph-tripler: the analog top. Hand-written SPICE over the xschem leaves (cells/) and the line (line.spice).
 *
 * ref -> line (ibuf, d0..d12, dummy d13) -> taps 0..12. Every tap carries the same load (R6): the next dcell,
-* one pi input (real at taps 0, 2, 4, 6, 8, 10; dummy pis elsewhere), one tbuf input (tap0: the samplers'
-* clocks; taps 1..11: that tap's data to its two samplers, so clock and data pass through equal buffers;
-* tap12: a dummy) and one PFD input (the real PFD at taps 0 and 12; PFDs held off elsewhere).
+* one pi input (real at taps 0, 2, 4, 6, 8, 10; a replica of the pi's input inverter, cell dpi, elsewhere),
+* one tbuf input (tap0: the samplers' clocks; taps 1..11: that tap's data to its two samplers, so clock and
+* data pass through equal buffers; tap12: a dummy) and one PFD input (the real PFD at taps 0 and 12; a
+* replica of its input inverter, cell dpfd, elsewhere).
 * pi0 (taps 0, 2), pi4 (4, 6), pi8 (8, 10) -> p0 p4 p8 -> xor3 -> obuf -> clk_out (3 f_ref).
 * pfd (tap0 against tap12) -> cp (currents k x Is, replica-matched; hold clamps vctrl to V_hi, hlo to V_lo)
 * -> loopcap -> vctrl -> lctl (Is = G (vctrl - Vt) + floor from biasgen) -> vbn/vbp of every dcell, and the
@@ -31,26 +32,34 @@ xpfd tap0 tap12 en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb hold hlo is vctrl vdd vss cp
 xcap vctrl vss loopcap
 
-* phase interpolators at taps 0, 4, 8, and dummies giving every other tap one pi input (code 8)
+* phase interpolators at taps 0, 4, 8 (blending taps k and k+2); every other tap gets a pi input replica
 xpi0 tap0 tap2 c0_3 c0_2 c0_1 c0_0 p0 vdd vss pi
 xpi4 tap4 tap6 c4_3 c4_2 c4_1 c4_0 p4 vdd vss pi
 xpi8 tap8 tap10 c8_3 c8_2 c8_1 c8_0 p8 vdd vss pi
-xpid1 tap1 tap3 vdd vss vss vss pd1 vdd vss pi
-xpid5 tap5 tap7 vdd vss vss vss pd5 vdd vss pi
-xpid9 tap9 tap11 vdd vss vss vss pd9 vdd vss pi
-xpid12 tap12 vss vdd vss vss vss pd12 vdd vss pi
+xdpi1 tap1 vdd vss dpi
+xdpi3 tap3 vdd vss dpi
+xdpi5 tap5 vdd vss dpi
+xdpi7 tap7 vdd vss dpi
+xdpi9 tap9 vdd vss dpi
+xdpi11 tap11 vdd vss dpi
+xdpi12 tap12 vdd vss dpi
 
 * edge combiner and output buffer
 xxor p0 p4 p8 x3 vdd vss xor3
 xobuf x3 clk_out vdd vss obuf
 
-* PFDs held off (en = 0), one input on each of taps 1..11
-xpfdd1 tap1 tap2 vss ud1 udb1 dd1 ddb1 vdd vss pfd
-xpfdd3 tap3 tap4 vss ud3 udb3 dd3 ddb3 vdd vss pfd
-xpfdd5 tap5 tap6 vss ud5 udb5 dd5 ddb5 vdd vss pfd
-xpfdd7 tap7 tap8 vss ud7 udb7 dd7 ddb7 vdd vss pfd
-xpfdd9 tap9 tap10 vss ud9 udb9 dd9 ddb9 vdd vss pfd
-xpfdd11 tap11 vss vss ud11 udb11 dd11 ddb11 vdd vss pfd
+* a PFD input replica on each of taps 1..11 (the real PFD's inputs are on taps 0 and 12)
+xdpfd1 tap1 vdd vss dpfd
+xdpfd2 tap2 vdd vss dpfd
+xdpfd3 tap3 vdd vss dpfd
+xdpfd4 tap4 vdd vss dpfd
+xdpfd5 tap5 vdd vss dpfd
+xdpfd6 tap6 vdd vss dpfd
+xdpfd7 tap7 vdd vss dpfd
+xdpfd8 tap8 vdd vss dpfd
+xdpfd9 tap9 vdd vss dpfd
+xdpfd10 tap10 vdd vss dpfd
+xdpfd11 tap11 vdd vss dpfd
 
 * tap buffers: tap0's clocks the samplers; taps 1..11 carry data; tap12's is a dummy
 xtb0 tap0 clkr clkf vdd vss tbuf
@@ -66,6 +75,19 @@ xtb9 tap9 dt9 dtb9 vdd vss tbuf
 xtb10 tap10 dt10 dtb10 vdd vss tbuf
 xtb11 tap11 dt11 dtb11 vdd vss tbuf
 xtb12 tap12 dt12 dtb12 vdd vss tbuf
+* each data tbuf's outb carries what tap0's would per sampler input: two 0.42/0.84 inverter gates, about
+* 4 fF (sampler bench, tbuf delay table), so data and clock tbufs are the same circuit under the same load
+cdtb1 dtb1 vss 4f
+cdtb2 dtb2 vss 4f
+cdtb3 dtb3 vss 4f
+cdtb4 dtb4 vss 4f
+cdtb5 dtb5 vss 4f
+cdtb6 dtb6 vss 4f
+cdtb7 dtb7 vss 4f
+cdtb8 dtb8 vss 4f
+cdtb9 dtb9 vss 4f
+cdtb10 dtb10 vss 4f
+cdtb11 dtb11 vss 4f
 
 * samplers: even taps give q, odd taps qb (the corrected sample)
 xsr1 dt1 clkr sr1q s_r1 vdd vss sflop

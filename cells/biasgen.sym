@@ -1,0 +1,32 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 120 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=en dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=ib1 dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=ib2 dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=ib3 dir=inout}
+B 5 77.5 57.5 82.5 62.5 {name=ib4 dir=inout}
+B 5 77.5 77.5 82.5 82.5 {name=vdd dir=inout}
+B 5 77.5 97.5 82.5 102.5 {name=vss dir=inout}
+L 4 -80 0 -60 0 {}
+T {en} -55 -6 0 0 0.15 0.15 {}
+L 4 60 0 80 0 {}
+T {ib1} 55 -6 0 1 0.15 0.15 {}
+L 4 60 20 80 20 {}
+T {ib2} 55 14 0 1 0.15 0.15 {}
+L 4 60 40 80 40 {}
+T {ib3} 55 34 0 1 0.15 0.15 {}
+L 4 60 60 80 60 {}
+T {ib4} 55 54 0 1 0.15 0.15 {}
+L 4 60 80 80 80 {}
+T {vdd} 55 74 0 1 0.15 0.15 {}
+L 4 60 100 80 100 {}
+T {vss} 55 94 0 1 0.15 0.15 {}
+T {@symname} -50 -40 0 0 0.2 0.2 {}
+T {@name} -50 130 0 0 0.2 0.2 {}
