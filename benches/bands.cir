@@ -1,7 +1,8 @@
 * bands: stage delay D of the line against vctrl, one band, vctrl forced inside V_lo..V_hi only.
 * lctl (floor from biasgen ib1) drives line; every tap 0..12 carries the consumers' inputs it has at the top
 * (spice/tripler.spice): one pi input, one PFD input and one tbuf.
-* D = (rising edge of tap12 - the same rising edge at tap0) / 12, second edge, 200 MHz reference.
+* D = (rising edge of tap12 - the same rising edge at tap0) / 12, second edge, 200 MHz reference; and the duty
+* of tap0 (its high time after that edge over T, at vdd/2): the duty of taps 0, 4 and 8, which the output triples.
 * bands.sh fills in @...@ and runs this once per band.
 .include @HEADER@
 .include @NETLIST@
@@ -70,9 +71,11 @@ foreach v @VPTS@
   tran 40p @TSTOP@
   meas tran ta when v(t0)=@VTH@ rise=2
   meas tran tb when v(t12)=@VTH@ rise=2
+  meas tran tf when v(t0)=@VTH@ fall=1 td=$&ta
   let dps = (tb - ta) / 12 * 1e12
   let isua = i(Vis)[0] * 1e6
-  echo "POINT $v $&dps $&isua"
+  let duty = (tf - ta) / 5e-9 * 100
+  echo "POINT $v $&dps $&isua $&duty"
 end
 .endc
 .end

@@ -4,7 +4,8 @@
 # One ngspice process per band, one after another, one thread each.
 # Prints: fout_low_mhz, fout_high_mhz, overlap_min_pct, vctrl_333ps_band0, vctrl_521ps_band7 and per band
 # band<b>_dhi_ps (D at vctrl = V_hi, the band's shortest), band<b>_dlo_ps (D at V_lo, its longest),
-# band<b>_range (D(V_lo)/D(V_hi)), band<b>_range_over_step (range / (D_{b+1}(V_hi)/D_b(V_hi)), b = 0..6).
+# band<b>_range (D(V_lo)/D(V_hi)), band<b>_range_over_step (range / (D_{b+1}(V_hi)/D_b(V_hi)), b = 0..6),
+# tap_duty_dev_pct (largest |duty - 50 %| of tap0 over bands and points: the taps' common duty error).
 set -euo pipefail
 ROOT=$(pwd)
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
@@ -29,7 +30,7 @@ done
 python3 - "$SIGNOFF_DIR" "$V_LO" "$V_HI" "$VPTS" <<'PY'
 import sys
 d, vlo, vhi, vpts = sys.argv[1], float(sys.argv[2]), float(sys.argv[3]), [float(v) for v in sys.argv[4].split()]
-D, I = {}, {}
+D, I, DU = {}, {}, {}
 for b in range(8):
     rows = [l.split() for l in open(f"{d}/bands_b{b}.dat")]
     if len(rows) != len(vpts):
@@ -37,6 +38,7 @@ for b in range(8):
     try:
         D[b] = [float(r[2]) for r in rows]
         I[b] = [float(r[3]) for r in rows]
+        DU[b] = [float(r[4]) for r in rows]
     except ValueError:
         sys.exit(f"bands: band {b}: a delay measure failed")
     if min(D[b]) <= 0:
@@ -68,6 +70,11 @@ for name, b, t in (("vctrl_333ps_band0", 0, 333.0), ("vctrl_521ps_band7", 7, 521
         print(f"# {name}: {t:.0f} ps not reached inside {vlo}..{vhi} V (band {b} spans {dhi[b]:.1f}..{dlo[b]:.1f} ps); -1 is a sentinel")
         v = -1
     print(f"{name} = {v:.4f}")
+dev = max(abs(x - 50.0) for b in DU for x in DU[b])
+print("# tap0 duty % at vctrl " + " ".join(str(v) for v in vpts))
+for b in DU:
+    print(f"# band {b}: " + " ".join(f"{x:.2f}" for x in DU[b]))
+print(f"tap_duty_dev_pct = {dev:.3f}")
 for b in range(8):
     print(f"band{b}_dhi_ps = {dhi[b]:.2f}")
     print(f"band{b}_dlo_ps = {dlo[b]:.2f}")

@@ -22,7 +22,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from measure import edges, duty  # noqa: E402
+import measure as ms  # noqa: E402
 
 V_LO, V_HI = 0.35, 1.35          # the control window (architecture: Bands and the control window)
 F_REF = 200e6
@@ -128,7 +128,12 @@ def main():
         + rise_names + fall_names
     out = os.path.join(d, 'lock.dat')
     log = run('loop', deck(dfrac, vdd, vec, out))
+    analyse(log, out, vdd, duty_pct)
 
+
+def analyse(log, out, vdd, duty_pct):
+    rise_names = [f'v(s_r{k})' for k in TAPS]
+    fall_names = [f'v(s_f{k})' for k in TAPS]
     # 1. the band search's trials, as ngspice echoed them
     band = None
     for line in log.splitlines():
@@ -143,11 +148,11 @@ def main():
     if band is None:
         sys.exit("loop: the band search printed no band")
     print(f"band = {band}")
-    w = edges.read_wrdata(out)
+    w = ms.read_wrdata(out)
     t = w['time']
 
     # 3. the check at each clk_div rising edge after release
-    tdiv = edges.crossings(t, w['v(clk_div)'], vdd / 2, 'rise')
+    tdiv = ms.crossings(t, w['v(clk_div)'], vdd / 2, 'rise')
     tdiv = tdiv[tdiv > T_HOLD]
     run_len, t_lock, bits_lock = 0, None, None
     for td in tdiv:
@@ -176,19 +181,20 @@ def main():
     tend = t[-1]
     sel = t > tend - 20 * T
     print(f"vctrl_end_v = {float(np.mean(w['v(vctrl)'][sel])):.4f}")
-    t0 = edges.crossings(t, w['v(xtop.tap0)'], vdd / 2, 'rise')
-    t6 = edges.crossings(t, w['v(xtop.tap6)'], vdd / 2, 'rise')
-    t12 = edges.crossings(t, w['v(xtop.tap12)'], vdd / 2, 'rise')
+    t0 = ms.crossings(t, w['v(xtop.tap0)'], vdd / 2, 'rise')
+    t6 = ms.crossings(t, w['v(xtop.tap6)'], vdd / 2, 'rise')
+    t12 = ms.crossings(t, w['v(xtop.tap12)'], vdd / 2, 'rise')
     errs = []
     for ta in t0[t0 > tend - 20 * T][:-2]:
         tb = t6[t6 > ta][0]          # tap6 lags tap0 by about T/2: unambiguous
         tc = t12[t12 > tb][0]        # and tap12 lags tap6 by about T/2
         errs.append(tc - ta - T)
     print(f"line_error_ps = {abs(np.mean(errs)) * 1e12:.2f}")
-    cr = edges.crossings(t, w['v(clk_out)'], vdd / 2, 'rise')
-    cf = edges.crossings(t, w['v(clk_out)'], vdd / 2, 'fall')
-    tref = edges.crossings(t, w['v(ref)'], vdd / 2, 'rise')
-    res = duty.output_duty(cr, cf, ref_rises=tref[tref > tend - 21 * T])
+    win = t > tend - 20 * T          # the last 20 reference periods
+    cr = ms.crossings(t[win], w['v(clk_out)'][win], vdd / 2, 'rise')
+    cf = ms.crossings(t[win], w['v(clk_out)'][win], vdd / 2, 'fall')
+    tref = ms.crossings(t[win], w['v(ref)'][win], vdd / 2, 'rise')
+    res = ms.output_duty(cr, cf, ref_rises=tref)
     print(f"duty_pct = {res.worst * 100:.3f}")
     for k, m in enumerate(res.position_mean):
         print(f"duty_cycle{k}_pct = {m * 100:.3f}")

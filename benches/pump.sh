@@ -1,55 +1,58 @@
 #!/usr/bin/env bash
 # pump bench (command bench): pfd + cp + lctl + loopcap on two ideal 200 MHz edge trains.
 #
-# Static phase error: at each vctrl point of the window (0.35, 0.60, 0.85, 1.10, 1.35 V) the loop capacitor starts
-# at that point (.ic), the PFD is enabled on a tap0 edge and vctrl is sampled once a cycle, mid-cycle, over 8
+# Static phase error: at each vctrl point of the window (0.35, 0.60, 0.85, 1.10, 1.35 V) the loop capacitor is
+# held at that point by an ideal switch until 3 ns, the PFD is enabled on a tap0 edge and vctrl is sampled once a cycle, mid-cycle, over 8
 # cycles after 6 settling cycles, at two skews of tap12 against tap0 + T (s = -20 ps and +20 ps; s > 0 is a slow
 # line, D > T, which gives UP). The drift per cycle is linear in s (no dead zone), so the static error is the
 # skew at which the drift is zero: s0 = s1 - d1 (s2 - s1) / (d2 - d1). Everything on vctrl is in it: pump
 # mismatch, charge injection and sharing, PFD input skew and the leakage of cp, loopcap and lctl at the
 # corner's temperature. The loop is held open (no VCDL) so each point is measured where it is, not where a
 # stand-in delay line would settle it.
-# Pump mismatch: at each point vctrl is forced and cp gets ideal up/dn pulses: A both 0.3 ns, B both 1.3 ns,
-# C up 1.3 ns / dn 0.3 ns. (Q_B - Q_A) = (I_up - I_dn) 1 ns with the switching charge removed, (Q_C - Q_A) =
+# Pump mismatch: at each point vctrl is forced and cp gets ideal up/dn pulses: A both 1 ns, B both 2 ns,
+# C up 2 ns / dn 1 ns (1 ns lets the pump's source nodes settle, so this is the current, not the edges). (Q_B - Q_A) = (I_up - I_dn) 1 ns with the switching charge removed, (Q_C - Q_A) =
 # I_up 1 ns; cp_mismatch_pct = 100 (Q_B - Q_A) / (Q_C - Q_A), worst magnitude over the points.
-# lctl/biasgen: the real cells when $SIGNOFF_NETLIST defines both; otherwise a stand-in sink on the is port,
-# Is = 65 uA + 107 uA/V (vctrl - 0.35 V) (the line's tt figures: 65 uA at V_lo, G = 107 uA/V), named on stderr.
+# lctl/biasgen: the real cells, from $SIGNOFF_NETLIST; the bench stops if the netlist lacks one of its cells.
 # Prints: static_error_ps, static_error_ps_at_<mV>, static_error_signed_ps_at_<mV>, cp_mismatch_pct,
 # cp_mismatch_pct_at_<mV>, cp_iup_ua_at_<mV>, cp_idn_ua_at_<mV>. Exits non-zero if a run or a measure fails.
 set -euo pipefail
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
-D="$SIGNOFF_DIR"; mkdir -p "$D"
+mkdir -p "$SIGNOFF_DIR"
+D=$(realpath "$SIGNOFF_DIR"); HDR=$(realpath "$SIGNOFF_HEADER"); NET=$(realpath "$SIGNOFF_NETLIST")
 POINTS="${PUMP_POINTS:-350 600 850 1100 1350}"
 SKEWS="-20 20"
 T=5e-9
 
-# real lctl/biasgen if the netlist (or a file it includes) defines both
+# lctl and biasgen must be in the netlist that signoff gives: the bench never measures a stand-in
 defines() {
   local f
-  for f in "$SIGNOFF_NETLIST" $(sed -n 's/^\.include[[:space:]]\+"\{0,1\}\([^"]*\)"\{0,1\}.*/\1/Ip' "$SIGNOFF_NETLIST"); do
+  for f in "$NET" $(sed -n 's/^\.include[[:space:]]\+"\{0,1\}\([^"]*\)"\{0,1\}.*/\1/Ip' "$NET"); do
     [ -f "$f" ] && grep -qi "^\.subckt[[:space:]]\+$1[[:space:]]" "$f" && return 0
   done
   return 1
 }
-if defines lctl && defines biasgen; then REAL=1; echo "pump: real lctl and biasgen" >&2
-else REAL=0; echo "pump: lctl stand-in (Is = 65 uA + 107 uA/V (vctrl - 0.35 V))" >&2; fi
+for c in pfd cp loopcap lctl biasgen; do
+  defines $c || { echo "pump: the netlist $NET does not define $c" >&2; exit 1; }
+done
 
-# the current source of one pump: $1 = vctrl node, $2 = is node, $3 = tag
+# the current source of one pump: $1 = vctrl node, $2 = is node. Real cells: one biasgen feeds four lctl (its four
+# equal outputs ib1..ib4 are the floor currents), so every pump gets its own lctl and the deck stays small.
+NL=0
 lctl() {
-  if [ $REAL = 1 ]; then
-    echo "xbias$3 vdd ib1$3 ib2$3 ib3$3 ib4$3 vdd 0 biasgen"
-    echo "vib2$3 ib2$3 vdd 0"; echo "vib3$3 ib3$3 vdd 0"; echo "vib4$3 ib4$3 vdd 0"
-    echo "xlctl$3 $1 ib1$3 vbn$3 vbp$3 $2 vdd 0 lctl"
-  else
-    echo "bis$3 $2 0 i = 65u + 107u*(v($1)-0.35)"
+  local b=$((NL / 4)) o=$((NL % 4 + 1))
+  if [ $o = 1 ]; then
+    echo "xbias$b vdd ib${b}_1 ib${b}_2 ib${b}_3 ib${b}_4 vdd 0 biasgen"
+    for k in 1 2 3 4; do echo "rib${b}_$k ib${b}_$k vdd 1e9"; done   # 1.8 nA: defines an output no lctl uses
   fi
+  echo "xlctl$NL $1 ib${b}_$o vbn$NL vbp$NL $2 vdd 0 lctl"
+  NL=$((NL + 1))
 }
 
 # ---- deck 1: static phase error ----
 {
   echo "* pump bench, static phase error (written by benches/pump.sh)"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $HDR"
+  echo ".include $NET"
   echo ".param T=$T tr=120p"
   echo "vdd vdd 0 {vdd}"
   echo "* tap0: rising at 1 ns + m T; edges 120 ps (0-100 %), like the line's taps"
@@ -58,12 +61,17 @@ lctl() {
     echo "vt12_$j t12_$j 0 pulse(0 {vdd} {1n+T+(${s}p)} {tr} {tr} {T/2-tr} {T})"; done
   echo "* en rises at 3.5 ns: the PFD is released by the tap0 edge at 6 ns"
   echo "ven en 0 pwl(0 0 3.4n 0 3.5n {vdd})"
+  echo "* the loop capacitor is held at its point by an ideal switch until 3 ns (the DC operating point is found"
+  echo "* with it closed), then left to the pump; off it passes 1e-14 S (10 fA at 1 V)"
+  echo "vswc swc 0 pwl(0 1 2.9n 1 3n 0)"
+  echo ".model swpre sw vt=0.5 vh=0.1 ron=10 roff=1e14"
   for p in $POINTS; do j=0; for s in $SKEWS; do j=$((j+1)); t=${p}_$j
     echo "xpfd$t tap0 t12_$j en up$t upb$t dn$t dnb$t vdd 0 pfd"
     echo "xcp$t up$t upb$t dn$t dnb$t 0 0 is$t vc$t vdd 0 cp"
     echo "xcap$t vc$t 0 loopcap"
-    lctl vc$t is$t $t
-    echo ".ic v(vc$t)=$(awk "BEGIN{print $p/1000}")"
+    lctl vc$t is$t
+    echo "vp$t vp$t 0 $(awk "BEGIN{print $p/1000}")"
+    echo "sp$t vp$t vc$t swc 0 swpre"
   done; done
   echo ".options method=trap"
   echo ".tran 10p 75n"
@@ -81,18 +89,18 @@ lctl() {
 # ---- deck 2: pump currents and mismatch at forced vctrl ----
 {
   echo "* pump bench, up/dn currents and mismatch (written by benches/pump.sh)"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $HDR"
+  echo ".include $NET"
   echo ".param T=$T tp=50p"
   echo "vdd vdd 0 {vdd}"
-  for w in 0.3 1.3; do n=${w/./p}
+  for w in 1.0 2.0; do n=${w/./p}
     echo "vu$n u$n 0 pulse(0 {vdd} 1n {tp} {tp} ${w}n {T})"
     echo "vub$n ub$n 0 pulse({vdd} 0 1n {tp} {tp} ${w}n {T})"; done
   for p in $POINTS; do
     echo "vc$p vc$p 0 $(awk "BEGIN{print $p/1000}")"
     for x in A B C; do
-      lctl vc$p is$x$p m$x$p
-      case $x in A) U=0p3; N=0p3;; B) U=1p3; N=1p3;; C) U=1p3; N=0p3;; esac
+      lctl vc$p is$x$p
+      case $x in A) U=1p0; N=1p0;; B) U=2p0; N=2p0;; C) U=2p0; N=1p0;; esac
       echo "vm$x$p vc$p vc$x$p 0"
       echo "xcp$x$p u$U ub$U u$N ub$N 0 0 is$x$p vc$x$p vdd 0 cp"
     done
@@ -111,7 +119,7 @@ lctl() {
 
 # ---- run (one thread each, one after the other) ----
 for deck in pump_static pump_mm; do
-  if ! ngspice -b "$D/$deck.cir" > "$D/$deck.log" 2>&1; then
+  if ! (cd "$D" && ngspice -b "$deck.cir" > "$deck.log" 2>&1); then
     echo "pump: ngspice failed on $deck, see $D/$deck.log" >&2; exit 1; fi
 done
 
@@ -139,7 +147,10 @@ for p in points:
     s1, s2 = skews
     if dr[1] == dr[0]:
         sys.exit('pump: no drift change with skew at %s mV' % p)
-    s0 = s1 - dr[0] * (s2 - s1) / (dr[1] - dr[0])
+    slope = (dr[1] - dr[0]) / (s2 - s1)          # V per cycle per ps; about I_cp / C
+    if slope <= 0:
+        sys.exit('pump: drift does not rise with skew at %s mV (%g, %g uV a cycle): no lock point' % (p, dr[0] * 1e6, dr[1] * 1e6))
+    s0 = s1 - dr[0] / slope
     worst_e = max(worst_e, abs(s0))
     q = {}
     for x in 'ABC':

@@ -9,7 +9,7 @@ at T/12 (200 MHz, 600 MHz out) with vctrl inside V_lo..V_hi:
    mean over the last 8 reference periods), and the same at taps 0, 4, 8.
 Prints band<b>_e4_ps, band<b>_e8_ps, band<b>_tap_e4_ps, band<b>_tap_e8_ps, band<b>_vctrl_v, and
 spacing_worst_ps (the largest |e4| or |e8| at the pis over the bands run). Target (architecture): <= 10 ps.
-Env: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD; SPACING_BANDS (e.g. "3 5") limits the bands.
+Env: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD; SPACING_BANDS (default "0 3", the bands R6 names).
 """
 import os
 import subprocess
@@ -19,11 +19,11 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from measure import edges, spacing  # noqa: E402
+import measure as ms  # noqa: E402
 
 V_LO, V_HI = 0.35, 1.35
 T = 5e-9
-T_RAMP = 600e-9
+T_RAMP = 240e-9
 
 
 def env(name):
@@ -84,9 +84,9 @@ def run(name, text):
 
 def line_delay(t, w, vdd, t_from):
     """(time, D) of each tap0 rising edge after t_from: tap0 -> tap6 -> tap12, each about T/2."""
-    t0 = edges.crossings(t, w['v(xtop.tap0)'], vdd / 2, 'rise')
-    t6 = edges.crossings(t, w['v(xtop.tap6)'], vdd / 2, 'rise')
-    t12 = edges.crossings(t, w['v(xtop.tap12)'], vdd / 2, 'rise')
+    t0 = ms.crossings(t, w['v(xtop.tap0)'], vdd / 2, 'rise')
+    t6 = ms.crossings(t, w['v(xtop.tap6)'], vdd / 2, 'rise')
+    t12 = ms.crossings(t, w['v(xtop.tap12)'], vdd / 2, 'rise')
     out = []
     for ta in t0[t0 > t_from]:
         nb = t6[t6 > ta]
@@ -102,7 +102,7 @@ def line_delay(t, w, vdd, t_from):
 def main():
     vdd = float(env('SIGNOFF_VDD'))
     d = env('SIGNOFF_DIR')
-    bands = [int(b) for b in os.environ.get('SPACING_BANDS', '0 1 2 3 4 5 6 7').split()]
+    bands = [int(b) for b in os.environ.get('SPACING_BANDS', '0 3').split()]
     taps = ['v(xtop.tap0)', 'v(xtop.tap6)', 'v(xtop.tap12)']
     worst = None
     for b in bands:
@@ -111,7 +111,7 @@ def main():
         src = f"PWL(0 {V_HI} {t1:.3e} {V_HI} {t1 + T_RAMP:.3e} {V_LO})"
         out = os.path.join(d, f'ramp_b{b}.dat')
         run(f'ramp_b{b}', deck(b, src, t1 + T_RAMP, vdd, taps + ['v(vctrl)'], out))
-        w = edges.read_wrdata(out)
+        w = ms.read_wrdata(out)
         t = w['time']
         dl = line_delay(t, w, vdd, t1)
         if len(dl) < 4:
@@ -129,12 +129,12 @@ def main():
         vec = ['v(xtop.tap0)', 'v(xtop.tap4)', 'v(xtop.tap6)', 'v(xtop.tap8)', 'v(xtop.tap12)',
                'v(xtop.p0)', 'v(xtop.p4)', 'v(xtop.p8)']
         run(f'at_b{b}', deck(b, f"{v_lock:.5f}", 100e-9, vdd, vec, out))
-        w = edges.read_wrdata(out)
+        w = ms.read_wrdata(out)
         t = w['time']
-        sel = lambda n: (lambda x: x[x > t[-1] - 9 * T])(edges.crossings(t, w[n], vdd / 2, 'rise'))
+        sel = lambda n: (lambda x: x[x > t[-1] - 9 * T])(ms.crossings(t, w[n], vdd / 2, 'rise'))
         dl = line_delay(t, w, vdd, t[-1] - 9 * T)
-        sp = spacing.spacing_errors(sel('v(xtop.p0)'), sel('v(xtop.p4)'), sel('v(xtop.p8)'), T)
-        st = spacing.spacing_errors(sel('v(xtop.tap0)'), sel('v(xtop.tap4)'), sel('v(xtop.tap8)'), T)
+        sp = ms.spacing_errors(sel('v(xtop.p0)'), sel('v(xtop.p4)'), sel('v(xtop.p8)'), T)
+        st = ms.spacing_errors(sel('v(xtop.tap0)'), sel('v(xtop.tap4)'), sel('v(xtop.tap8)'), T)
         e4, e8 = sp.e4_mean * 1e12, sp.e8_mean * 1e12
         print(f"band{b}_vctrl_v = {v_lock:.4f}")
         print(f"band{b}_line_error_ps = {(np.mean(dl[:, 1]) - T) * 1e12:.2f}")

@@ -21,54 +21,54 @@ C {devices/iopin.sym} -600 -60 0 0 {name=p7 lab=is}
 C {devices/iopin.sym} -600 -20 0 0 {name=p8 lab=vctrl}
 C {devices/iopin.sym} -600 20 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -600 60 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 30 0 0 {name=MPIS W=5 L=0.5 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 30 0 0 {name=MPIS W=120 L=0.5 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l_MPIS_S lab=vdd}
 C {devices/lab_pin.sym} 180 30 0 1 {name=l_MPIS_G lab=is}
 C {devices/lab_pin.sym} 220 60 0 0 {name=l_MPIS_D lab=is}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l_MPIS_B lab=vdd}
-T {is diode: W=5x24 L=0.5} 260 -30 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 30 0 0 {name=MPS W=5 L=0.5 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
+T {is diode: W=120 L=0.5 in 24 fingers} 260 -30 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 30 0 0 {name=MPS W=60 L=0.5 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l_MPS_S lab=vdd}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l_MPS_G lab=is}
 C {devices/lab_pin.sym} 640 60 0 0 {name=l_MPS_D lab=ps}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l_MPS_B lab=vdd}
-T {UP source W=5x12 L=0.5: k = 1/2 of the is diode; 0.15 V overdrive at 80 uA keeps it saturated at vctrl=1.35, vdd=1.71} 680 -30 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 30 0 0 {name=MPUP W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {UP source W=60 L=0.5 in 12 fingers (shared drains: half the drain capacitance): k = 1/2 of the is diode; 0.15 V overdrive at 80 uA keeps it saturated at vctrl=1.35, vdd=1.71} 680 -30 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 30 0 0 {name=MPUP W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l_MPUP_S lab=ps}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l_MPUP_G lab=upb}
 C {devices/lab_pin.sym} 1060 60 0 0 {name=l_MPUP_D lab=vctrl}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l_MPUP_B lab=vdd}
-T {UP switch to vctrl; MPUD the same to the dump node: W=6 L=0.15} 1100 -30 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 30 0 0 {name=MPUD W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {UP switch to vctrl, MPUD the same to the dump node: W=3 L=0.15, small so the pump source nodes ps/ns carry little charge and a pair conducts through its crossing} 1100 -30 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 30 0 0 {name=MPUD W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l_MPUD_S lab=ps}
 C {devices/lab_pin.sym} 1440 30 0 1 {name=l_MPUD_G lab=up}
 C {devices/lab_pin.sym} 1480 60 0 0 {name=l_MPUD_D lab=vr}
 C {devices/lab_pin.sym} 1480 30 0 0 {name=l_MPUD_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 30 0 0 {name=MNDN W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 30 0 0 {name=MNDN W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l_MNDN_D lab=vctrl}
 C {devices/lab_pin.sym} 1860 30 0 1 {name=l_MNDN_G lab=dn}
 C {devices/lab_pin.sym} 1900 60 0 0 {name=l_MNDN_S lab=ns}
 C {devices/lab_pin.sym} 1900 30 0 0 {name=l_MNDN_B lab=vss}
-T {DN switch to vctrl; MNDD the same to the dump node: W=3 L=0.15} 1940 -30 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 30 0 0 {name=MNDD W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {DN switch to vctrl, MNDD the same to the dump node: W=1.5 L=0.15 (half the PMOS width)} 1940 -30 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 30 0 0 {name=MNDD W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 0 0 0 {name=l_MNDD_D lab=vr}
 C {devices/lab_pin.sym} 2280 30 0 1 {name=l_MNDD_G lab=dnb}
 C {devices/lab_pin.sym} 2320 60 0 0 {name=l_MNDD_S lab=ns}
 C {devices/lab_pin.sym} 2320 30 0 0 {name=l_MNDD_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 230 0 0 {name=MNS W=2.5 L=0.5 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 230 0 0 {name=MNS W=30 L=0.5 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l_MNS_D lab=ns}
 C {devices/lab_pin.sym} 180 230 0 1 {name=l_MNS_G lab=vbn}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l_MNS_S lab=vss}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l_MNS_B lab=vss}
-T {DN source W=2.5x12 L=0.5: 0.15 V overdrive at 100 uA (vctrl = 0.35 leaves 0.3 V); gate set by the amplifier} 260 170 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 230 0 0 {name=CR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {DN source W=30 L=0.5 in 12 fingers: 0.15 V overdrive at 100 uA (vctrl = 0.35 leaves 0.3 V); gate set by the amplifier} 260 170 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 230 0 0 {name=CR model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l_CR_c0 lab=vr}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l_CR_c1 lab=vss}
-T {CR on the dump node: absorbs one-sided pulses (8 fC -> 8 mV); output pole of the amplifier loop} 680 170 0 0 0.18 0.18 {}
+T {CR W=L=30 on the dump node: absorbs the switching kicks, keeps vbn still through a pulse; output pole of the amplifier loop} 680 170 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 230 0 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 200 0 0 {name=l_CC_c0 lab=vbn}
 C {devices/lab_pin.sym} 1040 260 0 0 {name=l_CC_c1 lab=vr}
-T {CC Miller capacitor vbn -> vr: the amplifier loop is a two-stage amplifier (OTA + MNS) in unity feedback} 1100 170 0 0 0.18 0.18 {}
+T {CC W=L=16 Miller capacitor vbn -> vr: the amplifier loop is a two-stage amplifier (OTA + MNS) in unity feedback} 1100 170 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 230 0 0 {name=MPTP W=5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l_MPTP_S lab=vdd}
 C {devices/lab_pin.sym} 1440 230 0 1 {name=l_MPTP_G lab=is}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {dcell: current-starved inverter with three binary MOS-cap band loads (b0 x1, b1 x2, b2 x4)} -400 -560 0 0 0.4 0.4 {}
 T {band 0 (b=000) fastest; a band bit ties its MOS-cap pair to out through a minimum transmission gate} -400 -500 0 0 0.25 0.25 {}
-T {starving devices mirror lctl's vbn/vbp diodes (2:1 in W), so each stage is starved at the lctl current Is} -400 -478 0 0 0.25 0.25 {}
+T {starving devices mirror lctl's vbn/vbp diodes (NMOS 2:1, PMOS 2.6:1 in W), so each stage is starved at about the lctl current Is} -400 -478 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -400 -370 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=vbn}
@@ -16,12 +16,12 @@ C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=b1}
 C {devices/ipin.sym} -400 -220 0 0 {name=p7 lab=b0}
 C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -180 0 0 {name=MPS W=5 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -180 0 0 {name=MPS W=6.5 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -210 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -180 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l3 lab=np}
 C {devices/lab_pin.sym} 20 -180 0 0 {name=l4 lab=vdd}
-T {MPS W=5 L=0.3: starving PMOS, 2x min L for flicker; same W/L as 2x lctl MPD, so it carries the lctl starving current} 40 -240 0 0 0.2 0.2 {}
+T {MPS W=6.5 L=0.3: starving PMOS, 2x min L for flicker; 2.6x lctl MPD (1.3x the NMOS side): equal rise and fall (bench bands prints tap0 duty, tap_duty_dev_pct); at 2x MPD the rise lagged 110 ps and taps 0, 4, 8 had 47.9 % duty} 40 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPI W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l5 lab=np}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l6 lab=in}
@@ -62,13 +62,13 @@ C {devices/lab_pin.sym} 470 -30 0 0 {name=l29 lab=out}
 C {devices/lab_pin.sym} 430 0 0 0 {name=l30 lab=bb0}
 C {devices/lab_pin.sym} 470 30 0 0 {name=l31 lab=x0}
 C {devices/lab_pin.sym} 470 0 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 180 0 0 {name=MCN0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 180 0 0 {name=MCN0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 150 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l34 lab=x0}
 C {devices/lab_pin.sym} 320 210 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l36 lab=vss}
-T {MCN0/MCP0 W=0.42 L=0.15 x1: NMOS cap (on above Vtn) + PMOS cap (on below vdd-|Vtp|): the pair loads rise and fall alike} 340 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 180 0 0 {name=MCP0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MCN0/MCP0 W=0.84 L=0.15 x1: NMOS cap (on above Vtn) + PMOS cap (on below vdd-|Vtp|): the pair loads rise and fall alike. W=0.84: with the real tap loads (about 5 fF) a 0.42 unit left band 7 at V_lo near 540 ps at ff, 4 % over the 521 ps of 480 MHz; 0.84 gives 630-660 ps at tt/ss/ff (bench bands)} 340 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 180 0 0 {name=MCP0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 150 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 430 180 0 0 {name=l38 lab=x0}
 C {devices/lab_pin.sym} 470 210 0 0 {name=l39 lab=vdd}
@@ -94,13 +94,13 @@ C {devices/lab_pin.sym} 770 -30 0 0 {name=l53 lab=out}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l54 lab=bb1}
 C {devices/lab_pin.sym} 770 30 0 0 {name=l55 lab=x1}
 C {devices/lab_pin.sym} 770 0 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=MCN1 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=MCN1 W=0.84 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 580 180 0 0 {name=l58 lab=x1}
 C {devices/lab_pin.sym} 620 210 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 620 180 0 0 {name=l60 lab=vss}
 T {x2} 640 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 180 0 0 {name=MCP1 W=0.42 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 750 180 0 0 {name=MCP1 W=0.84 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 150 0 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 730 180 0 0 {name=l62 lab=x1}
 C {devices/lab_pin.sym} 770 210 0 0 {name=l63 lab=vdd}
@@ -126,13 +126,13 @@ C {devices/lab_pin.sym} 1070 -30 0 0 {name=l77 lab=out}
 C {devices/lab_pin.sym} 1030 0 0 0 {name=l78 lab=bb2}
 C {devices/lab_pin.sym} 1070 30 0 0 {name=l79 lab=x2}
 C {devices/lab_pin.sym} 1070 0 0 0 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 180 0 0 {name=MCN2 W=0.42 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 180 0 0 {name=MCN2 W=0.84 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 150 0 0 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 880 180 0 0 {name=l82 lab=x2}
 C {devices/lab_pin.sym} 920 210 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 920 180 0 0 {name=l84 lab=vss}
 T {x4} 940 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 180 0 0 {name=MCP2 W=0.42 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 180 0 0 {name=MCP2 W=0.84 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 150 0 0 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1030 180 0 0 {name=l86 lab=x2}
 C {devices/lab_pin.sym} 1070 210 0 0 {name=l87 lab=vdd}

@@ -1,6 +1,8 @@
 # Design failures
 
-Each failure met while building the tripler: what happened, its cause, and the fix. Newest last.
+Each failure met while building the tripler: what happened, its cause, and the fix. A figure in a failure
+note comes from the design run that met it (a scratch deck of that block at the corner named, not kept);
+where a committed bench now shows the fixed figure, it is named.
 
 ## Behavioural loop
 
@@ -13,3 +15,79 @@ Each failure met while building the tripler: what happened, its cause, and the f
 - **Line delay paired with the wrong edge.** `.meas trig tap0 rise=N targ tap12 rise=N` paired edges by
   count, and start-up glitches on the taps shifted the counts. Fix: the line delay is taken in two halves
   (tap0 -> tap6 -> tap12, each about T/2, the first edge after the last), here and in the loop bench.
+
+## Delay line and its control (dcell, lctl, biasgen)
+
+- **Dead zone in the V-to-I.** An nfet_01v8_lvt with a source resistor needed about 0.6 V of Vgs at 10 uA,
+  so vctrl 0.35-0.5 V gave 0.05-1.3 uA. Fix: the native nfet_03v3_nvt (Vt near 0), linear over 0.2-1.4 V at
+  tt, ss and ff.
+- **No model for the native at L = 1 um** ("could not find a valid modelname": its bins end at 0.908 um).
+  Fix: L = 0.9 um.
+- **Current flat above vctrl 0.75 V.** A pfet_01v8 diode as the native's load (Vsg 1.22 V at 33 uA) put the
+  native in triode. Fix: a wide pfet_01v8_lvt diode (W 40, L 1).
+- **biasgen fatal at ss.** The start-up pull-up at W 0.42 / L 20 fell in a model bin with a negative Pclm.
+  Fix: L = 8 and a stronger start-up switch.
+- **Bands loaded only the rising edge.** PMOS MOS caps behind one NMOS switch joined the output only below
+  about 1.1 V and were inverted only below 0.9 V (tt, band 7, V_hi: fall 236 ps, rise 535 ps a stage). Fix: a
+  transmission gate per bit and an NMOS + PMOS MOS-cap pair, so both edges see the band.
+- **Edges merged at the slow end** (band 7 at V_lo, 20 uA floor: no second tap12 edge at 200 MHz). Fix: more
+  current at V_lo and a smaller band unit, so the slowest stage is about 0.8 ns at every corner.
+- **ss range too small** (range over step 1.31 at band 0): the floor current dominated at ss. Fix: floor 20 uA,
+  a larger G (shorter degeneration resistor), wider lctl mirrors.
+
+## Phase detector and pump (pfd, cp)
+
+- **Reset pulse 600 ps** with a delay chain in the PFD's reset path. Fix: the reset is the NAND-NAND loop into
+  the precharged flops alone, about 200 ps at tt (263-270 ps at ss, over the 250 ps aimed at; open).
+- **Static error 30-76 ps** from switch charge with symmetric drivers. Fix: drivers that turn each pump switch
+  on fast and off slowly, so both switches of a pair conduct through a transition: 7-14 ps worst over the
+  window at the three corners (pump bench, final cells).
+- **k = 1 too large.** The line's starving current at lock is 65-200 uA over window and corners, not the
+  planned 20-60 uA. Fix: k = 1/2 in the pump, beta about 0.17 with the 1.27 pF capacitor (arithmetic).
+
+## Output path (pi, xor3, obuf)
+
+- **No true interpolation.** Taps k and k+2 are 834 ps apart at 200 MHz and a tap edge lasts about 500 ps, so
+  the two edges never overlap. Fix (the brief's fallback): the pi trims the delay of tap a with a capacitor
+  DAC; tap b is a dummy input.
+- **Weak MSB step** (4.3 ps against 11 ps): bit 3's channel charge flowed through a minimum driver. Fix: code
+  buffers of 2^i x minimum.
+- **Rise/fall error growing with code** (14 to 43 ps): the MOS caps load rising and falling DAC edges
+  differently. Fix: the DAC split over two driver nodes switching in opposite directions.
+- **Step 6.8 ps at ss** (over 6.3 ps). Fix: stronger DAC drivers (6.00 ps at ss); the range at tt fell to about
+  -36/+30 ps, short of +-46 ps (open: the step is fixed in ps while the stage is fixed in fractions of T).
+- **pi duty error at ss and ff** (0.48-0.70 % of T against 0.3 %): its input inverter trips near 0.9 V while
+  vdd/2 moves. Not fixed (open).
+- **xor3 duty 52-53 %**: the three-high pull-up stack was slower than the pull-down. Fix: wider P stacks and
+  matched inverter delays.
+- **obuf edge 157 ps at tt.** Fix: an 8/16 um driver (118 ps at ss into 170 fF).
+
+## Samplers (tbuf, sflop)
+
+- **Non-monotonic decision near the threshold** (flips more than once over up to 16 ps): the master's feedback
+  turns on while its input gate is still partly on. A weaker feedback did not help; a sense-amplifier flop
+  sampled 45-105 ps late and differently for the two edges. Open; the logic's majority of 8 covers it.
+- **A sample carried into the next decision** (20 ps of hysteresis at ss). Fix: an isolation inverter between
+  master and slave.
+
+## Whole loop at transistor level
+
+- **The first whole-top run took 140 s to start and 22 s per 10 ns.** The kit's device subcircuits expand
+  per instance (110 s for about 2,300 devices) and a 2 us lock run would have taken over an hour. Causes: six
+  whole PFDs and four whole pis stood as dummy tap loads (about 700 devices), and each band trial was a new
+  ngspice session. Fixes: the dummies became replicas of the consumers' input stages (cells dpfd and dpi,
+  the same devices as the PFD's and the pi's input inverters, with a load on their outputs), and the band
+  search runs in the lock run's own session (ngspice alter on the band sources), so the kit expands once.
+- **Output duty 57.3 % at tt with a 50 % reference (first lock, trim off).** The three output cycles read
+  55.7, 57.3 and 56.1 %: a common error, three times the taps' own. Taps 0, 4 and 8 had 47.9 % duty. Cause:
+  each dcell's rising output lagged its falling output by about 110 ps (the PMOS starving device mirrored
+  lctl at 2:1 like the NMOS one, yet the rising side, with the larger internal node and the higher
+  switching point of the next stage, was slower); consecutive stages cancel, so taps 0, 4, 8 kept the
+  first stage's 110 ps. Wider switch devices moved it only to 48.8 %. Fix: the PMOS starving device at
+  2.6x its lctl diode (W 5 -> 6.5 um): tap0 at 49.7-50.0 % over bands 0, 3, 7, vctrl 0.4-1.3 V, tt and ss
+  (scratch line decks); the bands bench now prints tap0's duty at every point (tap_duty_dev_pct).
+- **The line lost its slow end with the real tap loads.** The line was sized with 15 fF on every tap; the
+  consumers' real inputs (a pi input, a PFD input, a tbuf: about 5 fF) and the rebalanced PMOS made it
+  faster: at tt band 7 reached only 559 ps at V_lo (bench bands), about 540 ps at ff, 4 % from the 521 ps that
+  480 MHz needs, and the tt lock point sat near V_lo. Fix: the band's MOS-cap unit doubled (W 0.42 -> 0.84
+  um): band 7 at V_lo 660, 630 and 638 ps at tt, ss and ff (scratch band decks), lock point mid-window.
