@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= /tmp
 
-.PHONY: all check-env netlist loop test pytest signoff clean
+.PHONY: all check-env netlist loop spacing test pytest signoff clean
 
 all: loop
 
@@ -31,6 +31,10 @@ netlist: $(NETLISTS)
 # The main job: the whole transistor loop at typical, 200 MHz, printing its figures.
 loop: netlist
 	signoff sim signoff/tripler.toml loop --corner tt
+
+# R6: spacing of p0, p4, p8 at code 8 with the real tap loads, bands 0 and 3, tt (no row takes it).
+spacing: netlist
+	signoff sim signoff/tripler.toml spacing --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

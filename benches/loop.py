@@ -15,7 +15,6 @@ One ngspice session (the kit's subcircuits expand once, which costs minutes for 
 Prints `name = number` lines; exits non-zero when a simulation or a measurement fails.
 """
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -23,22 +22,14 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import measure as ms  # noqa: E402
+from benches.top import T, deck as top_deck, env, run  # noqa: E402
 
 V_LO, V_HI = 0.35, 1.35          # the control window (architecture: Bands and the control window)
-F_REF = 200e6
-T = 1.0 / F_REF
 T_HOLD = 100e-9                  # vctrl clamped to V_hi, PFD off
 T_STOP = 1.0e-6                  # the lock run; the row allows at most 5 us simulated
 N_PASS = 8                       # the check passes this many clk_div edges in a row: locked
 SEARCH_STOP = 45e-9              # one band trial: 8 reference periods at V_hi
 TAPS = range(1, 12)
-
-
-def env(name, default=None):
-    v = os.environ.get(name, default)
-    if v is None:
-        sys.exit(f"loop: the environment variable {name} is not set (run it through signoff)")
-    return v
 
 
 def search_lines(vdd):
@@ -59,56 +50,32 @@ def search_lines(vdd):
 
 
 def deck(duty_frac, vdd, vectors, out):
-    tr = 60e-12
     t1 = T_HOLD
-    return f"""* loop bench: tripler at 200 MHz, band search then lock
-.include {env('SIGNOFF_HEADER')}
-.include {env('SIGNOFF_NETLIST')}
-.include {ROOT}/spice/line.spice
-.include {ROOT}/spice/tripler.spice
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-vref ref 0 PULSE(0 {vdd} 1n {tr} {tr} {duty_frac * T - tr:.5e} {T:.5e})
-vhold hold 0 PWL(0 {vdd} {t1:.4e} {vdd} {t1 + 100e-12:.4e} 0)
+    sources = f"""vhold hold 0 PWL(0 {vdd} {t1:.4e} {vdd} {t1 + 100e-12:.4e} 0)
 ven en 0 PWL(0 0 {t1:.4e} 0 {t1 + 100e-12:.4e} {vdd})
-vhlo hlo 0 0
-vrst rst_n 0 PWL(0 0 20n 0 20.1n {vdd})
-vben bias_en 0 {vdd}
 vb2 b2 0 0
 vb1 b1 0 0
-vb0 b0 0 0
-* codes 8 (trim off): c3 = 1
-vc3 chi 0 {vdd}
-vc0 clo 0 0
-cload clk_out 0 150f
-xtop ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en chi clo clo clo chi clo clo clo chi clo clo clo
-+ clk_div s_r1 s_r2 s_r3 s_r4 s_r5 s_r6 s_r7 s_r8 s_r9 s_r10 s_r11
-+ s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11 vdd vss tripler
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{search_lines(vdd)}
+vb0 b0 0 0"""
+    control = f"""{search_lines(vdd)}
 tran 2p {T_STOP:.4e} 0 {T / 100:.4e}
-wrdata {out} {' '.join(vectors)}
-.endc
-.end
-"""
+wrdata {out} {' '.join(vectors)}"""
+    return top_deck("loop bench: tripler at 200 MHz, band search then lock", vdd, duty_frac, sources, control)
 
 
-def run(name, text):
-    d = env('SIGNOFF_DIR')
-    path = os.path.join(d, name + '.cir')
-    with open(path, 'w') as f:
-        f.write(text)
-    log = os.path.join(d, name + '.log')
-    with open(log, 'w') as f:
-        r = subprocess.run(['ngspice', '-b', path], stdout=f, stderr=subprocess.STDOUT, cwd=d)
-    txt = open(log).read()
-    if r.returncode != 0 or 'Error' in txt or 'error:' in txt.lower():
-        sys.exit(f"loop: ngspice failed on {path}; see {log}")
-    return txt
+def tbuf_skew(w, vdd, t_from):
+    """Largest |(tap0 -> clkr) - (tap4 -> dt4)| of the mean delays, rising and falling taps: the clock tbuf
+    against a data tbuf. Each delay pairs a tap edge with the first output crossing after it."""
+    t = w['time']
+    worst = 0.0
+    for edge in ('rise', 'fall'):
+        d = []
+        for tap, out in (('v(xtop.tap0)', 'v(xtop.clkr)'), ('v(xtop.tap4)', 'v(xtop.dt4)')):
+            ti = ms.crossings(t, w[tap], vdd / 2, edge)
+            to = ms.crossings(t, w[out], vdd / 2, 'both')
+            ti = ti[(ti > t_from) & (ti < to[-1])]
+            d.append(np.mean([to[to > x][0] - x for x in ti]))
+        worst = max(worst, abs(d[0] - d[1]))
+    return worst
 
 
 def bits_at(w, t, names, vdd):
@@ -124,8 +91,8 @@ def main():
     rise_names = [f'v(s_r{k})' for k in TAPS]
     fall_names = [f'v(s_f{k})' for k in TAPS]
 
-    vec = ['v(vctrl)', 'v(xtop.tap0)', 'v(xtop.tap6)', 'v(xtop.tap12)', 'v(clk_out)', 'v(ref)', 'v(clk_div)'] \
-        + rise_names + fall_names
+    vec = ['v(vctrl)', 'v(xtop.tap0)', 'v(xtop.tap4)', 'v(xtop.tap6)', 'v(xtop.tap12)', 'v(clk_out)', 'v(ref)',
+           'v(clk_div)', 'v(xtop.clkr)', 'v(xtop.dt4)'] + rise_names + fall_names
     out = os.path.join(d, 'lock.dat')
     log = run('loop', deck(dfrac, vdd, vec, out))
     analyse(log, out, vdd, duty_pct)
@@ -190,6 +157,9 @@ def analyse(log, out, vdd, duty_pct):
         tc = t12[t12 > tb][0]        # and tap12 lags tap6 by about T/2
         errs.append(tc - ta - T)
     print(f"line_error_ps = {abs(np.mean(errs)) * 1e12:.2f}")
+    # the samplers' clock and data pass through equal tbufs (second review, case 3): tap0 -> clkr against
+    # tap4 -> dt4, rising and falling, at the end of the run
+    print(f"tbuf_skew_ps = {tbuf_skew(w, vdd, tend - 20 * T) * 1e12:.2f}")
     win = t > tend - 20 * T          # the last 20 reference periods
     cr = ms.crossings(t[win], w['v(clk_out)'][win], vdd / 2, 'rise')
     cf = ms.crossings(t[win], w['v(clk_out)'][win], vdd / 2, 'fall')

@@ -1,7 +1,8 @@
 #!/bin/bash
 # pi.sh: delay of the pi against code (16 codes) at the corners and reference frequencies given.
 # Usage: benches/pi.sh [corner ...]   (default: $SIGNOFF_CORNER, else tt ss ff)
-# Needs: SIGNOFF_NETLIST (a file with the pi .subckt; default build/cells/pi.spice); SIGNOFF_HEADER, else HDRDIR/CORNER.spice (default /tmp/hdr).
+# Needs: SIGNOFF_NETLIST (a file with the pi .subckt; default build/cells/pi.spice) and SIGNOFF_HEADER, the
+# corner header that signoff writes: run it as `signoff sim signoff/tripler.toml pitrim --corner tt`.
 # PI_CL: load on y (default 15f: one xor3 input). PI_FREQS: tap frequencies in MHz (default 200 250).
 # Prints name = value lines (ps, %, uW); exits non-zero if ngspice or a measure fails.
 set -e
@@ -11,7 +12,7 @@ RUN=${SIGNOFF_DIR:-/tmp/pi_bench.$$}; mkdir -p "$RUN"; RUN=$(realpath "$RUN")
 CORNERS=${*:-${SIGNOFF_CORNER:-tt ss ff}}
 FREQS=${PI_FREQS:-200 250}
 for c in $CORNERS; do
-  HDR=$(realpath "${SIGNOFF_HEADER:-${HDRDIR:-/tmp/hdr}/$c.spice}")
+  HDR=$(realpath "${SIGNOFF_HEADER:?run through signoff sim, which writes the corner header}")
   for f in $FREQS; do
     # tap edge 20-80 %: 300 ps at 200 MHz, scaled with the stage (the locked line's slope tracks T/12)
     ed=$(python3 -c "print(300e-12*200/$f)")

@@ -14,7 +14,7 @@
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 CORNER=${SIGNOFF_CORNER:-${1:-tt}}
-HEADER=${SIGNOFF_HEADER:-/tmp/hdr/$CORNER.spice}
+HEADER=${SIGNOFF_HEADER:?run through signoff sim, which writes the corner header}
 DIR=${SIGNOFF_DIR:-/tmp/sampler_$CORNER}
 mkdir -p "$DIR"
 VDD=${SIGNOFF_VDD:-$(awk '/^.param vdd/{split($2,a,"="); print a[2]}' "$HEADER")}

@@ -11,7 +11,7 @@ if [ -n "$SIGNOFF_NETLIST" ]; then NL=".include $(realpath "$SIGNOFF_NETLIST")"
 else NL=".include $ROOT/build/cells/xor3.spice
 .include $ROOT/build/cells/obuf.spice"; fi
 for c in ${*:-${SIGNOFF_CORNER:-tt ss ff}}; do
-  HDR=$(realpath "${SIGNOFF_HEADER:-${HDRDIR:-/tmp/hdr}/$c.spice}")
+  HDR=$(realpath "${SIGNOFF_HEADER:?run through signoff sim, which writes the corner header}")
   for f in ${XOR_FREQS:-200 250}; do
     d=$RUN/xor3_${c}_$f; mkdir -p $d
     { echo "* xor3 bench $c $f MHz"; echo ".include $HDR"; echo "$NL"

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Plots for the datasheet, from the folders of a signoff run (generator of docs/plots/*.png).
+
+  python3 docs/plot.py tuning RUN_NAME BANDS_DIR [BANDS_DIR ...]   one folder a corner (bands_b*.dat)
+  python3 docs/plot.py lock RUN_NAME LOOP_DIR                      a loop run's folder (lock.dat)
+
+RUN_NAME is written in the title, so each picture names the run that made it. Writes docs/plots/.
+"""
+import os
+import sys
+
+import matplotlib
+matplotlib.use('Agg')
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+import measure as ms  # noqa: E402
+
+OUT = os.path.join(ROOT, 'docs', 'plots')
+
+
+def tuning(run, dirs):
+    fig, axes = plt.subplots(1, len(dirs), figsize=(4 * len(dirs), 3.4), sharey=True, squeeze=False)
+    for ax, d in zip(axes[0], dirs):
+        corner = os.path.basename(os.path.normpath(d))
+        for b in range(8):
+            rows = np.loadtxt(os.path.join(d, f'bands_b{b}.dat'), ndmin=2)
+            v, dps = rows[:, 1], rows[:, 2]
+            ax.plot(v, 1e6 / (4 * dps), marker='.', label=f'band {b}')
+        ax.axhspan(480, 750, color='0.9', zorder=0)
+        ax.set_title(corner)
+        ax.set_xlabel('vctrl (V)')
+        ax.grid(True, lw=0.3)
+    axes[0][0].set_ylabel('f_out = 1/(4 D) (MHz)')
+    axes[0][-1].legend(fontsize=6, ncol=2)
+    fig.suptitle(f'Output frequency against vctrl, 8 bands (bench bands, {run}); shaded: 480-750 MHz', fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, 'tuning.png'), dpi=90)
+
+
+def lock(run, d):
+    w = ms.read_wrdata(os.path.join(d, 'lock.dat'))
+    t = w['time'] * 1e6
+    fig, ax = plt.subplots(figsize=(6, 3))
+    ax.plot(t, w['v(vctrl)'], lw=0.8)
+    ax.axhline(0.35, color='0.5', lw=0.5, ls='--')
+    ax.axhline(1.35, color='0.5', lw=0.5, ls='--')
+    ax.set_xlabel('time (us)')
+    ax.set_ylabel('vctrl (V)')
+    ax.set_title(f'Lock transient, 200 MHz, hold released at 0.1 us (bench loop, {run})', fontsize=8)
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, 'lock_' + os.path.basename(os.path.normpath(d)) + '.png'), dpi=90)
+
+
+if __name__ == '__main__':
+    if len(sys.argv) < 4 or sys.argv[1] not in ('tuning', 'lock'):
+        sys.exit(__doc__)
+    os.makedirs(OUT, exist_ok=True)
+    if sys.argv[1] == 'tuning':
+        tuning(sys.argv[2], sys.argv[3:])
+    else:
+        lock(sys.argv[2], sys.argv[3])

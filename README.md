@@ -29,6 +29,7 @@ Two commands do all the set-up, from a clone, with the machine's tools on PATH:
 - `make` netlists the xschem leaves (cells/ into build/cells/) and runs the main job: the whole
   transistor loop at the typical corner, 200 MHz reference (`signoff sim signoff/tripler.toml loop
   --corner tt`), printing its figures: band chosen, lock, lock time, vctrl, line error, output duty.
+- `make spacing` runs the R6 spacing run at tt (no row takes it).
 - `make test` runs the Python tests of measure/ (pytest) and the sign-off, `signoff run
   signoff/tripler.toml`, then prints signoff/pending, the one list of what is unmet or not built yet.
 
@@ -46,8 +47,8 @@ everything that failed is on signoff/pending.
 |---|---|
 | cells/ | the leaf cells as xschem schematics (.sch, .sym), with the reason for each size beside the devices |
 | spice/ | the levels above, hand-written: line.spice (ibuf, 13 dcells, dummies), tripler.spice (the analog top) |
-| benches/ | plain ngspice decks and the command benches that signoff runs (bands, pump, loop) and design benches |
+| benches/ | the command benches that signoff runs for the rows (bands, pump, loop), the R6 spacing run (spacing), design benches of single blocks (kdl, pitrim, combiner, sampler; `signoff sim signoff/tripler.toml NAME --corner tt`), and the first, behavioural closure of the loop (loop_behav.cir, plain ngspice) |
 | measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, spur at f_out/3 |
 | tests/ | pytest tests of measure/ on synthetic three-phase edges (cases in tests/cases/) |
 | signoff/ | the sign-off configuration, the locked limits and signoff/pending |
-| docs/ | failures.md (design failures: cause, fix), review.md (review findings and what covers them) |
+| docs/ | failures.md (design failures: cause, fix), review.md (review findings and what covers them), plots/ (PNG, made by docs/plot.py from a named run) |

@@ -25,4 +25,12 @@ exists, the test does not yet), **not built** (the part is on signoff/pending).
 
 ## Second review (S1-S6)
 
-CASES_SECOND_REVIEW
+| case | what held for the plan | what here | status |
+|---|---|---|---|
+| S1 model_step passes with no loop response | Locked, a reference step reaches tap12 one period later, so the line delay moves by only beta x the step and decays; the rest of the output's response is the step passing through. A model with beta = 0 would differ by at most about 18 % of the step and pass a 20 % row, and the bandwidth row takes beta from that model. | Rule for the model (pending, key model_step_on_line_delay): compare the tap0-to-tap12 delay change of model and transistors, and divide the largest gap by the transistor loop's peak delay change, not by the step. | not built |
+| S2 the long-end trial rejects good bands | Tap 11 reads low only while 11/12 D lies between T and 1.5 T, so D(V_lo) above about 1.64 T fails the trial though the band can lock. | Rule for the logic (pending, key long_end_trial_rule): the trial passes when some corrected tap reads high and a later tap reads low. | not built |
+| S3 the tbuf delay shifts the band-search threshold | With the samplers clocked through tbuf and fed directly, a tbuf delay of 200 ps moved the search threshold from 0.874 T to 0.96 T at 250 MHz, leaving 4 % of room. | Every tap 1..11 reaches its samplers through a tbuf equal to tap0's (spice/tripler.spice), so clock and data delays cancel. The loop bench prints tbuf_skew_ps, the in-place clock-against-data tbuf skew at lock, bounded by a goal in signoff/tripler.toml (40 ps). | STATUS_S3 |
+| S4 chopped one-bit decisions keep the offset | With 20 mV of comparator offset the normal and swapped decisions contradict each other within +-14 ps of the right spacing, so a chopped pair gives no sign; up to 21 ps of spur error. | Rule for spdet and the trim logic (pending, key trim_chop_rule): a separate search in each chop state, the midpoint of the two codes; the spur bench gives the RTL search the raw comparator offset in both states. | not built |
+| S5 moving pi 0 undoes the pi 8 trim | After pi 4 ends at a limit and pi 0 moves, repeating only the pi 4 search leaves t8 - t0 off by the pi 0 move (-28.8 dBc in the case). | Rule for the trim logic (pending, key trim_pi0_rule): after any move of pi 0, repeat the pi 8 search and then the pi 4 search; a minimum pi range as well as a maximum step; time budgeted. | not built |
+| S6 nothing drives vctrl to V_lo or back | hold clamps only to V_hi, so the long-end trial had no way to V_lo, and acquisition could start from D > T. | cp has an input hlo that clamps vctrl to V_lo (0.347 V at tt, pump helper's design runs); the sequence (clamp to V_hi, wait, then release and enable) belongs to the logic (pending, key acquire_from_v_hi_rule). | fixed in cp; sequence not built |
+
