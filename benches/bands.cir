@@ -66,8 +66,7 @@ xtb12 t12 tbo12 tbb12 vdd 0 tbuf
 .control
 set num_threads=1
 foreach v @VPTS@
-  alterparam vc = $v
-  reset
+  alter Vc dc = $v
   tran 40p @TSTOP@
   meas tran ta when v(t0)=@VTH@ rise=2
   meas tran tb when v(t12)=@VTH@ rise=2

@@ -26,7 +26,7 @@ from benches.top import T, deck as top_deck, env, run  # noqa: E402
 
 V_LO, V_HI = 0.35, 1.35          # the control window (architecture: Bands and the control window)
 T_HOLD = 100e-9                  # vctrl clamped to V_hi, PFD off
-T_STOP = 1.0e-6                  # the lock run; the row allows at most 5 us simulated
+T_STOP = 0.6e-6                  # the lock run (tt locked 0.21 us after release); the row allows 5 us
 N_PASS = 8                       # the check passes this many clk_div edges in a row: locked
 SEARCH_STOP = 45e-9              # one band trial: 8 reference periods at V_hi
 TAPS = range(1, 12)
