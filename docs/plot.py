@@ -49,7 +49,7 @@ def lock(run, d):
     ax.axhline(1.35, color='0.5', lw=0.5, ls='--')
     ax.set_xlabel('time (us)')
     ax.set_ylabel('vctrl (V)')
-    ax.set_title(f'Lock transient, 200 MHz, hold released at 0.1 us (bench loop, {run})', fontsize=8)
+    ax.set_title(f'Lock at 200 MHz, hold released at 0.1 us\n(bench loop, {run})', fontsize=8)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, 'lock_' + os.path.basename(os.path.normpath(d)) + '.png'), dpi=90)

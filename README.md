@@ -20,7 +20,39 @@ purity rests on phase matching, since a spacing error is a spur at f_out/3.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/tripler.toml` on commit 88ab41e, 2026-12-20 (the run named "run A"
+below), schematic netlists (nothing is drawn yet). The loop rows run at reference duty 49 and 51 %; a cell
+gives the worse of the two. The ff loop runs of run A had not finished when this table was written; CI runs them again.
+
+| row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench | status |
+|---|---|---|---|---|---|---|
+| fout_low | <= 480 MHz | 378.7 | 396.7 | 391.4 | bands | met |
+| fout_high | >= 750 MHz | 1697.2 | 1431.9 | 2095.1 | bands | met |
+| band_overlap | >= 5 % | 63.3 | 47.2 | 75.4 | bands | met |
+| static_error | <= 80 ps | 11.6 | 6.9 | 13.1 | pump | met |
+| lock_typical | locked at tt | 1 (0.187 us after release) | | | loop | met |
+| lock | locked, every corner | 1 | 1 | not finished | loop | not finishedST |
+| duty | 44-56 % | 45.6 (49 %), 52.6 (51 %) | 47.1 (49 %), 54.1 (51 %) | not finished | loop | not finishedST |
+| bandwidth | 3-18 MHz | | | | model | pending: the model is not built |
+| start_time | <= 20 us | | | | model | pending: the model and logic are not built |
+| model_step | <= 20 % | | | | loop | pending: the model is not built |
+| spur | <= -30 dBc | | | | spur | pending: spdet, trim and the spur bench are not built |
+| jitter | <= 8 ps | | | | jitter | pending: not built |
+| power | <= 10 mW (tt) | | | | power | pending: not built |
+| logic_*, flow_* | | | | | logic, flow | pending: the logic is not built |
+
+Other figures of run A: pump mismatch at most 0.71 % (all corners); tbuf clock-against-data skew in the locked
+loop 23.2-23.4 ps (tt) and 27.8-29.3 ps (ss), bounded at 40 ps by a goal; band chosen by the search: 7 (tt,
+both duties), 6 and 7 (ss, 49 and 51 %); line delay against T at the end of the lock run 1.5-16.4 ps. The R6
+spacing run (`make spacing`, tt, 2026-12-20) gave e4 and e8 at the pis of -7.2 and -5.2 ps (band 3) and -6.8
+and -4.4 ps (band 7), against 10 ps aimed at.
+
+![Lock transient](docs/plots/lock_tt_ref_duty_49.png)
+![Tuning curves](docs/plots/tuning.png)
+
+Wall time of each bench in run A, every corner sharing the machine's 8 cores (about 12 runs at once): bands
+11 min (ss), 14 min (tt), 54 min (ff); pump 10-11 min; loop 22 min (ss), 30-31 min (tt), over 60 min, not finished (ff). Alone at
+tt the bands bench took 9.5 min and the loop's first whole-top run 31 min for 1 us of lock run (now 0.6 us).
 
 ## Use
 

@@ -91,3 +91,11 @@ where a committed bench now shows the fixed figure, it is named.
   faster: at tt band 7 reached only 559 ps at V_lo (bench bands), about 540 ps at ff, 4 % from the 521 ps that
   480 MHz needs, and the tt lock point sat near V_lo. Fix: the band's MOS-cap unit doubled (W 0.42 -> 0.84
   um): band 7 at V_lo 660, 630 and 638 ps at tt, ss and ff (scratch band decks), lock point mid-window.
+- **The first whole sign-off run timed out.** With every corner's runs sharing 8 cores (14 at once), each loop
+  run and the ff bands run passed signoff's 30-minute limit for a bench command, and no loop row got a value.
+  Fix: the lock run stops at 0.6 us (tt locked 0.19 us after release), the bands bench alters vctrl in place
+  instead of re-reading the circuit at each point, and the configuration sets patience = 3 (90 minutes a run).
+- **The R6 spacing run read the ramp's lag as spacing error.** vctrl was found on a 240 ns ramp, and the line,
+  whose bias nodes lag the ramp, sat 70 ps off D = T at that vctrl; e4 and e8 then carried (D - T)/3 and
+  2(D - T)/3. Fix: spacing errors are taken against the line's own delay D (e4 = t4 - t0 - D/3); D - T is the
+  static error's share and is printed apart.
