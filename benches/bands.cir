@@ -3,16 +3,16 @@
 * (spice/tripler.spice): one pi input, one PFD input and one tbuf.
 * D = (rising edge of tap12 - the same rising edge at tap0) / 12, second edge, 200 MHz reference; and the duty
 * of tap0 (its high time after that edge over T, at vdd/2): the duty of taps 0, 4 and 8, which the output triples.
-* bands.sh fills in @...@ and runs this once per band.
+* bands.sh fills in @...@ and runs it once: every band (alter of the band sources) at every vctrl point.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/line.spice
-.param vc=0.85 bb2=@B2@ bb1=@B1@ bb0=@B0@
+.param vc=0.85
 Vdd  vdd 0 {vdd}
 Vc   vctrl 0 {vc}
-Vb2  b2 0 {bb2*vdd}
-Vb1  b1 0 {bb1*vdd}
-Vb0  b0 0 {bb0*vdd}
+Vb2  b2 0 0
+Vb1  b1 0 0
+Vb0  b0 0 0
 Ven  en 0 {vdd}
 Vref ref 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 Vis  vdd is 0
@@ -22,59 +22,95 @@ Rnb3 nb3 nb2 1
 Rnb4 nb4 nb2 1
 xlc  vctrl ibf vbn vbp is vdd 0 lctl
 xln  ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vbn vbp b2 b1 b0 vdd 0 line
-* every tap's consumers, as at the top: a pi input (dpi replica), a PFD input (dpfd replica), a tbuf
+* every tap's consumers, as at the top: a pi input (dpi replica), a PFD input (dpfd replica), a tbuf whose
+* outputs carry what a data tbuf's carry there (two sampler inputs, about 4 fF, on out; 4 fF on outb)
 xdpi0 t0 vdd 0 dpi
 xdpfd0 t0 vdd 0 dpfd
 xtb0 t0 tbo0 tbb0 vdd 0 tbuf
+ctbo0 tbo0 0 4f
+ctbb0 tbb0 0 4f
 xdpi1 t1 vdd 0 dpi
 xdpfd1 t1 vdd 0 dpfd
 xtb1 t1 tbo1 tbb1 vdd 0 tbuf
+ctbo1 tbo1 0 4f
+ctbb1 tbb1 0 4f
 xdpi2 t2 vdd 0 dpi
 xdpfd2 t2 vdd 0 dpfd
 xtb2 t2 tbo2 tbb2 vdd 0 tbuf
+ctbo2 tbo2 0 4f
+ctbb2 tbb2 0 4f
 xdpi3 t3 vdd 0 dpi
 xdpfd3 t3 vdd 0 dpfd
 xtb3 t3 tbo3 tbb3 vdd 0 tbuf
+ctbo3 tbo3 0 4f
+ctbb3 tbb3 0 4f
 xdpi4 t4 vdd 0 dpi
 xdpfd4 t4 vdd 0 dpfd
 xtb4 t4 tbo4 tbb4 vdd 0 tbuf
+ctbo4 tbo4 0 4f
+ctbb4 tbb4 0 4f
 xdpi5 t5 vdd 0 dpi
 xdpfd5 t5 vdd 0 dpfd
 xtb5 t5 tbo5 tbb5 vdd 0 tbuf
+ctbo5 tbo5 0 4f
+ctbb5 tbb5 0 4f
 xdpi6 t6 vdd 0 dpi
 xdpfd6 t6 vdd 0 dpfd
 xtb6 t6 tbo6 tbb6 vdd 0 tbuf
+ctbo6 tbo6 0 4f
+ctbb6 tbb6 0 4f
 xdpi7 t7 vdd 0 dpi
 xdpfd7 t7 vdd 0 dpfd
 xtb7 t7 tbo7 tbb7 vdd 0 tbuf
+ctbo7 tbo7 0 4f
+ctbb7 tbb7 0 4f
 xdpi8 t8 vdd 0 dpi
 xdpfd8 t8 vdd 0 dpfd
 xtb8 t8 tbo8 tbb8 vdd 0 tbuf
+ctbo8 tbo8 0 4f
+ctbb8 tbb8 0 4f
 xdpi9 t9 vdd 0 dpi
 xdpfd9 t9 vdd 0 dpfd
 xtb9 t9 tbo9 tbb9 vdd 0 tbuf
+ctbo9 tbo9 0 4f
+ctbb9 tbb9 0 4f
 xdpi10 t10 vdd 0 dpi
 xdpfd10 t10 vdd 0 dpfd
 xtb10 t10 tbo10 tbb10 vdd 0 tbuf
+ctbo10 tbo10 0 4f
+ctbb10 tbb10 0 4f
 xdpi11 t11 vdd 0 dpi
 xdpfd11 t11 vdd 0 dpfd
 xtb11 t11 tbo11 tbb11 vdd 0 tbuf
+ctbo11 tbo11 0 4f
+ctbb11 tbb11 0 4f
 xdpi12 t12 vdd 0 dpi
 xdpfd12 t12 vdd 0 dpfd
 xtb12 t12 tbo12 tbb12 vdd 0 tbuf
-.options method=trap
+ctbo12 tbo12 0 4f
+ctbb12 tbb12 0 4f
+.options method=trap klu
 .control
 set num_threads=1
-foreach v @VPTS@
-  alter Vc dc = $v
-  tran 40p @TSTOP@
-  meas tran ta when v(t0)=@VTH@ rise=2
-  meas tran tb when v(t12)=@VTH@ rise=2
-  meas tran tf when v(t0)=@VTH@ fall=1 td=$&ta
-  let dps = (tb - ta) / 12 * 1e12
-  let isua = i(Vis)[0] * 1e6
-  let duty = (tf - ta) / 5e-9 * 100
-  echo "POINT $v $&dps $&isua $&duty"
+foreach b 0 1 2 3 4 5 6 7
+  let vb2 = floor($b / 4) * @VDD@
+  let vb1 = (floor($b / 2) - 2 * floor($b / 4)) * @VDD@
+  let vb0 = ($b - 2 * floor($b / 2)) * @VDD@
+  alter Vb2 dc = $&vb2
+  alter Vb1 dc = $&vb1
+  alter Vb0 dc = $&vb0
+  foreach v @VPTS@
+    alter Vc dc = $v
+    tran 40p @TSTOP@ 0 100p
+    meas tran ta when v(t0)=@VTH@ rise=2
+    meas tran tb when v(t12)=@VTH@ rise=2
+    meas tran tf when v(t0)=@VTH@ fall=1 td=$&ta
+    let dps = (tb - ta) / 12 * 1e12
+    let isua = i(Vis)[0] * 1e6
+    let duty = (tf - ta) / 5e-9 * 100
+    echo "POINT $b $v $&dps $&isua $&duty"
+    destroy all
+  end
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # bands: stage delay of the line for all 8 bands with vctrl forced at points inside V_lo..V_hi only.
 # Command bench: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD; runs from the repo root.
-# One ngspice process per band, one after another, one thread each.
+# One ngspice session, one thread: the band sources and vctrl are altered in place (the kit's models load once).
 # Prints: fout_low_mhz, fout_high_mhz, overlap_min_pct, vctrl_333ps_band0, vctrl_521ps_band7 and per band
 # band<b>_dhi_ps (D at vctrl = V_hi, the band's shortest), band<b>_dlo_ps (D at V_lo, its longest),
 # band<b>_range (D(V_lo)/D(V_hi)), band<b>_range_over_step (range / (D_{b+1}(V_hi)/D_b(V_hi)), b = 0..6),
@@ -17,22 +17,23 @@ TSTOP=24n                                               # second edge of tap12 u
 VTH=$(python3 -c "print($VDD/2)")
 mkdir -p "$SIGNOFF_DIR"
 SIGNOFF_DIR=$(realpath "$SIGNOFF_DIR"); HDR=$(realpath "$SIGNOFF_HEADER"); NET=$(realpath "$SIGNOFF_NETLIST")   # decks run inside SIGNOFF_DIR
-for b in 0 1 2 3 4 5 6 7; do
-  deck="$SIGNOFF_DIR/bands_b$b.cir"
-  sed -e "s|@HEADER@|$HDR|" -e "s|@NETLIST@|$NET|" -e "s|@ROOT@|$ROOT|" \
-      -e "s|@B2@|$(( (b >> 2) & 1 ))|" -e "s|@B1@|$(( (b >> 1) & 1 ))|" -e "s|@B0@|$(( b & 1 ))|" \
-      -e "s|@VPTS@|$VPTS|" -e "s|@TSTOP@|$TSTOP|" -e "s|@VTH@|$VTH|g" benches/bands.cir > "$deck"
-  if ! (cd "$SIGNOFF_DIR" && ngspice -b "$deck") > "$SIGNOFF_DIR/bands_b$b.log" 2>&1; then
-    echo "bands: ngspice failed for band $b (see $SIGNOFF_DIR/bands_b$b.log)" >&2; exit 1
-  fi
-  grep '^POINT' "$SIGNOFF_DIR/bands_b$b.log" | sed "s/^POINT/$b/" > "$SIGNOFF_DIR/bands_b$b.dat" || true
-done
+deck="$SIGNOFF_DIR/bands.cir"
+sed -e "s|@HEADER@|$HDR|" -e "s|@NETLIST@|$NET|" -e "s|@ROOT@|$ROOT|" -e "s|@VDD@|$VDD|g" \
+    -e "s|@VPTS@|$VPTS|" -e "s|@TSTOP@|$TSTOP|" -e "s|@VTH@|$VTH|g" benches/bands.cir > "$deck"
+if ! (cd "$SIGNOFF_DIR" && ngspice -b "$deck") > "$SIGNOFF_DIR/bands.log" 2>&1; then
+  echo "bands: ngspice failed (see $SIGNOFF_DIR/bands.log)" >&2; exit 1
+fi
+if grep -qiE '^(error|.*error:)' "$SIGNOFF_DIR/bands.log"; then
+  echo "bands: ngspice reported an error (see $SIGNOFF_DIR/bands.log)" >&2; exit 1
+fi
+grep '^POINT' "$SIGNOFF_DIR/bands.log" | sed 's/^POINT //' > "$SIGNOFF_DIR/bands.dat" || true
 python3 - "$SIGNOFF_DIR" "$V_LO" "$V_HI" "$VPTS" <<'PY'
 import sys
 d, vlo, vhi, vpts = sys.argv[1], float(sys.argv[2]), float(sys.argv[3]), [float(v) for v in sys.argv[4].split()]
 D, I, DU = {}, {}, {}
+allrows = [l.split() for l in open(f"{d}/bands.dat")]
 for b in range(8):
-    rows = [l.split() for l in open(f"{d}/bands_b{b}.dat")]
+    rows = [r for r in allrows if r[0] == str(b)]       # b v D_ps Is_uA duty_pct
     if len(rows) != len(vpts):
         sys.exit(f"bands: band {b}: {len(rows)} of {len(vpts)} points measured")
     try:

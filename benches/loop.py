@@ -5,9 +5,11 @@ Run by signoff as a command (env SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, S
 One ngspice session (the kit's subcircuits expand once, which costs minutes for the whole top):
 1. Band search, standing in for the logic until it is built: vctrl held at V_hi, MSB first, keep the slowest
    band whose corrected taps 1..7 all read low on tap0 rising (architecture: Start-up, step 2), read from the
-   transistor samplers a quarter period before the last tap0 rising edge. Three short transients; the band
-   sources keep the band found so far (ngspice alter).
-2. Lock run: hold for 100 ns, then hold released and the PFD enabled (on a tap0 rising edge, inside the PFD).
+   transistor samplers a quarter period before the last tap0 rising edge (the third edge: the line, fed
+   forward with vctrl held, has settled by the second). Three 20 ns transients; the band sources keep the
+   band found so far (ngspice alter).
+2. Lock run: hold for 25 ns (the operating point already has vctrl at V_hi), then hold released and the PFD
+   enabled (on a tap0 rising edge, inside the PFD); the run ends at 0.35 us.
 3. Figures from the waveforms: the tap check (corrected taps on tap0 rising: 1..5 low, 7..11 high; on tap0
    falling: the inverse) and vctrl inside V_lo..V_hi, judged at each rising edge of clk_div, the logic's
    clock; locked = 1 once it passes 8 times in a row. duty_pct: the worst of the three output cycles of a
@@ -25,10 +27,10 @@ import measure as ms  # noqa: E402
 from benches.top import T, deck as top_deck, env, run  # noqa: E402
 
 V_LO, V_HI = 0.35, 1.35          # the control window (architecture: Bands and the control window)
-T_HOLD = 100e-9                  # vctrl clamped to V_hi, PFD off
-T_STOP = 0.6e-6                  # the lock run (tt locked 0.21 us after release); the row allows 5 us
+T_HOLD = 25e-9                   # vctrl clamped to V_hi, PFD off (the operating point starts it at V_hi)
+T_STOP = 0.35e-6                 # the lock run (tt locked 0.18 us after release); the row allows 5 us
 N_PASS = 8                       # the check passes this many clk_div edges in a row: locked
-SEARCH_STOP = 45e-9              # one band trial: 8 reference periods at V_hi
+SEARCH_STOP = 20e-9              # one band trial: read from the third tap0 edge (the line is settled by the second)
 TAPS = range(1, 12)
 
 

@@ -26,4 +26,7 @@ xd14 n_dum n_dum2 vbn vbp b2 b1 b0 vdd vss dcell
 xdum_pi n_dum vdd vss dpi
 xdum_pfd n_dum vdd vss dpfd
 xdum_tb n_dum n_dumt n_dumtb vdd vss tbuf
+* and its outputs carry a data tbuf's loads (two sampler inputs, about 4 fF each side), as at the top
+cdumt n_dumt vss 4f
+cdumtb n_dumtb vss 4f
 .ends line

@@ -88,6 +88,11 @@ cdtb8 dtb8 vss 4f
 cdtb9 dtb9 vss 4f
 cdtb10 dtb10 vss 4f
 cdtb11 dtb11 vss 4f
+* the dummy tbuf on tap12 drives what a data tbuf drives: two sampler inputs on out, 4 fF on outb. An open
+* output is a net with no wire, which no layout has (in the line deck at ff, open tbuf outputs also took 2.6
+* times the Newton iterations a time point)
+cdt12 dt12 vss 4f
+cdtb12 dtb12 vss 4f
 
 * samplers: even taps give q, odd taps qb (the corrected sample)
 xsr1 dt1 clkr sr1q s_r1 vdd vss sflop
