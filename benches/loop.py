@@ -27,6 +27,7 @@ import measure as ms  # noqa: E402
 from benches.top import T, deck as top_deck, env, run  # noqa: E402
 
 V_LO, V_HI = 0.35, 1.35          # the control window (architecture: Bands and the control window)
+V_CLAMP = 0.75                   # cp's hold clamps vctrl to 0.75 vdd (its divider)
 T_HOLD = 25e-9                   # vctrl clamped to V_hi, PFD off (the operating point starts it at V_hi)
 T_STOP = 0.35e-6                 # the lock run (tt locked 0.18 us after release); the row allows 5 us
 N_PASS = 8                       # the check passes this many clk_div edges in a row: locked
@@ -44,8 +45,9 @@ def search_lines(vdd):
                 f"meas tran tl when v(xtop.tap0)={vth} rise=LAST",
                 f"let ts = tl - {T / 4:.4e}"]
         out += [f"meas tran s{k} find v(s_r{k}) at=$&ts" for k in TAPS]
+        out += ["meas tran vcs find v(vctrl) at=$&ts"]
         out += ["let nhigh = " + " + ".join(f"(s{k} gt {vth})" for k in range(1, 8))]
-        out += [f"echo \"search trial {bit}: " + " ".join(f"$&s{k}" for k in TAPS) + "\""]
+        out += [f"echo \"search trial {bit}: " + " ".join(f"$&s{k}" for k in TAPS) + " vctrl $&vcs\""]
         out += ["if nhigh lt 0.5", f"  let band = band + {bit}", "else", f"  alter {src} dc = 0", "end"]
     out += ['echo "search band = $&band"']
     return "\n".join(out)
@@ -57,7 +59,10 @@ def deck(duty_frac, vdd, vectors, out):
 ven en 0 PWL(0 0 {t1:.4e} 0 {t1 + 100e-12:.4e} {vdd})
 vb2 b2 0 0
 vb1 b1 0 0
-vb0 b0 0 0"""
+vb0 b0 0 0
+* the operating point with hold on: vctrl at the clamp's V_hi = 0.75 vdd. A hint for the solver only: without
+* it the KLU solver's operating point at ss had vctrl at 2.36 V, above vdd, and every trial searched there
+.nodeset v(vctrl)={V_CLAMP * vdd:.4f}"""
     control = f"""{search_lines(vdd)}
 tran 2p {T_STOP:.4e} 0 {T / 100:.4e}
 wrdata {out} {' '.join(vectors)}"""
@@ -108,10 +113,14 @@ def analyse(log, out, vdd, duty_pct):
     for line in log.splitlines():
         if line.startswith('search trial'):
             head, vals = line.split(':', 1)
+            vals, vcs = vals.split('vctrl')
+            vcs = float(vcs)
+            if abs(vcs - V_CLAMP * vdd) > 0.05:
+                sys.exit(f"loop: {head}: vctrl {vcs:.3f} V while held, not the clamp's {V_CLAMP * vdd:.3f} V")
             bits = [int(float(x) > vdd / 2) for x in vals.split()]
             ok = not any(bits[:7])
             print(f"# band {head.split()[-1]} tried: corrected taps 1..11 on tap0 rising "
-                  f"{''.join(map(str, bits))} -> {'kept' if ok else 'too slow'}")
+                  f"{''.join(map(str, bits))} at vctrl {vcs:.3f} V -> {'kept' if ok else 'too slow'}")
         elif line.startswith('search band ='):
             band = int(float(line.split('=')[1]))
     if band is None:

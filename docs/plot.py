@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plots for the datasheet, from the folders of a signoff run (generator of docs/plots/*.png).
 
-  python3 docs/plot.py tuning RUN_NAME BANDS_DIR [BANDS_DIR ...]   one folder a corner (bands_b*.dat)
+  python3 docs/plot.py tuning RUN_NAME BANDS_DIR [BANDS_DIR ...]   one folder a corner (bands.dat)
   python3 docs/plot.py lock RUN_NAME LOOP_DIR                      a loop run's folder (lock.dat)
 
 RUN_NAME is written in the title, so each picture names the run that made it. Writes docs/plots/.
@@ -25,8 +25,9 @@ def tuning(run, dirs):
     fig, axes = plt.subplots(1, len(dirs), figsize=(4 * len(dirs), 3.4), sharey=True, squeeze=False)
     for ax, d in zip(axes[0], dirs):
         corner = os.path.basename(os.path.normpath(d))
+        allrows = np.loadtxt(os.path.join(d, 'bands.dat'), ndmin=2)   # b v D_ps Is_uA duty_pct
         for b in range(8):
-            rows = np.loadtxt(os.path.join(d, f'bands_b{b}.dat'), ndmin=2)
+            rows = allrows[allrows[:, 0] == b]
             v, dps = rows[:, 1], rows[:, 2]
             ax.plot(v, 1e6 / (4 * dps), marker='.', label=f'band {b}')
         ax.axhspan(480, 750, color='0.9', zorder=0)
@@ -49,7 +50,7 @@ def lock(run, d):
     ax.axhline(1.35, color='0.5', lw=0.5, ls='--')
     ax.set_xlabel('time (us)')
     ax.set_ylabel('vctrl (V)')
-    ax.set_title(f'Lock at 200 MHz, hold released at 0.1 us\n(bench loop, {run})', fontsize=8)
+    ax.set_title(f'Lock at 200 MHz, hold released at 25 ns\n(bench loop, {run})', fontsize=8)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, 'lock_' + os.path.basename(os.path.normpath(d)) + '.png'), dpi=90)

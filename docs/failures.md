@@ -99,3 +99,19 @@ where a committed bench now shows the fixed figure, it is named.
   whose bias nodes lag the ramp, sat 70 ps off D = T at that vctrl; e4 and e8 then carried (D - T)/3 and
   2(D - T)/3. Fix: spacing errors are taken against the line's own delay D (e4 = t4 - t0 - D/3); D - T is the
   static error's share and is printed apart.
+- **CI failed: the ff loop runs passed the 90-minute limit.** The first CI run of the whole sign-off (commit
+  90e2ed2) ended SIGNOFF FAIL after 99 minutes with no lock or duty figure: the ff loop runs had not finished.
+  Causes: at ff (-40 C) the whole top took 12 Newton iterations a time point against 5.5 at tt and 1.6 times
+  the time points, so each simulated nanosecond cost about 3.5 times as much (a 200 ns scratch run: 1,053 s
+  against 302 s); the same top at ff and 27 C took 5.5, so the cold corner itself sets it. Two tbufs had open
+  outputs (the dummies on tap12 and after d13), which in the line deck at ff took 2.6 times the iterations;
+  and each run simulated 0.74 us (three 45 ns band trials, then a 0.6 us lock run with 100 ns of hold). Fixes:
+  every tbuf output carries its consumers' load; a band trial reads the third tap0 edge (20 ns; the line,
+  fed forward with vctrl held, settles by the second); hold lasts 25 ns, since the operating point already
+  has vctrl at V_hi; the lock run ends at 0.35 us (tt locks 0.18 us after release); the whole-top and bands
+  decks use ngspice's KLU solver (the same time points and iterations, a fifth less time); the bands bench
+  runs all bands in one ngspice session at 50 steps a reference cycle.
+- **Device bypass changed the samplers' decisions.** ngspice's `bypass=1` halved the time of a whole-top
+  run at ff, but at tt the band search then read every tap high in one trial and chose band 5 where the
+  run without it chose band 7: skipping the evaluation of devices whose voltages barely move is wrong for
+  the samplers' regenerative latches. Not used.
