@@ -7,8 +7,8 @@ E {}
 T {pfd: phase-frequency detector, tap0 (reference) against tap12; UP = tap0 first (line too slow)} -400 -300 0 0 0.4 0.4 {}
 T {Two precharged resettable flops (data = 1) with an AND-type reset through a delay; no dead zone: both outputs pulse for the reset width at zero skew.} -400 -250 0 0 0.25 0.25 {}
 T {Input load: tap0 and tap12 each see one inverter Wn=0.5 Wp=1 L=0.15 and nothing else, the same in every PFD instance (dummies with en=0 too).} -400 -220 0 0 0.25 0.25 {}
-T {en: async clear; enu = en taken on tap0 rising (releases the UP flop, the releasing edge is not counted),} -400 -190 0 0 0.25 0.25 {}
-T {end = enu taken on tap0 falling (releases the DN flop), so the first compared pair is tap12(n) against tap0(n+1) for D = 0.5T..1.5T.} -400 -160 0 0 0.25 0.25 {}
+T {en: async clear; enu = en taken on tap0 rising releases both flops (the releasing edge is not counted), so the first compared pair is} -400 -190 0 0 0.25 0.25 {}
+T {tap12(n) against tap0(n+1) for any 12 D < T: a DN pulse at start-up, where the band search leaves 12 D < 6T/7 at V_hi.} -400 -160 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -600 -300 0 0 {name=p1 lab=tap0}
 C {devices/ipin.sym} -600 -260 0 0 {name=p2 lab=tap12}
 C {devices/ipin.sym} -600 -220 0 0 {name=p3 lab=en}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 1060 140 0 0 {name=l_MPCE_S lab=vdd}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l_MPCE_G lab=t0b}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l_MPCE_D lab=cke}
 C {devices/lab_pin.sym} 1060 170 0 0 {name=l_MPCE_B lab=vdd}
-T {clock buffer of the enable flops; mirrored by CX on t12b so t0b and t12b carry equal loads} 1100 110 0 0 0.18 0.18 {}
+T {clock buffer of the enable flop; mirrored by CX on t12b so t0b and t12b carry equal loads} 1100 110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 170 0 0 {name=MNCE W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 140 0 0 {name=l_MNCE_D lab=cke}
 C {devices/lab_pin.sym} 1440 170 0 1 {name=l_MNCE_G lab=t0b}
@@ -84,28 +84,6 @@ C {devices/lab_pin.sym} 2320 140 0 0 {name=l_MNCX_D lab=ckx}
 C {devices/lab_pin.sym} 2280 170 0 1 {name=l_MNCX_G lab=t12b}
 C {devices/lab_pin.sym} 2320 200 0 0 {name=l_MNCX_S lab=vss}
 C {devices/lab_pin.sym} 2320 170 0 0 {name=l_MNCX_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 370 0 0 {name=MPCF W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 340 0 0 {name=l_MPCF_S lab=vdd}
-C {devices/lab_pin.sym} 180 370 0 1 {name=l_MPCF_G lab=cke}
-C {devices/lab_pin.sym} 220 400 0 0 {name=l_MPCF_D lab=ckf}
-C {devices/lab_pin.sym} 220 370 0 0 {name=l_MPCF_B lab=vdd}
-T {tap0 falling for the DN enable flop} 260 310 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 370 0 0 {name=MNCF W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 340 0 0 {name=l_MNCF_D lab=ckf}
-C {devices/lab_pin.sym} 600 370 0 1 {name=l_MNCF_G lab=cke}
-C {devices/lab_pin.sym} 640 400 0 0 {name=l_MNCF_S lab=vss}
-C {devices/lab_pin.sym} 640 370 0 0 {name=l_MNCF_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 370 0 0 {name=MPCY W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 340 0 0 {name=l_MPCY_S lab=vdd}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l_MPCY_G lab=ckx}
-C {devices/lab_pin.sym} 1060 400 0 0 {name=l_MPCY_D lab=cky}
-C {devices/lab_pin.sym} 1060 370 0 0 {name=l_MPCY_B lab=vdd}
-T {dummy: balances CF} 1100 310 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 370 0 0 {name=MNCY W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 340 0 0 {name=l_MNCY_D lab=cky}
-C {devices/lab_pin.sym} 1440 370 0 1 {name=l_MNCY_G lab=ckx}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l_MNCY_S lab=vss}
-C {devices/lab_pin.sym} 1480 370 0 0 {name=l_MNCY_B lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 370 0 0 {name=MP1u W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 340 0 0 {name=l_MP1u_S lab=vdd}
 C {devices/lab_pin.sym} 1860 370 0 1 {name=l_MP1u_G lab=rstu}
@@ -243,80 +221,17 @@ C {devices/lab_pin.sym} 2320 1140 0 0 {name=l_MNKe1_D lab=ye1}
 C {devices/lab_pin.sym} 2280 1170 0 1 {name=l_MNKe1_G lab=enu}
 C {devices/lab_pin.sym} 2320 1200 0 0 {name=l_MNKe1_S lab=vss}
 C {devices/lab_pin.sym} 2320 1170 0 0 {name=l_MNKe1_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1370 0 0 {name=MP1e2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1340 0 0 {name=l_MP1e2_S lab=vdd}
-C {devices/lab_pin.sym} 180 1370 0 1 {name=l_MP1e2_G lab=ren2}
-C {devices/lab_pin.sym} 220 1400 0 0 {name=l_MP1e2_D lab=me2}
-C {devices/lab_pin.sym} 220 1370 0 0 {name=l_MP1e2_B lab=vdd}
-T {flop e2: precharge stack 1/1 (series), reset pull-down 0.5} 260 1310 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1370 0 0 {name=MP2e2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1340 0 0 {name=l_MP2e2_S lab=me2}
-C {devices/lab_pin.sym} 600 1370 0 1 {name=l_MP2e2_G lab=ckf}
-C {devices/lab_pin.sym} 640 1400 0 0 {name=l_MP2e2_D lab=xe2}
-C {devices/lab_pin.sym} 640 1370 0 0 {name=l_MP2e2_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1370 0 0 {name=MN1e2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1340 0 0 {name=l_MN1e2_D lab=xe2}
-C {devices/lab_pin.sym} 1020 1370 0 1 {name=l_MN1e2_G lab=ren2}
-C {devices/lab_pin.sym} 1060 1400 0 0 {name=l_MN1e2_S lab=vss}
-C {devices/lab_pin.sym} 1060 1370 0 0 {name=l_MN1e2_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1370 0 0 {name=MP3e2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 1340 0 0 {name=l_MP3e2_S lab=vdd}
-C {devices/lab_pin.sym} 1440 1370 0 1 {name=l_MP3e2_G lab=xe2}
-C {devices/lab_pin.sym} 1480 1400 0 0 {name=l_MP3e2_D lab=ye2}
-C {devices/lab_pin.sym} 1480 1370 0 0 {name=l_MP3e2_B lab=vdd}
-T {evaluate stack 1/1 and reset pull-up 2: fast reset of y} 1520 1310 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1370 0 0 {name=MN2e2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 1340 0 0 {name=l_MN2e2_D lab=ye2}
-C {devices/lab_pin.sym} 1860 1370 0 1 {name=l_MN2e2_G lab=ckf}
-C {devices/lab_pin.sym} 1900 1400 0 0 {name=l_MN2e2_S lab=ke2}
-C {devices/lab_pin.sym} 1900 1370 0 0 {name=l_MN2e2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1370 0 0 {name=MN3e2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 1340 0 0 {name=l_MN3e2_D lab=ke2}
-C {devices/lab_pin.sym} 2280 1370 0 1 {name=l_MN3e2_G lab=xe2}
-C {devices/lab_pin.sym} 2320 1400 0 0 {name=l_MN3e2_S lab=vss}
-C {devices/lab_pin.sym} 2320 1370 0 0 {name=l_MN3e2_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1570 0 0 {name=MPQe2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1540 0 0 {name=l_MPQe2_S lab=vdd}
-C {devices/lab_pin.sym} 180 1570 0 1 {name=l_MPQe2_G lab=ye2}
-C {devices/lab_pin.sym} 220 1600 0 0 {name=l_MPQe2_D lab=end}
-C {devices/lab_pin.sym} 220 1570 0 0 {name=l_MPQe2_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1570 0 0 {name=MNQe2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1540 0 0 {name=l_MNQe2_D lab=end}
-C {devices/lab_pin.sym} 600 1570 0 1 {name=l_MNQe2_G lab=ye2}
-C {devices/lab_pin.sym} 640 1600 0 0 {name=l_MNQe2_S lab=vss}
-C {devices/lab_pin.sym} 640 1570 0 0 {name=l_MNQe2_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1570 0 0 {name=MPKe2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1540 0 0 {name=l_MPKe2_S lab=vdd}
-C {devices/lab_pin.sym} 1020 1570 0 1 {name=l_MPKe2_G lab=end}
-C {devices/lab_pin.sym} 1060 1600 0 0 {name=l_MPKe2_D lab=ye2}
-C {devices/lab_pin.sym} 1060 1570 0 0 {name=l_MPKe2_B lab=vdd}
-T {weak keeper (L=1): enable state held without a clock} 1100 1510 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1570 0 0 {name=MNKe2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 1540 0 0 {name=l_MNKe2_D lab=ye2}
-C {devices/lab_pin.sym} 1440 1570 0 1 {name=l_MNKe2_G lab=end}
-C {devices/lab_pin.sym} 1480 1600 0 0 {name=l_MNKe2_S lab=vss}
-C {devices/lab_pin.sym} 1480 1570 0 0 {name=l_MNKe2_B lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 1570 0 0 {name=MPEN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1540 0 0 {name=l_MPEN_S lab=vdd}
 C {devices/lab_pin.sym} 1860 1570 0 1 {name=l_MPEN_G lab=en}
 C {devices/lab_pin.sym} 1900 1600 0 0 {name=l_MPEN_D lab=ren1}
 C {devices/lab_pin.sym} 1900 1570 0 0 {name=l_MPEN_B lab=vdd}
-T {en = 0 clears both enable flops at once} 1940 1510 0 0 0.18 0.18 {}
+T {en = 0 clears the enable flop} 1940 1510 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1570 0 0 {name=MNEN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1540 0 0 {name=l_MNEN_D lab=ren1}
 C {devices/lab_pin.sym} 2280 1570 0 1 {name=l_MNEN_G lab=en}
 C {devices/lab_pin.sym} 2320 1600 0 0 {name=l_MNEN_S lab=vss}
 C {devices/lab_pin.sym} 2320 1570 0 0 {name=l_MNEN_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1770 0 0 {name=MPEU W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1740 0 0 {name=l_MPEU_S lab=vdd}
-C {devices/lab_pin.sym} 180 1770 0 1 {name=l_MPEU_G lab=enu}
-C {devices/lab_pin.sym} 220 1800 0 0 {name=l_MPEU_D lab=ren2}
-C {devices/lab_pin.sym} 220 1770 0 0 {name=l_MPEU_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1770 0 0 {name=MNEU W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1740 0 0 {name=l_MNEU_D lab=ren2}
-C {devices/lab_pin.sym} 600 1770 0 1 {name=l_MNEU_G lab=enu}
-C {devices/lab_pin.sym} 640 1800 0 0 {name=l_MNEU_S lab=vss}
-C {devices/lab_pin.sym} 640 1770 0 0 {name=l_MNEU_B lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1770 0 0 {name=MPAUD W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1740 0 0 {name=l_MPAUD_S lab=vdd}
 C {devices/lab_pin.sym} 1020 1770 0 1 {name=l_MPAUD_G lab=qu}
@@ -364,10 +279,10 @@ C {devices/lab_pin.sym} 1900 1940 0 0 {name=l_MPARD_S lab=vdd}
 C {devices/lab_pin.sym} 1860 1970 0 1 {name=l_MPARD_G lab=nud}
 C {devices/lab_pin.sym} 1900 2000 0 0 {name=l_MPARD_D lab=rstd}
 C {devices/lab_pin.sym} 1900 1970 0 0 {name=l_MPARD_B lab=vdd}
-T {reset of the DN flop: delayed AND or end low} 1940 1910 0 0 0.18 0.18 {}
+T {reset of the DN flop: delayed AND or enu low} 1940 1910 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1970 0 0 {name=MPBRD W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1940 0 0 {name=l_MPBRD_S lab=vdd}
-C {devices/lab_pin.sym} 2280 1970 0 1 {name=l_MPBRD_G lab=end}
+C {devices/lab_pin.sym} 2280 1970 0 1 {name=l_MPBRD_G lab=enu}
 C {devices/lab_pin.sym} 2320 2000 0 0 {name=l_MPBRD_D lab=rstd}
 C {devices/lab_pin.sym} 2320 1970 0 0 {name=l_MPBRD_B lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2170 0 0 {name=MNARD W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -377,7 +292,7 @@ C {devices/lab_pin.sym} 220 2200 0 0 {name=l_MNARD_S lab=n_RD}
 C {devices/lab_pin.sym} 220 2170 0 0 {name=l_MNARD_B lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 2170 0 0 {name=MNBRD W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 2140 0 0 {name=l_MNBRD_D lab=n_RD}
-C {devices/lab_pin.sym} 600 2170 0 1 {name=l_MNBRD_G lab=end}
+C {devices/lab_pin.sym} 600 2170 0 1 {name=l_MNBRD_G lab=enu}
 C {devices/lab_pin.sym} 640 2200 0 0 {name=l_MNBRD_S lab=vss}
 C {devices/lab_pin.sym} 640 2170 0 0 {name=l_MNBRD_B lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 2170 0 0 {name=MPO1u W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
