@@ -43,6 +43,7 @@ signoff: netlist
 	signoff run signoff/tripler.toml
 
 test: netlist pytest signoff
+	$(PYTHON) benches/skew_goal.py
 	@echo "--- signoff/pending: the figures not met yet and the parts not built yet"
 	@cat signoff/pending
 

@@ -20,19 +20,21 @@ purity rests on phase matching, since a spacing error is a spur at f_out/3.
 
 ## Results
 
-Figures from `signoff run signoff/tripler.toml` on commit 88ab41e, 2026-12-20 (the run named "run A"
-below), schematic netlists (nothing is drawn yet). The loop rows run at reference duty 49 and 51 %; a cell
-gives the worse of the two. The ff loop runs of run A had not finished when this table was written; CI runs them again.
+Figures from "run D": `bash .ci/run` (which runs `signoff run signoff/tripler.toml`) in a clean clone of
+commit 2e8781d with an empty HOME, 2026-12-20, schematic netlists (nothing is drawn yet). The loop rows run
+at reference duty 49 and 51 %; a cell gives the worse of the two. Run D's verdict was SIGNOFF FAIL on one
+item, the goal on the tbuf skew, which signoff cannot measure (its goals read only the rows' figures); the
+'tool:' row for it on signoff/pending and the check that stands in for it in `make test` came after run D.
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench | status |
 |---|---|---|---|---|---|---|
-| fout_low | <= 480 MHz | 378.7 | 396.7 | 391.4 | bands | met |
-| fout_high | >= 750 MHz | 1697.2 | 1431.9 | 2095.1 | bands | met |
-| band_overlap | >= 5 % | 63.3 | 47.2 | 75.4 | bands | met |
-| static_error | <= 80 ps | 11.6 | 6.9 | 13.1 | pump | met |
-| lock_typical | locked at tt | 1 (0.187 us after release) | | | loop | met |
-| lock | locked, every corner | 1 | 1 | not finished | loop | not finishedST |
-| duty | 44-56 % | 45.6 (49 %), 52.6 (51 %) | 47.1 (49 %), 54.1 (51 %) | not finished | loop | not finishedST |
+| fout_low | <= 480 MHz | 378.5 | 396.4 | 390.5 | bands | met |
+| fout_high | >= 750 MHz | 1693.3 | 1428.3 | 2090.8 | bands | met |
+| band_overlap | >= 5 % | 63.1 | 47.2 | 75.3 | bands | met |
+| static_error | <= 80 ps | 11.1 | 6.1 | 12.7 | pump | met |
+| lock_typical | locked at tt | 1 (0.182 us after release) | | | loop | met |
+| lock | locked, every corner | 1 | 1 | 1 | loop | met |
+| duty | 44-56 % | 45.2 (49 %), 52.4 (51 %) | 47.1 (49 %), 54.0 (51 %) | 44.4 (49 %), 51.1 (51 %) | loop | met |
 | bandwidth | 3-18 MHz | | | | model | pending: the model is not built |
 | start_time | <= 20 us | | | | model | pending: the model and logic are not built |
 | model_step | <= 20 % | | | | loop | pending: the model is not built |
@@ -41,18 +43,24 @@ gives the worse of the two. The ff loop runs of run A had not finished when this
 | power | <= 10 mW (tt) | | | | power | pending: not built |
 | logic_*, flow_* | | | | | logic, flow | pending: the logic is not built |
 
-Other figures of run A: pump mismatch at most 0.71 % (all corners); tbuf clock-against-data skew in the locked
-loop 23.2-23.4 ps (tt) and 27.8-29.3 ps (ss), bounded at 40 ps by a goal; band chosen by the search: 7 (tt,
-both duties), 6 and 7 (ss, 49 and 51 %); line delay against T at the end of the lock run 1.5-16.4 ps. The R6
-spacing run (`make spacing`, tt, 2026-12-20) gave e4 and e8 at the pis of -7.2 and -5.2 ps (band 3) and -6.8
-and -4.4 ps (band 7), against 10 ps aimed at.
+Other figures of run D: pump mismatch at most 0.71 % (all corners); band chosen by the search: 7 (tt, both
+duties), 6 and 7 (ss, 49 and 51 %), 7 (ff, both); lock 0.182 us after release at tt and ss (the check
+passes 8 times in a row, 20 ns apart, so 0.14 us of it is the check itself), 0.202 us at ff; tbuf
+clock-against-data skew in the locked loop 20.5-22.8 ps (tt), 27.9-28.3 ps (ss), 21.6-22.1 ps (ff), bounded at 40 ps by a goal
+(signoff's goals read only the rows' figures, so it stays open there; `make test` checks it after the run); the
+line's delay against T at the end of the run, the loop's own static error, 1.0-29.3 ps (tt), 1.0-16.9 ps
+(ss), 5.6-9.8 ps (ff); the taps' own duty within 0.57 (tt), 1.34 (ss) and 0.87 % (ff) of 50 %. The duty row's
+thinnest margin is ff at 49 %: 44.4 % against 44 %. The R6 spacing run (`make spacing`, tt, 2026-12-20, the
+bench as committed in 1249a33) gave e4 and e8 at the pis of -7.2 and -5.2 ps (band 3) and -6.8 and -4.4 ps
+(band 7), against 10 ps aimed at.
 
 ![Lock transient](docs/plots/lock_tt_ref_duty_49.png)
 ![Tuning curves](docs/plots/tuning.png)
 
-Wall time of each bench in run A, every corner sharing the machine's 8 cores (about 12 runs at once): bands
-11 min (ss), 14 min (tt), 54 min (ff); pump 10-11 min; loop 22 min (ss), 30-31 min (tt), over 60 min, not finished (ff). Alone at
-tt the bands bench took 9.5 min and the loop's first whole-top run 31 min for 1 us of lock run (now 0.6 us).
+Wall time of each bench in run D, on this machine's 8 cores with signoff running 8 at once: loop 12 min
+(tt), 8.5-9 min (ss), 30 min (ff); bands 8 min (tt, ss), 26.5 min (ff); pump 8.5-9 min. The whole `.ci/run`
+took 39 min from clone to verdict. The ff corner (-40 C) is the slow one: the whole top takes about twice the
+Newton iterations a time point that it takes at tt (Design failures, section Whole loop at transistor level).
 
 ## Use
 
@@ -63,7 +71,8 @@ Two commands do all the set-up, from a clone, with the machine's tools on PATH:
   --corner tt`), printing its figures: band chosen, lock, lock time, vctrl, line error, output duty.
 - `make spacing` runs the R6 spacing run at tt (no row takes it).
 - `make test` runs the Python tests of measure/ (pytest) and the sign-off, `signoff run
-  signoff/tripler.toml`, then prints signoff/pending, the one list of what is unmet or not built yet.
+  signoff/tripler.toml`, then the check that stands in for the tbuf skew goal (benches/skew_goal.py, on the
+  loop runs of that sign-off), then prints signoff/pending, the one list of what is unmet or not built yet.
 
 `make` stops with a message when PDK_ROOT has no sky130A kit, or xschem, ngspice, signoff or python3 is
 missing. `.ci/run` installs the pinned Python packages (requirements.txt) and calls `make test`.
@@ -79,7 +88,7 @@ everything that failed is on signoff/pending.
 |---|---|
 | cells/ | the leaf cells as xschem schematics (.sch, .sym), with the reason for each size beside the devices |
 | spice/ | the levels above, hand-written: line.spice (ibuf, 13 dcells, dummies), tripler.spice (the analog top) |
-| benches/ | the command benches that signoff runs for the rows (bands, pump, loop), the R6 spacing run (spacing), design benches of single blocks (kdl, pitrim, combiner, sampler; `signoff sim signoff/tripler.toml NAME --corner tt`), and the first, behavioural closure of the loop (loop_behav.cir, plain ngspice) |
+| benches/ | the command benches that signoff runs for the rows (bands, pump, loop), the R6 spacing run (spacing), design benches of single blocks (kdl, pitrim, combiner, sampler; `signoff sim signoff/tripler.toml NAME --corner tt`), the first, behavioural closure of the loop (loop_behav.cir, plain ngspice), and skew_goal.py, the check that stands in for the tbuf skew goal after a sign-off run |
 | measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, spur at f_out/3 |
 | tests/ | pytest tests of measure/ on synthetic three-phase edges (cases in tests/cases/) |
 | signoff/ | the sign-off configuration, the locked limits and signoff/pending |

@@ -44,6 +44,15 @@ where a committed bench now shows the fixed figure, it is named.
   window at the three corners (pump bench, final cells).
 - **k = 1 too large.** The line's starving current at lock is 65-200 uA over window and corners, not the
   planned 20-60 uA. Fix: k = 1/2 in the pump, beta about 0.17 with the 1.27 pF capacitor (arithmetic).
+- **At ff, 49 % reference, the loop ran away to vdd.** In a clean-clone run (commit c4751b8) the ff loop
+  found band 7, where at V_hi the line spans 12 D = 2.85 ns (0.57 T), and after release vctrl went to the
+  rail; at 51 % it locked. Cause: the PFD released its UP flop on the tap0 rising edge but its DN flop only on
+  the following tap0 falling edge, which is right only for 12 D between 0.5 T and 1.5 T. At ff 12 D exceeded
+  the falling edge (2.45 ns after the rising one at 49 %) by less than the enable flop's delay, so tap12(n)
+  was missed, tap0(n+1) came first and each cycle gave an UP pulse of 12 D. Fix: both flops are released by
+  the one enable taken on tap0 rising, as the architecture states; the first pair is then tap12(n) against
+  tap0(n+1) for any 12 D < T, and the band search leaves 12 D < 6T/7 at V_hi, so start-up always begins with
+  DN pulses. The second enable flop and its clock inverter (with their dummy) went.
 
 ## Output path (pi, xor3, obuf)
 
