@@ -25,6 +25,8 @@ commit 2e8781d with an empty HOME, 2026-12-20, schematic netlists (nothing is dr
 at reference duty 49 and 51 %; a cell gives the worse of the two. Run D's verdict was SIGNOFF FAIL on one
 item, the goal on the tbuf skew, which signoff cannot measure (its goals read only the rows' figures); the
 'tool:' row for it on signoff/pending and the check that stands in for it in `make test` came after run D.
+"Run E", the same in a clean clone of commit 2f3ed1f (which adds them), printed the same figures at every
+corner and ended SIGNOFF OPEN, every failing item on signoff/pending, and `make test` passed (41 min).
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench | status |
 |---|---|---|---|---|---|---|

@@ -124,10 +124,16 @@ where a committed bench now shows the fixed figure, it is named.
   run at ff, but at tt the band search then read every tap high in one trial and chose band 5 where the
   run without it chose band 7: skipping the evaluation of devices whose voltages barely move is wrong for
   the samplers' regenerative latches. Not used.
+- **The goal on the tbuf skew was never measured.** The CI run of commit 90e2ed2 and run D (a clean-clone
+  `.ci/run` of commit 2e8781d) ended with the goal loop.tbuf_skew_ps in error: signoff's goals read only the figures of
+  the specification's rows (spec.*), and no row takes that figure of the loop bench. Fix: the goal stays in
+  the configuration and open on signoff/pending with a 'tool:' reason, and benches/skew_goal.py, run by
+  `make test` after the sign-off, checks the bound on every loop run (20.5-28.3 ps in run D).
 - **The ss loop did not lock after the bench was shortened.** In the first clean-clone run with the KLU
   solver (commit c4751b8) the ss operating point, hold on, came out at vctrl = 2.36 V, above vdd, where the
   clamp holds 1.26 V. The band trials read the samplers there and the lock run started from it: vctrl had come
   down only to 1.80 V by 0.35 us, so neither ss run locked and no duty was measured. Fix: a `.nodeset` of
   vctrl at the clamp's 0.75 vdd (a hint to the solver; the clamp sets the solution) and a check in the bench:
   each band trial prints vctrl, and the bench stops if it is more than 50 mV from the clamp's voltage. Both
-  ss runs then locked (bands 6 and 7, as in run A).
+  ss runs then locked, in bands 6 and 7 as in run A (`signoff sim` of the loop at ss on the tree committed as
+  161173c, and run D).

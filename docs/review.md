@@ -20,7 +20,7 @@ exists, the test does not yet), **not built** (the part is on signoff/pending).
 | R8 duty differs cycle to cycle | duty figure = the worst of the three output cycles | measure/duty.py tests on synthetic edges (tests/test_measure.py); loop runs at 49 and 51 % | run: tests/test_measure.py (84 passed); bench loop at 49 and 51 % reference duty, run D (clean-clone `.ci/run` of commit 2e8781d, 2026-12-20) |
 | R9 trim decisions fought | pi 8 on 2 A80 against A04 + A48, then pi 4 | RTL trim on synthetic edges; the spur bench | not built |
 | R10 model could not give start_time | the model carries taps, pis and the detector | the model's codes against the transistor loop's | not built |
-| R11 loop bench too long for CI | trim off, lock = the check 8 times in a row, <= 5 us simulated (0.41 us here: three 20 ns band trials and a 0.35 us lock run) | wall time of each bench in the datasheet | run: README, Results, run D (clean-clone `.ci/run` of commit 2e8781d, 2026-12-20): loop 12 min (tt), 8.5-9 min (ss), 30 min (ff); bands 8-26.5 min; pump 8.5-9 min; the whole CI 39 min from clone to verdict |
+| R11 loop bench too long for CI | trim off, lock = the check 8 times in a row, <= 5 us simulated (0.41 us here: three 20 ns band trials and a 0.35 us lock run) | wall time of each bench in the datasheet | run: README, Results, run D (clean-clone `.ci/run` of commit 2e8781d, 2026-12-20): loop 12 min (tt), 8.5-9 min (ss), 30 min (ff); bands 8-26.5 min; pump 8.5-9 min; the whole CI 39 min from clone to verdict (run E, commit 2f3ed1f: 41 min, SIGNOFF OPEN) |
 | R12 cold-start arithmetic, retries | 64-cycle acquire; retry lowers the upper bound | model runs at 160 MHz with and without a retry; logic scenario at band 0 | not built |
 
 ## Second review (S1-S6)
@@ -29,7 +29,7 @@ exists, the test does not yet), **not built** (the part is on signoff/pending).
 |---|---|---|---|
 | S1 model_step passes with no loop response | Locked, a reference step reaches tap12 one period later, so the line delay moves by only beta x the step and decays; the rest of the output's response is the step passing through. A model with beta = 0 would differ by at most about 18 % of the step and pass a 20 % row, and the bandwidth row takes beta from that model. | Rule for the model (pending, key model_step_on_line_delay): compare the tap0-to-tap12 delay change of model and transistors, and divide the largest gap by the transistor loop's peak delay change, not by the step. | not built |
 | S2 the long-end trial rejects good bands | Tap 11 reads low only while 11/12 D lies between T and 1.5 T, so D(V_lo) above about 1.64 T fails the trial though the band can lock. | Rule for the logic (pending, key long_end_trial_rule): the trial passes when some corrected tap reads high and a later tap reads low. | not built |
-| S3 the tbuf delay shifts the band-search threshold | With the samplers clocked through tbuf and fed directly, a tbuf delay of 200 ps moved the search threshold from 0.874 T to 0.96 T at 250 MHz, leaving 4 % of room. | Every tap 1..11 reaches its samplers through a tbuf equal to tap0's (spice/tripler.spice), so clock and data delays cancel. The loop bench prints tbuf_skew_ps, the in-place clock-against-data tbuf skew at lock, bounded by a goal in signoff/tripler.toml (40 ps). | fixed; run: bench loop, run D (clean-clone `.ci/run` of commit 2e8781d, 2026-12-20): tbuf_skew_ps 20.5-22.8 (tt), 27.9-28.3 (ss), 21.6-22.1 (ff) |
+| S3 the tbuf delay shifts the band-search threshold | With the samplers clocked through tbuf and fed directly, a tbuf delay of 200 ps moved the search threshold from 0.874 T to 0.96 T at 250 MHz, leaving 4 % of room. | Every tap 1..11 reaches its samplers through a tbuf equal to tap0's (spice/tripler.spice), so clock and data delays cancel. The loop bench prints tbuf_skew_ps, the in-place clock-against-data tbuf skew at lock, bounded by a goal of 40 ps in the sign-off configuration, which signoff leaves open (its goals read only the rows' figures; a 'tool:' row on signoff/pending) and which `make test` checks on every loop run of the sign-off. | fixed; run: bench loop, run D (clean-clone `.ci/run` of commit 2e8781d, 2026-12-20): tbuf_skew_ps 20.5-22.8 (tt), 27.9-28.3 (ss), 21.6-22.1 (ff) |
 | S4 chopped one-bit decisions keep the offset | With 20 mV of comparator offset the normal and swapped decisions contradict each other within +-14 ps of the right spacing, so a chopped pair gives no sign; up to 21 ps of spur error. | Rule for spdet and the trim logic (pending, key trim_chop_rule): a separate search in each chop state, the midpoint of the two codes; the spur bench gives the RTL search the raw comparator offset in both states. | not built |
 | S5 moving pi 0 undoes the pi 8 trim | After pi 4 ends at a limit and pi 0 moves, repeating only the pi 4 search leaves t8 - t0 off by the pi 0 move (-28.8 dBc in the case). | Rule for the trim logic (pending, key trim_pi0_rule): after any move of pi 0, repeat the pi 8 search and then the pi 4 search; a minimum pi range as well as a maximum step; time budgeted. | not built |
 | S6 nothing drives vctrl to V_lo or back | hold clamps only to V_hi, so the long-end trial had no way to V_lo, and acquisition could start from D > T. | cp has an input hlo that clamps vctrl to V_lo (0.347 V at tt, pump helper's design runs); the sequence (clamp to V_hi, wait, then release and enable) belongs to the logic (pending, key acquire_from_v_hi_rule). | fixed in cp; sequence not built |
