@@ -29,4 +29,25 @@ xdum_tb n_dum n_dumt n_dumtb vdd vss tbuf
 * and its outputs carry a data tbuf's loads (two sampler inputs, about 4 fF each side), as at the top
 cdumt n_dumt vss 4f
 cdumtb n_dumtb vss 4f
+* estimated wire loads (no layout yet): each tap runs about 40 um on met1/met2 to its four inputs (next dcell,
+* pi or its replica, tbuf, PFD or its replica), about 0.12 fF/um with fringe and vias: 5 fF a tap; n_in about
+* 15 um from ibuf to d0: 2 fF; the dummy tap the same 5 fF as a real one
+cw_in n_in vss 2f
+cw_tap0 tap0 vss 5f
+cw_tap1 tap1 vss 5f
+cw_tap2 tap2 vss 5f
+cw_tap3 tap3 vss 5f
+cw_tap4 tap4 vss 5f
+cw_tap5 tap5 vss 5f
+cw_tap6 tap6 vss 5f
+cw_tap7 tap7 vss 5f
+cw_tap8 tap8 vss 5f
+cw_tap9 tap9 vss 5f
+cw_tap10 tap10 vss 5f
+cw_tap11 tap11 vss 5f
+cw_tap12 tap12 vss 5f
+cw_dum n_dum vss 5f
+* vbn and vbp run the length of the line and on to lctl, about 180 um of met2 each: 20 fF
+cw_vbn vbn vss 20f
+cw_vbp vbp vss 20f
 .ends line
