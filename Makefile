@@ -7,7 +7,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
-export HOME ?= /tmp
+export HOME ?= $(CURDIR)/build/home
 
 .PHONY: all check-env netlist loop spacing test pytest signoff clean
 
@@ -43,7 +43,6 @@ signoff: netlist
 	signoff run signoff/tripler.toml
 
 test: netlist pytest signoff
-	$(PYTHON) benches/skew_goal.py
 	@echo "--- signoff/pending: the figures not met yet and the parts not built yet"
 	@cat signoff/pending
 

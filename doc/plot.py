@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet, from the folders of a signoff run (generator of docs/plots/*.png).
+"""Plots for the datasheet, from the folders of a signoff run (generator of doc/plots/*.png).
 
-  python3 docs/plot.py tuning RUN_NAME BANDS_DIR [BANDS_DIR ...]   one folder a corner (bands.dat)
-  python3 docs/plot.py lock RUN_NAME LOOP_DIR                      a loop run's folder (lock.dat)
+  python3 doc/plot.py tuning RUN_NAME BANDS_DIR [BANDS_DIR ...]   one folder a corner (bands.dat)
+  python3 doc/plot.py lock RUN_NAME LOOP_DIR                      a loop run's folder (lock.dat)
 
-RUN_NAME is written in the title, so each picture names the run that made it. Writes docs/plots/.
+RUN_NAME is written in the title, so each picture names the run that made it. Writes doc/plots/.
 """
 import os
 import sys
@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import measure as ms  # noqa: E402
 
-OUT = os.path.join(ROOT, 'docs', 'plots')
+OUT = os.path.join(ROOT, 'doc', 'plots')
 
 
 def tuning(run, dirs):

@@ -56,8 +56,8 @@ thinnest margin is ff at 49 %: 44.4 % against 44 %. The R6 spacing run (`make sp
 bench as committed in 1249a33) gave e4 and e8 at the pis of -7.2 and -5.2 ps (band 3) and -6.8 and -4.4 ps
 (band 7), against 10 ps aimed at.
 
-![Lock transient](docs/plots/lock_tt_ref_duty_49.png)
-![Tuning curves](docs/plots/tuning.png)
+![Lock transient](doc/plots/lock_tt_ref_duty_49.png)
+![Tuning curves](doc/plots/tuning.png)
 
 Wall time of each bench in run D, on this machine's 8 cores with signoff running 8 at once: loop 12 min
 (tt), 8.5-9 min (ss), 30 min (ff); bands 8 min (tt, ss), 26.5 min (ff); pump 8.5-9 min. The whole `.ci/run`
@@ -94,4 +94,4 @@ everything that failed is on signoff/pending.
 | measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, spur at f_out/3 |
 | tests/ | pytest tests of measure/ on synthetic three-phase edges (cases in tests/cases/) |
 | signoff/ | the sign-off configuration, the locked limits and signoff/pending |
-| docs/ | failures.md (design failures: cause, fix), review.md (review findings and what covers them), plots/ (PNG, made by docs/plot.py from a named run) |
+| doc/ | failures.md (design failures: cause, fix), review.md (review findings and what covers them), plots/ (PNG, made by doc/plot.py from a named run) |
