@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all check-env netlist loop spacing test pytest signoff clean
+.PHONY: all check-env netlist loop spacing logic synth test pytest signoff clean
 
 all: loop
 
@@ -35,6 +35,15 @@ loop: netlist
 # R6: spacing of p0, p4, p8 at code 8 with the real tap loads, bands 0 and 3, tt (no row takes it).
 spacing: netlist
 	signoff sim signoff/tripler.toml spacing --corner tt
+
+# The controller's RTL: the self-checking logic bench and the reset test (Icarus), no corners.
+logic:
+	signoff sim signoff/tripler.toml logic --corner tt
+
+# The controller synthesises in Yosys, with no latch.
+synth:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p 'read_slang rtl/*.sv --top tripler_ctrl; synth -top tripler_ctrl; check -assert; select -assert-none t:$$_DLATCH_* t:$$dlatch; stat'
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,500 @@
+// logic_tb: self-checking bench of tripler_ctrl against a behavioural plant (line, loop, vwin, refdet, spdet)
+`timescale 1ns / 1ps
+//
+// The plant lives here only. Line: stage delay D(v, band) = s Dhi0 G^band (1 + A (V_HI - v)/(V_HI - V_LO)),
+// band 0 fastest; taps k = 1..11 trail tap0 by k D; odd taps are inverted by the line and sampled inverted,
+// so s_r/s_f carry polarity-true (corrected) levels, taken 0.1 ns after each tap0 edge. Loop: once a
+// reference cycle while the PFD runs (released on a tap0 rising edge after pfd_en), 12 D moves by
+// -beta (12 D - pair T - e_static), the PFD's error clamped to +-T; vctrl limited to VMIN..VMAX (the pump's
+// swing past its clamps). hold/hlo pull vctrl to V_HI/V_LO with a 100 ns time constant. vwin flags vctrl
+// outside V_LO - 50 mV .. V_HI + 50 mV. refdet: ref_lost after 150 ns without a clk edge. tog toggles on
+// each tap0 rising edge and stops with the line. spdet: p0, p4, p8 at tap times plus (code - 8) pi steps
+// plus mismatch; three averagers of the XORs (two poles, 100 ns and 30 ns, 1 ns steps), a comparator with
+// an offset whose inputs chop swaps. Scenario faults of the plant: a PFD pairing two periods (in one band),
+// a stopped line, a slow line that pins vctrl.
+module logic_tb;
+  // ---------------- plant constants (tt-like; the loop's figures are the architecture's)
+  localparam real V_HI = 1.33, V_LO = 0.347, VW = V_HI - V_LO, VDD = 1.8;
+  localparam real DHI0 = 0.190, G = 1.12;               // ns; band ratio
+  localparam real TAU_C = 100.0;                         // clamp time constant, ns
+  localparam real TAU1 = 100.0, TAU2 = 30.0;             // averager poles, ns
+  localparam real STEP = 0.0045;                         // pi step, ns (range -36/+31.5 ps)
+
+  // ---------------- plant state, set by each scenario
+  real    T = 5.0;          // reference period, ns
+  bit     ref_on = 1;
+  real    scale = 1.0;      // line speed factor (corner)
+  real    A = 0.9;          // a band's range D(V_LO)/D(V_HI) = 1 + A
+  int     pair2_band = -1;  // band in which the PFD pairs tap12 with the second tap0 edge (two periods)
+  bit     stuck = 0;        // the line has stopped: no tap edges, samplers keep their last levels
+  real    VMIN = 0.25, VMAX = V_HI + 0.10;
+  real    beta = 0.2;
+  real    e_static = 0.0;   // ns, loop's static phase error (tap12 late)
+  real    e4_mis = 0.0, e8_mis = 0.0;   // ns, mismatch of taps 4 and 8
+  real    voff = 0.005;     // comparator offset, V (input-referred, chop = 0 polarity)
+  real    v = 0.0;          // vctrl
+  bit     pfd_run = 0;
+  bit     two_period_seen = 0;   // the plant's loop settled at 12 D = 2 T with vctrl inside the window
+  bit     pinned_pattern_ok = 0; // the plant sat at a clamp with a tap pattern that passes the check
+
+  // ---------------- DUT
+  logic        ref_clk = 0, clk, rst_n = 1'bx, ref_lost = 0;   // rst_n: power-on edge X -> 0
+  logic [11:1] s_r = '0, s_f = '0;
+  logic        tog = 0, vw_lo = 0, vw_hi = 0, cmp = 0;
+  logic        cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, lock, lol;
+  logic [2:0]  band;
+  logic [3:0]  code0, code4, code8;
+  logic        pclk = 0, presetn = 1'bx, psel = 0, penable = 0, pwrite = 0;
+  logic [5:0]  paddr = '0;
+  logic [31:0] pwdata = '0, prdata;
+  logic        pready, pslverr;
+
+  tripler_ctrl dut (.*);
+
+  // ---------------- reference, divider (ref/4, 0.2 ns late), refdet
+  initial forever begin
+    if (ref_on) begin
+      ref_clk = 1'b1; #(T / 2.0);
+      ref_clk = 1'b0; #(T / 2.0);
+    end else #1;
+  end
+  logic [1:0] divc = 2'd0;
+  always @(posedge ref_clk) divc <= divc + 2'd1;
+  assign #0.2 clk = divc[1];
+  real t_clk_edge = 0.0;
+  always @(clk) begin
+    t_clk_edge = $realtime;
+    ref_lost   = 1'b0;
+  end
+  initial forever begin
+    #5;
+    if ($realtime - t_clk_edge > 150.0) ref_lost = 1'b1;
+  end
+  initial forever #10 pclk = ~pclk;     // 50 MHz APB clock, unrelated to the reference
+
+  // ---------------- line
+  function automatic real dhi(input int b);
+    return scale * DHI0 * (G ** b);
+  endfunction
+  function automatic real stage_delay(input real vc, input int b);
+    return dhi(b) * (1.0 + A * (V_HI - vc) / VW);
+  endfunction
+  function automatic real frac(input real x);
+    return x - $floor(x);
+  endfunction
+
+  always @(posedge ref_clk) begin : line
+    real d, e, tgt;
+    logic [11:1] nr, nf;
+    bit raw, pt;
+    #0.5;                                  // ibuf and d0: tap0
+    if (!stuck) begin
+      d = stage_delay(v, band);
+      for (int k = 1; k <= 11; k++) begin
+        pt     = frac(-k * d / T) < 0.5;           // polarity-true level of tap k at tap0 rising
+        raw    = pt ^ k[0];                        // the line inverts odd taps
+        nr[k]  = raw ^ k[0];                       // an odd tap's sflop samples inverted
+        pt     = frac((T / 2.0 - k * d) / T) < 0.5;
+        raw    = pt ^ k[0];
+        nf[k]  = raw ^ k[0];
+      end
+      s_r <= #0.1 nr;
+      s_f <= #(T / 2.0 + 0.1) nf;
+      tog <= #0.1 ~tog;
+      if (pfd_en && pfd_run) begin
+        tgt = ((band == pair2_band) ? 2.0 * T : T) + e_static;
+        e   = 12.0 * d - tgt;
+        if (e > T) e = T;
+        if (e < -T) e = -T;
+        v = v + beta * e * VW / (12.0 * dhi(band) * A);
+        if (v > VMAX) v = VMAX;
+        if (v < VMIN) v = VMIN;
+        d = stage_delay(v, band);
+        if (band == pair2_band && (12.0 * d - 2.0 * T) < 0.02 && (12.0 * d - 2.0 * T) > -0.02
+            && v > V_LO && v < V_HI) two_period_seen = 1;
+        if ((v >= VMAX - 1e-6 || v <= VMIN + 1e-6) && 5.0 * d < T / 2.0 && 7.0 * d > T / 2.0
+            && 11.0 * d < T) pinned_pattern_ok = 1;
+      end
+      pfd_run = pfd_en;                    // the PFD releases on a tap0 rising edge
+    end
+  end
+
+  // clamps, vwin
+  always #2 begin
+    if (hold)     v = v + (V_HI - v) * (1.0 - $exp(-2.0 / TAU_C));
+    else if (hlo) v = v + (V_LO - v) * (1.0 - $exp(-2.0 / TAU_C));
+    vw_lo = v < V_LO - 0.05;
+    vw_hi = v > V_HI + 0.05;
+  end
+
+  // ---------------- spacing detector
+  real a04_1 = 0, a04 = 0, a48_1 = 0, a48 = 0, a80_1 = 0, a80 = 0;
+  function automatic real xorfrac(input real dly);   // mean of p ^ p delayed by dly, 50 % duty
+    real u;
+    u = frac(dly / T);
+    return (u <= 0.5) ? 2.0 * u : 2.0 * (1.0 - u);
+  endfunction
+  function automatic real t_p(input int k);          // phase time of p0, p4, p8 after tap0, ns
+    real d;
+    int  c0, c4, c8;
+    c0 = code0; c4 = code4; c8 = code8;
+    d  = stage_delay(v, band);
+    case (k)
+      0:       return (c0 - 8) * STEP;
+      4:       return 4.0 * d + (c4 - 8) * STEP + e4_mis;
+      default: return 8.0 * d + (c8 - 8) * STEP + e8_mis;
+    endcase
+  endfunction
+  always #1 begin : averagers
+    real g04, g48, g80, t0, t4, t8;
+    if (spdet_en && !stuck) begin
+      t0 = t_p(0); t4 = t_p(4); t8 = t_p(8);
+      g04 = VDD * xorfrac(t4 - t0);
+      g48 = VDD * xorfrac(t8 - t4);
+      g80 = VDD * xorfrac(t8 - t0);
+    end else begin
+      g04 = 0; g48 = 0; g80 = 0;
+    end
+    a04_1 = a04_1 + (g04 - a04_1) * (1.0 / TAU1);  a04 = a04 + (a04_1 - a04) * (1.0 / TAU2);
+    a48_1 = a48_1 + (g48 - a48_1) * (1.0 / TAU1);  a48 = a48 + (a48_1 - a48) * (1.0 / TAU2);
+    a80_1 = a80_1 + (g80 - a80_1) * (1.0 / TAU1);  a80 = a80 + (a80_1 - a80) * (1.0 / TAU2);
+  end
+  always @(posedge cmp_clk) begin : comparator
+    real x;
+    x = cmp_sel ? (a04 - a48) : (2.0 * a80 - a04 - a48);
+    if (chop) x = -x;
+    cmp <= #1 (x + voff > 0.0);
+  end
+
+  // ---------------- APB
+  task automatic apb_write(input logic [5:0] a, input logic [31:0] d);
+    @(posedge pclk); psel <= 1; pwrite <= 1; paddr <= a; pwdata <= d; penable <= 0;
+    @(posedge pclk); penable <= 1;
+    @(posedge pclk); psel <= 0; penable <= 0; pwrite <= 0;
+  endtask
+  task automatic apb_read(input logic [5:0] a, output logic [31:0] d, output logic err);
+    @(posedge pclk); psel <= 1; pwrite <= 0; paddr <= a; penable <= 0;
+    @(posedge pclk); penable <= 1;
+    @(posedge pclk); d = prdata; err = pslverr; psel <= 0; penable <= 0;
+  endtask
+  localparam logic [5:0] A_ID = 6'h00, A_CTRL = 6'h04, A_OVR = 6'h08, A_DWAIT = 6'h0C, A_STATUS = 6'h10,
+                         A_LOLCLR = 6'h14;
+
+  // ---------------- bookkeeping
+  int    scenarios = 0, failures = 0, scn_fail = 0, scn_checks = 0;
+  string scn;
+  real   t_rel;
+  task automatic begin_scn(input string name);
+    scn = name; scn_fail = 0; scn_checks = 0; scenarios++;
+  endtask
+  task automatic check(input bit ok, input string what);
+    scn_checks++;
+    if (!ok) begin
+      scn_fail++; failures++;
+      $display("#   FAIL %s: %s (t = %0.3f us)", scn, what, $realtime / 1000.0);
+    end
+  endtask
+  task automatic end_scn();
+    $display("scenario %-16s %s  (%0d checks, %0d failed)", scn, scn_fail ? "FAIL" : "pass", scn_checks,
+             scn_fail);
+  endtask
+
+  task automatic power_up(input real t_ns, input int dwait = 0);   // dwait > 0: written before rst_n rises
+    rst_n = 0; presetn = 0;
+    T = t_ns; ref_on = 1; scale = 1.0; A = 0.9; pair2_band = -1; stuck = 0;
+    e_static = 0; e4_mis = 0; e8_mis = 0;
+    voff = 0.005; v = 0.0; two_period_seen = 0; pinned_pattern_ok = 0; VMAX = V_HI + 0.10;
+    #200;
+    presetn = 1;
+    #40;
+    if (dwait > 0) begin
+      apb_write(A_DWAIT, dwait);
+      #100;
+    end
+    rst_n = 1;
+    t_rel = $realtime;
+  endtask
+  // wait for lock (or time out); returns the time from t_rel in us, or -1
+  task automatic wait_lock(input real tmax_us, output real t_us);
+    real t0;
+    t0 = $realtime;
+    while (!lock && ($realtime - t0) < tmax_us * 1000.0) #20;
+    t_us = lock ? ($realtime - t_rel) / 1000.0 : -1.0;
+  endtask
+  function automatic int expect_band(input real tp);   // slowest band with 7 D(V_HI) < T/2
+    for (int b = 7; b >= 0; b--) if (7.0 * dhi(b) < tp / 2.0) return b;
+    return 0;
+  endfunction
+  function automatic bit locked_ok();      // the plant's own view: 12 D within 10 ps of T, vctrl inside
+    real d;
+    d = stage_delay(v, band);
+    return (12.0 * d - T - e_static < 0.010) && (12.0 * d - T - e_static > -0.010)
+           && v > V_LO && v < V_HI;
+  endfunction
+  function automatic real spacing_err(input int k);   // ps: t4 - t0 - T/3 (k = 4), t8 - t0 - 2T/3 (k = 8)
+    return 1000.0 * ((k == 4) ? (t_p(4) - t_p(0) - T / 3.0) : (t_p(8) - t_p(0) - 2.0 * T / 3.0));
+  endfunction
+
+  // ---------------- scenarios
+  logic [31:0] rd;
+  logic        err;
+  real         t_us;
+
+  task automatic scn_lock(input real f_mhz);
+    int eb;
+    begin_scn($sformatf("lock_%0.0f", f_mhz));
+    power_up(1000.0 / f_mhz);
+    eb = expect_band(T);
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1, "lock within 40 us");
+    check(band == eb, $sformatf("band %0d, expected %0d", band, eb));
+    check(locked_ok(), "plant locked: 12 D = T within 10 ps, vctrl inside the window");
+    check(lol === 1'b0, "lol low");
+    check(!hold && !hlo && pfd_en && !spdet_en, "hold, hlo, spdet off and PFD on");
+    check($abs(spacing_err(4)) <= 1000.0 * STEP && $abs(spacing_err(8)) <= 1000.0 * STEP,
+          $sformatf("spacing after trim within one step: e4 %0.1f ps, e8 %0.1f ps", spacing_err(4),
+                    spacing_err(8)));
+    #3000;
+    check(lock === 1'b1 && lol === 1'b0, "still locked 3 us later (supervising checks pass)");
+    $display("# start_us %s: %0.2f (reset release to lock; band %0d, codes %0d %0d %0d)", scn, t_us, band,
+             code0, code4, code8);
+    end_scn();
+  endtask
+
+  initial begin
+    $timeformat(-6, 3, " us", 10);
+    // ---- 1-3: lock at 160, 200, 250 MHz
+    scn_lock(160.0);
+    scn_lock(200.0);
+    scn_lock(250.0);
+
+    // ---- 4: lock at two periods rejected (band 7 forced at 250 MHz, where 12 D = 2 T lies in the window)
+    begin_scn("two_periods");
+    power_up(4.0);
+    pair2_band = 7;
+    apb_write(A_OVR, 32'h0000_0071);      // band override 7
+    apb_write(A_CTRL, 32'h0000_0101);     // restart (trim_en kept)
+    wait_lock(40.0, t_us);
+    check(lock === 1'b0, "no lock");
+    check(two_period_seen, "the plant's loop did settle at two periods with vctrl inside (scenario valid)");
+    check(lol === 1'b1, "lol set");
+    apb_read(A_STATUS, rd, err);
+    check(rd[3:0] == 4'd9 && rd[13:12] == 2'd2, $sformatf("status: FAIL after two retries (0x%08h)", rd));
+    end_scn();
+
+    // ---- 5: stuck line rejected (locked at 200 MHz, then the line stops with the locked pattern sampled)
+    begin_scn("stuck_line");
+    power_up(5.0);
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1, "lock before the line stops");
+    stuck = 1;
+    #5000;
+    check(lock === 1'b0, "lock cleared by the supervising check (tog stopped)");
+    check(lol === 1'b1, "lol set");
+    check(!vw_lo && !vw_hi, "vctrl inside the window (only tog can see the stop)");
+    end_scn();
+
+    // ---- 6: pinned loop rejected (slow line at 250 MHz: vctrl at the pump's upper limit, taps read right)
+    begin_scn("pinned_loop");
+    power_up(4.0);
+    scale = 2.03;
+    wait_lock(40.0, t_us);
+    check(lock === 1'b0, "no lock");
+    check(pinned_pattern_ok, "the plant sat at the clamp with a passing tap pattern (scenario valid)");
+    check(lol === 1'b1, "lol set");
+    check(hold === 1'b1 && pfd_en === 1'b0, "controller parked: hold, PFD off");
+    end_scn();
+
+    // ---- 7: reference lost and lol; relock with auto_restart; a check failure restarts
+    begin_scn("ref_lost_relock");
+    power_up(5.0);
+    apb_write(A_CTRL, 32'h0000_0003);     // trim_en, auto_restart
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1, "lock");
+    ref_on = 0;
+    #400;
+    check(ref_lost === 1'b1, "refdet flags the loss");
+    check(lol === 1'b1 && lock === 1'b0, "lol set, lock cleared while the reference is absent");
+    check(hold === 1'b1 && pfd_en === 1'b0, "hold forced, PFD off while the reference is absent");
+    #600;
+    ref_on = 1;
+    t_rel = $realtime;
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1, "relock after the reference returns");
+    $display("# start_us %s: %0.2f (reference return to lock)", scn, t_us);
+    check(lol === 1'b1, "lol sticky after relock");
+    apb_write(A_LOLCLR, 32'h1);
+    #1000;
+    check(lol === 1'b0, "lol cleared by a LOLCLR write");
+    stuck = 1;                            // a failed supervising check with auto_restart
+    #4000;
+    check(lol === 1'b1, "lol set by the failed check");
+    stuck = 0;
+    t_rel = $realtime;
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1, "auto_restart relocks");
+    $display("# start_us %s_auto: %0.2f (line restart to lock)", scn, t_us);
+    end_scn();
+
+    // ---- 8: registers and overrides
+    begin_scn("registers");
+    power_up(5.0);
+    apb_read(A_ID, rd, err);     check(rd == 32'h5833_0001 && !err, "ID");
+    apb_read(A_CTRL, rd, err);   check(rd == 32'h1 && !err, "CTRL reset value 0x1 (trim_en)");
+    apb_read(A_OVR, rd, err);
+    check(rd == 32'h0088_8000 && !err, $sformatf("OVR reset 0x00888000 (0x%08h)", rd));
+    apb_read(A_DWAIT, rd, err);  check(rd == 32'd25 && !err, "DWAIT reset 25");
+    apb_read(6'h18, rd, err);    check(err === 1'b1, "pslverr on 0x18");
+    apb_read(6'h3C, rd, err);    check(err === 1'b1, "pslverr on 0x3C");
+    apb_read(6'h02, rd, err);    check(err === 1'b1, "pslverr on an unaligned 0x02");
+    apb_write(6'h20, 32'hFFFF_FFFF);
+    check(pready === 1'b1, "pready high");
+    apb_write(A_DWAIT, 32'd20);  apb_read(A_DWAIT, rd, err);  check(rd == 32'd20, "DWAIT written");
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1, "lock with DWAIT 20");
+    apb_read(A_STATUS, rd, err);
+    check(rd[3:0] == 4'd7 || rd[3:0] == 4'd8, "status state LOCK/MON");
+    check(rd[6:4] == band && rd[8] == 1'b1 && rd[9] == 1'b0 && rd[10] == 1'b1,
+          $sformatf("status band, lock, lol, trimmed (0x%08h)", rd));
+    check(rd[19:16] == code0 && rd[23:20] == code4 && rd[27:24] == code8, "status codes");
+    // overrides: written while locked, act at the restart only
+    apb_write(A_OVR, {8'd0, 4'd11, 4'd5, 4'd3, 3'd0, 1'b1, 1'b0, 3'd4, 3'd0, 1'b1});
+    apb_read(A_OVR, rd, err);   check(rd == 32'h00B5_3141, $sformatf("OVR read back (0x%08h)", rd));
+    #2000;
+    check(band == 3'd5 && lock === 1'b1, "override not applied before a restart");
+    apb_write(A_CTRL, 32'h0000_0101);
+    #500;
+    check(lock === 1'b0 && hold === 1'b1, "restart write restarts");
+    t_rel = $realtime;
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1 && band == 3'd4, $sformatf("lock in the override band 4 (band %0d)", band));
+    check(code0 == 4'd3 && code4 == 4'd5 && code8 == 4'd11, "override codes, no trim");
+    $display("# start_us %s_override: %0.2f (restart to lock, search and trim skipped)", scn, t_us);
+    end_scn();
+
+    // ---- 9: a calibration that cannot succeed: tap 8 150 ps early, beyond pi 8 and pi 0 together
+    begin_scn("trim_unreachable");
+    power_up(5.0);
+    e8_mis = -0.150;
+    wait_lock(40.0, t_us);
+    apb_read(A_STATUS, rd, err);
+    check(lock === 1'b1, "lock (the loop is locked; the trim result is reported)");
+    check(rd[11] === 1'b1, $sformatf("trim_fail set (0x%08h)", rd));
+    check(code8 == 4'd15 && code0 == 4'd0 && rd[15:14] == 2'd2,
+          $sformatf("codes reached: code8 %0d at its limit, pi 0 moved twice to %0d", code8, code0));
+    check(!spdet_en, "spdet off after the trim");
+    $display("# start_us %s: %0.2f (band %0d, codes %0d %0d %0d, e8 %0.1f ps)", scn, t_us, band, code0,
+             code4, code8, spacing_err(8));
+    end_scn();
+
+    // ---- 10: design review R9: 80 ps static error, -20 ps on tap 8, 15 mV comparator offset
+    begin_scn("trim_r9");
+    power_up(5.0);
+    e_static = 0.080; e8_mis = -0.020; voff = 0.015;
+    $display("# trim_r9 before trim: e4 %0.1f ps, e8 %0.1f ps", 80.0 / 3.0, 2.0 * 80.0 / 3.0 - 20.0);
+    wait_lock(40.0, t_us);
+    apb_read(A_STATUS, rd, err);
+    check(lock === 1'b1 && rd[11] == 1'b0, "lock, trim passed");
+    check($abs(spacing_err(4)) <= 1000.0 * STEP,
+          $sformatf("e4 after trim %0.1f ps within one step", spacing_err(4)));
+    check($abs(spacing_err(8)) <= 1000.0 * STEP,
+          $sformatf("e8 after trim %0.1f ps within one step", spacing_err(8)));
+    $display("# start_us %s: %0.2f (codes %0d %0d %0d, pi 0 moves %0d, e4 %0.1f ps, e8 %0.1f ps)", scn, t_us,
+             code0, code4, code8, rd[15:14], spacing_err(4), spacing_err(8));
+    end_scn();
+
+    // ---- 11: reference absent at power-up, then present
+    begin_scn("ref_absent_start");
+    power_up(5.0);
+    ref_on = 0;
+    #2000;
+    check(ref_lost === 1'b1 && lol === 1'b1, "ref_lost and lol while absent");
+    check(hold === 1'b1 && pfd_en === 1'b0 && lock === 1'b0, "hold, PFD off, no lock");
+    ref_on = 1;
+    t_rel = $realtime;
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1, "lock once the reference arrives");
+    $display("# start_us %s: %0.2f (reference arrival to lock)", scn, t_us);
+    end_scn();
+
+    // ---- 12: a retry at a lower band: in band 7 at 160 MHz the PFD pairs two periods and pins vctrl
+    begin_scn("retry_lower_band");
+    power_up(6.25);
+    pair2_band = 7;
+    wait_lock(40.0, t_us);
+    apb_read(A_STATUS, rd, err);
+    check(lock === 1'b1 && band == 3'd6, $sformatf("lock in band 6 (band %0d)", band));
+    check(rd[13:12] == 2'd1, "one retry in the status");
+    check(locked_ok(), "plant locked");
+    $display("# start_us %s: %0.2f (160 MHz with one retry)", scn, t_us);
+    end_scn();
+
+    // ---- 13: long-end trial fails on the searched band (range 1.3): the next slower band is taken
+    begin_scn("long_end_short");
+    power_up(5.0);
+    A = 0.3;
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1 && locked_ok(), "lock");
+    check(band == expect_band(T) + 1, $sformatf("band %0d, one slower than the search's %0d", band,
+                                                 expect_band(T)));
+    $display("# start_us %s: %0.2f (band %0d)", scn, t_us, band);
+    end_scn();
+
+    // ---- 14: second review S2: a band whose long end lies far past T (range 3.5: tap 11 reads high at V_lo)
+    begin_scn("long_end_wide");
+    power_up(5.0);
+    A = 2.5;
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1 && locked_ok(), "lock");
+    check(band == expect_band(T), $sformatf("band %0d kept (search %0d)", band, expect_band(T)));
+    check(frac(-11.0 * stage_delay(V_LO, band) / T) < 0.5,
+          "tap 11 reads high at V_lo (a trial on tap 11 alone would reject the band; scenario valid)");
+    $display("# start_us %s: %0.2f (band %0d)", scn, t_us, band);
+    end_scn();
+
+    // ---- 15: a restart write in the middle of the trim: the trim stops, the start runs again
+    begin_scn("restart_in_trim");
+    power_up(5.0);
+    wait (spdet_en === 1'b1);
+    #1000;
+    apb_write(A_CTRL, 32'h0000_0101);
+    #500;
+    check(spdet_en === 1'b0 && hold === 1'b1 && lock === 1'b0, "trim stopped, hold, spdet off");
+    check(code0 == 4'd8 && code4 == 4'd8 && code8 == 4'd8, "codes back to 8");
+    t_rel = $realtime;
+    wait_lock(40.0, t_us);
+    apb_read(A_STATUS, rd, err);
+    check(lock === 1'b1 && locked_ok() && rd[11] == 1'b0 && rd[10] == 1'b1, "lock and a full trim after it");
+    $display("# start_us %s: %0.2f (restart write to lock)", scn, t_us);
+    end_scn();
+
+    // ---- 16-17: 160 MHz with DWAIT = 16 (0.40 us at 40 MHz), without and with a retry: the start budget
+    begin_scn("lock_160_dwait16");
+    power_up(6.25, 16);
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1 && locked_ok(), "lock");
+    check(t_us > 0 && t_us <= 20.0, $sformatf("start within 20 us (%0.2f us)", t_us));
+    $display("# start_us %s: %0.2f (160 MHz, DWAIT 16)", scn, t_us);
+    end_scn();
+    begin_scn("retry_160_dwait16");
+    power_up(6.25, 16);
+    pair2_band = 7;
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1 && band == 3'd6 && locked_ok(), "lock in band 6 after one retry");
+    check(t_us > 0 && t_us <= 20.0, $sformatf("start within 20 us with one retry (%0.2f us)", t_us));
+    $display("# start_us %s: %0.2f (160 MHz, DWAIT 16, one retry)", scn, t_us);
+    end_scn();
+
+    $display("scenarios = %0d", scenarios);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #2_000_000;
+    $display("# time-out of the whole bench");
+    $display("scenarios = %0d", scenarios);
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,102 @@
+// tc_regs: APB register block of the controller, on pclk; status arrives through synchronisers,
+// restart and lol clear leave as toggles that the clk side synchronises and turns into pulses
+`timescale 1ns / 1ps
+//
+// 0x00 ID      r   0x5833_0001
+// 0x04 CTRL    rw  [0] trim_en (1), [1] auto_restart (0); w [8] = 1: restart (reads 0)
+// 0x08 OVR     rw  [0] band override (0), [6:4] band (0), [8] code override (0), [15:12] code0,
+//                  [19:16] code4, [23:20] code8 (8 each); taken at a restart only
+// 0x0C DWAIT   rw  [7:0] decision wait of the trim in clk cycles (25)
+// 0x10 STATUS  r   [3:0] state, [6:4] band, [8] lock, [9] lol, [10] start done, [11] trim_fail,
+//                  [13:12] retries, [15:14] pi 0 moves, [19:16] code0, [23:20] code4, [27:24] code8,
+//                  [28] ref_lost (bit by bit through synchronisers: read twice while it changes)
+// 0x14 LOLCLR  w   [0] = 1: clear lol (reads 0)
+// Any other address, or an unaligned one: pslverr. pready is always 1.
+module tc_regs (
+  input  logic        pclk, presetn, psel, penable, pwrite,
+  input  logic [5:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready, pslverr,
+  input  logic [31:0] status,        // clk domain, synchronised here bit by bit
+  output logic        trim_en,       // CTRL[0]
+  output logic        auto_restart,  // CTRL[1]
+  output logic        restart_tgl,   // toggles on a write of CTRL[8] = 1
+  output logic        ovr_band_en,   // OVR[0]
+  output logic [2:0]  ovr_band,      // OVR[6:4]
+  output logic        ovr_code_en,   // OVR[8]
+  output logic [3:0]  ovr_code0,     // OVR[15:12]
+  output logic [3:0]  ovr_code4,     // OVR[19:16]
+  output logic [3:0]  ovr_code8,     // OVR[23:20]
+  output logic [7:0]  dwait,         // DWAIT[7:0]
+  output logic        lolclr_tgl     // toggles on a write of LOLCLR[0] = 1
+);
+  localparam logic [5:0] A_ID = 6'h00, A_CTRL = 6'h04, A_OVR = 6'h08, A_DWAIT = 6'h0C,
+                         A_STATUS = 6'h10, A_LOLCLR = 6'h14;
+  localparam logic [31:0] ID = 32'h5833_0001;   // "X3", revision 1
+  // 25 clk cycles: 0.40 us at the fastest clk (62.5 MHz, 250 MHz reference), 0.625 us at 40 MHz
+  localparam logic [7:0]  DWAIT_RST = 8'd25;
+
+  logic [31:0] status_s;
+  tc_sync #(.W(32)) u_sync_status (.clk(pclk), .rst_n(presetn), .d(status), .q(status_s));
+
+  logic mapped, wr;
+  always_comb begin
+    case (paddr)
+      A_ID, A_CTRL, A_OVR, A_DWAIT, A_STATUS, A_LOLCLR: mapped = 1'b1;
+      default:                                          mapped = 1'b0;
+    endcase
+  end
+  assign wr      = psel & penable & pwrite & mapped;
+  assign pready  = 1'b1;
+  assign pslverr = psel & penable & ~mapped;
+
+  always_ff @(posedge pclk or negedge presetn)
+    if (!presetn) begin
+      trim_en      <= 1'b1;
+      auto_restart <= 1'b0;
+      restart_tgl  <= 1'b0;
+      ovr_band_en  <= 1'b0;
+      ovr_band     <= 3'd0;
+      ovr_code_en  <= 1'b0;
+      ovr_code0    <= 4'd8;
+      ovr_code4    <= 4'd8;
+      ovr_code8    <= 4'd8;
+      dwait        <= DWAIT_RST;
+      lolclr_tgl   <= 1'b0;
+    end else if (wr) begin
+      case (paddr)
+        A_CTRL: begin
+          trim_en      <= pwdata[0];
+          auto_restart <= pwdata[1];
+          if (pwdata[8]) restart_tgl <= ~restart_tgl;
+        end
+        A_OVR: begin
+          ovr_band_en <= pwdata[0];
+          ovr_band    <= pwdata[6:4];
+          ovr_code_en <= pwdata[8];
+          ovr_code0   <= pwdata[15:12];
+          ovr_code4   <= pwdata[19:16];
+          ovr_code8   <= pwdata[23:20];
+        end
+        A_DWAIT:  dwait <= pwdata[7:0];
+        A_LOLCLR: if (pwdata[0]) lolclr_tgl <= ~lolclr_tgl;
+        default: ;   // ID and STATUS are read-only; a write is ignored
+      endcase
+    end
+
+  always_comb begin
+    prdata = 32'd0;
+    if (psel) begin
+      case (paddr)
+        A_ID:     prdata = ID;
+        A_CTRL:   prdata = {30'd0, auto_restart, trim_en};
+        A_OVR:    prdata = {8'd0, ovr_code8, ovr_code4, ovr_code0, 3'd0, ovr_code_en, 1'b0, ovr_band, 3'd0,
+                            ovr_band_en};
+        A_DWAIT:  prdata = {24'd0, dwait};
+        A_STATUS: prdata = status_s;
+        default:  prdata = 32'd0;
+      endcase
+    end
+  end
+endmodule

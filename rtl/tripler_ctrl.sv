@@ -1,0 +1,404 @@
+// tripler_ctrl: start-up, band search, long-end trial, acquisition, false-lock check, trim and supervision
+`timescale 1ns / 1ps
+//
+// Sequence on clk (clk_div = ref/4), after reset (rst_n low or ref_lost high: asynchronous assert,
+// release through two flops):
+//   RESET   hold = 1 (vctrl at V_hi), PFD off, codes 8 (or the override), wait T_CLAMP for the clamp.
+//   BAND    MSB first, keep the slowest band <= ub whose corrected taps 1..7 all read low on tap0 rising
+//           (12 D(V_hi) < 0.857 T); each band waits T_BAND, then a window of 8 samples (tc_sample).
+//   TRIAL   hlo = 1 (vctrl at V_lo), wait T_CLAMP: passes when some tap reads high and a later tap reads
+//           low (the line reaches past T). On a failure the next slower band (<= ub) is tried the same
+//           way; with none left the reference is beyond every band's long end: lol, FAIL.
+//   ACQH    hold = 1 again, wait T_CLAMP, so acquisition starts with the line shorter than T.
+//   ACQ     hold released, pfd_en = 1 (the PFD releases on a tap0 rising edge), wait T_ACQ.
+//   CHECK   taps, tap0 rising: 1..5 low, 7..11 high; tap0 falling: 1..5 high, 7..11 low; vctrl inside
+//           the window; tog toggled during the window. A failure searches again with ub = band - 1,
+//           at most two retries; band 0 failing or a third failure: lol, FAIL.
+//   TRIM    tc_trim (if trim_en and no code override).
+//   LOCK    lock = 1; every T_MON cycles the check runs again (MON). A failure sets lol and clears lock;
+//           with auto_restart the controller starts again from RESET, else it goes on checking.
+//   FAIL    hold = 1, PFD off, lol = 1, until a restart, a reset or ref_lost (a start-up failure does not
+//           restart by itself, even with auto_restart: a pinned or unreachable line would loop).
+// Overrides (band, codes) are taken at a restart (leaving reset or a restart write) only. A band override
+// skips the search and the trial; a code override skips the trim. lol is sticky: set by a failure or by
+// ref_lost (at once, while it is high); cleared by a LOLCLR write or rst_n.
+// The tog input toggles at ref/2 and clk is ref/4, so sampling tog on clk aliases to a constant; its edges
+// are caught by a flop clocked by tog itself (tog_seen), cleared at the start of each window.
+module tripler_ctrl (
+  input  logic        clk,       // clk_div = ref/4 (40-62.5 MHz), from cell div4
+  input  logic        rst_n,     // asynchronous, active low (power-on reset)
+  input  logic        ref_lost,  // refdet: high while the reference is absent; resets, forces hold, sets lol
+  input  logic [11:1] s_r,       // polarity-corrected taps 1..11 sampled on tap0 rising (asynchronous)
+  input  logic [11:1] s_f,       // the same on tap0 falling
+  input  logic        tog,       // toggle flop on the samplers' clock; stops with the line (asynchronous)
+  input  logic        vw_lo,     // vwin: vctrl below V_lo - 50 mV
+  input  logic        vw_hi,     // vwin: vctrl above V_hi + 50 mV
+  input  logic        cmp,       // spdet's clocked comparator, valid after the rising edge of cmp_clk
+  output logic        cmp_clk,   // strobe of the clocked comparator (one clk cycle high)
+  output logic        cmp_sel,   // 0: pi 8 decision (2 A80 against A04 + A48); 1: pi 4 (A04 against A48)
+  output logic        chop,      // spdet input swap; with chop = 1 the comparator's answer is inverted
+  output logic        spdet_en,  // spdet powered (off after trim)
+  output logic [2:0]  band,      // line band, 0 = fastest
+  output logic        hold,      // cp clamps vctrl to V_hi
+  output logic        hlo,       // cp clamps vctrl to V_lo
+  output logic        pfd_en,    // PFD enable
+  output logic [3:0]  code0, code4, code8,   // pi codes, nominal 8; a higher code delays that phase
+  output logic        lock,      // locked and trimmed
+  output logic        lol,       // loss of lock, sticky, cleared by a register write
+  input  logic        pclk, presetn, psel, penable, pwrite,
+  input  logic [5:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready, pslverr
+);
+  // waits in clk cycles (25 ns at 160 MHz, 16 ns at 250 MHz)
+  localparam logic [8:0] T_CLAMP = 9'd32;   // cp clamp to V_hi or V_lo: 0.5-0.8 us
+  localparam logic [8:0] T_BAND  = 9'd6;    // band switch: the line settles within a reference cycle;
+                                            //   two synchroniser flops and margin
+  localparam logic [8:0] T_ACQ   = 9'd64;   // acquisition: 256 reference cycles, the loop's 1/beta ~ 5
+  localparam logic [8:0] T_MON   = 9'd64;   // interval of the supervising check
+
+  typedef enum logic [3:0] {
+    S_RESET = 4'd0, S_BAND = 4'd1, S_TRIAL = 4'd2, S_ACQH = 4'd3, S_ACQ = 4'd4, S_CHECK = 4'd5,
+    S_TRIM = 4'd6, S_LOCK = 4'd7, S_MON = 4'd8, S_FAIL = 4'd9
+  } st_t;
+
+  // ---------------- resets: asynchronous assert, synchronous release
+  logic arst_n, rst_s;
+  assign arst_n = rst_n & ~ref_lost;
+  tc_sync #(.W(1)) u_rst (.clk(clk), .rst_n(arst_n), .d(1'b1), .q(rst_s));
+  logic por_s;                               // power-on only: keeps config and toggles across ref_lost
+  tc_sync #(.W(1)) u_por (.clk(clk), .rst_n(rst_n), .d(1'b1), .q(por_s));
+
+  // ---------------- register block and its crossings
+  logic        trim_en_p, auto_restart_p, restart_tgl_p, ovr_band_en_p, ovr_code_en_p, lolclr_tgl_p;
+  logic [2:0]  ovr_band_p;
+  logic [3:0]  ovr_code0_p, ovr_code4_p, ovr_code8_p;
+  logic [7:0]  dwait_p;
+  logic [31:0] status;
+  tc_regs u_regs (
+    .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .status, .trim_en(trim_en_p), .auto_restart(auto_restart_p), .restart_tgl(restart_tgl_p),
+    .ovr_band_en(ovr_band_en_p), .ovr_band(ovr_band_p), .ovr_code_en(ovr_code_en_p),
+    .ovr_code0(ovr_code0_p), .ovr_code4(ovr_code4_p), .ovr_code8(ovr_code8_p), .dwait(dwait_p),
+    .lolclr_tgl(lolclr_tgl_p));
+
+  // configuration is static while used (overrides are taken at a restart only): bit-wise synchronisers
+  logic        trim_en, auto_restart, ovr_band_en, ovr_code_en, restart_t, lolclr_t;
+  logic [2:0]  ovr_band;
+  logic [3:0]  ovr_code0, ovr_code4, ovr_code8;
+  logic [7:0]  dwait;
+  tc_sync #(.W(29), .INIT({1'b1, 1'b0, 1'b0, 1'b0, 3'd0, 4'd8, 4'd8, 4'd8, 8'd25, 1'b0, 1'b0}))
+    u_sync_cfg (.clk(clk), .rst_n(rst_n),
+      .d({trim_en_p, auto_restart_p, ovr_band_en_p, ovr_code_en_p, ovr_band_p, ovr_code0_p, ovr_code4_p,
+          ovr_code8_p, dwait_p, restart_tgl_p, lolclr_tgl_p}),
+      .q({trim_en, auto_restart, ovr_band_en, ovr_code_en, ovr_band, ovr_code0, ovr_code4, ovr_code8,
+          dwait, restart_t, lolclr_t}));
+  logic restart_d, lolclr_d, restart_p, lolclr_p;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      restart_d <= 1'b0;
+      lolclr_d  <= 1'b0;
+    end else begin
+      restart_d <= restart_t;
+      lolclr_d  <= lolclr_t;
+    end
+  assign restart_p = por_s & (restart_t ^ restart_d);
+  assign lolclr_p  = por_s & (lolclr_t ^ lolclr_d);
+
+  // ---------------- line observations
+  logic [11:1] s_r_s, s_f_s;
+  logic        vw_bad_s, tog_seen, tog_seen_s, tog_clr;
+  tc_sync #(.W(23)) u_sync_taps (.clk(clk), .rst_n(rst_s), .d({s_r, s_f, vw_lo | vw_hi}),
+                                 .q({s_r_s, s_f_s, vw_bad_s}));
+  always_ff @(posedge tog or posedge tog_clr)   // an edge of the samplers' clock since the last clear
+    if (tog_clr) tog_seen <= 1'b0;
+    else         tog_seen <= 1'b1;
+  tc_sync #(.W(1)) u_sync_tog (.clk(clk), .rst_n(rst_s), .d(tog_seen), .q(tog_seen_s));
+
+  logic        win_start, win_done, vw_ok, tog_ok, win_tog_clr;
+  logic [11:1] r_hi, r_lo, f_hi, f_lo;
+  tc_sample u_win (.clk, .rst_n(rst_s), .start(win_start), .s_r(s_r_s), .s_f(s_f_s), .vw_bad(vw_bad_s),
+                   .tog_seen(tog_seen_s), .tog_clr(win_tog_clr), .done(win_done), .r_hi, .r_lo, .f_hi,
+                   .f_lo, .vw_ok, .tog_ok);
+  assign tog_clr = win_tog_clr;
+
+  // judgements on a finished window
+  logic        short_ok, long_ok, check_ok;
+  logic [11:1] hi_before;                    // hi_before[j]: some tap below j reads high
+  assign hi_before[1] = 1'b0;
+  for (genvar j = 2; j <= 11; j++) begin : g_hib
+    assign hi_before[j] = hi_before[j-1] | r_hi[j-1];
+  end
+  assign short_ok = &r_lo[7:1];
+  assign long_ok  = |(hi_before & r_lo);
+  assign check_ok = (&r_lo[5:1]) && (&r_hi[11:7]) && (&f_hi[5:1]) && (&f_lo[11:7]) && vw_ok && tog_ok;
+
+  st_t st;                      // sequencer state (below)
+
+  // ---------------- trim
+  logic trim_load, trim_start, trim_done, trim_fail, trimmed;
+  logic [1:0] moves;
+  logic load_ovr;               // trim_load takes the override codes (else 8)
+  tc_trim u_trim (.clk, .rst_n(rst_s), .load(trim_load), .load_code0(load_ovr ? ovr_code0 : 4'd8),
+                  .load_code4(load_ovr ? ovr_code4 : 4'd8), .load_code8(load_ovr ? ovr_code8 : 4'd8),
+                  .start(trim_start), .abort(st != S_TRIM), .dwait, .cmp, .cmp_clk, .cmp_sel, .chop,
+                  .spdet_en, .code0, .code4, .code8, .done(trim_done), .trim_fail, .moves);
+
+  // ---------------- sequencer
+  logic       waiting;          // 1: counting tmr down; 0: window open
+  logic [8:0] tmr;
+  logic [2:0] ub, res, bitm;
+  logic [1:0] retries;
+  logic       fail_set;
+  logic       fresh;            // a start from reset or restart (not a retry): overrides are taken
+  logic       cap_band_en;      // band override taken at this start
+  logic       cap_code_en;      // code override taken at this start
+
+  logic [2:0] cand, res_next;
+  assign cand     = res | bitm;
+  assign res_next = short_ok ? cand : res;   // the band search's result after this window
+
+  always_ff @(posedge clk or negedge rst_s)
+    if (!rst_s) begin
+      st         <= S_RESET;
+      waiting    <= 1'b1;
+      tmr        <= T_CLAMP;
+      ub         <= 3'd7;
+      res        <= 3'd0;
+      bitm       <= 3'b100;
+      retries    <= 2'd0;
+      band       <= 3'd0;
+      hold       <= 1'b1;
+      hlo        <= 1'b0;
+      pfd_en     <= 1'b0;
+      lock       <= 1'b0;
+      trimmed    <= 1'b0;
+      fresh      <= 1'b1;
+      cap_band_en <= 1'b0;
+      cap_code_en <= 1'b0;
+      win_start  <= 1'b0;
+      trim_start <= 1'b0;
+      trim_load  <= 1'b0;       // tc_trim resets its codes to 8
+      load_ovr   <= 1'b0;
+      fail_set   <= 1'b0;
+    end else begin
+      win_start  <= 1'b0;
+      trim_start <= 1'b0;
+      trim_load  <= 1'b0;
+      fail_set   <= 1'b0;
+      if (restart_p) begin                        // restart write: as from reset, config taken anew
+        st         <= S_RESET;
+        waiting    <= 1'b1;
+        tmr        <= T_CLAMP;
+        ub         <= 3'd7;
+        retries    <= 2'd0;
+        band       <= 3'd0;
+        hold       <= 1'b1;
+        hlo        <= 1'b0;
+        pfd_en     <= 1'b0;
+        lock       <= 1'b0;
+        trimmed    <= 1'b0;
+        fresh      <= 1'b1;
+        trim_load  <= 1'b1;                       // codes back to 8
+        load_ovr   <= 1'b0;
+      end else begin
+        case (st)
+          S_RESET:
+            if (tmr != '0) tmr <= tmr - 9'd1;
+            else if (fresh) begin                 // take the overrides, once a start
+              fresh       <= 1'b0;
+              cap_band_en <= ovr_band_en;
+              cap_code_en <= ovr_code_en;
+              if (ovr_code_en) begin
+                trim_load <= 1'b1;
+                load_ovr  <= 1'b1;
+              end
+              if (ovr_band_en) begin
+                band <= ovr_band;
+                st   <= S_ACQH;
+                tmr  <= T_CLAMP;
+              end else begin
+                res     <= 3'd0;
+                bitm    <= 3'b100;
+                st      <= S_BAND;
+                waiting <= 1'b1;
+                tmr     <= T_BAND;
+              end
+            end else if (cap_band_en) begin       // retry with the band override: the same band again
+              st  <= S_ACQH;
+              tmr <= T_CLAMP;
+            end else begin
+              res     <= 3'd0;
+              bitm    <= 3'b100;
+              st      <= S_BAND;
+              waiting <= 1'b1;
+              tmr     <= T_BAND;
+            end
+          S_BAND:
+            if (cand > ub) begin                  // above the bound: bit stays clear
+              if (bitm == 3'b001) begin
+                band    <= res;
+                st      <= S_TRIAL;
+                hold    <= 1'b0;
+                hlo     <= 1'b1;
+                waiting <= 1'b1;
+                tmr     <= T_CLAMP;
+              end else begin
+                bitm    <= bitm >> 1;
+                waiting <= 1'b1;
+                tmr     <= T_BAND;
+              end
+            end else if (waiting) begin
+              band <= cand;
+              if (tmr != '0) tmr <= tmr - 9'd1;
+              else begin
+                waiting   <= 1'b0;
+                win_start <= 1'b1;
+              end
+            end else if (win_done) begin
+              res <= res_next;
+              if (bitm == 3'b001) begin
+                band    <= res_next;
+                st      <= S_TRIAL;
+                hold    <= 1'b0;
+                hlo     <= 1'b1;
+                waiting <= 1'b1;
+                tmr     <= T_CLAMP;
+              end else begin
+                bitm    <= bitm >> 1;
+                waiting <= 1'b1;
+                tmr     <= T_BAND;
+              end
+            end
+          S_TRIAL:
+            if (waiting) begin
+              if (tmr != '0) tmr <= tmr - 9'd1;
+              else begin
+                waiting   <= 1'b0;
+                win_start <= 1'b1;
+              end
+            end else if (win_done) begin
+              if (long_ok) begin
+                st      <= S_ACQH;
+                hlo     <= 1'b0;
+                hold    <= 1'b1;
+                waiting <= 1'b1;
+                tmr     <= T_CLAMP;
+              end else if (band < ub) begin     // the long end falls short of T: next slower band
+                band    <= band + 3'd1;
+                waiting <= 1'b1;
+                tmr     <= T_BAND;
+              end else begin
+                st       <= S_FAIL;
+                hlo      <= 1'b0;
+                hold     <= 1'b1;
+                fail_set <= 1'b1;
+              end
+            end
+          S_ACQH:
+            if (tmr != '0) tmr <= tmr - 9'd1;
+            else begin
+              hold   <= 1'b0;
+              pfd_en <= 1'b1;
+              st     <= S_ACQ;
+              tmr    <= T_ACQ;
+            end
+          S_ACQ:
+            if (tmr != '0) tmr <= tmr - 9'd1;
+            else begin
+              st        <= S_CHECK;
+              win_start <= 1'b1;
+            end
+          S_CHECK:
+            if (win_done) begin
+              if (check_ok) begin
+                if (trim_en && !cap_code_en) begin
+                  st         <= S_TRIM;
+                  trim_start <= 1'b1;
+                end else begin
+                  st      <= S_LOCK;
+                  lock    <= 1'b1;
+                  trimmed <= 1'b1;
+                  tmr     <= T_MON;
+                end
+              end else if (retries == 2'd2 || band == 3'd0) begin
+                st       <= S_FAIL;
+                hold     <= 1'b1;
+                pfd_en   <= 1'b0;
+                fail_set <= 1'b1;
+              end else begin                      // retry: search again below the band that failed
+                retries <= retries + 2'd1;
+                ub      <= band - 3'd1;
+                st      <= S_RESET;
+                hold    <= 1'b1;
+                pfd_en  <= 1'b0;
+                tmr     <= T_CLAMP;
+              end
+            end
+          S_TRIM:
+            if (trim_done) begin
+              st      <= S_LOCK;
+              lock    <= 1'b1;
+              trimmed <= 1'b1;
+              tmr     <= T_MON;
+            end
+          S_LOCK:
+            if (tmr != '0) tmr <= tmr - 9'd1;
+            else begin
+              st        <= S_MON;
+              win_start <= 1'b1;
+            end
+          S_MON:
+            if (win_done) begin
+              if (check_ok) begin
+                lock <= 1'b1;
+                st   <= S_LOCK;
+                tmr  <= T_MON;
+              end else begin
+                lock     <= 1'b0;
+                fail_set <= 1'b1;
+                if (auto_restart) begin           // start again as from reset
+                  st         <= S_RESET;
+                  tmr        <= T_CLAMP;
+                  ub         <= 3'd7;
+                  retries    <= 2'd0;
+                  band       <= 3'd0;
+                  hold       <= 1'b1;
+                  pfd_en     <= 1'b0;
+                  trimmed    <= 1'b0;
+                  fresh      <= 1'b1;
+                  trim_load  <= 1'b1;
+                  load_ovr   <= 1'b0;
+                end else begin
+                  st  <= S_LOCK;
+                  tmr <= T_MON;
+                end
+              end
+            end
+          S_FAIL: begin
+            hold   <= 1'b1;
+            hlo    <= 1'b0;
+            pfd_en <= 1'b0;
+            lock   <= 1'b0;
+          end
+          default: st <= S_FAIL;
+        endcase
+      end
+    end
+
+  // lol: sticky. Set by a failed start or check, and by ref_lost: while the reference is absent ref_lost
+  // drives lol directly (clk has stopped), and when clk returns the sequencer is still held by the reset
+  // synchroniser while the power-on one is not (por_s && !rst_s), which sets lol_q. A LOLCLR write clears
+  // lol_q; rst_n clears it.
+  logic lol_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                           lol_q <= 1'b0;
+    else if (fail_set || (por_s && !rst_s)) lol_q <= 1'b1;
+    else if (lolclr_p)                    lol_q <= 1'b0;
+  assign lol = lol_q | ref_lost;
+
+  // status word (see tc_regs: STATUS)
+  assign status = {3'd0, ref_lost, code8, code4, code0, moves, retries, trim_fail, trimmed, lol, lock, 1'b0,
+                   band, st};
+endmodule

@@ -57,7 +57,7 @@ where a committed bench now shows the fixed figure, it is named.
 ## Output path (pi, xor3, obuf)
 
 - **No true interpolation.** Taps k and k+2 are 834 ps apart at 200 MHz and a tap edge lasts about 500 ps, so
-  the two edges never overlap. Fix (the brief's fallback): the pi trims the delay of tap a with a capacitor
+  the two edges never overlap. Fix: the pi trims the delay of tap a with a capacitor
   DAC; tap b is a dummy input.
 - **Weak MSB step** (4.3 ps against 11 ps): bit 3's channel charge flowed through a minimum driver. Fix: code
   buffers of 2^i x minimum.
@@ -124,11 +124,12 @@ where a committed bench now shows the fixed figure, it is named.
   run at ff, but at tt the band search then read every tap high in one trial and chose band 5 where the
   run without it chose band 7: skipping the evaluation of devices whose voltages barely move is wrong for
   the samplers' regenerative latches. Not used.
-- **The goal on the tbuf skew was never measured.** The CI run of commit 90e2ed2 and run D (a clean-clone
-  `.ci/run` of commit 2e8781d) ended with the goal loop.tbuf_skew_ps in error: signoff's goals read only the figures of
-  the specification's rows (spec.*), and no row takes that figure of the loop bench. Fix: the goal stays in
-  the configuration and open on signoff/pending with a 'tool:' reason, and benches/skew_goal.py, run by
-  `make test` after the sign-off, checks the bound on every loop run (20.5-28.3 ps in run D).
+- **The bound on the tbuf skew was never judged.** The CI run of commit 90e2ed2 and run D (a clean-clone
+  `.ci/run` of commit 2e8781d) ended with the goal loop.tbuf_skew_ps in error: signoff's goals read only the
+  figures of the rows (spec.*), and no row took that figure of the loop bench. A 'tool:' row and an own
+  script after the sign-off stood in for a while. Fix: the bound is a [[spec]] row of the project's own
+  (tbuf_skew, max 40 ps, in signoff/tripler.toml), which signoff judges like a locked row; the script and the
+  'tool:' row went.
 - **The ss loop did not lock after the bench was shortened.** In the first clean-clone run with the KLU
   solver (commit c4751b8) the ss operating point, hold on, came out at vctrl = 2.36 V, above vdd, where the
   clamp holds 1.26 V. The band trials read the samplers there and the lock run started from it: vctrl had come
