@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all check-env netlist loop spacing logic synth test pytest signoff clean
+.PHONY: all check-env netlist loop spacing model logic synth test pytest signoff clean
 
 all: loop
 
@@ -35,6 +35,10 @@ loop: netlist
 # R6: spacing of p0, p4, p8 at code 8 with the real tap loads, bands 0 and 3, tt (no row takes it).
 spacing: netlist
 	signoff sim signoff/tripler.toml spacing --corner tt
+
+# The phase-domain model at typical: blocks measured, fitted, bandwidth and cold start (RTL in d_cosim).
+model: netlist
+	signoff sim signoff/tripler.toml model --corner tt
 
 # The controller's RTL: the self-checking logic bench and the reset test (Icarus), no corners.
 logic:
