@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -40 60 40 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=vctrl dir=in}
+L 4 -80 -20 -60 -20 {}
+T {vctrl} -57 -26 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=ib dir=inout}
+L 4 -80 0 -60 0 {}
+T {ib} -57 -6 0 0 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=vw_lo dir=out}
+L 4 60 -20 80 -20 {}
+T {vw_lo} 57 -26 0 1 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vw_hi dir=out}
+L 4 60 0 80 0 {}
+T {vw_hi} 57 -6 0 1 0.15 0.15 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+L 4 0 -60 0 -40 {}
+T {vdd} 3 -38 0 0 0.15 0.15 {}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 4 0 40 0 60 {}
+T {vss} 3 22 0 0 0.15 0.15 {}
+T {@symname} -30 42 0 0 0.2 0.2 {}
+T {@name} -30 -58 0 0 0.2 0.2 {}
