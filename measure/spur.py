@@ -169,3 +169,55 @@ def spur_phasor(T, rise, fall=None):
     if abs(p) == 0:
         return -np.inf
     return float(20.0 * np.log10(2.0 * np.pi * abs(p) / T))
+
+
+# ---------------------------------------------------------------- trim: spacing against code
+
+def pi_delay(tap_edges, p_edges, t_from, T, name="pi"):
+    """Delay of a trimmed phase from its tap: the first edge of p_edges after t_from, less the latest
+    crossing of the tap (tap_edges = (rises, falls), either direction) before it. The pi's delay is under
+    T/2, so that crossing is the one that made the edge whether or not the pi inverts."""
+    p = np.asarray(p_edges, dtype=float)
+    p = p[p > t_from]
+    if p.size == 0:
+        raise MeasureError("%s: no output edge after %g" % (name, t_from))
+    tap = np.sort(np.concatenate([np.asarray(e, dtype=float).ravel() for e in tap_edges]))
+    before = tap[tap < p[0]]
+    if before.size == 0:
+        raise MeasureError("%s: no tap crossing before the output edge at %g" % (name, p[0]))
+    d = float(p[0] - before[-1])
+    if not 0 < d < T / 2:
+        raise MeasureError("%s: delay %g outside 0..T/2" % (name, d))
+    return d
+
+
+def code_table(d_codes):
+    """Delay of each of the 16 codes of a binary-weighted trim from its delays at codes 0, 1, 2, 4 and 8
+    (d_codes: {code: delay}): d(c) = d(0) + sum over the set bits b of (d(2^b) - d(0))."""
+    for c in (0, 1, 2, 4, 8):
+        if c not in d_codes:
+            raise MeasureError("code_table: the delay at code %d is missing" % c)
+    w = [d_codes[1 << b] - d_codes[0] for b in range(4)]
+    return np.array([d_codes[0] + sum(w[b] for b in range(4) if (c >> b) & 1) for c in range(16)])
+
+
+def spacing_at_codes(tap_e4, tap_e8, table, codes, static=0.0):
+    """e4, e8 of p0, p4, p8 at codes (c0, c4, c8): the taps' spacing errors (against D/3 and 2D/3), each pi's
+    delay from its tap (table[k][code], k = 0, 4, 8) and a static error e (D = T + e: e/3 and 2e/3)."""
+    c0, c4, c8 = codes
+    e4 = tap_e4 + table[4][c4] - table[0][c0] + static / 3.0
+    e8 = tap_e8 + table[8][c8] - table[0][c0] + 2.0 * static / 3.0
+    return float(e4), float(e8)
+
+
+def trim_reach(e4, e8, table, use_pi0=True, nominal=8):
+    """True when the trims can null e4 and e8 (taken at the nominal codes): pi 4 and pi 8 shift their phases
+    by table[k][c] - table[k][nominal]; with use_pi0, a shift x of pi 0 (within its range) moves both
+    differences by -x. Continuous: a step's quantisation is not counted."""
+    rng = {k: (float(np.min(table[k]) - table[k][nominal]), float(np.max(table[k]) - table[k][nominal]))
+           for k in (0, 4, 8)}
+    lo = max(rng[4][0] + e4, rng[8][0] + e8)
+    hi = min(rng[4][1] + e4, rng[8][1] + e8)
+    if not use_pi0:
+        return lo <= 0.0 <= hi
+    return max(lo, rng[0][0]) <= min(hi, rng[0][1])
