@@ -1,9 +1,9 @@
-* bands: stage delay D of the line against vctrl, one band, vctrl forced inside V_lo..V_hi only.
+* bands: stage delay D of the line against vctrl for the 8 bands, vctrl forced inside V_lo..V_hi only.
 * lctl (floor from biasgen ib1) drives line; every tap 0..12 carries the consumers' inputs it has at the top
-* (spice/tripler.spice): one pi input, one PFD input and one tbuf.
-* D = (rising edge of tap12 - the same rising edge at tap0) / 12, second edge, 200 MHz reference; and the duty
-* of tap0 (its high time after that edge over T, at vdd/2): the duty of taps 0, 4 and 8, which the output triples.
-* bands.sh fills in @...@ and runs it once: every band (alter of the band sources) at every vctrl point.
+* (spice/tripler.spice): one pi input, one PFD input and one tbuf. The reference reaches ibuf through 50 ohm
+* with 100 ps edges. D = (falling edge of tap12 - the same edge at tap0) / 12, on the one rising edge of the
+* reference into the settled line (no edge follows it). bands.sh fills in @...@ and writes the
+* control block: only the points the rows need (each band at V_lo and V_hi; bands 0 and 7 at two more points).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/line.spice
@@ -14,7 +14,9 @@ Vb2  b2 0 0
 Vb1  b1 0 0
 Vb0  b0 0 0
 Ven  en 0 {vdd}
-Vref ref 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
+* reference: one rising edge of 100 ps at 0.5 ns, 50 ohm source
+Vref refs 0 pulse(0 {vdd} 0.5n 100p 100p 100n 200n)
+Rref refs ref 50
 Vis  vdd is 0
 xbg  en ibf nb2 nb3 nb4 vdd 0 biasgen
 Vb234 vdd nb2 0
@@ -92,25 +94,6 @@ ctbb12 tbb12 0 4f
 .options method=trap klu
 .control
 set num_threads=1
-foreach b 0 1 2 3 4 5 6 7
-  let vb2 = floor($b / 4) * @VDD@
-  let vb1 = (floor($b / 2) - 2 * floor($b / 4)) * @VDD@
-  let vb0 = ($b - 2 * floor($b / 2)) * @VDD@
-  alter Vb2 dc = $&vb2
-  alter Vb1 dc = $&vb1
-  alter Vb0 dc = $&vb0
-  foreach v @VPTS@
-    alter Vc dc = $v
-    tran 40p @TSTOP@ 0 100p
-    meas tran ta when v(t0)=@VTH@ rise=2
-    meas tran tb when v(t12)=@VTH@ rise=2
-    meas tran tf when v(t0)=@VTH@ fall=1 td=$&ta
-    let dps = (tb - ta) / 12 * 1e12
-    let isua = i(Vis)[0] * 1e6
-    let duty = (tf - ta) / 5e-9 * 100
-    echo "POINT $b $v $&dps $&isua $&duty"
-    destroy all
-  end
-end
+@CONTROL@
 .endc
 .end

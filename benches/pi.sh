@@ -1,6 +1,8 @@
 #!/bin/bash
-# pi.sh: delay of the pi against code (16 codes) at the corners and reference frequencies given.
-# Usage: benches/pi.sh [corner ...]   (default: $SIGNOFF_CORNER, else tt ss ff)
+# pi.sh: delay of the pi (capacitor-DAC delay trim) against code (16 codes) at the corners and reference
+# frequencies given (bench pitrim); with the argument phases, the duty of the phases p0, p4, p8 in the line
+# (bench phases, below).
+# Usage: benches/pi.sh [corner ...]   (default: $SIGNOFF_CORNER, else tt ss ff);  benches/pi.sh phases
 # Needs: SIGNOFF_NETLIST (a file with the pi .subckt; default build/cells/pi.spice) and SIGNOFF_HEADER, the
 # corner header that signoff writes: run it as `signoff sim signoff/tripler.toml pitrim --corner tt`.
 # PI_CL: load on y (default 15f: one xor3 input). PI_FREQS: tap frequencies in MHz (default 200 250).
@@ -8,7 +10,128 @@
 set -e
 ROOT=${ROOT:-$(cd "$(dirname "$0")/.." && pwd)}
 NETLIST=$(realpath "${SIGNOFF_NETLIST:-$ROOT/build/cells/pi.spice}")
-RUN=${SIGNOFF_DIR:-/tmp/pi_bench.$$}; mkdir -p "$RUN"; RUN=$(realpath "$RUN")
+RUN=${SIGNOFF_DIR:?run through signoff sim, which sets SIGNOFF_DIR}; mkdir -p "$RUN"; RUN=$(realpath "$RUN")
+# ---- phases: the duty of p0, p4, p8 (bench phases: bash benches/pi.sh phases)
+# The line (spice/line.spice) with every tap's real load as at the top (pi0, pi4, pi8 at code 8 on taps 0/2,
+# 4/6, 8/10, the dpi replica on the other taps, a dpfd and a loaded tbuf on every tap), xor3 on p0, p4, p8 and
+# obuf into 170 fF. The reference reaches ibuf through 50 ohm with 100 ps edges at duty 49, 50 and 51 %;
+# vctrl is set to the lock point (D = T/12 at 200 MHz) of band PHASE_BAND (default 7, the band the loop
+# chooses) by a secant search on short runs. Prints per reference duty R: duty of ibuf's output, taps 0, 4, 8
+# and p0, p4, p8 against the ideal (R for ibuf, 100 - R for the inverted taps and phases), the three output
+# cycles' duty, and the largest phase error over R (phase_duty_err_max_pct), all in % of T.
+if [ "${1:-}" = phases ]; then
+  : "${SIGNOFF_HEADER:?run through signoff sim}" "${SIGNOFF_NETLIST:?run through signoff sim}"
+  HDR=$(realpath "$SIGNOFF_HEADER"); NET=$(realpath "$SIGNOFF_NETLIST")
+  VDD=${SIGNOFF_VDD:-1.8}; BAND=${PHASE_BAND:-7}; F=200
+  python3 - "$RUN" "$HDR" "$NET" "$ROOT" "$VDD" "$BAND" "$F" <<'PY'
+import sys, re, subprocess, resource
+run, hdr, net, root, vdd, band, f = sys.argv[1:]
+vdd, band, f = float(vdd), int(band), float(f)
+T = 1e-6 / f; vth = vdd / 2
+bits = [(band >> 2) & 1, (band >> 1) & 1, band & 1]
+def deck(vc, rd, tstop, nodes, name):
+    L = [f"* phases: line, pis, xor3, obuf; band {band}, vctrl {vc:.5f}, reference duty {rd} %",
+         f".include {hdr}", f".include {net}", f".include {root}/spice/line.spice",
+         "Vdd vdd 0 {vdd}", f"Vc vctrl 0 {vc:.6f}",
+         f"Vb2 b2 0 {bits[0] * vdd}", f"Vb1 b1 0 {bits[1] * vdd}", f"Vb0 b0 0 {bits[2] * vdd}",
+         "Ven en 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
+         # 100 ps edges, mid-edge to mid-edge high time rd % of T, through 50 ohm
+         f"Vref refs 0 pulse(0 {{vdd}} 0.5n 100p 100p {rd / 100 * T - 100e-12:.4e} {T:.4e})", "Rref refs ref 50",
+         "Vis vdd is 0", "xbg en ibf nb2 nb3 nb4 vdd 0 biasgen", "Vb234 vdd nb2 0", "Rnb3 nb3 nb2 1", "Rnb4 nb4 nb2 1",
+         "xlc vctrl ibf vbn vbp is vdd 0 lctl",
+         "xln ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vbn vbp b2 b1 b0 vdd 0 line",
+         "xpi0 t0 t2 hi lo lo lo p0 vdd 0 pi", "xpi4 t4 t6 hi lo lo lo p4 vdd 0 pi", "xpi8 t8 t10 hi lo lo lo p8 vdd 0 pi",
+         "* pi outputs to xor3, about 40 um of met1/met2 each: 5 fF", "cwp0 p0 0 5f", "cwp4 p4 0 5f", "cwp8 p8 0 5f",
+         "xx p0 p4 p8 x3 vdd 0 xor3", "cwx3 x3 0 2f", "xo x3 out vdd 0 obuf", "cout out 0 170f"]
+    for k in (1, 3, 5, 7, 9, 11, 12):
+        L.append(f"xdpi{k} t{k} vdd 0 dpi")
+    for k in range(13):
+        L += [f"xdpfd{k} t{k} vdd 0 dpfd", f"xtb{k} t{k} tbo{k} tbb{k} vdd 0 tbuf", f"ctbo{k} tbo{k} 0 4f", f"ctbb{k} tbb{k} 0 4f"]
+    L += [".options method=trap klu", ".control", "set num_threads=1", f"tran 5p {tstop:.4e} 0 10p",
+          "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+          f"wrdata {name}.dat " + " ".join(f"v({n})" for n in nodes), ".endc", ".end"]
+    open(f"{run}/{name}.cir", "w").write("\n".join(L) + "\n")
+    with open(f"{run}/{name}.log", "w") as lg:
+        r = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=run, stdout=lg, stderr=subprocess.STDOUT)
+    txt = open(f"{run}/{name}.log").read()
+    if r.returncode != 0 or re.search(r"(?im)^(error|.*error:)", txt):
+        sys.exit(f"pi.sh phases: ngspice failed, see {run}/{name}.log")
+    rows = [l.split() for l in open(f"{run}/{name}.dat")]
+    hdrs, data = rows[0], [[float(x) for x in r] for r in rows[1:]]
+    return {n: [(r[0], r[i + 1]) for r in data] for i, n in enumerate(nodes)}
+def cross(w, rising):
+    out = []
+    for (t0, v0), (t1, v1) in zip(w, w[1:]):
+        if (v0 < vth <= v1) if rising else (v0 >= vth > v1):
+            out.append(t0 + (vth - v0) * (t1 - t0) / (v1 - v0))
+    return out
+def delay(vc, name):                     # D from tap0's first rise to tap12's first rise
+    w = deck(vc, 50, 4e-9 + 12 * 1.0e-9, ["t0", "t12"], name)
+    a, b = cross(w["t0"], True), cross(w["t12"], True)
+    if not a or not b:
+        sys.exit(f"pi.sh phases: no edge at vctrl {vc}")
+    return (b[0] - a[0]) / 12
+target = T / 12
+pts = [(v, delay(v, f"search{i}")) for i, v in enumerate((0.55, 1.15))]
+for it in range(3):                      # secant on 1/D (about linear in vctrl)
+    (va, da), (vb, db) = pts[-2], pts[-1]
+    v = va + (1 / target - 1 / da) * (vb - va) / (1 / db - 1 / da)
+    if not 0.35 <= v <= 1.35:
+        sys.exit(f"pi.sh phases: band {band} does not reach {target * 1e12:.1f} ps inside 0.35..1.35 V (vctrl {v:.3f})")
+    pts.append((v, delay(v, f"search{it + 2}")))
+    if abs(pts[-1][1] - target) < 0.5e-12:
+        break
+vc, dl = pts[-1]
+print(f"# band {band}: lock point vctrl = {vc:.4f} V, D = {dl * 1e12:.2f} ps (T/12 = {target * 1e12:.2f} ps)")
+print(f"lock_vctrl = {vc:.4f}")
+nodes = ["ref", "xln.n_in", "t0", "t1", "t4", "t8", "p0", "p4", "p8", "out"]
+worst, worst_out = 0.0, 0.0
+for rd in (49, 50, 51):
+    w = deck(vc, rd, 7 * T, nodes, f"duty{rd}")
+    res = {}
+    for n in nodes[:-1]:
+        r, fl = cross(w[n], True), cross(w[n], False)
+        r = [x for x in r if x > 4 * T]  # a full period after tap 12 settles: the 5th reference period on
+        if not r:
+            sys.exit(f"pi.sh phases: no rising edge on {n} at duty {rd}")
+        nf = [x for x in fl if x > r[0]]
+        if not nf:
+            sys.exit(f"pi.sh phases: no falling edge on {n} at duty {rd}")
+        res[n] = (nf[0] - r[0]) / T * 100
+    ideal = {"ref": rd, "xln.n_in": rd, "t1": rd}
+    for n in ("t0", "t4", "t8", "p0", "p4", "p8"):
+        ideal[n] = 100 - rd
+    names = {"ref": "ref", "xln.n_in": "ibuf", "t0": "tap0", "t1": "tap1", "t4": "tap4", "t8": "tap8", "p0": "p0", "p4": "p4", "p8": "p8"}
+    for n in nodes[:-1]:
+        e = res[n] - ideal[n]
+        print(f"{names[n]}_duty_err_pct_{rd} = {e:.3f}")
+        if n in ("p0", "p4", "p8"):
+            worst = max(worst, abs(e))
+            print(f"{n}_duty_pct_{rd} = {res[n]:.3f}")
+    for k in (0, 4, 8):                  # what the pi adds to its tap's duty
+        print(f"pi{k}_duty_add_pct_{rd} = {res[f'p{k}'] - res[f't{k}']:.3f}")
+    print(f"# d0 (sharp input) {res['t0'] - ideal['t0'] + res['xln.n_in'] - ideal['xln.n_in']:.3f} %, a stage on a tap's edge "
+          f"{res['t1'] - ideal['t1'] + res['t0'] - ideal['t0']:.3f} % (fall minus rise delay, % of T)")
+    r, fl = cross(w["out"], True), cross(w["out"], False)
+    r = [x for x in r if x > 4 * T][:3]
+    cyc = []
+    for x in r:
+        nf = [y for y in fl if y > x]
+        if nf:
+            cyc.append((nf[0] - x) / (T / 3) * 100)
+    if len(cyc) != 3:
+        sys.exit(f"pi.sh phases: {len(cyc)} of 3 output cycles at duty {rd}")
+    print(f"# reference duty {rd} %: output cycles " + " ".join(f"{c:.2f}" for c in cyc) + " %")
+    wo = max(abs(c - 50) for c in cyc)
+    print(f"out_duty_dev_pct_{rd} = {wo:.3f}")
+    worst_out = max(worst_out, wo)
+print(f"phase_duty_err_max_pct = {worst:.3f}")
+print(f"out_duty_dev_max_pct = {worst_out:.3f}")
+ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+print(f"# cpu_s: {ru.ru_utime + ru.ru_stime:.0f}")
+PY
+  exit $?
+fi
 CORNERS=${*:-${SIGNOFF_CORNER:-tt ss ff}}
 FREQS=${PI_FREQS:-200 250}
 for c in $CORNERS; do
@@ -35,21 +158,21 @@ T = 1 / (f * 1e6); tag = '%s_%d' % (c, f)
 d = [0.5 * (v['dr%d' % k] + v['df%d' % k]) for k in range(16)]
 st = [d[k + 1] - d[k] for k in range(15)]
 for k in range(16):
-    print('pi_%s.delay_c%d = %.2f' % (tag, k, d[k] * 1e12))
+    print('pi_%s_delay_c%d = %.2f' % (tag, k, d[k] * 1e12))
 for k in range(16):
-    print('pi_%s.rf_c%d = %.2f' % (tag, k, (v['df%d' % k] - v['dr%d' % k]) * 1e12))
-print('pi_%s.step_min = %.2f' % (tag, min(st) * 1e12))
-print('pi_%s.step_max = %.2f' % (tag, max(st) * 1e12))
-print('pi_%s.step_max_pct_stage = %.3f' % (tag, max(st) / (T / 12) * 100))
-print('pi_%s.range_lo = %.2f' % (tag, (d[0] - d[8]) * 1e12))
-print('pi_%s.range_hi = %.2f' % (tag, (d[15] - d[8]) * 1e12))
-print('pi_%s.range_lo_pct_stage = %.2f' % (tag, (d[0] - d[8]) / (T / 12) * 100))
-print('pi_%s.range_hi_pct_stage = %.2f' % (tag, (d[15] - d[8]) / (T / 12) * 100))
-print('pi_%s.monotonic = %d' % (tag, int(min(st) > 0)))
+    print('pi_%s_rf_c%d = %.2f' % (tag, k, (v['df%d' % k] - v['dr%d' % k]) * 1e12))
+print('pi_%s_step_min = %.2f' % (tag, min(st) * 1e12))
+print('pi_%s_step_max = %.2f' % (tag, max(st) * 1e12))
+print('pi_%s_step_max_pct_stage = %.3f' % (tag, max(st) / (T / 12) * 100))
+print('pi_%s_range_lo = %.2f' % (tag, (d[0] - d[8]) * 1e12))
+print('pi_%s_range_hi = %.2f' % (tag, (d[15] - d[8]) * 1e12))
+print('pi_%s_range_lo_pct_stage = %.2f' % (tag, (d[0] - d[8]) / (T / 12) * 100))
+print('pi_%s_range_hi_pct_stage = %.2f' % (tag, (d[15] - d[8]) / (T / 12) * 100))
+print('pi_%s_monotonic = %d' % (tag, int(min(st) > 0)))
 dd = [abs(v['df%d' % k] - v['dr%d' % k]) / T * 100 for k in range(16)]
-print('pi_%s.duty_dist_pct_T_max = %.3f' % (tag, max(dd)))
-print('pi_%s.power_uw_code8 = %.1f' % (tag, -v['i8'] * 1e6 * (1.8 if c == 'tt' else (1.71 if c == 'ss' else 1.89))))
-print('pi_%s.edge_2080_code8 = %.1f' % (tag, v['tr8'] * 1e12))
+print('pi_%s_duty_dist_pct_T_max = %.3f' % (tag, max(dd)))
+print('pi_%s_power_uw_code8 = %.1f' % (tag, -v['i8'] * 1e6 * (1.8 if c == 'tt' else (1.71 if c == 'ss' else 1.89))))
+print('pi_%s_edge_2080_code8 = %.1f' % (tag, v['tr8'] * 1e12))
 PY
   done
 done

@@ -6,7 +6,7 @@
 # the ADC's 150 fF clock input + 20 fF of wire). Prints name = value lines (ps, %, uW).
 set -e
 ROOT=${ROOT:-$(cd "$(dirname "$0")/.." && pwd)}
-RUN=${SIGNOFF_DIR:-/tmp/xor3_bench.$$}; mkdir -p "$RUN"; RUN=$(realpath "$RUN")
+RUN=${SIGNOFF_DIR:?run through signoff sim, which sets SIGNOFF_DIR}; mkdir -p "$RUN"; RUN=$(realpath "$RUN")
 if [ -n "$SIGNOFF_NETLIST" ]; then NL=".include $(realpath "$SIGNOFF_NETLIST")"
 else NL=".include $ROOT/build/cells/xor3.spice
 .include $ROOT/build/cells/obuf.spice"; fi
@@ -51,10 +51,10 @@ for t, nm, e in ins:
     ty = after(t, yf if e == 'r' else yr)
     dl.setdefault((nm, e), []).append(ty - t)
 for (nm, e), x in sorted(dl.items()):
-    print('%s.d_%s_%s = %.2f' % (tag, nm, 'rise' if e == 'r' else 'fall', sum(x) / len(x) * 1e12))
+    print('%s_d_%s_%s = %.2f' % (tag, nm, 'rise' if e == 'r' else 'fall', sum(x) / len(x) * 1e12))
 for e in 'rf':
     x = [sum(dl[(nm, e)]) / len(dl[(nm, e)]) for nm in 'abc']
-    print('%s.skew_in_%s = %.2f' % (tag, 'rise' if e == 'r' else 'fall', (max(x) - min(x)) * 1e12))
+    print('%s_skew_in_%s = %.2f' % (tag, 'rise' if e == 'r' else 'fall', (max(x) - min(x)) * 1e12))
 def duty(r, fl):
     # high time of each output cycle: rise to the next fall, over the output period T/3
     out = []
@@ -63,17 +63,17 @@ def duty(r, fl):
         if nf: out.append((nf[0] - t) / (T / 3) * 100)
     return out
 dy, do = duty(yr, yf), duty(orr, of)
-print('%s.duty_y_pct_min = %.3f' % (tag, min(dy)))
-print('%s.duty_y_pct_max = %.3f' % (tag, max(dy)))
-print('%s.duty_out_pct_min = %.3f' % (tag, min(do)))
-print('%s.duty_out_pct_max = %.3f' % (tag, max(do)))
-print('%s.obuf_duty_err_pct = %.3f' % (tag, (sum(do) / len(do) - sum(dy) / len(dy))))
-print('%s.out_edge_rise_2080 = %.1f' % (tag, v['otr'] * 1e12))
-print('%s.out_edge_fall_2080 = %.1f' % (tag, v['otf'] * 1e12))
-print('%s.y_edge_rise_2080 = %.1f' % (tag, v['ytr'] * 1e12))
-print('%s.y_edge_fall_2080 = %.1f' % (tag, v['ytf'] * 1e12))
-print('%s.power_xor3_uw = %.1f' % (tag, -v['ix'] * vdd * 1e6))
-print('%s.power_obuf_uw = %.1f' % (tag, -v['io'] * vdd * 1e6))
+print('%s_duty_y_pct_min = %.3f' % (tag, min(dy)))
+print('%s_duty_y_pct_max = %.3f' % (tag, max(dy)))
+print('%s_duty_out_pct_min = %.3f' % (tag, min(do)))
+print('%s_duty_out_pct_max = %.3f' % (tag, max(do)))
+print('%s_obuf_duty_err_pct = %.3f' % (tag, (sum(do) / len(do) - sum(dy) / len(dy))))
+print('%s_out_edge_rise_2080 = %.1f' % (tag, v['otr'] * 1e12))
+print('%s_out_edge_fall_2080 = %.1f' % (tag, v['otf'] * 1e12))
+print('%s_y_edge_rise_2080 = %.1f' % (tag, v['ytr'] * 1e12))
+print('%s_y_edge_fall_2080 = %.1f' % (tag, v['ytf'] * 1e12))
+print('%s_power_xor3_uw = %.1f' % (tag, -v['ix'] * vdd * 1e6))
+print('%s_power_obuf_uw = %.1f' % (tag, -v['io'] * vdd * 1e6))
 PY
   done
 done

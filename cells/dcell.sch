@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 320 150 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l34 lab=x0}
 C {devices/lab_pin.sym} 320 210 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l36 lab=vss}
-T {MCN0/MCP0 W=0.84 L=0.15 x1: NMOS cap (on above Vtn) + PMOS cap (on below vdd-|Vtp|): the pair loads rise and fall alike. W=0.84: with the real tap loads (about 5 fF) a 0.42 unit left band 7 at V_lo near 540 ps at ff, 4 % over the 521 ps of 480 MHz; 0.84 gives 630-660 ps at tt/ss/ff (bench bands)} 340 120 0 0 0.2 0.2 {}
+T {MCN0/MCP0 W=0.84 L=0.15 x1: NMOS cap (on above Vtn) + PMOS cap (on below vdd-|Vtp|): the pair loads rise and fall alike. W=0.84: with the real tap loads (about 5 fF) a 0.42 unit left band 7 at V_lo near 540 ps at ff, 4 % over the 521 ps of 480 MHz; 0.84 gives 795, 758, 765 ps at tt, ss, ff, 617 ps at ss with low resistors at 125 C and 606 ps at ff, 125 C, 1.71 V (bench bands, 2026-12-20, pi inputs 0.42/3.2)} 340 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 180 0 0 {name=MCP0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 150 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 430 180 0 0 {name=l38 lab=x0}

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {dpi: the input load of one pi input on a line tap that has no real pi (R6: every tap carries the same load)} -400 -260 0 0 0.3 0.3 {}
-T {MN1/MP1: the same devices as the pi's input inverter on a and b (cells/pi.sch: MN1A/MP1A), so the tap sees the same gate and Miller load} -400 -220 0 0 0.2 0.2 {}
+T {MN1/MP1: the same devices as the pi's input inverter on a and b (cells/pi.sch: MN1A/MP1A), so the tap sees the same gate and Miller load (0.42/3.2)} -400 -220 0 0 0.2 0.2 {}
 T {MN2/MP2: a minimum inverter (0.42/0.84) loads the replica's output as the pi's next stage roughly does} -400 -190 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -100 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} -400 -60 0 0 {name=p2 lab=vdd}
 C {devices/iopin.sym} -400 -20 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP1 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP1 W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l3 lab=vdd}

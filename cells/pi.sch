@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pi: tap-a delay trim (cap DAC), b dummy} 0 -120 0 0 0 0.4 0.4 {}
+T {pi: capacitor-DAC delay trim of tap a, b a dummy input (not an interpolator)} 0 -120 0 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=a}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=c3}
@@ -19,8 +19,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=n1a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {I1A: the only device on tap a. 0.42/1.0 L 0.15 (about 2.5 fF): a small fixed tap load; P/N 2.4 puts its trip near vdd/2 at tt} -60 50 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MP1A W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {I1A: the only device on tap a. 0.42/3.2 L 0.15 (about 5 fF): its trip stays near 0.9-0.95 V while vdd/2 moves 0.855-0.945 V, so it adds -1.6, -3.2, -0.7 % of T to the tap's duty at tt, ss, ff, against ibuf's error (bench phases, 2026-12-20); at 0.42/1.0 with the former ibuf the phases read +0.36, -0.39, +0.63 %} -60 50 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MP1A W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=a}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l7 lab=n1a}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=b}
 C {devices/lab_pin.sym} 860 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l12 lab=vss}
 T {I1B: identical to I1A, so taps a and b see the same load; b is a dummy input (see note)} 780 50 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MP1B W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MP1B W=3.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=b}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 lab=n1b}
@@ -312,4 +312,4 @@ T {pi: delay trim of tap a, 16 codes c3..c0 (c3 MSB); delay rises with code, cod
 T {Choice: taps k and k+2 lie two stages apart (834 ps at 200 MHz) and a tap edge lasts about 500 ps (0-100 %): the two edges never overlap,} -400 -340 0 0 0 0.25 0.25 {}
 T {so a true interpolation needs a node slower than two stages (jitter, power, duty). The trim is a binary MOS-capacitor DAC on the a path;} -400 -380 0 0 0 0.25 0.25 {}
 T {b drives an identical dummy input (I1B, I2B) so both taps carry the same load. Step and range are in ps, set by I2A/I3 and the unit;} -400 -420 0 0 0 0.25 0.25 {}
-T {figures: benches/pi.sh (tt, ss, ff; 200 and 250 MHz taps) and /tmp/brief/report_out.md} -400 -460 0 0 0 0.25 0.25 {}
+T {figures: benches/pi.sh (tt, ss, ff; 200 and 250 MHz taps)} -400 -460 0 0 0 0.25 0.25 {}
