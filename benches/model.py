@@ -82,12 +82,13 @@ def line_deck(hdr, net, vdd, vpts):
         ctl += [f"alter Vb2 dc = {vdd * ((b >> 2) & 1)}", f"alter Vb1 dc = {vdd * ((b >> 1) & 1)}",
                 f"alter Vb0 dc = {vdd * (b & 1)}"]
         for v in vpts[::-1]:
-            # tap0 first rises on the ref falling edge (3 ns), tap12 ibuf + 13 D after it. From V_hi down, each
+            # the reference's one rising edge (0.5 ns) makes tap0 fall (d0 inverts), tap12 ibuf + 13 D after it; D is
+            # taken on that falling edge, as the bands bench takes it. From V_hi down, each
             # point runs to 3.5 ns + 13 x 1.9 x the previous point's D; a band's first point (V_hi) to 3.5 ns +
             # 13 x 1.4 x the previous band's D at V_hi (band 0: 9 ns, D <= 0.4 ns)
             ctl += [f"alter Vc dc = {v:.4f}", "tran 40p $tstop 0 100p",
-                    f"meas tran ta when v(t0)={vth} rise=1",
-                    f"meas tran tb when v(t12)={vth} rise=1",
+                    f"meas tran ta when v(t0)={vth} fall=1",
+                    f"meas tran tb when v(t12)={vth} fall=1",
                     "let dps = (tb - ta) / 12 * 1e12",
                     "let isua = i(Vis)[0] * 1e6",
                     f'echo "POINT {b} {v:.4f} $&dps $&isua"']
