@@ -6,25 +6,36 @@ Run once per mismatch sample (the header carries the sample's mismatch), by the 
 spdet bench adds xor3 and obuf), SIGNOFF_DIR (work folder), SIGNOFF_VDD (else the header's vdd). Optional SPDET_TAG names the files.
 Deck: three 200 MHz phases p0 p4 p8 from PWL edges through kit inverter pairs (1/2 then 2/4), each loaded by
 20 fF for the edge combiner's input and by spdet (spice/spdet.spice); cmp_clk, cmp_sel, chop and spdet_en through
-kit inverter pairs. 0-120 ns: nominal spacing; the averagers start from .ic at their level, each first node at its
-ripple's value (ic_nominal); D0, the averagers' and XORs' own offset, from the XOR outputs' and first nodes'
-averages over the last 8 periods (the steady level of an averager is where its XOR's average equals m). Then
-four states (sel 0 chop 0, sel 0 chop 1, sel 1 chop 0, sel 1 chop 1), 120 ns each: the spacing error (e8 for
-sel 0, e4 for sel 1) is +E_PS, -E_PS, +E_PS for a quarter, a half, a quarter (1.5 E_PS for e4) while the comparator is strobed every 7 ns;
-just before each strobe the comparator's differential input D (sel 0: 2 A80 - A04 - A48; sel 1: A04 - A48)
+kit inverter pairs. 0-80 ns: nominal spacing, chop 1 for 40 ns then chop 0 (chop also swaps each averager's two
+inputs, so the averagers' own offset differs between the chop states); the averagers start from .ic at their
+level, each first node at its ripple's value (ic_nominal); D0 per chop state, the averagers' and XORs' own
+offset, from the XOR outputs' and first nodes' averages over the last 7 periods of each half (the steady level of
+an averager is where its XOR's average equals m, so they need not be settled). Then four states (sel 0 chop 0,
+sel 0 chop 1, sel 1 chop 0, sel 1 chop 1), 120 ns each: the spacing error (e8 for sel 0, e4 for sel 1) is
++E_PS, -E_PS, +E_PS for a quarter, a half, a quarter (1.5 E_PS for e4) while the comparator is strobed every
+7 ns; just before each strobe the comparator's differential input D (sel 0: 2 A80 - A04 - A48; sel 1: A04 - A48)
 is read at the averager outputs. The comparator's offset Vos in a state is the threshold on D that best
-separates its decisions (at least two on each side, the first strobe of a state unused). The drivers' skew is measured at p0 p4 p8 (rising and falling 50 % points) and removed; g is the ideal gain.
+separates its decisions (at least two on each side, the first strobe of a state unused).
+Pass 2, only where a state's sweep left fewer than two decisions on a side (a comparator offset of 20-25 mV
+of D, or the averagers still drifting to their level, puts the threshold outside a sweep of about 50 mV): that
+state runs again alone in a deck with the same instances (so the same mismatch sample), a constant spacing
+error moving D's centre 0.4 sweep widths beyond the side it missed, the averagers started at that level, at
+most MAX_SHIFTS times (about 15 s each). The drivers' skew is measured at p0 p4 p8 (rising and falling 50 %
+points) and removed; g is the ideal gain times the averagers' measured level (spdet_level, about 0.98).
 Offset in ps = the true spacing error at which the decision flips:
-  sel 0: e8 = t8 - t0 - 2T/3 (p8 late > 0) = skew8 + (Vos - D0) / g0
-  sel 1: e4 = t4 - (t0 + t8)/2 (p4 late > 0) = skew4 + (Vos - D0) / g1
+  sel 0: e8 = t8 - t0 - 2T/3 (p8 late > 0) = skew8 + (Vos - D0(chop)) / g0
+  sel 1: e4 = t4 - (t0 + t8)/2 (p4 late > 0) = skew4 + (Vos - D0(chop)) / g1
 Prints spdet_offset_sel{0,1}_chop{0,1}_ps, spdet_offset_sel{0,1}_ps (the midpoint of the two chop states,
 what the chopped trim reaches), spdet_offset_ps (the larger midpoint magnitude), spdet_cmp_vos_mv_sel*_chop*
-(comparator offset in mV), spdet_misorder_sel*_chop* (decisions on the wrong side of it), spdet_avg_offset_sel{0,1}_ps
-(averagers and XORs alone), the drivers' skews, and `# cpu_s: N`. Exits non-zero if the run or a measurement fails
-(fewer than two decisions on a side in a state's sweep). The strobes come every 7 ns (the logic strobes every 0.4 us),
-so each decision's kick still sits on the averagers at the next: a state shows 1-3 decisions out of order, a
-scatter of about +-4 mV (+-2 ps) of D; the threshold is good to about 1 ps (tt, 2026-12-20).
-CPU: about 55 s at tt.
+(comparator offset in mV), spdet_misorder_sel*_chop* (decisions on the wrong side of it),
+spdet_reruns_sel*_chop* (pass-2 runs of the state), spdet_avg_offset_sel{0,1}_chop{0,1}_ps and
+spdet_avg_offset_sel{0,1}_ps (averagers and XORs alone, per chop state and their midpoint), spdet_level, the
+drivers' skews, and `# cpu_s: N`. Exits non-zero if a run or a measurement fails, or a state finds no threshold
+after MAX_SHIFTS moved sweeps. The strobes come every 7 ns (the logic strobes every 0.4 us), so each
+decision's kick still sits on the averagers at the next: a state shows 0-3 decisions out of order, a scatter of
+about +-4 mV (+-2 ps) of D; the same sample measured with a 120 ns and an 80 ns nominal start differed by up
+to 0.8 ps (tt, seed 1, 2026-12-20).
+CPU: 49-83 s at tt, median 62 (bench spdet_offset, 30 mismatch samples, 2026-12-20, one pass-2 run in all).
 """
 import os
 import re
@@ -37,7 +48,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T = 5e-9            # 200 MHz reference
 TR = 100e-12        # source edges (0-100 %) before the kit drivers
-T_SET = 120e-9      # nominal spacing: the start-up settles, then the XOR outputs' averages over its last 8 periods
+T_SET = 80e-9       # nominal spacing: chop 1 then chop 0, 40 ns each, the XOR outputs' averages over the last
+                    # 7 periods of each (D0 per chop state)
 T_STATE = 120e-9    # one sel/chop state: the spacing error is +E for a quarter, -E for a half, +E for a quarter, so
                     # its integral (what the averagers follow) swings about zero from the first strobe
 E_PS = 120.0        # e8 (sel 0): D swings about +-50 mV, about 2.3 mV/ns (a triangle of 200 ps at two periods a
@@ -49,6 +61,8 @@ XLEVEL = 0.972      # the averagers' level against ideal XOR levels (tt run of t
 TAU_M = 102e-9      # R1 C1 of an averager (17 kohm, 6 pF)
 S_RON = 0.06        # an XOR's on-resistance (about 1 kohm) against R1 + it (17 kohm + 1 kohm)
 STATES = [(0, 0), (0, 1), (1, 0), (1, 1)]
+T_PRE = 20e-9      # a state run alone: from its levels' .ic, the first strobes 14 ns before its sweep
+MAX_SHIFTS = 3     # a state run alone at most three times, each sweep moved beyond the last
 
 
 def env(n):
@@ -186,7 +200,7 @@ cx8 p8 0 20f"""
 
 
 def ic_nominal(vdd, e4=0.0, e8=0.0):
-    """.ic of the averagers: each output at its level, each first node m at its level plus the ripple it has at
+    """.ic of the averagers: each output at its level for spacing errors e4, e8 (ps), each first node m at its level plus the ripple it has at
     t = 0 in the steady pattern (about 10 mV peak to peak: starting the three alike left a 10 mV difference
     that decays with the 145 ns pole, tt)."""
     lvl = vdd * XLEVEL
@@ -202,8 +216,8 @@ def ic_nominal(vdd, e4=0.0, e8=0.0):
         a = float(np.mean(x))
         rip = np.cumsum(x - a) * (tt[1] - tt[0]) * vdd / TAU_M     # ripple of m over one period from t = 0
         rip -= np.mean(rip)
-        ic[f'xdet.x{name}.m'] = 2 / 3 * lvl + rip[0]
-        ic[f'xdet.{name}'] = 2 / 3 * lvl
+        ic[f'xdet.x{name}.m'] = a * lvl + rip[0]
+        ic[f'xdet.{name}'] = a * lvl
     return ic
 
 
@@ -259,28 +273,53 @@ def flips(t, dv, q, tstrobe, sign):
     return out
 
 
+def d_of(s, a04, a48, a80):
+    return 2 * a80 - a04 - a48 if s == 0 else a04 - a48
+
+
+def sweep_pts(t, dv, q, a, b):
+    """(D just before each strobe, decision) over a state's strobes from a + STROBE to b (the first unused)."""
+    pts = []
+    tt = a + STROBE
+    while tt + STROBE <= b + 1e-12:
+        qi = np.interp(tt + STROBE - 0.5e-9, t, q)
+        di = np.interp(tt - 0.3e-9, t, dv)   # D just before the strobe: the input, not its kick
+        pts.append((di, 1 if qi > 0.5 else 0))
+        tt += STROBE
+    return pts
+
+
+def sq(t, t0, amp):
+    """+amp for a quarter of a state, -amp for a half, +amp for a quarter (0 outside [t0, t0 + T_STATE])."""
+    x = (t - t0) / T_STATE
+    if x <= 0 or x >= 1:
+        return 0.0
+    return amp if (x < 0.25 or x >= 0.75) else -amp
+
+
 def measure(d, hdr, net, vdd, tag=''):
+    """Pass 1: D0 in both chop states and the four states' sweeps in one run; pass 2: each state whose sweep
+    left fewer than two decisions on a side runs again alone, its sweep centred beyond the side it missed."""
     tend = T_SET + 4 * T_STATE
 
-    def sq(t, t0):
-        x = (t - t0) / T_STATE
-        if x <= 0 or x >= 1:
-            return 0.0
-        return E_PS if (x < 0.25 or x >= 0.75) else -E_PS
-
     def e8f(t):
-        return sq(t, T_SET) + sq(t, T_SET + T_STATE)
+        return sq(t, T_SET, E_PS) + sq(t, T_SET + T_STATE, E_PS)
 
     def e4f(t):
-        return (sq(t, T_SET + 2 * T_STATE) + sq(t, T_SET + 3 * T_STATE)) * E4_SCALE
+        return (sq(t, T_SET + 2 * T_STATE, E_PS) + sq(t, T_SET + 3 * T_STATE, E_PS)) * E4_SCALE
 
+    # nominal spacing: chop 1 for the first half of T_SET, chop 0 for the second, a 7-period window of the XOR
+    # outputs' averages over 7 periods in each (the averagers need not be settled for it, see below)
     sel = [(0.0, 0), (T_SET + 2 * T_STATE - 3e-9, 1)]
-    chop = [(0.0, 0), (T_SET + T_STATE - 3e-9, 1), (T_SET + 2 * T_STATE - 3e-9, 0), (T_SET + 3 * T_STATE - 3e-9, 1)]
+    chop = [(0.0, 1), (T_SET / 2, 0), (T_SET + T_STATE - 3e-9, 1), (T_SET + 2 * T_STATE - 3e-9, 0),
+            (T_SET + 3 * T_STATE - 3e-9, 1)]
     strobes = [(T_SET + k * T_STATE, T_SET + (k + 1) * T_STATE) for k in range(4)]
     text = deck(hdr, net, vdd, e4f, e8f, sel, chop, [(0.0, 1)], strobes, tend, ic_nominal(vdd), loads=False)
     dat = os.path.join(d, f'spdet_offset{tag}.dat')
-    avgx = '\n'.join(f'meas tran x{k} avg v(xdet.x{k}.x) from={T_SET - 8 * T} to={T_SET}\n'
-                     f'meas tran m{k} avg v(xdet.x{k}.m) from={T_SET - 8 * T} to={T_SET}' for k in ('a04', 'a48', 'a80'))
+    win = {1: (T_SET / 2 - 7 * T, T_SET / 2), 0: (T_SET - 7 * T, T_SET)}
+    avgx = '\n'.join(f'meas tran x{k}c{c} avg v(xdet.x{k}.x) from={win[c][0]} to={win[c][1]}\n'
+                     f'meas tran m{k}c{c} avg v(xdet.x{k}.m) from={win[c][0]} to={win[c][1]}'
+                     for k in ('a04', 'a48', 'a80') for c in (0, 1))
     ctl = f"""run
 {skew_meas(vdd)}
 {avgx}
@@ -288,62 +327,104 @@ linearize v(xdet.a04) v(xdet.a48) v(xdet.a80) v(cmp)
 wrdata {dat} v(xdet.a04) v(xdet.a48) v(xdet.a80) v(cmp)"""
     m = run(d, f'spdet_offset{tag}', text, ctl)
     sk8, sk4 = skews(m)
-    for k in ('xa04', 'xa48', 'xa80', 'ma04', 'ma48', 'ma80'):
-        if k not in m:
-            sys.exit(f'spdet_offset: measure {k} failed')
-    # steady level of each averager: the XOR output's average is a + S_RON m (its on-resistance against R1), and in
-    # the steady state it equals m; so A* = (avg x - S_RON avg m) / (1 - S_RON), from one window whatever m's start
-    st = {k: (m['x' + k] - S_RON * m['m' + k]) / (1 - S_RON) for k in ('a04', 'a48', 'a80')}
+    for k in ('a04', 'a48', 'a80'):
+        for c in (0, 1):
+            for n in (f'x{k}c{c}', f'm{k}c{c}'):
+                if n not in m:
+                    sys.exit(f'spdet_offset: measure {n} failed')
+    # steady level of each averager in each chop state: the XOR output's average is a + S_RON m (its
+    # on-resistance against R1), and in the steady state it equals m; so A* = (avg x - S_RON avg m) / (1 - S_RON),
+    # from one window whatever m's start
+    st = {(k, c): (m[f'x{k}c{c}'] - S_RON * m[f'm{k}c{c}']) / (1 - S_RON) for k in ('a04', 'a48', 'a80') for c in (0, 1)}
+    # D0: the averagers' and XORs' own offset in D at nominal spacing, per chop state (the swap ahead of the
+    # averagers' gates changes its sign)
+    d0 = {(s, c): d_of(s, st[('a04', c)], st[('a48', c)], st[('a80', c)]) for s in (0, 1) for c in (0, 1)}
+    # gain, V per ps (sel 0: of e8, sel 1: of e4): the ideal XOR levels times the averagers' measured level
+    xl = sum(st[(k, c)] for k in ('a04', 'a48', 'a80') for c in (0, 1)) / 6 / (2 / 3 * vdd)
+    g = {0: -6 * vdd / T * 1e-12 * xl, 1: 4 * vdd / T * 1e-12 * xl}
     w = np.loadtxt(dat)
     t, a04, a48, a80, q = w[:, 0], w[:, 1], w[:, 3], w[:, 5], w[:, 7] / vdd
-    dsel = {0: 2 * a80 - a04 - a48, 1: a04 - a48}
-    # the averagers' steady outputs at nominal spacing: the XOR outputs' averages over 8 periods (no DC flows in
-    # R1 in the steady state); D0 holds the averagers' and XORs' own offset
-    d0 = {0: 2 * st['a80'] - st['a04'] - st['a48'], 1: st['a04'] - st['a48']}
-    g = {0: -6 * vdd / T * 1e-12, 1: 4 * vdd / T * 1e-12}    # V per ps (sel 0: of e8, sel 1: of e4), ideal XOR levels
     out = {}
+    info = {}
     for i, (s, c) in enumerate(STATES):
         a, b = strobes[i]
-        pts = []
-        tt = a + STROBE
-        while tt + STROBE <= b + 1e-12:
-            qi = np.interp(tt + STROBE - 0.5e-9, t, q)
-            di = np.interp(tt - 0.3e-9, t, dsel[s])   # D just before the strobe: the input, not its kick
-            pts.append((di, 1 if qi > 0.5 else 0))
-            tt += STROBE
-        vos, errs, span = threshold(pts, c)
-        if vos is None:
-            sys.exit(f'spdet_offset: state sel {s} chop {c}: fewer than two decisions on a side over D = '
-                     f'{span[0] * 1e3:.1f}..{span[1] * 1e3:.1f} mV (offset beyond the sweep)')
+        pts = sweep_pts(t, d_of(s, a04, a48, a80), q, a, b)
+        vos, errs, span, side = threshold(pts, c)
+        tries = 0
+        while vos is None:
+            # pass 2: the state alone, its sweep moved by a constant spacing error beyond the side it missed
+            tries += 1
+            if tries > MAX_SHIFTS:
+                sys.exit(f'spdet_offset: state sel {s} chop {c}: no threshold within {tries - 1} moved sweeps, the '
+                         f'last over D = {span[0] * 1e3:.1f}..{span[1] * 1e3:.1f} mV (offset beyond the sweep)')
+            width = span[1] - span[0]
+            target = span[0] - 0.4 * width if side < 0 else span[1] + 0.4 * width
+            bias = (target - d0[(s, c)]) / g[s]          # ps of e8 (sel 0) or e4 (sel 1) that puts D there
+            info[(s, c)] = (tries, bias)
+            pts = single_state(d, hdr, net, vdd, s, c, bias, f'{tag}_s{s}c{c}_{tries}')
+            vos, errs, span, side = threshold(pts, c)
         sk = sk8 if s == 0 else sk4
-        out[f'spdet_offset_sel{s}_chop{c}_ps'] = sk + (vos - d0[s]) / g[s]
+        out[f'spdet_offset_sel{s}_chop{c}_ps'] = sk + (vos - d0[(s, c)]) / g[s]
         out[f'spdet_cmp_vos_mv_sel{s}_chop{c}'] = vos * 1e3
         out[f'spdet_misorder_sel{s}_chop{c}'] = errs
+        out[f'spdet_reruns_sel{s}_chop{c}'] = info.get((s, c), (0, 0))[0]
     for s in (0, 1):
         sk = sk8 if s == 0 else sk4
-        out[f'spdet_avg_offset_sel{s}_ps'] = sk - d0[s] / g[s]
+        for c in (0, 1):
+            out[f'spdet_avg_offset_sel{s}_chop{c}_ps'] = sk - d0[(s, c)] / g[s]
+        out[f'spdet_avg_offset_sel{s}_ps'] = sk - (d0[(s, 0)] + d0[(s, 1)]) / 2 / g[s]
         out[f'spdet_offset_sel{s}_ps'] = (out[f'spdet_offset_sel{s}_chop0_ps'] + out[f'spdet_offset_sel{s}_chop1_ps']) / 2
     out['spdet_offset_ps'] = max(abs(out['spdet_offset_sel0_ps']), abs(out['spdet_offset_sel1_ps']))
     out['spdet_driver_skew8_ps'] = sk8
     out['spdet_driver_skew4_ps'] = sk4
+    out['spdet_level'] = xl
     return out
+
+
+def single_state(d, hdr, net, vdd, s, c, bias, tag):
+    """One sel/chop state alone (the same instances, so the same mismatch sample): a constant spacing error
+    bias (ps of e8 for sel 0, of e4 for sel 1) from t = 0, the averagers started at its levels, T_PRE to settle
+    the strobes' kick pattern, then the state's square sweep about it. Returns (D, decision) pairs."""
+    t0 = T_PRE
+    tend = t0 + T_STATE
+    amp = E_PS * (E4_SCALE if s == 1 else 1)
+
+    def ef(t):
+        return bias + sq(t, t0, amp)
+
+    def zero(t):
+        return 0.0
+    e4f, e8f = (ef, zero) if s == 1 else (zero, ef)
+    ic = ic_nominal(vdd, bias if s == 1 else 0.0, bias if s == 0 else 0.0)
+    text = deck(hdr, net, vdd, e4f, e8f, [(0.0, s)], [(0.0, c)], [(0.0, 1)], [(t0 - 2 * STROBE, tend)], tend, ic,
+                loads=False)
+    dat = os.path.join(d, f'spdet_offset{tag}.dat')
+    ctl = f"""run
+linearize v(xdet.a04) v(xdet.a48) v(xdet.a80) v(cmp)
+wrdata {dat} v(xdet.a04) v(xdet.a48) v(xdet.a80) v(cmp)"""
+    run(d, f'spdet_offset{tag}', text, ctl)
+    w = np.loadtxt(dat)
+    t, a04, a48, a80, q = w[:, 0], w[:, 1], w[:, 3], w[:, 5], w[:, 7] / vdd
+    return sweep_pts(t, d_of(s, a04, a48, a80), q, t0, tend)
 
 
 def threshold(pts, chop):
     """The comparator's offset from (D, decision) pairs: the threshold on D that misorders the fewest decisions
     (chop 0: decision 1 above it; chop 1: below it), the middle of the gap around it. None unless at least
-    two decisions fall on each side."""
+    two decisions fall on each side; then side says where the threshold lies (-1 below the sweep, +1 above)."""
     pts = sorted(pts)
     ds = [p[0] for p in pts]
     want = [(1 - p[1]) if chop == 0 else p[1] for p in pts]   # 1 where the point should lie below the threshold
-    if sum(want) < 2 or len(want) - sum(want) < 2:
-        return None, None, (ds[0], ds[-1])
+    if sum(want) < 2:
+        return None, None, (ds[0], ds[-1]), -1
+    if len(want) - sum(want) < 2:
+        return None, None, (ds[0], ds[-1]), 1
     best = None
     for k in range(1, len(pts)):
         errs = sum(1 for w in want[:k] if w == 0) + sum(1 for w in want[k:] if w == 1)
         if best is None or errs < best[0]:
             best = (errs, (ds[k - 1] + ds[k]) / 2)
-    return best[1], best[0], (ds[0], ds[-1])
+    return best[1], best[0], (ds[0], ds[-1]), 0
 
 
 def main():

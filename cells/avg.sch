@@ -8,13 +8,14 @@ T {avg: one averager of the spacing detector: y = average of a xor b through two
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=a}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -400 -225 0 0 {name=p7 lab=chop}
 C {devices/opin.sym} -400 -210 0 0 {name=p4 lab=y}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
 T {Input gates: NAND with en, then an inverter, on a and on b alike (NMOS 2/0.15 in series, PMOS 2/0.15): en low stops every internal edge, so the cell draws no current when off. Widths over the minimum for delay matching (the detector offset is in ps)} -400 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MPNA1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 140 0 0 {name=l2 lab=a}
+C {devices/lab_pin.sym} -20 140 0 0 {name=l2 lab=ai}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l3 lab=an}
 C {devices/lab_pin.sym} 20 140 0 1 {name=l4 lab=vdd}
 T {NAND(a, en) PMOS 2/0.15} -40 190 0 0 0.15 0.15 {}
@@ -25,7 +26,7 @@ C {devices/lab_pin.sym} 280 170 0 1 {name=l7 lab=an}
 C {devices/lab_pin.sym} 280 140 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 520 140 0 0 {name=MNNA1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 110 0 1 {name=l9 lab=an}
-C {devices/lab_pin.sym} 500 140 0 0 {name=l10 lab=a}
+C {devices/lab_pin.sym} 500 140 0 0 {name=l10 lab=ai}
 C {devices/lab_pin.sym} 540 170 0 1 {name=l11 lab=na}
 C {devices/lab_pin.sym} 540 140 0 1 {name=l12 lab=vss}
 T {stack: input on top, en below} 480 190 0 0 0.15 0.15 {}
@@ -47,7 +48,7 @@ C {devices/lab_pin.sym} 1320 170 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1320 140 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 140 0 0 {name=MPNB1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 110 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 1540 140 0 0 {name=l26 lab=b}
+C {devices/lab_pin.sym} 1540 140 0 0 {name=l26 lab=bi}
 C {devices/lab_pin.sym} 1580 170 0 1 {name=l27 lab=bn}
 C {devices/lab_pin.sym} 1580 140 0 1 {name=l28 lab=vdd}
 T {NAND(b, en) PMOS 2/0.15} 1520 190 0 0 0.15 0.15 {}
@@ -58,7 +59,7 @@ C {devices/lab_pin.sym} 1840 170 0 1 {name=l31 lab=bn}
 C {devices/lab_pin.sym} 1840 140 0 1 {name=l32 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MNNB1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 310 0 1 {name=l33 lab=bn}
-C {devices/lab_pin.sym} -20 340 0 0 {name=l34 lab=b}
+C {devices/lab_pin.sym} -20 340 0 0 {name=l34 lab=bi}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l35 lab=nb}
 C {devices/lab_pin.sym} 20 340 0 1 {name=l36 lab=vss}
 T {stack: input on top, en below} -40 390 0 0 0.15 0.15 {}
@@ -78,7 +79,7 @@ C {devices/lab_pin.sym} 800 310 0 1 {name=l45 lab=b1}
 C {devices/lab_pin.sym} 760 340 0 0 {name=l46 lab=bn}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 800 340 0 1 {name=l48 lab=vss}
-T {XOR core, symmetric in a and b: PUN (an, b1) || (bn, a1), PMOS 4/0.15 in series; PDN (a1, b1) || (bn, an), NMOS 2/0.15 in series; x = a xor b, swing rail to rail into R1 (50 kohm) alone} -400 540 0 0 0.25 0.25 {}
+T {XOR core, symmetric in a and b: PUN (an, b1) || (bn, a1), PMOS 4/0.15 in series; PDN (a1, b1) || (bn, an), NMOS 2/0.15 in series (about 1 kohm each way); x = a xor b, rail to rail into R1 alone. Its on-resistance against R1 sets the level, the same in both chop states, so chopping leaves that part of the mismatch: the averagers' chopped residue is 2.0 ps rms in sel 0, 2.2 ps in sel 1 (bench spdet_offset, 30 mismatch samples, tt, 2026-12-20). 8/0.15 and 4/0.15 into 34 kohm, 3 pF cut it to about 1.4 ps on 11 samples but one sample's run went to non-physical node voltages (-3.9 V), not yet understood, so it is not taken} -400 540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPX1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l50 lab=an}
@@ -142,3 +143,59 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 940 0 0 {name=C2 model=cap_mim_m3_1 W=31.6
 C {devices/lab_pin.sym} 780 910 0 1 {name=l89 lab=y}
 C {devices/lab_pin.sym} 780 970 0 1 {name=l90 lab=vss}
 T {C2 2 pF} 740 990 0 0 0.15 0.15 {}
+T {Chopping swap before the input gates (chop 0: ai = a, bi = b; chop 1: ai = b, bi = a): the XOR is symmetric, so the average is the same, but each input's path through the gates and the XOR core changes places, so the mismatch of the input gates and of the XOR core's branches changes sign with chop while the comparator's answer is inverted by its own swap: the chopped midpoint removes both. Transmission gates NMOS 1/0.15 and PMOS 2/0.15 (about 1 kohm into the NAND's 4 um of gate, 10 ps: their own mismatch, about 1 % of it, is what chopping leaves); each phase sees the drains of two of them and one NAND input} -400 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=MNSA0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l200 lab=a}
+C {devices/lab_pin.sym} -20 -120 0 0 {name=l201 lab=chopb}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l202 lab=ai}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l203 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -120 0 0 {name=MPSA0 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -150 0 1 {name=l204 lab=a}
+C {devices/lab_pin.sym} 240 -120 0 0 {name=l205 lab=chop}
+C {devices/lab_pin.sym} 280 -90 0 1 {name=l206 lab=ai}
+C {devices/lab_pin.sym} 280 -120 0 1 {name=l207 lab=vdd}
+T {TG a to ai, chop 0: N 1/0.15, P 2/0.15} -40 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -120 0 0 {name=MNSB0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 -150 0 1 {name=l208 lab=b}
+C {devices/lab_pin.sym} 500 -120 0 0 {name=l209 lab=chopb}
+C {devices/lab_pin.sym} 540 -90 0 1 {name=l210 lab=bi}
+C {devices/lab_pin.sym} 540 -120 0 1 {name=l211 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -120 0 0 {name=MPSB0 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -150 0 1 {name=l212 lab=b}
+C {devices/lab_pin.sym} 760 -120 0 0 {name=l213 lab=chop}
+C {devices/lab_pin.sym} 800 -90 0 1 {name=l214 lab=bi}
+C {devices/lab_pin.sym} 800 -120 0 1 {name=l215 lab=vdd}
+T {TG b to bi, chop 0: N 1/0.15, P 2/0.15} 480 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -120 0 0 {name=MNSA1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -150 0 1 {name=l216 lab=a}
+C {devices/lab_pin.sym} 1020 -120 0 0 {name=l217 lab=chop}
+C {devices/lab_pin.sym} 1060 -90 0 1 {name=l218 lab=bi}
+C {devices/lab_pin.sym} 1060 -120 0 1 {name=l219 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -120 0 0 {name=MPSA1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -150 0 1 {name=l220 lab=a}
+C {devices/lab_pin.sym} 1280 -120 0 0 {name=l221 lab=chopb}
+C {devices/lab_pin.sym} 1320 -90 0 1 {name=l222 lab=bi}
+C {devices/lab_pin.sym} 1320 -120 0 1 {name=l223 lab=vdd}
+T {TG a to bi, chop 1: N 1/0.15, P 2/0.15} 1000 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -120 0 0 {name=MNSB1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -150 0 1 {name=l224 lab=b}
+C {devices/lab_pin.sym} 1540 -120 0 0 {name=l225 lab=chop}
+C {devices/lab_pin.sym} 1580 -90 0 1 {name=l226 lab=ai}
+C {devices/lab_pin.sym} 1580 -120 0 1 {name=l227 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 -120 0 0 {name=MPSB1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 -150 0 1 {name=l228 lab=b}
+C {devices/lab_pin.sym} 1800 -120 0 0 {name=l229 lab=chopb}
+C {devices/lab_pin.sym} 1840 -90 0 1 {name=l230 lab=ai}
+C {devices/lab_pin.sym} 1840 -120 0 1 {name=l231 lab=vdd}
+T {TG b to ai, chop 1: N 1/0.15, P 2/0.15} 1520 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -120 0 0 {name=MPCH W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -150 0 1 {name=l232 lab=vdd}
+C {devices/lab_pin.sym} 2060 -120 0 0 {name=l233 lab=chop}
+C {devices/lab_pin.sym} 2100 -90 0 1 {name=l234 lab=chopb}
+C {devices/lab_pin.sym} 2100 -120 0 1 {name=l235 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 -120 0 0 {name=MNCH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 -150 0 1 {name=l236 lab=chopb}
+C {devices/lab_pin.sym} 2320 -120 0 0 {name=l237 lab=chop}
+C {devices/lab_pin.sym} 2360 -90 0 1 {name=l238 lab=vss}
+C {devices/lab_pin.sym} 2360 -120 0 1 {name=l239 lab=vss}
+T {chopb: inverter 0.42/0.84 (static, only the swap's gates)} 2040 -70 0 0 0.15 0.15 {}

@@ -17,6 +17,9 @@ T {b} -57 -16 0 0 0.15 0.15 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=en dir=in}
 L 4 -80 10 -60 10 {}
 T {en} -57 4 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=chop dir=in}
+L 4 -80 30 -60 30 {}
+T {chop} -57 24 0 0 0.15 0.15 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=y dir=out}
 L 4 60 -30 80 -30 {}
 T {y} 57 -36 0 1 0.15 0.15 {}
