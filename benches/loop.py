@@ -1,22 +1,32 @@
 #!/usr/bin/env python3
 """Bench `loop`: the whole transistor tripler at 200 MHz and the corner of the run, trim off (codes 8).
 
-Run by signoff as a command (env SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_REF_DUTY).
-One ngspice session (the kit's subcircuits expand once, which costs minutes for the whole top):
-1. Band search, standing in for the logic until it is built: vctrl held at V_hi, MSB first, keep the slowest
-   band whose corrected taps 1..7 all read low on tap0 rising (architecture: Start-up, step 2), read from the
-   transistor samplers a quarter period before the last tap0 rising edge (the third edge: the line, fed
-   forward with vctrl held, has settled by the second). Three 20 ns transients; the band sources keep the
-   band found so far (ngspice alter).
-2. Lock run: hold for 25 ns (the operating point already has vctrl at V_hi), then hold released and the PFD
-   enabled (on a tap0 rising edge, inside the PFD); the run ends at 0.35 us.
-3. Figures from the waveforms: the tap check (corrected taps on tap0 rising: 1..5 low, 7..11 high; on tap0
-   falling: the inverse) and vctrl inside V_lo..V_hi, judged at each rising edge of clk_div, the logic's
-   clock; locked = 1 once it passes 8 times in a row. duty_pct: the worst of the three output cycles of a
-   reference period (R8), over the last 20 reference periods.
-Prints `name = number` lines; exits non-zero when a simulation or a measurement fails.
+Run by signoff as a command (env SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_REF_DUTY,
+SIGNOFF_CORNER). The band search belongs to the logic and the model; this bench starts the transistor loop
+near lock, from a band given per corner and a vctrl found at the corner:
+1. Preset (a line deck: the line with lctl, biasgen and every tap's consumer inputs, as in the bands bench,
+   plus two pumps on their own nodes): the clamp levels V_hi and V_lo of cp at the operating point (hold,
+   hlo on); D(vctrl) at the window's ends, 50 mV inside the clamps, which must straddle T (the band holds T
+   there), and midway; the vctrl at which the line deck's line is PRESET_PS shorter than T, from a parabola
+   through the three points of 1/D. The top's line error at its first period is printed (start_error_ps)
+   and must be negative: the loop starts with D below T, as acquisition does.
+2. The whole top from that vctrl (.ic), hold off; en rises after one reference period (the PFD itself
+   releases on a tap0 rising edge). After N_LOCK periods the reference's phase steps by STEP_T x T (its PWL
+   source, through its 50 ohms); the run ends N_DECAY periods later. The reference, hold, hlo, en, rst_n,
+   the band and the codes reach the top through real drivers (benches/top.py).
+3. Figures (measure/lock.py): per reference period the line error e = D - T (tap0 -> tap12), vctrl and the
+   corrected taps; locked = 1 at the first period ending a window of 10 periods with e within 2 ps of the
+   window's mean, vctrl 50 mV inside both clamps and the tap check passing, before the step. After lock,
+   up to the step: duty_pct (worst of the three output cycles, R8), the phases' own duty (p0, p4, p8),
+   tbuf_skew_ps, and the detectors' flags to the logic (vw_lo, vw_hi, ref_lost: each must read 0; the spacing
+   detector is off, spdet_en and cmp_clk low). The step: tap0 -> tap12 delay change per period, its peak and beta_step from its decay.
+   The model's response to the same step (model/step.py) needs the model fitted at the corner: its pump deck
+   alone costs about 100 CPU-seconds at tt, which the ff run's budget does not hold; model_error_pct is not
+   printed.
+Prints `name = number` lines and `# cpu_s: N`; exits non-zero when a simulation or a measurement fails.
 """
 import os
+import resource
 import sys
 
 import numpy as np
@@ -24,163 +34,263 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import measure as ms  # noqa: E402
-from benches.top import T, deck as top_deck, env, run  # noqa: E402
+from measure import lock as lk  # noqa: E402
+from benches.top import T, T_REF0, deck as top_deck, env, ref_pwl, run  # noqa: E402
 
-V_LO, V_HI = 0.35, 1.35          # the control window (architecture: Bands and the control window)
-V_CLAMP = 0.75                   # cp's hold clamps vctrl to 0.75 vdd (its divider)
-T_HOLD = 25e-9                   # vctrl clamped to V_hi, PFD off (the operating point starts it at V_hi)
-T_STOP = 0.35e-6                 # the lock run (tt locked 0.18 us after release); the row allows 5 us
-N_PASS = 8                       # the check passes this many clk_div edges in a row: locked
-SEARCH_STOP = 20e-9              # one band trial: read from the third tap0 edge (the line is settled by the second)
+# the band per corner: an input (the band search is shown by the model and the logic bench); the bench checks
+# that it holds T with vctrl 50 mV inside both clamps. At ss band 7 reaches only 0.99 T at V_hi - 50 mV (this
+# bench, ss, 2026-12-20), where the search keeps a band below 6T/7: band 6 there
+BAND = {'tt': 7, 'ss': 6, 'ff': 7}
+# the line deck's line is this much shorter than T at the preset; the top's real consumers make its line 20-30 ps
+# longer than the line deck's (tt, ss, ff runs of this bench, 2026-12-20), so the top starts 30-40 ps below T
+PRESET_PS = 60.0
+T_EN = T_REF0 + 1.5 * T          # en rises: the line has carried its first edge
+# reference periods from en to the phase step: from a start 50-60 ps short the loop settles in about 20 at tt
+# and 25-30 at ss; ff starts about 20 ps short (runs of this bench, 2026-12-20); the budget of 15 CPU-minutes a
+# run sets the count at ff, whose time points cost most
+N_LOCK = {'ff': 20}
+N_LOCK_DEFAULT = 34
+STEP_T = 0.12                    # the reference phase step, x T (600 ps: the line's delay moves 50 ps or more)
+# reference periods after the step: the peak comes in the second (ff) or third (tt, ss), then the decay
+N_DECAY = {'ff': 5}
+N_DECAY_DEFAULT = 8
+# largest time step of the top run. The loop settles where the pump's net charge a period is zero, 0.1-1 fC of
+# about 20 fC switched; at T/100 ngspice's charge error (about 0.45 fC, by where its steps fall around the pump
+# pulses) kicked the loop each period and the line error wandered 11.6-20.5 ps (tt, 51 %). The same deck, 37
+# periods (tt, 51 %, 2026-12-20): at T/400 it settles to +11.5 ps, steady within 0.1 ps, in 534 CPU-s, about
+# 16 % more than T/100; with reltol 1e-4 and chgtol 1e-16 at T/100 it had not finished after 1285 CPU-s
+MAX_STEP = T / 400
 TAPS = range(1, 12)
+# the detectors' flags to the logic: each must read 0 at lock (vctrl inside its window, the reference present)
+FLAGS = ('vw_lo', 'vw_hi', 'ref_lost')
 
 
-def search_lines(vdd):
-    """ngspice control lines: the MSB-first band search on the samplers (sources vb2 vb1 vb0 hold the band)."""
-    vth = vdd / 2
-    out = ["let band = 0"]
-    for bit, src in ((4, "vb2"), (2, "vb1"), (1, "vb0")):
-        out += [f"alter {src} dc = {vdd}",
-                f"tran 2p {SEARCH_STOP:.4e} 0 {T / 100:.4e}",
-                f"meas tran tl when v(xtop.tap0)={vth} rise=LAST",
-                f"let ts = tl - {T / 4:.4e}"]
-        out += [f"meas tran s{k} find v(s_r{k}) at=$&ts" for k in TAPS]
-        out += ["meas tran vcs find v(vctrl) at=$&ts"]
-        out += ["let nhigh = " + " + ".join(f"(s{k} gt {vth})" for k in range(1, 8))]
-        out += [f"echo \"search trial {bit}: " + " ".join(f"$&s{k}" for k in TAPS) + " vctrl $&vcs\""]
-        out += ["if nhigh lt 0.5", f"  let band = band + {bit}", "else", f"  alter {src} dc = 0", "end"]
-    out += ['echo "search band = $&band"']
-    return "\n".join(out)
+def line_deck(vdd, duty_frac, band):
+    """The preset deck's netlist: line, lctl, biasgen, each tap's consumer inputs (bands bench); two pumps
+    with hold and hlo on for the clamp levels; vctrl from source vc."""
+    bits = [(band >> k) & 1 for k in (2, 1, 0)]
+    taps = []
+    for k in range(13):
+        taps.append(f"xdpi{k} t{k} vdd 0 dpi\nxdpfd{k} t{k} vdd 0 dpfd\nxtb{k} t{k} tbo{k} tbb{k} vdd 0 tbuf\n"
+                    f"ctbo{k} tbo{k} 0 4f\nctbb{k} tbb{k} 0 4f")
+    taps = "\n".join(taps)
+    return f"""* loop bench, preset: the line in band {band} against vctrl, and the pump's clamp levels
+.include {env('SIGNOFF_HEADER')}
+.include {env('SIGNOFF_NETLIST')}
+.include {ROOT}/spice/line.spice
+Vdd  vdd 0 {vdd}
+Vc   vctrl 0 {0.5 * vdd:.4f}
+Vb2  b2 0 {vdd * bits[0]}
+Vb1  b1 0 {vdd * bits[1]}
+Vb0  b0 0 {vdd * bits[2]}
+Ven  en 0 {vdd}
+Vref ref_src 0 PULSE(0 {vdd} {T_REF0:.3e} 100p 100p {duty_frac * T - 100e-12:.5e} {T:.5e})
+Rref ref_src ref 50
+Vis  vdd is 0
+xbg  en ibf nb2 nb3 nb4 vdd 0 biasgen
+Vb234 vdd nb2 0
+Rnb3 nb3 nb2 1
+Rnb4 nb4 nb2 1
+xlc  vctrl ibf vbn vbp is vdd 0 lctl
+xln  ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vbn vbp b2 b1 b0 vdd 0 line
+{taps}
+* clamp levels: pumps idle (up, dn low), hold on / hlo on, their is diodes fed the line's current
+xcph 0 vdd 0 vdd vdd 0 ish vclh vdd 0 cp
+xcpl 0 vdd 0 vdd 0 vdd isl vcll vdd 0 cp
+iish ish 0 100u
+iisl isl 0 100u
+.options method=trap klu
+"""
 
 
-def deck(duty_frac, vdd, vectors, out):
-    t1 = T_HOLD
-    sources = f"""vhold hold 0 PWL(0 {vdd} {t1:.4e} {vdd} {t1 + 100e-12:.4e} 0)
-ven en 0 PWL(0 0 {t1:.4e} 0 {t1 + 100e-12:.4e} {vdd})
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
-* the operating point with hold on: vctrl at the clamp's V_hi = 0.75 vdd. A hint for the solver only: without
-* it the KLU solver's operating point at ss had vctrl at 2.36 V, above vdd, and every trial searched there
-.nodeset v(vctrl)={V_CLAMP * vdd:.4f}"""
-    control = f"""{search_lines(vdd)}
-tran 2p {T_STOP:.4e} 0 {T / 100:.4e}
-wrdata {out} {' '.join(vectors)}"""
-    return top_deck("loop bench: tripler at 200 MHz, band search then lock", vdd, duty_frac, sources, control)
+def line_points(vdd, vpts, with_ends):
+    """The preset deck's control lines: (with_ends: the clamp levels at the operating point, then D at
+    V_lo + 50 mV, midway and V_hi - 50 mV) then D at each vctrl of vpts. Echoes CLAMP and POINT lines."""
+    vth, m = vdd / 2, lk.MARGIN
+    ctl = ["set num_threads=1"]
+    pts = []
+    if with_ends:
+        ctl += ["op", 'echo "CLAMP $&v(vclh) $&v(vcll)"', "let h = v(vclh)", "let l = v(vcll)", "setplot const",
+                f"let p0 = op1.l + {m}", "let p1 = (op1.l + op1.h) / 2", f"let p2 = op1.h - {m}", "destroy all"]
+        pts = ["$&const.p0", "$&const.p1", "$&const.p2"]
+    pts += [f"{v:.5f}" for v in vpts]
+    for v in pts:
+        # tap0 and tap12 (even taps) fall first on the reference's first rising edge: the same edge
+        ctl += [f"alter Vc dc = {v}",
+                f"tran 40p {T_REF0 + 2.3 * T:.4e} 0 100p",
+                f"meas tran ta when v(t0)={vth} fall=1",
+                f"meas tran tb when v(t12)={vth} fall=1",
+                f'echo "POINT {v} $&ta $&tb"', "destroy all"]
+    return "\n".join(ctl)
 
 
-def tbuf_skew(w, vdd, t_from):
+def main():
+    t_cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    vdd = float(env('SIGNOFF_VDD'))
+    duty_pct = float(os.environ.get('SIGNOFF_REF_DUTY', '50'))
+    corner = env('SIGNOFF_CORNER')
+    # the corner's own entry, else its process's (a crossing such as ff at 125 C counts as ff)
+    per = lambda tab, dflt: tab.get(corner, tab.get(os.environ.get('SIGNOFF_PROCESS', ''), dflt))
+    band = per(BAND, 7)
+    dfrac = duty_pct / 100.0
+    d = env('SIGNOFF_DIR')
+    print(f"band = {band}")
+    print(f"ref_duty_pct = {duty_pct:.1f}")
+
+    # 1. preset: clamp levels, the band holds T, vctrl for D = T - PRESET_PS
+    net = line_deck(vdd, dfrac, band)
+
+    def session(name, vpts, with_ends):
+        log = run(name, net + ".control\n" + line_points(vdd, vpts, with_ends) + "\n.endc\n.end\n")
+        clamp, pts = None, []
+        for line in log.splitlines():
+            if line.startswith('CLAMP'):
+                clamp = [float(x) for x in line.split()[1:3]]
+            elif line.startswith('POINT'):
+                v, ta, tb = (float(x) for x in line.split()[1:4])
+                pts.append((v, (tb - ta) - T))      # line error e = D - T at this vctrl
+        if len(pts) != len(vpts) + 3 * with_ends or (with_ends and clamp is None):
+            sys.exit(f"loop: preset {name}: {len(pts)} line points measured, not {len(vpts) + 3 * with_ends}")
+        return clamp, pts
+
+    # clamp levels at the operating point, then the line at the window's ends (50 mV inside) and midway
+    (v_hi, v_lo), ends = session('preset_ends', [], True)
+    print(f"v_hi_clamp_v = {v_hi:.4f}")
+    print(f"v_lo_clamp_v = {v_lo:.4f}")
+    for v, e in ends:
+        print(f"# preset, band {band}: vctrl {v:.3f} V -> line error {e * 1e12:+.1f} ps (line deck)")
+    (va, ea), (vm, em), (vb, eb) = ends
+    print(f"# search: the line at V_hi - 50 mV is {(T + eb) / T:.3f} T (the search keeps a band below 6T/7 = 0.857 T)")
+    if not (ea > 0 > eb):
+        sys.exit(f"loop: band {band} does not hold T with vctrl 50 mV inside the clamps: line error "
+                 f"{ea * 1e12:+.0f} ps at {va:.3f} V, {eb * 1e12:+.0f} ps at {vb:.3f} V")
+    # the line's speed 1/D is nearly linear in vctrl (Is = G (vctrl - Vt)): a parabola through the three
+    # points of 1/D, solved for D = T - PRESET_PS. The error the top starts with is measured in the top run
+    # (start_error_ps): the top's tap loads are the real consumers, the line deck's their replicas
+    target = -PRESET_PS * 1e-12
+    c = np.polyfit([va, vm, vb], [1 / (T + ea), 1 / (T + em), 1 / (T + eb)], 2)
+    roots = [r.real for r in np.roots(c - np.array([0, 0, 1 / (T + target)])) if abs(r.imag) < 1e-9]
+    roots = [r for r in roots if va <= r <= vb]
+    if len(roots) != 1:
+        sys.exit(f"loop: preset: no single vctrl for D = T - {PRESET_PS:.0f} ps in {va:.3f}..{vb:.3f} V")
+    v_pre = roots[0]
+    print(f"vctrl_preset_v = {v_pre:.4f}")
+
+    # 2. the whole top from the preset
+    t_step = T_REF0 + (int((T_EN - T_REF0) / T) + 1 + per(N_LOCK, N_LOCK_DEFAULT)) * T
+    t_stop = t_step + (per(N_DECAY, N_DECAY_DEFAULT) + 0.5) * T
+    step = STEP_T * T
+    pins = dict(hold=[(0, 0)], en=[(0, 0), (T_EN, 1)],
+                b2=[(0, (band >> 2) & 1)], b1=[(0, (band >> 1) & 1)], b0=[(0, band & 1)])
+    rise_names = [f'v(s_r{k})' for k in TAPS]
+    fall_names = [f'v(s_f{k})' for k in TAPS]
+    vec = ['v(vctrl)', 'v(xtop.tap0)', 'v(xtop.tap4)', 'v(xtop.tap6)', 'v(xtop.tap12)', 'v(clk_out)', 'v(ref)',
+           'v(xtop.p0)', 'v(xtop.p4)', 'v(xtop.p8)', 'v(xtop.clkr)', 'v(xtop.dt4)'] + rise_names + fall_names \
+        + [f'v({n})' for n in FLAGS]
+    out = os.path.join(d, 'lock.dat')
+    # only these vectors are kept (the whole top has thousands of nodes)
+    control = f"""save {' '.join(vec)}
+tran 2p {t_stop:.4e} 0 {MAX_STEP:.4e}
+wrdata {out} {' '.join(vec)}"""
+    extra = f".ic v(vctrl)={v_pre:.5f}"
+    run('loop', top_deck("loop bench: tripler at 200 MHz from a preset vctrl, lock, then a reference phase step",
+                         vdd, ref_pwl(vdd, dfrac, t_stop, t_step, step), pins, extra, control))
+    analyse(out, vdd, dfrac, v_lo, v_hi, t_step, step)
+    c = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu_s: {c.ru_utime + c.ru_stime - t_cpu0.ru_utime - t_cpu0.ru_stime:.0f}")
+
+
+def tbuf_skew(w, vdd, t_from, t_to):
     """Largest |(tap0 -> clkr) - (tap4 -> dt4)| of the mean delays, rising and falling taps: the clock tbuf
     against a data tbuf. Each delay pairs a tap edge with the first output crossing after it."""
     t = w['time']
     worst = 0.0
     for edge in ('rise', 'fall'):
-        d = []
-        for tap, out in (('v(xtop.tap0)', 'v(xtop.clkr)'), ('v(xtop.tap4)', 'v(xtop.dt4)')):
+        dl = []
+        for tap, o in (('v(xtop.tap0)', 'v(xtop.clkr)'), ('v(xtop.tap4)', 'v(xtop.dt4)')):
             ti = ms.crossings(t, w[tap], vdd / 2, edge)
-            to = ms.crossings(t, w[out], vdd / 2, 'both')
-            ti = ti[(ti > t_from) & (ti < to[-1])]
-            d.append(np.mean([to[to > x][0] - x for x in ti]))
-        worst = max(worst, abs(d[0] - d[1]))
+            to = ms.crossings(t, w[o], vdd / 2, 'both')
+            ti = ti[(ti > t_from) & (ti < t_to)]
+            dl.append(np.mean([to[to > x][0] - x for x in ti]))
+        worst = max(worst, abs(dl[0] - dl[1]))
     return worst
 
 
-def bits_at(w, t, names, vdd):
-    idx = min(np.searchsorted(w['time'], t), len(w['time']) - 1)
-    return [int(w[n][idx] > vdd / 2) for n in names]
-
-
-def main():
-    vdd = float(env('SIGNOFF_VDD'))
-    duty_pct = float(os.environ.get('SIGNOFF_REF_DUTY', '50'))
-    dfrac = duty_pct / 100.0
-    d = env('SIGNOFF_DIR')
+def analyse(out, vdd, dfrac, v_lo, v_hi, t_step, step):
     rise_names = [f'v(s_r{k})' for k in TAPS]
     fall_names = [f'v(s_f{k})' for k in TAPS]
-
-    vec = ['v(vctrl)', 'v(xtop.tap0)', 'v(xtop.tap4)', 'v(xtop.tap6)', 'v(xtop.tap12)', 'v(clk_out)', 'v(ref)',
-           'v(clk_div)', 'v(xtop.clkr)', 'v(xtop.dt4)'] + rise_names + fall_names
-    out = os.path.join(d, 'lock.dat')
-    log = run('loop', deck(dfrac, vdd, vec, out))
-    analyse(log, out, vdd, duty_pct)
-
-
-def analyse(log, out, vdd, duty_pct):
-    rise_names = [f'v(s_r{k})' for k in TAPS]
-    fall_names = [f'v(s_f{k})' for k in TAPS]
-    # 1. the band search's trials, as ngspice echoed them
-    band = None
-    for line in log.splitlines():
-        if line.startswith('search trial'):
-            head, vals = line.split(':', 1)
-            vals, vcs = vals.split('vctrl')
-            vcs = float(vcs)
-            if abs(vcs - V_CLAMP * vdd) > 0.05:
-                sys.exit(f"loop: {head}: vctrl {vcs:.3f} V while held, not the clamp's {V_CLAMP * vdd:.3f} V")
-            bits = [int(float(x) > vdd / 2) for x in vals.split()]
-            ok = not any(bits[:7])
-            print(f"# band {head.split()[-1]} tried: corrected taps 1..11 on tap0 rising "
-                  f"{''.join(map(str, bits))} at vctrl {vcs:.3f} V -> {'kept' if ok else 'too slow'}")
-        elif line.startswith('search band ='):
-            band = int(float(line.split('=')[1]))
-    if band is None:
-        sys.exit("loop: the band search printed no band")
-    print(f"band = {band}")
     w = ms.read_wrdata(out)
     t = w['time']
-
-    # 3. the check at each clk_div rising edge after release
-    tdiv = ms.crossings(t, w['v(clk_div)'], vdd / 2, 'rise')
-    tdiv = tdiv[tdiv > T_HOLD]
-    run_len, t_lock, bits_lock = 0, None, None
-    for td in tdiv:
-        ts = td + 0.1 * T
-        if ts > t[-1]:
-            break
-        r = bits_at(w, ts, rise_names, vdd)
-        f = bits_at(w, ts, fall_names, vdd)
-        v = float(np.interp(ts, t, w['v(vctrl)']))
-        ok = (not any(r[0:5]) and all(r[6:11]) and all(f[0:5]) and not any(f[6:11])
-              and V_LO <= v <= V_HI)
-        run_len = run_len + 1 if ok else 0
-        if run_len == N_PASS and t_lock is None:
-            t_lock, bits_lock = ts, (r, f)
-    locked = int(t_lock is not None)
+    vth = vdd / 2
+    cr = lambda n, e='rise': ms.crossings(t, w[n], vth, e)
+    tn, err = lk.line_errors(cr('v(xtop.tap0)'), cr('v(xtop.tap6)'), cr('v(xtop.tap12)'), T)
+    # the periods after the PFD's release and before the step, whose samples (read 0.9 T after tap0 rising,
+    # after both samplers) lie inside the run
+    sel = (tn > T_EN) & (tn + 0.9 * T < t_step)
+    tl, el = tn[sel], err[sel]
+    idx = np.minimum(np.searchsorted(t, tl + 0.9 * T), len(t) - 1)
+    bits = lambda names: [[int(w[nm][i] > vth) for nm in names] for i in idx]
+    rb, fb = bits(rise_names), bits(fall_names)
+    vc = [float(np.mean(w['v(vctrl)'][(t >= a) & (t < a + T)])) for a in tl]
+    print(f"# line error per period from release, ps: " + " ".join(f"{x * 1e12:.1f}" for x in el))
+    print(f"# vctrl per period from release, V: " + " ".join(f"{x:.3f}" for x in vc))
+    i_lock, states = lk.judge(el, vc, rb, fb, v_lo, v_hi)
+    locked = int(i_lock is not None)
     print(f"locked = {locked}")
+    print(f"start_error_ps = {el[0] * 1e12:.2f}")
+    if el[0] >= 0:
+        sys.exit(f"loop: the top started with D above T ({el[0] * 1e12:+.1f} ps), not below it as acquisition does")
+    if not locked:
+        s = states[-1]
+        print(f"# not locked before the step: last window settled {s[0]}, vctrl inside {s[1]}, taps {s[2]}")
+        r, f = rb[-1], fb[-1]
+        print(f"# last taps 1..11 corrected, tap0 rising {''.join(map(str, r))}, falling {''.join(map(str, f))}")
+    t_lock = tl[i_lock] + T if locked else t_step
     if locked:
-        print(f"lock_time_us = {(t_lock - T_HOLD) * 1e6:.4f}")
-        r, f = bits_lock
-        raw_r = [b ^ (k % 2) for k, b in zip(TAPS, r)]
-        raw_f = [b ^ (k % 2) for k, b in zip(TAPS, f)]
-        print(f"# taps 1..11 at lock, tap0 rising:  raw {''.join(map(str, raw_r))}  corrected {''.join(map(str, r))}")
-        print(f"# taps 1..11 at lock, tap0 falling: raw {''.join(map(str, raw_f))}  corrected {''.join(map(str, f))}")
-
-    # the end of the run: vctrl, line delay against T, output duty
-    tend = t[-1]
-    sel = t > tend - 20 * T
-    print(f"vctrl_end_v = {float(np.mean(w['v(vctrl)'][sel])):.4f}")
-    t0 = ms.crossings(t, w['v(xtop.tap0)'], vdd / 2, 'rise')
-    t6 = ms.crossings(t, w['v(xtop.tap6)'], vdd / 2, 'rise')
-    t12 = ms.crossings(t, w['v(xtop.tap12)'], vdd / 2, 'rise')
-    errs = []
-    for ta in t0[t0 > tend - 20 * T][:-2]:
-        tb = t6[t6 > ta][0]          # tap6 lags tap0 by about T/2: unambiguous
-        tc = t12[t12 > tb][0]        # and tap12 lags tap6 by about T/2
-        errs.append(tc - ta - T)
-    print(f"line_error_ps = {abs(np.mean(errs)) * 1e12:.2f}")
-    # the samplers' clock and data pass through equal tbufs (second review, case 3): tap0 -> clkr against
-    # tap4 -> dt4, rising and falling, at the end of the run
-    print(f"tbuf_skew_ps = {tbuf_skew(w, vdd, tend - 20 * T) * 1e12:.2f}")
-    win = t > tend - 20 * T          # the last 20 reference periods
-    cr = ms.crossings(t[win], w['v(clk_out)'][win], vdd / 2, 'rise')
-    cf = ms.crossings(t[win], w['v(clk_out)'][win], vdd / 2, 'fall')
-    tref = ms.crossings(t[win], w['v(ref)'][win], vdd / 2, 'rise')
-    res = ms.output_duty(cr, cf, ref_rises=tref)
-    print(f"duty_pct = {res.worst * 100:.3f}")
+        print(f"lock_time_us = {(t_lock - T_EN) * 1e6:.4f}")
+        r, f = rb[i_lock], fb[i_lock]
+        print(f"# taps 1..11 at lock, corrected: tap0 rising {''.join(map(str, r))}, falling {''.join(map(str, f))}")
+    # without lock the figures below have no meaning: printed as comments, so their rows read not measured
+    fig = print if locked else (lambda x: print("# not locked: " + x))
+    # figures after lock, before the step (at least 3 periods; without lock, the last 3 before the step)
+    t_a = min(t_lock, t_step - 3 * T)
+    win = (t > t_a) & (t < t_step)
+    n_per = int((t_step - t_a) / T)
+    print(f"# after lock: {n_per} reference periods, {t_a * 1e9:.1f}-{t_step * 1e9:.1f} ns")
+    e_win = el[tl > t_a - T]
+    e_end = float(np.mean(e_win))
+    fig(f"vctrl_end_v = {float(np.mean(w['v(vctrl)'][win])):.4f}")
+    fig(f"line_error_ps = {abs(e_end) * 1e12:.2f}")
+    fig(f"line_error_sign = {lk.error_sign(e_end)}")
+    fig(f"tbuf_skew_ps = {tbuf_skew(w, vdd, t_a, t_step) * 1e12:.2f}")
+    for n in FLAGS:
+        v = w[f'v({n})'][win]
+        print(f"# {n} after lock: {float(np.min(v)):.3f}..{float(np.max(v)):.3f} V")
+        fig(f"{n} = {int(np.max(v) > vth)}")
+    co_r = ms.crossings(t[win], w['v(clk_out)'][win], vth, 'rise')
+    co_f = ms.crossings(t[win], w['v(clk_out)'][win], vth, 'fall')
+    tref = ms.crossings(t[win], w['v(ref)'][win], vth, 'rise')
+    res = ms.output_duty(co_r, co_f, ref_rises=tref)
+    fig(f"duty_pct = {res.worst * 100:.3f}")
     for k, m in enumerate(res.position_mean):
-        print(f"duty_cycle{k}_pct = {m * 100:.3f}")
-    print(f"duty_worst_single_pct = {res.worst_cycle * 100:.3f}")
-    print(f"ref_duty_pct = {duty_pct:.1f}")
+        fig(f"duty_cycle{k}_pct = {m * 100:.3f}")
+    for p in ('p0', 'p4', 'p8'):
+        pr = ms.crossings(t[win], w[f'v(xtop.{p})'][win], vth, 'rise')
+        pf = ms.crossings(t[win], w[f'v(xtop.{p})'][win], vth, 'fall')
+        fig(f"{p}_duty_pct = {lk.phase_duty(pr, pf, T) * 100:.3f}")
+
+    # 3. the phase step: D per period (tap0 -> tap12), its change against the periods before the step
+    # tap0 rises on the reference's falling edge: the last edge before the step rises about T/2 before t_step
+    # plus the line's input delay (under T/10), the first one after it about T/2 + step after t_step
+    dD, ipk = lk.step_response(tn, err + T, t_step)
+    fig(f"step_ps = {step * 1e12:.1f}")
+    print("# step: tap0-to-tap12 delay change per period from the step, ps: "
+          + " ".join(f"{x * 1e12:.1f}" for x in dD))
+    fig(f"step_peak_ps = {abs(dD[ipk]) * 1e12:.2f}")
+    fig(f"beta_peak = {abs(dD[ipk]) / step:.4f}")
+    fig(f"beta_step = {lk.beta_from_decay(dD, ipk):.4f}")
+    if abs(dD[ipk]) < 50e-12:
+        print(f"# the step moved the line's delay by less than 50 ps")
 
 
 if __name__ == '__main__':

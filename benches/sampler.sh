@@ -5,7 +5,7 @@
 #   dummy of two sflop input inverters. The data edge moves by a set step each cycle; the edge position at
 #   which a flop's decision flips is its sampling offset against tap0 (both at 50 %): a coarse pass (10 ps)
 #   then a fine pass (1 ps). Then div4 at 250 MHz: clk_div period, duty and reset.
-# Usage: benches/sampler.sh [tt|ss|ff]   (or the SIGNOFF_* variables; see docs of the signoff tool)
+# Usage: signoff sim signoff/tripler.toml sampler --corner CORNER (it sets SIGNOFF_HEADER and SIGNOFF_DIR)
 # Prints: sample_offset_ps (worst of the four edge pairings, signed) and each pairing (rr = data rising sampled on
 #   tap0 rising, ff, rf = data falling on tap0 rising (odd tap), fr), sample_ambiguity_ps (widest span between the
 #   first and last flip of one flop: a non-monotonic decision zone), tbuf delays 50 %-50 % (ck/ckb = tap0's tbuf
@@ -15,7 +15,7 @@ set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 CORNER=${SIGNOFF_CORNER:-${1:-tt}}
 HEADER=${SIGNOFF_HEADER:?run through signoff sim, which writes the corner header}
-DIR=${SIGNOFF_DIR:-/tmp/sampler_$CORNER}
+DIR=${SIGNOFF_DIR:?run through signoff sim, which sets the run folder}
 mkdir -p "$DIR"
 VDD=${SIGNOFF_VDD:-$(awk '/^.param vdd/{split($2,a,"="); print a[2]}' "$HEADER")}
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then NETLIST=$SIGNOFF_NETLIST; else
@@ -47,13 +47,22 @@ deck() {  # $1 = name, $2 = offsets list
 Vdd vdd 0 {vdd}
 Vsc vdds 0 {vdd}
 V0 t01 0 PWL($(pwl "$zeros" 0))
-B0 tap0 0 V={vdd}*v(t01)
+* each tap leaves a starved dcell: 4.5 kohm (0.9 V over its 200 uA at most) and the tap's 5 fF of wire
+B0 tap0s 0 V={vdd}*v(t01)
+R0 tap0s tap0 4.5k
+C0 tap0 0 5f
 V1 d01 0 PWL($(pwl "$2" 0))
-B1 dtap 0 V={vdd}*v(d01)
+B1 dtaps 0 V={vdd}*v(d01)
+R1 dtaps dtap 4.5k
+C1 dtap 0 5f
 V2 i01 0 PWL($(pwl "$2" 1))
-B2 itap 0 V={vdd}*v(i01)
+B2 itaps 0 V={vdd}*v(i01)
+R2 itaps itap 4.5k
+C2 itap 0 5f
 Vx x01 0 PULSE(0 1 4.0n 417p 417p 2.083n 5n)
-B3 xtap 0 V={vdd}*v(x01)
+B3 xtaps 0 V={vdd}*v(x01)
+R3 xtaps xtap 4.5k
+C3 xtap 0 5f
 * clock tbuf, on its own supply for the power figure
 Xck tap0 ck ckb vdds 0 tbuf
 * data tbufs: out -> 2 sflop d, outb -> dummy (two sflop-size input inverters)
@@ -135,8 +144,13 @@ cat > "$DIR/div4.cir" <<EOD
 .include $HEADER
 .include $NETLIST
 Vdd vdd 0 {vdd}
-Vref ref 0 PULSE(0 {vdd} 2n 100p 100p 1.9n 4n)
-Vrst rst_n 0 PWL(0 0 10.1n 0 10.2n {vdd} 150n {vdd} 150.1n 0 170n 0 170.1n {vdd})
+* the reference through 50 ohms with 100 ps edges
+Vref refs 0 PULSE(0 {vdd} 2n 100p 100p 1.9n 4n)
+Rref refs ref 50
+* rst_n from a logic gate: a kit inverter (sky130_fd_sc_hd inv_1 sizes) driven by the inverse
+Vrsti rsti 0 PWL(0 {vdd} 10.1n {vdd} 10.2n 0 150n 0 150.1n {vdd} 170n {vdd} 170.1n 0)
+XPr rst_n rsti vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNr rst_n rsti 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 Xd ref rst_n clk_div vdd 0 div4
 Cl clk_div 0 50f
 .options method=trap

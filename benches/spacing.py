@@ -22,7 +22,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import measure as ms  # noqa: E402
-from benches.top import T, deck as top_deck, env, run  # noqa: E402
+from benches.top import T, deck as top_deck, env, ref_pwl, run  # noqa: E402
 
 V_LO, V_HI = 0.35, 1.35
 T_RAMP = 240e-9
@@ -30,15 +30,13 @@ T_RAMP = 240e-9
 
 def deck(band, vctrl_src, t_stop, vdd, vectors, out):
     bits = [(band >> k) & 1 for k in (2, 1, 0)]
-    sources = f"""vctl vctrl 0 {vctrl_src}
-vhold hold 0 0
-ven en 0 0
-vb2 b2 0 {vdd * bits[0]}
-vb1 b1 0 {vdd * bits[1]}
-vb0 b0 0 {vdd * bits[2]}"""
+    # the pump idle (hold, en low), band pins through their logic drivers; vctrl forced by the bench
+    pins = dict(hold=[(0, 0)], en=[(0, 0)], b2=[(0, bits[0])], b1=[(0, bits[1])], b0=[(0, bits[2])])
+    extra = f"vctl vctrl 0 {vctrl_src}"
     control = f"""tran 2p {t_stop:.4e} 0 {T / 100:.4e}
 wrdata {out} {' '.join(vectors)}"""
-    return top_deck(f"spacing bench: tripler with vctrl forced, band {band}", vdd, 0.5, sources, control)
+    return top_deck(f"spacing bench: tripler with vctrl forced, band {band}", vdd,
+                    ref_pwl(vdd, 0.5, t_stop), pins, extra, control)
 
 
 def line_delay(t, w, vdd, t_from):

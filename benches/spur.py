@@ -44,6 +44,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import measure as ms  # noqa: E402
 from measure import spur as msp  # noqa: E402
+from benches.top import known_messages  # noqa: E402
 
 T = 5e-9                # 200 MHz reference, 600 MHz out
 TR = 100e-12            # reference edges (0-100 %) behind 50 ohm
@@ -158,6 +159,7 @@ def deck(title, vdd, vctl, code_src, control):
     bits = [vdd * ((BAND >> k) & 1) for k in (2, 1, 0)]
     conn = {'ref': 'ref', 'clk_out': 'clk_out', 'vctrl': 'vctrl', 'b2': 'b2', 'b1': 'b1', 'b0': 'b0',
             'hold': 'hold', 'hlo': 'hlo', 'en': 'en', 'rst_n': 'rst_n', 'bias_en': 'bias_en',
+            'cmp_clk': 'cmp_clk', 'cmp_sel': 'cmp_sel', 'chop': 'chop', 'spdet_en': 'spdet_en',
             'vdd': 'vdd', 'vss': 'vss'}
     for k in (0, 4, 8):
         for b in range(4):
@@ -167,6 +169,7 @@ def deck(title, vdd, vctl, code_src, control):
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
 .include {ROOT}/spice/line.spice
+.include {ROOT}/spice/spdet.spice
 {sub}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -181,6 +184,11 @@ vhlo hlo 0 0
 ven en 0 0
 vrst rst_n 0 {vdd}
 vben bias_en 0 {vdd}
+* the spacing detector off, its comparator clock low
+vspden spdet_en 0 0
+vcmpclk cmp_clk 0 0
+vcmpsel cmp_sel 0 0
+vchop chop 0 0
 vb2 b2 0 {bits[0]}
 vb1 b1 0 {bits[1]}
 vb0 b0 0 {bits[2]}
@@ -210,7 +218,8 @@ def run(name, text):
     with open(log, 'w') as f:
         r = subprocess.run(['ngspice', '-b', path], stdout=f, stderr=subprocess.STDOUT, cwd=d)
     txt = open(log).read()
-    if r.returncode != 0 or re.search(r'^\s*error', txt, re.I | re.M) or 'fatal' in txt.lower():
+    rest = known_messages(txt)       # the top's xhigh_po message (benches/top.py) alone is no failure
+    if r.returncode != 0 or re.search(r'^\s*error', rest, re.I | re.M) or 'fatal' in rest.lower():
         fail(f"ngspice failed on {path}; see {log}")
     return txt
 

@@ -1,16 +1,24 @@
 """The whole transistor top (spice/tripler.spice) as an ngspice deck, shared by the benches loop and spacing.
 
-deck(): the top at 200 MHz with its supply, reference (duty as given), codes 8 (trim off), 150 fF on clk_out
-and the bench's own sources for vctrl, hold, en and the band; run(): one ngspice session in $SIGNOFF_DIR,
-which stops the bench when ngspice fails.
+deck(): the top at 200 MHz with its supply, the reference through 50 ohms with 100 ps edges (optionally with
+a phase step), every logic pin (hold, hlo, en, rst_n, bias_en, band, codes 8, the spacing detector's
+cmp_clk, cmp_sel, chop, spdet_en) driven by a kit inverter as the controller's gates would drive it, a kit
+inverter's input on each output to the logic (cmp, vw_lo, vw_hi, ref_lost, tog), 150 fF on clk_out, and
+the bench's own extra lines; run(): one ngspice session in $SIGNOFF_DIR, which stops the bench when ngspice
+fails.
 """
 import os
+import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T = 5e-9                         # 200 MHz reference
-TR = 60e-12                      # its edges
+TR = 100e-12                     # its edges, 0-100 %
+R_SRC = 50                       # its source impedance (ohm)
+T_REF0 = 1e-9                    # its first rising edge starts here
+TR_LOGIC = 100e-12               # edges of the logic drivers' inputs
+RECEIVED = ('cmp', 'vw_lo', 'vw_hi', 'ref_lost', 'tog')   # the top's outputs to the logic
 
 
 def env(name):
@@ -20,27 +28,69 @@ def env(name):
     return v
 
 
-def deck(title, vdd, duty_frac, sources, control):
-    """sources: the lines that drive vctrl (or not), hold, en and b2 b1 b0; control: the .control body."""
+def ref_pwl(vdd, duty_frac, t_stop, t_step=None, step=0.0):
+    """PWL of the reference: rising edges at T_REF0 + k T (+ step from t_step on), high for duty T, TR edges."""
+    pts = [(0.0, 0.0)]
+    k = 0
+    while True:
+        t0 = T_REF0 + k * T
+        if t_step is not None and t0 >= t_step:
+            t0 += step
+        if t0 > t_stop:
+            break
+        t1 = t0 + duty_frac * T
+        pts += [(t0, 0.0), (t0 + TR, vdd), (t1, vdd), (t1 + TR, 0.0)]
+        k += 1
+    return "PWL(" + " ".join(f"{a:.6e} {b:.4g}" for a, b in pts) + ")"
+
+
+def logic_pwl(vdd, points):
+    """PWL of a driver inverter's input for the pin levels [(t, 0|1), ...] (first at t = 0): the inverse."""
+    lvl = lambda b: 0.0 if b else vdd
+    out = [(0.0, lvl(points[0][1]))]
+    for (t, b), (_, b_prev) in zip(points[1:], points[:-1]):
+        if b != b_prev:
+            out += [(t, lvl(b_prev)), (t + TR_LOGIC, lvl(b))]
+    if len(out) == 1:
+        return f"DC {out[0][1]:.4g}"
+    return "PWL(" + " ".join(f"{a:.6e} {v:.4g}" for a, v in out) + ")"
+
+
+def deck(title, vdd, ref_src, pins, extra, control):
+    """ref_src: the reference source's waveform (ref_pwl); pins: {pin: [(t, level)]} for hold, hlo, en, rst_n,
+    b2, b1, b0 (each driven by a kit inverter; bias_en is on, the codes at 8); extra: other lines (vctrl
+    forcing, .ic); control: the .control body."""
+    levels = dict(hlo=[(0, 0)], rst_n=[(0, 0), (5e-9, 1)], bias_en=[(0, 1)], chi=[(0, 1)], clo=[(0, 0)],
+                  cmp_clk=[(0, 0)], cmp_sel=[(0, 0)], chop=[(0, 0)], spdet_en=[(0, 0)])
+    levels.update(pins)
+    drv = "\n".join(f"vin_{p} in_{p} 0 {logic_pwl(vdd, lv)}\nxdrv_{p} in_{p} {p} vdd vss logic_inv"
+                    for p, lv in levels.items())
+    rcv = "\n".join(f"xrcv_{p} {p} rcv_{p} vdd vss logic_inv" for p in RECEIVED)
     return f"""* {title}
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
 .include {ROOT}/spice/line.spice
+.include {ROOT}/spice/spdet.spice
 .include {ROOT}/spice/tripler.spice
+* a logic gate's output stage, as the controller drives the pins (sky130_fd_sc_hd inv_1 sizes)
+.subckt logic_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+.ends logic_inv
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vref ref 0 PULSE(0 {vdd} 1n {TR} {TR} {duty_frac * T - TR:.5e} {T:.5e})
-vhlo hlo 0 0
-vrst rst_n 0 PWL(0 0 20n 0 20.1n {vdd})
-vben bias_en 0 {vdd}
-{sources}
-* codes 8 (trim off): c3 = 1
-vc3 chi 0 {vdd}
-vc0 clo 0 0
+* the reference through its source impedance: 50 ohms, 100 ps edges
+vref ref_src 0 {ref_src}
+rref ref_src ref {R_SRC}
+{drv}
+* the logic's input gates on the detectors' outputs (inv_1)
+{rcv}
+{extra}
 cload clk_out 0 150f
 xtop ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en chi clo clo clo chi clo clo clo chi clo clo clo
 + clk_div s_r1 s_r2 s_r3 s_r4 s_r5 s_r6 s_r7 s_r8 s_r9 s_r10 s_r11
-+ s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11 vdd vss tripler
++ s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11
++ cmp_clk cmp_sel chop spdet_en cmp vw_lo vw_hi ref_lost tog vdd vss tripler
 .options method=trap klu
 .control
 set num_threads=1
@@ -50,6 +100,19 @@ set wr_vecnames
 .endc
 .end
 """
+
+
+# the kit's xhigh_po resistor body (cell avg) reports a value out of range (inf, or 1e158 squared) on the first
+# Newton iteration of the operating point, which then converges (loop bench, tt, ss, ff, 2026-12-20): that
+# message alone is not a failure
+KNOWN = re.compile(r"Error: [^\n]* out of range for \S+\n\s+in line b\.\S+\.brbody\n")
+
+
+def known_messages(txt):
+    """Print the known resistor-body messages as comments and return the log without them."""
+    for m in KNOWN.finditer(txt):
+        print("# ngspice: " + " ".join(m.group(0).split()))
+    return KNOWN.sub("", txt)
 
 
 def run(name, text):
@@ -62,6 +125,7 @@ def run(name, text):
     with open(log, 'w') as f:
         r = subprocess.run(['ngspice', '-b', path], stdout=f, stderr=subprocess.STDOUT, cwd=d)
     txt = open(log).read()
-    if r.returncode != 0 or 'Error' in txt or 'error:' in txt.lower():
+    rest = known_messages(txt)
+    if r.returncode != 0 or 'Error' in rest or 'error:' in rest.lower():
         sys.exit(f"{os.path.basename(sys.argv[0])}: ngspice failed on {path}; see {log}")
     return txt

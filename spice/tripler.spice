@@ -11,21 +11,24 @@
 * copy of Is that sets the pump current.
 * Samplers: 11 sflops on tap0 rising (clk tbuf out), 11 on tap0 falling (tbuf outb); odd taps are inverted in
 * the line, so their corrected sample is qb (R1). s_rK / s_fK: corrected tap K sampled on tap0 rising / falling.
-* Until the logic drives them, band, codes, hold, hlo, en and rst_n are ports.
+* tog: the samplers' toggle flop on clkr (the false-lock check reads it); a replica on clkf keeps both clocks' loads equal.
+* Until the logic drives them, band, codes, hold, hlo, en, rst_n and the detectors' pins are ports.
 
 .subckt tripler ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en
 + c0_3 c0_2 c0_1 c0_0 c4_3 c4_2 c4_1 c4_0 c8_3 c8_2 c8_1 c8_0
 + clk_div s_r1 s_r2 s_r3 s_r4 s_r5 s_r6 s_r7 s_r8 s_r9 s_r10 s_r11
-+ s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11 vdd vss
++ s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11
++ cmp_clk cmp_sel chop spdet_en cmp vw_lo vw_hi ref_lost tog vdd vss
 
 * delay line and its control
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vbn vbp b2 b1 b0 vdd vss line
 xbias bias_en ib1 ib2 ib3 ib4 vdd vss biasgen
 xlctl vctrl ib1 vbn vbp is vdd vss lctl
-* ib2..ib4 feed the spacing detector, window comparators and reference detector (not built yet): sunk from vdd
-vib2 ib2 vdd 0
-vib3 ib3 vdd 0
-vib4 ib4 vdd 0
+
+* spacing detector (spice/spdet.spice), vctrl's window comparators, reference detector; biased by ib2..ib4
+xspdet p0 p4 p8 cmp_clk cmp_sel chop spdet_en ib2 cmp vdd vss spdet
+xvwin vctrl ib3 vw_lo vw_hi vdd vss vwin
+xrefdet clk_div ib4 ref_lost vdd vss refdet
 
 * phase detector, pump, loop capacitor
 xpfd tap0 tap12 en up upb dn dnb vdd vss pfd
@@ -61,8 +64,9 @@ xdpfd9 tap9 vdd vss dpfd
 xdpfd10 tap10 vdd vss dpfd
 xdpfd11 tap11 vdd vss dpfd
 
-* tap buffers: tap0's clocks the samplers; taps 1..11 carry data; tap12's is a dummy
-xtb0 tap0 clkr clkf vdd vss tbuf
+* tap buffers: tap0's (tbufc: tbuf's input stage, output stages for the samplers' clock load) clocks the
+* samplers; taps 1..11 carry data; tap12's is a dummy
+xtb0 tap0 clkr clkf vdd vss tbufc
 xtb1 tap1 dt1 dtb1 vdd vss tbuf
 xtb2 tap2 dt2 dtb2 vdd vss tbuf
 xtb3 tap3 dt3 dtb3 vdd vss tbuf
@@ -118,6 +122,43 @@ xsf10 dt10 clkf s_f10 sf10b vdd vss sflop
 xsr11 dt11 clkr sr11q s_r11 vdd vss sflop
 xsf11 dt11 clkf sf11q s_f11 vdd vss sflop
 
+* the samplers' toggle flop (clkr) and its replica (clkf): each clock carries 11 sflops and a tflop
+xtflop clkr tog vdd vss tflop
+xtflopd clkf togd vdd vss tflop
+cw_togd togd vss 4f
+
 * the logic's clock
 xdiv ref rst_n clk_div vdd vss div4
+
+* estimated wire loads (no layout yet; met1/met2 about 0.12 fF/um with fringe and vias, as in line.spice):
+* vctrl runs cp -> loopcap -> lctl and on to the window comparators, about 150 um: 18 fF
+cw_vctrl vctrl vss 18f
+* the samplers' clocks run from tap0's tbuf along the bank of 22 sflops and the toggle flop, about 200 um each
+cw_clkr clkr vss 24f
+cw_clkf clkf vss 24f
+* each sampler data net, from its tap's tbuf beside the line to its two sflops in the bank: about 35 um
+cw_dt1 dt1 vss 4f
+cw_dt2 dt2 vss 4f
+cw_dt3 dt3 vss 4f
+cw_dt4 dt4 vss 4f
+cw_dt5 dt5 vss 4f
+cw_dt6 dt6 vss 4f
+cw_dt7 dt7 vss 4f
+cw_dt8 dt8 vss 4f
+cw_dt9 dt9 vss 4f
+cw_dt10 dt10 vss 4f
+cw_dt11 dt11 vss 4f
+* pi outputs to xor3, routed to equal lengths of about 50 um each
+cw_p0 p0 vss 6f
+cw_p4 p4 vss 6f
+cw_p8 p8 vss 6f
+* xor3 to obuf, about 15 um
+cw_x3 x3 vss 2f
+* the detectors' outputs to the logic, about 200 um each (cmp's wire is in spdet.spice)
+cw_vwlo vw_lo vss 24f
+cw_vwhi vw_hi vss 24f
+cw_rlost ref_lost vss 24f
+cw_tog tog vss 24f
+* obuf to the ADC's clock pin, about 150 um (the ADC's own 150 fF is the bench's)
+cw_out clk_out vss 18f
 .ends tripler

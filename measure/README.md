@@ -12,6 +12,10 @@ empty or partial result: a bench that catches none of them fails, as signoff req
 | `output_duty(rises, falls, T=None, ref_rises=None)` | duty of every output cycle (rise to next rise), which of the three cycles of a reference period each is, the (n, 3) table of complete periods, the mean of each of the three, `worst` (the mean furthest from 50 %: the `duty` row) and `worst_cycle` (the single cycle furthest from 50 %) | output edges at vdd/2, and T or the reference's (or p0's) rising edges |
 | `duty_closed_form(d, T, e4, e8, e0=0, invert=False)` | the three cycles' duties of p0 ^ p4 ^ p8, exact | phase duty d and rising-edge errors |
 | `spacing_errors(t0, t4, t8, T=None)` | per reference period `e4 = t4 - t0 - T/3`, `e8 = t8 - t0 - 2T/3` and their means (nearest-edge matching: any phase may come first, errors within +-T/2) | rising (or falling) edges of p0, p4, p8 |
+| `lock.line_errors(t0, t6, t12, T)` | per tap0 rising edge the line error e = D - T (tap0 -> tap6 -> tap12, the same edge; a line at 2T aliases to a small error, which the tap check catches) | rising edges of taps 0, 6, 12 |
+| `lock.tap_check(rise_bits, fall_bits)`, `lock.judge(err, vctrl, rise_bits, fall_bits, v_lo, v_hi)` | the tap check (corrected taps 1..5 low and 7..11 high on tap0 rising, the inverse on falling); the first period ending a window of 10 with every e within 2 ps of the window's mean, vctrl 50 mV inside both clamps and the tap check passing (the loop bench's `locked`) | per-period errors, vctrl and sampler bits |
+| `lock.error_sign(e)`, `lock.phase_duty(rises, falls, T)` | +1 for a line longer than T; a phase's mean high time over T | |
+| `lock.step_response(t, D, t_step)`, `lock.beta_from_decay(dD, i_peak)` | delay change per period after a reference phase step against the periods before it; beta of a first-order decay, a line through ln abs(dD) from the peak while above 10 % of it | tap0 edge times and D per period |
 | `spur_from_edges(rises, falls, T, harmonic=1)` | spur at harmonic/T (f_out/3 by default) in dBc of the carrier at 3/T, from the exact Fourier integral of the two-level wave over a whole number of periods (default: the last whole periods of the record) | output edge times |
 | `spur_from_samples(t, v, T, harmonic=1)` | the same from the sampled waveform, linearly resampled onto 3 x 4096 points a period and transformed (no window: the span is whole periods); sees edge shape | samples |
 | `spur_closed_form(T, rise, fall=None, duty=0.5)` | exact spur for phase edge errors (rise and fall triples) | errors |
@@ -45,7 +49,9 @@ Validity of both closed forms: 1/3 < d < 2/3 and no phase edge passing another.
 
 ## Tests
 
-`python3 -m pytest -q tests` runs `tests/test_measure.py` on the cases in
+`python3 -m pytest -q tests` runs `tests/test_loop_measure.py` on synthetic lines from
+`tests/cases/lock_cases.json` (settling, a loop pinned at a clamp, a line locked at 2T, phase steps), and
+`tests/test_measure.py` on the cases in
 `tests/cases/measure_cases.json` (synthetic phases built edge by edge and XORed in the test)
 and on `tests/cases/wrdata_*.txt`, written by ngspice-45 from `tests/cases/wrdata_pulses.cir`.
 Tolerances are listed at the top of the test file.
