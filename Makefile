@@ -9,13 +9,13 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all check-env netlist loop spacing model logic synth test pytest signoff clean
+.PHONY: all check-env netlist loop spacing model logic synth crossings test pytest signoff clean
 
 all: loop
 
 check-env:
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "make: PDK_ROOT ($(PDK_ROOT)) has no sky130A kit; set PDK_ROOT" >&2; exit 1; }
-	@for t in xschem ngspice signoff $(PYTHON); do command -v $$t >/dev/null || { echo "make: the tool $$t is not on PATH" >&2; exit 1; }; done
+	@for t in xschem ngspice iverilog vvp openvaf signoff $(PYTHON); do command -v $$t >/dev/null || { echo "make: the tool $$t is not on PATH" >&2; exit 1; }; done
 	@mkdir -p "$(HOME)/.xschem"
 
 # One netlist a leaf: xschem in batch, with the top as a .subckt (ports in the order of the pins).
@@ -39,6 +39,11 @@ spacing: netlist
 # The phase-domain model at typical: blocks measured, fitted, bandwidth and cold start (RTL in d_cosim).
 model: netlist
 	signoff sim signoff/tripler.toml model --corner tt
+
+# The resistor-temperature crossings (signoff/crossings.toml, outside CI): each block's shortest bench at the
+# four crossing corners; record the results in doc/crossings.md.
+crossings: netlist
+	signoff sim signoff/crossings.toml bands pump spdet vwin refdet -j 2
 
 # The controller's RTL: the self-checking logic bench and the reset test (Icarus), no corners.
 logic:

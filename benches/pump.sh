@@ -4,8 +4,12 @@
 # Circuit: spice/line.spice with every tap loaded as at the top (dpi on each tap, dpfd on taps 1..11, the PFD on
 # taps 0 and 12, a tbuf on each tap with its sampler and wire loads as tripler.spice estimates them), biasgen ->
 # lctl -> vbn/vbp and the pump's copy of Is; the reference through 50 ohm with 100 ps edges, duty 49 and 51 %.
-# vctrl is held by a source at 0.35, 0.85 and 1.35 V (no loop: each point is measured where it is); the loop
-# capacitor hangs on it.
+# vctrl is held by a source at a low point, 0.85 and 1.35 V (no loop: each point is measured where it is); the loop
+# capacitor hangs on it. The low point is the corner's own: the lowest vctrl from V_lo = 0.19 vdd (rounded up to
+# 10 mV) upward in 25 mV steps at which band 0 (the fastest) reaches D12 <= 6.25 ns, i.e. where a 160 MHz
+# reference can lock inside the window (cold, the floor current falls and that point rises above V_lo).
+# Pump bench runs of 2026-12-20: 350 mV at tt, 330 at ss, 360 at ff, 480 at ss_cold, 385 at ff_cold_rhigh.
+# PUMP_POINTS="A B C" fixes the points instead.
 # 1. pump_band: at each point, from band 7 down, the first band whose tap0 -> tap12 delay D12 is at most 6.25 ns
 #    (160 MHz) sets T = D12 (at ff, 1.35 V, band 7 already gives 305 MHz: the point is taken there).
 # 2. pump_static: each point and duty, 7 periods; over the last 3, the line's skew s = D12 - T (rising edges at
@@ -15,7 +19,8 @@
 # 3. pump_mm: vctrl forced, cp driven through 50 ohm by up/dn pulses A (both 1 ns), B (both 2 ns), C (up 2, dn
 #    1 ns): I_up = (Q_C - Q_A) / 1 ns, cp_mismatch_pct = 100 (Q_B - Q_A) / (Q_C - Q_A).
 # Prints static_error_ps (worst magnitude), static_error_ps_duty49/51, per point and duty the signed error, skew,
-# charge and the PFD's pulse widths at the switches, leak_ps, cp_mismatch_pct and the currents, `# cpu_s: N`.
+# charge and the PFD's pulse widths at the switches, leak_ps, cp_mismatch_pct and the currents, low_point_mv (and
+# a comment line naming the low point taken), `# cpu_s: N`.
 # Exits non-zero if a run or a measurement fails.
 set -euo pipefail
 : "${SIGNOFF_HEADER:?pump: SIGNOFF_HEADER is not set (run it through signoff)}"
@@ -24,7 +29,8 @@ set -euo pipefail
 mkdir -p "$SIGNOFF_DIR"
 D=$(realpath "$SIGNOFF_DIR"); HDR=$(realpath "$SIGNOFF_HEADER"); NET=$(realpath "$SIGNOFF_NETLIST")
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
-POINTS="${PUMP_POINTS:-350 850 1350}"
+POINTS="${PUMP_POINTS:-low 850 1350}"   # low: the corner's own low point (see above)
+LOSTEP=25         # mV between the low candidates
 DUTIES="49 51"
 NCYC=7            # periods a run (the PFD is released on the second tap0 edge)
 NMEAS=3           # the figures take the last 3: the pump's dump node settles over the first four (0.03 fC left)
@@ -53,6 +59,16 @@ mv_v() { awk "BEGIN{printf \"%.4f\", $1/1000}"; }
 VDD=$(sed -n 's/^\.param[[:space:]]\+vdd[[:space:]]*=[[:space:]]*\([0-9.]*\).*/\1/Ip' "$HDR" | head -1)
 [ -n "$VDD" ] || { echo "pump: no vdd parameter in $HDR" >&2; exit 1; }
 VH=$(awk "BEGIN{print $VDD/2}")
+# V_lo = 0.19 vdd (architecture: cp's hlo clamp) in mV, and the low candidates from there up to the next point
+VLO=$(awk "BEGIN{printf \"%.0f\", 190*$VDD}")
+LOCAND=""
+set -- $POINTS
+if [ "$1" = low ]; then
+  [ $# -ge 2 ] || { echo "pump: a low point needs a point above it" >&2; exit 1; }
+  c=$(( (VLO + 9) / 10 * 10 ))
+  while [ "$c" -lt "$2" ]; do LOCAND="$LOCAND $c"; c=$((c + LOSTEP)); done
+  [ -n "$LOCAND" ] || { echo "pump: no low candidate between V_lo = $VLO mV and $2 mV" >&2; exit 1; }
+fi
 
 # the circuit, shared by decks 1 and 2 ($1: the reference source line)
 circuit() {
@@ -106,6 +122,49 @@ band_alter() {  # $1 = band 0..7: the band sources at 0 or vdd
 } 
 band_alter_v() { band_alter "$1" | sed "s/dc = 1\$/dc = $VDD/"; }
 
+# ---- deck 0: the low point, the first candidate at which band 0 (the fastest) reaches D12 <= TMAX ----
+# (its own deck: ngspice's control blocks nested four deep in one deck skipped the later band searches)
+run_deck() {
+  if ! (cd "$D" && ngspice -b "$1.cir" > "$1.log" 2>&1); then
+    echo "pump: ngspice failed on $1, see $D/$1.log" >&2; exit 1; fi
+  # a failed measure is expected in the band decks (a band too slow to reach tap12 in the run); any other error stops
+  if grep -i '^error' "$D/$1.log" | grep -qvi '^error: measure'; then
+    echo "pump: ngspice reported an error in $D/$1.log" >&2; exit 1; fi
+}
+if [ -n "$LOCAND" ]; then
+  {
+    echo "* pump bench, the low point (written by benches/pump.sh)"
+    echo ".param T=12n"
+    circuit "vrs refs 0 pulse(0 {vdd} 1n 100p 100p 5n 12n)"
+    echo ".options method=trap klu"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "let lowdone = 0"
+    band_alter_v 0
+    for c in $LOCAND; do
+      echo "if lowdone eq 0"
+      echo "alter vvc dc = $(mv_v "$c")"
+      echo "tran 2p 9n 0 50p"
+      echo "let dd = 1"
+      echo "meas tran dd trig v(tap0) val=$VH fall=1 targ v(tap12) val=$VH fall=1"
+      echo "echo \"low_tried $c \$&dd\""
+      echo "if dd le $TMAX"
+      echo "let lowdone = 1"
+      echo "echo \"low_point $c\""
+      echo "end"
+      echo "end"
+    done
+    echo ".endc"
+    echo ".end"
+  } > "$D/pump_low.cir"
+  run_deck pump_low
+  LOW=$(sed -n 's/^low_point \([0-9]*\).*/\1/p' "$D/pump_low.log" | head -1)
+  [ -n "$LOW" ] || { echo "pump: no band reaches D12 <= $TMAX s at any of$LOCAND mV (V_lo = $VLO mV), see $D/pump_low.log" >&2; exit 1; }
+  POINTS=$(echo "$POINTS" | sed "s/^low /$LOW /")
+  set -- $LOCAND
+  echo "# pump: low point $LOW mV (V_lo = 0.19 vdd = $VLO mV; the lowest vctrl from $1 mV in $LOSTEP mV steps at which band 0 reaches D12 <= $TMAX s)"
+fi
+
 # ---- deck 1: band and period at each point ----
 {
   echo "* pump bench, band and period at each point (written by benches/pump.sh)"
@@ -137,13 +196,6 @@ band_alter_v() { band_alter "$1" | sed "s/dc = 1\$/dc = $VDD/"; }
   echo ".end"
 } > "$D/pump_band.cir"
 
-run_deck() {
-  if ! (cd "$D" && ngspice -b "$1.cir" > "$1.log" 2>&1); then
-    echo "pump: ngspice failed on $1, see $D/$1.log" >&2; exit 1; fi
-  # a failed measure is expected in the band deck (a band too slow to reach tap12 in the run); any other error stops
-  if grep -i '^error' "$D/$1.log" | grep -qvi '^error: measure'; then
-    echo "pump: ngspice reported an error in $D/$1.log" >&2; exit 1; fi
-}
 run_deck pump_band
 
 declare -A BAND PER
@@ -323,6 +375,7 @@ for p in points:
                 'qnet_fc_at_%s_duty%s = %.4f' % (p, u, qn * 1e15)]
     out += ['leak_ps_at_%s = %.4f' % (p, max(leak) * 1e12)]
 print('static_error_ps = %.3f' % (max(worst.values()) * 1e12))
+print('low_point_mv = %s' % points[0])
 for u in duties:
     print('static_error_ps_duty%s = %.3f' % (u, worst[u] * 1e12))
 print('cp_mismatch_pct = %.3f' % worst_m)

@@ -204,42 +204,42 @@ C {devices/lab_pin.sym} 500 1440 0 0 {name=l139 lab=nb}
 C {devices/lab_pin.sym} 540 1470 0 1 {name=l140 lab=vss}
 C {devices/lab_pin.sym} 540 1440 0 1 {name=l141 lab=vss}
 T {NMOS diode} 480 1490 0 0 0.15 0.15 {}
-T {High comparator: NMOS pair 2/1 (vctrl against rh, input common mode near 1.38 V), tail MNTH 2.5 uA, PMOS mirror load 2/1; h2 rises when vctrl > rh; second stage PMOS 2/0.5 against a 2.5 uA sink; g2 low when vctrl > rh; vw_hi = not g2. vctrl sees two gates (about 2 x 4 fF) and no DC path} -400 1640 0 0 0.25 0.25 {}
+T {High comparator: NMOS pair 0.5/4 (vctrl against rh, input common mode 1.31-1.45 V), tail MNTH 2.5 uA, PMOS mirror load 8/1; h2 rises when vctrl > rh; second stage PMOS 8/0.5 against a 2.5 uA sink; g2 low when vctrl > rh; vw_hi = not g2. vctrl sees two gates (2 um2 each, as before) and no DC path. Headroom: the pair's drain-source voltage is vdd - Vsg(load) - (vctrl - Vgs(pair)); at ss, 1.71 V, -40 C the former 2/1 pair and 2/1 load left it 25 mV (load 1.20 V, tail 0.49 V: the pair in triode, threshold 43 mV high). A narrow, long pair (W/L 1/8, 16x less) takes a larger Vgs and a wide load (W/L 8, 4x more) a smaller Vsg: op at ss_cold, vctrl 1.314 V: h1 0.558 V, tail 0.338 V, 0.22 V across the pair (scratch operating point on the vwin bench deck, ss_cold, 2026-12-20); vwin bench, 2026-12-20: vwin_hi_err_mv -0.9 to 5.3 at tt, ss, ff and the four crossings (2.2 at ss_cold), power unchanged (39.2 uW at tt)} -400 1640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1740 0 0 {name=MNTH W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1710 0 1 {name=l142 lab=th}
 C {devices/lab_pin.sym} -20 1740 0 0 {name=l143 lab=nb}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l144 lab=vss}
 C {devices/lab_pin.sym} 20 1740 0 1 {name=l145 lab=vss}
 T {tail} -40 1790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1740 0 0 {name=MH1 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1740 0 0 {name=MH1 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1710 0 1 {name=l146 lab=h1}
 C {devices/lab_pin.sym} 240 1740 0 0 {name=l147 lab=vctrl}
 C {devices/lab_pin.sym} 280 1770 0 1 {name=l148 lab=th}
 C {devices/lab_pin.sym} 280 1740 0 1 {name=l149 lab=vss}
-T {vctrl} 220 1790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1740 0 0 {name=MH2 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {vctrl; 0.5/4: large Vgs lowers the tail, headroom} 220 1790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1740 0 0 {name=MH2 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1710 0 1 {name=l150 lab=h2}
 C {devices/lab_pin.sym} 500 1740 0 0 {name=l151 lab=rh}
 C {devices/lab_pin.sym} 540 1770 0 1 {name=l152 lab=th}
 C {devices/lab_pin.sym} 540 1740 0 1 {name=l153 lab=vss}
-T {reference} 480 1790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1740 0 0 {name=MPH1 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {reference; matches MH1} 480 1790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1740 0 0 {name=MPH1 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1710 0 1 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 760 1740 0 0 {name=l155 lab=h1}
 C {devices/lab_pin.sym} 800 1770 0 1 {name=l156 lab=h1}
 C {devices/lab_pin.sym} 800 1740 0 1 {name=l157 lab=vdd}
-T {mirror load} 740 1790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1740 0 0 {name=MPH2 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mirror load 8/1: small Vsg at ss cold} 740 1790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1740 0 0 {name=MPH2 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1710 0 1 {name=l158 lab=vdd}
 C {devices/lab_pin.sym} 1020 1740 0 0 {name=l159 lab=h1}
 C {devices/lab_pin.sym} 1060 1770 0 1 {name=l160 lab=h2}
 C {devices/lab_pin.sym} 1060 1740 0 1 {name=l161 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1740 0 0 {name=MPG2 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1740 0 0 {name=MPG2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1710 0 1 {name=l162 lab=vdd}
 C {devices/lab_pin.sym} 1280 1740 0 0 {name=l163 lab=h2}
 C {devices/lab_pin.sym} 1320 1770 0 1 {name=l164 lab=g2}
 C {devices/lab_pin.sym} 1320 1740 0 1 {name=l165 lab=vdd}
-T {second stage} 1260 1790 0 0 0.15 0.15 {}
+T {second stage 8/0.5: twice the load's W/L at twice its current, so it trips at h2 = h1} 1260 1790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1740 0 0 {name=MNG2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1710 0 1 {name=l166 lab=g2}
 C {devices/lab_pin.sym} 1540 1740 0 0 {name=l167 lab=nb}
