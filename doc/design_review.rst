@@ -1,0 +1,241 @@
+Design review table
+===================
+
+Every finding of the design reviews of aleph-tripler, with its failing case, its severity, the fix in the
+design (or the reason there is none), the test or run that covers it, and whether that test or run has been
+executed. R1-R12 are the findings of the plan's design review; S1-S6 the cases of the second review of the
+plan; V1-V11 the review of the first transistor loop (the specification's first stage). Severity: **high**
+(a row of the specification fails or a lock is wrong), **medium** (a margin or a budget is lost), **low**
+(words, records, tooling).
+
+Runs named here:
+
+- **run D**: ``bash .ci/run`` in a clean clone of commit 2e8781d with an empty HOME, 2026-12-20.
+- **run G**: ``bash .ci/run`` in a clean clone of the commit named in the README's Results, with an empty HOME,
+  2026-12-20 (its figures are the README's).
+- **design runs**: ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree as it stood on 2026-12-20,
+  before run G; they are named so where a figure comes from one.
+
+First review (R1-R12)
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 6 22 22 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - ran
+   * - R1 odd taps inverted
+     - raw taps 1..11 read 10101x01010 at lock, so the band search saw tap 1 high and chose band 0
+     - high
+     - sflop's qb is the corrected sample of an odd tap; the controller reads corrected taps
+     - loop bench prints raw and corrected bits at lock; logic bench's plant inverts odd taps
+     - yes: run D (raw 10101101010, corrected 00000111111, tt); logic bench, run G
+   * - R2 range ends outside the pump's window
+     - ss at 250 MHz could not reach 333 ps; ff at 160 MHz reached 521 ps only at the floor
+     - high
+     - every range taken with vctrl inside V_lo..V_hi; hold clamps to V_hi
+     - bands bench: vctrl at 333 ps (band 0) and 521 ps (band 7), every corner and the four crossings
+     - yes: run G and doc/crossings.md
+   * - R3 band rule without margin
+     - a band just meeting range 1.2 x step locked 0.9 % from its end
+     - medium
+     - range >= 1.32 x step (1.7 at the largest binary step); long-end trial after the search
+     - bands bench prints each band's range over step; logic bench scenarios long_end_short, long_end_wide;
+       a 3 % supply step after lock
+     - in part: bands and logic, run G; the supply step is not run
+   * - R4 pinned loop read as locked
+     - the tap check accepts 0.84-1.09 T, so a loop pinned at a rail kept lock
+     - high
+     - vwin on vctrl; the check needs vwin inside
+     - rows vwin_lo, vwin_hi; logic scenario pinned_loop; fault vwin_tap_high
+     - yes: run G
+   * - R5 reference loss froze the flags
+     - with the reference stopped, lock stayed 1 and vctrl ran to a rail
+     - high
+     - refdet (timer reset by clk_div) resets the controller, forces hold, sets lol
+     - rows refdet_trip, refdet_no_false_trip; logic scenarios ref_lost_relock, ref_absent_at_power_up; a
+       transistor loop run with the reference stopped 2 us
+     - in part: rows and logic, run G; the transistor run is not built. A held DN reaches the rail in 5-10 ns,
+       before any timer can trip (design failures, refdet cannot beat the rail)
+   * - R6 unequal tap loads
+     - pi, sampler and PFD inputs on some taps only: e8 of 80-130 ps untrimmed
+     - high
+     - every tap carries the next dcell, a pi input or its replica, a tbuf and a PFD input or its replica
+     - spacing bench, tt, bands 3 and 7, code 8; the spur bench's spacing at code 8 over 30 samples
+     - yes: spacing bench 2026-12-20 on the tree of commit 1249a33 (e4, e8 within 7.3 ps); spur bench, run G
+   * - R7 bandwidth mapping
+     - f = beta f_ref / 2 pi misplaced the 18 MHz limit; planned currents gave beta under 0.07
+     - high
+     - exact H(z); I_cp a copy of the starving current (beta = k G T / C)
+     - model bench prints beta per band and bw_mhz from the model's step; the loop bench's transistor step
+       prints beta_step; model tests of H(z) at beta 0.090 and 0.424
+     - yes: run G
+   * - R8 duty differs cycle to cycle
+     - with 51 % reference and 80 ps static error the three output cycles differ by up to 10 points
+     - medium
+     - the duty figure is the worst of the three cycles
+     - measure/duty.py tests; loop runs at 49 and 51 %
+     - yes: pytest and loop bench, run G
+   * - R9 the two trim decisions fought
+     - 80 ps static error and -20 ps on tap 8 ended 23 ps off
+     - high
+     - pi 8 on 2 A80 against A04 + A48, then pi 4 on A04 against A48
+     - logic scenario trim_r9; spur bench over 30 samples
+     - yes: logic bench, run G (e4 -0.3 ps, e8 1.8 ps); spur bench, run G
+   * - R10 the model could not give start_time
+     - line, filter and logic alone gave the RTL no taps and no comparator
+     - high
+     - the model carries polarity-true taps, pis (delay against code) and the detector; decisions set in time
+     - model bench's start_us with the RTL in d_cosim; the model's codes against the transistor loop's
+     - in part: start_us, run G; the codes are not compared (signoff/pending, r10_model_codes)
+   * - R11 the loop bench could not fit in CI
+     - lock after trim needs 12 us of transistor transient
+     - high
+     - trim off in the loop bench; the transistor loop starts near lock from a preset band and vctrl
+     - each bench prints its CPU time; the README gives them
+     - yes: run G
+   * - R12 cold-start arithmetic and retries
+     - the parts summed to 15 us; a retry added 5.4 us; the retry did nothing
+     - medium
+     - 64-cycle acquire; a retry lowers the search's upper bound, saturating; two retries at most
+     - logic scenarios retry_lower_band; model start_us at 160, 200 and 250 MHz
+     - yes: run G; a 160 MHz start with one retry takes 23.7 us with the decision wait at its reset value
+       (signoff/pending, start_budget_dwait)
+
+Second review (S1-S6)
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 6 22 22 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - ran
+   * - S1 model_step passes with no loop response
+     - a model with beta = 0 differs from the transistors by at most 18 % of the step
+     - high
+     - compare the tap0-to-tap12 delay change, divided by the transistor loop's peak delay change
+     - loop bench with model/step.py
+     - no: the loop bench prints the transistor step (beta_step) but not the comparison (signoff/pending,
+       model_step)
+   * - S2 the long-end trial rejects good bands
+     - tap 11 reads low only while 11/12 D lies between T and 1.5 T
+     - medium
+     - the trial passes when some corrected tap reads high and a later one low
+     - logic scenarios long_end_short, long_end_wide
+     - yes: run G
+   * - S3 the tbuf delay shifts the search threshold
+     - a 200 ps tbuf delay moved the threshold to 0.96 T at 250 MHz
+     - medium
+     - every tap reaches its samplers through a tbuf equal to tap0's
+     - row tbuf_skew (the project's own, 40 ps), loop bench
+     - yes: run G
+   * - S4 chopped one-bit decisions keep the offset
+     - within the offset a chopped pair gives no sign: up to 21 ps of spur error
+     - high
+     - a separate search in each chop state, the midpoint of the two codes
+     - logic scenario trim_r9 (15 mV offset); spur bench with each sample's offset in both chop states
+     - yes: run G
+   * - S5 moving pi 0 undoes the pi 8 trim
+     - repeating only the pi 4 search after a pi 0 move left -28.8 dBc
+     - high
+     - after any pi 0 move the pi 8 search and then the pi 4 search run again; bounded moves, trim_fail
+     - logic scenario trim_unreachable; spur bench
+     - yes: run G
+   * - S6 nothing drives vctrl to V_lo or back
+     - hold clamped only to V_hi; acquisition could start from D > T
+     - high
+     - cp's hlo clamps to V_lo; the controller clamps to V_hi, waits, then releases hold and enables the PFD
+     - logic bench (every lock scenario)
+     - yes: run G
+
+Review of the first transistor loop (V1-V11)
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 6 22 22 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - ran
+   * - V1 static error follows the reference duty
+     - closed loop at tt 29.3 ps at 49 %, 1.0 ps at 51 %; pump bench 11.1 ps
+     - medium
+     - none in the circuit: a time-step artefact (the pump's net charge computed to +-0.45 fC at a largest step
+       of T/100); the pump bench drives the PFD from the line's taps at both duties with a step of T/400
+     - pump bench (row static_error), both duties
+     - yes: run G
+   * - V2 duty margin
+     - ff at 49 %: 44.4 % against 44 %
+     - high
+     - ibuf's second stage bends the taps' duty against the pi's input trip: phases within 0.3 % of T
+     - bench phases at tt, ss, ff; loop bench prints the phases' duty
+     - yes: design runs of bench phases; loop bench, run G
+   * - V3 resistor spread against temperature
+     - ss, 125 C, low resistors: fout_low near 490 MHz by arithmetic
+     - medium
+     - none needed: the floor current rose 9 %, not 30 %; fout_low 405 MHz there
+     - signoff/crossings.toml, bands bench at four crossings (make crossings)
+     - yes: doc/crossings.md
+   * - V4 mismatch against the trim's range
+     - 3 sigma of e4 45-60 ps against a trim of -36/+30 ps
+     - high
+     - pi 0 takes up the rest (the controller moves it); 30 of 30 samples reachable with it, 24 without
+     - spur bench's spacing at code 8 over 30 samples
+     - yes: spur bench, design run of 2026-12-20 (e4 sigma 21.9 ps); a wider pi range is listed
+       (signoff/pending, pi_range_margin)
+   * - V5 stuck line
+     - a stopped line keeps the samplers' pattern and the check passes
+     - high
+     - a toggle flop on the samplers' clock; the check needs it toggled
+     - logic scenario stuck_line; fault logic_stuck_line; row tflop
+     - yes: run G
+   * - V6 lock means settled
+     - the loop bench's lock needed no settling and accepted vctrl at a clamp
+     - high
+     - locked only with the line error within 2 ps for 10 periods, vctrl 50 mV inside both clamps, tap check
+     - loop bench; tests of measure/lock.py on synthetic waveforms (pinned at a clamp, locked at 2T)
+     - yes: pytest and loop bench, run G
+   * - V7 wire loads
+     - no estimated wire loads in any schematic run
+     - medium
+     - estimated capacitors in spice/line.spice and spice/tripler.spice, each with its length
+     - every bench of the line and the top
+     - yes: run G
+   * - V8 real drivers
+     - benches drove clocks from ideal sources
+     - medium
+     - the reference through 50 ohms and 100 ps edges; control pins from kit inverters
+     - every bench of the line and the top
+     - yes: run G
+   * - V9 the tbuf skew
+     - a goal that signoff never measured, with a 'tool:' row
+     - low
+     - a [[spec]] row of the project's own (tbuf_skew, 40 ps)
+     - row tbuf_skew
+     - yes: run G
+   * - V10 K_DL and beta
+     - the delay-gain bench measured band 0 only; loopcap's beta 0.17 was stale
+     - medium
+     - the model bench measures the line per band and prints beta per band at each lock point
+     - model bench
+     - yes: run G
+   * - V11 words
+     - a machine path in a schematic, benches falling back to /tmp, the pi called an interpolator
+     - low
+     - paths removed, benches stop without SIGNOFF_DIR, the pi named a capacitor-DAC delay trim; this table
+     - reading of the tree
+     - yes

@@ -54,6 +54,22 @@ where a committed bench now shows the fixed figure, it is named.
   tap0(n+1) for any 12 D < T, and the band search leaves 12 D < 6T/7 at V_hi, so start-up always begins with
   DN pulses. The second enable flop and its clock inverter (with their dummy) went.
 
+- **The loop's static error followed the reference duty (review V1): a time-step artefact.** The closed loop at
+  tt ended 29.3 ps off at reference duty 49 % and 1.0 ps at 51 %, while the pump bench on ideal edges gave
+  11.1 ps. Cause: no coupling in the circuit. The loop settles where the pump's net charge per period is zero,
+  0.1-1 fC of about 20 fC switched; at a largest time step of T/100 with the default tolerances that charge is
+  computed to about +-0.45 fC (+-7 ps), depending on where the steps fall around the pump pulses, and the
+  line's edges, which move with duty, set that. Shown in scratch decks at tt: moving the edges of a source
+  connected to nothing else by 100 ps moved the net charge of pfd + cp from -1.23 to -0.80 fC (both -0.50 fC at
+  reltol 1e-4, chgtol 1e-16); with vctrl held at 0.85 V the line and its taps gave 22.6 / 12.6 ps (49 / 51 %)
+  at T/100 and 9.2 / 9.1 ps at T/500, the whole top 21.6 / 11.2 and 9.5 / 9.5 ps. The bias lines moved 1-2 mV
+  at the compare instant and the PFD's input skew followed the taps' within 0.4 ps. Fix: the pump bench drives
+  the PFD from the line's own taps, reference through 50 ohms and 100 ps edges, at both duties, with a largest
+  step of T/400: 11-12 ps at tt, ss and ff, the two duties within 0.6 ps.
+- **The pump bench's fixed low point had no band when cold.** At 350 mV no band reached a 160 MHz period at
+  ss_cold or ff_cold_rhigh, and the bench stopped. Fix: the bench takes its low point from the corner's window,
+  upward from V_lo (480 and 385 mV there), and prints it.
+
 ## Output path (pi, xor3, obuf)
 
 - **No true interpolation.** Taps k and k+2 are 834 ps apart at 200 MHz and a tap edge lasts about 500 ps, so
@@ -70,6 +86,27 @@ where a committed bench now shows the fixed figure, it is named.
 - **xor3 duty 52-53 %**: the three-high pull-up stack was slower than the pull-down. Fix: wider P stacks and
   matched inverter delays.
 - **obuf edge 157 ps at tt.** Fix: an 8/16 um driver (118 ps at ss into 170 fF).
+
+- **The pi's input trip does not follow vdd/2 (review V2).** Its 0.42/1.0 input inverter trips at 0.89-0.92 V
+  while vdd/2 moves 0.855-0.945 V: +63 mV (ss), -7 (tt), -54 (ff); a DC sweep of width ratio and L (0.15-0.5)
+  never brought the spread under about 110 mV. On a tap edge of about 2.4 V/ns that is -0.64 to +1.42 % of T of
+  duty at the phases. d0, driven by ibuf's sharp edge, adds -0.48 to +0.24 %, ibuf 0 to +0.32 %; the later
+  stages' asymmetry cancels in pairs. A self-biased differential receiver against a resistive vdd/2 removed the
+  pi's corner dependence in a pi-only deck, but the taps' own spread remained. Fix (a compensation, not a cure
+  at the cause): ibuf's second stage with a weak pull-up, so the taps' duty moves with the corner against the
+  pi's trip, and the pi's input at 0.42/3.2: the phases read 0.07 / 0.27 / 0.08 % of T (tt / ss / ff, bench
+  phases, 2026-12-20), against 0.36 / 0.39 / 0.63 before; the taps' own duty is now off by +0.75 to +2.9 % of
+  T. A pi input that trips at vdd/2 is listed (pi_vdd2_receiver).
+- **The bands bench took 48 points of 24 ns** (about 60 CPU-minutes at ff in the last clean-clone run). Fix: the
+  20 points the rows need, run lengths set from the band's slow-end delay: 47-343 CPU-s a corner.
+- **Pulses merged at the slow end.** At ff, -40 C, high resistors, band 5 and up at V_lo, the next 200 MHz
+  edge caught the first between taps 8 and 12 and the measure failed. Fix: D is taken on one reference step
+  into the settled line.
+- **A warning read as a failure.** The bands bench's failure check matched ngspice's "Dynamic gmin stepping
+  failed" warning. Fix: it checks for errors and missing vectors only.
+- **The resistor-temperature crossing (review V3) cost less than estimated.** At ss, 125 C, low resistors the
+  floor current rose about 9 %, not 30 %: fout_low read 405 MHz there (signoff/crossings.toml, bench bands,
+  2026-12-20), so no dcell change was needed.
 
 ## Samplers (tbuf, sflop)
 
@@ -138,3 +175,142 @@ where a committed bench now shows the fixed figure, it is named.
   each band trial prints vctrl, and the bench stops if it is more than 50 mV from the clamp's voltage. Both
   ss runs then locked, in bands 6 and 7 as in run A (`signoff sim` of the loop at ss on the tree committed as
   161173c, and run D).
+- **The loop bench took about 53 CPU-minutes at ff.** A 60 ns band search and a 0.35 us lock run, on a top
+  that needs about 4.4 CPU-s a simulated ns at -40 C, plus about 74 s for its operating point. Fix: the
+  transistor loop starts near lock from a vctrl found on a line-only deck (the band search is the model's and
+  the logic bench's), then runs a fixed count of periods: 405-551 CPU-s at tt, 441 at ss, 827-901 at ff
+  (signoff sim of the loop bench, 2026-12-20).
+- **The line deck put the top's line 20-30 ps short.** The line deck loads each tap with the consumers'
+  replicas, the top with the consumers themselves, so the first ff run started at D = T. Fix: the preset aims
+  60 ps below T, and the bench stops if the top starts at or above T.
+- **tbuf skew over 40 ps with estimated wire loads:** 44-46 ps at tt and 53 ps at ss, against 20-28 ps in run
+  D. Cause: the clock tbuf drives 11 sflops and 24 fF of wire each side, a data tbuf two sflop inputs and 4 fF.
+- **A 500 ps phase step moved the ss line by only 49 ps** (beta about 0.1 at ss). Fix: a 600 ps step.
+- **Band 7 no longer holds T short enough at ss** with the wire loads: 0.99 T at V_hi - 50 mV. Fix: the loop
+  bench's preset takes band 6 at ss.
+- **The loop wandered and did not settle: a time-step artefact.** At a largest step of T/100 the pump's net
+  charge per period was computed with about +-0.45 fC of error (see the pump's note above), so the line error
+  wandered 11.6-20.5 ps at tt 51 % with a cycle of about 14 periods and ff never settled within 2 ps. Fix: a
+  largest step of T/400 in the whole-top run (16 % more CPU than T/100 on the same span at tt; reltol 1e-4 with
+  chgtol 1e-16 had not finished after 1285 CPU-s and was stopped): all six runs settle steady within 0.1 ps.
+- **tbuf skew of 44-53 ps with the wire loads.** The clock tbuf drives about five times a data tbuf's load
+  (11 sflops, a toggle flop and 24 fF against about 10 fF). Larger later stages made it slower, since its fixed
+  input inverter drives them. Fix: a clock buffer cell tbufc with tbuf's input inverter unchanged (the taps' loads
+  stay equal) and lvt NMOS in its later stages and drivers: 25.9-33.0 ps in the loop bench (tt, ss, ff,
+  2026-12-20). The top still reads about 15 ps more than a scratch deck of the buffers alone (not found).
+- **A resistor message failed the whole-top runs.** On the operating point's first Newton iteration the
+  xhigh_po resistor body in cell avg prints "Error: ... out of range"; the operating point then converges. Fix:
+  the benches that run the top accept that one message and print it as a comment (benches/top.py); its cause in
+  the kit's resistor model is not found.
+
+## Controller (rtl/)
+
+- **The samplers' toggle cannot be sampled on clk.** tog toggles on every tap0 rising edge, at ref/2, and clk
+  is ref/4, so sampling it on clk reads the same value every time: the check "tog changed since the last check"
+  would fail on a running line or pass on a stopped one, by phase. Fix: a flop clocked by tog itself, cleared at
+  the start of each check window and synchronised into clk; the check needs it set by the window's end.
+- **lol could not be one flop.** A flop set by ref_lost and cleared by rst_n, both asynchronously, is refused by
+  Yosys's read_slang ("multiple asynchronous loads"); a flop clocked by ref_lost and reset by rst_n stayed
+  unknown in Icarus when rst_n is low from time 0 with no edge, as d_cosim drives it. Fix: lol = lol_q |
+  ref_lost, lol_q set on clk when the reset synchroniser is still held but the power-on one is not.
+- **The trim stopped when pi 8 and pi 4 ended at opposite limits.** pi 4 centres p4 between p0 and p8, so it
+  follows pi 8's leftover error to the other limit: a consequence, not a reason to stop. Fix: pi 8's limit sets
+  the direction of the pi 0 move.
+
+## Model
+
+- **The pump deck as first copied was too slow.** Fifteen pump copies, each with its own biasgen, ran 59 ns and
+  took about 7.7 CPU-minutes at tt. Fix: 3 points, one biasgen per four lctl (as benches/pump.sh does), one
+  capacitance copy, three cycles read after two: 1.5 CPU-minutes; its slopes agree with the 5-point deck within
+  1 % at mid-window and V_hi and within 10 % at V_lo (tt, scratch comparison).
+- **The line points were too slow.** Reading the second tap12 edge made every point run 22 ns, about 13
+  CPU-minutes projected at tt. Fix: the first rising edge, each point's stop time set from the previous point's D,
+  3 points a band (beta within 1 % of a 4-point fit at tt): about 2.6 CPU-minutes at tt and 10 at ff.
+- **The pump's charge per ps is not linear in vctrl.** The vctrl drift per ps of error rose 20.7, 38.6, 52.6,
+  65.8, 73.5 uV from V_lo to V_hi (tt), so a straight-line fit misstated beta at mid-window. Fix: q(v) quadratic.
+- **The model's step was read one cycle early.** The first sample already held the correction, so the fit gave
+  beta 0.091 where the algebra gives 0.105. Fix: the sequence is indexed per launched edge (0.1053 against
+  0.1053, tests/test_model.py).
+- **OpenVAF: a division by a node voltage** (V(tper)) made ngspice's operating point fail ("Timestep too small"),
+  though a product of the same voltages ran. Fix: the period is a parameter.
+- **The delay-gain bench measured band 0 only (review V10).** benches/kdl.sh altered parameters the line deck no
+  longer reads. Fix: it runs the model bench's line measurement, which sets the band sources.
+- **An ngspice `let` vector dies with `destroy all`,** so the adaptive stop time was lost at each point. Fix: it
+  is kept in a `set` variable.
+
+## Spacing detector, window comparators, reference detector (avg, scmp, vwin, refdet, tflop)
+
+- **scmp's hold latch biased the decision.** A NAND SR latch on the comparator's two nodes loaded them
+  differently with the held state: more than 10 mV of offset (ideal-source test, tt). Fix: each node drives one
+  inverter into a NOR latch.
+- **A current-limited StrongARM never resolved.** With a 20 uA tail taken from the bias, the latch's PMOS
+  supplied more than the tail, the falling side stalled near 1.2 V and the output never changed. Fix: a plain
+  clocked tail; the comparator no longer takes a bias current.
+- **A shared select node gave tens of mV of offset.** Two input gates hung behind one transmission gate while
+  the others had private paths, so their kicks at each strobe differed. Fix: a private path of two transmission
+  gates per input gate: 0.3 mV with ideal sources (tt).
+- **Kickback onto the averagers did not cancel.** In the pi 8 decision A80 carried two gates and A04, A48 one
+  each, so the 2 A80 - A04 - A48 weighting turned the kick into up to 20 mV of offset with 0.6 pF on the second
+  pole. Fix: a dummy gate pair, so every averager output carries two gates in both decisions, and that
+  capacitor raised to 2 pF (poles about 145 and 21 ns).
+- **The offset deck's sweeps missed the threshold.** Fast triangle sweeps left the decision 10-16 mV to one
+  side (averagers starting at one level, the triangle's phase, rectified large spacing swings). Fix: each first
+  node starts at its own ripple value and a +E/-E/+E square sweep with zero mean; on one mismatch sample of six
+  (seed 6) it still does not resolve (open).
+- **refdet tripped early:** a 1/8 copy of its bias tripped at 82 ns (tt). Fix: a 1/14 copy: 119 ns at tt, 86-150
+  ns over the corners, no false trip at 160 MHz.
+- **The detector's offset over mismatch misses its 4 ps budget** (3.5-8.6 ps on five resolved samples at tt,
+  scratch runs of benches/spdet_offset.py with the mismatch header, seeds 1-6): the XOR and averager mismatch
+  sits before the chopping swap and is not removed. Not fixed (open): larger XOR and input gates, or rotating the
+  averagers between the two chop searches.
+- **"Offset beyond the sweep" in the detector's offset deck.** The deck swept the decision input over a fixed
+  50 mV in one run; the comparator's mismatch offset reaches 20-25 mV, and the averagers, started at nominal
+  levels, still drift toward their mismatched level (145 ns pole), so the threshold fell outside the sweep on
+  some samples (seed 6, seed 13 at tt). A real offset larger than the sweep, not a deck bug. Fix: a state with
+  fewer than two decisions on a side runs again in the same session (the same sample), the sweep moved past
+  the side it missed: 30 of 30 samples resolved (spdet_offset, tt, 30 samples, 2026-12-20).
+- **The XOR and averager mismatch sat before the chopping swap,** so chopping did not remove it (3.5-9 ps left).
+  Fix: each averager's inputs are swapped ahead of its gates on the same chop line (the XOR is symmetric, so
+  the signal is unchanged while the gates' mismatch changes sign): the averagers' share fell from 2.6-2.8 to
+  2.0-2.2 ps sigma, the worst of 30 from 9.0 to 8.0 ps (median 3.6 ps). Still over the 4 ps budget: a part that
+  does not change sign with chop (likely the XOR's on-resistance against R1) and a comparator offset that does
+  not mirror between chop states (open). A wider XOR (8/4 into 34 k, 3 pF) gave 1.4 ps sigma on 11 samples
+  but one sample reached non-physical node voltages (-3.9 V); not understood, not adopted.
+- **refdet cannot beat the rail (design review R5).** R5 says vctrl reaches a rail within 150 ns of the reference
+  stopping, and the timer was aimed at that. A held DN takes vctrl to the rail within about 5-10 ns (scratch
+  decks of cp with DN held, lctl, biasgen and loopcap, tt, ss and ff, 2026-12-20): the pump's tens of uA slew
+  about 1.3 pF at tens of mV a ns. Any timer that rides over the 12.5 ns clk_div gap at 160 MHz trips after the
+  rail is reached, so refdet's job is the reset, lol and hold back to V_hi, not beating the rail; the row
+  refdet_trip bounds the timer at 180 ns. A stop shorter than the trip time leaves vctrl at a rail with no
+  reset; the periodic check's vwin term should then raise lol, which no bench shows yet.
+- **vwin's high comparator ran out of headroom when cold.** At ss, 1.71 V, -40 C its threshold read 43.3 mV high
+  (make crossings, 2026-12-20): the PMOS diode load took 1.20 V and the tail sat at 0.49 V, leaving about 25 mV
+  across the NMOS pair, in triode. A PMOS pair cannot take a 1.31-1.45 V input on this supply. Fix: a narrow,
+  long pair (0.5/4, same gate area), which lowers the tail, wider mirror loads (8/1) and the second stage at
+  the loads' current density: 0.22 V across the pair at ss_cold, the error 2.2 mV, within 5.3 mV at tt, ss, ff
+  and the four crossings.
+- **ngspice control blocks nested too deep.** A low-point search inside the band deck nested four levels of
+  if/else, and ngspice silently skipped the later band searches. Fix: the low point has its own deck.
+
+## Spur bench (mismatch samples)
+
+- **Spacing referred to the mean line delay.** The PFD compares rising edges, so a locked loop holds the
+  rising-edge delay at T plus the static error; with mismatch the falling-edge delay differs from it by up to
+  58 ps. Forcing the mean of the two to T put the lock point up to 29 ps off and skewed the spacing table: on
+  one sample the trim chased errors that were not there (-30.6 dBc, -12 / -23 ps left after trim). Fix: the
+  rising-edge delay throughout.
+- **The bias lines settle over two periods.** After a vctrl step the line's delay in the first period was 5 ps
+  short of its settled value, so the correction left the line 5.5 ps off. Fix: the delay is read from the second
+  period on; the residual is at most 1 ps.
+- **A sample's mismatch draws depend on the whole netlist text.** The same seed and deck, with five unused
+  subcircuits more in the netlist, gave a different sample. Fix: every deck of one sample includes the same
+  netlist file, and the last step re-runs code 8 and checks it against the first (0.000 ps on every sample).
+- **The spur bench's operating point went singular with refdet in the top.** The bench replaces div4 by its
+  input capacitance; clk_div then had no driver and refdet's timer on it left the operating point singular
+  (gmin and source stepping failed, the spacing step ran over 12 CPU-minutes before it was stopped; tt,
+  2026-12-20). Fix: refdet, div4's only load, is left out of the bench's top too; it loads nothing the spacing
+  sees.
+- **The model bench lost its line measure when the bands bench changed its reference.** The bands circuit now
+  gives the line one rising reference edge, so tap0 falls on it and never rises inside the model's window; the
+  model's measures of rising edges failed at every point. Fix: the model takes D on that falling edge, as the
+  bands bench does (bench model at tt, 2026-12-20: bw_mhz 6.596, start_us 18.057).
