@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all check-env netlist loop spacing model logic synth crossings test pytest signoff clean
+.PHONY: all check-env netlist loop spacing model logic synth crossings spur test pytest signoff clean
 
 all: loop
 
@@ -44,6 +44,10 @@ model: netlist
 # four crossing corners; record the results in doc/crossings.md.
 crossings: netlist
 	signoff sim signoff/crossings.toml bands pump spdet vwin refdet -j 2
+
+# The spur at f_out/3 after trim over 30 mismatch samples at tt (not yet in the sign-off: signoff/pending).
+spur: netlist
+	signoff sim signoff/tripler.toml spur_mc --corner tt --samples 30 -j 8
 
 # The controller's RTL: the self-checking logic bench and the reset test (Icarus), no corners.
 logic:

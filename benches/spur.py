@@ -89,13 +89,13 @@ def out(name, value, fmt="%.3f"):
 # ---------------------------------------------------------------- the analog top of the bench
 
 def top_subckt():
-    """spice/tripler.spice as subckt tripler_spur: the samplers and div4 replaced by their input capacitance, and
-    refdet (div4's only load) left out.
+    """spice/tripler.spice as subckt tripler_spur: the samplers and div4 replaced by their input capacitance.
 
     They load only tbuf outputs (clkr, clkf, dtK) and the reference, not the taps; the tbufs stay, so every tap
     keeps its real load. 22 sflops and div4 are 666 of the top's devices and about half its run time. With div4
-    gone clk_div has no driver, and refdet's timer on it left the operating point singular (gmin and source
-    stepping failed, spur bench at tt, 2026-12-20), so refdet goes too; it loads nothing the spacing sees."""
+    gone its output clk_div would float on refdet's input, which left the operating point singular (gmin and
+    source stepping failed; spur bench at tt, 2026-12-20), so 100 kohm holds clk_div low: refdet then sees a
+    stopped reference, which changes nothing the spacing sees."""
     text = open(os.path.join(ROOT, 'spice', 'tripler.spice')).read()
     # join continuation lines
     lines = []
@@ -117,10 +117,9 @@ def top_subckt():
             body.append(f"c{tok[0][1:]}_d {d} vss {C_SFLOP_IN:g}")
             body.append(f"c{tok[0][1:]}_c {clk} vss {C_SFLOP_IN:g}")
             n_sflop += 1
-        elif tok[0].lower().startswith('x') and tok[-1] == 'refdet':
-            continue
         elif tok[0].lower().startswith('x') and tok[-1] == 'div4':
             body.append(f"c{tok[0][1:]}_ref {tok[1]} vss {C_DIV4_IN:g}")
+            body.append(f"r{tok[0][1:]}_out {tok[3]} vss 100k")
             n_div += 1
         elif tok[0].lower() == '.ends':
             body.append('.ends tripler_spur')

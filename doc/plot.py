@@ -46,11 +46,9 @@ def lock(run, d):
     t = w['time'] * 1e6
     fig, ax = plt.subplots(figsize=(6, 3))
     ax.plot(t, w['v(vctrl)'], lw=0.8)
-    ax.axhline(0.35, color='0.5', lw=0.5, ls='--')
-    ax.axhline(1.35, color='0.5', lw=0.5, ls='--')
     ax.set_xlabel('time (us)')
     ax.set_ylabel('vctrl (V)')
-    ax.set_title(f'Lock at 200 MHz, hold released at 25 ns\n(bench loop, {run})', fontsize=8)
+    ax.set_title(f'Lock at 200 MHz from a preset vctrl, then a 600 ps reference phase step\n(bench loop, {run})', fontsize=8)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, 'lock_' + os.path.basename(os.path.normpath(d)) + '.png'), dpi=90)
