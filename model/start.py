@@ -80,7 +80,7 @@ def deck(p, fref, vvp, osdi, tstop, duty=0.5, vos=0.0, e4=0.0, e8=0.0):
          "acmpi [cmpi] [cmpd] adcb",
          "acmp cmpd cmp_clk null null cmp cmpn dff",
          "* the controller",
-         f".model mctl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
+         f".model mctl d_cosim simulation=\"ivlng\" sim_args=[\"{os.path.basename(vvp)}\"]",
          f"actl [clkd rst_n {s_r} {s_f} tog vw_lo vw_hi cmp] "
          f"[cmp_clk cmp_sel chop spdet_en band2 band1 band0 hold_d hlo_d pfd_en {codes} lock lol] mctl",
          "* its outputs: band, clamps, PFD enable (released on a reference rising edge), codes, select, chop, flags",

@@ -2,96 +2,156 @@
 
 aleph-tripler is the x3 sampling-clock multiplier of a 480-750 MS/s ADC on SKY130 (1.8 V +-5 %,
 -40..125 C). A delay-locked loop locks a twelve-stage current-starved inverter line to one period of a
-160-250 MHz reference; taps 0, 4 and 8, 120 degrees apart and trimmed by phase interpolators, are XORed
-into three times the reference and buffered into the ADC's 150 fF clock input. It is the CMOS
-counterpart of a triple-push oscillator: the loop closes on the fundamental, with no divider in it, and
-purity rests on phase matching, since a spacing error is a spur at f_out/3.
+160-250 MHz reference; taps 0, 4 and 8, 120 degrees apart and each trimmed by a 4-bit delay trim, are XORed
+into three times the reference and buffered into the ADC's 150 fF clock input. It is the CMOS counterpart of
+a triple-push oscillator: the loop closes on the fundamental, with no divider in it, and purity rests on phase
+matching, since a spacing error is a spur at f_out/3. A SystemVerilog controller starts it (band search,
+long-end trial, acquisition, false-lock check), trims the spacing from an on-chip spacing detector, and flags
+lock and loss of lock; a phase-domain model fitted to the block benches at each corner gives the loop's
+bandwidth and start-up time.
+
+The trims (cell `pi`) are capacitor-DAC delay trims of one tap each, with a dummy input on the tap two
+stages later, not interpolators: taps k and k+2 are 834 ps apart at 200 MHz and a tap's edge lasts about
+500 ps, so their edges never overlap and there is nothing to interpolate between; the dummy input keeps
+every tap's load equal.
 
 ```
  ref ─► ibuf ─► d0 ─► d1 ─► ... ─► d12 ─► d13 (dummy)     13 dcells, taps 0..12, every tap the same load
                  │tap0   taps 1..11    │tap12
      ┌───────────┼───────────────┐     │       ┌──────────┐          ┌──────┐
-     │ tbuf ─► 22 sflop clocks   │  ┌──┴──┐    │ cp       │  vctrl   │ lctl │──► vbn/vbp of every dcell
-     │ tbuf x11 ─► sflop data    │  │ pfd │───►│ k x Is   ├─┬───────►│      │──► is (I_cp = k Is)
-     └───────────────────────────┘  └─────┘    │ replica  │ loopcap  └──▲───┘
-   taps 0/2, 4/6, 8/10 ─► pi0, pi4, pi8 ─► p0 p4 p8 ─► xor3 ─► obuf ─► clk_out (150 fF)   biasgen ─┘
-   ref ─► div4 ─► clk_div (the logic's clock)
+     │ tbufc ─► 22 sflop clocks, │  ┌──┴──┐    │ cp       │  vctrl   │ lctl │──► vbn/vbp of every dcell
+     │          tflop (tog)      │  │ pfd │───►│ k x Is   ├─┬───────►│      │──► is (I_cp = k Is)
+     │ tbuf x11 ─► sflop data    │  └──▲──┘    │ hold/hlo │ loopcap  └──▲───┘
+     └──────────┬────────────────┘     │pfd_en └────▲─────┘ │ vwin ─┐   │ biasgen (ib1..ib4)
+   taps 0/2, 4/6, 8/10 ─► pi0, pi4, pi8 ─► p0 p4 p8 ─► xor3 ─► obuf ─► clk_out (150 fF)
+                │ s_r, s_f, tog               └─► spdet: avg x3 (chopped) ─► scmp ─► cmp
+   ref ─► div4 ─► clk_div ─► refdet ─► ref_lost        vw_lo, vw_hi ◄────────────────┘
+                     │
+                     └─► tripler_ctrl (rtl/): band, hold, hlo, pfd_en, codes, chop, cmp_sel, cmp_clk,
+                         spdet_en, lock, lol; APB registers on pclk
 ```
 
 ## Results
 
-Figures from "run D": `bash .ci/run` (which runs `signoff run signoff/tripler.toml`) in a clean clone of
-commit 2e8781d with an empty HOME, 2026-12-20, schematic netlists (nothing is drawn yet). The loop rows run
-at reference duty 49 and 51 %; a cell gives the worse of the two. Run D's verdict was SIGNOFF FAIL on one
-item, the goal on the tbuf skew, which signoff cannot measure (its goals read only the rows' figures); the
-'tool:' row for it on signoff/pending and the check that stands in for it in `make test` came after run D.
-"Run E", the same in a clean clone of commit 2f3ed1f (which adds them), printed the same figures at every
-corner and ended SIGNOFF OPEN, every failing item on signoff/pending, and `make test` passed (41 min).
+Figures from **run G**: `bash .ci/run` (which runs `signoff run signoff/tripler.toml`) in a clean clone of
+commit 68c09bc with an empty HOME, 2026-12-20, on schematic netlists with estimated wire loads (nothing is
+drawn yet). The loop rows run at reference duty 49 and 51 %; a cell gives the worse of the two, or both. Each
+figure's source is named: **schematic** (a transistor bench on the xschem netlists), **model** (the
+phase-domain model fitted to the schematic benches at that corner), **RTL** (the controller in Icarus).
 
-| row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench | status |
+| row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | source (bench) | status |
 |---|---|---|---|---|---|---|
-| fout_low | <= 480 MHz | 378.5 | 396.4 | 390.5 | bands | met |
-| fout_high | >= 750 MHz | 1693.3 | 1428.3 | 2090.8 | bands | met |
-| band_overlap | >= 5 % | 63.1 | 47.2 | 75.3 | bands | met |
-| static_error | <= 80 ps | 11.1 | 6.1 | 12.7 | pump | met |
-| lock_typical | locked at tt | 1 (0.182 us after release) | | | loop | met |
-| lock | locked, every corner | 1 | 1 | 1 | loop | met |
-| duty | 44-56 % | 45.2 (49 %), 52.4 (51 %) | 47.1 (49 %), 54.0 (51 %) | 44.4 (49 %), 51.1 (51 %) | loop | met |
-| bandwidth | 3-18 MHz | | | | model | pending: the model is not built |
-| start_time | <= 20 us | | | | model | pending: the model and logic are not built |
-| model_step | <= 20 % | | | | loop | pending: the model is not built |
-| spur | <= -30 dBc | | | | spur | pending: spdet, trim and the spur bench are not built |
-| jitter | <= 8 ps | | | | jitter | pending: not built |
-| power | <= 10 mW (tt) | | | | power | pending: not built |
-| logic_*, flow_* | | | | | logic, flow | pending: the logic is not built |
+| fout_low | <= 480 MHz | 314.5 | 329.8 | 326.8 | schematic (bands) | met |
+| fout_high | >= 750 MHz | 1240.1 | 1059.1 | 1516.3 | schematic (bands) | met |
+| band_overlap | >= 5 % | 67.0 | 50.5 | 79.5 | schematic (bands) | met |
+| static_error | <= 80 ps | 11.6 | 15.9 | 12.8 | schematic (pump) | met |
+| bandwidth | 3-18 MHz | 6.60 (beta 0.187) | 4.64 (0.136) | 11.21 (0.294) | model (model) | met |
+| start_time | <= 20 us | 18.06 (see below) | 18.06 | 18.06 | model (model) | met in the model's runs; no value in run G (see below) |
+| lock_typical | locked at tt | 1, 1 | | | schematic (loop) | met |
+| lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | schematic (loop) | met |
+| duty | 44-56 % | 47.91, 54.45 | 47.43, 53.67 | 47.71, 53.83 | schematic (loop) | met |
+| tbuf_skew (own) | <= 40 ps | 28.5 | 33.0 | 25.9 | schematic (loop) | met |
+| vwin_lo, vwin_hi (own) | +-30 mV | 2.3, 2.4 | 5.3, -0.9 | -0.2, 5.3 | schematic (vwin) | met |
+| refdet_trip (own) | <= 180 ns | 121.8 | 150.2 | 89.0 | schematic (refdet) | met |
+| refdet_no_false_trip, tflop (own) | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic (refdet) | met |
+| logic_failures, logic_scenarios | 0, >= 6 | 0, 17 | | | RTL (logic) | met |
+| model_step | <= 20 % | | | | | pending: the loop bench does not compare with the model yet |
+| spur | <= -30 dBc | | | | | pending: the spur bench is out of the sign-off (see below) |
+| jitter, power, flow_* | | | | | | pending: not built |
 
-Other figures of run D: pump mismatch at most 0.71 % (all corners); band chosen by the search: 7 (tt, both
-duties), 6 and 7 (ss, 49 and 51 %), 7 (ff, both); lock 0.182 us after release at tt and ss (the check
-passes 8 times in a row, 20 ns apart, so 0.14 us of it is the check itself), 0.202 us at ff; tbuf
-clock-against-data skew in the locked loop 20.5-22.8 ps (tt), 27.9-28.3 ps (ss), 21.6-22.1 ps (ff), bounded at 40 ps by a goal
-(signoff's goals read only the rows' figures, so it stays open there; `make test` checks it after the run); the
-line's delay against T at the end of the run, the loop's own static error, 1.0-29.3 ps (tt), 1.0-16.9 ps
-(ss), 5.6-9.8 ps (ff); the taps' own duty within 0.57 (tt), 1.34 (ss) and 0.87 % (ff) of 50 %. The duty row's
-thinnest margin is ff at 49 %: 44.4 % against 44 %. The R6 spacing run (`make spacing`, tt, 2026-12-20, the
-bench as committed in 1249a33) gave e4 and e8 at the pis of -7.2 and -5.2 ps (band 3) and -6.8 and -4.4 ps
-(band 7), against 10 ps aimed at.
+start_time: in run G the model bench's cold start did not run: ngspice lowercases the string parameters of a
+.model line, so d_cosim looked for the controller's compiled file under a lowercased path, which did not
+exist in run G's folder (its name holds a capital); the row failed there, and was the one item of run G that
+was not on signoff/pending. The commit after run G names the file relative to the run folder; the model bench
+then ran in a clean clone under a folder name with capitals (`signoff sim signoff/tripler.toml model --corner
+tt`, 2026-12-20): start_us 18.057 (bandwidth 6.596 MHz, as in run G). The model's cold start printed 18.06 us (worst of 160, 200, 250 MHz; 14.45 at
+200 MHz, 11.56 at 250 MHz) at tt, ss and ff in the model's design runs of 2026-12-20 (before the bands bench's
+change of reference edge, which moved bw_mhz by under 0.4 MHz); the cold start is set by the controller's
+cycle counts and its decision wait (DWAIT, 25 clk_div cycles), not by the corner.
+
+Other figures of run G:
+- loop: lock 0.110 us (tt), 0.145 us (ss), 0.081-0.086 us (ff) after the start from a preset vctrl about
+  50-64 ps short of T, band 7 (tt, ff) and 6 (ss); line error at lock +11.4 / +11.5 ps (tt), +4.3 (ss), +4.9
+  (ff), the loop's own static error, line longer than T; vw_lo, vw_hi and ref_lost read 0 at lock everywhere;
+  the phases' own duty 50.75-51.03 % at 49 % reference and 48.52-49.09 % at 51 %; the transistor loop's beta
+  from a 600 ps reference phase step 0.18 (tt), 0.074 (ss), 0.116 (ff) (ff reads only four periods after the
+  step; the model's beta is 0.187, 0.136, 0.294).
+- model: beta at each band's lock point 0.186-0.206 (tt), 0.097-0.144 (ss), 0.284-0.299 (ff, band 0 cannot hold
+  T there); the search band 7 (tt, ff) and 4 (ss).
+- pump: mismatch 0.67-0.82 %; logic: reset test 440 checks, 0 failures.
+- CPU a run (`# cpu_s`): loop 1158-1233 s (tt, ss), 955-975 s (ff); pump 462-655 s; bands 41-207 s; model
+  about 200-760 s; logic 15 s; vwin 5 s; refdet about 75 s.
+
+The spur row: its bench (spur_mc, `make spur`) ran in a first clean-clone sign-off of commit 7769c00
+(2026-12-20), stopped after 32 minutes: 10 of 30 samples at tt ended between -47.42 and -33.06 dBc after trim
+(the detector's offsets included); three samples stopped on a vctrl guess fitted before the top carried the
+detectors, and seven ran 7-24 CPU-minutes on a floating node (since tied, not rerun). The bench is out of the
+sign-off until its samples run clean (signoff/pending). The detector's offset after chopping is 8.0 ps worst
+of 30 samples (median 3.6 ps) against its 4 ps budget (spdet_offset over 30 samples, tt, 2026-12-20). Over the
+30 samples' spacing at code 8, sigma(e4) is 21.9 ps and sigma(e8) 18.1 ps; every sample can be trimmed with pi 0
+moving the other way (spur bench, step A, tt, 2026-12-20). The crossings (`make crossings`, doc/crossings.md)
+meet every row copy after two mends.
 
 ![Lock transient](doc/plots/lock_tt_ref_duty_49.png)
 ![Tuning curves](doc/plots/tuning.png)
 
-Wall time of each bench in run D, on this machine's 8 cores with signoff running 8 at once: loop 12 min
-(tt), 8.5-9 min (ss), 30 min (ff); bands 8 min (tt, ss), 26.5 min (ff); pump 8.5-9 min. The whole `.ci/run`
-took 39 min from clone to verdict. The ff corner (-40 C) is the slow one: the whole top takes about twice the
-Newton iterations a time point that it takes at tt (Design failures, section Whole loop at transistor level).
+## Register map
+
+The controller's APB block (rtl/tc_regs.sv), on its own clock pclk, with synchronisers to and from clk_div.
+pready is always 1; any other or unaligned address answers pslverr.
+
+| addr | name | access | fields (reset value) |
+|---|---|---|---|
+| 0x00 | ID | r | 0x5833_0001 |
+| 0x04 | CTRL | rw | [0] trim_en (1), [1] auto_restart (0); writing [8] = 1 restarts (reads 0) |
+| 0x08 | OVR | rw | [0] band override (0), [6:4] band (0), [8] code override (0), [15:12] code0, [19:16] code4, [23:20] code8 (8 each); taken at a restart only; a band override skips the search and the long-end trial, a code override skips the trim |
+| 0x0C | DWAIT | rw | [7:0] wait before each trim decision, in clk_div cycles (25): 0.40 us at a 250 MHz reference, 0.625 us at 160 MHz; write ceil(0.4 us x f_ref / 4) for the reference in use (16 at 160 MHz) |
+| 0x10 | STATUS | r | [3:0] state (0 reset ... 7 lock, 8 monitor, 9 fail), [6:4] band, [8] lock, [9] lol, [10] start done, [11] trim_fail, [13:12] retries, [15:14] pi 0 moves, [19:16] code0, [23:20] code4, [27:24] code8, [28] ref_lost; each bit is synchronised on its own, so read twice while it changes |
+| 0x14 | LOLCLR | w | writing [0] = 1 clears lol |
+
+Start-up, on clk_div (ref/4): reset holds vctrl at V_hi with the PFD off and codes 8; band search MSB first
+on the polarity-corrected taps (majority of 8 after two synchroniser flops); long-end trial at V_lo (some
+corrected tap high and a later one low); acquisition from vctrl clamped at V_hi, then hold released and the
+PFD enabled, 64 cycles; the false-lock check (taps on both tap0 edges, vwin inside, the samplers' clock
+toggling); two retries at most, each with the search's upper band one lower, then lol; trim (pi 8, then pi 4,
+each searched in both chop states and the midpoint kept; a code at a limit moves pi 0 the other way and both
+searches run again, two moves at most, then trim_fail); lock; the check again every 64 cycles, a failure or a
+lost reference setting lol (sticky) and, with auto_restart, restarting.
 
 ## Use
 
 Two commands do all the set-up, from a clone, with the machine's tools on PATH:
 
-- `make` netlists the xschem leaves (cells/ into build/cells/) and runs the main job: the whole
-  transistor loop at the typical corner, 200 MHz reference (`signoff sim signoff/tripler.toml loop
-  --corner tt`), printing its figures: band chosen, lock, lock time, vctrl, line error, output duty.
-- `make spacing` runs the R6 spacing run at tt (no row takes it).
-- `make test` runs the Python tests of measure/ (pytest) and the sign-off, `signoff run
-  signoff/tripler.toml`, then the check that stands in for the tbuf skew goal (benches/skew_goal.py, on the
-  loop runs of that sign-off), then prints signoff/pending, the one list of what is unmet or not built yet.
+- `make` netlists the xschem leaves (cells/ into build/cells/) and runs the main job: the whole transistor
+  loop at the typical corner, 200 MHz reference (`signoff sim signoff/tripler.toml loop --corner tt`), from a
+  preset band and vctrl to a settled lock, then a reference phase step, printing its figures.
+- `make test` runs the Python tests (pytest: measure/ and the model's fit) and the sign-off, `signoff run
+  signoff/tripler.toml`, then prints signoff/pending, the one list of what is unmet or not built yet.
 
-`make` stops with a message when PDK_ROOT has no sky130A kit, or xschem, ngspice, signoff or python3 is
-missing. `.ci/run` installs the pinned Python packages (requirements.txt) and calls `make test`.
+Other targets, outside CI: `make model` (the model at tt: blocks measured, fitted, bandwidth and cold start),
+`make logic` (the controller's logic bench and reset test in Icarus), `make synth` (Yosys synthesis of the
+controller, no latch), `make spacing` (the R6 spacing run at tt), `make crossings` (each block's shortest bench at
+the four resistor-temperature crossings; doc/crossings.md).
+
+`make` stops with a message when PDK_ROOT has no sky130A kit, or xschem, ngspice, iverilog, vvp, openvaf,
+signoff or python3 is missing. `.ci/run` installs the pinned Python packages (requirements.txt) and calls
+`make test`.
 
 The project needs the tool `signoff`, the sign-off command of this machine: it runs the benches at every
-corner and judges the specification's rows (signoff/tripler.limits.toml, an equal copy of the locked
-limits). Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
-everything that failed is on signoff/pending.
+corner and judges the specification's rows (signoff/tripler.limits.toml, an equal copy of the locked limits)
+and the project's own rows in signoff/tripler.toml. Its last line is the verdict, and only **SIGNOFF PASS** is
+signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## Tree
 
 | folder | holds |
 |---|---|
 | cells/ | the leaf cells as xschem schematics (.sch, .sym), with the reason for each size beside the devices |
-| spice/ | the levels above, hand-written: line.spice (ibuf, 13 dcells, dummies), tripler.spice (the analog top) |
-| benches/ | the command benches that signoff runs for the rows (bands, pump, loop), the R6 spacing run (spacing), design benches of single blocks (kdl, pitrim, combiner, sampler; `signoff sim signoff/tripler.toml NAME --corner tt`), the first, behavioural closure of the loop (loop_behav.cir, plain ngspice), and skew_goal.py, the check that stands in for the tbuf skew goal after a sign-off run |
-| measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, spur at f_out/3 |
-| tests/ | pytest tests of measure/ on synthetic three-phase edges (cases in tests/cases/) |
-| signoff/ | the sign-off configuration, the locked limits and signoff/pending |
-| doc/ | failures.md (design failures: cause, fix), review.md (review findings and what covers them), plots/ (PNG, made by doc/plot.py from a named run) |
+| spice/ | the levels above, hand-written: line.spice (ibuf, 13 dcells, dummies), spdet.spice (three averagers and the comparator), tripler.spice (the analog top), each with its estimated wire loads |
+| rtl/ | the controller in SystemVerilog: tripler_ctrl (sequencer), tc_sample (majority windows), tc_trim, tc_regs (APB), tc_sync |
+| model/ | the phase-domain model: Verilog-A line, taps, filter and detector (OpenVAF), the deck, the fit, the step and the cold start with the RTL in d_cosim |
+| benches/ | the command benches signoff runs for the rows (bands, pump, model, loop, spur, logic, vwin, refdet) and design benches of single blocks (spdet, spdet_offset, phases, pitrim, combiner, kdl, sampler, spacing; `signoff sim signoff/tripler.toml NAME --corner tt`); loop_behav.cir, the first behavioural closure of the loop |
+| measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, lock and settling, step response, spur at f_out/3, trim reach |
+| tests/ | pytest tests of measure/ and the model's fit on synthetic waveforms (cases in tests/cases/); faults/, the planted faults (patches) |
+| signoff/ | tripler.toml (the sign-off configuration), the locked limits (tripler, pi, xor3), crossings.toml (the crossing corners) and pending |
+| doc/ | design_review.rst (the review table), failures.md (design failures: cause, fix), crossings.md, plots/ (PNG, made by doc/plot.py from a named run) |

@@ -307,10 +307,22 @@ where a committed bench now shows the fixed figure, it is named.
   netlist file, and the last step re-runs code 8 and checks it against the first (0.000 ps on every sample).
 - **The spur bench's operating point went singular with refdet in the top.** The bench replaces div4 by its
   input capacitance; clk_div then had no driver and refdet's timer on it left the operating point singular
-  (gmin and source stepping failed, the spacing step ran over 12 CPU-minutes before it was stopped; tt,
-  2026-12-20). Fix: refdet, div4's only load, is left out of the bench's top too; it loads nothing the spacing
-  sees.
+  (gmin and source stepping failed; the spacing deck ran over 12 CPU-minutes before it was stopped; tt,
+  2026-12-20). Leaving refdet out too floated its output ref_lost instead: in the clean-clone sign-off of commit
+  7769c00 seven samples' first deck ran 7-24 CPU-minutes on "singular matrix: nc_ref_lost" before the run was
+  stopped. Fix: div4's output is held low by 100 kohm and refdet stays (not rerun yet; the bench is out of the
+  sign-off, signoff/pending).
+- **The spur bench's vctrl guess went stale.** Its first deck starts from a vctrl fitted on the line as it was
+  (0.90 V); with the detectors, the toggle flops and tbufc in the top, the line sat 40-375 ps off T there on
+  the samples that ran, and three samples (9, 12, 15) stopped with no tap6 and tap12 edges in the first period
+  (the same sign-off). Not mended yet: the guess wants refitting, or finding from the sample's own line.
 - **The model bench lost its line measure when the bands bench changed its reference.** The bands circuit now
   gives the line one rising reference edge, so tap0 falls on it and never rises inside the model's window; the
   model's measures of rising edges failed at every point. Fix: the model takes D on that falling edge, as the
   bands bench does (bench model at tt, 2026-12-20: bw_mhz 6.596, start_us 18.057).
+- **The model's cold start found no controller in a folder named with capitals.** ngspice lowercases the
+  string parameters of a .model line, so d_cosim's sim_args held a lowercased absolute path to the compiled
+  controller, which did not exist in run G's clean clone (its folder name holds a capital): the model bench
+  exited before printing any figure, and the rows bandwidth and start_time had no value there. Fix: the deck
+  names the file relative to its run folder, where ngspice starts (the model bench at tt in a clean clone under
+  a folder named with capitals, 2026-12-20: start_us 18.057, bw_mhz 6.596).
