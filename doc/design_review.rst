@@ -11,8 +11,12 @@ plan; V1-V11 the review of the first transistor loop (the specification's first 
 Runs named here:
 
 - **run D**: ``bash .ci/run`` in a clean clone of commit 2e8781d with an empty HOME, 2026-12-20.
-- **run G**: ``bash .ci/run`` in a clean clone of the commit named in the README's Results, with an empty HOME,
-  2026-12-20 (its figures are the README's).
+- **run G**: ``bash .ci/run`` in a clean clone of commit 68c09bc with an empty HOME, 2026-12-20 (the README's
+  Results). Its model bench stopped before printing a figure in that folder (design failures: the model's cold
+  start found no controller in a folder named with capitals); its log holds the model's beta and bw_mhz,
+  printed before the cold start.
+- **first sign-off of 7769c00**: the same in a clean clone of commit 7769c00, stopped after 32 minutes; the only
+  run of the spur bench over its samples (10 of 30 finished).
 - **design runs**: ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree as it stood on 2026-12-20,
   before run G; they are named so where a figure comes from one.
 
@@ -67,14 +71,15 @@ First review (R1-R12)
      - high
      - every tap carries the next dcell, a pi input or its replica, a tbuf and a PFD input or its replica
      - spacing bench, tt, bands 3 and 7, code 8; the spur bench's spacing at code 8 over 30 samples
-     - yes: spacing bench 2026-12-20 on the tree of commit 1249a33 (e4, e8 within 7.3 ps); spur bench, run G
+     - yes: spacing bench 2026-12-20 on the tree of commit 1249a33 (e4, e8 within 7.3 ps); spur bench's step A
+       over 30 samples (design run, tt, 2026-12-20: e4 mean 1.5 ps, e8 1.8 ps)
    * - R7 bandwidth mapping
      - f = beta f_ref / 2 pi misplaced the 18 MHz limit; planned currents gave beta under 0.07
      - high
      - exact H(z); I_cp a copy of the starving current (beta = k G T / C)
      - model bench prints beta per band and bw_mhz from the model's step; the loop bench's transistor step
        prints beta_step; model tests of H(z) at beta 0.090 and 0.424
-     - yes: run G
+     - yes: run G (the loop's beta_step; the model's beta and bw_mhz in its log, see run G above); pytest
    * - R8 duty differs cycle to cycle
      - with 51 % reference and 80 ps static error the three output cycles differ by up to 10 points
      - medium
@@ -86,13 +91,15 @@ First review (R1-R12)
      - high
      - pi 8 on 2 A80 against A04 + A48, then pi 4 on A04 against A48
      - logic scenario trim_r9; spur bench over 30 samples
-     - yes: logic bench, run G (e4 -0.3 ps, e8 1.8 ps); spur bench, run G
+     - yes: logic bench, run G (e4 -0.3 ps, e8 1.8 ps); spur bench in part: 10 of 30 samples in the first
+       sign-off of 7769c00 (-47.42 to -33.06 dBc after trim)
    * - R10 the model could not give start_time
      - line, filter and logic alone gave the RTL no taps and no comparator
      - high
      - the model carries polarity-true taps, pis (delay against code) and the detector; decisions set in time
      - model bench's start_us with the RTL in d_cosim; the model's codes against the transistor loop's
-     - in part: start_us, run G; the codes are not compared (signoff/pending, r10_model_codes)
+     - in part: start_us 18.06 us in the model's design runs at tt, ss and ff and at tt after the fix of the
+       lowercased path (no value in run G); the codes are not compared (signoff/pending, r10_model_codes)
    * - R11 the loop bench could not fit in CI
      - lock after trim needs 12 us of transistor transient
      - high
@@ -104,8 +111,8 @@ First review (R1-R12)
      - medium
      - 64-cycle acquire; a retry lowers the search's upper bound, saturating; two retries at most
      - logic scenarios retry_lower_band; model start_us at 160, 200 and 250 MHz
-     - yes: run G; a 160 MHz start with one retry takes 23.7 us with the decision wait at its reset value
-       (signoff/pending, start_budget_dwait)
+     - yes: logic bench, run G; model start_us as in R10; a 160 MHz start with one retry takes 23.7 us with the
+       decision wait at its reset value (signoff/pending, start_budget_dwait)
 
 Second review (S1-S6)
 ---------------------
@@ -144,13 +151,14 @@ Second review (S1-S6)
      - high
      - a separate search in each chop state, the midpoint of the two codes
      - logic scenario trim_r9 (15 mV offset); spur bench with each sample's offset in both chop states
-     - yes: run G
+     - in part: logic bench, run G; the spur bench on 10 samples of the first sign-off of 7769c00
    * - S5 moving pi 0 undoes the pi 8 trim
      - repeating only the pi 4 search after a pi 0 move left -28.8 dBc
      - high
      - after any pi 0 move the pi 8 search and then the pi 4 search run again; bounded moves, trim_fail
      - logic scenario trim_unreachable; spur bench
-     - yes: run G
+     - in part: logic bench, run G; in the spur bench's design run over 30 samples (tt, 2026-12-20) sample 26
+       moved pi 0 and ended at -35.46 dBc
    * - S6 nothing drives vctrl to V_lo or back
      - hold clamped only to V_hi; acquisition could start from D > T
      - high
@@ -232,7 +240,7 @@ Review of the first transistor loop (V1-V11)
      - medium
      - the model bench measures the line per band and prints beta per band at each lock point
      - model bench
-     - yes: run G
+     - yes: run G (beta per band in the model bench's log)
    * - V11 words
      - a machine path in a schematic, benches falling back to /tmp, the pi called an interpolator
      - low
