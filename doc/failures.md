@@ -123,7 +123,7 @@ where a committed bench now shows the fixed figure, it is named.
   whole PFDs and four whole pis stood as dummy tap loads (about 700 devices), and each band trial was a new
   ngspice session. Fixes: the dummies became replicas of the consumers' input stages (cells dpfd and dpi,
   the same devices as the PFD's and the pi's input inverters, with a load on their outputs), and the band
-  search runs in the lock run's own session (ngspice alter on the band sources), so the kit expands once.
+  search runs in the same ngspice session as the lock run (ngspice alter on the band sources), so the kit expands once.
 - **Output duty 57.3 % at tt with a 50 % reference (first lock, trim off).** The three output cycles read
   55.7, 57.3 and 56.1 %: a common error, three times the taps' own. Taps 0, 4 and 8 had 47.9 % duty. Cause:
   each dcell's rising output lagged its falling output by about 110 ps (the PMOS starving device mirrored
