@@ -45,8 +45,8 @@ phase-domain model fitted to the schematic benches at that corner), **RTL** (the
 | fout_high | >= 750 MHz | 1240.1 | 1059.1 | 1516.3 | schematic (bands) | met |
 | band_overlap | >= 5 % | 67.0 | 50.5 | 79.5 | schematic (bands) | met |
 | static_error | <= 80 ps | 11.6 | 15.9 | 12.8 | schematic (pump) | met |
-| bandwidth | 3-18 MHz | 6.60 (beta 0.187) | 4.64 (0.136) | 11.21 (0.294) | model (model) | met |
-| start_time | <= 20 us | 18.06 (see below) | 18.06 | 18.06 | model (model) | met in the model's runs; no value in run G (see below) |
+| bandwidth | 3-18 MHz | 6.60 (beta 0.187) | 4.64 (0.136) | 11.21 (0.294) | model (model) | met in run H (run G: see below) |
+| start_time | <= 20 us | 18.06 | 18.06 | 18.06 | model (model) | met in run H; no value in run G (see below) |
 | lock_typical | locked at tt | 1, 1 | | | schematic (loop) | met |
 | lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | schematic (loop) | met |
 | duty | 44-56 % | 47.91, 54.45 | 47.43, 53.67 | 47.71, 53.83 | schematic (loop) | met |
@@ -64,7 +64,9 @@ start_time: in run G the model bench's cold start did not run: ngspice lowercase
 exist in run G's folder (its name holds a capital); the row failed there, and was the one item of run G that
 was not on signoff/pending. The commit after run G names the file relative to the run folder; the model bench
 then ran in a clean clone under a folder name with capitals (`signoff sim signoff/tripler.toml model --corner
-tt`, 2026-12-20): start_us 18.057 (bandwidth 6.596 MHz, as in run G). The model's cold start printed 18.06 us (worst of 160, 200, 250 MHz; 14.45 at
+tt`, 2026-12-20): start_us 18.057 (bandwidth 6.596 MHz, as in run G's log). **Run H**, `bash .ci/run` in a clean
+clone of commit 8b5a37a (the fix) with an empty HOME, 2026-12-20, in a folder whose name holds a capital: the
+model bench printed bw_mhz 6.596 / 4.644 / 11.211 and start_us 18.057 at tt / ss / ff, the figures above. The model's cold start printed 18.06 us (worst of 160, 200, 250 MHz; 14.45 at
 200 MHz, 11.56 at 250 MHz) at tt, ss and ff in the model's design runs of 2026-12-20 (before the bands bench's
 change of reference edge, which moved bw_mhz by under 0.4 MHz); the cold start is set by the controller's
 cycle counts and its decision wait (DWAIT, 25 clk_div cycles), not by the corner.
