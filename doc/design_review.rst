@@ -15,6 +15,8 @@ Runs named here:
   Results). Its model bench stopped before printing a figure in that folder (design failures: the model's cold
   start found no controller in a folder named with capitals); its log holds the model's beta and bw_mhz,
   printed before the cold start.
+- **run H**: the same in a clean clone of commit 8b5a37a (the model's path fix), 2026-12-20: the model bench's
+  beta, bw_mhz and start_us at tt, ss and ff.
 - **first sign-off of 7769c00**: the same in a clean clone of commit 7769c00, stopped after 32 minutes; the only
   run of the spur bench over its samples (10 of 30 finished).
 - **design runs**: ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree as it stood on 2026-12-20,
@@ -98,8 +100,8 @@ First review (R1-R12)
      - high
      - the model carries polarity-true taps, pis (delay against code) and the detector; decisions set in time
      - model bench's start_us with the RTL in d_cosim; the model's codes against the transistor loop's
-     - in part: start_us 18.06 us in the model's design runs at tt, ss and ff and at tt after the fix of the
-       lowercased path (no value in run G); the codes are not compared (signoff/pending, r10_model_codes)
+     - in part: start_us 18.06 us at tt, ss and ff in run H (no value in run G); the codes are not compared
+       (signoff/pending, r10_model_codes)
    * - R11 the loop bench could not fit in CI
      - lock after trim needs 12 us of transistor transient
      - high
