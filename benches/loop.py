@@ -140,7 +140,7 @@ def main():
     # 1. preset: clamp levels, the band holds T, vctrl for D = T - PRESET_PS
     net = line_deck(vdd, dfrac, band)
 
-    def session(name, vpts, with_ends):
+    def line_run(name, vpts, with_ends):
         log = run(name, net + ".control\n" + line_points(vdd, vpts, with_ends) + "\n.endc\n.end\n")
         clamp, pts = None, []
         for line in log.splitlines():
@@ -154,7 +154,7 @@ def main():
         return clamp, pts
 
     # clamp levels at the operating point, then the line at the window's ends (50 mV inside) and midway
-    (v_hi, v_lo), ends = session('preset_ends', [], True)
+    (v_hi, v_lo), ends = line_run('preset_ends', [], True)
     print(f"v_hi_clamp_v = {v_hi:.4f}")
     print(f"v_lo_clamp_v = {v_lo:.4f}")
     for v, e in ends:
