@@ -45,9 +45,9 @@ model: netlist
 crossings: netlist
 	signoff sim signoff/crossings.toml bands pump spdet vwin refdet -j 2
 
-# The spur at f_out/3 after trim over 30 mismatch samples at tt (not yet in the sign-off: signoff/pending).
+# The spur at f_out/3 after trim over 30 mismatch samples at tt (rows spur and spur_stretch).
 spur: netlist
-	signoff sim signoff/tripler.toml spur_mc --corner tt --samples 30 -j 8
+	signoff sim signoff/tripler.toml spur --corner tt --samples 30 -j 6
 
 # The controller's RTL: the self-checking logic bench and the reset test (Icarus), no corners.
 logic:

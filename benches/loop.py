@@ -20,9 +20,11 @@ near lock, from a band given per corner and a vctrl found at the corner:
    up to the step: duty_pct (worst of the three output cycles, R8), the phases' own duty (p0, p4, p8),
    tbuf_skew_ps, and the detectors' flags to the logic (vw_lo, vw_hi, ref_lost: each must read 0; the spacing
    detector is off, spdet_en and cmp_clk low). The step: tap0 -> tap12 delay change per period, its peak and beta_step from its decay.
-   The model's response to the same step (model/step.py) needs the model fitted at the corner: its pump deck
-   alone costs about 100 CPU-seconds at tt, which the ff run's budget does not hold; model_error_pct is not
-   printed.
+4. The model's response to the same step (model/step.py), fitted at the corner to block benches for this run's
+   band: the line from the preset's three points, the pump's charge per ps, its static error and the capacitance
+   on vctrl from the model bench's pump deck at the lock point, the bias lag from its lag deck there.
+   model_error_pct: the largest gap between the model's and the transistors' tap0-to-tap12 delay change, period
+   by period after the step, over the transistors' peak change (second review S1).
 Prints `name = number` lines and `# cpu_s: N`; exits non-zero when a simulation or a measurement fails.
 """
 import os
@@ -36,24 +38,32 @@ sys.path.insert(0, ROOT)
 import measure as ms  # noqa: E402
 from measure import lock as lk  # noqa: E402
 from benches.top import T, T_REF0, deck as top_deck, env, ref_pwl, run  # noqa: E402
+from benches import model as bmodel  # noqa: E402
+from model import fit as mf  # noqa: E402
+from model import step as mstep  # noqa: E402
 
 # the band per corner: an input (the band search is shown by the model and the logic bench); the bench checks
 # that it holds T with vctrl 50 mV inside both clamps. At ss band 7 reaches only 0.99 T at V_hi - 50 mV (this
 # bench, ss, 2026-12-20), where the search keeps a band below 6T/7: band 6 there
 BAND = {'tt': 7, 'ss': 6, 'ff': 7}
-# the line deck's line is this much shorter than T at the preset; the top's real consumers make its line 20-30 ps
-# longer than the line deck's (tt, ss, ff runs of this bench, 2026-12-20), so the top starts 30-40 ps below T
-PRESET_PS = 60.0
+# the line deck's line is this much shorter than T at the preset; the top's real consumers make its line longer
+# than the line deck's (by 5-9 ps at tt, -4..-1 at ss, 9-22 at ff: runs of this bench, 2026-12-20 and -21), so
+# the top starts 3-20 ps below T, short of the loop's rest (T + 4..12 ps, its static error), as acquisition
+# leaves it
+PRESET_PS = {'tt': 15.0, 'ss': 12.0, 'ff': 30.0}
+PRESET_PS_DEFAULT = 30.0
 T_EN = T_REF0 + 1.5 * T          # en rises: the line has carried its first edge
-# reference periods from en to the phase step: from a start 50-60 ps short the loop settles in about 20 at tt
-# and 25-30 at ss; ff starts about 20 ps short (runs of this bench, 2026-12-20); the budget of 15 CPU-minutes a
-# run sets the count at ff, whose time points cost most
-N_LOCK = {'ff': 20}
-N_LOCK_DEFAULT = 34
+# reference periods from en to the phase step: lock (10 settled periods) came 19 (tt, from -25 ps), 20 (ss, from
+# -12 ps, read off a run from -64 ps) and 15 periods (ff, from -38 ps) after en (runs of this bench, 2026-12-20
+# and -21); then at least 3 periods after lock for the duty, and 2 to spare. The budget of 15 CPU-minutes a run
+# sets the counts: the top costs about 27 CPU-s a period at tt
+N_LOCK = {'tt': 21, 'ss': 26, 'ff': 18}
+N_LOCK_DEFAULT = 26
 STEP_T = 0.12                    # the reference phase step, x T (600 ps: the line's delay moves 50 ps or more)
-# reference periods after the step: the peak comes in the second (ff) or third (tt, ss), then the decay
-N_DECAY = {'ff': 5}
-N_DECAY_DEFAULT = 8
+# reference periods after the step: the peak comes in the second (ff) or third (tt, ss), then the decay; the
+# model's comparison takes every period run
+N_DECAY = {'tt': 6, 'ss': 7, 'ff': 5}
+N_DECAY_DEFAULT = 7
 # largest time step of the top run. The loop settles where the pump's net charge a period is zero, 0.1-1 fC of
 # about 20 fC switched; at T/100 ngspice's charge error (about 0.45 fC, by where its steps fall around the pump
 # pulses) kicked the loop each period and the line error wandered 11.6-20.5 ps (tt, 51 %). The same deck, 37
@@ -124,6 +134,37 @@ def line_points(vdd, vpts, with_ends):
     return "\n".join(ctl)
 
 
+def model_at_corner(vdd, band, ends, v_lo, v_hi, corner, step):
+    """The model fitted for this run's band at the corner and its response to the reference step (ps per edge,
+    element 1 the first edge launched after the pump saw the step)."""
+    hdr, net = (os.path.realpath(env(n)) for n in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST'))
+    dm = os.path.join(os.path.realpath(env('SIGNOFF_DIR')), 'model')
+    os.makedirs(dm, exist_ok=True)
+    vpts = [v for v, _ in ends]
+    dst = np.array([(T + e) / 12 * 1e12 for _, e in ends])
+    p = mf.fit_line(vdd, vpts, np.tile(dst, (8, 1)), vlo=v_lo, vhi=v_hi)
+    v0 = mf.lock_point(p, band, T)
+    if v0 is None:
+        sys.exit(f"loop: the model's line in band {band} cannot hold T inside {v_lo:.3f}..{v_hi:.3f} V")
+    _, slope, cap, err0 = bmodel.measure_pump(dm, hdr, net, vdd, [v0], name='pump')
+    p['cap'] = float(cap[0])
+    p['q0'], p['q1'], p['q2'] = float(slope[0] * cap[0]), 0.0, 0.0
+    p['e0'] = float(err0[0])
+    ta, tb, rms, _ = bmodel.measure_lag(dm, hdr, net, vdd, band, v0)
+    p['taua'], p['taub'] = ta, tb
+    beta = mf.beta_at(p, band, v0)
+    print(f"# model (band {band}): line 1/D = {p['a'][band]:.5e} + {p['g'][band]:.5e} v + {p['c'][band]:.5e} v^2 "
+          f"(preset's three points); pump {p['q0'] * 1e18:.2f} aC/ps, C {p['cap'] * 1e12:.4f} pF, static error "
+          f"{p['e0']:.1f} ps at {v0:.3f} V (pump deck); lags {ta * 1e9:.2f} and {tb * 1e9:.2f} ns (lag deck, rms "
+          f"{rms * 1e12:.2f} ps); beta {beta:.4f}")
+    print(f"model_beta = {beta:.4f}")
+    try:
+        res = mstep.step(p, corner, size=step * 1e12, band=band, workdir=dm)
+    except RuntimeError as e:
+        sys.exit(f"loop: {e}")
+    return res['dline']
+
+
 def main():
     t_cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     vdd = float(env('SIGNOFF_VDD'))
@@ -167,14 +208,19 @@ def main():
     # the line's speed 1/D is nearly linear in vctrl (Is = G (vctrl - Vt)): a parabola through the three
     # points of 1/D, solved for D = T - PRESET_PS. The error the top starts with is measured in the top run
     # (start_error_ps): the top's tap loads are the real consumers, the line deck's their replicas
-    target = -PRESET_PS * 1e-12
+    target = -per(PRESET_PS, PRESET_PS_DEFAULT) * 1e-12
     c = np.polyfit([va, vm, vb], [1 / (T + ea), 1 / (T + em), 1 / (T + eb)], 2)
     roots = [r.real for r in np.roots(c - np.array([0, 0, 1 / (T + target)])) if abs(r.imag) < 1e-9]
     roots = [r for r in roots if va <= r <= vb]
     if len(roots) != 1:
-        sys.exit(f"loop: preset: no single vctrl for D = T - {PRESET_PS:.0f} ps in {va:.3f}..{vb:.3f} V")
+        sys.exit(f"loop: preset: no single vctrl for D = T - {-target * 1e12:.0f} ps in {va:.3f}..{vb:.3f} V")
     v_pre = roots[0]
     print(f"vctrl_preset_v = {v_pre:.4f}")
+
+    # the model at the corner and its step, before the transistor run
+    m_dline = model_at_corner(vdd, band, ends, v_lo, v_hi, corner, STEP_T * T)
+    print("# model step: tap0-to-tap12 delay change per edge from the step, ps: "
+          + " ".join(f"{x:.1f}" for x in m_dline[1:13]))
 
     # 2. the whole top from the preset
     t_step = T_REF0 + (int((T_EN - T_REF0) / T) + 1 + per(N_LOCK, N_LOCK_DEFAULT)) * T
@@ -195,7 +241,15 @@ wrdata {out} {' '.join(vec)}"""
     extra = f".ic v(vctrl)={v_pre:.5f}"
     run('loop', top_deck("loop bench: tripler at 200 MHz from a preset vctrl, lock, then a reference phase step",
                          vdd, ref_pwl(vdd, dfrac, t_stop, t_step, step), pins, extra, control))
-    analyse(out, vdd, dfrac, v_lo, v_hi, t_step, step)
+    dD, locked = analyse(out, vdd, dfrac, v_lo, v_hi, t_step, step)
+    # 4. the model against the transistors, period by period after the step
+    n = min(len(dD), len(m_dline) - 1)
+    gap = np.abs(m_dline[1:1 + n] - np.asarray(dD[:n]) * 1e12)
+    peak = float(np.max(np.abs(dD[:n]))) * 1e12
+    print("# model minus transistors per period, ps: "
+          + " ".join(f"{m - x * 1e12:+.1f}" for m, x in zip(m_dline[1:1 + n], dD[:n])))
+    fig = print if locked else (lambda x: print("# not locked: " + x))
+    fig(f"model_error_pct = {100 * float(np.max(gap)) / peak:.2f}")
     c = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# cpu_s: {c.ru_utime + c.ru_stime - t_cpu0.ru_utime - t_cpu0.ru_stime:.0f}")
 
@@ -291,7 +345,11 @@ def analyse(out, vdd, dfrac, v_lo, v_hi, t_step, step):
     fig(f"beta_step = {lk.beta_from_decay(dD, ipk):.4f}")
     if abs(dD[ipk]) < 50e-12:
         print(f"# the step moved the line's delay by less than 50 ps")
+    return dD, locked
 
 
 if __name__ == '__main__':
-    main()
+    try:
+        main()
+    except ms.MeasureError as e:
+        sys.exit(f"loop: a measurement failed: {e}")

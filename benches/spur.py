@@ -1,36 +1,70 @@
 #!/usr/bin/env python3
-"""Bench `spur` (row spur): spur at f_out/3 after trim, one mismatch sample a run (600 MHz out, tt).
+"""Bench `spur` (rows spur, spur_stretch): spur at f_out/3 after trim, one mismatch sample a run (600 MHz out, tt).
 
 Each run is one sample: $SIGNOFF_HEADER carries its mismatch (`.option seed`). The draws follow the whole
-netlist text, so the decks of A and E are the same text but for their sources and control, and E checks that it
-reproduces A's sample.
- A. The spacing against code, one ngspice session: the analog top (spice/tripler.spice; the 22 samplers and
-    div4, which load only tbuf outputs and the reference, become their input capacitance) with vctrl forced,
-    the pump idle, band 7, the 200 MHz reference through 50 ohm with 100 ps edges, 150 fF on clk_out. A first
-    run at V_GUESS and one step (K_NOM) bring D near T; there each pi's code steps 8, 0, 1, 2, 4, 15, one
-    reference period each, changed in that pi's quiet window (a switched-cap DAC: any code's delay is the sum
-    of its bits' steps; code 15 checks that); then vctrl steps by DV (the sample's delay gain). Each period
-    gives the line's delay D_r (rising edges, which the PFD compares, so a locked loop holds D_r = T + e), the
-    taps' spacing against D_r/3 and 2 D_r/3 and each pi's delay from its tap, rising and falling edges.
+netlist text, so the decks of A and E are the same text but for their sources and control, and E checks that its
+operating point is A's (the same sample).
+The decks of A and E hold what the spacing sees (top_subckt): spice/tripler.spice's line with every tap's load
+(each tbuf as its input replica, the PFD as its input replica dpfd on taps 0 and 12), lctl and biasgen, the
+three pis, xor3 and obuf into 150 fF; spdet as its load on p0 p4 p8, the pump as its is diode; the samplers,
+toggle flops, div4, refdet, vwin and the loop capacitor, which sit behind tbufs, on the held clk_div or on
+the forced vctrl, are not simulated. vctrl forced, the pump idle, band 7, the 200 MHz reference through 50 ohm
+with 100 ps edges.
+ A. One ngspice run. The operating point at V_GUESS and code 8 (the sample's fingerprint). The start from
+    the sample's own line: probes of D from rising edges of period 1 (falling edges may not have come through
+    when D is far off), Newton steps of vctrl (K_NOM or K_SHORT, then the secant) until |D - T| < 5 ps, at most
+    three;
+    each probe is the codes run stopped at T_PROBE, and the converged one is resumed. Then each pi's code
+    steps 8, 0, 1, 2, 4, 15, one reference period each, changed in that pi's quiet window (a switched-cap DAC:
+    any code's delay is the sum of its bits' steps; code 15 checks that); then vctrl steps by DV (the
+    sample's delay gain). Each period gives the line's delay D_r (rising edges, which the PFD compares, so a
+    locked loop holds D_r = T + e), the taps' spacing against D_r/3 and 2 D_r/3 and each pi's delay from its
+    tap, rising and falling edges. The bench measures the probes again and re-derives each step.
  B. The static error e: a short pump deck of the sample (pfd + cp + lctl + loopcap + biasgen, tap0 and two tap12
     trains through 50 ohm with 100 ps edges, tap12 at T - 20 and T + 20 ps, vctrl's drift a cycle at A's lock
     point; e is the skew of zero drift, as benches/pump.sh takes it). Its pump is another draw than the top's.
+    Two cycles settle and four are measured (see step_b; a 20 ps time step limit in place of 10 ps moved e by
+    0.46 ps, so the limit stays).
  C. The detector's offsets: benches/spdet_offset.py on this sample (both decisions, both chop states, in ps of
     spacing at which the decision flips).
  D. The trim search: rtl/*.sv (tripler_ctrl) in Icarus with benches/spur_tb.sv, which answers the comparator
     from A's spacing against code, B's e and C's offsets, in the chop state the controller asks for.
- E. The spur, one ngspice session: code 8 at V_GUESS (A's sample again?), then the controller's codes with
-    vctrl stepped to D_r = T + e, D_r read two periods in, one Newton step, and the run there: spur at f_out/3
-    of clk_out over three periods (measure/spur), the spacing of p0, p4, p8 against T, the line's residual.
+ E. One ngspice run: the operating point at V_GUESS and code 8, compared with A's; then the controller's
+    codes with vctrl at D_r = T + e by A's delay gain (from A's settled periods), and the run there: spur at
+    f_out/3 of clk_out over three periods (measure/spur), the spacing of p0, p4, p8 against T, and the line's
+    residual D_r - T - e in period 3. E's former Newton step of vctrl is gone: with it the residual was 0.86 ps
+    (spur_mc, sample 1, 2026-12-20); without it, D taken from A's period 2, 0.38-3.17 ps (tt, 2026-12-21), as
+    period 2 is 0.7-1.1 ps short of the settled line; from A's settled periods, -0.23 to +2.25 ps (the run below).
+Check of the reduced top against the whole one (SPUR_FULL_TOP=1), tt without mismatch, 2026-12-21 (a mismatch
+sample is no common ground: the two texts draw differently; on samples 1 and 2 the taps' spacing, drawn first,
+agreed within 0.13 ps, the pis' delays not): pi delays at code 8 459.95, 456.49, 459.75 ps against 460.14,
+456.71, 458.75; e4_c8 -3.58 against -3.29 ps, e8_c8 -1.83 against -2.46 ps; the whole top itself moved e4_c8 by
+0.36 ps between two of its runs (a fresh against a resumed transient), and one run's taps spread 0.9-1.1 ps
+from period to period (tap_spread_ps). At the same codes (8 8 6) deck E gave -41.50 dBc (e4 2.59, e8 -3.21 ps)
+on the reduced top and -43.26 dBc (2.91, -1.98 ps) on the whole one; the same reduced deck with its time step
+limit T/101 and T/200 in place of T/100 gave -42.16 and -40.79 dBc (e4 1.11 and 2.12, e8 -3.91 and -5.40 ps).
+So the figures move by 1-2 ps and about 1 dB with the time step alone: the bench resolves neither 0.1 ps nor
+0.5 dB, and the two tops differ by no more than that.
+CPU a sample, which moves with the machine's load: 99-161 s, median 141, 69 CPU-minutes for the 30 samples of
+the run below (load 3-9); 137-201 s in a first run of the same top at load 8-13 (its sample 2: A 56 s, B 21 s,
+C 80 s, E 22 s); a probe that misses costs about 10 s. C,
+benches/spdet_offset.py (560 ns of the detector with 64 strobes), is now the largest part. The whole top took
+367-403 s a sample with each Newton step its own ngspice run.
+Run of 30 samples (signoff sim signoff/tripler.toml spur --corner tt --samples 30 -j 2, 2026-12-21): spur_dbc
+-62.35 to -33.75 dBc (sample 14), median -42.2; -34.97, -34.30 and -33.75 miss the -35 dBc stretch; 25 samples
+started in two probes, 5 in three (D - T at V_GUESS -277 to +353 ps); line residual -0.23 to +2.25 ps. (The
+run before it, with one first-step gain, -3.4 ps/mV: -63.54 to -33.75 dBc, 10 samples in three probes.)
 A step that cannot run (a missing cell, deck or controller, a failed simulation or measurement) stops the bench
 with a message and exit 1, after printing what the steps before it measured; nothing stands in for it.
-Prints (ps, dBc): e4_c8_ps, e8_c8_ps (mismatch alone, D_r = T), e4_c8_static_ps, e8_c8_static_ps (with e/3 and
-2e/3), pi{0,4,8}_range_lo_ps / _hi_ps (codes 0 and 15 against 8), reach_pi48 and reach_all (1 when pi 4 and pi 8
-alone, or with pi 0 moving the other way, can null the spacing at code 8), spur_c8_predicted_dbc, static_error_ps,
-the detector's offsets, code0 code4 code8, spur_dbc, e4_trim_ps, e8_trim_ps, line_residual_ps, `# cpu_s: N`.
+Prints (ps, dBc): start_probes, line_delay_error_ps_at_guess / _at_start, e4_c8_ps, e8_c8_ps (mismatch alone,
+D_r = T), e4_c8_static_ps, e8_c8_static_ps (with e/3 and 2e/3), pi{0,4,8}_range_lo_ps / _hi_ps (codes 0 and 15
+against 8), reach_pi48 and reach_all (1 when pi 4 and pi 8 alone, or with pi 0 moving the other way, can null
+the spacing at code 8), spur_c8_predicted_dbc, static_error_ps, the detector's offsets, code0 code4 code8,
+spur_dbc, e4_trim_ps, e8_trim_ps, line_residual_ps, `# cpu_s: N`, and `# ngspice` comment lines with each
+run's transient time, iterations and time points.
 Env: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD. Design studies (each ends with exit 1 and prints
 no spur_dbc): SPUR_STOP_AFTER = A or B stops there; SPUR_STUDY_OFFSETS_PS = "s0c0 s0c1 s1c0 s1c1" gives the
-detector's offsets in place of C and prints the spur as study_spur_dbc.
+detector's offsets in place of C; SPUR_FULL_TOP=1 keeps the whole top; both print the spur as study_spur_dbc.
 """
 import os
 import re
@@ -44,14 +78,22 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import measure as ms  # noqa: E402
 from measure import spur as msp  # noqa: E402
-from benches.top import known_messages  # noqa: E402
+from benches.top import ngspice  # noqa: E402
 
 T = 5e-9                # 200 MHz reference, 600 MHz out
 TR = 100e-12            # reference edges (0-100 %) behind 50 ohm
 T0 = 1e-9               # first reference rising edge
 BAND = 7                # the band the search picks at tt, 200 MHz (loop bench, run D)
-V_GUESS = 0.90          # vctrl near D = T in band 7 at tt (this bench, samples 1 and 2, 2026-12-20: 0.922, 0.860 V)
-K_NOM = -3.4e-9         # dD/dvctrl near lock, s/V (this bench, sample 1, 2026-12-20: -3421 ps/V): the first step
+V_GUESS = 0.975         # the first probe's vctrl: D - T at 0.95 V ran from -205 to +372 ps, mean +79 ps, on this
+                        # bench's samples 1-20 (tt, 2026-12-21; 79 ps is about 25 mV); only the number of
+                        # probes depends on it
+K_NOM = -3.35e-9        # the first step's delay gain, s/V, for a line long at V_GUESS (vctrl goes up), and
+K_SHORT = -3.12e-9      # for a line short at V_GUESS (vctrl goes down): the gain over the first step was 3.21-3.44
+                        # ps/mV upwards and 3.09-3.17 downwards (this bench's 30 samples, tt, 2026-12-21, whose
+                        # -3.4 ps/mV missed 5 ps on 10 samples, 8 of them short)
+START_TOL = 5e-12       # the probes stop when the line is within this of T (period 1, rising edges)
+START_STEPS = 3         # Newton steps at most after the first probe
+FULL_TOP = os.environ.get('SPUR_FULL_TOP') == '1'   # design study: the whole top (see top_subckt)
 DV = 0.02               # vctrl step for the sample's own delay gain
 T_TAP0 = 4.0e-9         # tap0's first rising edge (it follows the reference's falling edge; band 7, tt)
 N_LEAD = 2              # periods before the first measured one: the line's first edges
@@ -59,9 +101,9 @@ N_SET = 2               # the first period with the bias lines settled: 5 ps sho
                         # from period 2 (spur bench A, sample 2, 2026-12-20)
 N_DV = N_LEAD + 6       # vctrl steps by DV before this period (after the six codes); D read two periods later
 T_DV = T_TAP0 + N_DV * T - 0.2 * T
+T_PROBE = T_TAP0 + 2.25 * T  # a probe ends here: tap12's rising edge of period 1 for D up to 1.25 T
 CODES_A = [8, 0, 1, 2, 4, 15]
-C_SFLOP_IN = 2e-15      # one sflop input (a 0.84/0.42 um, L 0.15 inverter gate), as spice/tripler.spice puts it
-C_DIV4_IN = 2e-15       # div4's reference input, the same inverter
+N_PUMP = 4              # step B's measured cycles
 
 def cpu_s():
     c = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -88,45 +130,133 @@ def out(name, value, fmt="%.3f"):
 
 # ---------------------------------------------------------------- the analog top of the bench
 
-def top_subckt():
-    """spice/tripler.spice as subckt tripler_spur: the samplers and div4 replaced by their input capacitance.
+# The parts of the top that load the taps, the p-nodes or the tbuf outputs only through gates, or hang on the
+# forced vctrl, are not simulated in the bench's decks A and E; what they put on the nodes the spacing sees
+# stays (top_subckt). The samplers and div4 were already out before this (their input capacitance below).
+C_SFLOP_IN = 2e-15      # one sflop input (a 0.84/0.42 um, L 0.15 inverter gate), as spice/tripler.spice puts it
+C_DIV4_IN = 2e-15       # div4's reference input, the same inverter
+C_TBUF_STAGE3 = 4e-15   # tbuf's third-stage inverters (XM7 XM8 on b, XM9 XM10 on a2: 1.68/0.84 um, L 0.15), twice
+                        # the 0.84/0.42 gate of C_SFLOP_IN
+C_SPDET_IN = 21.8e-15   # spdet's gates on each phase, spdet_en low as in decks A and E, as the pis' delay sees them:
+                        # the value that gives the whole top's pi delay at code 8 at tt nominal (this bench, 2026-12-21:
+                        # 14 fF gave 22 ps less, 25.4 fF 10 ps more, linear between); spdet alone draws 67.4 fC a
+                        # 1.8 V, 100 ps edge (25.4 fF besides its wire), but its junctions and NAND are not linear
+C_SPDET_WIRE = 12e-15
+C_CP_IS = 0.2e-12       # the pump's mirror gates on is (XMPS 60/0.5, XMPTP and XMPBN 5/0.5 um): 70 x 0.5 um2 of
+                        # gate at about 8.5 fF/um2, two thirds of it in saturation
+R_IB = 100e3            # biasgen's outputs ib2..ib4 held from vdd, as benches/spdet_offset.py holds them, once their
+                        # consumers (spdet, vwin, refdet) are gone
+GATE_LOADS = ('spdet', 'vwin', 'refdet', 'pfd', 'tflop', 'cp', 'loopcap', 'sflop', 'tbuf', 'tbufc')
 
-    They load only tbuf outputs (clkr, clkf, dtK) and the reference, not the taps; the tbufs stay, so every tap
-    keeps its real load. 22 sflops and div4 are 666 of the top's devices and about half its run time. With div4
-    gone its output clk_div would float on refdet's input, which left the operating point singular (gmin and
-    source stepping failed; spur bench at tt, 2026-12-20), so 100 kohm holds clk_div low: refdet then sees a
-    stopped reference, which changes nothing the spacing sees."""
-    text = open(os.path.join(ROOT, 'spice', 'tripler.spice')).read()
-    # join continuation lines
+
+def join_lines(text):
     lines = []
     for ln in text.splitlines():
         if ln.startswith('+') and lines:
             lines[-1] += ' ' + ln[1:]
         else:
             lines.append(ln)
-    body, ports, n_sflop, n_div = [], None, 0, 0
+    return lines
+
+
+def cell_lines(cell):
+    """The device lines of a leaf cell's subckt in $SIGNOFF_NETLIST (continuations joined)."""
+    lines = join_lines(open(env('SIGNOFF_NETLIST')).read())
+    out, inside = [], False
     for ln in lines:
         tok = ln.split()
-        if not tok:
+        if tok[:2] == ['.subckt', cell]:
+            inside = True
+        elif inside and tok and tok[0].lower() == '.ends':
+            return out
+        elif inside and tok and not tok[0].startswith('*'):
+            out.append(ln)
+    fail(f"$SIGNOFF_NETLIST holds no subckt {cell}")
+
+
+def replicas():
+    """Input replicas of tbuf and tbufc (their input inverter XM1 XM2, the only load a tap sees from a tbuf,
+    with what loads its output: the second inverter XM3 XM4 and the pass gate XM5 XM6, and the third stage's
+    gates as C_TBUF_STAGE3 on b and a2), and of the pump on is (its diode XMPIS and C_CP_IS); device lines taken
+    from the cells' own netlists, so the sizes and junction areas are the cells'."""
+    text = []
+    for cell in ('tbuf', 'tbufc'):
+        dev = [ln for ln in cell_lines(cell) if ln.split()[0].upper() in ('XM1', 'XM2', 'XM3', 'XM4', 'XM5', 'XM6')]
+        if len(dev) != 6:
+            fail(f"cell {cell}: expected devices XM1..XM6 ({len(dev)} found)")
+        text += [f".subckt {cell}_in in vdd vss"] + dev + [f"cb b vss {C_TBUF_STAGE3:g}",
+                                                             f"ca2 a2 vss {C_TBUF_STAGE3:g}", f".ends {cell}_in"]
+    dev = [ln for ln in cell_lines('cp') if ln.split()[0].upper() == 'XMPIS']
+    if len(dev) != 1:
+        fail("cell cp: expected its is diode XMPIS")
+    text += [".subckt cp_is is vdd vss"] + dev + [f"cg is vss {C_CP_IS:g}", ".ends cp_is"]
+    return text
+
+
+def top_subckt(full=False):
+    """spice/tripler.spice as subckt tripler_spur, the parts the spacing sees: the line with every tap's load,
+    lctl and biasgen, the pis, xor3 and obuf. Always replaced: the 22 samplers and div4 by their input
+    capacitance (clk_div then held low by 100 kohm, so no node floats). Unless full (a design study, which keeps
+    everything else): each tbuf by its input replica (replicas()), so the samplers, the toggle flops and the
+    wires behind the tbufs go; spdet by its load on p0 p4 p8; the PFD by its input replica dpfd on taps 0 and 12
+    (as the other taps carry); the pump by its is diode (replicas()); vwin and the loop capacitor, on the forced
+    vctrl, and refdet, on the held clk_div, dropped with the wires to their outputs; biasgen's ib2..ib4 held by
+    R_IB."""
+    lines = join_lines(open(os.path.join(ROOT, 'spice', 'tripler.spice')).read())
+    body, ports, seen = [], None, []
+    behind = set()                       # tbuf outputs and the nets of the consumers that go
+    if not full:
+        behind = {'vw_lo', 'vw_hi', 'ref_lost', 'tog', 'togd'}
+        for ln in lines:
+            tok = ln.split()
+            if tok and tok[0].lower().startswith('x') and tok[-1] in ('tbuf', 'tbufc'):
+                behind |= {tok[2], tok[3]}
+    for ln in lines:
+        tok = ln.split()
+        if not tok or tok[0].startswith('*'):
             continue
-        if tok[0].lower() == '.subckt' and tok[1] == 'tripler':
+        name, cell = tok[0].lower(), tok[-1]
+        if name == '.subckt' and tok[1] == 'tripler':
             ports = tok[2:]
+            if not full:
+                body += replicas()
             body.append('.subckt tripler_spur ' + ' '.join(ports))
-        elif tok[0].lower().startswith('x') and tok[-1] == 'sflop':
-            d, clk = tok[1], tok[2]
-            body.append(f"c{tok[0][1:]}_d {d} vss {C_SFLOP_IN:g}")
-            body.append(f"c{tok[0][1:]}_c {clk} vss {C_SFLOP_IN:g}")
-            n_sflop += 1
-        elif tok[0].lower().startswith('x') and tok[-1] == 'div4':
-            body.append(f"c{tok[0][1:]}_ref {tok[1]} vss {C_DIV4_IN:g}")
-            body.append(f"r{tok[0][1:]}_out {tok[3]} vss 100k")
-            n_div += 1
-        elif tok[0].lower() == '.ends':
+            continue
+        if name == '.ends':
             body.append('.ends tripler_spur')
-        else:
+            continue
+        if name.startswith('x') and cell in GATE_LOADS:
+            seen.append(cell)
+        x = tok[0][1:]
+        if name.startswith('x') and cell == 'sflop':
+            if full:
+                body.append(f"c{x}_d {tok[1]} vss {C_SFLOP_IN:g}")
+                body.append(f"c{x}_c {tok[2]} vss {C_SFLOP_IN:g}")
+        elif name.startswith('x') and cell == 'div4':
+            body.append(f"c{x}_ref {tok[1]} vss {C_DIV4_IN:g}")
+            body.append(f"r{x}_out {tok[3]} vss 100k")
+        elif full or not name.startswith('x') or cell not in GATE_LOADS:
+            if not full and name[0] in 'cr' and any(n in behind for n in tok[1:3]):
+                continue                 # a wire or load behind a tbuf or on a dropped output
             body.append(ln)
-    if ports is None or n_sflop != 22 or n_div != 1:
-        fail(f"spice/tripler.spice: expected .subckt tripler with 22 sflop and one div4 ({n_sflop}, {n_div} found)")
+        elif cell in ('tbuf', 'tbufc'):
+            body.append(f"{tok[0]} {tok[1]} {tok[4]} {tok[5]} {cell}_in")
+        elif cell == 'spdet':
+            body += [f"c{x}_{p} {p} vss {C_SPDET_IN + C_SPDET_WIRE:g}" for p in tok[1:4]]
+            body.append(f"r{x}_ib {tok[8]} vdd {R_IB:g}")
+        elif cell in ('vwin', 'refdet'):
+            body.append(f"r{x}_ib {tok[2]} vdd {R_IB:g}")
+        elif cell == 'pfd':
+            body.append(f"{tok[0]}0 {tok[1]} vdd vss dpfd")
+            body.append(f"{tok[0]}12 {tok[2]} vdd vss dpfd")
+        elif cell == 'cp':
+            body.append(f"{tok[0]} {tok[7]} vdd vss cp_is")
+        # tflop (on clkr, clkf behind tap0's tbuf) and loopcap (on the forced vctrl): nothing
+    want = {'sflop': 22, 'tbuf': 12, 'tbufc': 1, 'tflop': 2, 'spdet': 1, 'vwin': 1, 'refdet': 1, 'pfd': 1,
+            'cp': 1, 'loopcap': 1}
+    got = {c: seen.count(c) for c in want}
+    if ports is None or got != want:
+        fail(f"spice/tripler.spice: expected .subckt tripler with {want} (found {got})")
     return '\n'.join(body), ports
 
 
@@ -158,7 +288,7 @@ VECTORS = ['tap0', 'tap4', 'tap6', 'tap8', 'tap12', 'p0', 'p4', 'p8']
 def deck(title, vdd, vctl, code_src, control):
     """The bench's deck: vctrl = vctl (DC, altered by the control body) + vstp (0, then DV from T_DV on),
     code_src {(k, bit): source value}, the .control body."""
-    sub, ports = top_subckt()
+    sub, ports = top_subckt(FULL_TOP)
     src = [f"vc{k}_{b} c{k}_{b} 0 {code_src[(k, b)]}" for k in (0, 4, 8) for b in range(4)]
     bits = [vdd * ((BAND >> k) & 1) for k in (2, 1, 0)]
     conn = {'ref': 'ref', 'clk_out': 'clk_out', 'vctrl': 'vctrl', 'b2': 'b2', 'b1': 'b1', 'b0': 'b0',
@@ -205,6 +335,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {control}
+rusage trantime traniter tranpoints
 .endc
 .end
 """
@@ -214,17 +345,16 @@ WR = ' '.join(f"v(xtop.{v})" for v in VECTORS) + ' v(clk_out)'
 
 
 def run(name, text):
-    d = env('SIGNOFF_DIR')
-    path = os.path.join(d, name + '.cir')
-    with open(path, 'w') as f:
-        f.write(text)
-    log = os.path.join(d, name + '.log')
-    with open(log, 'w') as f:
-        r = subprocess.run(['ngspice', '-b', path], stdout=f, stderr=subprocess.STDOUT, cwd=d)
-    txt = open(log).read()
-    rest = known_messages(txt)       # the top's xhigh_po message (benches/top.py) alone is no failure
-    if r.returncode != 0 or re.search(r'^\s*error', rest, re.I | re.M) or 'fatal' in rest.lower():
+    code, txt, rest, path, log = ngspice(env('SIGNOFF_DIR'), name, text)   # the top's xhigh_po message is no failure
+    if code != 0 or re.search(r'^\s*error', rest, re.I | re.M) or 'fatal' in rest.lower():
         fail(f"ngspice failed on {path}; see {log}")
+    # where the time goes: ngspice's own count for the run's transients (cumulative over its tran commands)
+    tt = re.findall(r'^Transient analysis time = ([0-9.eE+-]+)', txt, re.M)
+    it = re.findall(r'^Transient iterations = (\d+)', txt, re.M)
+    tp = re.findall(r'^Transient timepoints = (\d+)', txt, re.M)
+    if tt:
+        print(f"# ngspice {name}: tran {float(tt[-1]):.1f} s, {it[-1] if it else '?'} iterations, "
+              f"{tp[-1] if tp else '?'} time points")
     return txt
 
 
@@ -266,36 +396,117 @@ def period_measure(w, vdd, n):
 
 # ---------------------------------------------------------------- steps
 
+OPV = 'i(vvdd) v(xtop.vbn) v(xtop.vbp) v(xtop.is) v(xtop.ib1) v(xtop.ib2)'
+
+
+def op_values(path):
+    """The operating point's supply current and bias nodes (OPV), written by wrdata after `op`."""
+    w = ms.read_wrdata(path)
+    return np.array([float(np.ravel(w[n])[0]) for n in OPV.split()])
+
+
+def start_control(vdd, t_stop):
+    """ngspice control lines of the start, in the ngspice run of the codes (one set-up of the deck, not one a
+    probe): up to START_STEPS + 1 probes, each the codes run (to t_stop) stopped at
+    T_PROBE (the codes are 8 and vstp 0 until well after it), D from rising edges of period 1 by `meas`, then a Newton
+    step of vctrl (K_NOM, or K_SHORT for a short line, then the secant of the last two probes when it is negative;
+    steps clipped to 0.15 V)
+    until |D - T| < START_TOL. The state lives in `set` variables (vectors belong to each run's plot). Each probe
+    writes its taps; the bench measures them again and re-derives every step (check_start)."""
+    h = vdd / 2
+    c = [f"set vv = {V_GUESS}", "set ok = 0"]
+    for i in range(START_STEPS + 1):
+        c += [f"if $ok = 0",
+              f"alter vctl dc = $vv",
+              "delete all",
+              f"stop when time > {T_PROBE:.4e}",
+              f"tran 2p {t_stop:.4e} 0 {T / 100:.4e}",
+              f"wrdata {env('SIGNOFF_DIR')}/probe{i}.dat v(xtop.tap0) v(xtop.tap6) v(xtop.tap12)",
+              "let ta = -1", "let tb = -1", "let tc = -1",
+              f"meas tran ta when v(xtop.tap0)={h} rise=2",
+              f"meas tran tb when v(xtop.tap6)={h} rise=1 from=$&ta",
+              f"meas tran tc when v(xtop.tap12)={h} rise=1 from=$&tb",
+              "let dd = tc - ta",
+              "let vc = $vv",
+              f'echo "probe{i} = $vv $&dd"',
+              "if tc < 0",
+              "set ok = 2",
+              "else",
+              f"if abs(dd - {T:.6e}) < {START_TOL:.3e}",
+              "set ok = 1",
+              "else",
+              f"let k = {K_NOM:.6e}"]
+        if i == 0:
+            c += [f"if dd < {T:.6e}", f"let k = {K_SHORT:.6e}", "end"]
+        if i > 0:
+            c += ["let ks = (dd - $dp) / (vc - $vp)",
+                  "if ks < 0", "let k = ks", "end"]
+        c += [f"let st = ({T:.6e} - dd) / k",
+              "if st > 0.15", "let st = 0.15", "end",
+              "if st < -0.15", "let st = -0.15", "end",
+              "let vn = vc + st",
+              "set vp = $vv", "set dp = $&dd", "set vv = $&vn",
+              "end", "end", "end"]
+    c += ['echo "start_ok = $ok"', 'echo "start_v = $vv"']
+    return '\n'.join(c)
+
+
+def check_start(vdd, log):
+    """The start's probes from the log (vctrl, ngspice's D) and their waveforms: D measured again from rising
+    edges (measure/spur.line_delay_rising) and each next vctrl re-derived (measure/spur.next_vctrl). Returns the
+    history [(vctrl, D)] and the start vctrl; stops the bench when the start did not converge or the two
+    disagree (0.1 ps in D: ngspice prints D to five digits, 0.05 ps; 0.1 mV in vctrl)."""
+    d = env('SIGNOFF_DIR')
+    pr = re.findall(r'^probe(\d+) = ([-+0-9.eE]+) ([-+0-9.eE]+)', log, re.M)
+    ok = re.search(r'^start_ok = (\d)', log, re.M)
+    sv = re.search(r'^start_v = ([-+0-9.eE]+)', log, re.M)
+    if not pr or not ok or not sv:
+        fail(f"deck A: the start printed no probes (see {d}/codes.log)")
+    hist = []
+    for i, (n, v, dd) in enumerate(pr):
+        w = ms.read_wrdata(os.path.join(d, f'probe{n}.dat'))
+        t = w['time']
+        r = [ms.edges(t, w[f'v(xtop.{x})'], vdd / 2, name=x)[0] for x in ('tap0', 'tap6', 'tap12')]
+        dm = msp.line_delay_rising(*r, t_tap(0, 1), T, name=f'probe {n} at vctrl {float(v):.4f} V')
+        if abs(dm - float(dd)) > 0.1e-12:
+            fail(f"probe {n}: ngspice's D {float(dd) * 1e12:.3f} ps - T and the bench's {dm * 1e12:.3f} ps disagree")
+        if hist:
+            vn = msp.next_vctrl(hist, T, K_NOM, k_short=K_SHORT)
+            if abs(vn - float(v)) > 1e-4:
+                fail(f"probe {n}: ngspice stepped vctrl to {float(v):.5f} V, the bench's step gives {vn:.5f} V")
+        hist.append((float(v), dm))
+    if ok.group(1) == '2':
+        fail("a probe of the start found no tap12 rising edge (see the probes' waveforms)")
+    if ok.group(1) != '1':
+        fail("the line's start did not converge in {} steps: ".format(START_STEPS) +
+             ', '.join(f"vctrl {v:.4f} V: D - T {(x - T) * 1e12:+.1f} ps" for v, x in hist))
+    return hist, float(sv.group(1))
+
+
 def step_a(vdd):
-    """One session: D at V_GUESS, one step (K_NOM) towards D = T; there, codes CODES_A (one period each, after
-    N_LEAD periods at the first), then vctrl + DV."""
+    """One ngspice run: the operating point at V_GUESS and code 8 (the sample's fingerprint for E), the start
+    (start_control), and the run of its last probe resumed at its vctrl v_a: the codes CODES_A (one period each,
+    after N_LEAD periods at the first), then vctrl + DV. The start's converged probe is the codes run's own first
+    T_PROBE, so no period is simulated twice."""
     d = env('SIGNOFF_DIR')
     src = {(k, b): code_pwl(k, CODES_A, vdd, b) for k in (0, 4, 8) for b in range(4)}
-    n_chk = N_LEAD - 1
-    t_chk = t_tap(0, n_chk) + 1.6 * T
     t_stop = t_tap(0, N_DV + 2) + 1.6 * T              # D read two periods after the vctrl step, falling edges too
-    h = vdd / 2
     wr = os.path.join(d, 'codes.dat')
-    ctl = f"""tran 2p {t_chk:.4e} 0 {T / 100:.4e}
-wrdata {d}/check_a.dat {WR}
-meas tran ta when v(xtop.tap0)={h} rise={n_chk + 1}
-meas tran tb when v(xtop.tap6)={h} rise=1 from=$&ta
-meas tran tc when v(xtop.tap12)={h} rise=1 from=$&tb
-let dd = tc - ta
-let va = {V_GUESS} + ({T:.6e} - dd) / ({K_NOM:.6e})
-echo "guess_d = $&dd"
-echo "step_v = $&va"
-alter vctl dc = $&va
-tran 2p {t_stop:.4e} 0 {T / 100:.4e}
-wrdata {wr} {WR}"""
-    log = run('codes', deck('spur bench A: spacing against code', vdd, f"{V_GUESS}", src, ctl))
-    va = re.search(r'^step_v = ([-+0-9.eE]+)', log, re.M)
-    if not va:
-        fail(f"deck A: the first vctrl step printed nothing (see {d}/codes.log)")
-    a_check = period_measure(ms.read_wrdata(os.path.join(d, 'check_a.dat')), vdd, n_chk)
+    ctl = f"""op
+wrdata {d}/op_a.dat {OPV}
+{start_control(vdd, t_stop)}
+if $ok = 1
+delete all
+resume
+wrdata {wr} {WR}
+end"""
+    log = run('codes', deck('spur bench A: start, spacing against code', vdd, f"{V_GUESS}", src, ctl))
+    hist, v_a = check_start(vdd, log)
+    if abs(v_a - hist[-1][0]) > 1e-6:
+        fail(f"deck A: the codes ran at {v_a} V, the last probe at {hist[-1][0]} V")
     w = ms.read_wrdata(wr)
     per = [period_measure(w, vdd, N_LEAD + j) for j in range(len(CODES_A))]
-    return float(va.group(1)), per, a_check, period_measure(w, vdd, N_DV + 2)
+    return hist, v_a, per, period_measure(w, vdd, N_DV + 2), op_values(os.path.join(d, 'op_a.dat'))
 
 
 def step_b(vdd, v_lock):
@@ -329,8 +540,10 @@ xlctl{j} vc{j} ib{j} vbn{j} vbp{j} is{j} vdd 0 lctl
 vp{j} vp{j} 0 {v_lock:.4f}
 sp{j} vp{j} vc{j} swc 0 swpre
 """
-    # 4 cycles to settle after the release at 6 ns, 6 measured (vctrl sampled mid-cycle)
-    ta, tb = 1e-9 + 5 * T + T / 2, 1e-9 + 11 * T + T / 2
+    # 2 cycles to settle after the release at 6 ns, N_PUMP measured (vctrl sampled mid-cycle); 4 settled and 6
+    # measured gave e 11.750 ps, 2 and 4 11.785 ps, 4 and 4 11.769 ps (this deck, tt nominal, 2026-12-21; a 20 ps
+    # time step limit moved it 0.46 ps)
+    ta, tb = 1e-9 + 3 * T + T / 2, 1e-9 + (3 + N_PUMP) * T + T / 2
     txt += f""".options method=trap
 .tran 10p {tb + 1e-9:.4e}
 .control
@@ -351,8 +564,8 @@ meas tran vb2 find v(vc2) at={tb:.4e}
             m[r.group(1)] = float(r.group(2))
     if len(m) != 4:
         fail(f"pump deck: measures missing ({sorted(m)})")
-    dr1 = (m['vb1'] - m['va1']) / 6
-    dr2 = (m['vb2'] - m['va2']) / 6
+    dr1 = (m['vb1'] - m['va1']) / N_PUMP
+    dr2 = (m['vb2'] - m['va2']) / N_PUMP
     slope = (dr2 - dr1) / 40.0
     if not slope > 0:
         fail(f"pump deck: drift does not rise with skew ({dr1 * 1e6:.1f}, {dr2 * 1e6:.1f} uV a cycle)")
@@ -417,44 +630,27 @@ def step_d(table, tap_e4, tap_e8, e_s, off):
     return tuple(int(x) for x in m.groups()), float(lk.group(1)), int(nd.group(1))
 
 
-def step_e(vdd, codes, v_1, slope, target, a_check):
-    """One session: code 8 at V_GUESS (the same sample as A?), then the controller's codes at v_1, D measured,
-    one Newton step of vctrl to D = target, and the spur run there."""
+def step_e(vdd, codes, v_1, op_a):
+    """One ngspice run: the operating point at V_GUESS and code 8, compared with A's (the same mismatch sample), then
+    the run at the controller's codes and v_1 (D = T + e by A's delay gain): spur at f_out/3 of clk_out over
+    three periods, the spacing of p0 p4 p8 against T, and the line's residual."""
     d = env('SIGNOFF_DIR')
     src = {(k, b): f"{vdd * (8 >> b & 1)}" for k in (0, 4, 8) for b in range(4)}
     alters = '\n'.join(f"alter vc{k}_{b} dc = {vdd * ((c >> b) & 1)}"
                        for k, c in zip((0, 4, 8), codes) for b in range(4))
-    n_chk = N_LEAD - 1
-    t_chk = t_tap(0, n_chk) + 1.6 * T
-    t_new = t_tap(0, N_SET) + 1.6 * T
     t_spur = t_tap(0, N_SET) - 0.2 * T + 4 * T
-    h = vdd / 2
-    ctl = f"""tran 2p {t_chk:.4e} 0 {T / 100:.4e}
-wrdata {d}/check.dat {WR}
-alter vctl dc = {v_1:.5f}
+    ctl = f"""op
+wrdata {d}/op_e.dat {OPV}
+alter vctl dc = {v_1:.6f}
 {alters}
-tran 2p {t_new:.4e} 0 {T / 100:.4e}
-meas tran ta when v(xtop.tap0)={h} rise={N_SET + 1}
-meas tran tb when v(xtop.tap6)={h} rise=1 from=$&ta
-meas tran tc when v(xtop.tap12)={h} rise=1 from=$&tb
-let dd = tc - ta
-let v2 = {v_1:.6f} + ({target:.6e} - dd) / ({slope:.6e})
-echo "newton_d = $&dd"
-echo "newton_v = $&v2"
-alter vctl dc = $&v2
 tran 2p {t_spur:.4e} 0 {T / 100:.4e}
 wrdata {d}/trimmed.dat {WR}"""
-    log = run('trimmed', deck('spur bench E: the codes the controller chose', vdd, f"{V_GUESS}", src, ctl))
-    nv = re.search(r'^newton_v = ([-+0-9.eE]+)', log, re.M)
-    nd = re.search(r'^newton_d = ([-+0-9.eE]+)', log, re.M)
-    if not nv or not nd:
-        fail(f"deck E: the Newton step of vctrl printed nothing (see {d}/trimmed.log)")
-    wc = ms.read_wrdata(os.path.join(d, 'check.dat'))
-    chk = period_measure(wc, vdd, n_chk)
-    same = max(abs(chk[n] - a_check[n]) for n in ('D', 'tap_e4', 'tap_e8', 'd0', 'd4', 'd8'))
-    out('resample_diff_ps', same * 1e12)
-    if same > 0.2e-12:
-        fail(f"deck E at code 8 differs from deck A by {same * 1e12:.3f} ps: not the same mismatch sample")
+    run('trimmed', deck('spur bench E: the codes the controller chose', vdd, f"{V_GUESS}", src, ctl))
+    op_e = op_values(os.path.join(d, 'op_e.dat'))
+    same = float(np.max(np.abs(op_e - op_a) / np.maximum(np.abs(op_a), 1e-9)))
+    out('resample_op_rel_diff', same, '%.2e')
+    if same > 1e-6:
+        fail(f"deck E's operating point differs from deck A's by {same:.2e} (relative): not the same mismatch sample")
     w = ms.read_wrdata(os.path.join(d, 'trimmed.dat'))
     t = w['time']
     t_from = t[-1] - 3.5 * T                      # three whole periods, inside the output's edges
@@ -468,7 +664,7 @@ wrdata {d}/trimmed.dat {WR}"""
         sp = ms.spacing_errors(p0, pe[1], pe[2], T, name='p0 p4 p8')
         res[edge] = (sp.e4_mean, sp.e8_mean)
     last = period_measure(w, vdd, N_SET + 1)
-    return spur, spur_e, res, last['D'], float(nv.group(1)), float(nd.group(1))
+    return spur, spur_e, res, last['D']
 
 
 def main():
@@ -478,14 +674,22 @@ def main():
     stop = os.environ.get('SPUR_STOP_AFTER', '')
 
     # ---- A
-    v_a, per, a_check, s_dv = step_a(vdd)
+    hist, v_a, per, s_dv, op_a = step_a(vdd)
+    out('start_probes', len(hist), '%d')
+    out('line_delay_error_ps_at_guess', (hist[0][1] - T) * 1e12)
+    out('line_delay_error_ps_at_start', (hist[-1][1] - T) * 1e12)
+    out('vctrl_start_v', v_a, '%.4f')
     s8 = per[0]
-    slope = (s_dv['D'] - s8['D']) / DV                    # dD/dvctrl, s/V (negative)
+    # the line's delay at v_a: the mean over the code periods after the first (all three pis at 0, 1, 2, 4, 15),
+    # since period 2 is still 0.7-1.1 ps short of the settled line (samples 1, 2, 6, 8 of this bench, tt,
+    # 2026-12-21), which left E's line 0.6-2.0 ps long; the delay gain from the code-15 period before the step
+    d_set = float(np.mean([s['D'] for s in per[1:]]))
+    slope = (s_dv['D'] - per[-1]['D']) / DV              # dD/dvctrl, s/V (negative)
     if not slope < 0:
         fail(f"delay gain not negative ({slope * 1e12:.1f} ps/V)")
-    v_lock = v_a + (T - s8['D']) / slope
-    out('line_delay_error_ps_at_guess', (a_check['D'] - T) * 1e12)
-    out('line_delay_error_ps', (s8['D'] - T) * 1e12)
+    v_lock = v_a + (T - d_set) / slope
+    out('line_delay_error_ps', (d_set - T) * 1e12)
+    out('line_settle_ps', (d_set - s8['D']) * 1e12)
     out('line_rise_fall_ps', (s8['D_f'] - s8['D_r']) * 1e12)
     out('kdl_ps_per_v', slope * 1e12, '%.1f')
     out('vctrl_lock_v', v_lock, '%.4f')
@@ -557,19 +761,18 @@ def main():
     out('e8_trim_predicted_ps', p8 * 1e12)
 
     # ---- E
-    v_1 = v_a + (T + e_s - s8['D']) / slope
-    spur, spur_e, res, D, v_2, d_1 = step_e(vdd, codes, v_1, slope, T + e_s, a_check)
-    out('vctrl_trim_v', v_2, '%.4f')
-    out('line_newton_error_ps', (d_1 - T - e_s) * 1e12)
+    v_1 = v_a + (T + e_s - d_set) / slope
+    spur, spur_e, res, D = step_e(vdd, codes, v_1, op_a)
+    out('vctrl_trim_v', v_1, '%.4f')
     out('line_residual_ps', (D - T - e_s) * 1e12)
     e4 = 0.5 * (res['r'][0] + res['f'][0])
     e8 = 0.5 * (res['r'][1] + res['f'][1])
     out('e4_trim_ps', e4 * 1e12)
     out('e8_trim_ps', e8 * 1e12)
     out('spur_edges_dbc', spur_e, '%.2f')
-    if study:
+    if study or FULL_TOP:
         out('study_spur_dbc', spur, '%.2f')
-        fail("SPUR_STUDY_OFFSETS_PS: a design study with given detector offsets (no spur_dbc)")
+        fail("a design study (SPUR_STUDY_OFFSETS_PS or SPUR_FULL_TOP): no spur_dbc")
     out('spur_dbc', spur, '%.2f')
     print(f"# cpu_s: {cpu_s():.0f}")
 

@@ -133,9 +133,13 @@ Second review (S1-S6)
      - a model with beta = 0 differs from the transistors by at most 18 % of the step
      - high
      - compare the tap0-to-tap12 delay change, divided by the transistor loop's peak delay change
-     - loop bench with model/step.py
-     - no: the loop bench prints the transistor step (beta_step) but not the comparison (signoff/pending,
-       model_step)
+     - loop bench with model/step.py: the model fitted at the run's corner and band (line from the preset's
+       points, the pump deck and the lag deck at the lock point), the same 600 ps step; model_error_pct is the
+       largest gap per period over the transistors' peak change. The first comparison found the model's line
+       answering vctrl at once (gaps of 20-78 %); the model now follows lctl's two bias lags and the mean delay
+       over each edge's travel (doc/failures.md)
+     - yes: loop bench at tt, 2026-12-21: 7.32 % (49 %), 6.72 % (51 %); every corner in the run named in the
+       README
    * - S2 the long-end trial rejects good bands
      - tap 11 reads low only while 11/12 D lies between T and 1.5 T
      - medium

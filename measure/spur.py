@@ -221,3 +221,46 @@ def trim_reach(e4, e8, table, use_pi0=True, nominal=8):
     if not use_pi0:
         return lo <= 0.0 <= hi
     return max(lo, rng[0][0]) <= min(hi, rng[0][1])
+
+
+# ---------------------------------------------------------------- the line's start point
+
+def line_delay_rising(t0_rises, t6_rises, t12_rises, t_ref, T, name="line"):
+    """The line's delay from rising edges only: the tap0 rising edge within 0.3 T of t_ref, the first tap6
+    rising edge after it and the first tap12 rising edge after that; tap12 - tap0. Falling edges are not
+    needed, so a line far from T (whose falling edges may not have come through yet) still reads."""
+    a = np.asarray(t0_rises, dtype=float)
+    a = a[np.abs(a - t_ref) < 0.3 * T]
+    if a.size != 1:
+        raise MeasureError("%s: %d tap0 rising edges within 0.3 T of %g" % (name, a.size, t_ref))
+    b = np.asarray(t6_rises, dtype=float)
+    b = b[b > a[0]]
+    if b.size == 0:
+        raise MeasureError("%s: no tap6 rising edge after tap0's at %g" % (name, a[0]))
+    c = np.asarray(t12_rises, dtype=float)
+    c = c[c > b[0]]
+    if c.size == 0:
+        raise MeasureError("%s: no tap12 rising edge after tap6's at %g" % (name, b[0]))
+    return float(c[0] - a[0])
+
+
+def next_vctrl(history, target, k_nom, max_step=0.15, k_short=None):
+    """Newton (secant) step of vctrl towards D = target. history: [(vctrl, D), ...] in the order run. With one
+    point a nominal delay gain (s/V, negative): k_short when D < target and k_short is given (the step goes down
+    in vctrl, where the line's gain is smaller), else k_nom; with two or more, the secant of the last two when it
+    is negative (the line's delay falls as vctrl rises), else k_nom. The step is clipped to +-max_step (V), so a
+    point far off the nominal gain does not throw vctrl out of the band."""
+    if not history:
+        raise MeasureError("next_vctrl: no point to step from")
+    if not k_nom < 0 or (k_short is not None and not k_short < 0):
+        raise MeasureError("next_vctrl: the nominal delay gain must be negative")
+    v, d = history[-1]
+    k = k_short if (k_short is not None and len(history) == 1 and d < target) else k_nom
+    if len(history) >= 2:
+        v0, d0 = history[-2]
+        if v != v0:
+            ks = (d - d0) / (v - v0)
+            if ks < 0:
+                k = ks
+    step = (target - d) / k
+    return float(v + np.clip(step, -max_step, max_step))

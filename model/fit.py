@@ -163,4 +163,9 @@ def describe(p, D=None, IS=None, slope=None, cap=None, err0=None, pid=None):
     if pid is not None:
         L.append("# pi (bench pi: benches/pi.cir, 200 MHz), delay (ps) against code 0..15: "
                  + " ".join(f"{x:.1f}" for x in pid))
+    if 'sd_lvl' in p:
+        o = p['sd_off']
+        L.append(f"# spdet (model bench, decks spdet_avg and spdet_cmp: avg x3, scmp, biasgen): gain {p['sd_lvl']:.4f} "
+                 f"x the ideal, poles {p['sd_tau1'] * 1e9:.2f} and {p['sd_tau2'] * 1e9:.2f} ns, offset (ps) sel 0 "
+                 f"chop 0/1 {o[0]:.3f} / {o[1]:.3f}, sel 1 chop 0/1 {o[2]:.3f} / {o[3]:.3f}")
     return "\n".join(L)

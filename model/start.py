@@ -1,7 +1,9 @@
 """The model's cold start with the controller's RTL: start(params, corner, fref, workdir) -> lock time and state.
 
 The deck: the model's loop (model/loop.cir: line and filter), its taps as the samplers see them (model/taps.va),
-the spacing detector (model/spdet.va: pis from the pi bench's table, averagers as RC, comparator with an offset),
+the spacing detector (model/spdet.va: pis from the pi bench's table; the averagers' gain and poles and the offset per
+decision and chop state from the model bench's spdet decks when params holds them, sd_lvl, sd_tau1, sd_tau2 and
+sd_off, else the architecture's ideal gain, 100 and 30 ns and no offset),
 the window comparators (adc_bridge on vctrl at V_lo - 50 mV and V_hi + 50 mV), XSPICE flops for clk_div = ref/4,
 the samplers' toggle flop and the comparator's latch, and the controller (model/ctrl_cosim.sv around
 rtl/tripler_ctrl.sv) in d_cosim under Icarus. Every XSPICE bridge and gate has 1 ps delays. The loop capacitor
@@ -16,6 +18,9 @@ from model import step as mstep
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 T_RST = 100e-9
+# the detector without the model bench's spdet decks: ideal gain, the architecture's poles, no offset (sel, chop:
+# 00, 01, 10, 11)
+SD_DEFAULT = {'sd_lvl': 1.0, 'sd_tau1': 100e-9, 'sd_tau2': 30e-9, 'sd_off': (0.0, 0.0, 0.0, 0.0)}
 RTL = ['model/ctrl_cosim.sv', 'rtl/tc_sync.sv', 'rtl/tc_sample.sv', 'rtl/tc_trim.sv', 'rtl/tc_regs.sv',
        'rtl/tripler_ctrl.sv']
 
@@ -41,6 +46,9 @@ def deck(p, fref, vvp, osdi, tstop, duty=0.5, vos=0.0, e4=0.0, e8=0.0):
     s_r = " ".join(f"s_r{k}" for k in range(11, 0, -1))
     s_f = " ".join(f"s_f{k}" for k in range(11, 0, -1))
     codes = " ".join(f"c{n}_{b}" for n in (0, 4, 8) for b in (3, 2, 1, 0))
+    sd = {k: p.get(k, v) for k, v in SD_DEFAULT.items()}
+    sdp = (f"lvl={sd['sd_lvl']:.5f} tau1={sd['sd_tau1']:.5e} tau2={sd['sd_tau2']:.5e} "
+           + " ".join(f"off{s}{c}={x:.4f}" for (s, c), x in zip(((0, 0), (0, 1), (1, 0), (1, 1)), sd['sd_off'])))
     L = [f"* model start ({fref / 1e6:.0f} MHz): the model's loop, taps and spacing detector with the controller's RTL",
          ".control", *[f"pre_osdi {o}" for o in osdi], ".endc",
          mstep.loop_text(p, T),
@@ -75,7 +83,8 @@ def deck(p, fref, vvp, osdi, tstop, duty=0.5, vos=0.0, e4=0.0, e8=0.0):
          "avwlo [%vd(vwl vctrl)] [vw_lo] cmpb",
          "avwhi [%vd(vctrl vwh)] [vw_hi] cmpb",
          "* spdet: averagers and comparator; the comparator's answer latched on cmp_clk rising",
-         f".model mspd spdet(vdd={vdd} tps={tps:.3f} vos={vos} e4={e4} e8={e8} {pd})",
+         f".model mspd spdet(vdd={vdd} tps={tps:.3f} vos={vos} e4={e4} e8={e8} {sdp}",
+         f"+ {pd})",
          "nspd d tper c0v c4v c8v selv chopv cmpi mspd",
          "acmpi [cmpi] [cmpd] adcb",
          "acmp cmpd cmp_clk null null cmp cmpn dff",

@@ -6,7 +6,8 @@
 *   gates' and XOR branches' mismatch changes sign), so the chopped midpoint removes the averagers' offset as
 *   well as the comparator's. The averagers then settle for a few tau1 after each chop change, as after a code.
 * Each phase drives two averager inputs (through a swap, one NAND gate 2/2 and two transmission gates' drains
-* each: about 14 fF a phase by estimate, not simulated; the same on p0, p4, p8).
+* each): 25.4 fF a phase by charge with spdet_en low (a 1.8 V, 100 ps edge draws 67.4 fC with the wire), about
+* 21.8 fF as the pi's delay sees it (spur bench check, tt, 2026-12-21); the same on p0, p4, p8.
 * spdet_en low: the averagers' gates stop and the comparator rests with its bias cut: no current.
 * ib: 10 uA sunk by biasgen (ib2) from the comparator's bias diode.
 * Estimated wire loads (not extracted): each averager input about 50 um of met1 (6 fF) from the phase's trunk, so

@@ -1,6 +1,9 @@
-"""Tests of the model's algebra and fit (model/fit.py) and of its step deck (model/step.py) on synthetic data."""
+"""Tests of the model's algebra and fit (model/fit.py), its step deck (model/step.py) and its spacing detector (the fit
+of benches/model.py's spdet decks, model/spdet.va, model/start.py), on synthetic data."""
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -105,3 +108,139 @@ def test_model_step_from_lock_with_a_static_error(tmp_path):
     assert 12 * mf.stage_delay(p, r['band'], r['vlock']) == pytest.approx(T * 1e12 + 9.0, rel=1e-6)
     assert r['dline'][0] == pytest.approx(0.0, abs=1e-3)
     assert mf.beta_from_step(r['dline'], 20.0) == pytest.approx(mf.beta_at(p, r['band'], r['vlock']), rel=0.02)
+
+
+def lagged_loop(beta, tau, n, size, steps=400):
+    """The loop's equations, stepped in time: each cycle the pump moves the control by -beta e (in ps of line
+    delay), the line follows through two lags tau (in T), and e is the line's delay over the next edge's travel
+    (one cycle) less T; the reference's period is longer by size for the cycle of the step."""
+    dt, u, x1, x2, e, out = 1.0 / steps, 0.0, 0.0, 0.0, -size, []
+    for _ in range(n):
+        u -= beta * e
+        acc = 0.0
+        for _ in range(steps):
+            x1 += (u - x1) * dt / tau
+            x2 += (x1 - x2) * dt / tau
+            acc += x2 * dt
+        out.append(acc)
+        e = acc
+    return np.array(out)
+
+
+def test_model_step_with_the_bias_lag_follows_the_loop_equations(tmp_path):
+    # two lags of T/2 on the line's bias and the travel's mean: the deck's response to a 600 ps step against the
+    # equations stepped in time, within 3 % of the peak (the deck's window leaves out the pump window, 6 % of T)
+    p, _ = synthetic()
+    p['taua'] = p['taub'] = 0.5 * T
+    r = ms.step(p, 'synthetic', size=600.0, workdir=str(tmp_path))
+    beta = mf.beta_at_lock(p, T)[r['band']][1]
+    ref = lagged_loop(beta, 0.5, 12, 600.0)
+    assert r['dline'][0] == pytest.approx(0.0, abs=0.05)
+    assert np.argmax(r['dline'][1:13]) == np.argmax(ref) == 2
+    assert np.max(np.abs(r['dline'][1:13] - ref)) < 0.03 * np.max(ref)
+
+
+# ---- the spacing detector's fit (benches/model.py, spdet decks) and its model (model/spdet.va, model/start.py)
+
+def ladder_waves(segs_duty, r1=17e3, ron=1.2e3, c1=6e-12, r2=15e3, c2=2e-12, vdd=1.8, m0=1.15, y0=1.16,
+                 tend=160e-9, dt=2e-12):
+    """An averager as its equations: x = the XOR's rail through ron (high for duty d of each period from its start),
+    R1 to m (C1), R2 to y (C2); segs_duty: [(t_from, duty)]. Returns t, x, m, y."""
+    n = int(round(tend / dt))
+    t = np.arange(n + 1) * dt
+    x, m, y = np.zeros(n + 1), np.zeros(n + 1), np.zeros(n + 1)
+    m[0], y[0] = m0, y0
+    s0 = ron / (r1 + ron)
+    per = int(round(T / dt))
+    for i in range(n + 1):
+        d = [dd for ts, dd in segs_duty if t[i] >= ts][-1]
+        rail = vdd if (i % per) < round(d * per) else 0.0
+        x[i] = rail * (1 - s0) + s0 * m[i]
+        if i < n:
+            m[i + 1] = m[i] + dt * ((x[i] - m[i]) / (r1 * c1) - (m[i] - y[i]) / (r2 * c1))
+            y[i + 1] = y[i] + dt * (m[i] - y[i]) / (r2 * c2)
+    return t, x, m, y
+
+
+def test_spdet_avg_fit_recovers_the_ladder():
+    from benches import model as bm
+    T_, e = T, 60.0
+    t_up = bm.first_edge_after(bm.SD_T_UP, 2 * T_ / 3)
+    base = 2 / 3
+    step = 2 * e * 1e-12 / T_
+    segs = [(0.0, bm.SD_T_CHOP), (bm.SD_T_CHOP + T_, t_up), (t_up + T_, bm.SD_TEND)]
+    waves = [ladder_waves([(0.0, base)], m0=1.17, y0=1.18),
+             ladder_waves([(0.0, base), (80e-9, base + step)], m0=1.16, y0=1.19),
+             ladder_waves([(0.0, base), (80e-9, base - step)], m0=1.19, y0=1.17)]
+    t = waves[0][0]
+    k1, k12, k2, S, u, rms = bm.fit_spdet_avg(t, [w[1] for w in waves], [w[2] for w in waves],
+                                               [w[3] for w in waves], segs)
+    assert S == pytest.approx(1.2e3 / 18.2e3, abs=2e-3)
+    assert 1 / k1 == pytest.approx(18.2e3 * 6e-12, rel=0.01)
+    assert 1 / k12 == pytest.approx(15e3 * 6e-12, rel=0.01)
+    assert 1 / k2 == pytest.approx(15e3 * 2e-12, rel=0.01)
+    assert u[0][1] == pytest.approx(1.8 * base, abs=2e-3)
+    assert u[1][2] - u[1][1] == pytest.approx(1.8 * step, rel=0.02)
+    assert u[2][1] - u[2][2] == pytest.approx(1.8 * step, rel=0.02)
+    # the ladder's poles against the characteristic polynomial
+    ta, tb = bm.ladder_poles(1 / (18.2e3 * 6e-12), 1 / (15e3 * 6e-12), 1 / (15e3 * 2e-12))
+    s_sum = 18.2e3 * 6e-12 + 15e3 * 2e-12 + 18.2e3 * 2e-12
+    assert ta + tb == pytest.approx(s_sum, rel=1e-9)
+    assert ta * tb == pytest.approx(18.2e3 * 6e-12 * 15e3 * 2e-12, rel=1e-9)
+
+
+def test_spdet_offsets_invert_the_gain():
+    from benches import model as bm
+    G = 0.72e-3
+    d0 = {k: 0.0 for k in bm.SD_STATES}
+    vos = {(0, 0): -3 * G * 2.0, (0, 1): 0.0, (1, 0): 2 * G * 1.5, (1, 1): 0.0}
+    off = bm.spdet_offsets(G, d0, vos, 0.5, -0.25)
+    assert off[(0, 0)] == pytest.approx(2.5)
+    assert off[(0, 1)] == pytest.approx(0.5)
+    assert off[(1, 0)] == pytest.approx(1.25)
+    assert off[(1, 1)] == pytest.approx(-0.25)
+
+
+def spdet_op(tmp_path, sel, chop, e4, e8, extra):
+    """model/spdet.va at its operating point (the averagers settled): cmpi for a set spacing error."""
+    from model import step as mstep
+    osdi = [o for o in mstep.compile_va(str(tmp_path)) if o.endswith('spdet.osdi')]
+    tps = 5000.0
+    deck = "\n".join([
+        "* spdet.va at its operating point", ".control", f"pre_osdi {osdi[0]}", ".endc",
+        f"vd d 0 {tps / 12}", f"vt tper 0 {tps}", "vc0 c0 0 8", "vc4 c4 0 8", "vc8 c8 0 8",
+        f"vs sel 0 {1.8 * sel}", f"vh chop 0 {1.8 * chop}",
+        f".model mspd spdet(vdd=1.8 tps={tps} e4={e4} e8={e8} {extra})",
+        "nspd d tper c0 c4 c8 sel chop cmpi mspd", ".control", "op", "print v(cmpi)", ".endc", ".end"])
+    path = tmp_path / f"spdet_{sel}{chop}_{e4}_{e8}.cir"
+    path.write_text(deck + "\n")
+    r = subprocess.run(['ngspice', '-b', str(path)], capture_output=True, text=True, cwd=str(tmp_path))
+    m = re.search(r'v\(cmpi\)\s*=\s*([-+0-9.eE]+)', r.stdout)
+    assert m, r.stdout + r.stderr
+    return float(m.group(1)) > 0.9
+
+
+def test_spdet_model_flips_at_each_states_offset(tmp_path):
+    # sel 0 decides on e8 (cmp 1 when p8 is early, chop 0), sel 1 on e4 (cmp 1 when p4 is late, chop 0); chop 1
+    # inverts; each state's decision flips at its own offset whatever the gain
+    offs = {(0, 0): 2.0, (0, 1): -1.0, (1, 0): 1.5, (1, 1): -2.5}
+    extra = "lvl=1.07 " + " ".join(f"off{s}{c}={v}" for (s, c), v in offs.items())
+    for (s, c), o in offs.items():
+        lo, hi = o - 0.3, o + 0.3
+        if s == 0:
+            below, above = spdet_op(tmp_path, 0, c, 0.0, lo, extra), spdet_op(tmp_path, 0, c, 0.0, hi, extra)
+            assert (below, above) == ((True, False) if c == 0 else (False, True))
+        else:
+            below, above = spdet_op(tmp_path, 1, c, lo, 0.0, extra), spdet_op(tmp_path, 1, c, hi, 0.0, extra)
+            assert (below, above) == ((False, True) if c == 0 else (True, False))
+
+
+def test_start_deck_passes_the_fitted_detector():
+    from model import start as mst
+    p, _ = synthetic()
+    plain = mst.deck(p, 200e6, 'ctrl.vvp', [], 1e-6)
+    assert 'lvl=1.00000 tau1=1.00000e-07 tau2=3.00000e-08' in plain and 'off11=0.0000' in plain
+    p.update({'sd_lvl': 0.99, 'sd_tau1': 170e-9, 'sd_tau2': 23e-9, 'sd_off': [0.1, -0.2, 0.3, -0.4]})
+    fitted = mst.deck(p, 200e6, 'ctrl.vvp', [], 1e-6)
+    assert 'lvl=0.99000 tau1=1.70000e-07 tau2=2.30000e-08 off00=0.1000 off01=-0.2000 off10=0.3000 off11=-0.4000' \
+        in fitted

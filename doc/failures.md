@@ -310,12 +310,15 @@ where a committed bench now shows the fixed figure, it is named.
   (gmin and source stepping failed; the spacing deck ran over 12 CPU-minutes before it was stopped; tt,
   2026-12-20). Leaving refdet out too floated its output ref_lost instead: in the clean-clone sign-off of commit
   7769c00 seven samples' first deck ran 7-24 CPU-minutes on "singular matrix: nc_ref_lost" before the run was
-  stopped. Fix: div4's output is held low by 100 kohm and refdet stays (not rerun yet; the bench is out of the
-  sign-off, signoff/pending).
+  stopped. Fix: div4's output is held low by 100 kohm; the spur bench's top now keeps no refdet (its smaller top,
+  below), and its 30 samples ran clean (spur bench, tt, 2026-12-21).
 - **The spur bench's vctrl guess went stale.** Its first deck starts from a vctrl fitted on the line as it was
   (0.90 V); with the detectors, the toggle flops and tbufc in the top, the line sat 40-375 ps off T there on
   the samples that ran, and three samples (9, 12, 15) stopped with no tap6 and tap12 edges in the first period
-  (the same sign-off). Not mended yet: the guess wants refitting, or finding from the sample's own line.
+  (the same sign-off): the falling edges of late periods fell past the end of the run. Fix: each sample starts
+  from its own line: probes of D on rising edges, secant Newton steps (at most three) until D is within 5 ps of
+  T, and a clear stop when they do not converge; the 30 samples converged in two or three probes, from -277 to
+  +353 ps off T at the first guess (spur bench, tt, 2026-12-21).
 - **The model bench lost its line measure when the bands bench changed its reference.** The bands circuit now
   gives the line one rising reference edge, so tap0 falls on it and never rises inside the model's window; the
   model's measures of rising edges failed at every point. Fix: the model takes D on that falling edge, as the
@@ -326,3 +329,51 @@ where a committed bench now shows the fixed figure, it is named.
   exited before printing any figure, and the rows bandwidth and start_time had no value there. Fix: the deck
   names the file relative to its run folder, where ngspice starts (the model bench at tt in a clean clone under
   a folder named with capitals, 2026-12-20: start_us 18.057, bw_mhz 6.596).
+- **The model's step did not follow the transistor loop's: the line answered vctrl at once.** Against the
+  transistor loop's 600 ps reference step (loop bench, the clean-clone run of 8b5a37a, 2026-12-20) the model
+  put the whole change on the first edge after the step (176 ps at ff, beta 0.294), where the transistors
+  gave 65, 142, 139, 111 ps: a peak in the second or third period and a slow decay, a gap of 20-78 % of the
+  peak at every corner. Cause: lctl's bias lines (its diode nodes, vbn and vbp with 13 stages' gates and their
+  decoupling devices) follow vctrl with two lags of 2.0-3.1 ns, 0.4-0.6 of a period, and an edge sees the
+  delay that holds while it travels, not the delay at its launch. Fix: the model's line follows vctrl through
+  two lags fitted to a block deck (the lag deck: the line with its tap loads, a 10 mV vctrl step, every
+  stage's delay against time; 2.4/2.3 ns tt, 3.1/3.0 ns ss, 2.0/2.0 ns ff, 2026-12-21), and the filter reads
+  the mean stage delay over each edge's travel (model/travel.va). With them the model's responses lie within
+  5.6-8.1 % of the transistors' peak at tt, ss and ff (the model's part of the loop bench against the
+  transistor responses of that run, 2026-12-21).
+- **The detector's decks ran at ngspice's default tolerance.** At reltol 1e-3 the comparator's decisions
+  scattered over about 5 mV of its input (runs of one to five decisions out of order, thresholds from -7 to
+  -2 mV) and two averagers of the same cell came out at 0.66 and 0.77 mV/ps: the tolerance, about 1 mV on a
+  1.2 V node, is the size of what the detector resolves. Fix in the model bench: its detector decks run at
+  reltol 1e-4 (decisions in order, thresholds near 0 mV, gains 0.728/0.729 mV/ps at tt; 2026-12-21). The offset
+  deck benches/spdet_offset.py still runs at 1e-3 (signoff/pending, spdet_offset_reltol).
+- **A two-pole fit to the averagers' step was ill-conditioned.** Fitted to a 470 ns step deck it gave three
+  equal averagers levels 12 mV apart and a gain of 0.61 for 0.73: the start transient, the level and the slow
+  pole (about 170 ns at tt, not the architecture's 100 ns) traded against each other, and the chop change kicks
+  the averagers' outputs through the comparator's swap. Fix: the model bench fits the averagers' node equations
+  period by period with their inner nodes observed, on a 160 ns deck with no settling (averagers symmetric to
+  0.3 mV; tt, ss, ff, 2026-12-21).
+- **One edge's delay through a driver set the phases' skew.** A single edge's source-to-phase delay moved by up
+  to 0.8 ps between two runs of the same deck, a false skew of 0.26 ps. Fix: the model bench's detector deck
+  takes the median over six edges (benches/spdet_offset.py still takes one; signoff/pending,
+  spdet_offset_reltol).
+- **The spur bench took 6.5-7.5 CPU-minutes a sample.** Its decks A and E simulated the whole top, every probe
+  and check started ngspice anew, and E repeated A's start-up and a Newton run. Fix: a smaller top for A and E
+  (each consumer that loads taps or phases only through gates as its input replica: the tbufs' input stages,
+  dpfd for the PFD, the pump's diode, spdet's load; vwin, refdet, the loop capacitor, the toggle flops and the
+  samplers out), the probes inside the codes run (stopped and resumed), an operating point in E in place of its
+  check transient, and a shorter pump run: 99-161 CPU-s a sample (spur bench, tt, 30 samples, 2026-12-21).
+- **spdet's load on the phases was an estimate.** spice/spdet.spice's 14 fF a phase made the pis' delays in the
+  spur bench's smaller top 22 ps shorter than in the whole top; spdet loads each phase by 25.4 fF in charge and
+  about 21.8 fF in delay. Fix: the smaller top carries 21.8 fF, matched to the whole top without mismatch (spur
+  bench check, tt, 2026-12-21).
+- **The operating point differed between the spur bench's decks A and E.** Taken after A's probes, A's
+  operating point and E's differed by 2.9e-6 (relative): ngspice converged from a different state. Fix: both
+  runs take the operating point first; the difference is 0 on every sample, and a larger one stops the bench.
+- **E's line ended long without its Newton step.** With D taken from A's second period, which is 0.7-1.1 ps
+  short of the settled line, E's line ended 0.4-3.2 ps long. Fix: D from the mean of A's settled periods 3-7 and
+  the delay gain from the code-15 period: residual -0.23 to +2.25 ps over the 30 samples.
+- **The spur bench's figures move with the time step.** Deck E's spacing moves 1-2 ps and its spur about 1 dB
+  when only the largest time step changes (T/100, T/101, T/200; tt without mismatch, 2026-12-21), so the smaller
+  top's agreement with the whole top (0.3-1.2 ps, 1.8 dB at the same codes) cannot be shown to 0.1 ps. Open
+  (signoff/pending, spur_bench_resolution).
