@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the whole transistor tripler at 200 MHz and the corner of the run, trim off (codes 8).
+"""Bench `loop`: the whole transistor tripler at 200 MHz and the corner of the run with its controller's RTL, codes 8.
 
 Run by signoff as a command (env SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_REF_DUTY,
 SIGNOFF_CORNER). The band search belongs to the logic and the model; this bench starts the transistor loop
@@ -10,10 +10,14 @@ near lock, from a band given per corner and a vctrl found at the corner:
    there), and midway; the vctrl at which the line deck's line is PRESET_PS shorter than T, from a parabola
    through the three points of 1/D. The top's line error at its first period is printed (start_error_ps)
    and must be negative: the loop starts with D below T, as acquisition does.
-2. The whole top from that vctrl (.ic), hold off; en rises after one reference period (the PFD itself
-   releases on a tap0 rising edge). After N_LOCK periods the reference's phase steps by STEP_T x T (its PWL
-   source, through its 50 ohms); the run ends N_DECAY periods later. The reference, hold, hlo, en, rst_n,
-   the band and the codes reach the top through real drivers (benches/top.py).
+2. The whole top from that vctrl (.ic; refdet's timer empty), with the controller's RTL in d_cosim (Icarus,
+   benches/loop_ctrl.sv around rtl/) driving every logic pin (the band, hold, hlo, en, the codes, the detector's
+   pins) through dac_bridges and kit inverters, and reading the samplers, tog, vw_lo, vw_hi, cmp, ref_lost and
+   clk_div through adc_bridges (bridges' delays in benches/top.py). The controller starts preset in
+   acquisition (band given, PFD enabled when rst_n rises; the PFD itself arms on a tap0 rising edge); it must
+   not raise hold or lol during the run. After N_LOCK periods the reference's phase steps by STEP_T x T (its
+   PWL source, through its 50 ohms); the run ends N_DECAY periods later. The reference and rst_n reach the top
+   through real drivers (benches/top.py).
 3. Figures (measure/lock.py): per reference period the line error e = D - T (tap0 -> tap12), vctrl and the
    corrected taps; locked = 1 at the first period ending a window of 10 periods with e within 2 ps of the
    window's mean, vctrl 50 mV inside both clamps and the tap check passing, before the step. After lock,
@@ -29,6 +33,7 @@ Prints `name = number` lines and `# cpu_s: N`; exits non-zero when a simulation 
 """
 import os
 import resource
+import subprocess
 import sys
 
 import numpy as np
@@ -52,7 +57,12 @@ BAND = {'tt': 7, 'ss': 6, 'ff': 7}
 # leaves it
 PRESET_PS = {'tt': 15.0, 'ss': 12.0, 'ff': 30.0}
 PRESET_PS_DEFAULT = 30.0
-T_EN = T_REF0 + 1.5 * T          # en rises: the line has carried its first edge
+# en rises at the controller's first clk_div edge after its reset (benches/loop_ctrl.sv: it leaves ACQH there),
+# about T_EN; the analysis takes the time from the waveform
+T_EN = T_REF0 + 1.5 * T
+# the controller's RTL (rtl/, in the wrapper benches/loop_ctrl.sv) in d_cosim under Icarus
+RTL = ['benches/loop_ctrl.sv', 'rtl/tc_sync.sv', 'rtl/tc_sample.sv', 'rtl/tc_trim.sv', 'rtl/tc_regs.sv',
+       'rtl/tripler_ctrl.sv']
 # reference periods from en to the phase step: lock (10 settled periods) came 19 (tt, from -25 ps), 20 (ss, from
 # -12 ps, read off a run from -64 ps) and 15 periods (ff, from -38 ps) after en (runs of this bench, 2026-12-20
 # and -21); then at least 3 periods after lock for the duty, and 2 to spare. The budget of 15 CPU-minutes a run
@@ -222,15 +232,20 @@ def main():
     print("# model step: tap0-to-tap12 delay change per edge from the step, ps: "
           + " ".join(f"{x:.1f}" for x in m_dline[1:13]))
 
-    # 2. the whole top from the preset
+    # 2. the whole top from the preset, the controller's RTL driving its logic pins
+    d_abs = os.path.realpath(d)
+    r = subprocess.run(['iverilog', '-g2012', '-s', 'loop_ctrl', f'-Ploop_ctrl.BAND={band}', '-o',
+                        os.path.join(d_abs, 'ctrl.vvp')] + [os.path.join(ROOT, f) for f in RTL],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        sys.exit(f"loop: iverilog failed on the controller: {(r.stdout + r.stderr)[-600:]}")
     t_step = T_REF0 + (int((T_EN - T_REF0) / T) + 1 + per(N_LOCK, N_LOCK_DEFAULT)) * T
     t_stop = t_step + (per(N_DECAY, N_DECAY_DEFAULT) + 0.5) * T
     step = STEP_T * T
-    pins = dict(hold=[(0, 0)], en=[(0, 0), (T_EN, 1)],
-                b2=[(0, (band >> 2) & 1)], b1=[(0, (band >> 1) & 1)], b0=[(0, band & 1)])
+    pins = {}                        # every logic pin but rst_n and bias_en comes from the controller
     rise_names = [f'v(s_r{k})' for k in TAPS]
     fall_names = [f'v(s_f{k})' for k in TAPS]
-    vec = ['v(vctrl)', 'v(xtop.tap0)', 'v(xtop.tap4)', 'v(xtop.tap6)', 'v(xtop.tap12)', 'v(clk_out)', 'v(ref)',
+    vec = ['v(en)', 'v(hold)', 'v(lock)', 'v(lol)', 'v(vctrl)', 'v(xtop.tap0)', 'v(xtop.tap4)', 'v(xtop.tap6)', 'v(xtop.tap12)', 'v(clk_out)', 'v(ref)',
            'v(xtop.p0)', 'v(xtop.p4)', 'v(xtop.p8)', 'v(xtop.clkr)', 'v(xtop.dt4)'] + rise_names + fall_names \
         + [f'v({n})' for n in FLAGS]
     out = os.path.join(d, 'lock.dat')
@@ -238,9 +253,12 @@ def main():
     control = f"""save {' '.join(vec)}
 tran 2p {t_stop:.4e} 0 {MAX_STEP:.4e}
 wrdata {out} {' '.join(vec)}"""
-    extra = f".ic v(vctrl)={v_pre:.5f}"
+    # the preset: vctrl, and refdet's timer empty, as in a running loop (at the operating point, with no clk_div
+    # edge yet, the timer sits charged and ref_lost high, which resets the controller)
+    extra = f".ic v(vctrl)={v_pre:.5f} v(xtop.xrefdet.vc)=0"
     run('loop', top_deck("loop bench: tripler at 200 MHz from a preset vctrl, lock, then a reference phase step",
-                         vdd, ref_pwl(vdd, dfrac, t_stop, t_step, step), pins, extra, control))
+                         vdd, ref_pwl(vdd, dfrac, t_stop, t_step, step), pins, extra, control,
+                         ctrl='ctrl.vvp'))
     dD, locked = analyse(out, vdd, dfrac, v_lo, v_hi, t_step, step)
     # 4. the model against the transistors, period by period after the step
     n = min(len(dD), len(m_dline) - 1)
@@ -278,9 +296,19 @@ def analyse(out, vdd, dfrac, v_lo, v_hi, t_step, step):
     vth = vdd / 2
     cr = lambda n, e='rise': ms.crossings(t, w[n], vth, e)
     tn, err = lk.line_errors(cr('v(xtop.tap0)'), cr('v(xtop.tap6)'), cr('v(xtop.tap12)'), T)
+    # the controller: en rises when it leaves ACQH; hold must stay low and lol too
+    t_en = cr('v(en)')
+    if not t_en.size:
+        sys.exit("loop: the controller never enabled the PFD (en stayed low)")
+    t_en = float(t_en[0])
+    print(f"ctrl_en_ns = {t_en * 1e9:.3f}")
+    print(f"# controller: hold {float(np.max(w['v(hold)'])):.3f} V at most; lol {float(np.max(w['v(lol)'])):.3f} V "
+          f"at most")
+    if np.max(w['v(hold)']) > vth or np.max(w['v(lol)']) > vth:
+        sys.exit("loop: the controller raised hold or lol during the run")
     # the periods after the PFD's release and before the step, whose samples (read 0.9 T after tap0 rising,
     # after both samplers) lie inside the run
-    sel = (tn > T_EN) & (tn + 0.9 * T < t_step)
+    sel = (tn > t_en) & (tn + 0.9 * T < t_step)
     tl, el = tn[sel], err[sel]
     idx = np.minimum(np.searchsorted(t, tl + 0.9 * T), len(t) - 1)
     bits = lambda names: [[int(w[nm][i] > vth) for nm in names] for i in idx]
@@ -301,7 +329,7 @@ def analyse(out, vdd, dfrac, v_lo, v_hi, t_step, step):
         print(f"# last taps 1..11 corrected, tap0 rising {''.join(map(str, r))}, falling {''.join(map(str, f))}")
     t_lock = tl[i_lock] + T if locked else t_step
     if locked:
-        print(f"lock_time_us = {(t_lock - T_EN) * 1e6:.4f}")
+        print(f"lock_time_us = {(t_lock - t_en) * 1e6:.4f}")
         r, f = rb[i_lock], fb[i_lock]
         print(f"# taps 1..11 at lock, corrected: tap0 rising {''.join(map(str, r))}, falling {''.join(map(str, f))}")
     # without lock the figures below have no meaning: printed as comments, so their rows read not measured

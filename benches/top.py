@@ -2,9 +2,9 @@
 
 deck(): the top at 200 MHz with its supply, the reference through 50 ohms with 100 ps edges (optionally with
 a phase step), every logic pin (hold, hlo, en, rst_n, bias_en, band, codes 8, the spacing detector's
-cmp_clk, cmp_sel, chop, spdet_en) driven by a kit inverter as the controller's gates would drive it, a kit
-inverter's input on each output to the logic (cmp, vw_lo, vw_hi, ref_lost, tog), 150 fF on clk_out, and
-the bench's own extra lines; run(): one ngspice session in $SIGNOFF_DIR, which stops the bench when ngspice
+cmp_clk, cmp_sel, chop, spdet_en) driven by a kit inverter as the controller's gates would drive it (from a
+PWL, or from the controller's RTL in d_cosim through dac_bridges), a kit inverter's input on each output to
+the logic (cmp, vw_lo, vw_hi, ref_lost, tog), 150 fF on clk_out, and the bench's own extra lines; run(): one ngspice session in $SIGNOFF_DIR, which stops the bench when ngspice
 fails.
 """
 import os
@@ -56,15 +56,48 @@ def logic_pwl(vdd, points):
     return "PWL(" + " ".join(f"{a:.6e} {v:.4g}" for a, v in out) + ")"
 
 
-def deck(title, vdd, ref_src, pins, extra, control):
+# the controller's pins on the top, in the order of its d_cosim output vector (benches/loop_ctrl.sv's dout)
+CTRL_OUT = ['cmp_clk', 'cmp_sel', 'chop', 'spdet_en', 'b2', 'b1', 'b0', 'hold', 'hlo', 'en'] + \
+    [f"c{k}_{b}" for k in (0, 4, 8) for b in (3, 2, 1, 0)] + ['lock', 'lol']
+CTRL_IN = ['clk_div', 'rst_n_c', 'ref_lost'] + [f"s_r{k}" for k in range(11, 0, -1)] + \
+    [f"s_f{k}" for k in range(11, 0, -1)] + ['tog', 'vw_lo', 'vw_hi', 'cmp']
+T_RST = 5e-9                     # rst_n rises (the top's and the controller's)
+BRIDGE_IN_PS = 20                # adc_bridge delay into the controller: an input gate and its wire
+BRIDGE_OUT_PS = 100              # dac_bridge edge into the output gate's input (as TR_LOGIC)
+
+
+def ctrl_lines(vdd, vvp):
+    """The controller (its compiled wrapper vvp, named relative to the run folder) in d_cosim: adc_bridges from
+    the top's outputs to the logic, dac_bridges (inverted levels) into the kit inverters that drive its pins."""
+    L = [f".model ctlin adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay={BRIDGE_IN_PS}e-12 "
+         f"fall_delay={BRIDGE_IN_PS}e-12)",
+         f".model ctlout dac_bridge(out_low={vdd} out_high=0 t_rise={BRIDGE_OUT_PS}e-12 t_fall={BRIDGE_OUT_PS}e-12)",
+         f".model mctl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
+         f"vrst_c rst_n_c 0 PWL(0 0 {T_RST:.3e} 0 {T_RST + TR_LOGIC:.3e} {vdd})",
+         "actlin [" + " ".join(CTRL_IN) + "] [" + " ".join(f"d_{n}" for n in CTRL_IN) + "] ctlin",
+         "actl [" + " ".join(f"d_{n}" for n in CTRL_IN) + "] [" + " ".join(f"q_{n}" for n in CTRL_OUT) + "] mctl",
+         "actlout [" + " ".join(f"q_{n}" for n in CTRL_OUT) + "] [" + " ".join(f"in_{n}" for n in CTRL_OUT)
+         + "] ctlout"]
+    L += [f"xdrv_{p} in_{p} {p} vdd vss logic_inv" for p in CTRL_OUT]
+    return "\n".join(L)
+
+
+def deck(title, vdd, ref_src, pins, extra, control, ctrl=None):
     """ref_src: the reference source's waveform (ref_pwl); pins: {pin: [(t, level)]} for hold, hlo, en, rst_n,
     b2, b1, b0 (each driven by a kit inverter; bias_en is on, the codes at 8); extra: other lines (vctrl
-    forcing, .ic); control: the .control body."""
-    levels = dict(hlo=[(0, 0)], rst_n=[(0, 0), (5e-9, 1)], bias_en=[(0, 1)], chi=[(0, 1)], clo=[(0, 0)],
+    forcing, .ic); control: the .control body. ctrl: the controller's compiled wrapper (benches/loop_ctrl.sv),
+    which then drives every logic pin but rst_n and bias_en through d_cosim (pins are not used)."""
+    levels = dict(hlo=[(0, 0)], rst_n=[(0, 0), (T_RST, 1)], bias_en=[(0, 1)], chi=[(0, 1)], clo=[(0, 0)],
                   cmp_clk=[(0, 0)], cmp_sel=[(0, 0)], chop=[(0, 0)], spdet_en=[(0, 0)])
     levels.update(pins)
+    if ctrl:
+        levels = {p: lv for p, lv in levels.items() if p in ('rst_n', 'bias_en')}
     drv = "\n".join(f"vin_{p} in_{p} 0 {logic_pwl(vdd, lv)}\nxdrv_{p} in_{p} {p} vdd vss logic_inv"
                     for p, lv in levels.items())
+    if ctrl:
+        drv += "\n" + ctrl_lines(vdd, ctrl)
+    codes = " ".join(f"c{k}_{b}" for k in (0, 4, 8) for b in (3, 2, 1, 0)) if ctrl else \
+        "chi clo clo clo chi clo clo clo chi clo clo clo"
     rcv = "\n".join(f"xrcv_{p} {p} rcv_{p} vdd vss logic_inv" for p in RECEIVED)
     return f"""* {title}
 .include {env('SIGNOFF_HEADER')}
@@ -87,7 +120,7 @@ rref ref_src ref {R_SRC}
 {rcv}
 {extra}
 cload clk_out 0 150f
-xtop ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en chi clo clo clo chi clo clo clo chi clo clo clo
+xtop ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en {codes}
 + clk_div s_r1 s_r2 s_r3 s_r4 s_r5 s_r6 s_r7 s_r8 s_r9 s_r10 s_r11
 + s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11
 + cmp_clk cmp_sel chop spdet_en cmp vw_lo vw_hi ref_lost tog vdd vss tripler

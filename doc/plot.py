@@ -3,6 +3,7 @@
 
   python3 doc/plot.py tuning RUN_NAME BANDS_DIR [BANDS_DIR ...]   one folder a corner (bands.dat)
   python3 doc/plot.py lock RUN_NAME LOOP_DIR                      a loop run's folder (lock.dat)
+  python3 doc/plot.py step RUN_NAME LOOP_DIR [LOOP_DIR ...]       loop runs' logs: model against transistors
 
 RUN_NAME is written in the title, so each picture names the run that made it. Writes doc/plots/.
 """
@@ -54,11 +55,41 @@ def lock(run, d):
     fig.savefig(os.path.join(OUT, 'lock_' + os.path.basename(os.path.normpath(d)) + '.png'), dpi=90)
 
 
+def log_series(path, head):
+    """The numbers after 'ps:' on the comment line of a loop run's log that starts with head."""
+    for line in open(path):
+        if line.startswith(head):
+            return np.array([float(x) for x in line.split('ps:')[1].split()])
+    sys.exit(f"plot: {path} has no line starting '{head}'")
+
+
+def step(run, dirs):
+    fig, axes = plt.subplots(1, len(dirs), figsize=(3.2 * len(dirs), 3), sharey=True, squeeze=False)
+    for ax, d in zip(axes[0], dirs):
+        log = os.path.join(d, 'command.log')
+        tr = log_series(log, '# step: ')
+        mo = log_series(log, '# model step: ')[:len(tr)]
+        k = np.arange(1, len(tr) + 1)
+        ax.plot(k, tr, 'o-', ms=3, lw=0.8, label='transistors')
+        ax.plot(k, mo, 's--', ms=3, lw=0.8, label='model')
+        ax.set_title(os.path.basename(os.path.normpath(d)), fontsize=8)
+        ax.set_xlabel('period after the step')
+        ax.grid(True, lw=0.3)
+    axes[0][0].set_ylabel('tap0-to-tap12 delay change (ps)')
+    axes[0][-1].legend(fontsize=7)
+    fig.suptitle(f'600 ps reference phase step: the model against the transistor loop (bench loop, {run})',
+                 fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, 'step.png'), dpi=90)
+
+
 if __name__ == '__main__':
-    if len(sys.argv) < 4 or sys.argv[1] not in ('tuning', 'lock'):
+    if len(sys.argv) < 4 or sys.argv[1] not in ('tuning', 'lock', 'step'):
         sys.exit(__doc__)
     os.makedirs(OUT, exist_ok=True)
     if sys.argv[1] == 'tuning':
         tuning(sys.argv[2], sys.argv[3:])
+    elif sys.argv[1] == 'step':
+        step(sys.argv[2], sys.argv[3:])
     else:
         lock(sys.argv[2], sys.argv[3])

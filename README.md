@@ -132,8 +132,9 @@ Two commands do all the set-up, from a clone, with the machine's tools on PATH:
 
 Other targets, outside CI: `make model` (the model at tt: blocks measured, fitted, bandwidth and cold start),
 `make logic` (the controller's logic bench and reset test in Icarus), `make synth` (Yosys synthesis of the
-controller, no latch), `make spacing` (the R6 spacing run at tt), `make crossings` (each block's shortest bench at
-the four resistor-temperature crossings; doc/crossings.md).
+controller, no latch), `make spacing` (the R6 spacing run at tt), `make spur` (the spur bench's 30 mismatch samples
+at tt alone), `make crossings` (each block's shortest bench at the four resistor-temperature crossings;
+doc/crossings.md).
 
 `make` stops with a message when PDK_ROOT has no sky130A kit, or xschem, ngspice, iverilog, vvp, openvaf,
 signoff or python3 is missing. `.ci/run` installs the pinned Python packages (requirements.txt) and calls
@@ -151,8 +152,8 @@ signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending
 | cells/ | the leaf cells as xschem schematics (.sch, .sym), with the reason for each size beside the devices |
 | spice/ | the levels above, hand-written: line.spice (ibuf, 13 dcells, dummies), spdet.spice (three averagers and the comparator), tripler.spice (the analog top), each with its estimated wire loads |
 | rtl/ | the controller in SystemVerilog: tripler_ctrl (sequencer), tc_sample (majority windows), tc_trim, tc_regs (APB), tc_sync |
-| model/ | the phase-domain model: Verilog-A line, taps, filter and detector (OpenVAF), the deck, the fit, the step and the cold start with the RTL in d_cosim |
-| benches/ | the command benches signoff runs for the rows (bands, pump, model, loop, spur, logic, vwin, refdet) and design benches of single blocks (spdet, spdet_offset, phases, pitrim, combiner, kdl, sampler, spacing; `signoff sim signoff/tripler.toml NAME --corner tt`); loop_behav.cir, the first behavioural closure of the loop |
+| model/ | the phase-domain model: Verilog-A line (with lctl's two bias lags), travel (each edge's mean stage delay), taps, filter and detector (OpenVAF), the deck, the fit, the step and the cold start with the RTL in d_cosim |
+| benches/ | the command benches signoff runs for the rows (bands, pump, model, loop, spur, logic, vwin, refdet) and design benches of single blocks (spdet, spdet_offset, spdetfit, phases, pitrim, combiner, kdl, sampler, spacing; `signoff sim signoff/tripler.toml NAME --corner tt`); loop_behav.cir, the first behavioural closure of the loop |
 | measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, lock and settling, step response, spur at f_out/3, trim reach |
 | tests/ | pytest tests of measure/ and the model's fit on synthetic waveforms (cases in tests/cases/); faults/, the planted faults (patches) |
 | signoff/ | tripler.toml (the sign-off configuration), the locked limits (tripler, pi, xor3), crossings.toml (the crossing corners) and pending |
