@@ -19,6 +19,11 @@ Runs named here:
   beta, bw_mhz and start_us at tt, ss and ff.
 - **first sign-off of 7769c00**: the same in a clean clone of commit 7769c00, stopped after 32 minutes; the only
   run of the spur bench over its samples (10 of 30 finished).
+- **run I**: ``bash .ci/run`` in a clean clone of commit 1b229bb with an empty HOME, 2026-12-21: the model with
+  the line's bias lag and the fitted detector, the loop bench's comparison with the model, the spur bench over
+  its 30 samples in the sign-off.
+- **run J**: the same in a clean clone of commit a0f6fac, 2026-12-21 (the loop bench with the controller's RTL
+  in d_cosim); the README's Results.
 - **design runs**: ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree as it stood on 2026-12-20,
   before run G; they are named so where a figure comes from one.
 
@@ -93,8 +98,8 @@ First review (R1-R12)
      - high
      - pi 8 on 2 A80 against A04 + A48, then pi 4 on A04 against A48
      - logic scenario trim_r9; spur bench over 30 samples
-     - yes: logic bench, run G (e4 -0.3 ps, e8 1.8 ps); spur bench in part: 10 of 30 samples in the first
-       sign-off of 7769c00 (-47.42 to -33.06 dBc after trim)
+     - yes: logic bench, run G (e4 -0.3 ps, e8 1.8 ps); spur bench over 30 samples, runs I and J (-62.35 to
+       -33.75 dBc after trim; e4 and e8 after trim within 10 ps)
    * - R10 the model could not give start_time
      - line, filter and logic alone gave the RTL no taps and no comparator
      - high
@@ -138,8 +143,7 @@ Second review (S1-S6)
        largest gap per period over the transistors' peak change. The first comparison found the model's line
        answering vctrl at once (gaps of 20-78 %); the model now follows lctl's two bias lags and the mean delay
        over each edge's travel (doc/failures.md)
-     - yes: loop bench at tt, 2026-12-21: 7.32 % (49 %), 6.72 % (51 %); every corner in the run named in the
-       README
+     - yes: runs I and J, model_error_pct 5.97-7.99 % at tt, ss and ff, both reference duties
    * - S2 the long-end trial rejects good bands
      - tap 11 reads low only while 11/12 D lies between T and 1.5 T
      - medium
@@ -157,14 +161,16 @@ Second review (S1-S6)
      - high
      - a separate search in each chop state, the midpoint of the two codes
      - logic scenario trim_r9 (15 mV offset); spur bench with each sample's offset in both chop states
-     - in part: logic bench, run G; the spur bench on 10 samples of the first sign-off of 7769c00
+     - yes: logic bench, run G; the spur bench over 30 samples with each sample's offsets in both chop states,
+       runs I and J (worst -33.75 dBc); the offsets come from a deck at ngspice's default tolerance
+       (signoff/pending, spdet_offset_reltol)
    * - S5 moving pi 0 undoes the pi 8 trim
      - repeating only the pi 4 search after a pi 0 move left -28.8 dBc
      - high
      - after any pi 0 move the pi 8 search and then the pi 4 search run again; bounded moves, trim_fail
      - logic scenario trim_unreachable; spur bench
-     - in part: logic bench, run G; in the spur bench's design run over 30 samples (tt, 2026-12-20) sample 26
-       moved pi 0 and ended at -35.46 dBc
+     - yes: logic bench, run G; spur bench over 30 samples, runs I and J: samples 2, 6 and 13 moved pi 0
+       (codes 4, 12, 12) and ended at -44.15, -36.74 and -42.32 dBc
    * - S6 nothing drives vctrl to V_lo or back
      - hold clamped only to V_hi; acquisition could start from D > T
      - high
@@ -209,8 +215,8 @@ Review of the first transistor loop (V1-V11)
      - high
      - pi 0 takes up the rest (the controller moves it); 30 of 30 samples reachable with it, 24 without
      - spur bench's spacing at code 8 over 30 samples
-     - yes: spur bench, design run of 2026-12-20 (e4 sigma 21.9 ps); a wider pi range is listed
-       (signoff/pending, pi_range_margin)
+     - yes: spur bench, design run of 2026-12-20 (e4 sigma 21.9 ps); runs I and J: all 30 samples trimmed,
+       worst -33.75 dBc; a wider pi range is listed (signoff/pending, pi_range_margin)
    * - V5 stuck line
      - a stopped line keeps the samplers' pattern and the check passes
      - high

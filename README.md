@@ -33,11 +33,12 @@ every tap's load equal.
 
 ## Results
 
-Figures from **run G**: `bash .ci/run` (which runs `signoff run signoff/tripler.toml`) in a clean clone of
-commit 68c09bc with an empty HOME, 2026-12-20, on schematic netlists with estimated wire loads (nothing is
+Figures from **run J**: `bash .ci/run` (which runs `signoff run signoff/tripler.toml`) in a clean clone of
+commit a0f6fac with an empty HOME, 2026-12-21, on schematic netlists with estimated wire loads (nothing is
 drawn yet). The loop rows run at reference duty 49 and 51 %; a cell gives the worse of the two, or both. Each
 figure's source is named: **schematic** (a transistor bench on the xschem netlists), **model** (the
-phase-domain model fitted to the schematic benches at that corner), **RTL** (the controller in Icarus).
+phase-domain model fitted to the schematic benches at that corner), **RTL** (the controller in Icarus; in the
+loop bench, in d_cosim driving the transistor top).
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | source (bench) | status |
 |---|---|---|---|---|---|---|
@@ -45,56 +46,52 @@ phase-domain model fitted to the schematic benches at that corner), **RTL** (the
 | fout_high | >= 750 MHz | 1240.1 | 1059.1 | 1516.3 | schematic (bands) | met |
 | band_overlap | >= 5 % | 67.0 | 50.5 | 79.5 | schematic (bands) | met |
 | static_error | <= 80 ps | 11.6 | 15.9 | 12.8 | schematic (pump) | met |
-| bandwidth | 3-18 MHz | 6.60 (beta 0.187) | 4.64 (0.136) | 11.21 (0.294) | model (model) | met in run H (run G: see below) |
-| start_time | <= 20 us | 18.06 | 18.06 | 18.06 | model (model) | met in run H; no value in run G (see below) |
-| lock_typical | locked at tt | 1, 1 | | | schematic (loop) | met |
-| lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | schematic (loop) | met |
-| duty | 44-56 % | 47.91, 54.45 | 47.43, 53.67 | 47.71, 53.83 | schematic (loop) | met |
-| tbuf_skew (own) | <= 40 ps | 28.5 | 33.0 | 25.9 | schematic (loop) | met |
+| bandwidth | 3-18 MHz | 6.59 (beta 0.186) | 4.64 (0.136) | 11.20 (0.294) | model (model) | met |
+| start_time | <= 20 us | 18.06 | 18.06 | 18.06 | model with the RTL (model) | met |
+| model_step | <= 20 % | 7.23, 6.65 | 7.90, 7.44 | 7.53, 6.35 | model against schematic (loop) | met |
+| lock_typical | locked at tt | 1, 1 | | | schematic with the RTL (loop) | met |
+| lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | schematic with the RTL (loop) | met |
+| duty | 44-56 % | 47.88, 54.41 | 47.42, 53.67 | 47.71, 53.81 | schematic with the RTL (loop) | met |
+| tbuf_skew (own) | <= 40 ps | 28.6 | 32.9 | 25.4 | schematic with the RTL (loop) | met |
+| spur | <= -30 dBc | -33.75 (worst of 30 samples) | | | schematic and RTL (spur) | met; stretch -35 missed by 3 samples |
 | vwin_lo, vwin_hi (own) | +-30 mV | 2.3, 2.4 | 5.3, -0.9 | -0.2, 5.3 | schematic (vwin) | met |
 | refdet_trip (own) | <= 180 ns | 121.8 | 150.2 | 89.0 | schematic (refdet) | met |
 | refdet_no_false_trip, tflop (own) | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic (refdet) | met |
 | logic_failures, logic_scenarios | 0, >= 6 | 0, 17 | | | RTL (logic) | met |
-| model_step | <= 20 % | | | | | pending: the loop bench does not compare with the model yet |
-| spur | <= -30 dBc | | | | | pending: the spur bench is out of the sign-off (see below) |
 | jitter, power, flow_* | | | | | | pending: not built |
 
-start_time: in run G the model bench's cold start did not run: ngspice lowercases the string parameters of a
-.model line, so d_cosim looked for the controller's compiled file under a lowercased path, which did not
-exist in run G's folder (its name holds a capital); the row failed there, and was the one item of run G that
-was not on signoff/pending. The commit after run G names the file relative to the run folder; the model bench
-then ran in a clean clone under a folder name with capitals (`signoff sim signoff/tripler.toml model --corner
-tt`, 2026-12-20): start_us 18.057 (bandwidth 6.596 MHz, as in run G's log). **Run H**, `bash .ci/run` in a clean
-clone of commit 8b5a37a (the fix) with an empty HOME, 2026-12-20, in a folder whose name holds a capital: the
-model bench printed bw_mhz 6.596 / 4.644 / 11.211 and start_us 18.057 at tt / ss / ff, the figures above. The model's cold start printed 18.06 us (worst of 160, 200, 250 MHz; 14.45 at
-200 MHz, 11.56 at 250 MHz) at tt, ss and ff in the model's design runs of 2026-12-20 (before the bands bench's
-change of reference edge, which moved bw_mhz by under 0.4 MHz); the cold start is set by the controller's
-cycle counts and its decision wait (DWAIT, 25 clk_div cycles), not by the corner.
+Run J's verdict: SIGNOFF OPEN, 19 of 25 spec items passed, every failing item on signoff/pending (jitter, power,
+flow_*); the planted faults 4 of 4 caught; pytest 154 passed; 54.9 minutes from clone to verdict on 8 cores,
+262 CPU-minutes (over the 45 minutes and 200 CPU-minutes aimed at: signoff/pending, ci_budget).
 
-Other figures of run G:
-- loop: lock 0.110 us (tt), 0.145 us (ss), 0.081-0.086 us (ff) after the start from a preset vctrl about
-  50-64 ps short of T, band 7 (tt, ff) and 6 (ss); line error at lock +11.4 / +11.5 ps (tt), +4.3 (ss), +4.9
-  (ff), the loop's own static error, line longer than T; vw_lo, vw_hi and ref_lost read 0 at lock everywhere;
-  the phases' own duty 50.75-51.03 % at 49 % reference and 48.52-49.09 % at 51 %; the transistor loop's beta
-  from a 600 ps reference phase step 0.18 (tt), 0.074 (ss), 0.116 (ff) (ff reads only four periods after the
-  step; the model's beta is 0.187, 0.136, 0.294).
+Other figures of run J:
+- loop: the controller's RTL (in d_cosim) drives every logic pin of the transistor top from a preset at the
+  start of acquisition (band 7 at tt and ff, 6 at ss; PFD enabled at 6.1 ns) and never raises hold or lol; lock
+  0.083-0.088 us (tt), 0.088-0.098 (ss), 0.068-0.078 (ff) after en, from a start 5.6-9.8 (tt), 12.1-15.4 (ss), 7.8-20.9 (ff) ps short of T; line error at lock +11.4/+11.7 ps (tt), +4.2/+4.5 (ss),
+  +5.6/+6.1 (ff), the loop's own static error, line longer than T; vw_lo, vw_hi and ref_lost read 0 at lock; the
+  phases' own duty 50.53-51.03 % at 49 % reference and 48.53-49.09 % at 51 %.
+- model against transistors, the 600 ps reference phase step (doc/plots/step.png): the transistors' delay change
+  peaks in the second or third period (96.3-96.8 ps at tt, 58.5-58.9 at ss, 142.1-142.2 at ff) because lctl's bias
+  lines follow vctrl through two lags (2.6/2.6 ns tt, 3.5/3.5 ss, 2.0/1.9 ff in the model bench's lag deck) and
+  an edge sees the delay of its whole travel; the model carries both (doc/failures.md).
 - model: beta at each band's lock point 0.186-0.206 (tt), 0.097-0.144 (ss), 0.284-0.299 (ff, band 0 cannot hold
-  T there); the search band 7 (tt, ff) and 4 (ss).
+  T there); the search band 7 (tt, ff) and 4 (ss); the detector's averagers 0.717/0.688/0.767 mV/ps with poles
+  167/23, 218/30, 128/18 ns and comparator offsets under 0.2 ps at nominal devices (tt/ss/ff); trim codes in the
+  cold start 8, 7, 6 at tt.
+- spur (30 mismatch samples at tt, each with its own pump, detector offsets and the controller's trim search):
+  -62.35 to -33.75 dBc after trim, median -42.2; e4 and e8 after trim within -9.96..+7.74 ps; 27 samples keep
+  pi 0 at code 8, three move it; the line's residual -0.23..+2.25 ps.
 - pump: mismatch 0.67-0.82 %; logic: reset test 440 checks, 0 failures.
-- CPU a run (`# cpu_s`): loop 1158-1233 s (tt, ss), 955-975 s (ff); pump 462-655 s; bands 41-207 s; model
-  about 200-760 s; logic 15 s; vwin 5 s; refdet about 75 s.
+- CPU a run (`# cpu_s`): loop 986-998 (tt), 927-930 (ss), 1087-1091 (ff), over the 900 aimed at (signoff/pending, loop_cpu_budget) s; spur 115-195 s a sample; model 399-648 s (ff over 600:
+  signoff/pending, model_cpu_budget); pump 408-571 s; bands 57-241 s; logic, vwin, refdet under 80 s.
 
-The spur row: its bench (spur_mc, `make spur`) ran in a first clean-clone sign-off of commit 7769c00
-(2026-12-20), stopped after 32 minutes: 10 of 30 samples at tt ended between -47.42 and -33.06 dBc after trim
-(the detector's offsets included); three samples stopped on a vctrl guess fitted before the top carried the
-detectors, and seven ran 7-24 CPU-minutes on a floating node (since tied, not rerun). The bench is out of the
-sign-off until its samples run clean (signoff/pending). The detector's offset after chopping is 8.0 ps worst
-of 30 samples (median 3.6 ps) against its 4 ps budget (spdet_offset over 30 samples, tt, 2026-12-20). Over the
-30 samples' spacing at code 8, sigma(e4) is 21.9 ps and sigma(e8) 18.1 ps; every sample can be trimmed with pi 0
-moving the other way (spur bench, step A, tt, 2026-12-20). The crossings (`make crossings`, doc/crossings.md)
-meet every row copy after two mends.
+The detector's offset after chopping is 8.0 ps worst of 30 samples (median 3.6 ps) against its 4 ps budget
+(spdet_offset over 30 samples, tt, 2026-12-20; its deck runs at ngspice's default tolerance, which scatters its
+decisions by 1-2 ps: signoff/pending). The crossings (`make crossings`, doc/crossings.md) meet every row copy
+after two mends.
 
 ![Lock transient](doc/plots/lock_tt_ref_duty_49.png)
+![Model against transistors](doc/plots/step.png)
 ![Tuning curves](doc/plots/tuning.png)
 
 ## Register map

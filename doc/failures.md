@@ -377,3 +377,10 @@ where a committed bench now shows the fixed figure, it is named.
   when only the largest time step changes (T/100, T/101, T/200; tt without mismatch, 2026-12-21), so the smaller
   top's agreement with the whole top (0.3-1.2 ps, 1.8 dB at the same codes) cannot be shown to 0.1 ps. Open
   (signoff/pending, spur_bench_resolution).
+- **The controller in the loop bench started in reset.** With the RTL in d_cosim driving the top, the first
+  run held vctrl at V_hi: at the operating point, with no clk_div edge yet, refdet's timer sits charged and
+  ref_lost is high until the first edges empty it (about 13 ns at tt), and ref_lost resets the controller
+  asynchronously, which then starts from RESET with hold set, as it should at power-up (loop bench, tt,
+  2026-12-21). Fix in the bench, not the design: the loop starts near lock, so its preset also empties
+  refdet's timer (.ic, as for vctrl), and the controller's wrapper holds its outputs at the preset's values
+  until rst_n rises.
