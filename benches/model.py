@@ -348,7 +348,7 @@ SD_SKEW_EDGES = range(2, 8)   # the phases' edges 2..7 (before the e8 step) for 
 # D (misordered runs of 1 to 5 decisions, thresholds -7 to -2 mV) and the averagers' gains split 0.66 / 0.77 mV/ps,
 # against clean decisions about 0 mV and 0.728 / 0.729 at 1e-4 (tt, 2026-12-21)
 SD_OPTIONS = ".options method=trap reltol=1e-4"
-SD_RC2 = 30e-9                # avg's R2 C2 (15 kohm, 2 pF): the comparator deck's ramps lead its inputs by it
+SD_RC2 = 30e-9                # avg's R2 C2 (15 kohm, 2 pF): the comparator deck's ramps run ahead of its inputs by it
 SD_CMP_N = 24                 # strobes a state (the first unused): 0.43 mV steps of D over the sweep
 SD_CMP_W = 5e-3               # half sweep of D (V): 2.3 ps of e8, 3.5 ps of e4 (a threshold outside moves it)
 SD_CMP_T0 = 20e-9             # start: the inputs at the first state's start (.ic)
@@ -356,12 +356,6 @@ SD_CMP_GAP = 30e-9            # between the sel 0 and sel 1 states: the ramps mo
 SD_CMP_RERUNS = 2
 SD_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
 SD_AVG = ('a04', 'a48', 'a80')
-
-
-def spdet_ngspice(d, name, text):
-    """Run a detector deck (written whole) and return its log; the kit's xhigh_po body message of the first Newton
-    iteration (benches/top.py, KNOWN) is not a failure."""
-    return ngspice(d, name, text)
 
 
 def spdet_avg_deck(hdr, net, vdd, dat):
@@ -457,7 +451,7 @@ def fit_spdet_avg(t, X, M, Y, segs):
 
 def measure_spdet_avg(d, hdr, net, vdd):
     dat = os.path.join(d, 'spdet_avg.dat')
-    mv = meas_values(spdet_ngspice(d, 'spdet_avg', spdet_avg_deck(hdr, net, vdd, dat)))
+    mv = meas_values(ngspice(d, 'spdet_avg', spdet_avg_deck(hdr, net, vdd, dat)))
     sk8, sk4 = spdet_skews(mv)
     w = np.loadtxt(dat)
     t = w[:, 0]
@@ -512,12 +506,12 @@ def spdet_cmp_deck(hdr, net, vdd, states, level, dat):
     tend = spans[-1][3] + 2e-9
 
     def src(f):
-        # the source leads the comparator's input by SD_RC2 on each ramp (m = y + RC dy/dt), 100 ps corners
+        # the source runs ahead of the comparator's input by SD_RC2 on each ramp (m = y + RC dy/dt), 100 ps corners
         out = [(0.0, f(pts[0]))]
         for (ta, *xa), (tb, *xb) in zip(pts[:-1], pts[1:]):
             ya, yb = f((ta, *xa)), f((tb, *xb))
-            lead = SD_RC2 * (yb - ya) / (tb - ta)
-            out += [(ta + 100e-12, ya + lead), (tb, yb + lead)]
+            ahead = SD_RC2 * (yb - ya) / (tb - ta)
+            out += [(ta + 100e-12, ya + ahead), (tb, yb + ahead)]
         out.append((tb + 100e-12, yb))
         out.append((tend, yb))
         return ' '.join(f'{tt:.5e} {v:.6f}' for tt, v in out)
@@ -562,7 +556,7 @@ def measure_spdet_cmp(d, hdr, net, vdd, level):
     def sweep(states, tag):
         dat = os.path.join(d, f'spdet_cmp{tag}.dat')
         text, spans = spdet_cmp_deck(hdr, net, vdd, states, level, dat)
-        spdet_ngspice(d, f'spdet_cmp{tag}', text)
+        ngspice(d, f'spdet_cmp{tag}', text)
         w = np.loadtxt(dat)
         t, a04, a48, a80, q = w[:, 0], w[:, 1], w[:, 3], w[:, 5], w[:, 7] / vdd
         return [so.sweep_pts(t, so.d_of(s, a04, a48, a80), q, a, b) for s, c, a, b in spans]
