@@ -384,3 +384,7 @@ where a committed bench now shows the fixed figure, it is named.
   2026-12-21). Fix in the bench, not the design: the loop starts near lock, so its preset also empties
   refdet's timer (.ic, as for vctrl), and the controller's wrapper holds its outputs at the preset's values
   until rst_n rises.
+- **The loop bench's step response ran one period short at ff.** With four periods after the phase step the
+  measure found three whole periods, one fewer than it needs, and the bench stopped with a traceback (loop
+  bench, ff, 2026-12-21). Fix: five periods after the step at ff, and a failed measurement now stops the bench
+  with its message.
