@@ -9,13 +9,13 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all check-env netlist loop spacing model logic synth crossings spur test pytest signoff clean
+.PHONY: all check-env netlist layout layout-plots loop spacing model logic synth crossings spur test pytest signoff clean
 
 all: loop
 
 check-env:
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "make: PDK_ROOT ($(PDK_ROOT)) has no sky130A kit; set PDK_ROOT" >&2; exit 1; }
-	@for t in xschem ngspice iverilog vvp openvaf signoff $(PYTHON); do command -v $$t >/dev/null || { echo "make: the tool $$t is not on PATH" >&2; exit 1; }; done
+	@for t in xschem ngspice iverilog vvp openvaf magic signoff $(PYTHON); do command -v $$t >/dev/null || { echo "make: the tool $$t is not on PATH" >&2; exit 1; }; done
 	@mkdir -p "$(HOME)/.xschem"
 
 # One netlist a leaf: xschem in batch, with the top as a .subckt (ports in the order of the pins).
@@ -27,6 +27,20 @@ build/cells/%.spice: cells/%.sch cells/%.sym | check-env
 	@grep -q '^\.subckt $* ' $@ || { echo "make: $@ has no .subckt $*" >&2; exit 1; }
 
 netlist: $(NETLISTS)
+
+# The drawn blocks: one Magic Tcl script a block (layout/NAME.tcl), run in batch in build/layout, which holds the
+# .mag files, the kit's generated devices and NAME.gds. Nothing drawn is committed.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := pi xor3
+
+build/layout/%.gds: layout/%.tcl | check-env
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1 \
+	  || { echo "make: magic failed on layout/$*.tcl; see build/layout/$*.magic.log" >&2; exit 1; }
+	@test -s $@ || { echo "make: layout/$*.tcl wrote no $@; see build/layout/$*.magic.log" >&2; exit 1; }
+
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
 # The main job: the whole transistor loop at typical, 200 MHz, printing its figures.
 loop: netlist
@@ -40,10 +54,10 @@ spacing: netlist
 model: netlist
 	signoff sim signoff/tripler.toml model --corner tt
 
-# The resistor-temperature crossings (signoff/crossings.toml, outside CI): each block's shortest bench at the
+# The resistor-temperature crossings (benches/crossings.toml, a design sweep outside CI): each block's shortest bench at the
 # four crossing corners; record the results in doc/crossings.md.
 crossings: netlist
-	signoff sim signoff/crossings.toml bands pump spdet vwin refdet -j 2
+	signoff sim benches/crossings.toml bands pump spdet vwin refdet -j 2
 
 # The spur at f_out/3 after trim over 30 mismatch samples at tt (rows spur and spur_stretch).
 spur: netlist
@@ -61,8 +75,21 @@ synth:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run signoff/tripler.toml
+# Every configuration in signoff/: the drawn blocks alone (drc, lvs, pex, their locked rows on the extraction),
+# then the whole IP with their extracted netlists. The two small ones run beside the large one's first minutes.
+signoff: netlist layout
+	@set -o pipefail; rc=0; \
+	  ( signoff run signoff/pi.toml > build/signoff.pi.log 2>&1 ) & p1=$$!; \
+	  ( signoff run signoff/xor3.toml > build/signoff.xor3.log 2>&1 ) & p2=$$!; \
+	  signoff run signoff/tripler.toml || rc=1; \
+	  wait $$p1 || rc=1; echo "--- signoff run signoff/pi.toml"; cat build/signoff.pi.log; \
+	  wait $$p2 || rc=1; echo "--- signoff run signoff/xor3.toml"; cat build/signoff.xor3.log; \
+	  exit $$rc
+
+# The layout pictures in doc/plots/ (KLayout's Python module, the kit's layer colours), from make layout.
+layout-plots: layout
+	$(PYTHON) doc/plot_layout.py pi
+	$(PYTHON) doc/plot_layout.py xor3
 
 test: netlist pytest signoff
 	@echo "--- signoff/pending: the figures not met yet and the parts not built yet"

@@ -236,12 +236,15 @@ C {devices/lab_pin.sym} 2120 1530 0 0 {name=l165 lab=vdd}
 C {devices/lab_pin.sym} 2080 1560 0 0 {name=l166 lab=b}
 C {devices/lab_pin.sym} 2120 1590 0 0 {name=l167 lab=LC_p2}
 C {devices/lab_pin.sym} 2120 1560 0 0 {name=l168 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MNO W=0.7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MNO W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1790 0 0 {name=l169 lab=y}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l170 lab=x}
 C {devices/lab_pin.sym} 20 1850 0 0 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 20 1820 0 0 {name=l172 lab=vss}
-T {output inverter 0.7/1.7: y = a^b^c, drives obuf (1.5/3.35)} -60 1870 0 0 0 0.2 0.2 {}
+T {output inverter 1.2/1.7: y = a^b^c, drives obuf (1.5/3.35); n wider than the input inverters' so that y's
+fall (x rising through three series pfets) keeps pace with its rise on the drawn cell: with 0.7 the drawn cell
+put 1.3-1.5 % more duty on obuf's output than the schematic (bench xorskew, 2026-12-21); with 1.0 the loop's
+output duty sat 0.7-2.0 points above 50 % (loop bench, tt ss ff, 2026-12-21); 1.2 centres it} -60 1870 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1820 0 0 {name=MPO W=1.7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1790 0 0 {name=l173 lab=vdd}
 C {devices/lab_pin.sym} 400 1820 0 0 {name=l174 lab=x}

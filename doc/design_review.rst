@@ -208,7 +208,7 @@ Review of the first transistor loop (V1-V11)
      - ss, 125 C, low resistors: fout_low near 490 MHz by arithmetic
      - medium
      - none needed: the floor current rose 9 %, not 30 %; fout_low 405 MHz there
-     - signoff/crossings.toml, bands bench at four crossings (make crossings)
+     - benches/crossings.toml, bands bench at four crossings (make crossings)
      - yes: doc/crossings.md
    * - V4 mismatch against the trim's range
      - 3 sigma of e4 45-60 ps against a trim of -36/+30 ps

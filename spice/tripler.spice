@@ -148,7 +148,8 @@ cw_dt8 dt8 vss 4f
 cw_dt9 dt9 vss 4f
 cw_dt10 dt10 vss 4f
 cw_dt11 dt11 vss 4f
-* pi outputs to xor3, routed to equal lengths of about 50 um each
+* pi outputs to xor3, routed to equal lengths of about 50 um each (the wiring inside pi and xor3 is drawn and
+* extracted, layout/; these routes between the blocks stay estimates until the top is drawn)
 cw_p0 p0 vss 6f
 cw_p4 p4 vss 6f
 cw_p8 p8 vss 6f

@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""xorskew: the drawn three-input XOR's skew between its input paths (row xor3_skew) and its duty error.
+
+Run by signoff on signoff/xor3.toml (cell xor3, extracted): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+SIGNOFF_VDD. The three inputs carry 200 MHz square waves a third of a period apart, as p0, p4 and p8 do at
+lock (600 MHz out): each from a PULSE with 100 ps edges through 50 ohm and a kit inverter pair sized as the
+pi's last two stages (0.75/1.8 then 0.84/2.0 um), over the pi-to-xor3 wire (6 fF, about 50 um). The output
+drives its next stage: the xor3-to-obuf wire (2 fF), the obuf (its schematic, build/cells/obuf.spice) and the
+route to the ADC (18 fF) with the ADC's 150 fF.
+In this order each input's edge meets the other two in the same rotated state (the next input low and the
+previous high on its rise, the reverse on its fall), so the three paths are compared under like conditions.
+The delay of an input's edge is from its 50 % crossing at the xor3 pin to the next 50 % crossing of y; the
+periods 3 to 5 are averaged. Prints delay_{a,b,c}_{rise,fall}_ps, skew_rise_ps and skew_fall_ps (largest minus
+smallest delay over the three inputs), skew_max_ps (the larger), duty_err_pct (the xor3 output's largest
+departure of an output cycle's high time from half the output period, in % of that period), out_duty_err_pct
+(the same after obuf, for reference), each with the cycles' mean duty as a comment, and `# cpu_s: N`.
+"""
+import os
+import resource
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from top import env, ngspice  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+F = 200e6
+T = 1 / F
+TD = 1e-9
+PERIODS = 5
+FIRST = 2                       # periods 0..FIRST-1 settle; the rest are measured
+TMAX = 0.5e-12                  # largest time step: a 2 ps limit is judged
+
+
+def deck(hdr, net, vdd):
+    L = [f"* xorskew: xor3 input paths at {3 * F / 1e6:.0f} MHz out",
+         f".include {hdr}", f".include {net}", f".include {ROOT}/build/cells/obuf.spice",
+         f".param vdd={vdd}",
+         ".subckt drv src p vdd vss",
+         "* as the pi's last two stages (0.75/1.8, then 0.84/2.0 um)",
+         "xn1 s1 src vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08",
+         "xp1 s1 src vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.8 ad=0.52 as=0.52 pd=4.18 ps=4.18",
+         "xn2 p s1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26",
+         "xp2 p s1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+         "* the pi-to-xor3 wire, about 50 um",
+         "cw p vss 6f",
+         ".ends drv",
+         "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    for i, n in enumerate("abc"):
+        t0 = TD + i * T / 3
+        L += [f"V{n} s{n}s 0 pulse(0 {{vdd}} {t0:.5e} 100p 100p {T / 2 - 100e-12:.5e} {T:.5e})",
+              f"R{n} s{n}s s{n} 50", f"xd{n} s{n} {n} vdd vss drv"]
+    L += ["xdut a b c y vdd vss xor3", "cwy y vss 2f", "xo y out vdd vss obuf", "cwo out vss 18f", "cadc out vss 150f"]
+    L += [".options method=trap", ".control", "set num_threads=1",
+          f"tran 0.5p {TD + (PERIODS + 0.5) * T:.5e} 0 {TMAX:.1e}",
+          "set wr_singlescale", "option numdgt=9", "wrdata xorskew.dat v(a) v(b) v(c) v(y) v(out)", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def crossings(t, v, th):
+    """All threshold crossings as (time, +1 rising / -1 falling), linearly interpolated."""
+    out = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1] - th, v[i] - th
+        if (a < 0 <= b) or (a >= 0 > b):
+            out.append((t[i - 1] + a / (a - b) * (t[i] - t[i - 1]), 1 if b >= 0 else -1))
+    return out
+
+
+def main():
+    hdr, net, d = env('SIGNOFF_HEADER'), env('SIGNOFF_NETLIST'), env('SIGNOFF_DIR')
+    os.makedirs(d, exist_ok=True)
+    vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
+    code, txt, rest, path, log = ngspice(d, 'xorskew', deck(os.path.abspath(hdr), os.path.abspath(net), vdd))
+    if code != 0 or 'Error' in rest or 'error:' in rest.lower():
+        sys.exit(f"xorskew: ngspice failed on {path}; see {log}")
+    dat = os.path.join(d, 'xorskew.dat')
+    try:
+        rows = [[float(x) for x in line.split()] for line in open(dat) if line.strip()]
+    except (OSError, ValueError) as e:
+        sys.exit(f"xorskew: cannot read {dat}: {e}")
+    if not rows or len(rows[0]) != 6:
+        sys.exit(f"xorskew: {dat} does not hold five waveforms")
+    t = [r[0] for r in rows]
+    w = {n: [r[i + 1] for r in rows] for i, n in enumerate(["a", "b", "c", "y", "out"])}
+    th = vdd / 2
+    ycr = crossings(t, w["y"], th)
+    t_lo = TD + FIRST * T
+    delays = {}
+    for n in "abc":
+        for sense, name in ((1, "rise"), (-1, "fall")):
+            ds = []
+            for tc, s in crossings(t, w[n], th):
+                if s != sense or tc < t_lo:
+                    continue
+                nxt = [ty for ty, _ in ycr if ty > tc]
+                if not nxt:
+                    continue
+                ds.append(nxt[0] - tc)
+            if len(ds) < 2:
+                sys.exit(f"xorskew: only {len(ds)} measured {name} edges of input {n}")
+            delays[(n, name)] = sum(ds) / len(ds)
+            print(f"delay_{n}_{name}_ps = {delays[(n, name)] * 1e12:.3f}")
+    sk = {}
+    for name in ("rise", "fall"):
+        ds = [delays[(n, name)] for n in "abc"]
+        sk[name] = max(ds) - min(ds)
+        print(f"skew_{name}_ps = {sk[name] * 1e12:.3f}")
+    print(f"skew_max_ps = {max(sk.values()) * 1e12:.3f}")
+
+    def duty(node):
+        cr = [(tc, s) for tc, s in crossings(t, w[node], th) if tc >= t_lo]
+        ds = []
+        for (t1, s1), (t2, s2), (t3, _) in zip(cr, cr[1:], cr[2:]):
+            if s1 == 1 and s2 == -1:
+                ds.append((t2 - t1) / (t3 - t1) * 100)
+        if len(ds) < 3:
+            sys.exit(f"xorskew: only {len(ds)} whole output cycles on {node}")
+        return ds
+    for node, name in (("y", ""), ("out", "out_")):
+        ds = duty(node)
+        print(f"# {node}: output cycles' duty {min(ds):.3f} to {max(ds):.3f} %, mean {sum(ds) / len(ds):.3f} %")
+        print(f"{name}duty_err_pct = {max(abs(x - 50) for x in ds):.3f}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu_s: {ru.ru_utime + ru.ru_stime:.0f}")
+
+
+if __name__ == '__main__':
+    main()

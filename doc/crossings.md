@@ -3,7 +3,7 @@
 The locked corners pair ss at 125 C with high resistors and capacitors and ff at -40 C with low ones. A
 current set by an xhigh_po resistor (the line's floor, lctl's V-to-I, biasgen) swings further when the
 passives go against the transistors and the temperature, so each block's shortest bench was run once at the
-four corners of signoff/crossings.toml:
+four corners of benches/crossings.toml:
 
 | corner | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -16,9 +16,9 @@ four corners of signoff/crossings.toml:
 
 Schematic netlists (build/cells/ from `make netlist`), 2026-12-20, two simulations at once, one thread each:
 
-    signoff sim signoff/crossings.toml vwin refdet --corner ss_hot_rlow,ff_cold_rhigh,ss_cold,ff_hot_lowv -j 2
-    signoff sim signoff/crossings.toml pump --corner NAME -j 1        (each corner)
-    signoff sim signoff/crossings.toml spdet --corner NAME -j 1       (each corner)
+    signoff sim benches/crossings.toml vwin refdet --corner ss_hot_rlow,ff_cold_rhigh,ss_cold,ff_hot_lowv -j 2
+    signoff sim benches/crossings.toml pump --corner NAME -j 1        (each corner)
+    signoff sim benches/crossings.toml spdet --corner NAME -j 1       (each corner)
 
 The tree: vwin and refdet at bcac6b9, pump and spdet at 6f440dc; the commits between them and 8c14256 touch
 no cell. Every run was with uncommitted changes in the cells (cells/avg.sch, cells/avg.sym) and in
@@ -27,7 +27,7 @@ spice/spdet.spice, which only the spdet bench reads. The bands bench is from its
 
 ## Figures against their bounds
 
-Rows are the copies in signoff/crossings.toml (name_crossing), with the bounds of signoff/tripler.limits.toml
+Rows are the copies in benches/crossings.toml (name_crossing), with the bounds of signoff/tripler.limits.toml
 (fout_low, fout_high, band_overlap, static_error) and of the project's own rows in signoff/tripler.toml (vwin,
 refdet, tflop). The spdet figures have no row; the bound quoted is the architecture's budget, for reading only.
 
@@ -60,10 +60,10 @@ CPU time a run (`# cpu_s`): vwin 5 s at each corner; refdet 71, 92, 68, 62 s; pu
 
 ## Running it again
 
-`make crossings` runs every bench of signoff/crossings.toml at each of its four corners (about 55 CPU-minutes
+`make crossings` runs every bench of benches/crossings.toml at each of its four corners (about 55 CPU-minutes
 besides bands, in these runs), and exits 1 while a row copy misses or a run stops:
 
-    signoff sim signoff/crossings.toml bands pump spdet vwin refdet -j 2
+    signoff sim benches/crossings.toml bands pump spdet vwin refdet -j 2
 
 ## What missed, and the mends
 
@@ -83,6 +83,6 @@ The first run (above) missed twice; both were mended the same day and the benche
    ss_hot_rlow, ff_cold_rhigh, ss_cold, ff_hot_lowv (vwin_hi_v 1.3134, 1.4512, 1.3159, 1.3141), and 2.36,
    -0.9, 5.29 at tt, ss, ff; vwin_lo unchanged but 5.36 mV at the two hot crossings.
 
-Every row copy of signoff/crossings.toml is met after the mends. The spdet figures above are from before the
+Every row copy of benches/crossings.toml is met after the mends. The spdet figures above are from before the
 averagers' chopping swap was added (the detector's offset work of the same day); the spdet bench was not rerun
 at the crossings after it.

@@ -105,7 +105,7 @@ where a committed bench now shows the fixed figure, it is named.
 - **A warning read as a failure.** The bands bench's failure check matched ngspice's "Dynamic gmin stepping
   failed" warning. Fix: it checks for errors and missing vectors only.
 - **The resistor-temperature crossing (review V3) cost less than estimated.** At ss, 125 C, low resistors the
-  floor current rose about 9 %, not 30 %: fout_low read 405 MHz there (signoff/crossings.toml, bench bands,
+  floor current rose about 9 %, not 30 %: fout_low read 405 MHz there (benches/crossings.toml, bench bands,
   2026-12-20), so no dcell change was needed.
 
 ## Samplers (tbuf, sflop)
@@ -388,3 +388,43 @@ where a committed bench now shows the fixed figure, it is named.
   measure found three whole periods, one fewer than it needs, and the bench stopped with a traceback (loop
   bench, ff, 2026-12-21). Fix: five periods after the step at ff, and a failed measurement now stops the bench
   with its message.
+
+## The drawn pi and xor3 (layout/pi.tcl, layout/xor3.tcl)
+
+- **xor3's input a was 1.1 ps early on the extraction.** Magic coupled each slice's 5.6 um x column to the next
+  slice's inverter-output column across the holders (0.10 fF); only slices A and B have a next slice, so ab-x
+  was 0.31 fF against 0.41 fF for bb-x and cb-x (benches/xor3.sh at tt on the extraction, 2026-12-21). Fix: a
+  vss met1 shield across the channel at each slice's east end; grounding that coupling in the netlist first
+  showed it was the cause.
+- **xor3's end slices differed from the middle one.** Slice A's ab column had no slice to its west (0.19 fF,
+  2.7 %, less than bb and cb), and slice C's last holder gate (b) faced the output inverter's x gate (b-x 0.33 fF
+  against 0.26 fF). Fix: a device-less slice end west of slice A and gate-less poly lines tied to vss at both
+  ends; the skew on the extraction fell to 0.07 ps (the schematic's).
+- **Generated devices of unequal width cannot share diffusion.** Sharing the vss column between xor3's 0.7 um
+  inverter and its 1.5 um pull-down gave Magic's "can't abut or partially overlap between subcells" and a poly
+  end rule: generated cells may overlap only identical contact columns. Fix: diffusion is shared inside each
+  series stack of equal devices; unequal strips stand 0.27 um apart.
+- **The drawn xor3 put 1.3-1.5 % more duty on the output.** Its wiring (71 fF in all, 10.6 fF on x) slows x's
+  rise through three series pfets more than its fall: with the schematic's 0.7/1.7 output inverter the output's
+  cycles read 52.2 / 50.9 / 51.3 % at tt / ss / ff after obuf, against 50.7 / 49.5 / 50.1 % on the schematic
+  (bench xorskew, 2026-12-21). A first fix, the output inverter's nfet at 1.0 um (50.4 / 48.4 / 50.2 % there),
+  left the whole loop's output duty centred 0.7-2.0 points above 50 %, with the drawn pi's own duty change added:
+  55.01 % at tt and 55.24 % at ff with a 51 % reference, 0.76 points inside the limit (loop bench, tt ss ff, both
+  reference duties, extracted pi and xor3, 2026-12-21). Fix: the nfet at 1.2 um (49.5 / 47.2 / 49.5 % in bench
+  xorskew), which moves the loop's duty down by about 0.9 / 1.3 / 0.6 points and leaves the smallest margin at
+  about 1.4 points.
+- **The drawn pi's input wiring unbalanced the taps' loads.** The pi's a and b carry 1.9 fF of wiring, which
+  the taps with only a replica (dpi) lacked: the line's last four stages carry one such load fewer than the
+  other two groups (design review R6). Fix: the replica carries the same 1.9 fF as the estimate of its own
+  wiring.
+- **pi's n2 and n3 coupled by 5 fF when their DAC units were interleaved.** The two nodes swing in opposite
+  directions, so the coupling counts twice. Fix: two translated copies of one unit array, each between its own
+  driver and load: 0.15 fF between the nodes.
+- **Generated gate contacts outside the channel.** At L = 0.15 um the generator puts gate contacts above and
+  below alternate fingers; half lay outside the channel and cost 1.4 fF on n2 and n3 and 0.35 fF on a. Fix:
+  the generator is asked for no gate contacts, the script joins and contacts the gates in the channel; this
+  also centres every device on its gate (with one contact a device is centred on its box, 0.155-0.18 um off).
+- **Magic read back an earlier drawing without an error.** `load pi -force` read the pi.mag of a previous run,
+  and every placement then failed ("Can't place a cell on an exact copy of itself") with only a message; and a
+  failed xor3 script exited 0 because its handler called quit before exit 1. Fix: each script deletes its
+  .mag and GDS first, checks every placement, and exits 1 on any error (make then stops).
