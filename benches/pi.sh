@@ -41,8 +41,8 @@ def deck(vc, rd, tstop, nodes, name):
          "xlc vctrl ibf vbn vbp is vdd 0 lctl",
          "xln ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vbn vbp b2 b1 b0 vdd 0 line",
          "xpi0 t0 t2 hi lo lo lo p0 vdd 0 pi", "xpi4 t4 t6 hi lo lo lo p4 vdd 0 pi", "xpi8 t8 t10 hi lo lo lo p8 vdd 0 pi",
-         "* pi outputs to xor3, about 40 um of met1/met2 each: 5 fF", "cwp0 p0 0 5f", "cwp4 p4 0 5f", "cwp8 p8 0 5f",
-         "xx p0 p4 p8 x3 vdd 0 xor3", "cwx3 x3 0 2f", "xo x3 out vdd 0 obuf", "cout out 0 170f"]
+         "* pi outputs to xor3, about 15 um each as at the top: 2 fF", "cwp0 p0 0 2f", "cwp4 p4 0 2f", "cwp8 p8 0 2f",
+         "xx p0 p4 p8 x3 vdd 0 xor3", "cwx3 x3 0 1f", "xo x3 out vdd 0 obuf", "cout out 0 170f"]
     for k in (1, 3, 5, 7, 9, 11, 12):
         L.append(f"xdpi{k} t{k} vdd 0 dpi")
     for k in range(13):

@@ -6,9 +6,9 @@ SIGNOFF_VDD. One deck, 16 pis, one a code (codes as logic levels, as the control
 Each pi has its own taps: a and b come from a 200 MHz PULSE with 100 ps edges through 50 ohm, a kit inverter
 pair that sharpens it, and a long-channel kit inverter that gives the line's slow tap edge (about 300 ps 20-80 %
 at tt, printed as tap_edge_ps) into the tap's wire (5 fF, about 40 um) and its other inputs (next dcell, tbuf,
-PFD or replica: 10 fF); b lags a by two stages (T/6). Each pi drives its next stage: the pi-to-xor3 wire (6 fF,
-about 50 um) and one input of an xor3 (its schematic, build/cells/xor3.spice; the other two inputs low), whose
-output carries the xor3-to-obuf wire (2 fF) and an obuf into the ADC's 150 fF.
+PFD or replica: 10 fF); b lags a by two stages (T/6). Each pi drives its next stage: the pi-to-xor3 route (2 fF,
+about 15 um, as at the top) and one input of an xor3 (its schematic, build/cells/xor3.spice; the other two inputs low), whose
+output carries the xor3-to-obuf wire (1 fF) and an obuf into the ADC's 150 fF.
 The delay of code k is the mean of the rising and falling delays from the pi's input a to its output y, in
 the second period. Prints delay_cK_ps, step_max_ps and step_min_ps (between adjacent codes), range_lo_ps and
 range_hi_ps (codes 0 and 15 against 8), duty_err_pct (the pi's own duty change, fall minus rise delay in % of
@@ -59,7 +59,7 @@ def deck(hdr, net, vdd):
         bits = ["hi" if (k >> b) & 1 else "lo" for b in (3, 2, 1, 0)]
         L += [f"xa{k} sa a{k} vdd vss tapdrv", f"xb{k} sb b{k} vdd vss tapdrv",
               f"xpi{k} a{k} b{k} {' '.join(bits)} y{k} vdd vss pi",
-              f"cwy{k} y{k} vss 6f", f"xx{k} y{k} lo lo x{k} vdd vss xor3", f"cwx{k} x{k} vss 2f",
+              f"cwy{k} y{k} vss 2f", f"xx{k} y{k} lo lo x{k} vdd vss xor3", f"cwx{k} x{k} vss 1f",
               f"xo{k} x{k} o{k} vdd vss obuf", f"co{k} o{k} vss 150f"]
     t_stop = TD + PERIODS * T
     L += [".options method=trap", ".control", "set num_threads=1", f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}"]

@@ -4,7 +4,8 @@ Design review table
 Every finding of the design reviews of aleph-tripler, with its failing case, its severity, the fix in the
 design (or the reason there is none), the test or run that covers it, and whether that test or run has been
 executed. R1-R12 are the findings of the plan's design review; S1-S6 the cases of the second review of the
-plan; V1-V11 the review of the first transistor loop (the specification's first stage). Severity: **high**
+plan; V1-V11 the review of the first transistor loop (the specification's first stage); L1-L7 the faults met
+in drawing pi and xor3 (its third stage). Severity: **high**
 (a row of the specification fails or a lock is wrong), **medium** (a margin or a budget is lost), **low**
 (words, records, tooling).
 
@@ -23,7 +24,9 @@ Runs named here:
   the line's bias lag and the fitted detector, the loop bench's comparison with the model, the spur bench over
   its 30 samples in the sign-off.
 - **run J**: the same in a clean clone of commit a0f6fac, 2026-12-21 (the loop bench with the controller's RTL
-  in d_cosim); the README's Results.
+  in d_cosim).
+- **run L**: ``bash .ci/run`` in a clean clone of commit e5d75d6 with an empty HOME, 2026-12-21 (pi and xor3
+  drawn, every loop bench on their extracted netlists); the README's Results.
 - **design runs**: ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree as it stood on 2026-12-20,
   before run G; they are named so where a figure comes from one.
 
@@ -259,3 +262,66 @@ Review of the first transistor loop (V1-V11)
      - paths removed, benches stop without SIGNOFF_DIR, the pi named a capacitor-DAC delay trim; this table
      - reading of the tree
      - yes
+
+Faults met in drawing pi and xor3 (L1-L7)
+-----------------------------------------
+
+Found while drawing the two blocks of the specification's third stage (layout/pi.tcl, layout/xor3.tcl) and
+putting their extracted netlists back into the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 6 22 22 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - ran
+   * - L1 xor3's inner column coupling
+     - input a 1.1 ps early on the extraction: x's column coupled to the next slice's inverter output, which
+       only slices A and B have
+     - medium
+     - a vss met1 shield at each slice's east end
+     - bench xorskew (row xor3_skew) on the extraction, tt ss ff
+     - yes: signoff run signoff/xor3.toml, 2026-12-21; run L
+   * - L2 xor3's end slices
+     - ab 2.7 % lighter than bb and cb; b facing the output inverter's gate
+     - medium
+     - a device-less slice end west of slice A, gate-less poly lines at both ends
+     - bench xorskew (row xor3_skew)
+     - yes: as L1
+   * - L3 the drawn xor3's duty
+     - +1.3 to +1.5 points of output duty on the extraction; with a first fix the loop's duty at ff, 51 %
+       reference, 55.24 % against 56
+     - high
+     - xor3's output nfet 0.7 -> 1.2 um
+     - loop bench (row duty) at tt ss ff, both reference duties; bench xorskew prints the block's duty error
+     - yes: loop bench with the extracted blocks, 2026-12-21 (nfet 1.0 um); run L (1.2 um)
+   * - L4 the drawn pi's input wiring against R6
+     - 1.9 fF of wiring on the pi's a and b, none on the replicas: the line's last four stages one load short
+     - medium
+     - the replica dpi carries 1.9 fF as the estimate of its own wiring
+     - every bench of the line and the top
+     - yes: run L
+   * - L5 pi's n2-n3 coupling
+     - interleaved DAC units coupled the two opposite-swinging nodes by 5.0 fF
+     - medium
+     - one unit array per node, each between its driver and its load: 0.15 fF
+     - bench pistep (rows pi_step, pi_monotonic) on the extraction, tt ss ff
+     - yes: signoff run signoff/pi.toml, 2026-12-21; run L
+   * - L6 a drawing read back silently
+     - Magic loaded an earlier pi.mag and every placement failed with a message only; a failed xor3 script
+       exited 0
+     - medium
+     - each script deletes its .mag and GDS first, checks every placement and exits 1 on an error; make checks
+       the GDS
+     - make layout from an empty build/layout
+     - yes: make layout in run L
+   * - L7 a slip in the drawing
+     - a trunk shortened with its neighbours leaves a gap that cuts a net, which drc does not see
+     - high
+     - lvs on every drawn block in the sign-off
+     - planted fault xor3_x_gap (tests/faults/xor3_x_gap.patch) in signoff/xor3.toml, caught by lvs
+     - yes: signoff run signoff/xor3.toml, 2026-12-21; run L

@@ -148,13 +148,15 @@ cw_dt8 dt8 vss 4f
 cw_dt9 dt9 vss 4f
 cw_dt10 dt10 vss 4f
 cw_dt11 dt11 vss 4f
-* pi outputs to xor3, routed to equal lengths of about 50 um each (the wiring inside pi and xor3 is drawn and
-* extracted, layout/; these routes between the blocks stay estimates until the top is drawn)
-cw_p0 p0 vss 6f
-cw_p4 p4 vss 6f
-cw_p8 p8 vss 6f
-* xor3 to obuf, about 15 um
-cw_x3 x3 vss 2f
+* pi outputs to xor3: the three pis stand in one column abutting xor3's west side (5.3 um a pi, 15.9 um in all;
+* layout/pi.tcl, layout/xor3.tcl), each route matched to about 15 um, the longest one's length: 2 fF. The
+* wiring inside pi and xor3 is drawn and extracted; these routes between the blocks stay estimates until the top
+* is drawn.
+cw_p0 p0 vss 2f
+cw_p4 p4 vss 2f
+cw_p8 p8 vss 2f
+* xor3 to obuf, which abuts its east side: about 5 um
+cw_x3 x3 vss 1f
 * the detectors' outputs to the logic, about 200 um each (cmp's wire is in spdet.spice)
 cw_vwlo vw_lo vss 24f
 cw_vwhi vw_hi vss 24f
