@@ -43,15 +43,15 @@ build/layout/%.gds: layout/%.tcl | check-env
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
 # The main job: the whole transistor loop at typical, 200 MHz, printing its figures.
-loop: netlist
+loop: netlist layout
 	signoff sim signoff/tripler.toml loop --corner tt
 
 # R6: spacing of p0, p4, p8 at code 8 with the real tap loads, bands 0 and 3, tt (no row takes it).
-spacing: netlist
+spacing: netlist layout
 	signoff sim signoff/tripler.toml spacing --corner tt
 
 # The phase-domain model at typical: blocks measured, fitted, bandwidth and cold start (RTL in d_cosim).
-model: netlist
+model: netlist layout
 	signoff sim signoff/tripler.toml model --corner tt
 
 # The resistor-temperature crossings (benches/crossings.toml, a design sweep outside CI): each block's shortest bench at the
@@ -60,7 +60,7 @@ crossings: netlist
 	signoff sim benches/crossings.toml bands pump spdet vwin refdet -j 2
 
 # The spur at f_out/3 after trim over 30 mismatch samples at tt (rows spur and spur_stretch).
-spur: netlist
+spur: netlist layout
 	signoff sim signoff/tripler.toml spur --corner tt --samples 30 -j 6
 
 # The controller's RTL: the self-checking logic bench and the reset test (Icarus), no corners.

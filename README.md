@@ -124,17 +124,23 @@ Two commands do all the set-up, from a clone, with the machine's tools on PATH:
 - `make` netlists the xschem leaves (cells/ into build/cells/) and runs the main job: the whole transistor
   loop at the typical corner, 200 MHz reference (`signoff sim signoff/tripler.toml loop --corner tt`), from a
   preset band and vctrl to a settled lock, then a reference phase step, printing its figures.
-- `make test` runs the Python tests (pytest: measure/ and the model's fit) and the sign-off, `signoff run
-  signoff/tripler.toml`, then prints signoff/pending, the one list of what is unmet or not built yet.
+- `make test` runs the Python tests (pytest: measure/ and the model's fit), draws pi and xor3 (`make layout`)
+  and runs the sign-off on every configuration in signoff/: `signoff run signoff/pi.toml` and
+  `signoff/xor3.toml` (each drawn block alone: drc, lvs, capacitance extraction, its locked rows on the
+  extraction at tt, ss and ff, and for xor3 the planted layout fault) beside `signoff run signoff/tripler.toml`
+  (the whole IP, with the drawn blocks' extracted netlists), then prints signoff/pending, the one list of what
+  is unmet or not built yet.
 
 Other targets, outside CI: `make model` (the model at tt: blocks measured, fitted, bandwidth and cold start),
 `make logic` (the controller's logic bench and reset test in Icarus), `make synth` (Yosys synthesis of the
 controller, no latch), `make spacing` (the R6 spacing run at tt), `make spur` (the spur bench's 30 mismatch samples
-at tt alone), `make crossings` (each block's shortest bench at the four resistor-temperature crossings;
-doc/crossings.md).
+at tt alone), `make crossings` (each block's shortest bench at the four resistor-temperature crossings of
+benches/crossings.toml, a design sweep; doc/crossings.md), `make layout` (Magic in batch draws pi and xor3 into
+build/layout/: the .mag files, the kit's generated devices and the GDS; nothing drawn is committed), `make
+layout-plots` (doc/plots/pi_layout.png and xor3_layout.png from that GDS, with KLayout's Python module).
 
 `make` stops with a message when PDK_ROOT has no sky130A kit, or xschem, ngspice, iverilog, vvp, openvaf,
-signoff or python3 is missing. `.ci/run` installs the pinned Python packages (requirements.txt) and calls
+magic, signoff or python3 is missing (signoff's drawn checks also need netgen and KLayout, which .ci/run checks). `.ci/run` installs the pinned Python packages (requirements.txt) and calls
 `make test`.
 
 The project needs the tool `signoff`, the sign-off command of this machine: it runs the benches at every
@@ -150,8 +156,9 @@ signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending
 | spice/ | the levels above, hand-written: line.spice (ibuf, 13 dcells, dummies), spdet.spice (three averagers and the comparator), tripler.spice (the analog top), each with its estimated wire loads |
 | rtl/ | the controller in SystemVerilog: tripler_ctrl (sequencer), tc_sample (majority windows), tc_trim, tc_regs (APB), tc_sync |
 | model/ | the phase-domain model: Verilog-A line (with lctl's two bias lags), travel (each edge's mean stage delay), taps, filter and detector (OpenVAF), the deck, the fit, the step and the cold start with the RTL in d_cosim |
-| benches/ | the command benches signoff runs for the rows (bands, pump, model, loop, spur, logic, vwin, refdet) and design benches of single blocks (spdet, spdet_offset, spdetfit, phases, pitrim, combiner, kdl, sampler, spacing; `signoff sim signoff/tripler.toml NAME --corner tt`); loop_behav.cir, the first behavioural closure of the loop |
+| layout/ | pi.tcl and xor3.tcl: one Magic Tcl script a drawn block, placing the kit's generated devices and wiring them, with the floorplan note and the matching choices in its comments |
+| benches/ | the command benches signoff runs for the rows (bands, pump, model, loop, spur, logic, vwin, refdet; pistep and xorskew for the drawn blocks) and design benches of single blocks (spdet, spdet_offset, spdetfit, phases, pitrim, combiner, kdl, sampler, spacing; `signoff sim signoff/tripler.toml NAME --corner tt`); loop_behav.cir, the first behavioural closure of the loop |
 | measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, lock and settling, step response, spur at f_out/3, trim reach |
-| tests/ | pytest tests of measure/ and the model's fit on synthetic waveforms (cases in tests/cases/); faults/, the planted faults (patches) |
-| signoff/ | tripler.toml (the sign-off configuration), the locked limits (tripler, pi, xor3), crossings.toml (the crossing corners) and pending |
-| doc/ | design_review.rst (the review table), failures.md (design failures: cause, fix), crossings.md, plots/ (PNG, made by doc/plot.py from a named run) |
+| tests/ | pytest tests of measure/ and the model's fit on synthetic waveforms (cases in tests/cases/); faults/, the planted faults (patches of a cell, the RTL or a layout script) |
+| signoff/ | tripler.toml (the whole IP), pi.toml and xor3.toml (the drawn blocks alone), the locked limits (tripler, pi, xor3) and pending; benches/crossings.toml holds the crossing corners (a design sweep) |
+| doc/ | design_review.rst (the review table), failures.md (design failures: cause, fix), crossings.md, plots/ (PNG, made by doc/plot.py from a named run and by doc/plot_layout.py from the drawn GDS) |
