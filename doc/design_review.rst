@@ -25,7 +25,7 @@ Runs named here:
   its 30 samples in the sign-off.
 - **run J**: the same in a clean clone of commit a0f6fac, 2026-12-21 (the loop bench with the controller's RTL
   in d_cosim).
-- **run L**: ``bash .ci/run`` in a clean clone of commit e5d75d6 with an empty HOME, 2026-12-21 (pi and xor3
+- **run L**: ``bash .ci/run`` in a clean clone of commit 18cfb49 with an empty HOME, 2026-12-21 (pi and xor3
   drawn, every loop bench on their extracted netlists); the README's Results.
 - **design runs**: ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree as it stood on 2026-12-20,
   before run G; they are named so where a figure comes from one.

@@ -1,0 +1,60 @@
+"""Tests of the drawn blocks' benches (benches/pistep.py, benches/xorskew.py) without a simulator: the crossing
+finder on straight ramps with known crossing times, the pistep deck's code bits (c3..c0 as the pi's ports
+take them), the xorskew deck's three inputs a third of a period apart, and that a bench run outside signoff
+(no SIGNOFF_HEADER) stops with a non-zero exit and writes no figure.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, 'benches'))
+
+import pistep  # noqa: E402
+import xorskew  # noqa: E402
+
+
+def test_crossings_on_ramps():
+    # a 0 -> 1.8 V ramp from 1.0 to 2.0 ns, flat, then 1.8 -> 0 from 3.0 to 4.0 ns: 0.9 V at 1.5 and 3.5 ns
+    t = [0.0, 1.0e-9, 2.0e-9, 3.0e-9, 4.0e-9, 5.0e-9]
+    v = [0.0, 0.0, 1.8, 1.8, 0.0, 0.0]
+    cr = xorskew.crossings(t, v, 0.9)
+    assert len(cr) == 2
+    assert cr[0][1] == 1 and cr[1][1] == -1
+    assert cr[0][0] == pytest.approx(1.5e-9, abs=1e-18)
+    assert cr[1][0] == pytest.approx(3.5e-9, abs=1e-18)
+
+
+def test_pistep_code_bits():
+    text = pistep.deck('hdr.spice', 'pi.spice', 1.8)
+    pis = {int(m.group(1)): m.group(2).split() for m in re.finditer(r'^xpi(\d+) a\d+ b\d+ (.*) y\d+ vdd vss pi$',
+                                                                     text, re.M)}
+    assert sorted(pis) == list(range(16))
+    for k, bits in pis.items():
+        code = sum(1 << (3 - i) for i, b in enumerate(bits) if b == 'hi')
+        assert code == k
+    # every pi drives one xor3 input, and each tap has its own driver
+    assert len(re.findall(r'^xx\d+ y\d+ lo lo x\d+ vdd vss xor3$', text, re.M)) == 16
+    assert len(re.findall(r'^x[ab]\d+ s[ab] [ab]\d+ vdd vss tapdrv$', text, re.M)) == 32
+
+
+def test_xorskew_inputs_a_third_apart():
+    text = xorskew.deck('hdr.spice', 'xor3.spice', 1.8)
+    delays = [float(re.search(rf'^V{n} s{n}s 0 pulse\(0 {{vdd}} (\S+) ', text, re.M).group(1)) for n in 'abc']
+    assert delays[1] - delays[0] == pytest.approx(xorskew.T / 3, rel=1e-4)
+    assert delays[2] - delays[1] == pytest.approx(xorskew.T / 3, rel=1e-4)
+    assert re.search(r'^xdut a b c y vdd vss xor3$', text, re.M)
+
+
+@pytest.mark.parametrize('bench', ['pistep.py', 'xorskew.py'])
+def test_bench_outside_signoff_fails(bench, tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith('SIGNOFF_')}
+    r = subprocess.run([sys.executable, os.path.join(ROOT, 'benches', bench)], cwd=tmp_path, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert 'SIGNOFF_HEADER' in r.stderr
+    assert ' = ' not in r.stdout

@@ -33,62 +33,102 @@ every tap's load equal.
 
 ## Results
 
-Figures from **run J**: `bash .ci/run` (which runs `signoff run signoff/tripler.toml`) in a clean clone of
-commit a0f6fac with an empty HOME, 2026-12-21, on schematic netlists with estimated wire loads (nothing is
-drawn yet). The loop rows run at reference duty 49 and 51 %; a cell gives the worse of the two, or both. Each
-figure's source is named: **schematic** (a transistor bench on the xschem netlists), **model** (the
-phase-domain model fitted to the schematic benches at that corner), **RTL** (the controller in Icarus; in the
+Figures from **run L**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
+signoff/tripler.toml) in a clean clone of commit 18cfb49 with an empty HOME, 2026-12-21. The delay trim (pi)
+and the edge combiner (xor3) are drawn (layout/) and every bench that uses them simulates their extracted
+netlists (capacitance); every other block is a schematic with estimated wire loads, and the routes between
+blocks are estimates. The loop rows run at reference duty 49 and 51 %; a cell gives the worse of the two, or
+both. Each figure's source is named: **schematic** (a transistor bench on the xschem netlists, no drawn block in
+it), **extracted pi, xor3** (a transistor bench whose pi and xor3 are the drawn blocks' extractions, the rest
+schematics), **extracted** (the drawn block alone), **model** (the phase-domain model fitted at that corner to
+the block benches, the pi's delay against code from its extraction), **RTL** (the controller in Icarus; in the
 loop bench, in d_cosim driving the transistor top).
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | source (bench) | status |
 |---|---|---|---|---|---|---|
-| fout_low | <= 480 MHz | 314.5 | 329.8 | 326.8 | schematic (bands) | met |
-| fout_high | >= 750 MHz | 1240.1 | 1059.1 | 1516.3 | schematic (bands) | met |
-| band_overlap | >= 5 % | 67.0 | 50.5 | 79.5 | schematic (bands) | met |
-| static_error | <= 80 ps | 11.6 | 15.9 | 12.8 | schematic (pump) | met |
-| bandwidth | 3-18 MHz | 6.59 (beta 0.186) | 4.64 (0.136) | 11.20 (0.294) | model (model) | met |
+| fout_low | <= 480 MHz | 302.1 | 316.9 | 313.9 | schematic (bands) | met |
+| fout_high | >= 750 MHz | 1160.8 | 993.1 | 1416.8 | schematic (bands) | met |
+| band_overlap | >= 5 % | 67.9 | 51.3 | 80.6 | schematic (bands) | met |
+| static_error | <= 80 ps | 11.6 | 14.9 | 12.7 | schematic (pump) | met |
+| bandwidth | 3-18 MHz | 6.69 (beta 0.189) | 4.41 (0.129) | 11.06 (0.291) | model (model) | met |
 | start_time | <= 20 us | 18.06 | 18.06 | 18.06 | model with the RTL (model) | met |
-| model_step | <= 20 % | 7.23, 6.65 | 7.90, 7.44 | 7.53, 6.35 | model against schematic (loop) | met |
-| lock_typical | locked at tt | 1, 1 | | | schematic with the RTL (loop) | met |
-| lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | schematic with the RTL (loop) | met |
-| duty | 44-56 % | 47.88, 54.41 | 47.42, 53.67 | 47.71, 53.81 | schematic with the RTL (loop) | met |
-| tbuf_skew (own) | <= 40 ps | 28.6 | 32.9 | 25.4 | schematic with the RTL (loop) | met |
-| spur | <= -30 dBc | -33.75 (worst of 30 samples) | | | schematic and RTL (spur) | met; stretch -35 missed by 3 samples |
+| model_step | <= 20 % | 7.60, 7.10 | 11.10, 10.43 | 5.95, 7.91 | model against extracted pi, xor3 (loop) | met |
+| lock_typical | locked at tt | 1, 1 | | | extracted pi, xor3, with the RTL (loop) | met |
+| lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | extracted pi, xor3, with the RTL (loop) | met |
+| duty | 44-56 % | 47.22, 54.10 | 46.01, 52.88 | 47.96, 54.56 | extracted pi, xor3, with the RTL (loop) | met |
+| tbuf_skew (own) | <= 40 ps | 28.5 | 32.4 | 25.4 | extracted pi, xor3, with the RTL (loop) | met |
+| spur | <= -30 dBc | -32.60 (worst of 30 samples) | | | extracted pi, xor3, and RTL (spur) | met; stretch -35 missed by 5 samples |
+| pi_step | <= 6.3 ps | 4.24 | 5.59 | 3.39 | extracted (pistep, signoff/pi.toml) | met |
+| pi_monotonic | >= 0.5 ps | 4.13 | 5.44 | 3.31 | extracted (pistep, signoff/pi.toml) | met |
+| xor3_skew | <= 2 ps | 0.090 | 0.117 | 0.074 | extracted (xorskew, signoff/xor3.toml) | met |
+| pi_area, xor3_area (stretch) | | 278.0, 235.6 um2 | | | layout (lvs) | printed |
 | vwin_lo, vwin_hi (own) | +-30 mV | 2.3, 2.4 | 5.3, -0.9 | -0.2, 5.3 | schematic (vwin) | met |
 | refdet_trip (own) | <= 180 ns | 121.8 | 150.2 | 89.0 | schematic (refdet) | met |
 | refdet_no_false_trip, tflop (own) | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic (refdet) | met |
 | logic_failures, logic_scenarios | 0, >= 6 | 0, 17 | | | RTL (logic) | met |
 | jitter, power, flow_* | | | | | | pending: not built |
 
-Run J's verdict: SIGNOFF OPEN, 19 of 25 spec items passed, every failing item on signoff/pending (jitter, power,
-flow_*); the planted faults 4 of 4 caught; pytest 154 passed; 54.9 minutes from clone to verdict on 8 cores,
-262 CPU-minutes (over the 45 minutes and 200 CPU-minutes aimed at: signoff/pending, ci_budget).
+Run L's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss
+and ff; xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 19 of 25 spec items passed,
+every failing item on signoff/pending (jitter, power, flow_*), the planted faults 4 of 4 caught; pytest
+154 passed; 75.6 minutes from clone to verdict on 8 cores, 399 CPU-minutes: over the 45 minutes and 200
+CPU-minutes aimed at, and over the project's own 60 minutes (signoff/pending, ci_budget). The machine ran the same
+decks about 1.45 times slower than in run J (54.9 minutes, 262 CPU-minutes); the drawn blocks' extractions and
+the two small configurations add about 10 % and 28 CPU-minutes.
 
-Other figures of run J:
+### The drawn blocks
+
+| block | size | area | devices (extracted) | wiring | drc, lvs | rows on the extraction (tt / ss / ff) | the block's duty error |
+|---|---|---|---|---|---|---|---|
+| pi (layout/pi.tcl) | 52.46 x 5.30 um | 278.0 um2 | 122 | 93.4 fF | clean, matched | step 4.24 / 5.59 / 3.39 ps (at most 6.3), smallest step 4.13 / 5.44 / 3.31 ps; range -33.5/+29.1 ps at tt | 2.38 / 4.16 / 1.56 % of T at code 8 |
+| xor3 (layout/xor3.tcl) | 19.55 x 12.05 um | 235.6 um2 | 44 | 71.5 fF | clean, matched | skew 0.090 / 0.117 / 0.074 ps (at most 2) | 0.29 / 1.99 / 0.15 % at its output, 0.57 / 2.75 / 0.60 % after obuf |
+
+pi is one CMOS row: taps a and b enter on its west side, the code bits from the south, y leaves east; the
+three pis of the top are this one cell, stacked in a column that abuts xor3's west side. xor3 is three alike
+slices (one for each input, all in one orientation) under six equal met2 trunks between grounded shields; a, b and
+c enter on its west side and y leaves east toward obuf. Both carry their rails east-west on met1 (vdd top, vss
+bottom) with tap rows under them in place of guard rings. The pi's duty error is its fall delay minus its rise
+delay in % of a 200 MHz period with the line's slow tap edge (bench pistep); in the loop, ibuf bends the taps'
+duty against the pi's input trip, and the phases' own duty at lock stays within 0.5 % of T of the ideal (loop
+bench figures below). Drawing the blocks moved the
+figures against the schematic: at tt the pi's delay by +70 ps and its range from -36.6/+31.7 to -33.5/+29.1 ps
+(bench pistep on the schematic and on the extraction, 2026-12-21), xor3's delay by +60 ps and its output duty
+first by +1.3 to +1.5 points (bench xorskew, tt ss ff), which xor3's output inverter (nfet 0.7 -> 1.2 um) took
+back; from run J to run L, the worst spur after trim from -33.75 to -32.60 dBc (median -42.2 -> -38.8). The pi's input
+wiring (1.9 fF) now also stands on the taps that carry only its replica. Design failures met on the way:
+doc/failures.md; review lines L1-L7: doc/design_review.rst.
+
+![pi](doc/plots/pi_layout.png)
+![xor3](doc/plots/xor3_layout.png)
+
+Other figures of run L:
 - loop: the controller's RTL (in d_cosim) drives every logic pin of the transistor top from a preset at the
   start of acquisition (band 7 at tt and ff, 6 at ss; PFD enabled at 6.1 ns) and never raises hold or lol; lock
-  0.083-0.088 us (tt), 0.088-0.098 (ss), 0.068-0.078 (ff) after en, from a start 5.6-9.8 (tt), 12.1-15.4 (ss), 7.8-20.9 (ff) ps short of T; line error at lock +11.4/+11.7 ps (tt), +4.2/+4.5 (ss),
-  +5.6/+6.1 (ff), the loop's own static error, line longer than T; vw_lo, vw_hi and ref_lost read 0 at lock; the
-  phases' own duty 50.53-51.03 % at 49 % reference and 48.53-49.09 % at 51 %.
-- model against transistors, the 600 ps reference phase step (doc/plots/step.png): the transistors' delay change
-  peaks in the second or third period (96.3-96.8 ps at tt, 58.5-58.9 at ss, 142.1-142.2 at ff) because lctl's bias
-  lines follow vctrl through two lags (2.6/2.6 ns tt, 3.5/3.5 ss, 2.0/1.9 ff in the model bench's lag deck) and
-  an edge sees the delay of its whole travel; the model carries both (doc/failures.md).
-- model: beta at each band's lock point 0.186-0.206 (tt), 0.097-0.144 (ss), 0.284-0.299 (ff, band 0 cannot hold
-  T there); the search band 7 (tt, ff) and 4 (ss); the detector's averagers 0.717/0.688/0.767 mV/ps with poles
+  0.078-0.083 us (tt), 0.068-0.078 (ss), 0.078 (ff) after en; line error at lock +12.1/+12.5 ps (tt), +3.7/+4.0
+  (ss), +8.5/+7.4 (ff), the loop's own static error, line longer than T; vw_lo, vw_hi and ref_lost read 0 at
+  lock; the phases' own duty 50.50-50.85 % at 49 % reference and 48.14-48.96 % at 51 %.
+- model against transistors, the 600 ps reference phase step (doc/plots/step.png, run J): the transistors' delay
+  change peaks in the second or third period (93.7-94.1 ps at tt, 52.2-52.5 at ss, 142.6-144.3 at ff in run L)
+  because lctl's bias lines follow vctrl through two lags (2.4/2.4 ns tt, 3.2/3.2 ss, 2.1-2.2/2.1 ff in the loop's
+  fit at its lock point) and an edge sees the delay of its whole travel; the model carries both
+  (doc/failures.md).
+- model: the search band 6 (tt), 4 (ss), 7 (ff); the detector's averagers 0.717/0.688/0.767 mV/ps with poles
   167/23, 218/30, 128/18 ns and comparator offsets under 0.2 ps at nominal devices (tt/ss/ff); trim codes in the
   cold start 8, 7, 6 at tt.
 - spur (30 mismatch samples at tt, each with its own pump, detector offsets and the controller's trim search):
-  -62.35 to -33.75 dBc after trim, median -42.2; e4 and e8 after trim within -9.96..+7.74 ps; 27 samples keep
-  pi 0 at code 8, three move it; the line's residual -0.23..+2.25 ps.
+  -49.92 to -32.60 dBc after trim, median -38.8; pi 0 moved in 7 samples (codes 4, 12, 15), a trim at its end
+  code (1 or 15) in 3.
 - pump: mismatch 0.67-0.82 %; logic: reset test 440 checks, 0 failures.
-- CPU a run (`# cpu_s`): loop 986-998 (tt), 927-930 (ss), 1087-1091 (ff), over the 900 aimed at (signoff/pending, loop_cpu_budget) s; spur 115-195 s a sample; model 399-648 s (ff over 600:
-  signoff/pending, model_cpu_budget); pump 408-571 s; bands 57-241 s; logic, vwin, refdet under 80 s.
+- CPU a run (`# cpu_s`): loop 1273-1297 (tt), 1233 (ss), 1366-1423 (ff) s (over the 900 aimed at:
+  signoff/pending, loop_cpu_budget); spur 217-278 s a sample; model 624-1057 s (ff over 600:
+  signoff/pending, model_cpu_budget); pump 631-825 s; bands 85-353 s; pistep 524-566 s; xorskew 37-40 s;
+  logic, vwin, refdet under 80 s. The same decks took about 1.45 times the CPU of run J on this machine
+  (bands 92/85/353 s against 64/57/241 s, its deck changed only by the replica's 1.9 fF).
 
 The detector's offset after chopping is 8.0 ps worst of 30 samples (median 3.6 ps) against its 4 ps budget
 (spdet_offset over 30 samples, tt, 2026-12-20; its deck runs at ngspice's default tolerance, which scatters its
 decisions by 1-2 ps: signoff/pending). The crossings (`make crossings`, doc/crossings.md) meet every row copy
-after two mends.
+after two mends (on the schematics, before the blocks were drawn).
 
 ![Lock transient](doc/plots/lock_tt_ref_duty_49.png)
 ![Model against transistors](doc/plots/step.png)
@@ -124,7 +164,7 @@ Two commands do all the set-up, from a clone, with the machine's tools on PATH:
 - `make` netlists the xschem leaves (cells/ into build/cells/) and runs the main job: the whole transistor
   loop at the typical corner, 200 MHz reference (`signoff sim signoff/tripler.toml loop --corner tt`), from a
   preset band and vctrl to a settled lock, then a reference phase step, printing its figures.
-- `make test` runs the Python tests (pytest: measure/ and the model's fit), draws pi and xor3 (`make layout`)
+- `make test` runs the Python tests (pytest: measure/, the model's fit and the drawn blocks' benches), draws pi and xor3 (`make layout`)
   and runs the sign-off on every configuration in signoff/: `signoff run signoff/pi.toml` and
   `signoff/xor3.toml` (each drawn block alone: drc, lvs, capacitance extraction, its locked rows on the
   extraction at tt, ss and ff, and for xor3 the planted layout fault) beside `signoff run signoff/tripler.toml`
@@ -159,6 +199,6 @@ signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending
 | layout/ | pi.tcl and xor3.tcl: one Magic Tcl script a drawn block, placing the kit's generated devices and wiring them, with the floorplan note and the matching choices in its comments |
 | benches/ | the command benches signoff runs for the rows (bands, pump, model, loop, spur, logic, vwin, refdet; pistep and xorskew for the drawn blocks) and design benches of single blocks (spdet, spdet_offset, spdetfit, phases, pitrim, combiner, kdl, sampler, spacing; `signoff sim signoff/tripler.toml NAME --corner tt`); loop_behav.cir, the first behavioural closure of the loop |
 | measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, lock and settling, step response, spur at f_out/3, trim reach |
-| tests/ | pytest tests of measure/ and the model's fit on synthetic waveforms (cases in tests/cases/); faults/, the planted faults (patches of a cell, the RTL or a layout script) |
+| tests/ | pytest tests of measure/, the model's fit and the drawn blocks' benches on synthetic input (cases in tests/cases/); faults/, the planted faults (patches of a cell, the RTL or a layout script) |
 | signoff/ | tripler.toml (the whole IP), pi.toml and xor3.toml (the drawn blocks alone), the locked limits (tripler, pi, xor3) and pending; benches/crossings.toml holds the crossing corners (a design sweep) |
 | doc/ | design_review.rst (the review table), failures.md (design failures: cause, fix), crossings.md, plots/ (PNG, made by doc/plot.py from a named run and by doc/plot_layout.py from the drawn GDS) |
