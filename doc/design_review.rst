@@ -27,6 +27,8 @@ Runs named here:
   in d_cosim).
 - **run L**: ``bash .ci/run`` in a clean clone of commit 18cfb49 with an empty HOME, 2026-12-21 (pi and xor3
   drawn, every loop bench on their extracted netlists); the README's Results.
+- **run M**: the same in a clean clone of commit decbeb4 (docs and five tests added), 2026-12-21: the same
+  verdicts and figures.
 - **design runs**: ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree as it stood on 2026-12-20,
   before run G; they are named so where a figure comes from one.
 

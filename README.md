@@ -71,10 +71,13 @@ loop bench, in d_cosim driving the transistor top).
 Run L's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss
 and ff; xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 19 of 25 spec items passed,
 every failing item on signoff/pending (jitter, power, flow_*), the planted faults 4 of 4 caught; pytest
-154 passed; 75.6 minutes from clone to verdict on 8 cores, 399 CPU-minutes: over the 45 minutes and 200
-CPU-minutes aimed at, and over the project's own 60 minutes (signoff/pending, ci_budget). The machine ran the same
-decks about 1.45 times slower than in run J (54.9 minutes, 262 CPU-minutes); the drawn blocks' extractions and
-the two small configurations add about 10 % and 28 CPU-minutes.
+154 passed; 75.6 minutes from clone to verdict on 8 cores, 399 CPU-minutes. **Run M**, the same in a clean
+clone of decbeb4 (this README's figures, the review table, pending and 5 tests of the drawn blocks' benches
+added), gave the same verdicts and the same figures, pytest 159 passed, in 63.7 minutes and 333 CPU-minutes.
+Both are over the 45 minutes and 200 CPU-minutes aimed at and over the project's own 60 minutes
+(signoff/pending, ci_budget): the machine ran the same decks up to about 1.45 times slower than in run J (54.9
+minutes, 262 CPU-minutes); the drawn blocks' extractions and the two small configurations add about 10 % and 28
+CPU-minutes.
 
 ### The drawn blocks
 
