@@ -39,7 +39,7 @@ cellname create $cell
 load $cell
 box 0 0 0 0
 
-# ---- helpers (all lengths in um; every figure below is a multiple of the 5 nm grid) ----
+# ---- procedures (all lengths in um; every figure below is a multiple of the 5 nm grid) ----
 proc um {v} { return [format %.3fum $v] }
 proc rect {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -129,7 +129,7 @@ foreach {y1 y2 dt ct} [list 0.18 0.44 psd psc [expr {$H - 0.44}] [expr {$H - 0.1
 }
 rect nwell 0 [expr {$yP - 0.35}] $W $H
 
-# ---- wiring helpers ----
+# ---- wiring procedures ----
 # Gate column at x: poly from the nmos to the pmos (same length for every column), tapped at its trunk.
 proc gatecol {x net} {
     global yN yP ty
