@@ -19,8 +19,12 @@ import os
 import resource
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from top import env, ngspice  # noqa: E402
+import measure as ms  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F = 200e6
@@ -52,18 +56,8 @@ def deck(hdr, net, vdd):
     L += ["xdut a b c y vdd vss xor3", "cwy y vss 1f", "xo y out vdd vss obuf", "cwo out vss 18f", "cadc out vss 150f"]
     L += [".options method=trap", ".control", "set num_threads=1",
           f"tran 0.5p {TD + (PERIODS + 0.5) * T:.5e} 0 {TMAX:.1e}",
-          "set wr_singlescale", "option numdgt=9", "wrdata xorskew.dat v(a) v(b) v(c) v(y) v(out)", ".endc", ".end"]
+          "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "wrdata xorskew.dat v(a) v(b) v(c) v(y) v(out)", ".endc", ".end"]
     return "\n".join(L) + "\n"
-
-
-def crossings(t, v, th):
-    """All threshold crossings as (time, +1 rising / -1 falling), linearly interpolated."""
-    out = []
-    for i in range(1, len(t)):
-        a, b = v[i - 1] - th, v[i] - th
-        if (a < 0 <= b) or (a >= 0 > b):
-            out.append((t[i - 1] + a / (a - b) * (t[i] - t[i - 1]), 1 if b >= 0 else -1))
-    return out
 
 
 def main():
@@ -74,31 +68,23 @@ def main():
     if code != 0 or 'Error' in rest or 'error:' in rest.lower():
         sys.exit(f"xorskew: ngspice failed on {path}; see {log}")
     dat = os.path.join(d, 'xorskew.dat')
-    try:
-        rows = [[float(x) for x in line.split()] for line in open(dat) if line.strip()]
-    except (OSError, ValueError) as e:
-        sys.exit(f"xorskew: cannot read {dat}: {e}")
-    if not rows or len(rows[0]) != 6:
-        sys.exit(f"xorskew: {dat} does not hold five waveforms")
-    t = [r[0] for r in rows]
-    w = {n: [r[i + 1] for r in rows] for i, n in enumerate(["a", "b", "c", "y", "out"])}
     th = vdd / 2
-    ycr = crossings(t, w["y"], th)
     t_lo = TD + FIRST * T
+    try:
+        w = ms.read_wrdata(dat)
+        t = w['time']
+        edges = {n: [e[e >= t_lo] for e in ms.edges(t, w[f'v({n})'], th, name=n)] for n in ("a", "b", "c", "y", "out")}
+    except (OSError, ms.MeasureError) as e:
+        sys.exit(f"xorskew: {e}")
+    ycr = np.sort(np.concatenate(edges["y"]))
     delays = {}
     for n in "abc":
-        for sense, name in ((1, "rise"), (-1, "fall")):
-            ds = []
-            for tc, s in crossings(t, w[n], th):
-                if s != sense or tc < t_lo:
-                    continue
-                nxt = [ty for ty, _ in ycr if ty > tc]
-                if not nxt:
-                    continue
-                ds.append(nxt[0] - tc)
-            if len(ds) < 2:
-                sys.exit(f"xorskew: only {len(ds)} measured {name} edges of input {n}")
-            delays[(n, name)] = sum(ds) / len(ds)
+        for e, name in zip(edges[n], ("rise", "fall")):
+            j = np.searchsorted(ycr, e, side="right")          # the next crossing of y after each input edge
+            ds = ycr[j[j < ycr.size]] - e[j < ycr.size]
+            if ds.size < 2:
+                sys.exit(f"xorskew: only {ds.size} measured {name} edges of input {n}")
+            delays[(n, name)] = ds.mean()
             print(f"delay_{n}_{name}_ps = {delays[(n, name)] * 1e12:.3f}")
     sk = {}
     for name in ("rise", "fall"):
@@ -106,20 +92,15 @@ def main():
         sk[name] = max(ds) - min(ds)
         print(f"skew_{name}_ps = {sk[name] * 1e12:.3f}")
     print(f"skew_max_ps = {max(sk.values()) * 1e12:.3f}")
-
-    def duty(node):
-        cr = [(tc, s) for tc, s in crossings(t, w[node], th) if tc >= t_lo]
-        ds = []
-        for (t1, s1), (t2, s2), (t3, _) in zip(cr, cr[1:], cr[2:]):
-            if s1 == 1 and s2 == -1:
-                ds.append((t2 - t1) / (t3 - t1) * 100)
-        if len(ds) < 3:
-            sys.exit(f"xorskew: only {len(ds)} whole output cycles on {node}")
-        return ds
     for node, name in (("y", ""), ("out", "out_")):
-        ds = duty(node)
-        print(f"# {node}: output cycles' duty {min(ds):.3f} to {max(ds):.3f} %, mean {sum(ds) / len(ds):.3f} %")
-        print(f"{name}duty_err_pct = {max(abs(x - 50) for x in ds):.3f}")
+        try:
+            ds = ms.duty_cycles(*edges[node], name=node)[1] * 100
+        except ms.MeasureError as e:
+            sys.exit(f"xorskew: {e}")
+        if ds.size < 3:
+            sys.exit(f"xorskew: only {ds.size} whole output cycles on {node}")
+        print(f"# {node}: output cycles' duty {ds.min():.3f} to {ds.max():.3f} %, mean {ds.mean():.3f} %")
+        print(f"{name}duty_err_pct = {np.abs(ds - 50).max():.3f}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# cpu_s: {ru.ru_utime + ru.ru_stime:.0f}")
 

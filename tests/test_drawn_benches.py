@@ -1,6 +1,6 @@
-"""Tests of the drawn blocks' benches (benches/pistep.py, benches/xorskew.py) without a simulator: the crossing
-finder on straight ramps with known crossing times, the pistep deck's code bits (c3..c0 as the pi's ports
-take them), the xorskew deck's three inputs a third of a period apart, and that a bench run outside signoff
+"""Tests of the drawn blocks' benches (benches/pistep.py, benches/xorskew.py) without a simulator: the
+xorskew deck writes its vectors by name (it reads them with measure.read_wrdata), the pistep deck's code bits
+(c3..c0 as the pi's ports take them), the xorskew deck's three inputs a third of a period apart, and that a bench run outside signoff
 (no SIGNOFF_HEADER) stops with a non-zero exit and writes no figure.
 """
 
@@ -18,15 +18,11 @@ import pistep  # noqa: E402
 import xorskew  # noqa: E402
 
 
-def test_crossings_on_ramps():
-    # a 0 -> 1.8 V ramp from 1.0 to 2.0 ns, flat, then 1.8 -> 0 from 3.0 to 4.0 ns: 0.9 V at 1.5 and 3.5 ns
-    t = [0.0, 1.0e-9, 2.0e-9, 3.0e-9, 4.0e-9, 5.0e-9]
-    v = [0.0, 0.0, 1.8, 1.8, 0.0, 0.0]
-    cr = xorskew.crossings(t, v, 0.9)
-    assert len(cr) == 2
-    assert cr[0][1] == 1 and cr[1][1] == -1
-    assert cr[0][0] == pytest.approx(1.5e-9, abs=1e-18)
-    assert cr[1][0] == pytest.approx(3.5e-9, abs=1e-18)
+def test_xorskew_deck_names_its_vectors():
+    # the bench reads its waveforms with measure.read_wrdata by name: the deck must write the names
+    text = xorskew.deck('hdr.spice', 'xor3.spice', 1.8)
+    assert 'set wr_vecnames' in text and 'set wr_singlescale' in text
+    assert re.search(r'^wrdata xorskew\.dat v\(a\) v\(b\) v\(c\) v\(y\) v\(out\)$', text, re.M)
 
 
 def test_pistep_code_bits():
