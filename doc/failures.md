@@ -424,6 +424,12 @@ where a committed bench now shows the fixed figure, it is named.
   below alternate fingers; half lay outside the channel and cost 1.4 fF on n2 and n3 and 0.35 fF on a. Fix:
   the generator is asked for no gate contacts, the script joins and contacts the gates in the channel; this
   also centres every device on its gate (with one contact a device is centred on its box, 0.155-0.18 um off).
+- **The pi's n-well was notched.** The generator's pfets carry n-well 0.5 um below their diffusion around
+  their gate contacts, the row's n-well started 0.18 um below: nwell.2a and hvi.5 errors (signoff drc of
+  pi.toml, 2026-12-21). Fix: the row's n-well starts 0.5 um below the pfets.
+- **The first drawn pi doubled its bench's CPU.** Its extraction held 150 devices (the code drivers as many
+  narrow fingers) and bench pistep at tt took 538 CPU-s against 239 on the schematic (2026-12-21). Fix: the
+  static code drivers drawn as 0.84 um fingers, 122 devices; 308 CPU-s at tt.
 - **Magic read back an earlier drawing without an error.** `load pi -force` read the pi.mag of a previous run,
   and every placement then failed ("Can't place a cell on an exact copy of itself") with only a message; and a
   failed xor3 script exited 0 because its handler called quit before exit 1. Fix: each script deletes its
