@@ -92,7 +92,7 @@ slices (one for each input, all in one orientation) under six equal met2 trunks 
 c enter on its west side and y leaves east toward obuf. Both carry their rails east-west on met1 (vdd top, vss
 bottom) with tap rows under them in place of guard rings. The pi's duty error is its fall delay minus its rise
 delay in % of a 200 MHz period with the line's slow tap edge (bench pistep); in the loop, ibuf bends the taps'
-duty against the pi's input trip, and the phases' own duty at lock stays within 0.5 % of T of the ideal (loop
+duty against the pi's input trip, and the phases' own duty at lock stays within 0.9 % of T of the ideal (loop
 bench figures below). Drawing the blocks moved the
 figures against the schematic: at tt the pi's delay by +70 ps and its range from -36.6/+31.7 to -33.5/+29.1 ps
 (bench pistep on the schematic and on the extraction, 2026-12-21), xor3's delay by +60 ps and its output duty
@@ -109,7 +109,7 @@ Other figures of run L:
   start of acquisition (band 7 at tt and ff, 6 at ss; PFD enabled at 6.1 ns) and never raises hold or lol; lock
   0.078-0.083 us (tt), 0.068-0.078 (ss), 0.078 (ff) after en; line error at lock +12.1/+12.5 ps (tt), +3.7/+4.0
   (ss), +8.5/+7.4 (ff), the loop's own static error, line longer than T; vw_lo, vw_hi and ref_lost read 0 at
-  lock; the phases' own duty 50.50-50.85 % at 49 % reference and 48.14-48.96 % at 51 %.
+  lock; the phases' own duty 50.12-50.85 % at 49 % reference and 48.14-48.96 % at 51 %.
 - model against transistors, the 600 ps reference phase step (doc/plots/step.png, run J): the transistors' delay
   change peaks in the second or third period (93.7-94.1 ps at tt, 52.2-52.5 at ss, 142.6-144.3 at ff in run L)
   because lctl's bias lines follow vctrl through two lags (2.4/2.4 ns tt, 3.2/3.2 ss, 2.1-2.2/2.1 ff in the loop's
