@@ -24,7 +24,10 @@
 // ref_lost (at once, while it is high); cleared by a LOLCLR write or rst_n.
 // The tog input toggles at ref/2 and clk is ref/4, so sampling tog on clk aliases to a constant; its edges
 // are caught by a flop clocked by tog itself (tog_seen), cleared at the start of each window.
-module tripler_ctrl (
+module tripler_ctrl #(
+  // acquisition wait in clk cycles; a bench that starts near lock may shorten it
+  parameter logic [8:0] T_ACQ = 9'd64
+) (
   input  logic        clk,       // clk_div = ref/4 (40-62.5 MHz), from cell div4
   input  logic        rst_n,     // asynchronous, active low (power-on reset)
   input  logic        ref_lost,  // refdet: high while the reference is absent; resets, forces hold, sets lol
@@ -55,7 +58,7 @@ module tripler_ctrl (
   localparam logic [8:0] T_CLAMP = 9'd32;   // cp clamp to V_hi or V_lo: 0.5-0.8 us
   localparam logic [8:0] T_BAND  = 9'd6;    // band switch: the line settles within a reference cycle;
                                             //   two synchroniser flops and margin
-  localparam logic [8:0] T_ACQ   = 9'd64;   // acquisition: 256 reference cycles, the loop's 1/beta ~ 5
+  //                         T_ACQ (parameter): acquisition, 256 reference cycles at 64, the loop's 1/beta ~ 5
   localparam logic [8:0] T_MON   = 9'd64;   // interval of the supervising check
 
   typedef enum logic [3:0] {
