@@ -6,19 +6,28 @@
 // so s_r/s_f carry polarity-true (corrected) levels, taken 0.1 ns after each tap0 edge. Loop: once a
 // reference cycle while the PFD runs (released on a tap0 rising edge after pfd_en), 12 D moves by
 // -beta (12 D - pair T - e_static), the PFD's error clamped to +-T; vctrl limited to VMIN..VMAX (the pump's
-// swing past its clamps). hold/hlo pull vctrl to V_HI/V_LO with a 100 ns time constant. vwin flags vctrl
-// outside V_LO - 50 mV .. V_HI + 50 mV. refdet: ref_lost after 150 ns without a clk edge. tog toggles on
-// each tap0 rising edge and stops with the line. spdet: p0, p4, p8 at tap times plus (code - 8) pi steps
-// plus mismatch; three averagers of the XORs (two poles, 100 ns and 30 ns, 1 ns steps), a comparator with
-// an offset whose inputs chop swaps. Scenario faults of the plant: a PFD pairing two periods (in one band),
-// a stopped line, a slow line that pins vctrl.
+// swing past its clamps; VMIN lies below vwin's low threshold). When a reference edge is missing, the PFD's
+// flop set by tap 12 stays set and vctrl slews down at SLEW until the reference returns (one missing pulse at
+// 200 MHz takes it about 0.65 V down, as the transistor loop does). hold/hlo pull vctrl to V_HI/V_LO with a
+// 100 ns time constant. vwin flags vctrl outside V_LO - 50 mV .. V_HI + 50 mV. refdet: ref_lost after 150 ns
+// without a clk edge. tog toggles on each tap0 rising edge and stops with the line. spdet: p0, p4, p8 at tap
+// times plus (code - 8) pi steps (5.59 ps, the drawn pi's largest at ss) plus mismatch; three averagers of
+// the XORs with an input offset each whose sign chop swaps (two poles, 218 ns and 30 ns, the slowest corner's,
+// 1 ns steps), a comparator with an offset whose inputs chop swaps. At each strobe the averagers' distance
+// from their settled value, in ps of the decision's own spacing, is kept (settle_ps). Scenario faults of the
+// plant: a PFD pairing two periods (in one band), a stopped line, a slow line that pins vctrl, reference gaps.
+// Prints a line per scenario, "# start_us NAME: t" lines, start_worst_us (the slowest start at 160 MHz over
+// the trim scenarios at the register values for 160 MHz), settle_worst_ps, scenarios and failures.
 module logic_tb;
   // ---------------- plant constants (tt-like; the loop's figures are the architecture's)
   localparam real V_HI = 1.33, V_LO = 0.347, VW = V_HI - V_LO, VDD = 1.8;
   localparam real DHI0 = 0.190, G = 1.12;               // ns; band ratio
   localparam real TAU_C = 100.0;                         // clamp time constant, ns
-  localparam real TAU1 = 100.0, TAU2 = 30.0;             // averager poles, ns
-  localparam real STEP = 0.0045;                         // pi step, ns (range -36/+31.5 ps)
+  localparam real TAU1 = 218.0, TAU2 = 30.0;             // averager poles, ns (ss, model bench, run L)
+  localparam real STEP = 0.00559;                        // pi step, ns (pistep at ss: 5.59 ps)
+  localparam real SLEW = 0.13;                           // V/ns, vctrl while a PFD flop is held
+  // DWAIT register values (DSTEP << 8 | DWAIT) that system software writes at 160, 200 (reset) and 250 MHz
+  localparam logic [31:0] DW160 = 32'h0000_0712, DW200 = 32'h0000_0817, DW250 = 32'h0000_0A1C;
 
   // ---------------- plant state, set by each scenario
   real    T = 5.0;          // reference period, ns
@@ -31,7 +40,9 @@ module logic_tb;
   real    beta = 0.2;
   real    e_static = 0.0;   // ns, loop's static phase error (tap12 late)
   real    e4_mis = 0.0, e8_mis = 0.0;   // ns, mismatch of taps 4 and 8
-  real    voff = 0.005;     // comparator offset, V (input-referred, chop = 0 polarity)
+  real    voff = 0.005;     // comparator offset, V (input-referred, chop = 0 polarity), pi 8's decision
+  real    voff1 = 0.005;    // the same, pi 4's decision
+  real    o04 = 0.004, o48 = -0.003, o80 = 0.002;   // averagers' input offsets, V (chop = 0 sign)
   real    v = 0.0;          // vctrl
   bit     pfd_run = 0;
   bit     two_period_seen = 0;   // the plant's loop settled at 12 D = 2 T with vctrl inside the window
@@ -69,6 +80,17 @@ module logic_tb;
   initial forever begin
     #5;
     if ($realtime - t_clk_edge > 150.0) ref_lost = 1'b1;
+  end
+  // the PFD's tap-12 flop held while a reference edge is overdue: vctrl slews down to VMIN
+  real t_last_ref = 0.0;
+  always @(posedge ref_clk) t_last_ref = $realtime;
+  always #0.5 begin : pfd_hold
+    real d;
+    d = stage_delay(v, band);
+    if (pfd_en && pfd_run && !stuck && ($realtime - t_last_ref) > ((12.0 * d > T) ? 12.0 * d : T) + 0.5) begin
+      v = v - SLEW * 0.5;
+      if (v < VMIN) v = VMIN;
+    end
   end
   initial forever #10 pclk = ~pclk;     // 50 MHz APB clock, unrelated to the reference
 
@@ -149,9 +171,9 @@ module logic_tb;
     real g04, g48, g80, t0, t4, t8;
     if (spdet_en && !stuck) begin
       t0 = t_p(0); t4 = t_p(4); t8 = t_p(8);
-      g04 = VDD * xorfrac(t4 - t0);
-      g48 = VDD * xorfrac(t8 - t4);
-      g80 = VDD * xorfrac(t8 - t0);
+      g04 = VDD * xorfrac(t4 - t0) + (chop ? -o04 : o04);
+      g48 = VDD * xorfrac(t8 - t4) + (chop ? -o48 : o48);
+      g80 = VDD * xorfrac(t8 - t0) + (chop ? -o80 : o80);
     end else begin
       g04 = 0; g48 = 0; g80 = 0;
     end
@@ -159,11 +181,23 @@ module logic_tb;
     a48_1 = a48_1 + (g48 - a48_1) * (1.0 / TAU1);  a48 = a48 + (a48_1 - a48) * (1.0 / TAU2);
     a80_1 = a80_1 + (g80 - a80_1) * (1.0 / TAU1);  a80 = a80 + (a80_1 - a80) * (1.0 / TAU2);
   end
+  real settle_ps = 0.0, settle_worst = 0.0;   // the averagers' distance from settled at a strobe, ps
+  int  strobes = 0;
   always @(posedge cmp_clk) begin : comparator
-    real x;
-    x = cmp_sel ? (a04 - a48) : (2.0 * a80 - a04 - a48);
+    real x, xs, t0, t4, t8, gain;
+    x  = cmp_sel ? (a04 - a48) : (2.0 * a80 - a04 - a48);
+    t0 = t_p(0); t4 = t_p(4); t8 = t_p(8);
+    xs = cmp_sel ? (VDD * xorfrac(t4 - t0) - VDD * xorfrac(t8 - t4) + (chop ? o48 - o04 : o04 - o48))
+                 : (2.0 * VDD * xorfrac(t8 - t0) - VDD * xorfrac(t4 - t0) - VDD * xorfrac(t8 - t4)
+                    + (chop ? o04 + o48 - 2.0 * o80 : 2.0 * o80 - o04 - o48));
+    gain = (cmp_sel ? 2.0 : 3.0) * VDD * 2.0 / (1000.0 * T);   // V a ps of the pi's own spacing
+    if ($abs(x - xs) / gain > settle_ps) settle_ps = $abs(x - xs) / gain;
+    strobes++;
+    if ($test$plusargs("trace"))
+      $display("# trace %0.3f us sel %0d chop %0d codes %0d %0d %0d resid %0.2f ps x %0.2f mV", $realtime / 1000.0,
+               cmp_sel, chop, code0, code4, code8, $abs(x - xs) / gain, 1000.0 * x);
     if (chop) x = -x;
-    cmp <= #1 (x + voff > 0.0);
+    cmp <= #1 (x + (cmp_sel ? voff1 : voff) > 0.0);
   end
 
   // ---------------- APB
@@ -199,15 +233,17 @@ module logic_tb;
              scn_fail);
   endtask
 
-  task automatic power_up(input real t_ns, input int dwait = 0);   // dwait > 0: written before rst_n rises
+  // dwait != 0: DWAIT written before rst_n rises
+  task automatic power_up(input real t_ns, input logic [31:0] dwait = 0);
     rst_n = 0; presetn = 0;
     T = t_ns; ref_on = 1; scale = 1.0; A = 0.9; pair2_band = -1; stuck = 0;
-    e_static = 0; e4_mis = 0; e8_mis = 0;
-    voff = 0.005; v = 0.0; two_period_seen = 0; pinned_pattern_ok = 0; VMAX = V_HI + 0.10;
+    e_static = 0; e4_mis = 0; e8_mis = 0; settle_ps = 0.0;
+    voff = 0.005; voff1 = 0.005; o04 = 0.004; o48 = -0.003; o80 = 0.002;
+    v = 0.0; two_period_seen = 0; pinned_pattern_ok = 0; VMAX = V_HI + 0.10;
     #200;
     presetn = 1;
     #40;
-    if (dwait > 0) begin
+    if (dwait != 0) begin
       apb_write(A_DWAIT, dwait);
       #100;
     end
@@ -240,10 +276,45 @@ module logic_tb;
   logic        err;
   real         t_us;
 
+  task automatic note_settle();
+    if (settle_ps > settle_worst) settle_worst = settle_ps;
+  endtask
+
+  // a die at 160 MHz with the DWAIT that system software writes there: start time, spacing after trim,
+  // pi 0's use (moves: pis whose result needed pi 0), settling at every decision
+  real start_worst = 0.0;
+  int  start_missing = 0;        // dies without a start time (no lock): start_worst_us is not printed
+  task automatic scn_die(input string name, input real e8m, input real e4m, input real vo, input bit no_avg_off,
+                         input int exp_moves, input bit at_reset = 0);
+    begin_scn(name);
+    power_up(6.25, at_reset ? 32'd0 : DW160);
+    e8_mis = e8m; e4_mis = e4m; voff = vo;    // vo: pi 8's decision only
+    if (no_avg_off) begin o04 = 0; o48 = 0; o80 = 0; end
+    wait_lock(40.0, t_us);
+    apb_read(A_STATUS, rd, err);
+    check(lock === 1'b1 && locked_ok(), "lock");
+    check(rd[11] == 1'b0, $sformatf("trim passed (status 0x%08h)", rd));
+    check(rd[15:14] == exp_moves, $sformatf("pis that needed pi 0: %0d, expected %0d", rd[15:14], exp_moves));
+    check($abs(spacing_err(4)) <= 1000.0 * STEP + 0.01 && $abs(spacing_err(8)) <= 1000.0 * STEP + 0.01,
+          $sformatf("spacing within one step: e4 %0.1f ps, e8 %0.1f ps", spacing_err(4), spacing_err(8)));
+    if (!at_reset) check(t_us > 0 && t_us <= 20.0, $sformatf("start within 20 us (%0.2f us)", t_us));
+    check(settle_ps <= 1.0, $sformatf("averagers settled within 1 ps at every decision (%0.2f ps)", settle_ps));
+    note_settle();
+    if (!at_reset) begin
+      if (t_us < 0) start_missing++;
+      else if (t_us > start_worst) start_worst = t_us;
+    end
+    $display("# start_us %s: %0.2f (160 MHz, DWAIT %s; codes %0d %0d %0d, e4 %0.1f ps, e8 %0.1f ps, settle %0.2f ps)",
+             scn, t_us, at_reset ? "at reset" : "for 160 MHz", code0, code4, code8, spacing_err(4),
+             spacing_err(8), settle_ps);
+    end_scn();
+  endtask
+
+  // lock at a reference; at 250 MHz with the DWAIT written for 250 MHz, else at the reset value
   task automatic scn_lock(input real f_mhz);
     int eb;
     begin_scn($sformatf("lock_%0.0f", f_mhz));
-    power_up(1000.0 / f_mhz);
+    power_up(1000.0 / f_mhz, (f_mhz > 225.0) ? DW250 : 32'd0);
     eb = expect_band(T);
     wait_lock(40.0, t_us);
     check(lock === 1'b1, "lock within 40 us");
@@ -251,13 +322,84 @@ module logic_tb;
     check(locked_ok(), "plant locked: 12 D = T within 10 ps, vctrl inside the window");
     check(lol === 1'b0, "lol low");
     check(!hold && !hlo && pfd_en && !spdet_en, "hold, hlo, spdet off and PFD on");
-    check($abs(spacing_err(4)) <= 1000.0 * STEP && $abs(spacing_err(8)) <= 1000.0 * STEP,
+    check($abs(spacing_err(4)) <= 1000.0 * STEP + 0.01 && $abs(spacing_err(8)) <= 1000.0 * STEP + 0.01,
           $sformatf("spacing after trim within one step: e4 %0.1f ps, e8 %0.1f ps", spacing_err(4),
                     spacing_err(8)));
     #3000;
     check(lock === 1'b1 && lol === 1'b0, "still locked 3 us later (supervising checks pass)");
-    $display("# start_us %s: %0.2f (reset release to lock; band %0d, codes %0d %0d %0d)", scn, t_us, band,
-             code0, code4, code8);
+    check(settle_ps <= 1.0, $sformatf("averagers settled within 1 ps at every decision (%0.2f ps)", settle_ps));
+    note_settle();
+    $display("# start_us %s: %0.2f (reset release to lock, DWAIT %s; band %0d, codes %0d %0d %0d)", scn, t_us,
+             (f_mhz > 225.0) ? "for 250 MHz" : "at reset", band, code0, code4, code8);
+    end_scn();
+  endtask
+
+  // a reference gap of gap_ns at lock (200 MHz): lock must fall within two periods of the first missing edge
+  // (gap_ns >= 50: vctrl leaves the window during the gap) or within four clk cycles of the reference's
+  // return (the taps); lol set and sticky. The plant relocks by itself: lock returns with the next passing
+  // check, without a restart. two_t: after the gap the plant's PFD pairs two periods in the present band, so
+  // the check fails and auto_restart (on) restarts the start-up, which relocks one band lower.
+  task automatic scn_gap(input string name, input real gap_ns, input bit two_t, input bit autorst);
+    real t_first, t_back, t_fall, t_lol;
+    logic [3:0] c0, c4, c8;
+    logic [2:0] b0;
+    begin_scn(name);
+    power_up(5.0, DW200);
+    if (autorst) apb_write(A_CTRL, 32'h0000_0003);
+    wait_lock(40.0, t_us);
+    #3000;
+    check(lock === 1'b1 && lol === 1'b0, "locked before the gap");
+    c0 = code0; c4 = code4; c8 = code8; b0 = band;
+    @(posedge ref_clk);
+    t_first = $realtime + T;               // the first missing edge
+    t_back  = t_first + gap_ns;
+    t_fall  = -1.0; t_lol = -1.0;
+    ref_on  = 0;
+    if (two_t) pair2_band = band;
+    fork
+      begin
+        #(T + gap_ns - 0.5);
+        ref_on = 1;
+      end
+      while ($realtime < t_back + 2000.0 && (t_fall < 0 || t_lol < 0)) begin
+        #0.1;
+        if (t_fall < 0 && lock !== 1'b1) t_fall = $realtime;
+        if (t_lol < 0 && lol === 1'b1) t_lol = $realtime;
+      end
+    join
+    check(ref_lost === 1'b0, "refdet did not trip (the gap is shorter than its timer)");
+    if (gap_ns >= 50.0)
+      check(t_fall > 0 && t_fall - t_first <= 2.0 * T,
+            $sformatf("lock fell within two periods of the first missing edge (%0.1f periods)",
+                      (t_fall - t_first) / T));
+    else
+      check(t_fall > 0 && t_fall - t_back <= 16.0 * T,
+            $sformatf("lock fell within four clk cycles of the reference's return (%0.1f periods)",
+                      (t_fall - t_back) / T));
+    check(t_lol > 0 && t_lol - t_fall <= 4.5 * T,
+          $sformatf("lol set within one clk cycle of lock's fall (%0.1f periods after it)", (t_lol - t_fall) / T));
+    #(20.0 * T);
+    check(lock === 1'b0 && lol === 1'b1, "lock stays low and lol set once the clock runs again");
+    $display("# gap %s: lock fell %0.1f periods after the first missing edge (%0.1f after the reference %s), %s",
+             scn, (t_fall - t_first) / T, (t_fall - t_back) / T, "returned", $sformatf("lol %0.1f periods after lock",
+             (t_lol - t_fall) / T));
+    if (!two_t) begin
+      t_rel = t_back;
+      wait_lock(10.0, t_us);
+      check(lock === 1'b1 && locked_ok(), "lock returns with the next passing check");
+      check(lol === 1'b1, "lol stays set");
+      check(band == b0 && code0 == c0 && code4 == c4 && code8 == c8, "no restart: band and codes kept");
+      $display("# gap %s: lock back %0.2f us after the reference returned", scn, t_us);
+    end else begin
+      #2000;
+      check(hold === 1'b1 || band != b0, "the failed check restarted the start-up (auto_restart)");
+      t_rel = t_back;
+      wait_lock(40.0, t_us);
+      check(lock === 1'b1 && locked_ok() && band == b0 - 3'd1,
+            $sformatf("relock one band lower after the restart (band %0d, was %0d)", band, b0));
+      check(lol === 1'b1, "lol stays set");
+      $display("# gap %s: relock %0.2f us after the reference returned (band %0d)", scn, t_us, band);
+    end
     end_scn();
   endtask
 
@@ -339,19 +481,20 @@ module logic_tb;
     // ---- 8: registers and overrides
     begin_scn("registers");
     power_up(5.0);
-    apb_read(A_ID, rd, err);     check(rd == 32'h5833_0001 && !err, "ID");
+    apb_read(A_ID, rd, err);     check(rd == 32'h5833_0002 && !err, "ID");
     apb_read(A_CTRL, rd, err);   check(rd == 32'h1 && !err, "CTRL reset value 0x1 (trim_en)");
     apb_read(A_OVR, rd, err);
     check(rd == 32'h0088_8000 && !err, $sformatf("OVR reset 0x00888000 (0x%08h)", rd));
-    apb_read(A_DWAIT, rd, err);  check(rd == 32'd25 && !err, "DWAIT reset 25");
+    apb_read(A_DWAIT, rd, err);
+    check(rd == 32'h0000_0817 && !err, $sformatf("DWAIT reset 23, DSTEP 8 (0x%08h)", rd));
     apb_read(6'h18, rd, err);    check(err === 1'b1, "pslverr on 0x18");
     apb_read(6'h3C, rd, err);    check(err === 1'b1, "pslverr on 0x3C");
     apb_read(6'h02, rd, err);    check(err === 1'b1, "pslverr on an unaligned 0x02");
     apb_write(6'h20, 32'hFFFF_FFFF);
     check(pready === 1'b1, "pready high");
-    apb_write(A_DWAIT, 32'd20);  apb_read(A_DWAIT, rd, err);  check(rd == 32'd20, "DWAIT written");
+    apb_write(A_DWAIT, DW160);  apb_read(A_DWAIT, rd, err);  check(rd == DW160, "DWAIT written");
     wait_lock(40.0, t_us);
-    check(lock === 1'b1, "lock with DWAIT 20");
+    check(lock === 1'b1, "lock with the 160 MHz DWAIT at 200 MHz");
     apb_read(A_STATUS, rd, err);
     check(rd[3:0] == 4'd7 || rd[3:0] == 4'd8, "status state LOCK/MON");
     check(rd[6:4] == band && rd[8] == 1'b1 && rd[9] == 1'b0 && rd[10] == 1'b1,
@@ -380,8 +523,9 @@ module logic_tb;
     apb_read(A_STATUS, rd, err);
     check(lock === 1'b1, "lock (the loop is locked; the trim result is reported)");
     check(rd[11] === 1'b1, $sformatf("trim_fail set (0x%08h)", rd));
-    check(code8 == 4'd15 && code0 == 4'd0 && rd[15:14] == 2'd2,
-          $sformatf("codes reached: code8 %0d at its limit, pi 0 moved twice to %0d", code8, code0));
+    check(code8 == 4'd15 && code0 == 4'd0 && rd[15:14] != 2'd0,
+          $sformatf("codes reached: code8 %0d and pi 0 %0d, both at their ends (pis that moved pi 0: %0d)",
+                    code8, code0, rd[15:14]));
     check(!spdet_en, "spdet off after the trim");
     $display("# start_us %s: %0.2f (band %0d, codes %0d %0d %0d, e8 %0.1f ps)", scn, t_us, band, code0,
              code4, code8, spacing_err(8));
@@ -390,14 +534,14 @@ module logic_tb;
     // ---- 10: design review R9: 80 ps static error, -20 ps on tap 8, 15 mV comparator offset
     begin_scn("trim_r9");
     power_up(5.0);
-    e_static = 0.080; e8_mis = -0.020; voff = 0.015;
+    e_static = 0.080; e8_mis = -0.020; voff = 0.015; voff1 = 0.015;
     $display("# trim_r9 before trim: e4 %0.1f ps, e8 %0.1f ps", 80.0 / 3.0, 2.0 * 80.0 / 3.0 - 20.0);
     wait_lock(40.0, t_us);
     apb_read(A_STATUS, rd, err);
     check(lock === 1'b1 && rd[11] == 1'b0, "lock, trim passed");
-    check($abs(spacing_err(4)) <= 1000.0 * STEP,
+    check($abs(spacing_err(4)) <= 1000.0 * STEP + 0.01,
           $sformatf("e4 after trim %0.1f ps within one step", spacing_err(4)));
-    check($abs(spacing_err(8)) <= 1000.0 * STEP,
+    check($abs(spacing_err(8)) <= 1000.0 * STEP + 0.01,
           $sformatf("e8 after trim %0.1f ps within one step", spacing_err(8)));
     $display("# start_us %s: %0.2f (codes %0d %0d %0d, pi 0 moves %0d, e4 %0.1f ps, e8 %0.1f ps)", scn, t_us,
              code0, code4, code8, rd[15:14], spacing_err(4), spacing_err(8));
@@ -455,7 +599,7 @@ module logic_tb;
     // ---- 15: a restart write in the middle of the trim: the trim stops, the start runs again
     begin_scn("restart_in_trim");
     power_up(5.0);
-    wait (spdet_en === 1'b1);
+    wait (spdet_en === 1'b1 && dut.st == dut.S_TRIM);
     #1000;
     apb_write(A_CTRL, 32'h0000_0101);
     #500;
@@ -468,23 +612,40 @@ module logic_tb;
     $display("# start_us %s: %0.2f (restart write to lock)", scn, t_us);
     end_scn();
 
-    // ---- 16-17: 160 MHz with DWAIT = 16 (0.40 us at 40 MHz), without and with a retry: the start budget
-    begin_scn("lock_160_dwait16");
-    power_up(6.25, 16);
-    wait_lock(40.0, t_us);
-    check(lock === 1'b1 && locked_ok(), "lock");
-    check(t_us > 0 && t_us <= 20.0, $sformatf("start within 20 us (%0.2f us)", t_us));
-    $display("# start_us %s: %0.2f (160 MHz, DWAIT 16)", scn, t_us);
-    end_scn();
-    begin_scn("retry_160_dwait16");
-    power_up(6.25, 16);
+    // ---- 16: 160 MHz with the DWAIT for 160 MHz and one retry (nominal die): the start budget
+    begin_scn("retry_160");
+    power_up(6.25, DW160);
     pair2_band = 7;
     wait_lock(40.0, t_us);
     check(lock === 1'b1 && band == 3'd6 && locked_ok(), "lock in band 6 after one retry");
     check(t_us > 0 && t_us <= 20.0, $sformatf("start within 20 us with one retry (%0.2f us)", t_us));
-    $display("# start_us %s: %0.2f (160 MHz, DWAIT 16, one retry)", scn, t_us);
+    check(settle_ps <= 1.0, $sformatf("averagers settled within 1 ps at every decision (%0.2f ps)", settle_ps));
+    note_settle();
+    $display("# start_us %s: %0.2f (160 MHz, DWAIT for 160 MHz, one retry)", scn, t_us);
     end_scn();
 
+    // ---- 17-23: dies at 160 MHz (W1, W7): nominal; pi 8 out of its range by 4 codes, and by 6 with tap 4 as
+    // early (p0 late: pi 0 takes it for both); pi 4 out of its range either way (pi 0 and pi 8 move together);
+    // both; and W7's case: e8 one step beyond pi 8's range with a comparator offset of two steps on pi 8's
+    // decision (each chop state off by two steps)
+    scn_die("die160_nominal", 0.0, 0.0, 0.005, 0, 0);
+    scn_die("die160_pi8_out4", -11.0 * STEP, 0.0, 0.005, 0, 1);
+    scn_die("die160_p0_late6", -14.0 * STEP, -6.0 * STEP, 0.005, 0, 1);
+    scn_die("die160_pi4_late", 0.0, -12.0 * STEP, 0.005, 0, 1);
+    scn_die("die160_pi4_early", 0.0, 12.0 * STEP, 0.005, 0, 1);
+    scn_die("die160_both_out", -11.0 * STEP, -13.0 * STEP, 0.005, 0, 2);
+    scn_die("w7_chop_limit", -8.0 * STEP, 0.0, 2.0 * 1000.0 * STEP * 3.0 * VDD * 2.0 / 6250.0, 1, 1);
+    // the slowest of these dies with DWAIT left at its reset value (no write by system software)
+    scn_die("die160_both_out_at_reset", -11.0 * STEP, -13.0 * STEP, 0.005, 0, 2, 1);
+
+    // ---- 25-27: reference gaps at lock (W6): the plant's PFD flop holds and vctrl slews to its floor
+    scn_gap("gap_50ns", 50.0, 0, 0);
+    scn_gap("gap_one_pulse", 5.0, 0, 0);
+    scn_gap("gap_50ns_2T_restart", 50.0, 1, 1);
+
+    if (start_missing == 0) $display("start_worst_us = %0.2f", start_worst);
+    else $display("# start_worst_us not given: %0d dies did not lock", start_missing);
+    if (strobes > 0) $display("settle_worst_ps = %0.3f", settle_worst);
     $display("scenarios = %0d", scenarios);
     $display("failures = %0d", failures);
     $finish;

@@ -9,14 +9,24 @@
 //   TRIAL   hlo = 1 (vctrl at V_lo), wait T_CLAMP: passes when some tap reads high and a later tap reads
 //           low (the line reaches past T). On a failure the next slower band (<= ub) is tried the same
 //           way; with none left the reference is beyond every band's long end: lol, FAIL.
-//   ACQH    hold = 1 again, wait T_CLAMP, so acquisition starts with the line shorter than T.
+//   ACQH    hold = 1 again, wait T_CLAMP, so acquisition starts with the line shorter than T. spdet is turned on
+//           here when the trim will run, so its averagers have settled from 0 V by the trim's first decision.
 //   ACQ     hold released, pfd_en = 1 (the PFD releases on a tap0 rising edge), wait T_ACQ.
 //   CHECK   taps, tap0 rising: 1..5 low, 7..11 high; tap0 falling: 1..5 high, 7..11 low; vctrl inside
-//           the window; tog toggled during the window. A failure searches again with ub = band - 1,
-//           at most two retries; band 0 failing or a third failure: lol, FAIL.
+//           the window; tog toggled during the window. A failure retries with ub = band - 1: the long-end
+//           trial at once on min(search result, band - 1), which is what a new search bounded by ub would
+//           give (the short test is monotonic in the band); at most two retries; band 0 failing or a third
+//           failure: lol, FAIL. With a band override a retry goes through RESET to the same band.
 //   TRIM    tc_trim (if trim_en and no code override).
 //   LOCK    lock = 1; every T_MON cycles the check runs again (MON). A failure sets lol and clears lock;
 //           with auto_restart the controller starts again from RESET, else it goes on checking.
+//           Every clk cycle in LOCK and MON the synchronised taps and window comparators are checked as well
+//           (one sample: tap0 rising 1..5 low, 7..11 high, tap0 falling the inverse, vctrl inside): a failure
+//           while lock is 1 (a reference gap that threw the loop off, which leaves the taps or vctrl wrong
+//           when the reference returns) clears lock and sets lol, and the check runs T_ACQ cycles later, as
+//           after acquisition: passing, lock returns (lol stays); failing, as any failed check.
+//           vw_lo or vw_hi while locked also clears lock and sets lol at once, unsynchronised (vw_trip), so
+//           both change while a gap stops the clock, as soon as vctrl leaves the window.
 //   FAIL    hold = 1, PFD off, lol = 1, until a restart, a reset or ref_lost (a start-up failure does not
 //           restart by itself, even with auto_restart: a pinned or unreachable line would loop).
 // Overrides (band, codes) are taken at a restart (leaving reset or a restart write) only. A band override
@@ -25,8 +35,10 @@
 // The tog input toggles at ref/2 and clk is ref/4, so sampling tog on clk aliases to a constant; its edges
 // are caught by a flop clocked by tog itself (tog_seen), cleared at the start of each window.
 module tripler_ctrl #(
-  // acquisition wait in clk cycles; a bench that starts near lock may shorten it
-  parameter logic [8:0] T_ACQ = 9'd64
+  // acquisition wait in clk cycles (a bench may override it): from 12 D(V_hi) >= 0.77 T (the band test and the
+  // band ratio 1.12) to within 2 ps is ln(0.23 T / 2 ps) = 6.6 loop time constants, 48 reference cycles
+  // (12 clk) at 160 MHz and the slowest measured beta (0.129 at ss, model bench, run L); 24 is twice that
+  parameter logic [8:0] T_ACQ = 9'd24
 ) (
   input  logic        clk,       // clk_div = ref/4 (40-62.5 MHz), from cell div4
   input  logic        rst_n,     // asynchronous, active low (power-on reset)
@@ -58,7 +70,7 @@ module tripler_ctrl #(
   localparam logic [8:0] T_CLAMP = 9'd32;   // cp clamp to V_hi or V_lo: 0.5-0.8 us
   localparam logic [8:0] T_BAND  = 9'd6;    // band switch: the line settles within a reference cycle;
                                             //   two synchroniser flops and margin
-  //                         T_ACQ (parameter): acquisition, 256 reference cycles at 64, the loop's 1/beta ~ 5
+  //                         T_ACQ (parameter): acquisition, 96 reference cycles at 24
   localparam logic [8:0] T_MON   = 9'd64;   // interval of the supervising check
 
   typedef enum logic [3:0] {
@@ -77,26 +89,26 @@ module tripler_ctrl #(
   logic        trim_en_p, auto_restart_p, restart_tgl_p, ovr_band_en_p, ovr_code_en_p, lolclr_tgl_p;
   logic [2:0]  ovr_band_p;
   logic [3:0]  ovr_code0_p, ovr_code4_p, ovr_code8_p;
-  logic [7:0]  dwait_p;
+  logic [7:0]  dwait_p, dstep_p;
   logic [31:0] status;
   tc_regs u_regs (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .status, .trim_en(trim_en_p), .auto_restart(auto_restart_p), .restart_tgl(restart_tgl_p),
     .ovr_band_en(ovr_band_en_p), .ovr_band(ovr_band_p), .ovr_code_en(ovr_code_en_p),
     .ovr_code0(ovr_code0_p), .ovr_code4(ovr_code4_p), .ovr_code8(ovr_code8_p), .dwait(dwait_p),
-    .lolclr_tgl(lolclr_tgl_p));
+    .dstep(dstep_p), .lolclr_tgl(lolclr_tgl_p));
 
   // configuration is static while used (overrides are taken at a restart only): bit-wise synchronisers
   logic        trim_en, auto_restart, ovr_band_en, ovr_code_en, restart_t, lolclr_t;
   logic [2:0]  ovr_band;
   logic [3:0]  ovr_code0, ovr_code4, ovr_code8;
-  logic [7:0]  dwait;
-  tc_sync #(.W(29), .INIT({1'b1, 1'b0, 1'b0, 1'b0, 3'd0, 4'd8, 4'd8, 4'd8, 8'd25, 1'b0, 1'b0}))
+  logic [7:0]  dwait, dstep;
+  tc_sync #(.W(37), .INIT({1'b1, 1'b0, 1'b0, 1'b0, 3'd0, 4'd8, 4'd8, 4'd8, 8'd23, 8'd8, 1'b0, 1'b0}))
     u_sync_cfg (.clk(clk), .rst_n(rst_n),
       .d({trim_en_p, auto_restart_p, ovr_band_en_p, ovr_code_en_p, ovr_band_p, ovr_code0_p, ovr_code4_p,
-          ovr_code8_p, dwait_p, restart_tgl_p, lolclr_tgl_p}),
+          ovr_code8_p, dwait_p, dstep_p, restart_tgl_p, lolclr_tgl_p}),
       .q({trim_en, auto_restart, ovr_band_en, ovr_code_en, ovr_band, ovr_code0, ovr_code4, ovr_code8,
-          dwait, restart_t, lolclr_t}));
+          dwait, dstep, restart_t, lolclr_t}));
   logic restart_d, lolclr_d, restart_p, lolclr_p;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -112,8 +124,26 @@ module tripler_ctrl #(
   // ---------------- line observations
   logic [11:1] s_r_s, s_f_s;
   logic        vw_bad_s, tog_seen, tog_seen_s, tog_clr;
+  logic        vw_bad;
+  assign vw_bad = vw_lo | vw_hi;
   tc_sync #(.W(23)) u_sync_taps (.clk(clk), .rst_n(rst_s), .d({s_r, s_f, vw_lo | vw_hi}),
                                  .q({s_r_s, s_f_s, vw_bad_s}));
+  // vw_trip: vctrl left the window while locked. A flop clocked by that event itself (a reference gap stops
+  // clk), kept until the clk side has seen it through its synchroniser (vw_trip_s: lock_q cleared, lol_q set)
+  // and acknowledged it (trip_ack clears it).
+  logic        vw_trip, vw_trip_s, vw_set, trip_ack, trip_clr, lock_q;
+  assign vw_set   = vw_bad & lock_q;
+  assign trip_clr = ~rst_s | trip_ack;
+  always_ff @(posedge vw_set or posedge trip_clr)
+    if (trip_clr) vw_trip <= 1'b0;
+    else          vw_trip <= 1'b1;
+  tc_sync #(.W(1)) u_sync_trip (.clk(clk), .rst_n(rst_s), .d(vw_trip), .q(vw_trip_s));
+  always_ff @(posedge clk or negedge rst_s)
+    if (!rst_s) trip_ack <= 1'b0;
+    else        trip_ack <= vw_trip_s;
+  // one sample of the locked pattern, every clk cycle (LOCK and MON)
+  logic        fast_ok;
+  assign fast_ok = ~|s_r_s[5:1] && &s_r_s[11:7] && &s_f_s[5:1] && ~|s_f_s[11:7] && !vw_bad_s && !vw_trip_s;
   always_ff @(posedge tog or posedge tog_clr)   // an edge of the samplers' clock since the last clear
     if (tog_clr) tog_seen <= 1'b0;
     else         tog_seen <= 1'b1;
@@ -141,11 +171,13 @@ module tripler_ctrl #(
 
   // ---------------- trim
   logic trim_load, trim_start, trim_done, trim_fail, trimmed;
+  logic spdet_pre;              // spdet on ahead of the trim (ACQH to CHECK), set on entering ACQH
   logic [1:0] moves;
   logic load_ovr;               // trim_load takes the override codes (else 8)
   tc_trim u_trim (.clk, .rst_n(rst_s), .load(trim_load), .load_code0(load_ovr ? ovr_code0 : 4'd8),
                   .load_code4(load_ovr ? ovr_code4 : 4'd8), .load_code8(load_ovr ? ovr_code8 : 4'd8),
-                  .start(trim_start), .abort(st != S_TRIM), .dwait, .cmp, .cmp_clk, .cmp_sel, .chop,
+                  .start(trim_start), .abort(st != S_TRIM), .pre_on(spdet_pre), .dwait, .dstep, .cmp,
+                  .cmp_clk, .cmp_sel, .chop,
                   .spdet_en, .code0, .code4, .code8, .done(trim_done), .trim_fail, .moves);
 
   // ---------------- sequencer
@@ -175,7 +207,7 @@ module tripler_ctrl #(
       hold       <= 1'b1;
       hlo        <= 1'b0;
       pfd_en     <= 1'b0;
-      lock       <= 1'b0;
+      lock_q     <= 1'b0;
       trimmed    <= 1'b0;
       fresh      <= 1'b1;
       cap_band_en <= 1'b0;
@@ -183,6 +215,7 @@ module tripler_ctrl #(
       win_start  <= 1'b0;
       trim_start <= 1'b0;
       trim_load  <= 1'b0;       // tc_trim resets its codes to 8
+      spdet_pre  <= 1'b0;
       load_ovr   <= 1'b0;
       fail_set   <= 1'b0;
     end else begin
@@ -200,11 +233,12 @@ module tripler_ctrl #(
         hold       <= 1'b1;
         hlo        <= 1'b0;
         pfd_en     <= 1'b0;
-        lock       <= 1'b0;
+        lock_q     <= 1'b0;
         trimmed    <= 1'b0;
         fresh      <= 1'b1;
         trim_load  <= 1'b1;                       // codes back to 8
         load_ovr   <= 1'b0;
+        spdet_pre  <= 1'b0;
       end else begin
         case (st)
           S_RESET:
@@ -218,9 +252,10 @@ module tripler_ctrl #(
                 load_ovr  <= 1'b1;
               end
               if (ovr_band_en) begin
-                band <= ovr_band;
-                st   <= S_ACQH;
-                tmr  <= T_CLAMP;
+                band      <= ovr_band;
+                st        <= S_ACQH;
+                tmr       <= T_CLAMP;
+                spdet_pre <= trim_en && !ovr_code_en;
               end else begin
                 res     <= 3'd0;
                 bitm    <= 3'b100;
@@ -229,8 +264,9 @@ module tripler_ctrl #(
                 tmr     <= T_BAND;
               end
             end else if (cap_band_en) begin       // retry with the band override: the same band again
-              st  <= S_ACQH;
-              tmr <= T_CLAMP;
+              st        <= S_ACQH;
+              tmr       <= T_CLAMP;
+              spdet_pre <= trim_en && !cap_code_en;
             end else begin
               res     <= 3'd0;
               bitm    <= 3'b100;
@@ -283,11 +319,12 @@ module tripler_ctrl #(
               end
             end else if (win_done) begin
               if (long_ok) begin
-                st      <= S_ACQH;
-                hlo     <= 1'b0;
-                hold    <= 1'b1;
-                waiting <= 1'b1;
-                tmr     <= T_CLAMP;
+                st        <= S_ACQH;
+                hlo       <= 1'b0;
+                hold      <= 1'b1;
+                waiting   <= 1'b1;
+                tmr       <= T_CLAMP;
+                spdet_pre <= trim_en && !cap_code_en;
               end else if (band < ub) begin     // the long end falls short of T: next slower band
                 band    <= band + 3'd1;
                 waiting <= 1'b1;
@@ -315,13 +352,14 @@ module tripler_ctrl #(
             end
           S_CHECK:
             if (win_done) begin
+              spdet_pre <= 1'b0;                  // the trim holds spdet on from its start
               if (check_ok) begin
                 if (trim_en && !cap_code_en) begin
                   st         <= S_TRIM;
                   trim_start <= 1'b1;
                 end else begin
                   st      <= S_LOCK;
-                  lock    <= 1'b1;
+                  lock_q  <= 1'b1;
                   trimmed <= 1'b1;
                   tmr     <= T_MON;
                 end
@@ -330,36 +368,54 @@ module tripler_ctrl #(
                 hold     <= 1'b1;
                 pfd_en   <= 1'b0;
                 fail_set <= 1'b1;
-              end else begin                      // retry: search again below the band that failed
+              end else if (cap_band_en) begin     // retry with the band override: the same band again
                 retries <= retries + 2'd1;
-                ub      <= band - 3'd1;
                 st      <= S_RESET;
                 hold    <= 1'b1;
                 pfd_en  <= 1'b0;
+                tmr     <= T_CLAMP;
+              end else begin                      // retry below the band that failed: the search's answer with
+                retries <= retries + 2'd1;        //   ub = band - 1 is min(res, band - 1), since the short test
+                ub      <= band - 3'd1;           //   passes every band faster than one that passes; so the
+                band    <= (band > res) ? res : band - 3'd1;   // long-end trial follows at once
+                st      <= S_TRIAL;
+                hold    <= 1'b0;
+                hlo     <= 1'b1;
+                pfd_en  <= 1'b0;
+                waiting <= 1'b1;
                 tmr     <= T_CLAMP;
               end
             end
           S_TRIM:
             if (trim_done) begin
               st      <= S_LOCK;
-              lock    <= 1'b1;
+              lock_q  <= 1'b1;
               trimmed <= 1'b1;
               tmr     <= T_MON;
             end
           S_LOCK:
-            if (tmr != '0) tmr <= tmr - 9'd1;
+            if (lock_q && !fast_ok) begin         // thrown off (a reference gap): check again after T_ACQ
+              lock_q   <= 1'b0;
+              fail_set <= 1'b1;
+              tmr      <= T_ACQ;
+            end else if (tmr != '0) tmr <= tmr - 9'd1;
             else begin
               st        <= S_MON;
               win_start <= 1'b1;
             end
           S_MON:
-            if (win_done) begin
+            if (lock_q && !fast_ok) begin
+              lock_q   <= 1'b0;
+              fail_set <= 1'b1;
+              st       <= S_LOCK;
+              tmr      <= T_ACQ;
+            end else if (win_done) begin
               if (check_ok) begin
-                lock <= 1'b1;
-                st   <= S_LOCK;
-                tmr  <= T_MON;
+                lock_q <= 1'b1;
+                st     <= S_LOCK;
+                tmr    <= T_MON;
               end else begin
-                lock     <= 1'b0;
+                lock_q   <= 1'b0;
                 fail_set <= 1'b1;
                 if (auto_restart) begin           // start again as from reset
                   st         <= S_RESET;
@@ -383,7 +439,7 @@ module tripler_ctrl #(
             hold   <= 1'b1;
             hlo    <= 1'b0;
             pfd_en <= 1'b0;
-            lock   <= 1'b0;
+            lock_q <= 1'b0;
           end
           default: st <= S_FAIL;
         endcase
@@ -397,9 +453,10 @@ module tripler_ctrl #(
   logic lol_q;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                           lol_q <= 1'b0;
-    else if (fail_set || (por_s && !rst_s)) lol_q <= 1'b1;
+    else if (fail_set || vw_trip_s || (por_s && !rst_s)) lol_q <= 1'b1;
     else if (lolclr_p)                    lol_q <= 1'b0;
-  assign lol = lol_q | ref_lost;
+  assign lol  = lol_q | ref_lost | vw_trip;
+  assign lock = lock_q & ~vw_trip;
 
   // status word (see tc_regs: STATUS)
   assign status = {3'd0, ref_lost, code8, code4, code0, moves, retries, trim_fail, trimmed, lol, lock, 1'b0,
