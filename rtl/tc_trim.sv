@@ -56,7 +56,8 @@ module tc_trim (
                                            //   sign), an assumption: the offsets are not split by part
   localparam logic [2:0] L_WARM = 3'd3;    // first decision, spdet warm
   localparam logic [2:0] L_COLD = 3'd6;    // first decision, averagers from 0 V
-  localparam logic [6:0] WARM   = 7'd64;   // cycles of spdet on before the trim that count as warm
+  localparam logic [6:0] WARM   = 7'd48;   // cycles of spdet on before the trim that count as warm: with
+                                           //   the first wait, at least 1.7 us (8 tau1 at ss) at 250 MHz
 
   typedef enum logic [2:0] {T_IDLE, T_WAIT, T_SYNC, T_DECIDE} tst_t;
   tst_t        st;

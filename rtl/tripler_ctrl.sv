@@ -3,7 +3,8 @@
 //
 // Sequence on clk (clk_div = ref/4), after reset (rst_n low or ref_lost high: asynchronous assert,
 // release through two flops):
-//   RESET   hold = 1 (vctrl at V_hi), PFD off, codes 8 (or the override), wait T_CLAMP for the clamp.
+//   RESET   hold = 1 (vctrl at V_hi), PFD off, codes 8 (or the override), wait T_CLAMP for the clamp
+//           (T_CLAMP = DWAIT + DSTEP of the register DWAIT, about 0.6 us at the values for the reference).
 //   BAND    MSB first, keep the slowest band <= ub whose corrected taps 1..7 all read low on tap0 rising
 //           (12 D(V_hi) < 0.857 T); each band waits T_BAND, then a window of 8 samples (tc_sample).
 //   TRIAL   hlo = 1 (vctrl at V_lo), wait T_CLAMP: passes when some tap reads high and a later tap reads
@@ -67,7 +68,9 @@ module tripler_ctrl #(
   output logic        pready, pslverr
 );
   // waits in clk cycles (25 ns at 160 MHz, 16 ns at 250 MHz)
-  localparam logic [8:0] T_CLAMP = 9'd32;   // cp clamp to V_hi or V_lo: 0.5-0.8 us
+  // cp clamp to V_hi or V_lo, about 0.5 us: DWAIT + DSTEP cycles (the register's time scale, written for the
+  // reference: 25 cycles at 160 MHz, 31 at 200, 38 at 250 are 0.61-0.63 us); T_CLAMP0 out of reset
+  localparam logic [8:0] T_CLAMP0 = 9'd31;
   localparam logic [8:0] T_BAND  = 9'd6;    // band switch: the line settles within a reference cycle;
                                             //   two synchroniser flops and margin
   //                         T_ACQ (parameter): acquisition, 96 reference cycles at 24
@@ -103,6 +106,8 @@ module tripler_ctrl #(
   logic [2:0]  ovr_band;
   logic [3:0]  ovr_code0, ovr_code4, ovr_code8;
   logic [7:0]  dwait, dstep;
+  logic [8:0]  t_clamp;
+  assign t_clamp = {1'b0, dwait} + {1'b0, dstep};
   tc_sync #(.W(37), .INIT({1'b1, 1'b0, 1'b0, 1'b0, 3'd0, 4'd8, 4'd8, 4'd8, 8'd23, 8'd8, 1'b0, 1'b0}))
     u_sync_cfg (.clk(clk), .rst_n(rst_n),
       .d({trim_en_p, auto_restart_p, ovr_band_en_p, ovr_code_en_p, ovr_band_p, ovr_code0_p, ovr_code4_p,
@@ -198,7 +203,7 @@ module tripler_ctrl #(
     if (!rst_s) begin
       st         <= S_RESET;
       waiting    <= 1'b1;
-      tmr        <= T_CLAMP;
+      tmr        <= T_CLAMP0;
       ub         <= 3'd7;
       res        <= 3'd0;
       bitm       <= 3'b100;
@@ -226,7 +231,7 @@ module tripler_ctrl #(
       if (restart_p) begin                        // restart write: as from reset, config taken anew
         st         <= S_RESET;
         waiting    <= 1'b1;
-        tmr        <= T_CLAMP;
+        tmr        <= t_clamp;
         ub         <= 3'd7;
         retries    <= 2'd0;
         band       <= 3'd0;
@@ -254,7 +259,7 @@ module tripler_ctrl #(
               if (ovr_band_en) begin
                 band      <= ovr_band;
                 st        <= S_ACQH;
-                tmr       <= T_CLAMP;
+                tmr       <= t_clamp;
                 spdet_pre <= trim_en && !ovr_code_en;
               end else begin
                 res     <= 3'd0;
@@ -265,7 +270,7 @@ module tripler_ctrl #(
               end
             end else if (cap_band_en) begin       // retry with the band override: the same band again
               st        <= S_ACQH;
-              tmr       <= T_CLAMP;
+              tmr       <= t_clamp;
               spdet_pre <= trim_en && !cap_code_en;
             end else begin
               res     <= 3'd0;
@@ -282,7 +287,7 @@ module tripler_ctrl #(
                 hold    <= 1'b0;
                 hlo     <= 1'b1;
                 waiting <= 1'b1;
-                tmr     <= T_CLAMP;
+                tmr     <= t_clamp;
               end else begin
                 bitm    <= bitm >> 1;
                 waiting <= 1'b1;
@@ -303,7 +308,7 @@ module tripler_ctrl #(
                 hold    <= 1'b0;
                 hlo     <= 1'b1;
                 waiting <= 1'b1;
-                tmr     <= T_CLAMP;
+                tmr     <= t_clamp;
               end else begin
                 bitm    <= bitm >> 1;
                 waiting <= 1'b1;
@@ -323,7 +328,7 @@ module tripler_ctrl #(
                 hlo       <= 1'b0;
                 hold      <= 1'b1;
                 waiting   <= 1'b1;
-                tmr       <= T_CLAMP;
+                tmr       <= t_clamp;
                 spdet_pre <= trim_en && !cap_code_en;
               end else if (band < ub) begin     // the long end falls short of T: next slower band
                 band    <= band + 3'd1;
@@ -373,7 +378,7 @@ module tripler_ctrl #(
                 st      <= S_RESET;
                 hold    <= 1'b1;
                 pfd_en  <= 1'b0;
-                tmr     <= T_CLAMP;
+                tmr     <= t_clamp;
               end else begin                      // retry below the band that failed: the search's answer with
                 retries <= retries + 2'd1;        //   ub = band - 1 is min(res, band - 1), since the short test
                 ub      <= band - 3'd1;           //   passes every band faster than one that passes; so the
@@ -383,7 +388,7 @@ module tripler_ctrl #(
                 hlo     <= 1'b1;
                 pfd_en  <= 1'b0;
                 waiting <= 1'b1;
-                tmr     <= T_CLAMP;
+                tmr     <= t_clamp;
               end
             end
           S_TRIM:
@@ -419,7 +424,7 @@ module tripler_ctrl #(
                 fail_set <= 1'b1;
                 if (auto_restart) begin           // start again as from reset
                   st         <= S_RESET;
-                  tmr        <= T_CLAMP;
+                  tmr        <= t_clamp;
                   ub         <= 3'd7;
                   retries    <= 2'd0;
                   band       <= 3'd0;
