@@ -311,6 +311,53 @@ module logic_tb;
   endtask
 
   // lock at a reference; at 250 MHz with the DWAIT written for 250 MHz, else at the reset value
+  // random dies at 160 MHz (seeded): e4 and e8 Gaussian, sigma 20 ps (3 sigma 60 ps, the architecture's
+  // mismatch), the comparator's offsets uniform within +-8 mV and the averagers' within +-5 mV. Each must lock
+  // within 20 us with settled decisions; a die whose trim passes must end within one step plus 1 ps (the
+  // settling allowed at a decision) on both spacings; a die out of the trims' reach ends with trim_fail.
+  int gseed = 20261221;
+  function automatic real gauss();                    // about N(0, 1): the sum of 12 uniforms (seed gseed)
+    real g;
+    g = -6.0;
+    for (int k = 0; k < 12; k++) g += $dist_uniform(gseed, 0, 1000000) / 1.0e6;
+    return g;
+  endfunction
+  task automatic scn_random_dies(input int n);
+    int    nfail;
+    real   e8m, e4m;
+    string tf;
+    begin_scn("dies160_random");
+    nfail = 0;
+    for (int i = 0; i < n; i++) begin
+      power_up(6.25, DW160);
+      e8m   = 0.020 * gauss();
+      e4m   = 0.020 * gauss();
+      e8_mis = e8m; e4_mis = e4m;
+      voff  = $dist_uniform(gseed, -8000, 8000) / 1.0e6;
+      voff1 = $dist_uniform(gseed, -8000, 8000) / 1.0e6;
+      o04   = $dist_uniform(gseed, -5000, 5000) / 1.0e6;
+      o48   = $dist_uniform(gseed, -5000, 5000) / 1.0e6;
+      o80   = $dist_uniform(gseed, -5000, 5000) / 1.0e6;
+      wait_lock(40.0, t_us);
+      apb_read(A_STATUS, rd, err);
+      check(lock === 1'b1 && locked_ok(), $sformatf("die %0d: lock", i));
+      check(t_us > 0 && t_us <= 20.0, $sformatf("die %0d: start within 20 us (%0.2f us)", i, t_us));
+      check(settle_ps <= 1.0, $sformatf("die %0d: settled within 1 ps (%0.2f ps)", i, settle_ps));
+      if (rd[11]) nfail++;
+      else check($abs(spacing_err(4)) <= 1000.0 * STEP + 1.0 && $abs(spacing_err(8)) <= 1000.0 * STEP + 1.0,
+                 $sformatf("die %0d: spacing within one step and 1 ps: e4 %0.1f ps, e8 %0.1f ps", i,
+                           spacing_err(4), spacing_err(8)));
+      note_settle();
+      if (t_us < 0) start_missing++;
+      else if (t_us > start_worst) start_worst = t_us;
+      tf = rd[11] ? ", trim_fail" : "";
+      $display("# die %0d: e8 %0.1f e4 %0.1f ps at code 8; start %0.2f us, codes %0d %0d %0d, e4 %0.1f e8 %0.1f ps%s",
+               i, 1000.0 * e8m, 1000.0 * e4m, t_us, code0, code4, code8, spacing_err(4), spacing_err(8), tf);
+    end
+    $display("# dies160_random: %0d of %0d out of the trims' reach (trim_fail)", nfail, n);
+    end_scn();
+  endtask
+
   task automatic scn_lock(input real f_mhz);
     int eb;
     begin_scn($sformatf("lock_%0.0f", f_mhz));
@@ -624,7 +671,7 @@ module logic_tb;
     $display("# start_us %s: %0.2f (160 MHz, DWAIT for 160 MHz, one retry)", scn, t_us);
     end_scn();
 
-    // ---- 17-23: dies at 160 MHz (W1, W7): nominal; pi 8 out of its range by 4 codes, and by 6 with tap 4 as
+    // ---- 17-24: dies at 160 MHz (W1, W7): nominal; pi 8 out of its range by 4 codes, and by 6 with tap 4 as
     // early (p0 late: pi 0 takes it for both); pi 4 out of its range either way (pi 0 and pi 8 move together);
     // both; and W7's case: e8 one step beyond pi 8's range with a comparator offset of two steps on pi 8's
     // decision (each chop state off by two steps)
@@ -635,10 +682,11 @@ module logic_tb;
     scn_die("die160_pi4_early", 0.0, 12.0 * STEP, 0.005, 0, 1);
     scn_die("die160_both_out", -11.0 * STEP, -13.0 * STEP, 0.005, 0, 2);
     scn_die("w7_chop_limit", -8.0 * STEP, 0.0, 2.0 * 1000.0 * STEP * 3.0 * VDD * 2.0 / 6250.0, 1, 1);
+    scn_random_dies(12);
     // the slowest of these dies with DWAIT left at its reset value (no write by system software)
     scn_die("die160_both_out_at_reset", -11.0 * STEP, -13.0 * STEP, 0.005, 0, 2, 1);
 
-    // ---- 25-27: reference gaps at lock (W6): the plant's PFD flop holds and vctrl slews to its floor
+    // ---- 26-28: reference gaps at lock (W6): the plant's PFD flop holds and vctrl slews to its floor
     scn_gap("gap_50ns", 50.0, 0, 0);
     scn_gap("gap_one_pulse", 5.0, 0, 0);
     scn_gap("gap_50ns_2T_restart", 50.0, 1, 1);
