@@ -217,6 +217,29 @@ where a committed bench now shows the fixed figure, it is named.
   follows pi 8's leftover error to the other limit: a consequence, not a reason to stop. Fix: pi 8's limit sets
   the direction of the pi 0 move.
 
+- **The limit test read only the midpoint.** A chopped search ending (1, 0) or (15, 14) kept the midpoint 1 or
+  14 and saw no limit, so pi 0 did not move and up to two steps were left. Fix: each pi is searched on a code
+  that reaches past its own range through pi 0, and either chop state's result at the end of that range is a
+  limit (logic bench scenario w7_chop_limit, 2026-12-21).
+- **A pi 0 move reran the whole trim pass.** With 16 decisions of 28 cycles a pass, one move made a 160 MHz
+  start 29 us, two 41 us. Fix: a search that runs out at a window edge goes on past it (the first chop state in
+  windows of up to 8 codes, which sizes pi 0's move; the second one code at a time), the second chop state
+  searches 2 bits around the first's result, a retry goes straight to the long-end trial, spdet warms up during
+  the hold clamp, T_ACQ 24 (twice the 48 reference cycles the slowest beta, 0.129 at ss, needs). Slowest
+  logic-bench die at 160 MHz 19.22 us with the 160 MHz waits written (logic bench, 2026-12-21).
+- **A fixed decision wait decided before the detector settled.** DWAIT 25 was 0.40 us at 250 MHz against the
+  averagers' 0.52-0.59 us. Fix: a decision after a step of n codes waits DWAIT + DSTEP x ceil(log2 n) cycles,
+  sized at the ss averagers (218/30 ns) to settle to 0.85 ps of its own step, with values per reference in
+  the register (the plant's worst decision 0.92 ps from settled).
+- **The first windowed search looped.** It re-crossed an edge it had already tested and never ended (logic
+  bench, die160_pi8_out4). Fix: each window records which of its edges may still be crossed.
+- **A gap's lock drop undid itself.** Lock gated by the raw vwin flag rose again when vctrl came back inside
+  before clk resumed. Fix: a sticky trip flop clocked by the vwin event itself with an asynchronous clear,
+  acknowledged from the clk side (a flop with both an asynchronous set and reset is refused by read_slang).
+- **The detector's warm-up outlasted the shorter clamp waits.** With the clamp waits cut to DWAIT + DSTEP,
+  spdet's on-time before the trim fell under the warm count of 64 and the first decision waited cold. Fix: a
+  warm count of 48; a first warm wait of one step left 1.8 ps at 250 MHz, so three steps are kept.
+
 ## Model
 
 - **The pump deck as first copied was too slow.** Fifteen pump copies, each with its own biasgen, ran 59 ns and
