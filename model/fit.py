@@ -3,7 +3,9 @@
 Line: per band, 1/D = a + g v + c v^2 over the window (D the stage delay in ps, v = vctrl); outside the window
 the tangent of 1/D (model/line.va does the same). Pump and capacitor: q(v) = q0 + q1 v + q2 v^2, the charge per
 ps of phase error, from C times the bench's vctrl drift per cycle per ps; C the capacitance on vctrl.
-Loop: beta = 12 dD/dv q / C at the lock point (12 D = T); H(z) = beta z^-1 / (1 - (1 - beta) z^-1).
+Loop: beta = 12 dD/dv q / C at the lock point (12 D = T); with no lag H(z) = beta z^-1 / (1 - (1 - beta) z^-1)
+(bw_mhz, the first-order figure). The model's own tracking transfer, with its lags and edge travel, is the DTFT of
+its step deck's per-period line delay change (bw_from_impulse).
 """
 import math
 
@@ -113,6 +115,57 @@ def bw_mhz(beta, fref):
     if cw < -1.0:
         return fref / 2 / 1e6                         # never 3 dB down below Nyquist
     return math.acos(cw) / (2 * math.pi) * fref / 1e6
+
+
+def h_impulse(h, w_t):
+    """H(e^{jwT}) = sum_k h[k] e^{-jwTk} of an impulse response h per reference period, at each w_t (rad a period)."""
+    h = np.asarray(h, float)
+    k = np.arange(len(h))
+    return np.exp(-1j * np.outer(np.atleast_1d(w_t), k)) @ h
+
+
+def impulse_tail(h, n_end=8):
+    """The tail of h past its last sample: the envelope's ratio a period r, from the largest |h| of the last n_end
+    samples against the n_end before them, and the bound |h_last| r / (1 - r) on the sum of the samples cut off
+    (the largest error it makes in |H| at any frequency). r >= 1 (not decaying) gives an infinite bound."""
+    a = np.abs(np.asarray(h, float))
+    if len(a) < 2 * n_end:
+        raise ValueError(f"impulse response of {len(a)} samples: at least {2 * n_end} needed")
+    last, before = float(np.max(a[-n_end:])), float(np.max(a[-2 * n_end:-n_end]))
+    if before == 0.0:
+        return 0.0, 0.0
+    r = (last / before) ** (1.0 / n_end)
+    return r, (math.inf if r >= 1 else last * r / (1 - r))
+
+
+def bw_from_impulse(h, fref, tail_max=1e-3, n_grid=4000):
+    """-3 dB point (MHz) of the tracking transfer whose impulse response per reference period is h (h[k]: the line's
+    delay change k periods after a reference phase impulse, over its size): the lowest frequency where |H| falls to
+    |H(0)| / sqrt 2, H(0) = sum h (1 for a loop that tracks). h must have decayed: the bound on the cut tail
+    (impulse_tail) must stay under tail_max |H(0)|, else ValueError. The tail is cut, not extended. Returns
+    (MHz, |H(0)|, the tail's bound over |H(0)|); fref / 2 when |H| does not fall 3 dB below Nyquist."""
+    h = np.asarray(h, float)
+    h0 = abs(float(np.sum(h)))
+    if h0 <= 0:
+        raise ValueError("impulse response with no gain at low frequency")
+    _, bound = impulse_tail(h)
+    if not bound <= tail_max * h0:
+        raise ValueError(f"impulse response not decayed: the cut tail may reach {bound / h0:.2e} of |H(0)| "
+                         f"(at most {tail_max:.0e})")
+    target = h0 / math.sqrt(2)
+    w = np.linspace(0.0, math.pi, n_grid + 1)
+    below = np.nonzero(np.abs(h_impulse(h, w)) <= target)[0]
+    if below.size == 0:
+        return fref / 2 / 1e6, h0, bound / h0
+    i = int(below[0])
+    lo, hi = w[i - 1], w[i]
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if abs(h_impulse(h, mid)[0]) > target:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi) / (2 * math.pi) * fref / 1e6, h0, bound / h0
 
 
 def step_response(beta, size, n):

@@ -36,6 +36,44 @@ def test_bw_is_not_the_small_beta_formula():
     assert mf.bw_mhz(0.424, FREF) > 1.3 * 0.424 * FREF / (2 * math.pi) / 1e6
 
 
+def first_order_impulse(beta, n, delay=1):
+    """h[k] of beta z^-delay / (1 - (1 - beta) z^-1): 0 before delay, then beta (1 - beta)^(k - delay)."""
+    return np.array([0.0] * delay + [beta * (1 - beta) ** k for k in range(n - delay)])
+
+
+def test_bw_from_impulse_of_a_first_order_loop():
+    # the DTFT of beta z^-1 / (1 - (1 - beta) z^-1) cut at 200 periods falls 3 dB where the closed form says
+    for beta in (0.09, 0.129, 0.189, 0.291, 0.424):
+        bw, h0, tail = mf.bw_from_impulse(first_order_impulse(beta, 200), FREF)
+        assert bw == pytest.approx(mf.bw_mhz(beta, FREF), rel=1e-6)
+        assert h0 == pytest.approx(1.0, abs=1e-6)
+        assert tail < 1e-6
+
+
+def test_bw_from_impulse_ignores_a_pure_delay():
+    # a whole period more of delay changes the phase of H, not its magnitude
+    bw, _, _ = mf.bw_from_impulse(first_order_impulse(0.2, 220, delay=3), FREF)
+    assert bw == pytest.approx(mf.bw_mhz(0.2, FREF), rel=1e-6)
+
+
+def test_bw_from_impulse_of_two_first_order_sections():
+    # two equal first-order sections in cascade: |H|^2 = (|H1|^2)^2, so H falls 3 dB where |H1|^2 = 1/sqrt 2
+    beta = 0.2
+    h1 = first_order_impulse(beta, 400)
+    h = np.convolve(h1, h1)[:400]
+    bw, _, _ = mf.bw_from_impulse(h, FREF)
+    a = 1 - beta
+    # |H1|^2 = beta^2 / (1 - 2 a cos w + a^2) = 1 / sqrt 2
+    cw = (1 + a * a - math.sqrt(2) * beta * beta) / (2 * a)
+    assert bw == pytest.approx(math.acos(cw) / (2 * math.pi) * FREF / 1e6, rel=1e-6)
+    assert bw < mf.bw_mhz(beta, FREF)
+
+
+def test_bw_from_impulse_refuses_a_response_that_has_not_decayed():
+    with pytest.raises(ValueError, match="not decayed"):
+        mf.bw_from_impulse(first_order_impulse(0.129, 24), FREF)
+
+
 def synthetic(vdd=1.8, cap=1.3e-12):
     """Eight bands with 1/D exactly quadratic in vctrl, a pump with q linear in vctrl, a pi table."""
     v = np.linspace(0.19 * vdd, 0.739 * vdd, 4)
