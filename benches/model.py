@@ -1,35 +1,21 @@
 #!/usr/bin/env python3
-"""Bench `model`: the phase-domain model of the tripler's loop, fitted to block benches at the corner of the run.
+"""Bench `model`: the phase-domain model of the loop, fitted at the run's corner to its block benches, then run.
 
-Run by signoff as a command (env SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER).
-1. Block benches at the corner (each deck includes the header and the netlist):
-   line  - benches/bands.cir's circuit (ibuf, 13 dcells, lctl and biasgen, every tap's real consumers): stage
-           delay D against vctrl at 3 points from V_lo to V_hi (the clamp levels, 0.19 and 0.739 vdd), all 8 bands;
-   pump  - benches/pump.sh's static method: pfd + cp (+ lctl and biasgen) into the loop capacitor at 3
-           vctrl points, tap12 skewed -15 and +15 ps against tap0 + T: the drift of vctrl per cycle against the
-           phase error; and the capacitance of the vctrl node (loopcap + cp + lctl, PFD off) from a 10 mV/ns ramp;
-   pi    - benches/pi.cir: the pi's delay against code (16 codes) at 200 MHz;
-   spdet - spice/spdet.spice (averagers and comparator, decks spdet_avg and spdet_cmp below): the averagers' gain
-           and two poles, and the detector's offset per decision and chop state in ps, at nominal devices.
-2. Fit (numpy; model/fit.py): per band 1/D = a + g v + c v^2 (1/D is about linear in the starving current, so
-   in vctrl); the pump's charge per ps of error q(v) = C dV/dps, quadratic in v through the 3 points; beta_b =
-   12 dD/dv q / C at the lock point of each band that holds T/12 inside the window (beta_b<k>).
-   lag   - the same circuit with a 200 MHz reference and a 10 mV vctrl step at the lock point of the band the
-           search picks: every stage's delay against time fitted by two cascaded lags (lctl's bias lines).
-3. bw_mhz: the -3 dB point of the exact H(z) = beta z^-1 / (1 - (1 - beta) z^-1) at 200 MHz, beta the loop's gain
-   per cycle (12 dD/dv q / C) at the lock point of the band the search picks. The model's own step response
-   (model/step.py: model/loop.cir, the Verilog-A line with its lag, travel and filter compiled by openvaf into
-   SIGNOFF_DIR) to a 20 ps reference phase step from lock is printed; with the lag it is no longer first order.
-4. start_us (model/start.py): the model with its taps, pis and spacing detector (spdet's fitted gain, poles and
-   offsets) and the controller's RTL
-   (rtl/tripler_ctrl.sv) in d_cosim under Icarus, from an empty loop capacitor to lock, at 160, 200 and 250 MHz;
-   the worst of the three. Not printed (the row stays pending) while the RTL does not exist.
-`python3 benches/model.py kdl` (bench kdl) runs the line bench alone and prints its delay gain at each lock point;
-`python3 benches/model.py spdet` (bench spdetfit) the spdet decks alone and the detector's parameters.
-Prints `name = number`; exits non-zero when a simulation or a measurement fails.
+Decks (each includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST): line (benches/bands.cir's circuit: stage delay against
+vctrl at V_lo, mid-window and V_hi, every band), pump (pfd + cp + lctl into loopcap: charge per ps of phase error,
+the capacitance on vctrl), pi (benches/pi.cir: delay against code), spdet_avg and spdet_cmp (the spacing detector's
+gain, poles and offsets), lag (the bias lines' two lags at the lock point). model/fit.py fits them; model/step.py runs
+the model's reference phase step and model/start.py the cold start with the controller's RTL (d_cosim, Icarus).
+Prints `name = number`: beta (12 dD/dv q / C at the lock point of the searched band, 200 MHz), bw_mhz (the -3 dB point
+of the model's tracking transfer, the DTFT of its step response read as the impulse response), bw_first_order_mhz
+(the same point with no lag), search_band_F and start_us_F at 160, 200 and 250 MHz, start_us (the worst), the
+fitted parameters, and the CPU of each part. Exits non-zero when a deck or a measure fails. `benches/model.py kdl`
+runs the line deck alone (bench kdl), `benches/model.py spdet` the detector's decks alone (bench spdetfit).
 """
+import json
 import os
 import re
+import resource
 import sys
 
 import numpy as np
@@ -50,6 +36,11 @@ SKEWS_PS = (-15.0, 15.0)      # tap12 against tap0 + T in the pump bench: both s
 STEP_PS = 20.0                # the model's reference phase step
 FREFS = (160e6, 200e6, 250e6) # cold start at these references
 START_STOP = 24e-6            # the cold start's run (the row allows 20 us)
+WAVE_FREF = 200e6             # the cold start whose waveforms are written (start_200/start.dat; doc/plot_start.py)
+N_IMPULSE = 120               # periods of the step run read as the impulse response (decayed to < 1e-4 at ss)
+TAIL_MAX = 1e-3               # the bound on its cut tail, of |H(0)|
+DECAY = 1e-4                  # it is cut once 8 periods stay under this fraction of its peak (a residue of
+                              # 3e-5 of the peak stays at tt: the lock point moves by 1e-4 ps)
 
 
 def env(name):
@@ -87,12 +78,13 @@ def line_deck(hdr, net, vdd, vpts):
             # taken on that falling edge, as the bands bench takes it. From V_hi down, each
             # point runs to 3.5 ns + 13 x 1.9 x the previous point's D; a band's first point (V_hi) to 3.5 ns +
             # 13 x 1.4 x the previous band's D at V_hi (band 0: 9 ns, D <= 0.4 ns)
-            ctl += [f"alter Vc dc = {v:.4f}", "tran 40p $tstop 0 100p",
+            # the run stops once tap12 has fallen (its first point past the crossing): nothing after the edge is needed
+            ctl += [f"alter Vc dc = {v:.4f}", f"stop when v(t12) < {0.4 * vdd:.4f}", "tran 40p $tstop 0 100p",
                     f"meas tran ta when v(t0)={vth} fall=1",
                     f"meas tran tb when v(t12)={vth} fall=1",
                     "let dps = (tb - ta) / 12 * 1e12",
                     "let isua = i(Vis)[0] * 1e6",
-                    f'echo "POINT {b} {v:.4f} $&dps $&isua"']
+                    f'echo "POINT {b} {v:.4f} $&dps $&isua"', "delete all"]
             if v == vpts[-1]:
                 ctl += ["let tsb = 3.5e-9 + 13 * 1.4 * dps * 1e-12", 'set tstopb = "$&tsb"']
             ctl += ["let tsn = 3.5e-9 + 13 * 1.9 * dps * 1e-12", 'set tstop = "$&tsn"', "destroy all"]
@@ -303,10 +295,22 @@ def measure_pump(d, hdr, net, vdd, vpts=None, name='pump'):
 
 
 # ---------------------------------------------------------------------------------------------- pi
+PI_TRAN = ('.tran {tper/100} {td+5*tper}', '.tran {tper/100} {td+2*tper}')
+
+
 def measure_pi(d, hdr, net, vdd):
-    """benches/pi.cir at 200 MHz (as benches/pi.sh runs it: tap edges 300 ps 20-80 %, one xor3 input, 15 fF)."""
-    txt = (f"* model: pi delay against code, 200 MHz (benches/pi.cir)\n.include {hdr}\n.include {net}\n"
-           f".param tper={T} tedge=300e-12 cl=15f\n.include {ROOT}/benches/pi.cir\n")
+    """benches/pi.cir at 200 MHz (as benches/pi.sh runs it: tap edges 300 ps 20-80 %, one xor3 input, 15 fF), its
+    delays taken on the taps' second edges in place of the fourth and the run cut after them: the pi's delays on
+    edges 2, 3 and 4 agreed to 1 fs at every code (ff, 2026-12-21), and the run's length is the deck's cost."""
+    # its supply and edge-time measures (i8, tr8) are not the model's: left out
+    src = "".join(x for x in open(os.path.join(ROOT, 'benches', 'pi.cir')).read().splitlines(keepends=True)
+                  if not re.match(r'\.meas tran (i8|tr8) ', x))
+    if PI_TRAN[0] not in src or src.count('RISE=4') != 32 or src.count('FALL=4') != 32:
+        sys.exit("model: benches/pi.cir has changed (its .tran line or its RISE=4 / FALL=4 measures): the pi deck "
+                 "cannot be cut to two periods")
+    src = src.replace(PI_TRAN[0], PI_TRAN[1]).replace('RISE=4', 'RISE=2').replace('FALL=4', 'FALL=2')
+    txt = (f"* model: pi delay against code, 200 MHz (benches/pi.cir, on the second edges)\n.include {hdr}\n"
+           f".include {net}\n.param tper={T} tedge=300e-12 cl=15f\n{src}\n")
     mv = meas_values(ngspice(d, 'pi', txt))
     need = [f"d{e}{k}" for e in 'rf' for k in range(16)]
     if any(n not in mv for n in need):
@@ -637,14 +641,50 @@ def spdet_lines(sp, m):
 
 
 # ---------------------------------------------------------------------------------------------- main
-def measure(d, hdr, net, vdd):
-    """The block benches at the corner and the fit: the model's parameters (for model.step in the loop bench too),
-    and the measured data for the log."""
+def measure(d, hdr, net, vdd, cpu=None):
+    """The block benches at the corner and the fit: the model's parameters, and the measured data for the log."""
+    done = cpu.done if cpu else (lambda name: None)
     vpts, D, IS = measure_line(d, hdr, net, vdd)
+    done('line')
     pv, slope, cap, err0 = measure_pump(d, hdr, net, vdd)
+    done('pump')
     pid = measure_pi(d, hdr, net, vdd)
+    done('pi')
     p = mf.fit(vdd, vpts, D, pv, slope, cap, pid, err0)
     return p, {'D': D, 'IS': IS, 'slope': slope, 'cap': cap, 'err0': err0, 'pid': pid}
+
+
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+class Decks:
+    """CPU-seconds of the bench's decks (ngspice, openvaf and iverilog runs), by part, for the `# cpu_s` lines."""
+    def __init__(self):
+        self.parts, self.t = [], cpu_children()
+
+    def done(self, name):
+        t = cpu_children()
+        self.parts.append((name, t - self.t))
+        self.t = t
+
+    def line(self):
+        return "# cpu_s of the parts: " + ", ".join(f"{n} {c:.0f}" for n, c in self.parts)
+
+
+def impulse(p, corner, band, d):
+    """The model's tracking transfer's impulse response: model/step.py's per-period line delay change after a
+    reference phase step of STEP_PS, over the step, run for N_IMPULSE periods."""
+    n_after = mstep.N_AFTER
+    mstep.N_AFTER = max(n_after, N_IMPULSE)
+    try:
+        res = mstep.step(p, corner, t_step=None, size=STEP_PS, band=band, workdir=d)
+    except RuntimeError as e:
+        sys.exit(f"model: {e}")
+    finally:
+        mstep.N_AFTER = n_after
+    return res, np.asarray(res['dline'], float) / STEP_PS
 
 
 def main():
@@ -653,10 +693,12 @@ def main():
     corner = os.environ.get('SIGNOFF_CORNER', '')
     os.makedirs(d, exist_ok=True)
     spdet_netlist_check(net)
+    cpu = Decks()
 
-    p, m = measure(d, hdr, net, vdd)
+    p, m = measure(d, hdr, net, vdd, cpu)
     # the spacing detector's gain, poles and offsets at the corner (spdet decks), for the cold start's detector
     sp, sm = measure_spdet(d, hdr, net, vdd)
+    cpu.done('spdet')
     p['sd_lvl'], p['sd_tau1'], p['sd_tau2'] = sp['lvl'], sp['tau1'], sp['tau2']
     p['sd_off'] = [sp['off'][k] for k in SD_STATES]
     print(mf.describe(p, m['D'], m['IS'], m['slope'], m['cap'], m['err0'], m['pid']))
@@ -676,50 +718,67 @@ def main():
     if band not in beta_lock:
         sys.exit(f"model: the band the search picks ({band}) cannot hold T at 200 MHz")
     beta = beta_lock[band][1]
-    print(f"beta_fit = {beta:.4f}")
-    # the bandwidth row's beta: the loop's gain per cycle at the lock point, 12 dD/dv q / C
+    # the loop's gain per cycle at the lock point, 12 dD/dv q / C, and the -3 dB point of the first-order loop on it
     print(f"beta = {beta:.4f}")
-    print(f"bw_mhz = {mf.bw_mhz(beta, 1 / T):.3f}")
+    print(f"bw_first_order_mhz = {mf.bw_mhz(beta, 1 / T):.3f}")
 
     # the bias lag at the lock point (lag bench), then the model's own step response with it
     ta, tb, rms, dstep = measure_lag(d, hdr, net, vdd, band, beta_lock[band][0])
+    cpu.done('lag')
     p['taua'], p['taub'] = ta, tb
     print(f"# lag (bench lag: benches/bands.cir circuit, band {band}, vctrl {beta_lock[band][0]:.3f} V + "
           f"{LAG_DV * 1e3:.0f} mV): two lags {ta * 1e9:.2f} and {tb * 1e9:.2f} ns, fit rms {rms * 1e12:.2f} ps, "
           f"line delay step {dstep * 1e12:.2f} ps")
     print(f"lag_taua_ns = {ta * 1e9:.2f}")
     print(f"lag_taub_ns = {tb * 1e9:.2f}")
-    try:
-        res = mstep.step(p, corner, t_step=None, size=STEP_PS, band=band, workdir=d)
-    except RuntimeError as e:
-        sys.exit(f"model: {e}")
+    # the fitted parameters, for reading the run (the bench itself reads nothing back)
+    with open(os.path.join(d, 'params.json'), 'w') as f:
+        json.dump(p, f, indent=1)
+    res, h = impulse(p, corner, band, d)
+    cpu.done('step')
     print(f"# model step ({corner}, band {band}): reference period +{STEP_PS:.0f} ps for one cycle from lock; "
           "tap0-to-tap12 delay change per edge (ps): " + " ".join(f"{x:.3f}" for x in res['dline'][:12]))
     print(f"step_peak_ps = {float(np.max(np.abs(res['dline']))):.3f}")
+    # bw_mhz: the -3 dB point of the DTFT of that response read as the tracking transfer's impulse response
+    try:
+        bw, h0, tail, cut = mf.bw_from_impulse(h, 1 / T, tail_max=TAIL_MAX, decay=DECAY)
+    except ValueError as e:
+        sys.exit(f"model: the step response gives no bandwidth: {e}")
+    r, _ = mf.impulse_tail(h[:cut])
+    hk = h[:cut]
+    print(f"# tracking transfer: DTFT of the step's first {cut} of {len(h)} periods over {STEP_PS:.0f} ps (cut where 8 "
+          f"periods stay under {DECAY:.0e} of the peak); |H| at low frequency {h0:.5f}; the last periods fall {r:.3f} "
+          f"a period, the tail dropped after them is at most {tail:.1e} of |H(0)|; the peak of |H| is "
+          f"{float(np.max(np.abs(mf.h_impulse(hk, np.linspace(0, np.pi, 2001))))) / h0:.4f} of |H(0)|")
+    print(f"bw_mhz = {bw:.3f}")
 
-    # cold start with the controller's RTL: worst of 160, 200 and 250 MHz
+    # cold start with the controller's RTL: the band its search picks and the start time at 160, 200 and 250 MHz
     try:
         mstart.compile_rtl(d)
     except FileNotFoundError as e:
-        print(f"# start_us not printed: {e}")
-        report_cpu()
-        return
+        sys.exit(f"model: {e}")
     times = []
     for f in FREFS:
         try:
-            r = mstart.start(p, corner, f, d, tstop=START_STOP)
+            r = mstart.start(p, corner, f, d, tstop=START_STOP, wave=(f == WAVE_FREF))
         except RuntimeError as e:
             sys.exit(f"model: {e}")
+        cpu.done(f'start_{f / 1e6:.0f}')
         ph = lambda x: 'never' if x is None else f"{x:.3f} us"
-        print(f"# start at {f / 1e6:.0f} MHz: PFD enabled {ph(r['acq_us'])}, trim from {ph(r['trim_us'])}, lock "
+        print(f"# start at {f / 1e6:.0f} MHz: PFD enabled {ph(r['acq_us'])} in band {r['band_acq']} (the search's rule "
+              f"on the fitted line: band {mf.search_band(p, 1 / f)}), trim from {ph(r['trim_us'])}, lock "
               f"{ph(r['start_us'])} after reset; at the end band {r['band']}, codes {r['codes']}, vctrl "
               f"{r['vctrl']:.3f} V, D {r['d_ps']:.1f} ps, lol {r['lol']}")
+        if r['band_acq'] is None:
+            sys.exit(f"model: the PFD was never enabled at {f / 1e6:.0f} MHz (see {d}/start_{f / 1e6:.0f}/start.log)")
+        print(f"search_band_{f / 1e6:.0f} = {r['band_acq']}")
         if r['start_us'] is None:
             sys.exit(f"model: no lock within {START_STOP * 1e6:.0f} us at {f / 1e6:.0f} MHz "
                      f"(see {d}/start_{f / 1e6:.0f}/start.log)")
         print(f"start_us_{f / 1e6:.0f} = {r['start_us']:.3f}")
         times.append(r['start_us'])
     print(f"start_us = {max(times):.3f}")
+    print(cpu.line())
     report_cpu()
 
 

@@ -38,7 +38,7 @@ def compile_rtl(workdir):
     return vvp
 
 
-def deck(p, fref, vvp, osdi, tstop, duty=0.5, vos=0.0, e4=0.0, e8=0.0):
+def deck(p, fref, vvp, osdi, tstop, duty=0.5, vos=0.0, e4=0.0, e8=0.0, wave=None):
     T = 1.0 / fref
     vdd = p['vdd']
     tps = T * 1e12
@@ -91,13 +91,16 @@ def deck(p, fref, vvp, osdi, tstop, duty=0.5, vos=0.0, e4=0.0, e8=0.0):
          "* the controller",
          f".model mctl d_cosim simulation=\"ivlng\" sim_args=[\"{os.path.basename(vvp)}\"]",
          f"actl [clkd rst_n {s_r} {s_f} tog vw_lo vw_hi cmp] "
-         f"[cmp_clk cmp_sel chop spdet_en band2 band1 band0 hold_d hlo_d pfd_en {codes} lock lol] mctl",
+         f"[cmp_clk cmp_sel chop spdet_en band2 band1 band0 hold_d hlo_d pfd_en {codes} lock lol st3 st2 st1 st0] mctl",
          "* its outputs: band, clamps, PFD enable (released on a reference rising edge), codes, select, chop, flags",
          "apen pfd_en refd null null pen_d pen_n dff",
          "adac [band2 band1 band0 hold_d hlo_d pen_d cmp_sel chop lock lol spdet_en] "
          "[b2 b1 b0 hold hlo pen selv chopv locka lola spdeta] dacb",
          "adc1 [" + codes + "] [" + " ".join(f"{c}a" for c in codes.split()) + "] dac1",
          *[f"bc{n}v c{n}v 0 v=8*v(c{n}_3a)+4*v(c{n}_2a)+2*v(c{n}_1a)+v(c{n}_0a)" for n in (0, 4, 8)],
+         "* the sequencer's state as a number (for the waveforms only)",
+         "adst [st3 st2 st1 st0] [st3a st2a st1a st0a] dac1",
+         "bstv stv 0 v=8*v(st3a)+4*v(st2a)+2*v(st1a)+v(st0a)",
          ".ic v(vctrl)=0",
          ".options method=trap",
          ".control", "set num_threads=1",
@@ -107,25 +110,37 @@ def deck(p, fref, vvp, osdi, tstop, duty=0.5, vos=0.0, e4=0.0, e8=0.0):
          f"meas tran tlock when v(locka)={vdd / 2} rise=1",
          f"meas tran tacq when v(pen)={vdd / 2} rise=1",
          f"meas tran ttrim when v(spdeta)={vdd / 2} rise=1",
+         # the band the search and the long-end trial leave, read when the PFD is first enabled
+         *[f"meas tran {k}a find v({k}) when v(pen)={vdd / 2} rise=1" for k in ('b2', 'b1', 'b0')],
          "let nl = length(time) - 1",
          *[f"let {k} = {e}[nl]" for k, e in (('vc_end', 'v(vctrl)'), ('b2e', 'v(b2)'), ('b1e', 'v(b1)'),
                                                ('b0e', 'v(b0)'), ('c0e', 'v(c0v)'), ('c4e', 'v(c4v)'),
                                                ('c8e', 'v(c8v)'), ('lole', 'v(lola)'), ('de', 'v(d)'),
                                                ('tend', 'time'))],
          *[f'echo "{k} = $&{k}"' for k in ('vc_end', 'b2e', 'b1e', 'b0e', 'c0e', 'c4e', 'c8e', 'lole', 'de', 'tend')],
+         # the waveforms on the run's print step (T/20), last: linearize makes a new current plot
+         *(["set wr_singlescale", "set wr_vecnames",
+            "linearize v(vctrl) v(d) v(stv) v(b2) v(b1) v(b0) v(hold) v(hlo) v(pen) v(spdeta) v(c0v) v(c4v) v(c8v) "
+            "v(locka) v(lola)",
+            f"wrdata {wave} v(vctrl) v(d) v(stv) v(b2) v(b1) v(b0) v(hold) v(hlo) v(pen) v(spdeta) v(c0v) v(c4v) "
+            "v(c8v) v(locka) v(lola)"] if wave else []),
          ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
-def start(p, corner, fref, workdir, tstop=30e-6, duty=0.5, vos=0.0, e4=0.0, e8=0.0):
+def start(p, corner, fref, workdir, tstop=30e-6, duty=0.5, vos=0.0, e4=0.0, e8=0.0, wave=False):
     """Run the cold start at reference fref; returns {'start_us': lock's rise after reset (us) or None, 'acq_us' and
-    'trim_us' (pfd_en's and spdet_en's first rise), and at the end 'band', 'codes', 'vctrl', 'lol', 'd_ps'}."""
+    'trim_us' (pfd_en's and spdet_en's first rise), 'band_acq' (the band when the PFD is first enabled, or None), and
+    at the end 'band', 'codes', 'vctrl', 'lol', 'd_ps'}. wave: write the waveforms to start.dat in the run's folder
+    on a T/20 grid (vctrl, the line's stage delay d, the sequencer's state, band, clamps, PFD enable, spdet_en, codes,
+    lock, lol)."""
     wd = os.path.join(workdir, f"start_{fref / 1e6:.0f}")
     os.makedirs(wd, exist_ok=True)
     osdi = mstep.compile_va(wd)
     vvp = compile_rtl(wd)
     path = os.path.join(wd, 'start.cir')
-    open(path, 'w').write(deck(p, fref, vvp, osdi, tstop, duty, vos, e4, e8))
+    open(path, 'w').write(deck(p, fref, vvp, osdi, tstop, duty, vos, e4, e8,
+                               os.path.join(wd, 'start.dat') if wave else None))
     r = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=wd)
     log = r.stdout + r.stderr
     open(os.path.join(wd, 'start.log'), 'w').write(log)
@@ -142,7 +157,11 @@ def start(p, corner, fref, workdir, tstop=30e-6, duty=0.5, vos=0.0, e4=0.0, e8=0
     vdd = p['vdd']
     band = 4 * (m['b2e'] > vdd / 2) + 2 * (m['b1e'] > vdd / 2) + (m['b0e'] > vdd / 2)
     since = (lambda k: None if k not in m else (m[k] - T_RST) * 1e6)
+    acq = None
+    if all(f'{k}a' in m for k in ('b2', 'b1', 'b0')) and 'tacq' in m:
+        acq = int(4 * (m['b2a'] > vdd / 2) + 2 * (m['b1a'] > vdd / 2) + (m['b0a'] > vdd / 2))
     return {'start_us': since('tlock'), 'acq_us': since('tacq'), 'trim_us': since('ttrim'), 'band': int(band),
+            'band_acq': acq,
             'codes': [int(round(m[f'c{n}e'])) for n in (0, 4, 8)], 'vctrl': m['vc_end'],
             'lol': int(m['lole'] > vdd / 2), 'd_ps': m['de']}
 
