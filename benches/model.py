@@ -37,10 +37,10 @@ STEP_PS = 20.0                # the model's reference phase step
 FREFS = (160e6, 200e6, 250e6) # cold start at these references
 START_STOP = 24e-6            # the cold start's run (the row allows 20 us)
 WAVE_FREF = 200e6             # the cold start whose waveforms are written (start_200/start.dat; doc/plot_start.py)
-N_IMPULSE = 120               # periods of the step run read as the impulse response (decayed to < 1e-4 at ss)
+N_IMPULSE = 120               # periods of the step run read as the impulse response (64 kept at ss)
 TAIL_MAX = 1e-3               # the bound on its cut tail, of |H(0)|
-DECAY = 1e-4                  # it is cut once 8 periods stay under this fraction of its peak (a residue of
-                              # 3e-5 of the peak stays at tt: the lock point moves by 1e-4 ps)
+DECAY = 1e-4                  # less the level it ends on (3e-5 of its peak at tt, 3e-4 at ss: 1e-4 and 7e-4
+                              # ps), it is cut once 8 periods stay under this fraction of its peak
 
 
 def env(name):
@@ -741,14 +741,15 @@ def main():
     print(f"step_peak_ps = {float(np.max(np.abs(res['dline']))):.3f}")
     # bw_mhz: the -3 dB point of the DTFT of that response read as the tracking transfer's impulse response
     try:
-        bw, h0, tail, cut = mf.bw_from_impulse(h, 1 / T, tail_max=TAIL_MAX, decay=DECAY)
+        bw, h0, tail, cut, resid = mf.bw_from_impulse(h, 1 / T, tail_max=TAIL_MAX, decay=DECAY)
     except ValueError as e:
         sys.exit(f"model: the step response gives no bandwidth: {e}")
-    r, _ = mf.impulse_tail(h[:cut])
-    hk = h[:cut]
-    print(f"# tracking transfer: DTFT of the step's first {cut} of {len(h)} periods over {STEP_PS:.0f} ps (cut where 8 "
-          f"periods stay under {DECAY:.0e} of the peak); |H| at low frequency {h0:.5f}; the last periods fall {r:.3f} "
-          f"a period, the tail dropped after them is at most {tail:.1e} of |H(0)|; the peak of |H| is "
+    hk = h[:cut] - resid
+    r, _ = mf.impulse_tail(hk)
+    print(f"# tracking transfer: DTFT of the step's first {cut} of {len(h)} periods over {STEP_PS:.0f} ps, less the "
+          f"level its last 16 end on ({resid * STEP_PS:.2e} ps, {resid / float(np.max(np.abs(h))):.1e} of the peak), "
+          f"cut where 8 periods stay under {DECAY:.0e} of the peak; |H| at low frequency {h0:.5f}; the last periods "
+          f"fall {r:.3f} a period and the tail dropped after them is at most {tail:.1e} of |H(0)|; the peak of |H| is "
           f"{float(np.max(np.abs(mf.h_impulse(hk, np.linspace(0, np.pi, 2001))))) / h0:.4f} of |H(0)|")
     print(f"bw_mhz = {bw:.3f}")
 

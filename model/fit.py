@@ -138,22 +138,29 @@ def impulse_tail(h, n_end=8):
     return r, (math.inf if r >= 1 else last * r / (1 - r))
 
 
-def bw_from_impulse(h, fref, tail_max=1e-3, decay=1e-4, n_grid=4000):
+def bw_from_impulse(h, fref, tail_max=1e-3, decay=1e-4, n_settle=16, flat=1e-6, n_grid=4000):
     """-3 dB point (MHz) of the tracking transfer whose impulse response per reference period is h (h[k]: the line's
     delay change k periods after a reference phase impulse, over its size): the lowest frequency where |H| falls to
-    |H(0)| / sqrt 2, H(0) = sum h (1 for a loop that tracks). h is cut once the largest |h| of 8 periods has fallen to
-    decay of its peak (past that, a long run holds only the simulator's residue) and the tail after the cut is
-    dropped: its bound (impulse_tail) must stay under tail_max |H(0)|. A response that does not fall that far, or
-    whose tail's bound is larger, raises ValueError ("not decayed"). Returns (MHz, |H(0)|, the tail's bound over
-    |H(0)|, the periods kept); fref / 2 when |H| does not fall 3 dB below Nyquist."""
+    |H(0)| / sqrt 2, H(0) = sum h (1 for a loop that tracks).
+    The tail: a run long enough ends on a level, the residue of the simulation (the mean of its last n_settle
+    periods, which must lie within flat of the peak of it, else the response has not settled); the residue is taken
+    off h, h is cut once the largest |h| of 8 periods has fallen to decay of its peak, and what follows the cut is
+    dropped: its bound (impulse_tail) must stay under tail_max |H(0)|. Else ValueError ("not decayed").
+    Returns (MHz, |H(0)|, the tail's bound over |H(0)|, the periods kept, the residue); fref / 2 when |H| does not
+    fall 3 dB below Nyquist."""
     h = np.asarray(h, float)
-    a = np.abs(h)
-    peak = float(np.max(a)) if a.size else 0.0
+    peak = float(np.max(np.abs(h))) if h.size else 0.0
+    if h.size < n_settle + 16 or peak <= 0:
+        raise ValueError(f"impulse response not decayed: {h.size} periods, at least {n_settle + 16} needed")
+    residue = float(np.mean(h[-n_settle:]))
+    if float(np.max(np.abs(h[-n_settle:] - residue))) > flat * peak:
+        raise ValueError(f"impulse response not decayed: its last {n_settle} periods spread "
+                         f"{float(np.max(np.abs(h[-n_settle:] - residue))) / peak:.2e} of its peak (at most {flat:.0e})")
+    a = np.abs(h - residue)
     cut = next((n for n in range(16, len(a) + 1) if np.max(a[n - 8:n]) <= decay * peak), None)
     if cut is None:
-        raise ValueError(f"impulse response not decayed: its last 8 periods reach "
-                         f"{float(np.max(a[-8:])) / peak if peak else 0.0:.2e} of its peak (at most {decay:.0e})")
-    h = h[:cut]
+        raise ValueError(f"impulse response not decayed: it stays over {decay:.0e} of its peak")
+    h = h[:cut] - residue
     h0 = abs(float(np.sum(h)))
     if h0 <= 0:
         raise ValueError("impulse response with no gain at low frequency")
@@ -165,7 +172,7 @@ def bw_from_impulse(h, fref, tail_max=1e-3, decay=1e-4, n_grid=4000):
     w = np.linspace(0.0, math.pi, n_grid + 1)
     below = np.nonzero(np.abs(h_impulse(h, w)) <= target)[0]
     if below.size == 0:
-        return fref / 2 / 1e6, h0, bound / h0, cut
+        return fref / 2 / 1e6, h0, bound / h0, cut, residue
     i = int(below[0])
     lo, hi = w[i - 1], w[i]
     for _ in range(60):
@@ -174,7 +181,7 @@ def bw_from_impulse(h, fref, tail_max=1e-3, decay=1e-4, n_grid=4000):
             lo = mid
         else:
             hi = mid
-    return float(0.5 * (lo + hi) / (2 * math.pi) * fref / 1e6), h0, float(bound / h0), cut
+    return float(0.5 * (lo + hi) / (2 * math.pi) * fref / 1e6), h0, float(bound / h0), cut, residue
 
 
 def step_response(beta, size, n):

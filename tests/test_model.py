@@ -45,15 +45,15 @@ def test_bw_from_impulse_of_a_first_order_loop():
     # the DTFT of beta z^-1 / (1 - (1 - beta) z^-1), cut where it has decayed to 1e-4 of its peak, falls 3 dB where
     # the closed form says
     for beta in (0.09, 0.129, 0.189, 0.291, 0.424):
-        bw, h0, tail, cut = mf.bw_from_impulse(first_order_impulse(beta, 400), FREF)
+        bw, h0, tail, cut, res = mf.bw_from_impulse(first_order_impulse(beta, 400), FREF)
         assert bw == pytest.approx(mf.bw_mhz(beta, FREF), rel=5e-4)
         assert h0 == pytest.approx(1.0, abs=5e-4)
-        assert tail < 1e-3 and cut < 400
+        assert tail < 1e-3 and cut < 400 and abs(res) < 1e-12
 
 
 def test_bw_from_impulse_ignores_a_pure_delay():
     # a whole period more of delay changes the phase of H, not its magnitude
-    bw, _, _, _ = mf.bw_from_impulse(first_order_impulse(0.2, 220, delay=3), FREF)
+    bw, _, _, _, _ = mf.bw_from_impulse(first_order_impulse(0.2, 220, delay=3), FREF)
     assert bw == pytest.approx(mf.bw_mhz(0.2, FREF), rel=5e-4)
 
 
@@ -62,7 +62,7 @@ def test_bw_from_impulse_of_two_first_order_sections():
     beta = 0.2
     h1 = first_order_impulse(beta, 400)
     h = np.convolve(h1, h1)[:400]
-    bw, _, _, _ = mf.bw_from_impulse(h, FREF)
+    bw, _, _, _, _ = mf.bw_from_impulse(h, FREF)
     a = 1 - beta
     # |H1|^2 = beta^2 / (1 - 2 a cos w + a^2) = 1 / sqrt 2
     cw = (1 + a * a - math.sqrt(2) * beta * beta) / (2 * a)
@@ -73,11 +73,22 @@ def test_bw_from_impulse_of_two_first_order_sections():
 def test_bw_from_impulse_refuses_a_response_that_has_not_decayed():
     with pytest.raises(ValueError, match="not decayed"):
         mf.bw_from_impulse(first_order_impulse(0.129, 24), FREF)
-    # nor one that stops falling above the cut (a residue that does not decay)
+    # nor one whose end still moves
     h = first_order_impulse(0.2, 300)
-    h[40:] += 1e-4
+    h[40:] += 1e-6 * np.arange(260)
     with pytest.raises(ValueError, match="not decayed"):
         mf.bw_from_impulse(h, FREF)
+
+
+def test_bw_from_impulse_takes_off_a_settled_residue():
+    # a level left at the end of the run (the simulator's residue) is taken off before the transform; taken off the
+    # periods before it appeared too, a level of 2.3e-4 of the peak moves the -3 dB point by 0.3 %
+    beta = 0.129
+    h = first_order_impulse(beta, 300)
+    h[60:] += 3e-5
+    bw, _, _, _, res = mf.bw_from_impulse(h, FREF)
+    assert res == pytest.approx(3e-5, rel=1e-3)
+    assert bw == pytest.approx(mf.bw_mhz(beta, FREF), rel=4e-3)
 
 
 def synthetic(vdd=1.8, cap=1.3e-12):
