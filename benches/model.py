@@ -670,7 +670,7 @@ class Decks:
         self.t = t
 
     def line(self):
-        return "# cpu_s of the parts: " + ", ".join(f"{n} {c:.0f}" for n, c in self.parts)
+        return "# CPU-s of the parts: " + ", ".join(f"{n} {c:.0f}" for n, c in self.parts)
 
 
 def impulse(p, corner, band, d):
