@@ -36,6 +36,61 @@ def test_bw_is_not_the_small_beta_formula():
     assert mf.bw_mhz(0.424, FREF) > 1.3 * 0.424 * FREF / (2 * math.pi) / 1e6
 
 
+def first_order_impulse(beta, n, delay=1):
+    """h[k] of beta z^-delay / (1 - (1 - beta) z^-1): 0 before delay, then beta (1 - beta)^(k - delay)."""
+    return np.array([0.0] * delay + [beta * (1 - beta) ** k for k in range(n - delay)])
+
+
+def test_bw_from_impulse_of_a_first_order_loop():
+    # the DTFT of beta z^-1 / (1 - (1 - beta) z^-1), cut where it has decayed to 1e-4 of its peak, falls 3 dB where
+    # the closed form says
+    for beta in (0.09, 0.129, 0.189, 0.291, 0.424):
+        bw, h0, tail, cut, res = mf.bw_from_impulse(first_order_impulse(beta, 400), FREF)
+        assert bw == pytest.approx(mf.bw_mhz(beta, FREF), rel=5e-4)
+        assert h0 == pytest.approx(1.0, abs=5e-4)
+        assert tail < 1e-3 and cut < 400 and abs(res) < 1e-12
+
+
+def test_bw_from_impulse_ignores_a_pure_delay():
+    # a whole period more of delay changes the phase of H, not its magnitude
+    bw, _, _, _, _ = mf.bw_from_impulse(first_order_impulse(0.2, 220, delay=3), FREF)
+    assert bw == pytest.approx(mf.bw_mhz(0.2, FREF), rel=5e-4)
+
+
+def test_bw_from_impulse_of_two_first_order_sections():
+    # two equal first-order sections in cascade: |H|^2 = (|H1|^2)^2, so H falls 3 dB where |H1|^2 = 1/sqrt 2
+    beta = 0.2
+    h1 = first_order_impulse(beta, 400)
+    h = np.convolve(h1, h1)[:400]
+    bw, _, _, _, _ = mf.bw_from_impulse(h, FREF)
+    a = 1 - beta
+    # |H1|^2 = beta^2 / (1 - 2 a cos w + a^2) = 1 / sqrt 2
+    cw = (1 + a * a - math.sqrt(2) * beta * beta) / (2 * a)
+    assert bw == pytest.approx(math.acos(cw) / (2 * math.pi) * FREF / 1e6, rel=5e-4)
+    assert bw < mf.bw_mhz(beta, FREF)
+
+
+def test_bw_from_impulse_refuses_a_response_that_has_not_decayed():
+    with pytest.raises(ValueError, match="not decayed"):
+        mf.bw_from_impulse(first_order_impulse(0.129, 24), FREF)
+    # nor one whose end still moves
+    h = first_order_impulse(0.2, 300)
+    h[40:] += 1e-6 * np.arange(260)
+    with pytest.raises(ValueError, match="not decayed"):
+        mf.bw_from_impulse(h, FREF)
+
+
+def test_bw_from_impulse_takes_off_a_settled_residue():
+    # a level left at the end of the run (the simulator's residue) is taken off before the transform; taken off the
+    # periods before it appeared too, a level of 2.3e-4 of the peak moves the -3 dB point by 0.3 %
+    beta = 0.129
+    h = first_order_impulse(beta, 300)
+    h[60:] += 3e-5
+    bw, _, _, _, res = mf.bw_from_impulse(h, FREF)
+    assert res == pytest.approx(3e-5, rel=1e-3)
+    assert bw == pytest.approx(mf.bw_mhz(beta, FREF), rel=4e-3)
+
+
 def synthetic(vdd=1.8, cap=1.3e-12):
     """Eight bands with 1/D exactly quadratic in vctrl, a pump with q linear in vctrl, a pi table."""
     v = np.linspace(0.19 * vdd, 0.739 * vdd, 4)
