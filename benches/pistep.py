@@ -10,7 +10,7 @@ PFD or replica: 10 fF); b lags a by two stages (T/6). Each pi drives its next st
 about 15 um, as at the top) and one input of an xor3 (its schematic, build/cells/xor3.spice; the other two inputs low), whose
 output carries the xor3-to-obuf wire (1 fF) and an obuf into the ADC's 150 fF.
 The delay of code k is the mean of the rising and falling delays from the pi's input a to its output y, in
-the second period. Prints delay_cK_ps, step_max_ps and step_min_ps (between adjacent codes), range_lo_ps and
+the first period. Prints delay_cK_ps, step_max_ps and step_min_ps (between adjacent codes), range_lo_ps and
 range_hi_ps (codes 0 and 15 against 8), duty_err_pct (the pi's own duty change, fall minus rise delay in % of
 T, largest magnitude over the codes; duty_err_c8_pct at code 8), tap_edge_ps, and `# cpu_s: N`.
 """
@@ -25,12 +25,14 @@ from top import env, ngspice  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F = 200e6
 T = 1 / F
-TD = 1e-9                       # first edge of a
-PERIODS = 2.6
-# Largest time step 4 ps, the second period measured: the same steps within 0.003 ps as a 2 ps step and the third
-# (schematic, tt, 2026-12-21; 160 against 311 CPU-s)
+TD = 0.2e-9                     # first edge of a (the sources hold their DC state before it)
+# The first period is measured, from the DC state: its steps between codes agree with the second period's within
+# 0.005 ps and its delays within 0.5 ps (extracted pi, tt ss ff, 2026-12-21), in about a third of the CPU. The run
+# ends 1.5 ns after a's falling edge, once y and the tap's edge have crossed.
+MEAS = 1
+T_STOP = TD + (MEAS - 0.5) * T + 1.5e-9
+# Largest time step 4 ps: the same steps within 0.003 ps as a 2 ps step (schematic, tt, 2026-12-21)
 TMAX = 4e-12
-MEAS = 2                        # measured period (the drivers and the pis settle in the first)
 
 
 def deck(hdr, net, vdd):
@@ -61,8 +63,9 @@ def deck(hdr, net, vdd):
               f"xpi{k} a{k} b{k} {' '.join(bits)} y{k} vdd vss pi",
               f"cwy{k} y{k} vss 2f", f"xx{k} y{k} lo lo x{k} vdd vss xor3", f"cwx{k} x{k} vss 1f",
               f"xo{k} x{k} o{k} vdd vss obuf", f"co{k} o{k} vss 150f"]
-    t_stop = TD + PERIODS * T
-    L += [".options method=trap", ".control", "set num_threads=1", f"tran 1p {t_stop:.4e} 0 {TMAX:.1e}"]
+    # KLU: the operating point of the 16 pis takes 1 CPU-s in place of 24 with ngspice's default solver here, and the
+    # transient half the CPU, with the same delays to 0.001 ps (tt, 2026-12-21)
+    L += [".options method=trap klu", ".control", "set num_threads=1", f"tran 1p {T_STOP:.4e} 0 {TMAX:.1e}"]
     half = f"{vdd / 2:.4f}"
     for k in range(16):
         L += [f"meas tran dr{k} trig v(a{k}) val={half} rise={MEAS} targ v(y{k}) val={half} rise={MEAS}",

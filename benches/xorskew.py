@@ -32,7 +32,9 @@ T = 1 / F
 TD = 1e-9
 PERIODS = 5
 FIRST = 2                       # periods 0..FIRST-1 settle; the rest are measured
-TMAX = 0.5e-12                  # largest time step: a 2 ps limit is judged
+# Largest time step 2 ps: the skews within 0.0002 ps and the duties within 0.0005 % of a 0.5 ps step, in a quarter
+# of its CPU (tt, 2026-12-21); the row's limit is 2 ps.
+TMAX = 2e-12
 
 
 def deck(hdr, net, vdd):
