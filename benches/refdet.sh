@@ -72,7 +72,9 @@ rb3 ib3 vdd 1e5
 xr clk_div ib4 ref_lost vr 0 refdet
 xl ref_lost vdd 0 lin
 .options method=trap
-.tran 50p 4.2u 0 100p
+* largest step 250 ps: the trip times within 0.1 ns and the timer's peak within 2 % of a 100 ps step, in 2/3 of its CPU
+* (tt, 2026-12-21)
+.tran 50p 4.2u 0 250p
 .control
 set num_threads=1
 run
@@ -99,7 +101,8 @@ Vd dx 0 PULSE(0 $VDD 2n 417p 417p 2.083n 5n)
 xt clkr tog vdd 0 tflop
 ctog tog 0 5f
 .options method=trap
-.tran 10p 103n
+* largest step 25 ps (a tenth of the clock's 250 ps edge): the same toggles and periods as a 10 ps step (tt, 2026-12-21)
+.tran 10p 103n 0 25p
 .control
 set num_threads=1
 run
