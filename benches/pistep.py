@@ -64,7 +64,7 @@ def deck(hdr, net, vdd):
               f"cwy{k} y{k} vss 2f", f"xx{k} y{k} lo lo x{k} vdd vss xor3", f"cwx{k} x{k} vss 1f",
               f"xo{k} x{k} o{k} vdd vss obuf", f"co{k} o{k} vss 150f"]
     # KLU: the operating point of the 16 pis takes 1 CPU-s in place of 24 with ngspice's default solver here, and the
-    # transient half the CPU, with the same delays to 0.001 ps (tt, 2026-12-21)
+    # transient 0.6 of its CPU, with the same delays to 0.001 ps (tt, 2026-12-21)
     L += [".options method=trap klu", ".control", "set num_threads=1", f"tran 1p {T_STOP:.4e} 0 {TMAX:.1e}"]
     half = f"{vdd / 2:.4f}"
     for k in range(16):

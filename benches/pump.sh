@@ -264,7 +264,9 @@ lctl() {  # one biasgen feeds four lctl (its four equal outputs are the floor cu
     done
   done
   echo ".options method=trap"
-  echo ".tran 5p 32n"
+  # largest step 10 ps (a fifth of the pulses' 50 ps edges), to the end of the measured periods: I_up within 0.01 %
+  # and the mismatch within 0.02 points of a 5 ps step to 32 ns, in 3/4 of its CPU (tt, 2026-12-21)
+  echo ".tran 5p 31n 0 10p"
   echo ".control"
   echo "set num_threads=1"
   echo "run"
