@@ -27,7 +27,7 @@ F = 200e6
 T = 1 / F
 TD = 0.2e-9                     # first edge of a (the sources hold their DC state before it)
 # The first period is measured, from the DC state: its steps between codes agree with the second period's within
-# 0.005 ps and its delays within 0.5 ps (extracted pi, tt ss ff, 2026-12-21), in about a third of the CPU. The run
+# 0.005 ps and its delays within 0.5 ps (extracted pi, tt ss ff, 2026-12-21), in about half the CPU. The run
 # ends 1.5 ns after a's falling edge, once y and the tap's edge have crossed.
 MEAS = 1
 T_STOP = TD + (MEAS - 0.5) * T + 1.5e-9
