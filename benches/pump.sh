@@ -33,13 +33,16 @@ POINTS="${PUMP_POINTS:-low 850 1350}"   # low: the corner's own low point (see a
 LOSTEP=25         # mV between the low candidates
 DUTIES="49 51"
 NCYC=7            # periods a run (the PFD is released on the second tap0 edge)
-NMEAS=3           # the figures take the last 3: the pump's dump node settles over the first four (0.03 fC left)
+NMEAS=3           # the figures take the last 3 (periods 4-6); the pump's matching loop is not settled there: at 350 mV,
+                  # duty 49, tt its net charge reads 0.550, 0.646, 0.670 fC a period, 0.69 fC after 14 periods
+                  # (static error 11.45 against 9.78 ps; scratch runs of this deck, 2026-12-21)
 TMAX=6.25e-9      # 160 MHz: the slowest reference
 # largest time step of the static deck, T/STEPDIV (8-15 ps). The figure rests on the pump's net charge per period,
 # 0.1-1 fC out of about 20 fC switched: at T/100 (50 ps) and ngspice's default tolerances that charge moved by
 # 0.45 fC (7 ps) when only the time steps moved (an unconnected RC source's edges shifted by 100 ps, pfd + cp at
 # 0.85 V, tt); at T/500 by 0.05 fC, within 0.04 fC of reltol=1e-4 chgtol=1e-16 (scratch decks, tt, 2026-12-20).
-# T/400 keeps the ff run inside its CPU budget.
+# T/400 keeps the ff run inside its CPU budget. With the grid alone moved (an unconnected source's breakpoints, 350 mV,
+# duty 49, tt, 2026-12-21) the figure moved by 0.35 ps at T/400, up to 1.9 ps at T/300 and 5.8 ps at T/200.
 STEPDIV=400
 
 # every cell the deck uses must be in the netlist that signoff gives: the bench never measures a stand-in
