@@ -261,6 +261,24 @@ where a committed bench now shows the fixed figure, it is named.
 - **An ngspice `let` vector dies with `destroy all`,** so the adaptive stop time was lost at each point. Fix: it
   is kept in a `set` variable.
 
+- **bw_mhz read the first-order formula.** The row took beta's closed form while the model carries lctl's two
+  bias lags and each edge's travel, and its step peaks in the second or third period: its own -3 dB point is
+  8.73 / 5.52 / 15.69 MHz against 6.69 / 4.41 / 11.06 (tt / ss / ff, bench model, 2026-12-21). Fix: bw_mhz is
+  the -3 dB point of the DTFT of the model's step response read as the impulse response; bw_first_order_mhz is
+  printed beside it.
+- **The model's step does not end at zero.** After a 20 ps step it settles 1e-4 ps (tt) to 7e-4 ps (ss) off its
+  start, so the first ss run stopped with "not decayed". Fix: the level of the last 16 periods is taken off
+  before the response is cut.
+- **The planted loop-capacitor fault cost 38 CPU-minutes.** Its row was bandwidth, so the whole model bench reran
+  at three corners. Fix: bench vcap (an AC analysis of all that hangs on vctrl, 5-7 CPU-s a corner) and the
+  project's row vctrl_cap, which a half plate breaks (0.61 and 0.77 pF at ff and ss against 1.0-1.6).
+- **The model's pi deck ran five periods.** Its second to fourth edges agree to 1 fs at every code at ff. Fix:
+  two periods (ff 113 -> 66 CPU-s).
+- **The model bench's line deck is slow at -40 C.** Each of its 24 operating points needs gmin stepping at ff
+  and each time point about 15 Newton iterations (4.4 without the tap consumers' tbuf and dpfd), 314 CPU-s
+  against 48-76 at ss and tt; ngspice's options (gear, gmin, rshunt, tolerances, a larger step) did not help.
+  Not fixed: signoff/pending, model_cpu_budget.
+
 ## Spacing detector, window comparators, reference detector (avg, scmp, vwin, refdet, tflop)
 
 - **scmp's hold latch biased the decision.** A NAND SR latch on the comparator's two nodes loaded them
@@ -457,3 +475,17 @@ where a committed bench now shows the fixed figure, it is named.
   and every placement then failed ("Can't place a cell on an exact copy of itself") with only a message; and a
   failed xor3 script exited 0 because its handler called quit before exit 1. Fix: each script deletes its
   .mag and GDS first, checks every placement, and exits 1 on any error (make then stops).
+
+## Benches' cost
+
+- **pistep spent its CPU on a solver and a period it did not need.** ngspice's default solver took 24 CPU-s for
+  the operating point of the 16 extracted pis, and the deck ran 2.6 periods to measure the second. Fix: KLU (1
+  CPU-s for the same point, delays the same to 0.001 ps) and the first period measured (steps within 0.005 ps,
+  delays within 0.5 ps, tt ss ff): 80-96 CPU-s a corner against 313 at tt (2026-12-21).
+- **KLU is not faster everywhere.** The pump bench's current deck took 195 CPU-s with KLU against 48 without,
+  and xorskew and refdet were 10-20 % slower with it, while the line decks took half. Fix: each deck keeps the
+  solver measured faster.
+- **The pump's static deck holds its figure only on a fine grid.** The figure rests on 0.1-1 fC of net charge a
+  period; with only an unconnected source's breakpoints moved it shifted 0.35 ps at T/400, 1.9 at T/300 and 5.8
+  at T/200, and trtol=1 at T/200 cost more than T/400 and still moved 0.8 ps. Not fixed: T/400 kept
+  (signoff/pending, pump_cpu).
