@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all check-env netlist layout layout-plots loop spacing model logic synth crossings spur test pytest signoff clean
+.PHONY: all check-env netlist layout layout-plots loop spacing model logic synth crossings spur spur750 test pytest signoff clean
 
 all: loop
 
@@ -59,9 +59,13 @@ model: netlist layout
 crossings: netlist
 	signoff sim benches/crossings.toml bands pump spdet vwin refdet -j 2
 
-# The spur at f_out/3 after trim over 30 mismatch samples at tt (rows spur and spur_stretch).
+# The spur at f_out/3 after trim over 30 mismatch samples at tt (rows spur, spur_stretch, start_time_dies).
 spur: netlist layout
 	signoff sim signoff/tripler.toml spur --corner tt --samples 30 -j 6
+
+# The same 30 samples at 250 MHz reference, 750 MHz out: a design run outside CI.
+spur750: netlist layout
+	signoff sim signoff/tripler.toml spur750 --corner tt --samples 30 -j 6
 
 # The controller's RTL: the self-checking logic bench and the reset test (Icarus), no corners.
 logic:

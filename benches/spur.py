@@ -1,70 +1,25 @@
 #!/usr/bin/env python3
-"""Bench `spur` (rows spur, spur_stretch): spur at f_out/3 after trim, one mismatch sample a run (600 MHz out, tt).
-
-Each run is one sample: $SIGNOFF_HEADER carries its mismatch (`.option seed`). The draws follow the whole
-netlist text, so the decks of A and E are the same text but for their sources and control, and E checks that its
-operating point is A's (the same sample).
-The decks of A and E hold what the spacing sees (top_subckt): spice/tripler.spice's line with every tap's load
-(each tbuf as its input replica, the PFD as its input replica dpfd on taps 0 and 12), lctl and biasgen, the
-three pis, xor3 and obuf into 150 fF; spdet as its load on p0 p4 p8, the pump as its is diode; the samplers,
-toggle flops, div4, refdet, vwin and the loop capacitor, which sit behind tbufs, on the held clk_div or on
-the forced vctrl, are not simulated. vctrl forced, the pump idle, band 7, the 200 MHz reference through 50 ohm
-with 100 ps edges.
- A. One ngspice run. The operating point at V_GUESS and code 8 (the sample's fingerprint). The start from
-    the sample's own line: probes of D from rising edges of period 1 (falling edges may not have come through
-    when D is far off), Newton steps of vctrl (K_NOM or K_SHORT, then the secant) until |D - T| < 5 ps, at most
-    three;
-    each probe is the codes run stopped at T_PROBE, and the converged one is resumed. Then each pi's code
-    steps 8, 0, 1, 2, 4, 15, one reference period each, changed in that pi's quiet window (a switched-cap DAC:
-    any code's delay is the sum of its bits' steps; code 15 checks that); then vctrl steps by DV (the
-    sample's delay gain). Each period gives the line's delay D_r (rising edges, which the PFD compares, so a
-    locked loop holds D_r = T + e), the taps' spacing against D_r/3 and 2 D_r/3 and each pi's delay from its
-    tap, rising and falling edges. The bench measures the probes again and re-derives each step.
- B. The static error e: a short pump deck of the sample (pfd + cp + lctl + loopcap + biasgen, tap0 and two tap12
-    trains through 50 ohm with 100 ps edges, tap12 at T - 20 and T + 20 ps, vctrl's drift a cycle at A's lock
-    point; e is the skew of zero drift, as benches/pump.sh takes it). Its pump is another draw than the top's.
-    Two cycles settle and four are measured (see step_b; a 20 ps time step limit in place of 10 ps moved e by
-    0.46 ps, so the limit stays).
- C. The detector's offsets: benches/spdet_offset.py on this sample (both decisions, both chop states, in ps of
-    spacing at which the decision flips).
- D. The trim search: rtl/*.sv (tripler_ctrl) in Icarus with benches/spur_tb.sv, which answers the comparator
-    from A's spacing against code, B's e and C's offsets, in the chop state the controller asks for.
- E. One ngspice run: the operating point at V_GUESS and code 8, compared with A's; then the controller's
-    codes with vctrl at D_r = T + e by A's delay gain (from A's settled periods), and the run there: spur at
-    f_out/3 of clk_out over three periods (measure/spur), the spacing of p0, p4, p8 against T, and the line's
-    residual D_r - T - e in period 3. E's former Newton step of vctrl is gone: with it the residual was 0.86 ps
-    (spur_mc, sample 1, 2026-12-20); without it, D taken from A's period 2, 0.38-3.17 ps (tt, 2026-12-21), as
-    period 2 is 0.7-1.1 ps short of the settled line; from A's settled periods, -0.23 to +2.25 ps (the run below).
-Check of the reduced top against the whole one (SPUR_FULL_TOP=1), tt without mismatch, 2026-12-21 (a mismatch
-sample is no common ground: the two texts draw differently; on samples 1 and 2 the taps' spacing, drawn first,
-agreed within 0.13 ps, the pis' delays not): pi delays at code 8 459.95, 456.49, 459.75 ps against 460.14,
-456.71, 458.75; e4_c8 -3.58 against -3.29 ps, e8_c8 -1.83 against -2.46 ps; the whole top itself moved e4_c8 by
-0.36 ps between two of its runs (a fresh against a resumed transient), and one run's taps spread 0.9-1.1 ps
-from period to period (tap_spread_ps). At the same codes (8 8 6) deck E gave -41.50 dBc (e4 2.59, e8 -3.21 ps)
-on the reduced top and -43.26 dBc (2.91, -1.98 ps) on the whole one; the same reduced deck with its time step
-limit T/101 and T/200 in place of T/100 gave -42.16 and -40.79 dBc (e4 1.11 and 2.12, e8 -3.91 and -5.40 ps).
-So the figures move by 1-2 ps and about 1 dB with the time step alone: the bench resolves neither 0.1 ps nor
-0.5 dB, and the two tops differ by no more than that.
-CPU a sample, which moves with the machine's load: 99-161 s, median 141, 69 CPU-minutes for the 30 samples of
-the run below (load 3-9); 137-201 s in a first run of the same top at load 8-13 (its sample 2: A 56 s, B 21 s,
-C 80 s, E 22 s); a probe that misses costs about 10 s. C,
-benches/spdet_offset.py (560 ns of the detector with 64 strobes), is now the largest part. The whole top took
-367-403 s a sample with each Newton step its own ngspice run.
-Run of 30 samples (signoff sim signoff/tripler.toml spur --corner tt --samples 30 -j 2, 2026-12-21): spur_dbc
--62.35 to -33.75 dBc (sample 14), median -42.2; -34.97, -34.30 and -33.75 miss the -35 dBc stretch; 25 samples
-started in two probes, 5 in three (D - T at V_GUESS -277 to +353 ps); line residual -0.23 to +2.25 ps. (The
-run before it, with one first-step gain, -3.4 ps/mV: -63.54 to -33.75 dBc, 10 samples in three probes.)
-A step that cannot run (a missing cell, deck or controller, a failed simulation or measurement) stops the bench
-with a message and exit 1, after printing what the steps before it measured; nothing stands in for it.
-Prints (ps, dBc): start_probes, line_delay_error_ps_at_guess / _at_start, e4_c8_ps, e8_c8_ps (mismatch alone,
-D_r = T), e4_c8_static_ps, e8_c8_static_ps (with e/3 and 2e/3), pi{0,4,8}_range_lo_ps / _hi_ps (codes 0 and 15
-against 8), reach_pi48 and reach_all (1 when pi 4 and pi 8 alone, or with pi 0 moving the other way, can null
-the spacing at code 8), spur_c8_predicted_dbc, static_error_ps, the detector's offsets, code0 code4 code8,
-spur_dbc, e4_trim_ps, e8_trim_ps, line_residual_ps, `# cpu_s: N`, and `# ngspice` comment lines with each
-run's transient time, iterations and time points.
-Env: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD. Design studies (each ends with exit 1 and prints
-no spur_dbc): SPUR_STOP_AFTER = A or B stops there; SPUR_STUDY_OFFSETS_PS = "s0c0 s0c1 s1c0 s1c1" gives the
-detector's offsets in place of C; SPUR_FULL_TOP=1 keeps the whole top; both print the spur as study_spur_dbc.
+"""Bench `spur` (rows spur, spur_stretch, start_time_dies): one mismatch sample a run at tt, at the reference of
+argv[1] or $SPUR_REF_MHZ in MHz (200 by default, 600 MHz out; bench spur750 runs 250). Every deck includes
+$SIGNOFF_HEADER (the sample's mismatch) and $SIGNOFF_NETLIST; a step that cannot run stops the bench with exit 1.
+ A  the spacing top (top_subckt: the line with every tap's load, lctl, biasgen, the three pis, xor3, obuf into
+    150 fF), one ngspice run: the band the controller's search picks on this line (12 D(V_hi) < 6T/7 from band 7
+    down, then the long-end trial D(V_lo) > T), vctrl probes until D is within 30 ps of T, then each pi at codes
+    8 0 1 2 4 15: the taps' spacing, the pis' delay against code, the line's delay gain.
+ B  the sample's pump (pfd, cp, lctl, loopcap) at A's lock point: the static error e.
+ C  the sample's detector in the model bench's decks spdet_avg and spdet_cmp (reltol 1e-4): the averagers' gain,
+    poles and levels per chop state, the comparator's threshold per decision and chop state.
+ D  the controller's RTL in Icarus (benches/spur_tb.sv) from reset release to lock at 160, 200 and 250 MHz at
+    its register reset values, its comparator answered by the averagers' response over the waits the RTL waits.
+ E  the spacing top at the codes the controller picks at this run's reference, vctrl at D = T + e: the spur at
+    f_out/3 of clk_out.
+At the two references other than its own, D takes the sample's figures as derived: the taps' errors times T_f / T
+(a stage's mismatch is a share of its delay, T/12 at lock), the pis' delays, e and the detector's drivers' skew in
+ps as measured, the detector's levels, thresholds and poles as measured, its gain (2 vdd lvl / T per ps) times
+T / T_f; the search's band at those references is not simulated (the controller's timing does not depend on it
+while the first long-end trial passes). Prints band, start_us_{160,200,250}, start_worst_us, spur_dbc and each
+step's figures (ps, mV, dBc, us), `# cpu_s step X` and `# cpu_s`. Design studies: SPUR_STOP_AFTER = A or B stops
+there (exit 1); SPUR_FULL_TOP=1 keeps the whole top and prints study_spur_dbc in place of spur_dbc.
 """
 import os
 import re
@@ -80,30 +35,42 @@ import measure as ms  # noqa: E402
 from measure import spur as msp  # noqa: E402
 from benches.top import ngspice  # noqa: E402
 
-T = 5e-9                # 200 MHz reference, 600 MHz out
+REF_MHZ = float(sys.argv[1] if len(sys.argv) > 1 else os.environ.get('SPUR_REF_MHZ', '200'))
+T = 1e-6 / REF_MHZ      # the reference period of the run (200 MHz: the spur row's 600 MHz out)
+FREFS_MHZ = (160.0, 200.0, 250.0)   # the controller's start at these references (step D)
 TR = 100e-12            # reference edges (0-100 %) behind 50 ohm
 T0 = 1e-9               # first reference rising edge
-BAND = 7                # the band the search picks at tt, 200 MHz (loop bench, run D)
-V_GUESS = 0.975         # the first probe's vctrl: D - T at 0.95 V ran from -205 to +372 ps, mean +79 ps, on this
-                        # bench's samples 1-20 (tt, 2026-12-21; 79 ps is about 25 mV); only the number of
-                        # probes depends on it
-K_NOM = -3.35e-9        # the first step's delay gain, s/V, for a line long at V_GUESS (vctrl goes up), and
-K_SHORT = -3.12e-9      # for a line short at V_GUESS (vctrl goes down): the gain over the first step was 3.21-3.44
-                        # ps/mV upwards and 3.09-3.17 downwards (this bench's 30 samples, tt, 2026-12-21, whose
-                        # -3.4 ps/mV missed 5 ps on 10 samples, 8 of them short)
-START_TOL = 5e-12       # the probes stop when the line is within this of T (period 1, rising edges)
+VLO_F, VHI_F = 0.19, 0.739   # the pump's clamps hlo and hold, fractions of vdd (as benches/model.py takes them)
+SEARCH_FRAC = 6.0 / 7.0      # the search keeps a band when 12 D(V_hi) < 6T/7 (rtl/tripler_ctrl.sv, BAND)
+BAND_OP = 7             # the band of every deck's operating point (the sample's fingerprint, the same in A and E)
+V_GUESS = 0.975         # vctrl of that operating point
+K_NOM = -3.35e-9        # the first Newton step's delay gain, s/V, for a line long at the first probe, and
+K_SHORT = -3.12e-9      # for a short one (vctrl goes down): 3.21-3.44 and 3.09-3.17 ps/mV on 30 samples at
+                        # 200 MHz, band 7 (tt, 2026-12-21); later steps take the secant
+K_HI = -2.34e-9         # the first probe's gain from V_hi: (T - D(V_hi)) / (v_lock - V_hi) was 2.29 and 2.39 ps/mV
+                        # on samples 1, 2 at 200 MHz, band 6 (tt, 2026-12-21)
+START_TOL = 30e-12      # the probes stop when the line is within this of T (period 1, rising edges): 0.6 % of T, at
+                        # which the taps' spacing (a share of D) and the pis' delays move by under 0.1 ps; E's vctrl
+                        # steps from there by the measured delay gain
 START_STEPS = 3         # Newton steps at most after the first probe
 FULL_TOP = os.environ.get('SPUR_FULL_TOP') == '1'   # design study: the whole top (see top_subckt)
 DV = 0.02               # vctrl step for the sample's own delay gain
-T_TAP0 = 4.0e-9         # tap0's first rising edge (it follows the reference's falling edge; band 7, tt)
+T_TAP0 = T0 + T / 2 + T / 12 + 0.083e-9   # tap0's first rising edge at lock: the reference's falling edge, ibuf and
+                        # one stage (4.0 ns at 200 MHz, band 7, tt)
 N_LEAD = 2              # periods before the first measured one: the line's first edges
 N_SET = 2               # the first period with the bias lines settled: 5 ps short in period 1, within 0.5 ps
                         # from period 2 (spur bench A, sample 2, 2026-12-20)
-N_DV = N_LEAD + 6       # vctrl steps by DV before this period (after the six codes); D read two periods later
-T_DV = T_TAP0 + N_DV * T - 0.2 * T
-T_PROBE = T_TAP0 + 2.25 * T  # a probe ends here: tap12's rising edge of period 1 for D up to 1.25 T
 CODES_A = [8, 0, 1, 2, 4, 15]
+N_DV = N_LEAD + len(CODES_A)   # vctrl steps by DV before this period (after the codes); D read two periods later
+T_DV = T_TAP0 + N_DV * T - 0.2 * T
+T_PROBE = T_TAP0 + 2.25 * T    # a probe ends here: tap12's rising edge of period 1 for D up to 1.25 T
+T_TRIAL = T_TAP0 + 1.2 * T    # a band trial reads D on period 0 (tap12's edge inside the run for D up to 1.15 T); at
+                               # V_hi within TRIAL_MARGIN of 6T/7 it goes on to period 1, as a probe reads D
+T_TRIAL_1 = T_TAP0 + 2.2 * T
+TRIAL_MARGIN = 25e-12   # period 0 reads the line 12 ps shorter than period 1 (band 7 at V_hi, sample 1, 2026-12-21)
 N_PUMP = 4              # step B's measured cycles
+STEP_CPU = {}           # CPU seconds of each step
+
 
 def cpu_s():
     c = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -290,7 +257,7 @@ def deck(title, vdd, vctl, code_src, control):
     code_src {(k, bit): source value}, the .control body."""
     sub, ports = top_subckt(FULL_TOP)
     src = [f"vc{k}_{b} c{k}_{b} 0 {code_src[(k, b)]}" for k in (0, 4, 8) for b in range(4)]
-    bits = [vdd * ((BAND >> k) & 1) for k in (2, 1, 0)]
+    bits = [vdd * ((BAND_OP >> k) & 1) for k in (2, 1, 0)]
     conn = {'ref': 'ref', 'clk_out': 'clk_out', 'vctrl': 'vctrl', 'b2': 'b2', 'b1': 'b1', 'b0': 'b0',
             'hold': 'hold', 'hlo': 'hlo', 'en': 'en', 'rst_n': 'rst_n', 'bias_en': 'bias_en',
             'cmp_clk': 'cmp_clk', 'cmp_sel': 'cmp_sel', 'chop': 'chop', 'spdet_en': 'spdet_en',
@@ -310,7 +277,8 @@ vvss vss 0 0
 * the reference: 50 ohm, 100 ps edges, 50 % duty
 vrefs refs 0 PULSE(0 {vdd} {T0:.3e} {TR:.3e} {TR:.3e} {T / 2 - TR:.4e} {T:.4e})
 rref refs ref 50
-* vctrl forced (the pump idle: hold, hlo, en low), band {BAND}, bias on, controller reset released
+* vctrl forced (the pump idle: hold, hlo, en low), band {BAND_OP} (altered after the operating point), bias on,
+* controller reset released
 vctl vctrl vstp {vctl}
 vstp vstp 0 PWL(0 0 {T_DV - 50e-12:.5e} 0 {T_DV:.5e} {DV})
 vhold hold 0 0
@@ -346,6 +314,9 @@ WR = ' '.join(f"v(xtop.{v})" for v in VECTORS) + ' v(clk_out)'
 
 def run(name, text):
     code, txt, rest, path, log = ngspice(env('SIGNOFF_DIR'), name, text)   # the top's xhigh_po message is no failure
+    # a band trial's or probe's edge past its run: its `meas` fails and leaves -1, which the search and the start
+    # judge (the bench measures every trial and probe again from its waveforms)
+    rest = re.sub(r'^Error: measure\s+t[abc]\s+when\(WHEN\) : out of interval\s*$', '', rest, flags=re.M)
     if code != 0 or re.search(r'^\s*error', rest, re.I | re.M) or 'fatal' in rest.lower():
         fail(f"ngspice failed on {path}; see {log}")
     # where the time goes: ngspice's own count for the run's transients (cumulative over its tran commands)
@@ -405,22 +376,126 @@ def op_values(path):
     return np.array([float(np.ravel(w[n])[0]) for n in OPV.split()])
 
 
-def start_control(vdd, t_stop):
+def bits_alter(vdd, band):
+    return [f"alter vb{k} dc = {vdd * ((band >> k) & 1)}" for k in (2, 1, 0)]
+
+
+def trial_lines(vdd, kind, band, v):
+    """One band trial: band and vctrl v, the run to T_TRIAL, D from rising edges of period 0 (tap0, then tap6,
+    then tap12; -1 - tap0's time when tap12's edge is not inside the run); at V_hi within TRIAL_MARGIN of 6T/7 the
+    run goes on to T_TRIAL_1 and reads period 1. Echoed as `trial_KIND_BAND = D period`."""
+    h = vdd / 2
+
+    def meas(n):
+        return ["let ta = -1", "let tb = -1", "let tc = -1",
+                f"meas tran ta when v(xtop.tap0)={h} rise={n}",
+                f"meas tran tb when v(xtop.tap6)={h} rise=1 from=$&ta",
+                f"meas tran tc when v(xtop.tap12)={h} rise=1 from=$&tb",
+                "let dd = tc - ta"]
+    c = bits_alter(vdd, band) + [f"alter vctl dc = {v:.4f}", "delete all", f"stop when time > {T_TRIAL:.4e}",
+                                  f"tran 2p {T_TRIAL_1:.4e} 0 {T / 100:.4e}"] + meas(1) + ["let pp = 0"]
+    if kind == 'hi':
+        c += ["if tc > 0", f"if abs(dd - {SEARCH_FRAC * T:.6e}) < {TRIAL_MARGIN:.3e}", "delete all", "resume"] + \
+             meas(2) + ["let pp = 1", "end", "end"]
+    return c + [f"wrdata {env('SIGNOFF_DIR')}/trial_{kind}{band}.dat v(xtop.tap0) v(xtop.tap6) v(xtop.tap12)",
+                f'echo "trial_{kind}{band} = $&dd $&pp"']
+
+
+def search_control(vdd):
+    """ngspice control lines of the band search on this line, as the controller runs it: from band 7 down, the
+    first band with D(V_hi) < 6T/7 (none: band 0); then the long-end trial, D(V_lo) > T (tap12's edge past the
+    run counts as long), at that band and, while it fails, the next slower one (band 7 failing: no band). Sets
+    $bk (the band) and $lk (1: the long end passed), and $gv, the first probe's vctrl: from V_hi by K_HI, or 1/D
+    linear in vctrl through the band's two trials when D(V_lo) is inside its run; within V_lo..V_hi."""
+    vhi, vlo = VHI_F * vdd, VLO_F * vdd
+    c = ["set bk = -1"]
+    for b in range(7, -1, -1):
+        c += ["if $bk < 0"] + trial_lines(vdd, 'hi', b, vhi) + [
+              "set dhi" + str(b) + " = $&dd",
+              "if tc > 0", f"if dd < {SEARCH_FRAC * T:.6e}", f"set bk = {b}", "end", "end", "end"]
+    c += ["if $bk < 0", "set bk = 0", "end", "set lk = 0"]
+    for b in range(8):
+        c += ["if $lk = 0", f"if $bk = {b}"] + trial_lines(vdd, 'lo', b, vlo) + [
+              "set dlo" + str(b) + " = $&dd",
+              "if tc < 0", "set lk = 1", "else", f"if dd > {T:.6e}", "set lk = 1", "else",
+              f"set bk = {b + 1}" if b < 7 else "set lk = 2", "end", "end", "end", "end"]
+    c += [f"let gv = {V_GUESS}"]
+    for b in range(8):
+        c += ["if $lk = 1", f"if $bk = {b}", f"if $dhi{b} > 0",
+              f"let gv = {vhi:.6f} + ({T:.6e} - $dhi{b}) / {K_HI:.6e}",
+              f"if $dlo{b} > 0",
+              f"let gv = {vhi:.6f} + (1 / {T:.6e} - 1 / $dhi{b}) * ({vlo - vhi:.6f}) / (1 / $dlo{b} - 1 / $dhi{b})",
+              "end", "end", "end", "end"]
+    c += [f"if gv > {vhi - 0.01:.4f}", f"let gv = {vhi - 0.01:.4f}", "end",
+          f"if gv < {vlo + 0.01:.4f}", f"let gv = {vlo + 0.01:.4f}", "end",
+          'echo "search_band = $bk"', 'echo "search_long = $lk"', 'echo "search_guess = $&gv"',
+          "set vv = $&gv"]
+    for b in range(8):
+        c += [f"if $bk = {b}"] + bits_alter(vdd, b) + ["end"]
+    return c
+
+
+def check_search(vdd, log):
+    """The band search from the log and the trials' waveforms: each trial's D measured again
+    (measure/spur.line_delay_rising, period 0), the band and the first probe's vctrl derived again
+    (measure/spur.search_band, guess_vctrl); stops the bench when the search found no band whose long end
+    reaches T, or the two disagree (0.1 ps, 0.1 mV)."""
+    d = env('SIGNOFF_DIR')
+    vhi, vlo = VHI_F * vdd, VLO_F * vdd
+    got = {}
+    for kind in ('hi', 'lo'):
+        got[kind] = {}
+        for b, dd, pp in re.findall(rf'^trial_{kind}(\d) = ([-+0-9.eE]+) ([01])', log, re.M):
+            w = ms.read_wrdata(os.path.join(d, f'trial_{kind}{b}.dat'))
+            t = w['time']
+            r = [ms.edges(t, w['v(xtop.tap0)'], vdd / 2, name='tap0')[0]]
+            try:
+                r += [ms.edges(t, w[f'v(xtop.{x})'], vdd / 2, name=x)[0] for x in ('tap6', 'tap12')]
+                dm = msp.line_delay_rising(*r, T_TAP0 + int(pp) * T, T, name=f'band {b} trial at {kind}')
+            except ms.MeasureError as e:
+                if not re.search(r'tap12|tap6', str(e)):
+                    raise
+                dm = None                     # the edge is past the run: D > T_TRIAL - tap0's edge
+            if (dm is None) != (float(dd) < 0) or (dm is not None and abs(dm - float(dd)) > 0.1e-12):
+                fail(f"band {b} trial at V_{kind}: ngspice's D {float(dd) * 1e12:.2f} ps and the bench's "
+                     f"{'none' if dm is None else f'{dm * 1e12:.2f} ps'} disagree")
+            got[kind][int(b)] = dm
+    bk = re.search(r'^search_band = (\d)', log, re.M)
+    lk = re.search(r'^search_long = (\d)', log, re.M)
+    gv = re.search(r'^search_guess = ([-+0-9.eE]+)', log, re.M)
+    if not (bk and lk and gv):
+        fail("deck A: the band search printed no result (see codes.log)")
+    band, dhi, dlo = msp.search_band(got['hi'], got['lo'], T, SEARCH_FRAC)
+    if band is None:
+        fail("no band's long end reaches T (band search on this line: " +
+             ', '.join(f"band {b} D(V_lo) {'past the run' if x is None else f'{x * 1e12:.1f} ps'}"
+                       for b, x in sorted(got['lo'].items())) + ")")
+    if band != int(bk.group(1)) or lk.group(1) != '1':
+        fail(f"the band search: ngspice picked band {bk.group(1)} (long end {lk.group(1)}), the bench {band}")
+    g = msp.guess_vctrl(vhi, dhi, vlo, dlo, T, K_HI, V_GUESS)
+    g = min(max(g, vlo + 0.01), vhi - 0.01)
+    if abs(g - float(gv.group(1))) > 1e-4:
+        fail(f"the first probe: ngspice's vctrl {float(gv.group(1)):.5f} V, the bench's {g:.5f} V")
+    return band, got, g
+
+
+def start_control(vdd, t_full, t_short):
     """ngspice control lines of the start, in the ngspice run of the codes (one set-up of the deck, not one a
-    probe): up to START_STEPS + 1 probes, each the codes run (to t_stop) stopped at
+    probe): up to START_STEPS + 1 probes, each the codes run (to t_full for the first, with the vctrl step for
+    the delay gain; to t_short for a later one, whose gain is the secant of the last two probes) stopped at
     T_PROBE (the codes are 8 and vstp 0 until well after it), D from rising edges of period 1 by `meas`, then a Newton
     step of vctrl (K_NOM, or K_SHORT for a short line, then the secant of the last two probes when it is negative;
     steps clipped to 0.15 V)
     until |D - T| < START_TOL. The state lives in `set` variables (vectors belong to each run's plot). Each probe
     writes its taps; the bench measures them again and re-derives every step (check_start)."""
     h = vdd / 2
-    c = [f"set vv = {V_GUESS}", "set ok = 0"]
+    c = search_control(vdd) + ["set ok = 0"]
     for i in range(START_STEPS + 1):
         c += [f"if $ok = 0",
               f"alter vctl dc = $vv",
               "delete all",
               f"stop when time > {T_PROBE:.4e}",
-              f"tran 2p {t_stop:.4e} 0 {T / 100:.4e}",
+              f"tran 2p {t_full if i == 0 else t_short:.4e} 0 {T / 100:.4e}",
               f"wrdata {env('SIGNOFF_DIR')}/probe{i}.dat v(xtop.tap0) v(xtop.tap6) v(xtop.tap12)",
               "let ta = -1", "let tb = -1", "let tc = -1",
               f"meas tran ta when v(xtop.tap0)={h} rise=2",
@@ -451,7 +526,7 @@ def start_control(vdd, t_stop):
     return '\n'.join(c)
 
 
-def check_start(vdd, log):
+def check_start(vdd, log, guess):
     """The start's probes from the log (vctrl, ngspice's D) and their waveforms: D measured again from rising
     edges (measure/spur.line_delay_rising) and each next vctrl re-derived (measure/spur.next_vctrl). Returns the
     history [(vctrl, D)] and the start vctrl; stops the bench when the start did not converge or the two
@@ -470,6 +545,8 @@ def check_start(vdd, log):
         dm = msp.line_delay_rising(*r, t_tap(0, 1), T, name=f'probe {n} at vctrl {float(v):.4f} V')
         if abs(dm - float(dd)) > 0.1e-12:
             fail(f"probe {n}: ngspice's D {float(dd) * 1e12:.3f} ps - T and the bench's {dm * 1e12:.3f} ps disagree")
+        if not hist and abs(guess - float(v)) > 1e-4:
+            fail(f"probe {n}: ngspice's first vctrl {float(v):.5f} V, the band search's guess {guess:.5f} V")
         if hist:
             vn = msp.next_vctrl(hist, T, K_NOM, k_short=K_SHORT)
             if abs(vn - float(v)) > 1e-4:
@@ -484,29 +561,32 @@ def check_start(vdd, log):
 
 
 def step_a(vdd):
-    """One ngspice run: the operating point at V_GUESS and code 8 (the sample's fingerprint for E), the start
-    (start_control), and the run of its last probe resumed at its vctrl v_a: the codes CODES_A (one period each,
-    after N_LEAD periods at the first), then vctrl + DV. The start's converged probe is the codes run's own first
-    T_PROBE, so no period is simulated twice."""
+    """One ngspice run: the operating point at V_GUESS, band BAND_OP and code 8 (the sample's fingerprint for E),
+    the band search (search_control), the start (start_control), and the run of its last probe resumed at its
+    vctrl v_a: the codes CODES_A (one period each, after N_LEAD periods at the first), then vctrl + DV. The
+    start's converged probe is the codes run's own first T_PROBE, so no period is simulated twice."""
     d = env('SIGNOFF_DIR')
     src = {(k, b): code_pwl(k, CODES_A, vdd, b) for k in (0, 4, 8) for b in range(4)}
-    t_stop = t_tap(0, N_DV + 2) + 1.6 * T              # D read two periods after the vctrl step, falling edges too
+    t_full = t_tap(0, N_DV + 2) + 1.6 * T              # D read two periods after the vctrl step, falling edges too
+    t_short = t_tap(0, N_DV - 1) + 1.6 * T             # the last code's period, falling edges too
     wr = os.path.join(d, 'codes.dat')
     ctl = f"""op
 wrdata {d}/op_a.dat {OPV}
-{start_control(vdd, t_stop)}
+{start_control(vdd, t_full, t_short)}
 if $ok = 1
 delete all
 resume
 wrdata {wr} {WR}
 end"""
-    log = run('codes', deck('spur bench A: start, spacing against code', vdd, f"{V_GUESS}", src, ctl))
-    hist, v_a = check_start(vdd, log)
+    log = run('codes', deck('spur bench A: band search, start, spacing against code', vdd, f"{V_GUESS}", src, ctl))
+    band, trials, guess = check_search(vdd, log)
+    hist, v_a = check_start(vdd, log, guess)
     if abs(v_a - hist[-1][0]) > 1e-6:
         fail(f"deck A: the codes ran at {v_a} V, the last probe at {hist[-1][0]} V")
     w = ms.read_wrdata(wr)
     per = [period_measure(w, vdd, N_LEAD + j) for j in range(len(CODES_A))]
-    return hist, v_a, per, period_measure(w, vdd, N_DV + 2), op_values(os.path.join(d, 'op_a.dat'))
+    s_dv = period_measure(w, vdd, N_DV + 2) if len(hist) == 1 else None
+    return band, trials, hist, v_a, per, s_dv, op_values(os.path.join(d, 'op_a.dat'))
 
 
 def step_b(vdd, v_lock):
@@ -572,47 +652,117 @@ meas tran vb2 find v(vc2) at={tb:.4e}
     return (-20.0 - dr1 / slope) * 1e-12
 
 
-def step_c():
-    """The detector's offsets of this sample: benches/spdet_offset.py, both decisions, both chop states (ps)."""
-    script = os.path.join(ROOT, 'benches', 'spdet_offset.py')
-    if not os.path.exists(script):
-        fail("benches/spdet_offset.py does not exist: the detector's offset of the sample is not measured")
+CMP_N = (8, 12)         # strobes a comparator sweep in step C's two passes (model bench: 24 in one of +-5 mV)
+CMP_W = (0.032, 0.008)  # their half sweeps of D (V): the first finds a mismatch sample's threshold within +-32 mV
+                        # (15 ps of e8, 22 ps of e4) to 9 mV, the second to 1.5 mV (0.7 ps of e8, 1.0 ps of e4)
+CMP_RERUNS = 2          # a state whose threshold lies outside a sweep runs again alone beyond it, at most twice
+
+
+def cmp_thresholds(mb, so, d, hdr, net, vdd, level):
+    """The comparator's threshold Vos (V of D) per (sel, chop): the model bench's deck spdet_cmp in two passes
+    (CMP_N strobes a state, half sweeps CMP_W), the second centred on the first's threshold; a state left without
+    two decisions on each side runs again alone with its sweep moved beyond the side it missed."""
+    def sweep(states, tag):
+        mb.SD_CMP_N = CMP_N[0] if tag.startswith('_1') else CMP_N[1]
+        dat = os.path.join(d, f'spdet_cmp{tag}.dat')
+        text, spans = mb.spdet_cmp_deck(hdr, net, vdd, states, level, dat)
+        mb.ngspice(d, f'spdet_cmp{tag}', text)
+        w = np.loadtxt(dat)
+        t, a04, a48, a80, q = w[:, 0], w[:, 1], w[:, 3], w[:, 5], w[:, 7] / vdd
+        return [so.sweep_pts(t, so.d_of(s, a04, a48, a80), q, a, b) for s, c, a, b in spans]
+
+    def settle(s, c, pts, width, tag):
+        vos, errs, span, side = so.threshold(pts, c)
+        tries = 0
+        while vos is None:
+            tries += 1
+            if tries > CMP_RERUNS:
+                fail(f"the detector's comparator, sel {s} chop {c}: no threshold within {tries - 1} moved sweeps, "
+                     f"the last over D = {span[0] * 1e3:.1f}..{span[1] * 1e3:.1f} mV")
+            centre = span[0] - 0.4 * (span[1] - span[0]) if side < 0 else span[1] + 0.4 * (span[1] - span[0])
+            pts = sweep([(s, c, centre, width)], f'{tag}_s{s}c{c}_{tries}')[0]
+            vos, errs, span, side = so.threshold(pts, c)
+        return vos, errs, tries
+
+    coarse = {}
+    for (s, c), pts in zip(mb.SD_STATES, sweep([(s, c, 0.0, CMP_W[0]) for s, c in mb.SD_STATES], '_1')):
+        coarse[(s, c)] = settle(s, c, pts, CMP_W[0], '_1')
+    out = {}
+    fine = sweep([(s, c, coarse[(s, c)][0], CMP_W[1]) for s, c in mb.SD_STATES], '_2')
+    for (s, c), pts in zip(mb.SD_STATES, fine):
+        vos, errs, tries = settle(s, c, pts, CMP_W[1], '_2')
+        out[(s, c)] = (vos, errs, tries + coarse[(s, c)][2])
+    return out
+
+
+def step_c(vdd):
+    """The sample's spacing detector: the model bench's decks spdet_avg (the averagers' gain, poles and levels per
+    chop state, the drivers' skew) and spdet_cmp (the comparator's threshold per decision and chop state, two
+    passes, cmp_thresholds), at this bench's reference. Returns the detector for step D: G (V/ps), tau1, tau2
+    (s), u[averager][chop] (V), vos {(sel, chop): V}, skew {sel: ps}, and off {(sel, chop): ps}, the spacing error
+    at which each settled decision flips (the model's definition)."""
+    from benches import model as mb
+    from benches import spdet_offset as so
     d = os.path.join(env('SIGNOFF_DIR'), 'spdet')
     os.makedirs(d, exist_ok=True)
-    e = dict(os.environ, SIGNOFF_DIR=d, SPDET_TAG='spur')
-    r = subprocess.run([sys.executable, script], cwd=ROOT, env=e, capture_output=True, text=True)
-    with open(os.path.join(d, 'spdet_offset.out'), 'w') as f:
-        f.write(r.stdout + r.stderr)
-    if r.returncode != 0:
-        fail(f"spdet_offset.py failed (exit {r.returncode}): {r.stderr.strip()[-300:]}")
-    v = {}
-    for ln in r.stdout.splitlines():
-        m = re.match(r'^(spdet_offset_sel[01]_chop[01]_ps)\s*=\s*([-+0-9.eE]+)', ln.strip())
-        if m:
-            v[m.group(1)] = float(m.group(2))
-    need = [f'spdet_offset_sel{s}_chop{c}_ps' for s in (0, 1) for c in (0, 1)]
-    miss = [n for n in need if n not in v]
-    if miss:
-        fail(f"spdet_offset.py printed no {' '.join(miss)}")
-    return {(s, c): v[f'spdet_offset_sel{s}_chop{c}_ps'] for s in (0, 1) for c in (0, 1)}
+    hdr, net = (os.path.realpath(env(n)) for n in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST'))
+    saved = (mb.T, so.T, mb.SD_CMP_N)
+    mb.T = so.T = T                      # the decks' phases at this bench's reference
+    try:
+        mb.spdet_netlist_check(net)
+        a = mb.measure_spdet_avg(d, hdr, net, vdd)
+        vos = cmp_thresholds(mb, so, d, hdr, net, vdd, float(np.mean(a['u'][:, 1])))
+    except SystemExit as e:
+        fail(f"the detector's decks failed: {e}")
+    finally:
+        mb.T, so.T, mb.SD_CMP_N = saved
+    off = mb.spdet_offsets(a['G'], a['d0'], {k: v[0] for k, v in vos.items()}, a['skew8'], a['skew4'])
+    out('spdet_gain_mv_per_ps', a['G'] * 1e3, '%.4f')
+    out('spdet_tau1_ns', a['tau_a'] * 1e9, '%.2f')
+    out('spdet_tau2_ns', a['tau_b'] * 1e9, '%.2f')
+    for s_, c in mb.SD_STATES:
+        out(f'spdet_cmp_vos_mv_sel{s_}_chop{c}', vos[(s_, c)][0] * 1e3)
+        out(f'spdet_cmp_misorder_sel{s_}_chop{c}', vos[(s_, c)][1], '%d')
+        out(f'spdet_cmp_reruns_sel{s_}_chop{c}', vos[(s_, c)][2], '%d')
+        out(f'spdet_offset_sel{s_}_chop{c}_ps', off[(s_, c)])
+    for s_ in (0, 1):
+        out(f'spdet_offset_sel{s_}_ps', 0.5 * (off[(s_, 0)] + off[(s_, 1)]))
+    return {'G': a['G'], 'tau1': a['tau_a'], 'tau2': a['tau_b'],
+            'u': {(k, c): float(a['u'][k][1 - c]) for k in range(3) for c in (0, 1)},
+            'vos': {k: v[0] for k, v in vos.items()}, 'skew': {0: a['skew8'], 1: a['skew4']}, 'off': off}
 
 
-def step_d(table, tap_e4, tap_e8, e_s, off):
-    """The controller's trim search (rtl/*.sv in Icarus, benches/spur_tb.sv): the codes it picks."""
-    d = os.path.join(env('SIGNOFF_DIR'), 'rtl')
+def tb_data(f_mhz, band, table, tap_e4, tap_e8, e_s, det):
+    """spur_tb.sv's task load_sample for a start at f_mhz: this run's figures at its own reference, else derived
+    (the file head): taps' errors times T_f / T, the detector's gain times T / T_f, the rest as measured. The
+    threshold on D: the settled D at the spacing error off(sel, chop), g_s skew_s + Vos."""
+    tf = 1e-6 / f_mhz
+    k = tf / T
+    g = det['G'] / k
+    gs = {0: -3.0 * g, 1: 2.0 * g}
+    th = {(s_, c): gs[s_] * det['skew'][s_] + det['vos'][(s_, c)] for s_ in (0, 1) for c in (0, 1)}
+    L = ["task automatic load_sample();", f"  T_NS = {tf * 1e9:.6f};", f"  BAND_PICK = {band};"]
+    for kk in (0, 4, 8):
+        L += [f"  d{kk}[{c}] = {table[kk][c] * 1e12:.4f};" for c in range(16)]
+    L += [f"  tap_e4 = {tap_e4 * k * 1e12:.4f};", f"  tap_e8 = {tap_e8 * k * 1e12:.4f};",
+          f"  e_static = {e_s * 1e12:.4f};", f"  G = {g:.6e};",
+          f"  TAU1 = {det['tau1'] * 1e9:.4f};", f"  TAU2 = {det['tau2'] * 1e9:.4f};"]
+    for j, n in enumerate(('U04', 'U48', 'U80')):
+        L += [f"  {n}[{c}] = {det['u'][(j, c)]:.6f};" for c in (0, 1)]
+    L += [f"  TH[{2 * s_ + c}] = {th[(s_, c)]:.6e};" for s_ in (0, 1) for c in (0, 1)]
+    L.append("endtask")
+    return '\n'.join(L) + '\n'
+
+
+def step_d(f_mhz, data):
+    """The controller (rtl/*.sv in Icarus, benches/spur_tb.sv) from reset release to lock at f_mhz: its figures."""
+    d = os.path.join(env('SIGNOFF_DIR'), f'rtl_{f_mhz:.0f}')
     os.makedirs(d, exist_ok=True)
     rtl = sorted(os.path.join(ROOT, 'rtl', f) for f in os.listdir(os.path.join(ROOT, 'rtl')) if f.endswith('.sv'))
     if not rtl:
         fail("rtl/ holds no SystemVerilog: the controller's trim search cannot run")
-    lines = ["task automatic load_sample();"]
-    for k in (0, 4, 8):
-        lines += [f"  d{k}[{c}] = {table[k][c] * 1e12:.4f};" for c in range(16)]
-    lines += [f"  tap_e4 = {tap_e4 * 1e12:.4f};", f"  tap_e8 = {tap_e8 * 1e12:.4f};",
-              f"  e_static = {e_s * 1e12:.4f};"]
-    lines += [f"  off_s{s}c{c} = {off[(s, c)]:.4f};" for s in (0, 1) for c in (0, 1)]
-    lines.append("endtask")
     with open(os.path.join(d, 'spur_tb_data.svh'), 'w') as f:
-        f.write('\n'.join(lines) + '\n')
+        f.write(data)
     r = subprocess.run(['iverilog', '-g2012', '-o', 'tb.vvp', '-I', d,
                         os.path.join(ROOT, 'benches', 'spur_tb.sv')] + rtl,
                        cwd=d, capture_output=True, text=True)
@@ -621,18 +771,22 @@ def step_d(table, tap_e4, tap_e8, e_s, off):
     r = subprocess.run(['vvp', '-n', 'tb.vvp'], cwd=d, capture_output=True, text=True)
     with open(os.path.join(d, 'tb.log'), 'w') as f:
         f.write(r.stdout + r.stderr)
-    m = re.search(r'^codes = (\d+) (\d+) (\d+)$', r.stdout, re.M)
-    if r.returncode != 0 or not m:
-        why = [ln for ln in r.stdout.splitlines() if 'FAIL' in ln] or [r.stderr.strip()[-300:]]
-        fail(f"the controller picked no codes: {why[0]} (see {d}/tb.log)")
-    lk = re.search(r'^lock_us = ([-0-9.]+)$', r.stdout, re.M)
-    nd = re.search(r'^decisions = (\d+)$', r.stdout, re.M)
-    return tuple(int(x) for x in m.groups()), float(lk.group(1)), int(nd.group(1))
+    res = {}
+    for key in ('start_us', 'band', 'codes', 'status_codes', 'moves', 'trim_fail', 'decisions',
+                'settle_err_max_ps', 'settle_flips'):
+        m = re.search(rf'^{key} = ([-0-9. ]+)$', r.stdout, re.M)
+        if not m:
+            why = [ln for ln in r.stdout.splitlines() if 'FAIL' in ln] or [r.stderr.strip()[-300:]]
+            fail(f"the controller at {f_mhz:.0f} MHz printed no {key}: {why[0]} (see {d}/tb.log)")
+        res[key] = [float(x) for x in m.group(1).split()]
+    if res['codes'] != res['status_codes']:
+        fail(f"at {f_mhz:.0f} MHz the codes on the ports ({res['codes']}) and in STATUS ({res['status_codes']}) differ")
+    return res
 
 
-def step_e(vdd, codes, v_1, op_a):
-    """One ngspice run: the operating point at V_GUESS and code 8, compared with A's (the same mismatch sample), then
-    the run at the controller's codes and v_1 (D = T + e by A's delay gain): spur at f_out/3 of clk_out over
+def step_e(vdd, band, codes, v_1, op_a):
+    """One ngspice run: the operating point at V_GUESS, band BAND_OP and code 8, compared with A's (the same
+    mismatch sample), then the run in `band` at the controller's codes and v_1 (D = T + e by A's delay gain): spur at f_out/3 of clk_out over
     three periods, the spacing of p0 p4 p8 against T, and the line's residual."""
     d = env('SIGNOFF_DIR')
     src = {(k, b): f"{vdd * (8 >> b & 1)}" for k in (0, 4, 8) for b in range(4)}
@@ -642,6 +796,7 @@ def step_e(vdd, codes, v_1, op_a):
     ctl = f"""op
 wrdata {d}/op_e.dat {OPV}
 alter vctl dc = {v_1:.6f}
+{chr(10).join(bits_alter(vdd, band))}
 {alters}
 tran 2p {t_spur:.4e} 0 {T / 100:.4e}
 wrdata {d}/trimmed.dat {WR}"""
@@ -667,24 +822,40 @@ wrdata {d}/trimmed.dat {WR}"""
     return spur, spur_e, res, last['D']
 
 
+def step_done(name, since):
+    STEP_CPU[name] = cpu_s() - since
+    print(f"# cpu_s step {name}: {STEP_CPU[name]:.0f}")
+    return cpu_s()
+
+
 def main():
     vdd = float(env('SIGNOFF_VDD'))
     d = env('SIGNOFF_DIR')
     os.makedirs(d, exist_ok=True)
     stop = os.environ.get('SPUR_STOP_AFTER', '')
+    out('ref_mhz', REF_MHZ, '%.1f')
+    c0 = cpu_s()
 
     # ---- A
-    hist, v_a, per, s_dv, op_a = step_a(vdd)
+    band, trials, hist, v_a, per, s_dv, op_a = step_a(vdd)
+    for kind in ('hi', 'lo'):
+        for b, x in sorted(trials[kind].items(), reverse=True):
+            if x is not None:
+                out(f'line_delay_v{kind}_ps_b{b}', x * 1e12)
+    out('search_threshold_ps', SEARCH_FRAC * T * 1e12)
+    out('band', band, '%d')
     out('start_probes', len(hist), '%d')
     out('line_delay_error_ps_at_guess', (hist[0][1] - T) * 1e12)
     out('line_delay_error_ps_at_start', (hist[-1][1] - T) * 1e12)
     out('vctrl_start_v', v_a, '%.4f')
     s8 = per[0]
     # the line's delay at v_a: the mean over the code periods after the first (all three pis at 0, 1, 2, 4, 15),
-    # since period 2 is still 0.7-1.1 ps short of the settled line (samples 1, 2, 6, 8 of this bench, tt,
-    # 2026-12-21), which left E's line 0.6-2.0 ps long; the delay gain from the code-15 period before the step
+    # since period 2 is still 0.7-1.1 ps short of the settled line
     d_set = float(np.mean([s['D'] for s in per[1:]]))
-    slope = (s_dv['D'] - per[-1]['D']) / DV              # dD/dvctrl, s/V (negative)
+    if s_dv is not None:                                 # dD/dvctrl, s/V (negative): the vctrl step, or
+        slope = (s_dv['D'] - per[-1]['D']) / DV
+    else:                                                # the secant of the last two probes (period 1)
+        slope = (hist[-1][1] - hist[-2][1]) / (hist[-1][0] - hist[-2][0])
     if not slope < 0:
         fail(f"delay gain not negative ({slope * 1e12:.1f} ps/V)")
     v_lock = v_a + (T - d_set) / slope
@@ -716,12 +887,11 @@ def main():
     e4_8, e8_8 = msp.spacing_at_codes(tap_e4, tap_e8, table, (8, 8, 8))
     out('e4_c8_ps', e4_8 * 1e12)
     out('e8_c8_ps', e8_8 * 1e12)
-    reach48 = msp.trim_reach(e4_8, e8_8, table, use_pi0=False)
-    reach = msp.trim_reach(e4_8, e8_8, table, use_pi0=True)
-    out('reach_pi48', int(reach48), '%d')
-    out('reach_all', int(reach), '%d')
+    out('reach_pi48', int(msp.trim_reach(e4_8, e8_8, table, use_pi0=False)), '%d')
+    out('reach_all', int(msp.trim_reach(e4_8, e8_8, table, use_pi0=True)), '%d')
     np.savetxt(os.path.join(d, 'pi_table_ps.txt'), np.array([table[k] for k in (0, 4, 8)]).T * 1e12,
                fmt='%.3f', header='code rows 0..15; columns pi0 pi4 pi8 delay (ps), this sample')
+    c0 = step_done('A', c0)
     if stop == 'A':
         fail("SPUR_STOP_AFTER=A: stopped after the spacing against code (no spur measured)")
 
@@ -733,36 +903,44 @@ def main():
     out('e8_c8_static_ps', (e8_8 + 2 * e_s / 3) * 1e12)
     out('reach_all_static', int(msp.trim_reach(e4_8 + e_s / 3, e8_8 + 2 * e_s / 3, table, use_pi0=True)), '%d')
     out('spur_c8_predicted_dbc', msp.spur_phasor(T, [0.0, e4_8 + e_s / 3, e8_8 + 2 * e_s / 3]), '%.2f')
+    c0 = step_done('B', c0)
     if stop == 'B':
         fail("SPUR_STOP_AFTER=B: stopped after the static error (no spur measured)")
 
     # ---- C
-    study = os.environ.get('SPUR_STUDY_OFFSETS_PS')
-    if study:
-        vals = [float(x) for x in study.split()]
-        if len(vals) != 4:
-            fail("SPUR_STUDY_OFFSETS_PS needs four offsets: sel0/chop0 sel0/chop1 sel1/chop0 sel1/chop1")
-        off = {(0, 0): vals[0], (0, 1): vals[1], (1, 0): vals[2], (1, 1): vals[3]}
-        print(f"# study: the detector's offsets given ({study} ps), not measured: the figures below are no row's")
-    else:
-        off = step_c()
-    for (sl, c), v in sorted(off.items()):
-        out(f'spdet_offset_sel{sl}_chop{c}_ps', v)
+    det = step_c(vdd)
+    c0 = step_done('C', c0)
 
-    # ---- D
-    codes, lock_us, n_dec = step_d(table, tap_e4, tap_e8, e_s, off)
+    # ---- D: the controller's start at each reference; the codes of this run's own
+    starts, own = {}, None
+    for f in FREFS_MHZ:
+        r = step_d(f, tb_data(f, band, table, tap_e4, tap_e8, e_s, det))
+        tag = f"{f:.0f}"
+        out(f'start_us_{tag}', r['start_us'][0], '%.3f')
+        out(f'trim_moves_{tag}', r['moves'][0], '%d')
+        out(f'trim_fail_{tag}', r['trim_fail'][0], '%d')
+        out(f'trim_decisions_{tag}', r['decisions'][0], '%d')
+        out(f'settle_err_max_ps_{tag}', r['settle_err_max_ps'][0])
+        out(f'settle_flips_{tag}', r['settle_flips'][0], '%d')
+        print(f"# codes at {tag} MHz: {' '.join(str(int(x)) for x in r['codes'])}")
+        starts[f] = r['start_us'][0]
+        if abs(f - REF_MHZ) < 1e-6:
+            own = r
+    out('start_worst_us', max(starts.values()), '%.3f')
+    if own is None:
+        fail(f"the reference {REF_MHZ} MHz is none of {FREFS_MHZ}: no codes for step E")
+    codes = tuple(int(x) for x in own['codes'])
     out('code0', codes[0], '%d')
     out('code4', codes[1], '%d')
     out('code8', codes[2], '%d')
-    out('trim_decisions', n_dec, '%d')
-    out('trim_lock_us', lock_us)
     p4, p8 = msp.spacing_at_codes(tap_e4, tap_e8, table, codes, e_s)
     out('e4_trim_predicted_ps', p4 * 1e12)
     out('e8_trim_predicted_ps', p8 * 1e12)
+    c0 = step_done('D', c0)
 
     # ---- E
     v_1 = v_a + (T + e_s - d_set) / slope
-    spur, spur_e, res, D = step_e(vdd, codes, v_1, op_a)
+    spur, spur_e, res, D = step_e(vdd, band, codes, v_1, op_a)
     out('vctrl_trim_v', v_1, '%.4f')
     out('line_residual_ps', (D - T - e_s) * 1e12)
     e4 = 0.5 * (res['r'][0] + res['f'][0])
@@ -770,9 +948,10 @@ def main():
     out('e4_trim_ps', e4 * 1e12)
     out('e8_trim_ps', e8 * 1e12)
     out('spur_edges_dbc', spur_e, '%.2f')
-    if study or FULL_TOP:
+    c0 = step_done('E', c0)
+    if FULL_TOP:
         out('study_spur_dbc', spur, '%.2f')
-        fail("a design study (SPUR_STUDY_OFFSETS_PS or SPUR_FULL_TOP): no spur_dbc")
+        fail("a design study (SPUR_FULL_TOP): no spur_dbc")
     out('spur_dbc', spur, '%.2f')
     print(f"# cpu_s: {cpu_s():.0f}")
 

@@ -264,3 +264,38 @@ def next_vctrl(history, target, k_nom, max_step=0.15, k_short=None):
                 k = ks
     step = (target - d) / k
     return float(v + np.clip(step, -max_step, max_step))
+
+
+# ---------------------------------------------------------------- the band search
+
+def search_band(d_hi, d_lo, T, frac=6.0 / 7.0):
+    """The controller's band search on measured line delays (tap0 to tap12): from band 7 down, the first band
+    with D(V_hi) < frac T (none: band 0), then the long-end trial D(V_lo) > T at that band and, while it fails,
+    at the next slower one. d_hi, d_lo: {band: D, or None when the tap12 edge was past the trial's run (a long
+    line)}; a trial the rule needs and d_hi or d_lo lacks is an error. Returns (band, D(V_hi), D(V_lo)) of the
+    band picked, or (None, None, None) when band 7's long end falls short of T."""
+    pick = 0
+    for b in range(7, -1, -1):
+        if b not in d_hi:
+            raise MeasureError("search_band: band %d's trial at V_hi is missing" % b)
+        if d_hi[b] is not None and d_hi[b] < frac * T:
+            pick = b
+            break
+    for b in range(pick, 8):
+        if b not in d_lo:
+            raise MeasureError("search_band: band %d's trial at V_lo is missing" % b)
+        if d_lo[b] is None or d_lo[b] > T:
+            if b not in d_hi:
+                raise MeasureError("search_band: band %d's trial at V_hi is missing" % b)
+            return b, d_hi[b], d_lo[b]
+    return None, None, None
+
+
+def guess_vctrl(v_hi, d_hi, v_lo, d_lo, T, k_nom, v_default):
+    """vctrl for D = T from a band's two trials, 1/D linear in vctrl between (v_hi, d_hi) and (v_lo, d_lo); from
+    v_hi by the delay gain k_nom (s/V) when d_lo is None (past its run); v_default when d_hi is None."""
+    if d_hi is None:
+        return float(v_default)
+    if d_lo is None:
+        return float(v_hi + (T - d_hi) / k_nom)
+    return float(v_hi + (1.0 / T - 1.0 / d_hi) * (v_lo - v_hi) / (1.0 / d_lo - 1.0 / d_hi))

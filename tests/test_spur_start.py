@@ -1,5 +1,6 @@
 """Tests of the spur bench's start functions in measure/spur.py on synthetic input: line_delay_rising (the line's
-delay from rising edges only) and next_vctrl (the Newton/secant step of vctrl towards D = T).
+delay from rising edges only), next_vctrl (the Newton/secant step of vctrl towards D = T), search_band (the
+controller's band search on measured line delays) and guess_vctrl (the first probe's vctrl from a band's trials).
 
 The line is a made-up delay against vctrl, D(v) = T + a (v0 - v) + b (v0 - v)^2, whose zero and slopes are
 known in closed form; the edges are built from it. Tolerances: delays 1e-6 ps (float rounding of ns-scale
@@ -105,3 +106,61 @@ def test_next_vctrl_short_gain_only_on_first_step():
     k = (h[1][1] - h[0][1]) / (h[1][0] - h[0][0])
     got = msp.next_vctrl(h, T, -3.35e-9, k_short=-3.12e-9)
     assert abs(got - (0.91 + 10 * PS / k)) < 1e-9
+
+
+# ---- the band search (search_band) and the first probe's vctrl (guess_vctrl) on made-up line delays
+
+def bands(d7, step=0.06):
+    """Line delay at V_hi of bands 0..7, band 7 the slowest (d7), each band `step` of T faster."""
+    return {b: (d7 - (7 - b) * step) * T for b in range(8)}
+
+
+def test_search_band_slowest_passing_band():
+    hi = bands(0.95)                     # band 7 0.95 T, band 6 0.89 T, band 5 0.83 T < 6/7 T
+    lo = {5: 1.4 * T}
+    assert msp.search_band(hi, lo, T) == (5, hi[5], lo[5])
+
+
+def test_search_band_long_end_moves_up():
+    hi = bands(0.80)                     # band 7 passes at once
+    assert msp.search_band(hi, {7: 1.2 * T}, T)[0] == 7
+    hi = bands(0.89)                     # band 6 (0.83 T) passes
+    got = msp.search_band(hi, {6: 0.98 * T, 7: 1.05 * T}, T)
+    assert got == (7, hi[7], 1.05 * T)
+
+
+def test_search_band_long_end_past_the_run_counts_as_long():
+    hi = bands(0.89)
+    assert msp.search_band(hi, {6: None}, T) == (6, hi[6], None)
+
+
+def test_search_band_none_passes_takes_band_0_and_band_7_short_fails():
+    hi = {b: None for b in range(8)}     # every V_hi trial past its run
+    assert msp.search_band(hi, {0: 1.1 * T}, T)[0] == 0
+    lo = {b: 0.9 * T for b in range(8)}
+    assert msp.search_band(bands(0.80), {7: 0.9 * T}, T) == (None, None, None)
+    assert msp.search_band(bands(0.50), lo, T) == (None, None, None)
+
+
+def test_search_band_missing_trial_fails():
+    hi = bands(0.95)
+    del hi[6]
+    with pytest.raises(MeasureError, match="band 6's trial at V_hi"):
+        msp.search_band(hi, {5: 1.4 * T}, T)
+    with pytest.raises(MeasureError, match="band 5's trial at V_lo"):
+        msp.search_band(bands(0.95), {}, T)
+
+
+def test_guess_vctrl_inverse_delay_linear():
+    # 1/D = a + g v exactly: the guess is the exact vctrl of D = T
+    a, g = 0.1e9, 0.12e9
+    v_hi, v_lo = 1.33, 0.342
+    d_hi, d_lo = 1 / (a + g * v_hi), 1 / (a + g * v_lo)
+    v = msp.guess_vctrl(v_hi, d_hi, v_lo, d_lo, T, -3.35e-9, 0.975)
+    assert abs(1 / (a + g * v) - T) < 1e-6 * PS
+
+
+def test_guess_vctrl_fallbacks():
+    assert msp.guess_vctrl(1.33, None, 0.342, None, T, -3.35e-9, 0.975) == 0.975
+    got = msp.guess_vctrl(1.33, T - 335 * PS, 0.342, None, T, -3.35e-9, 0.975)
+    assert abs(got - (1.33 - 0.1)) < 1e-9
