@@ -47,8 +47,8 @@ V_GUESS = 0.975         # vctrl of that operating point
 K_NOM = -3.35e-9        # the first Newton step's delay gain, s/V, for a line long at the first probe, and
 K_SHORT = -3.12e-9      # for a short one (vctrl goes down): 3.21-3.44 and 3.09-3.17 ps/mV on 30 samples at
                         # 200 MHz, band 7 (tt, 2026-12-21); later steps take the secant
-K_HI = -2.34e-9         # the first probe's gain from V_hi: (T - D(V_hi)) / (v_lock - V_hi) was 2.29 and 2.39 ps/mV
-                        # on samples 1, 2 at 200 MHz, band 6 (tt, 2026-12-21)
+G_INV = 1.15e8          # the first probe: 1/D linear in vctrl from V_hi with this slope, 1/(s V): (1/T - 1/D(V_hi)) /
+                        # (v_lock - V_hi) was 1.13e8 and 1.18e8 on samples 1, 2 at 200 MHz, band 6 (tt, 2026-12-21)
 START_TOL = 30e-12      # the probes stop when the line is within this of T (period 1, rising edges): 0.6 % of T, at
                         # which the taps' spacing (a share of D) and the pis' delays move by under 0.1 ps; E's vctrl
                         # steps from there by the measured delay gain
@@ -405,7 +405,7 @@ def search_control(vdd):
     """ngspice control lines of the band search on this line, as the controller runs it: from band 7 down, the
     first band with D(V_hi) < 6T/7 (none: band 0); then the long-end trial, D(V_lo) > T (tap12's edge past the
     run counts as long), at that band and, while it fails, the next slower one (band 7 failing: no band). Sets
-    $bk (the band) and $lk (1: the long end passed), and $gv, the first probe's vctrl: from V_hi by K_HI, or 1/D
+    $bk (the band) and $lk (1: the long end passed), and $gv, the first probe's vctrl: from V_hi by G_INV, or 1/D
     linear in vctrl through the band's two trials when D(V_lo) is inside its run; within V_lo..V_hi."""
     vhi, vlo = VHI_F * vdd, VLO_F * vdd
     c = ["set bk = -1"]
@@ -422,7 +422,7 @@ def search_control(vdd):
     c += [f"let gv = {V_GUESS}"]
     for b in range(8):
         c += ["if $lk = 1", f"if $bk = {b}", f"if $dhi{b} > 0",
-              f"let gv = {vhi:.6f} + ({T:.6e} - $dhi{b}) / {K_HI:.6e}",
+              f"let gv = {vhi:.6f} + (1 / {T:.6e} - 1 / $dhi{b}) / {G_INV:.6e}",
               f"if $dlo{b} > 0",
               f"let gv = {vhi:.6f} + (1 / {T:.6e} - 1 / $dhi{b}) * ({vlo - vhi:.6f}) / (1 / $dlo{b} - 1 / $dhi{b})",
               "end", "end", "end", "end"]
@@ -472,7 +472,7 @@ def check_search(vdd, log):
                        for b, x in sorted(got['lo'].items())) + ")")
     if band != int(bk.group(1)) or lk.group(1) != '1':
         fail(f"the band search: ngspice picked band {bk.group(1)} (long end {lk.group(1)}), the bench {band}")
-    g = msp.guess_vctrl(vhi, dhi, vlo, dlo, T, K_HI, V_GUESS)
+    g = msp.guess_vctrl(vhi, dhi, vlo, dlo, T, G_INV, V_GUESS)
     g = min(max(g, vlo + 0.01), vhi - 0.01)
     if abs(g - float(gv.group(1))) > 1e-4:
         fail(f"the first probe: ngspice's vctrl {float(gv.group(1)):.5f} V, the bench's {g:.5f} V")
@@ -661,7 +661,8 @@ CMP_RERUNS = 2          # a state whose threshold lies outside a sweep runs agai
 def cmp_thresholds(mb, so, d, hdr, net, vdd, level):
     """The comparator's threshold Vos (V of D) per (sel, chop): the model bench's deck spdet_cmp in two passes
     (CMP_N strobes a state, half sweeps CMP_W), the second centred on the first's threshold; a state left without
-    two decisions on each side runs again alone with its sweep moved beyond the side it missed."""
+    two decisions on each side runs again alone with a sweep of the first pass's width moved beyond the side it
+    missed (on a mismatch sample at 250 MHz the second pass missed one state twice with its own width)."""
     def sweep(states, tag):
         mb.SD_CMP_N = CMP_N[0] if tag.startswith('_1') else CMP_N[1]
         dat = os.path.join(d, f'spdet_cmp{tag}.dat')
@@ -690,7 +691,7 @@ def cmp_thresholds(mb, so, d, hdr, net, vdd, level):
     out = {}
     fine = sweep([(s, c, coarse[(s, c)][0], CMP_W[1]) for s, c in mb.SD_STATES], '_2')
     for (s, c), pts in zip(mb.SD_STATES, fine):
-        vos, errs, tries = settle(s, c, pts, CMP_W[1], '_2')
+        vos, errs, tries = settle(s, c, pts, CMP_W[0], '_2')   # a miss moves a sweep of the first pass's width
         out[(s, c)] = (vos, errs, tries + coarse[(s, c)][2])
     return out
 
@@ -727,6 +728,8 @@ def step_c(vdd):
         out(f'spdet_offset_sel{s_}_chop{c}_ps', off[(s_, c)])
     for s_ in (0, 1):
         out(f'spdet_offset_sel{s_}_ps', 0.5 * (off[(s_, 0)] + off[(s_, 1)]))
+    out('spdet_driver_skew8_ps', a['skew8'])
+    out('spdet_driver_skew4_ps', a['skew4'])
     return {'G': a['G'], 'tau1': a['tau_a'], 'tau2': a['tau_b'],
             'u': {(k, c): float(a['u'][k][1 - c]) for k in range(3) for c in (0, 1)},
             'vos': {k: v[0] for k, v in vos.items()}, 'skew': {0: a['skew8'], 1: a['skew4']}, 'off': off}

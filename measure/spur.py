@@ -291,11 +291,12 @@ def search_band(d_hi, d_lo, T, frac=6.0 / 7.0):
     return None, None, None
 
 
-def guess_vctrl(v_hi, d_hi, v_lo, d_lo, T, k_nom, v_default):
-    """vctrl for D = T from a band's two trials, 1/D linear in vctrl between (v_hi, d_hi) and (v_lo, d_lo); from
-    v_hi by the delay gain k_nom (s/V) when d_lo is None (past its run); v_default when d_hi is None."""
+def guess_vctrl(v_hi, d_hi, v_lo, d_lo, T, g_inv, v_default):
+    """vctrl for D = T from a band's two trials, 1/D linear in vctrl between (v_hi, d_hi) and (v_lo, d_lo); when
+    d_lo is None (past its run), 1/D linear from (v_hi, d_hi) with the slope g_inv, d(1/D)/dv in 1/(s V);
+    v_default when d_hi is None."""
     if d_hi is None:
         return float(v_default)
     if d_lo is None:
-        return float(v_hi + (T - d_hi) / k_nom)
+        return float(v_hi + (1.0 / T - 1.0 / d_hi) / g_inv)
     return float(v_hi + (1.0 / T - 1.0 / d_hi) * (v_lo - v_hi) / (1.0 / d_lo - 1.0 / d_hi))

@@ -156,11 +156,14 @@ def test_guess_vctrl_inverse_delay_linear():
     a, g = 0.1e9, 0.12e9
     v_hi, v_lo = 1.33, 0.342
     d_hi, d_lo = 1 / (a + g * v_hi), 1 / (a + g * v_lo)
-    v = msp.guess_vctrl(v_hi, d_hi, v_lo, d_lo, T, -3.35e-9, 0.975)
+    v = msp.guess_vctrl(v_hi, d_hi, v_lo, d_lo, T, 1e8, 0.975)
     assert abs(1 / (a + g * v) - T) < 1e-6 * PS
+    # d_lo past its run: the same line's slope g gives the same vctrl
+    v1 = msp.guess_vctrl(v_hi, d_hi, v_lo, None, T, g, 0.975)
+    assert abs(v1 - v) < 1e-9
 
 
 def test_guess_vctrl_fallbacks():
-    assert msp.guess_vctrl(1.33, None, 0.342, None, T, -3.35e-9, 0.975) == 0.975
-    got = msp.guess_vctrl(1.33, T - 335 * PS, 0.342, None, T, -3.35e-9, 0.975)
-    assert abs(got - (1.33 - 0.1)) < 1e-9
+    assert msp.guess_vctrl(1.33, None, 0.342, None, T, 1.15e8, 0.975) == 0.975
+    got = msp.guess_vctrl(1.33, 4e-9, 0.342, None, T, 1e8, 0.975)
+    assert abs(got - (1.33 + (2e8 - 2.5e8) / 1e8)) < 1e-9
