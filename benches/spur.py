@@ -17,8 +17,12 @@ At the two references other than its own, D takes the sample's figures as derive
 (a stage's mismatch is a share of its delay, T/12 at lock), the pis' delays, e and the detector's drivers' skew in
 ps as measured, the detector's levels, thresholds and poles as measured, its gain (2 vdd lvl / T per ps) times
 T / T_f; the search's band at those references is not simulated (the controller's timing does not depend on it
-while the first long-end trial passes). Prints band, start_us_{160,200,250}, start_worst_us, spur_dbc and each
-step's figures (ps, mV, dBc, us), `# cpu_s step X` and `# cpu_s`. Design studies: SPUR_STOP_AFTER = A or B stops
+while the first long-end trial passes). Checked on one sample each against its own decks there (tt, 2026-12-21):
+at 160 MHz (sample 2, band 7 for 6) the spacing at code 8 came out 2.9 / 4.9 ps (e4 / e8) off the derived, the
+static error 2.1 ps, the detector's offsets up to 1.5 ps; at 250 MHz (sample 1, band 3) 2.4 / 2.6 ps, 0.2 ps
+and 0.4 ps; the codes differed by one or two steps, the pi 0 moves and the start times not. Prints band,
+start_us_{160,200,250}, start_worst_us, spur_dbc and each step's figures (ps, mV, dBc, us), `# cpu_s step X` and
+`# cpu_s`. Design studies: SPUR_STOP_AFTER = A or B stops
 there (exit 1); SPUR_FULL_TOP=1 keeps the whole top and prints study_spur_dbc in place of spur_dbc.
 """
 import os
