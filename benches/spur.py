@@ -685,6 +685,13 @@ def cmp_thresholds(mb, so, d, hdr, net, vdd, level):
                 fail(f"the detector's comparator, sel {s} chop {c}: no threshold within {tries - 1} moved sweeps, "
                      f"the last over D = {span[0] * 1e3:.1f}..{span[1] * 1e3:.1f} mV")
             centre = span[0] - 0.4 * (span[1] - span[0]) if side < 0 else span[1] + 0.4 * (span[1] - span[0])
+            # one decision on the short side: the threshold lies inside the sweep, next to it (moving the sweep
+            # beyond that side left one decision on the other side, on sample 12 at 200 MHz, tt, 2026-12-21)
+            pp = sorted(pts)
+            want = [(1 - q) if c == 0 else q for _, q in pp]    # 1 where the point should lie below it
+            if 0 < sum(want) < len(want):
+                k = sum(want) if side > 0 else len(want) - sum(want)
+                centre = 0.5 * (pp[k - 1][0] + pp[k][0]) if side > 0 else 0.5 * (pp[-k - 1][0] + pp[-k][0])
             pts = sweep([(s, c, centre, width)], f'{tag}_s{s}c{c}_{tries}')[0]
             vos, errs, span, side = so.threshold(pts, c)
         return vos, errs, tries
