@@ -1,7 +1,8 @@
 // spur_tb: the controller's whole start-up and trim search against one mismatch sample (run by benches/spur.py)
 //
-// tripler_ctrl runs from reset release to lock at its reset register values (DWAIT 25, no override), its
-// ports answered as the analog top would at the reference period T_NS of spur_tb_data.svh:
+// tripler_ctrl runs from reset release to lock with the decision waits that system software writes for the
+// reference (DWAIT = ceil(443 ns f_ref/4), DSTEP = ceil(151 ns f_ref/4), written over APB before rst_n rises; no
+// override), its ports answered as the analog top would at the reference period T_NS of spur_tb_data.svh:
 //  - the line: corrected tap k is tap0 delayed by k D / 12. Under hold (V_hi) band b gives D = (0.40 + 0.055 b) T
 //    for b <= BAND_PICK and 0.95 T above it (12 D(V_hi) >= 6T/7 fails the search), so the search ends at BAND_PICK,
 //    the band the rule picks on the sample's own line; under hlo (V_lo) D = 1.25 T (the long end reaches past T at
@@ -18,8 +19,8 @@
 // The averagers advance at every clk edge, exactly for the drive held over the cycle before it (codes, select and
 // chop change on clk), so a decision taken before they settle carries the error it would on silicon.
 // Prints a "decision ..." line for each strobe (the spacing x_ps the decision saw and x_set_ps it would see
-// settled), then start_us (reset release to lock), band, codes, moves and trim_fail (the last two read from
-// STATUS over APB), decisions, settle_err_max_ps and
+// settled), then start_us (reset release to lock), band, codes, moves (the pis whose trim needed pi 0, 0-2) and
+// trim_fail (the last two read from STATUS over APB), decisions, settle_err_max_ps and
 // settle_flips (decisions whose answer differs from the settled one); or "spur_tb: FAIL ..." without lock in 80 us.
 `timescale 1ns / 1ps
 module spur_tb;
@@ -39,8 +40,9 @@ module spur_tb;
   logic [2:0] band;
   logic [3:0] code0, code4, code8;
   logic [31:0] prdata;
-  logic psel = 0;
+  logic psel = 0, penable = 0, pwrite = 0;
   logic [5:0] paddr = '0;
+  logic [31:0] pwdata = '0;
   int n_dec = 0, n_flip = 0;
   real D, t_rel, err_max = 0.0;
   int locked_for = 0;
@@ -53,8 +55,8 @@ module spur_tb;
     .vw_lo(1'b0), .vw_hi(1'b0), .cmp(cmp), .cmp_clk(cmp_clk), .cmp_sel(cmp_sel), .chop(chop),
     .spdet_en(spdet_en), .band(band), .hold(hold), .hlo(hlo), .pfd_en(pfd_en),
     .code0(code0), .code4(code4), .code8(code8), .lock(lock), .lol(lol),
-    .pclk(pclk), .presetn(presetn), .psel(psel), .penable(1'b0), .pwrite(1'b0),
-    .paddr(paddr), .pwdata(32'd0), .prdata(prdata), .pready(pready), .pslverr(pslverr));
+    .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
+    .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr));
 
   initial begin
     load_sample();
@@ -164,7 +166,16 @@ module spur_tb;
   end
 
   initial begin
-    #100 rst_n = 1; presetn = 1;
+    int dw, ds;
+    #20 presetn = 1;
+    dw = $ceil(443.0 / (4.0 * T_NS));                // the waits in clk_div cycles for this reference
+    ds = $ceil(151.0 / (4.0 * T_NS));
+    @(negedge pclk) begin psel = 1; pwrite = 1; paddr = 6'h0C; pwdata = {16'd0, 8'(ds), 8'(dw)}; end
+    @(negedge pclk) penable = 1;
+    @(negedge pclk) begin psel = 0; penable = 0; pwrite = 0; end
+    $display("dwait = %0d", dw);
+    $display("dstep = %0d", ds);
+    #(100 - $realtime) rst_n = 1;
     t_rel = $realtime;
     fork
       begin
