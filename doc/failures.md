@@ -430,6 +430,30 @@ where a committed bench now shows the fixed figure, it is named.
   bench, ff, 2026-12-21). Fix: five periods after the step at ff, and a failed measurement now stops the bench
   with its message.
 
+- **The spur bench's comparator answered from the settled spacing.** spur_tb.sv took each decision from the
+  spacing at the present codes, so a decision taken before the averagers settled carried no error. Fix: three
+  averagers of two cascaded lags each, with the sample's measured poles, gain and per-chop levels, advanced at
+  every clk edge; at the old fixed wait (DWAIT 25) they showed up to 3.8 ps at 250 MHz and 24 decisions flipped
+  over 30 samples (spur bench, 2026-12-21), which the trim's step-scaled waits then removed.
+- **The spur bench fixed band 7.** A preset band, with a test bench that let every band pass; on the bench's own
+  line band 7's D(V_hi) is 4112-4608 ps against 6T/7 = 4286 ps. Fix: the search rule runs on the bench's own
+  line deck; it picks 6 in 23 samples, 7 in 5 and 5 in 2 (spur bench, 30 samples, 2026-12-21).
+- **A band trial read on period 0 is short.** The line's first edges: band 7 at V_hi read 12 ps shorter than on
+  period 1. Fix: a trial within 25 ps of the threshold goes on to period 1.
+- **The first probe from a fixed delay gain fell off the line.** -2.34 ps/mV taken linearly from V_hi put vctrl
+  at 0.495 V at 160 MHz, band 7, where the line was past 1.25 T and the probe found no edge. Fix: 1/D linear in
+  vctrl from V_hi, slope 1.15e8 /(s V) (3 probes there).
+- **The comparator sweep chased its threshold.** With one decision on a side, the rerun moved beyond that side and
+  left one decision on the other; a sample stopped after two reruns. Fix: such a rerun is centred on that
+  decision's gap (the model bench's own sweep keeps the old rule: signoff/pending).
+- **A sample rerun by hand was another sample.** signoff's spiceinit (`ngbehavior=hsa`) changes the mismatch
+  draws. Fix: a hand rerun sets `SPICE_USERINIT_DIR` to the run's `spice/` folder.
+- **Earlier spur-bench history, shortened from its old file head.** A single first-step gain of -3.4 ps/mV missed
+  5 ps on 10 of 30 samples (8 of them short); fix: -3.35 / -3.12 ps/mV for long and short lines. Run J's 30
+  samples on the schematics gave -62.35 to -33.75 dBc, median -42.2. The reduced top against the whole top, at
+  tt without mismatch: pi delays within 1 ps, e4/e8 at code 8 within 0.6 ps, -41.50 against -43.26 dBc at codes
+  8 8 6 (the time step alone moves the spur about 1 dB: signoff/pending, spur_bench_resolution).
+
 ## The drawn pi and xor3 (layout/pi.tcl, layout/xor3.tcl)
 
 - **xor3's input a was 1.1 ps early on the extraction.** Magic coupled each slice's 5.6 um x column to the next
