@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all check-env netlist layout layout-plots loop spacing model logic synth crossings spur spur750 test pytest signoff clean
+.PHONY: all check-env netlist layout layout-plots loop spacing phases model logic synth crossings spur spur750 test pytest signoff clean
 
 all: loop
 
@@ -49,6 +49,13 @@ loop: netlist layout
 # R6: spacing of p0, p4, p8 at code 8 with the real tap loads, bands 0 and 3, tt (no row takes it).
 spacing: netlist layout
 	signoff sim signoff/tripler.toml spacing --corner tt
+
+# The phases' duty (bench phases) at 160, 200 and 250 MHz at every corner, one run at a time (about 8 CPU-minutes
+# each); each run's figures in build/signoff/phases_CORNER_FREQ/.
+phases: netlist layout
+	for c in tt ss ff; do for f in 160 200 250; do \
+	  PHASE_FREQ=$$f signoff sim signoff/tripler.toml phases --corner $$c --out build/signoff/phases_$${c}_$$f || exit 1; \
+	done; done
 
 # The phase-domain model at typical: blocks measured, fitted, bandwidth and cold start (RTL in d_cosim).
 model: netlist layout

@@ -3,6 +3,8 @@
 # frequencies given (bench pitrim); with the argument phases, the duty of the phases p0, p4, p8 in the line
 # (bench phases, below).
 # Usage: benches/pi.sh [corner ...]   (default: $SIGNOFF_CORNER, else tt ss ff);  benches/pi.sh phases
+# (PHASE_FREQ: reference in MHz, default 200; PHASE_BAND: the band, default the search rule's; PHASE_DUTIES:
+# reference duties in %, default "49 50 51"), e.g. PHASE_FREQ=250 signoff sim signoff/tripler.toml phases --corner ss
 # Needs: SIGNOFF_NETLIST (a file with the pi .subckt; default build/cells/pi.spice) and SIGNOFF_HEADER, the
 # corner header that signoff writes: run it as `signoff sim signoff/tripler.toml pitrim --corner tt`.
 # PI_CL: load on y (default 15f: one xor3 input). PI_FREQS: tap frequencies in MHz (default 200 250).
@@ -14,22 +16,27 @@ RUN=${SIGNOFF_DIR:?run through signoff sim, which sets SIGNOFF_DIR}; mkdir -p "$
 # ---- phases: the duty of p0, p4, p8 (bench phases: bash benches/pi.sh phases)
 # The line (spice/line.spice) with every tap's real load as at the top (pi0, pi4, pi8 at code 8 on taps 0/2,
 # 4/6, 8/10, the dpi replica on the other taps, a dpfd and a loaded tbuf on every tap), xor3 on p0, p4, p8 and
-# obuf into 170 fF. The reference reaches ibuf through 50 ohm with 100 ps edges at duty 49, 50 and 51 %;
-# vctrl is set to the lock point (D = T/12 at 200 MHz) of band PHASE_BAND (default 7, the band the loop
-# chooses) by a secant search on short runs. Prints per reference duty R: duty of ibuf's output, taps 0, 4, 8
-# and p0, p4, p8 against the ideal (R for ibuf, 100 - R for the inverted taps and phases), the three output
-# cycles' duty, and the largest phase error over R (phase_duty_err_max_pct), all in % of T.
+# obuf into 170 fF. The reference (PHASE_FREQ MHz, default 200) reaches ibuf through 50 ohm with 100 ps edges
+# at duty 49, 50 and 51 %. The band is PHASE_BAND, else the one the controller's search picks on this line
+# (MSB first, a trial band kept when 12 D(V_hi) < 6T/7, V_hi = 0.739 vdd, the pump's hold clamp); vctrl is set
+# to its lock point (D = T/12) by a secant search on short runs. Prints per reference duty R: the duty of
+# ibuf's output, taps 0, 1, 4, 8 and p0, p4, p8 against the ideal (R for ibuf and tap 1, 100 - R for the
+# inverted taps and phases), what d0, a line stage, pi 0 and each stage of pi 0 (I1A: tap 0 -> n1a, I2A: ->
+# n2, I3: -> n3, I4: -> y) add to the duty (fall minus rise delay), the three output cycles' duty, and the
+# largest phase error over R (phase_duty_err_max_pct), all in % of T.
 if [ "${1:-}" = phases ]; then
   : "${SIGNOFF_HEADER:?run through signoff sim}" "${SIGNOFF_NETLIST:?run through signoff sim}"
   HDR=$(realpath "$SIGNOFF_HEADER"); NET=$(realpath "$SIGNOFF_NETLIST")
-  VDD=${SIGNOFF_VDD:-1.8}; BAND=${PHASE_BAND:-7}; F=200
-  python3 - "$RUN" "$HDR" "$NET" "$ROOT" "$VDD" "$BAND" "$F" <<'PY'
+  VDD=${SIGNOFF_VDD:-1.8}; BAND=${PHASE_BAND:--1}; F=${PHASE_FREQ:-200}
+  python3 - "$RUN" "$HDR" "$NET" "$ROOT" "$VDD" "$BAND" "$F" "${PHASE_DUTIES:-49 50 51}" <<'PY'
 import sys, re, subprocess, resource
-run, hdr, net, root, vdd, band, f = sys.argv[1:]
+run, hdr, net, root, vdd, band, f, duties = sys.argv[1:]
+duties = [int(x) for x in duties.split()]
 vdd, band, f = float(vdd), int(band), float(f)
 T = 1e-6 / f; vth = vdd / 2
-bits = [(band >> 2) & 1, (band >> 1) & 1, band & 1]
+V_LO, V_HI = 0.19 * vdd, 0.739 * vdd     # the pump's clamps hlo and hold (architecture: cp)
 def deck(vc, rd, tstop, nodes, name):
+    bits = [(band >> 2) & 1, (band >> 1) & 1, band & 1]
     L = [f"* phases: line, pis, xor3, obuf; band {band}, vctrl {vc:.5f}, reference duty {rd} %",
          f".include {hdr}", f".include {net}", f".include {root}/spice/line.spice",
          "Vdd vdd 0 {vdd}", f"Vc vctrl 0 {vc:.6f}",
@@ -66,27 +73,39 @@ def cross(w, rising):
             out.append(t0 + (vth - v0) * (t1 - t0) / (v1 - v0))
     return out
 def delay(vc, name):                     # D from tap0's first rise to tap12's first rise
-    w = deck(vc, 50, 4e-9 + 12 * 1.0e-9, ["t0", "t12"], name)
+    w = deck(vc, 50, 1.5 * T + 16e-9, ["t0", "t12"], name)
     a, b = cross(w["t0"], True), cross(w["t12"], True)
     if not a or not b:
         sys.exit(f"pi.sh phases: no edge at vctrl {vc}")
     return (b[0] - a[0]) / 12
+if band < 0:                             # the controller's search: MSB first, 12 D(V_hi) < 6T/7 keeps a bit
+    band = 0
+    for bit in (4, 2, 1):
+        band += bit
+        d = delay(V_HI, f"band{band}")
+        keep = 12 * d < 6 * T / 7
+        print(f"# search: band {band} at V_hi {V_HI:.3f} V: 12 D = {12 * d / T:.3f} T, {'kept' if keep else 'dropped'}")
+        if not keep:
+            band -= bit
+print(f"# reference {f:.0f} MHz, band {band}")
+print(f"band = {band}")
 target = T / 12
 pts = [(v, delay(v, f"search{i}")) for i, v in enumerate((0.55, 1.15))]
 for it in range(3):                      # secant on 1/D (about linear in vctrl)
     (va, da), (vb, db) = pts[-2], pts[-1]
     v = va + (1 / target - 1 / da) * (vb - va) / (1 / db - 1 / da)
-    if not 0.35 <= v <= 1.35:
-        sys.exit(f"pi.sh phases: band {band} does not reach {target * 1e12:.1f} ps inside 0.35..1.35 V (vctrl {v:.3f})")
+    if not V_LO <= v <= V_HI:
+        sys.exit(f"pi.sh phases: band {band} does not reach {target * 1e12:.1f} ps inside V_lo..V_hi "
+                 f"{V_LO:.3f}..{V_HI:.3f} V (vctrl {v:.3f})")
     pts.append((v, delay(v, f"search{it + 2}")))
     if abs(pts[-1][1] - target) < 0.5e-12:
         break
 vc, dl = pts[-1]
 print(f"# band {band}: lock point vctrl = {vc:.4f} V, D = {dl * 1e12:.2f} ps (T/12 = {target * 1e12:.2f} ps)")
 print(f"lock_vctrl = {vc:.4f}")
-nodes = ["ref", "xln.n_in", "t0", "t1", "t4", "t8", "p0", "p4", "p8", "out"]
+nodes = ["ref", "xln.n_in", "t0", "t1", "t4", "t8", "xpi0.n1a", "xpi0.n2", "xpi0.n3", "p0", "p4", "p8", "out"]
 worst, worst_out = 0.0, 0.0
-for rd in (49, 50, 51):
+for rd in duties:
     w = deck(vc, rd, 7 * T, nodes, f"duty{rd}")
     res = {}
     for n in nodes[:-1]:
@@ -102,7 +121,7 @@ for rd in (49, 50, 51):
     for n in ("t0", "t4", "t8", "p0", "p4", "p8"):
         ideal[n] = 100 - rd
     names = {"ref": "ref", "xln.n_in": "ibuf", "t0": "tap0", "t1": "tap1", "t4": "tap4", "t8": "tap8", "p0": "p0", "p4": "p4", "p8": "p8"}
-    for n in nodes[:-1]:
+    for n in names:
         e = res[n] - ideal[n]
         print(f"{names[n]}_duty_err_pct_{rd} = {e:.3f}")
         if n in ("p0", "p4", "p8"):
@@ -110,8 +129,12 @@ for rd in (49, 50, 51):
             print(f"{n}_duty_pct_{rd} = {res[n]:.3f}")
     for k in (0, 4, 8):                  # what the pi adds to its tap's duty
         print(f"pi{k}_duty_add_pct_{rd} = {res[f'p{k}'] - res[f't{k}']:.3f}")
-    print(f"# d0 (sharp input) {res['t0'] - ideal['t0'] + res['xln.n_in'] - ideal['xln.n_in']:.3f} %, a stage on a tap's edge "
-          f"{res['t1'] - ideal['t1'] + res['t0'] - ideal['t0']:.3f} % (fall minus rise delay, % of T)")
+    chain = ["t0", "xpi0.n1a", "xpi0.n2", "xpi0.n3", "p0"]
+    for st, (a, b) in zip(("i1", "i2", "i3", "i4"), zip(chain, chain[1:])):   # each inverter of pi 0
+        print(f"pi0_{st}_duty_add_pct_{rd} = {res[b] - (100 - res[a]):.3f}")
+    # what d0 (on ibuf's sharp edge) and d1 (on a tap's edge) add to the duty (fall minus rise delay)
+    print(f"d0_duty_add_pct_{rd} = {res['t0'] - ideal['t0'] + res['xln.n_in'] - ideal['xln.n_in']:.3f}")
+    print(f"stage_duty_add_pct_{rd} = {res['t1'] - ideal['t1'] + res['t0'] - ideal['t0']:.3f}")
     r, fl = cross(w["out"], True), cross(w["out"], False)
     r = [x for x in r if x > 4 * T][:3]
     cyc = []
