@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all check-env netlist layout layout-plots loop spacing model logic synth crossings spur test pytest signoff clean
+.PHONY: all check-env netlist layout layout-plots loop loop-range acquire spacing model logic synth crossings spur test pytest signoff clean
 
 all: loop
 
@@ -42,9 +42,21 @@ build/layout/%.gds: layout/%.tcl | check-env
 
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
-# The main job: the whole transistor loop at typical, 200 MHz, printing its figures.
+# The main job: the whole transistor loop at typical (its sign-off reference), printing its figures.
 loop: netlist layout
 	signoff sim signoff/tripler.toml loop --corner tt
+
+# The loop bench with the model's step at 160, 200 and 250 MHz at every corner, reference duty 49 % (outside CI;
+# the sign-off's loop runs take each corner at its hardest reference): logs in build/loop-range/spec/loop/.
+loop-range: netlist layout
+	signoff sim signoff/tripler.toml loop --corner ss,tt,ff --at ref_duty=49 --at ref_mhz=250,200,160 -j 3 \
+	  --out build/loop-range
+
+# An acquisition at typical, 200 MHz: the controller from ACQH with vctrl clamped at V_hi in the searched band and
+# its acquisition wait at 2 cycles (8 periods) and the check's 10, to lock by its check (outside CI; doc/plot.py lock).
+acquire: netlist layout
+	LOOP_START=acquire LOOP_T_ACQ=2 signoff sim signoff/tripler.toml loop --corner tt --at ref_duty=49 --at ref_mhz=200 \
+	  --out build/acquire
 
 # R6: spacing of p0, p4, p8 at code 8 with the real tap loads, bands 0 and 3, tt (no row takes it).
 spacing: netlist layout

@@ -1,11 +1,11 @@
 """The whole transistor top (spice/tripler.spice) as an ngspice deck, shared by the benches loop and spacing.
 
-deck(): the top at 200 MHz with its supply, the reference through 50 ohms with 100 ps edges (optionally with
-a phase step), every logic pin (hold, hlo, en, rst_n, bias_en, band, codes 8, the spacing detector's
-cmp_clk, cmp_sel, chop, spdet_en) driven by a kit inverter as the controller's gates would drive it (from a
-PWL, or from the controller's RTL in d_cosim through dac_bridges), a kit inverter's input on each output to
-the logic (cmp, vw_lo, vw_hi, ref_lost, tog), 150 fF on clk_out, and the bench's own extra lines; run(): one ngspice session in $SIGNOFF_DIR, which stops the bench when ngspice
-fails.
+deck(): the top with its supply, the reference (ref_pwl: 200 MHz unless given another period) through 50 ohms with
+100 ps edges (optionally with a phase step), every logic pin (hold, hlo, en, rst_n, bias_en, band, codes 8, the
+spacing detector's cmp_clk, cmp_sel, chop, spdet_en) driven by a kit inverter as the controller's gates would drive
+it (from a PWL, or from the controller's RTL in d_cosim through dac_bridges), a kit inverter's input on each output
+to the logic (cmp, vw_lo, vw_hi, ref_lost, tog), 150 fF on clk_out, and the bench's own extra lines; run(): one
+ngspice session in $SIGNOFF_DIR, which stops the bench when ngspice fails.
 """
 import os
 import re
@@ -28,17 +28,18 @@ def env(name):
     return v
 
 
-def ref_pwl(vdd, duty_frac, t_stop, t_step=None, step=0.0):
-    """PWL of the reference: rising edges at T_REF0 + k T (+ step from t_step on), high for duty T, TR edges."""
+def ref_pwl(vdd, duty_frac, t_stop, t_step=None, step=0.0, tper=T):
+    """PWL of the reference of period tper: rising edges at T_REF0 + k tper (+ step from t_step on), high for
+    duty tper, TR edges."""
     pts = [(0.0, 0.0)]
     k = 0
     while True:
-        t0 = T_REF0 + k * T
+        t0 = T_REF0 + k * tper
         if t_step is not None and t0 >= t_step:
             t0 += step
         if t0 > t_stop:
             break
-        t1 = t0 + duty_frac * T
+        t1 = t0 + duty_frac * tper
         pts += [(t0, 0.0), (t0 + TR, vdd), (t1, vdd), (t1 + TR, 0.0)]
         k += 1
     return "PWL(" + " ".join(f"{a:.6e} {b:.4g}" for a, b in pts) + ")"
@@ -82,11 +83,12 @@ def ctrl_lines(vdd, vvp):
     return "\n".join(L)
 
 
-def deck(title, vdd, ref_src, pins, extra, control, ctrl=None):
+def deck(title, vdd, ref_src, pins, extra, control, ctrl=None, options="method=trap klu"):
     """ref_src: the reference source's waveform (ref_pwl); pins: {pin: [(t, level)]} for hold, hlo, en, rst_n,
     b2, b1, b0 (each driven by a kit inverter; bias_en is on, the codes at 8); extra: other lines (vctrl
     forcing, .ic); control: the .control body. ctrl: the controller's compiled wrapper (benches/loop_ctrl.sv),
-    which then drives every logic pin but rst_n and bias_en through d_cosim (pins are not used)."""
+    which then drives every logic pin but rst_n and bias_en through d_cosim (pins are not used). options: the
+    deck's .options line."""
     levels = dict(hlo=[(0, 0)], rst_n=[(0, 0), (T_RST, 1)], bias_en=[(0, 1)], chi=[(0, 1)], clo=[(0, 0)],
                   cmp_clk=[(0, 0)], cmp_sel=[(0, 0)], chop=[(0, 0)], spdet_en=[(0, 0)])
     levels.update(pins)
@@ -124,7 +126,7 @@ xtop ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en {codes}
 + clk_div s_r1 s_r2 s_r3 s_r4 s_r5 s_r6 s_r7 s_r8 s_r9 s_r10 s_r11
 + s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11
 + cmp_clk cmp_sel chop spdet_en cmp vw_lo vw_hi ref_lost tog vdd vss tripler
-.options method=trap klu
+.options {options}
 .control
 set num_threads=1
 set wr_singlescale

@@ -2,7 +2,8 @@
 """Plots for the datasheet, from the folders of a signoff run (generator of doc/plots/*.png).
 
   python3 doc/plot.py tuning RUN_NAME BANDS_DIR [BANDS_DIR ...]   one folder a corner (bands.dat)
-  python3 doc/plot.py lock RUN_NAME LOOP_DIR                      a loop run's folder (lock.dat)
+  python3 doc/plot.py lock RUN_NAME LOOP_DIR                      a loop run's folder (lock.dat, ctrl_states.txt)
+  python3 doc/plot.py coldstart RUN_NAME MODEL_DIR                 a model run's folder: reruns its 200 MHz start
   python3 doc/plot.py step RUN_NAME LOOP_DIR [LOOP_DIR ...]       loop runs' logs: model against transistors
 
 RUN_NAME is written in the title, so each picture names the run that made it. Writes doc/plots/.
@@ -18,6 +19,7 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import measure as ms  # noqa: E402
+from measure import lock as lk  # noqa: E402
 
 OUT = os.path.join(ROOT, 'doc', 'plots')
 
@@ -43,16 +45,84 @@ def tuning(run, dirs):
 
 
 def lock(run, d):
+    """A loop run (make acquire): vctrl and the line error (tap0 -> tap12 less T, per reference period) against
+    time, the controller's states from its ctrl_states.txt and the rise of its lock pin."""
     w = ms.read_wrdata(os.path.join(d, 'lock.dat'))
-    t = w['time'] * 1e6
-    fig, ax = plt.subplots(figsize=(6, 3))
-    ax.plot(t, w['v(vctrl)'], lw=0.8)
-    ax.set_xlabel('time (us)')
-    ax.set_ylabel('vctrl (V)')
-    ax.set_title(f'Lock at 200 MHz from a preset vctrl, then a 600 ps reference phase step\n(bench loop, {run})', fontsize=8)
-    ax.grid(True, lw=0.3)
+    states = lk.read_states(os.path.join(d, 'ctrl_states.txt'))
+    t = w['time']
+    vth = 0.5 * float(np.max(w["v(en)"]))
+    cr = lambda n: ms.crossings(t, w[n], vth, 'rise')
+    tref = cr('v(ref)')
+    tper = float(np.median(np.diff(tref)))
+    tn, err = lk.line_errors(cr('v(xtop.tap0)'), cr('v(xtop.tap6)'), cr('v(xtop.tap12)'), tper)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
+    a1.plot(t * 1e6, w['v(vctrl)'], lw=0.8)
+    a1.set_ylabel('vctrl (V)')
+    a2.plot(tn * 1e6, err * 1e12, '.-', ms=2, lw=0.6)
+    a2.set_ylabel('line error D - T (ps)')
+    a2.set_xlabel('time (us)')
+    lo, hi = np.percentile(err * 1e12, [1, 99])
+    a2.set_ylim(min(lo, -20) * 1.1, max(hi, 20) * 1.1)
+    tl = ms.crossings(t, w['v(lock)'], vth, 'rise')
+    for ax in (a1, a2):
+        ax.grid(True, lw=0.3)
+        for ts, st in states:
+            ax.axvline(ts * 1e6, color='0.6', lw=0.6, ls='--')
+        if tl.size:
+            ax.axvline(tl[0] * 1e6, color='r', lw=1.0)
+    for ts, st in states:
+        a1.text(ts * 1e6, a1.get_ylim()[1], ' ' + lk.STATE_NAMES[st], fontsize=6, va='top', rotation=90)
+    if tl.size:
+        a1.text(tl[0] * 1e6, a1.get_ylim()[0], ' lock', fontsize=7, color='r', va='bottom')
+    a1.set_title(f'Acquisition of the transistor loop at {1e-6 / tper:.0f} MHz: the controller (RTL) from ACQH, '
+                 f'vctrl at V_hi, to its lock pin\n(bench loop, {run})', fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, 'lock_' + os.path.basename(os.path.normpath(d)) + '.png'), dpi=90)
+
+
+def coldstart(run, d):
+    """The model's cold start at 200 MHz (the model bench's start_200/start.cir in a model run's folder), rerun to
+    write its waveforms: vctrl, the stage delay, the band, the codes, the PFD enable, the trim and lock."""
+    wd = os.path.join(d, 'start_200')
+    deck = open(os.path.join(wd, 'start.cir')).read()
+    vec = 'v(vctrl) v(d) v(b2) v(b1) v(b0) v(pen) v(spdeta) v(locka) v(c0v) v(c4v) v(c8v) v(hold) v(hlo)'
+    dat = os.path.join(wd, 'coldstart.dat')
+    deck = deck.replace('\nmeas tran tlock',
+                        f'\nset wr_singlescale\nset wr_vecnames\nwrdata {dat} {vec}\nmeas tran tlock', 1)
+    if dat not in deck:
+        sys.exit("plot: the model's start deck has no 'meas tran tlock' line to write the waveforms after")
+    path = os.path.join(wd, 'coldstart.cir')
+    open(path, 'w').write(deck)
+    import subprocess
+    r = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=wd)
+    if r.returncode != 0 or not os.path.exists(dat):
+        sys.exit(f"plot: ngspice failed on {path}")
+    w = ms.read_wrdata(dat)
+    t = w['time'] * 1e6
+    vdd = float(np.max(w['v(locka)'])) or 1.8
+    band = sum((w[f'v(b{k})'] > 0.9) * (1 << k) for k in (2, 1, 0))
+    fig, ax = plt.subplots(3, 1, figsize=(7, 5.2), sharex=True)
+    ax[0].plot(t, w['v(vctrl)'], lw=0.8, label='vctrl (V)')
+    ax[0].plot(t, w['v(hold)'] / 1.8, lw=0.6, label='hold')
+    ax[0].plot(t, w['v(hlo)'] / 1.8, lw=0.6, label='hlo')
+    ax[0].legend(fontsize=6, loc='upper right')
+    ax[1].plot(t, 12 * w['v(d)'] / 1e3, lw=0.8)
+    ax[1].axhline(5.0, color='0.5', lw=0.5)
+    ax[1].set_ylabel('line delay 12 D (ns)')
+    ax[2].plot(t, band, lw=0.8, label='band')
+    for k in (0, 4, 8):
+        ax[2].plot(t, w[f'v(c{k}v)'], lw=0.8, label=f'code {k}')
+    ax[2].plot(t, 2 * (w['v(pen)'] > 0.9), lw=0.6, label='PFD on (x2)')
+    ax[2].plot(t, 4 * (w['v(spdeta)'] > 0.9), lw=0.6, label='trim (x4)')
+    ax[2].plot(t, 6 * (w['v(locka)'] > vdd / 2), lw=0.8, label='lock (x6)')
+    ax[2].legend(fontsize=6, ncol=3, loc='upper left')
+    ax[2].set_xlabel('time (us)')
+    for a in ax:
+        a.grid(True, lw=0.3)
+    ax[0].set_title('The model\'s cold start at 200 MHz with the controller\'s RTL: band search, long-end trial, '
+                    f'acquisition, check, trim\n(bench model, {run})', fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, 'coldstart.png'), dpi=90)
 
 
 def log_series(path, head):
@@ -84,12 +154,14 @@ def step(run, dirs):
 
 
 if __name__ == '__main__':
-    if len(sys.argv) < 4 or sys.argv[1] not in ('tuning', 'lock', 'step'):
+    if len(sys.argv) < 4 or sys.argv[1] not in ('tuning', 'lock', 'step', 'coldstart'):
         sys.exit(__doc__)
     os.makedirs(OUT, exist_ok=True)
     if sys.argv[1] == 'tuning':
         tuning(sys.argv[2], sys.argv[3:])
     elif sys.argv[1] == 'step':
         step(sys.argv[2], sys.argv[3:])
+    elif sys.argv[1] == 'coldstart':
+        coldstart(sys.argv[2], sys.argv[3])
     else:
         lock(sys.argv[2], sys.argv[3])

@@ -1,4 +1,5 @@
-"""Lock of the transistor loop: tap check, line error, settling, the lock verdict and the phase step.
+"""Lock of the transistor loop: the band search rule, the controller's lock pin, tap check, line error, settling
+and the phase step.
 
 Conventions: the line error of a reference period is e = D - T, D the delay of one tap0 rising edge to the
 same edge at tap12 (positive: the line is longer than the period, tap12 late). The loop is locked at a period
@@ -7,7 +8,8 @@ n when, over the window of the last n_settle periods ending at n,
   - vctrl lies at least margin inside both clamp levels (v_lo + margin <= vctrl <= v_hi - margin),
   - the tap check passes: corrected taps sampled on tap0 rising, 1..5 low and 7..11 high; on tap0 falling
     the inverse (tap 6 is the edge the loop centres: it is not read).
-A loop pinned at a clamp fails on vctrl; a line locked at 2T or at T/2 fails the tap check.
+A loop pinned at a clamp fails on vctrl; a line locked at 2T or at T/2 fails the tap check. The loop bench's
+verdict `locked` is the controller's own lock pin (pin_lock); judge() is its settling figure beside it.
 """
 import numpy as np
 
@@ -16,6 +18,74 @@ from .edges import MeasureError
 TOL = 2e-12          # settled: within 2 ps of the window's mean
 N_SETTLE = 10        # for this many reference periods
 MARGIN = 0.05        # vctrl this far (V) inside both clamp levels
+
+
+SEARCH_FRAC = 6.0 / 7.0   # the search keeps a band whose line at V_hi is shorter than 6T/7 (taps 1..7 low)
+
+
+def search_band(d_hi, d_lo, T, ub=7):
+    """The controller's band search and long-end trial on measured line delays (tap0 -> tap12, s; None or inf
+    where the edge did not reach tap12 within the run): the slowest band b <= ub with D(V_hi) < 6T/7, then the
+    trial D(V_lo) > T, which on a failure moves to the next slower band (while b < ub). Returns (band or None,
+    the slowest band passing the search or None, text of each step)."""
+    d_hi = [np.inf if x is None else float(x) for x in d_hi]
+    d_lo = [np.inf if x is None else float(x) for x in d_lo]
+    if len(d_hi) != 8 or len(d_lo) != 8:
+        raise MeasureError(f"band search: 8 bands expected, got {len(d_hi)} and {len(d_lo)}")
+    log = []
+    short = [b for b in range(ub + 1) if d_hi[b] < SEARCH_FRAC * T]
+    if not short:
+        return None, None, ["no band has D(V_hi) < 6T/7"]
+    b = found = max(short)
+    log.append(f"search: band {b} is the slowest with D(V_hi) < 6T/7 ({d_hi[b] / T:.3f} T)")
+    while True:
+        if d_lo[b] > T:
+            log.append(f"trial: band {b} reaches past T at V_lo ({d_lo[b] / T:.3f} T)")
+            return b, found, log
+        log.append(f"trial: band {b} falls short of T at V_lo ({d_lo[b] / T:.3f} T)")
+        if b >= ub:
+            return None, found, log
+        b += 1
+
+
+def pin_lock(t, lock, lol, vth, t_from, t_to):
+    """The controller's lock pin judged between t_from and t_to (the run's end or the phase step): (time lock
+    first rose after t_from or None, 1 when it rose, stayed high to t_to and lol never rose after t_from, else 0)."""
+    t, lock, lol = (np.asarray(x, float) for x in (t, lock, lol))
+    if not (len(t) == len(lock) == len(lol)) or len(t) < 2:
+        raise MeasureError("lock pin: waveforms of different lengths or empty")
+    sel = (t >= t_from) & (t <= t_to)
+    if not np.any(sel):
+        raise MeasureError(f"lock pin: no samples between {t_from:.4e} and {t_to:.4e} s")
+    hi = lock[sel] > vth
+    if not np.any(hi):
+        return None, 0
+    i = int(np.argmax(hi))
+    ts = t[sel]
+    if i == 0:
+        t_rise = float(ts[0])
+    else:
+        j = np.nonzero(sel)[0][i]
+        t_rise = float(t[j - 1] + (vth - lock[j - 1]) * (t[j] - t[j - 1]) / (lock[j] - lock[j - 1]))
+    held = bool(np.all(hi[i:]))
+    no_lol = not bool(np.any(lol[sel] > vth))
+    return t_rise, int(held and no_lol)
+
+
+def read_states(path):
+    """The controller's state changes written by benches/loop_ctrl.sv: [(time s, state number), ...]."""
+    out = []
+    try:
+        for line in open(path):
+            f = line.split()
+            if len(f) == 2:
+                out.append((float(f[0]) * 1e-9, int(f[1])))
+    except OSError as e:
+        raise MeasureError(f"controller states: {e}")
+    return out
+
+
+STATE_NAMES = ('RESET', 'BAND', 'TRIAL', 'ACQH', 'ACQ', 'CHECK', 'TRIM', 'LOCK', 'MON', 'FAIL')
 
 
 def tap_check(rise_bits, fall_bits):

@@ -1,7 +1,8 @@
-"""The model's reference phase step: step(params, corner, t_step, size) -> per-cycle tap0-to-tap12 delay change.
+"""The model's reference phase step: step(params, corner, t_step, size, tper=T) -> per-cycle tap0-to-tap12 delay
+change.
 
 params: the fitted model (model.fit.fit, as benches/model.py measures it at the corner); the loop sits at its lock
-point in the band given (default: the band the search picks) at a 200 MHz reference. At t_step (rounded to a
+point in the band given (default: the band the search picks) at a reference of period tper (default 5 ns, 200 MHz). At t_step (rounded to a
 reference cycle's start; default cycle 20) the reference period grows by size ps for one cycle: the reference
 phase steps by size (every edge from the next one on comes size later). Returned: dict with 'dline', the
 tap0-to-tap12 delay (12 times the mean stage delay over its travel) of the edge launched in each cycle, from the
@@ -20,7 +21,7 @@ import numpy as np
 from model import fit as mf
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-T = 5e-9
+T = 5e-9                           # the default reference period (200 MHz)
 N_AFTER = 24                       # cycles simulated after the step
 TSMP, WSMP = 0.60, 0.09            # error tracked from 0.60 T, held from 0.69 T of each cycle
 TCHG, WCHG = 0.7, 0.04             # pump window from 0.7 T, 0.04 T wide (200 ps at 200 MHz)
@@ -56,8 +57,9 @@ def loop_text(p, tper):
     return s
 
 
-def step(params, corner='tt', t_step=None, size=20.0, band=None, workdir=None):
+def step(params, corner='tt', t_step=None, size=20.0, band=None, workdir=None, tper=T):
     p = params
+    T = tper
     workdir = workdir or os.environ.get('SIGNOFF_DIR')
     if not workdir:
         raise RuntimeError("model.step: no workdir and SIGNOFF_DIR unset")
