@@ -2,7 +2,7 @@
 """Plots for the datasheet, from the folders of a signoff run (generator of doc/plots/*.png).
 
   python3 doc/plot.py tuning RUN_NAME BANDS_DIR [BANDS_DIR ...]   one folder a corner (bands.dat)
-  python3 doc/plot.py lock RUN_NAME LOOP_DIR                      a loop run's folder (lock.dat, ctrl_states.txt)
+  python3 doc/plot.py lock RUN_NAME LOOP_DIR                      make acquire's run folder: lock_acquire.png
   python3 doc/plot.py coldstart RUN_NAME MODEL_DIR                 a model run's folder: reruns its 200 MHz start
   python3 doc/plot.py step RUN_NAME LOOP_DIR [LOOP_DIR ...]       loop runs' logs: model against transistors
 
@@ -77,13 +77,13 @@ def lock(run, d):
     a1.set_title(f'Acquisition of the transistor loop at {1e-6 / tper:.0f} MHz: the controller (RTL) from ACQH, '
                  f'vctrl at V_hi, to its lock pin\n(bench loop, {run})', fontsize=8)
     fig.tight_layout()
-    fig.savefig(os.path.join(OUT, 'lock_' + os.path.basename(os.path.normpath(d)) + '.png'), dpi=90)
+    fig.savefig(os.path.join(OUT, 'lock_acquire.png'), dpi=90)
 
 
 def coldstart(run, d):
     """The model's cold start at 200 MHz (the model bench's start_200/start.cir in a model run's folder), rerun to
     write its waveforms: vctrl, the stage delay, the band, the codes, the PFD enable, the trim and lock."""
-    wd = os.path.join(d, 'start_200')
+    wd = os.path.join(os.path.abspath(d), 'start_200')
     deck = open(os.path.join(wd, 'start.cir')).read()
     vec = 'v(vctrl) v(d) v(b2) v(b1) v(b0) v(pen) v(spdeta) v(locka) v(c0v) v(c4v) v(c8v) v(hold) v(hlo)'
     dat = os.path.join(wd, 'coldstart.dat')
