@@ -24,7 +24,8 @@ from benches import model as bmodel  # noqa: E402
 from model import fit as mf  # noqa: E402
 from model import step as mstep  # noqa: E402
 
-# the sign-off's reference at each corner: where the corner's rows are hardest (make loop-range runs all three)
+# the sign-off's reference at each corner, where its rows are hardest: the output's duty errors and the tbuf skew
+# are fixed in ps, so they weigh most at the shortest period (make loop-range runs 160, 200 and 250 MHz)
 REF_MHZ = {'tt': 250.0, 'ss': 250.0, 'ff': 250.0}
 REF_RANGE = (160.0, 250.0)       # the specification's reference range
 # the line deck's line is this much shorter than T at the preset (x T): the top starts below T, as acquisition
