@@ -301,7 +301,8 @@ wrdata {out} {' '.join(vec)}"""
 
 def tbuf_skew(w, vdd, t_from, t_to):
     """Largest |(tap0 -> clkr) - (tap4 -> dt4)| of the mean delays, rising and falling taps: the clock tbuf
-    against a data tbuf. Each delay pairs a tap edge with the first output crossing after it."""
+    against a data tbuf. Each delay pairs a tap edge with the first output crossing after it (a tap edge at the run's
+    end without one is left out)."""
     t = w['time']
     worst = 0.0
     for edge in ('rise', 'fall'):
@@ -310,7 +311,7 @@ def tbuf_skew(w, vdd, t_from, t_to):
             ti = ms.crossings(t, w[tap], vdd / 2, edge)
             to = ms.crossings(t, w[o], vdd / 2, 'both')
             ti = ti[(ti > t_from) & (ti < t_to)]
-            dl.append(np.mean([to[to > x][0] - x for x in ti]))
+            dl.append(np.mean([to[to > x][0] - x for x in ti if np.any(to > x)]))
         worst = max(worst, abs(dl[0] - dl[1]))
     return worst
 
