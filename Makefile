@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all check-env netlist layout layout-plots loop spacing model logic synth crossings spur test pytest signoff clean
+.PHONY: all check-env netlist layout layout-plots loop gap spacing model logic synth crossings spur test pytest signoff clean
 
 all: loop
 
@@ -45,6 +45,11 @@ layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 # The main job: the whole transistor loop at typical, 200 MHz, printing its figures.
 loop: netlist layout
 	signoff sim signoff/tripler.toml loop --corner tt
+
+# The transistor loop with 1 and 10 missing reference pulses after lock, at tt and ss (the slowest loop); no row
+# takes it. Each run costs 15-30 CPU-minutes: two at a time.
+gap: netlist layout
+	signoff sim signoff/tripler.toml gap --corner tt,ss --at gap_pulses=1,10 -j 2
 
 # R6: spacing of p0, p4, p8 at code 8 with the real tap loads, bands 0 and 3, tt (no row takes it).
 spacing: netlist layout
