@@ -1,9 +1,10 @@
-* bands: stage delay D of the line against vctrl for the 8 bands, vctrl forced inside V_lo..V_hi only.
+* bands: stage delay D of the line against vctrl for the 8 bands, vctrl forced inside the lock window only.
 * lctl (floor from biasgen ib1) drives line; every tap 0..12 carries the consumers' inputs it has at the top
 * (spice/tripler.spice): one pi input, one PFD input and one tbuf. The reference reaches ibuf through 50 ohm
 * with 100 ps edges. D = (falling edge of tap12 - the same edge at tap0) / 12, on the one rising edge of the
 * reference into the settled line (no edge follows it). bands.sh fills in @...@ and writes the
-* control block: only the points the rows need (each band at V_lo and V_hi; bands 0 and 7 at two more points).
+* control block and adds two idle pumps for the clamp levels: only the points the rows need (each band 50 mV inside
+* V_lo and V_hi; bands 0 and 7 at two more points).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/line.spice
