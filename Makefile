@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all check-env netlist layout layout-plots loop loop-range acquire spacing phases model logic synth crossings spur spur750 test pytest signoff clean
+.PHONY: all check-env netlist layout layout-plots loop loop-range acquire gap spacing phases model logic synth crossings spur spur750 test pytest signoff clean
 
 all: loop
 
@@ -57,6 +57,11 @@ loop-range: netlist layout
 acquire: netlist layout
 	LOOP_START=acquire LOOP_T_ACQ=2 signoff sim signoff/tripler.toml loop --corner tt --at ref_duty=49 --at ref_mhz=200 \
 	  --out build/acquire
+
+# The transistor loop with 1 and 10 missing reference pulses after lock, at tt and ss (the slowest loop); no row
+# takes it. Each run costs 15-30 CPU-minutes: two at a time.
+gap: netlist layout
+	signoff sim signoff/tripler.toml gap --corner tt,ss --at gap_pulses=1,10 -j 2
 
 # R6: spacing of p0, p4, p8 at code 8 with the real tap loads, bands 0 and 3, tt (no row takes it).
 spacing: netlist layout
