@@ -70,6 +70,23 @@ where a committed bench now shows the fixed figure, it is named.
   ss_cold or ff_cold_rhigh, and the bench stopped. Fix: the bench takes its low point from the corner's window,
   upward from V_lo (480 and 385 mV there), and prints it.
 
+- **A missing reference pulse threw the loop toward two periods.** At lock (tt, band 7, 200 MHz) one missing
+  pulse let the PFD hold DN for a period: vctrl fell from 1.042 to 0.406 V and the line to 1.67 T; ten took
+  vctrl to 0.02 V and the loop slewed back through 2T in about 40 periods. A floor on vctrl could not help: the
+  band the search keeps at the low end of its range already runs 12 D = 1.87-1.955 T at V_lo at tt (bands 3 and
+  7) and 2.1-2.33 T at 0.30-0.25 V, below vwin's threshold (scratch line decks, tt, 2026-12-21). Fix: each PFD
+  flop arms only if the other input has not been high longer than t_w (a three-inverter chain, 0.34-0.61 ns
+  over the corners) or the other flop is set, so the unpaired edges on both sides of a gap pump nothing: vctrl
+  within 2.3 mV and the line within 1.004 T for 1 and 10 missing pulses, relock in 8-10 periods with no restart
+  (bench gap, tt band 7 and ss band 6, 200 MHz, 2026-12-21). A reference held high through a gap is not caught
+  this way (signoff/pending, gap_ref_held_high).
+- **The first arming loaded the DN drive chain.** Gating on qub and qdb delayed dn but not upb: static error 12.76
+  against 11.59 ps (pump bench, tt). Fix: the arming signals come from their own inverters on qu and qd: 12.17 ps.
+- **The bands bench read fout_high above V_hi.** vctrl was forced to 0.35 and 1.35 V at every corner, but V_hi is
+  1.264 V at ss and 1.330 V at tt. Fix: a deck of two idle pumps (hold and hlo) gives V_lo and V_hi at the
+  corner's operating point and the bench measures 50 mV inside them; a first version with those pumps inside the
+  line deck took 130 CPU-s at tt against 57 with a deck of their own.
+
 ## Output path (pi, xor3, obuf)
 
 - **No true interpolation.** Taps k and k+2 are 834 ps apart at 200 MHz and a tap edge lasts about 500 ps, so
@@ -107,6 +124,19 @@ where a committed bench now shows the fixed figure, it is named.
 - **The resistor-temperature crossing (review V3) cost less than estimated.** At ss, 125 C, low resistors the
   floor current rose about 9 %, not 30 %: fout_low read 405 MHz there (benches/crossings.toml, bench bands,
   2026-12-20), so no dcell change was needed.
+
+- **The phases' duty held only at 200 MHz.** ibuf took a fixed 72-122 ps off the duty against the pi input's
+  trip error (+50/+130/+12 mV from vdd/2 at tt/ss/ff, 1.4-4.0 % of T on the slow tap edge), which is a fraction of
+  T: the two cancel at one frequency only, and the output's worst cycle is 43.43 % at ss, 250 MHz, in bench
+  phases (43.67 % in the loop bench, 2026-12-21). A standard-Vt inverter's trip moves 95-120 mV between ss at
+  125 C and ff at -40 C for any p/n ratio from 1 to 7.6 (dc sweeps), so no resizing holds it. Tried: ibuf of two
+  stages of one p/n ratio and fanout, and a pi input of nfet 0.84/0.35 with a low-Vt pfet 1.0/0.35 (trip within
+  35 mV over the corners), redrawn and passing signoff/pi.toml: ibuf and pi then add -0.19..+0.28 % of T, but d0,
+  the line's first starved stage, is left alone with its rise-fall difference (its fall lags its rise by 26 ps at
+  ss and leads by 20 ps at ff, 250 MHz), +0.5..+1.0 % of T at ss and -0.7..-0.8 % at ff, so the output's worst
+  cycle in bench phases fell to 41.22 % at ss, 250 MHz. Not taken. A pre-stage pairing d0 helped at ss and made
+  ff worse (a starved stage's rise-fall difference depends on its input edge: -80 ps on a tap edge, -20 ps on a
+  sharp one at ff). Not fixed: signoff/pending, duty.
 
 ## Samplers (tbuf, sflop)
 
@@ -202,6 +232,29 @@ where a committed bench now shows the fixed figure, it is named.
   xhigh_po resistor body in cell avg prints "Error: ... out of range"; the operating point then converges. Fix:
   the benches that run the top accept that one message and print it as a comment (benches/top.py); its cause in
   the kit's resistor model is not found.
+
+- **Lock was a settling judgement of a preset held in acquisition.** The bench forced the controller into ACQ
+  with a 64-cycle wait longer than the run, so the RTL never checked a transistor tap. Fix: the controller starts
+  in ACQ with T_ACQ 1 near lock (or in ACQH at V_hi for an acquisition) and `locked` is its lock pin after its
+  check of the taps; duty, tbuf skew and the step are read after lock rises (the settling judgement is printed
+  beside it as `settled`).
+- **The loop bench fixed the band per corner (7/6/7).** Fix: the bench runs the controller's search (MSB first)
+  and the long-end trial on its own line deck at its corner and reference (6 at tt, 200 MHz; 1 at ss, 250 MHz)
+  and stops if a preset band disagrees; the first search took 16 line-deck points at about 11 s each, now 3 + 1
+  short transients.
+- **The model's step held a 5 ns period.** Fix: model/step.py takes the reference period.
+- **At ss, 250 MHz the step peaks in the fourth period** (band 1, beta 0.10, lags 3.2 ns), and six periods after
+  the step gave too few points for beta. Fix: eight periods; a decay too short prints beta "not measured".
+- **tbuf skew crashed on a tap edge at the run's end.** Fix: that edge is left out.
+- **Reaching the controller's lock doubled the loop run.** Lock comes 13 clk_div cycles after ACQ ends (about 52
+  reference periods), so a run is 68-70 periods at 23-35 CPU-s each, about 2600 CPU-s (tt, 200 MHz); the
+  controller in d_cosim doubles the time points of the same deck (2649 accepted and 1106 rejected against 1178
+  with its logic pins held, 35 ns at tt), with its input bridges not the cause. Not fixed: signoff/pending,
+  loop_cpu_budget.
+- **History from the loop bench's old head.** A largest step of T/100 let the line error wander 11.6-20.5 ps;
+  T/400 settled at +11.5 ps in 534 CPU-s; reltol 1e-4 had not finished after 1285 CPU-s (tt, 51 %,
+  2026-12-20). The top's line is longer than the line deck's by 5-9 ps at tt, -4 to -1 at ss, 9-22 at ff. The
+  largest step is now T/150 (50 steps an output cycle): the line error at tt held at 11.4-11.7 ps.
 
 ## Controller (rtl/)
 
