@@ -327,3 +327,123 @@ putting their extracted netlists back into the loop.
      - lvs on every drawn block in the sign-off
      - planted fault xor3_x_gap (tests/faults/xor3_x_gap.patch) in signoff/xor3.toml, caught by lvs
      - yes: signoff run signoff/xor3.toml, 2026-12-21; run L
+
+Review of the calibrated loop (W1-W11)
+--------------------------------------
+
+The loop with its controller, detector, trim and model and the drawn pi and xor3, read as a design review with
+the transistor loop run at cases the sign-off did not run. Runs named in this table: **run N** is ``bash .ci/run``
+in a clean clone of commit 4f03b00 beside the shared lock with an empty HOME, 2026-12-21; **design runs** are
+``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree of that day, before the blocks' changes were
+brought together (named so where a figure comes from one).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 6 22 22 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - ran
+   * - W1 start time only for the nominal die
+     - a pi 0 move reran the whole trim pass: 29.3 us at 160 MHz with one move, 40.5 us with two; 9 of 30 dies
+       over 20 us on the controller before the rework (spur bench, design run)
+     - high
+     - each pi searched on a code that reaches past its range through pi 0, going on past a window edge where it
+       ran out (sizing pi 0's move); the second chop state 2 bits around the first; step-scaled waits; a retry
+       straight to the long-end trial; spdet warmed during the hold clamp; T_ACQ 24
+     - logic bench (dies at 160 MHz: nominal, one and two pi 0 moves, twelve random dies; start_worst_us); spur
+       bench row start_time_dies (each of 30 dies at 160, 200 and 250 MHz with its own spacing, static error and
+       detector, the 160/200/250 MHz waits written over APB)
+     - yes: logic bench (slowest die 19.22 us), design runs; spur bench in run N. Unmet: one die of 20 run before
+       run N took 21.36 us at 160 MHz (signoff/pending, start_time_dies)
+   * - W2 decisions before the detector settles
+     - DWAIT 25 is 0.40 us at 250 MHz against 0.52-0.69 us of settling; the spur bench answered from the settled
+       spacing (up to 3.8 ps and 24 flipped decisions over 30 samples at 250 MHz once it could see it)
+     - high
+     - a decision after a step of n codes waits DWAIT + DSTEP x ceil(log2 n) clk cycles, sized at the ss averagers,
+       per-reference values in the register; spur_tb.sv's comparator answers from each sample's averagers (its
+       measured poles, gain and levels) over the waits the RTL waits
+     - logic bench (settle_worst_ps); spur bench (settle_err_max_ps and settle_flips at 160/200/250 MHz); make
+       spur750
+     - yes: logic bench 0.92 ps; spur bench in run N. make spur750 ran 6 samples on the controller before the
+       rework, not 30 (signoff/pending, spur750_run)
+   * - W3 the lock rows showed a preset held in acquisition
+     - the controller waited in ACQ longer than the run; lock was measure/lock.py's judgement
+     - high
+     - the controller starts in ACQ with T_ACQ 1 near lock and locked is its lock pin after its check of the
+       transistor taps; make acquire runs from ACQH at V_hi to lock; plots of that acquisition and of the model's
+       cold start
+     - loop bench (rows lock, lock_typical, duty, tbuf_skew, model_step) at every corner and both duties; make
+       acquire
+     - yes: run N; make acquire as a design run (tt, 200 MHz: lock by the RTL at 0.352 us), before the PFD's arming
+       (signoff/pending, acquire_old_pfd)
+   * - W4 rows in bands the search never picks
+     - loop bench 7/6/7, spur bench band 7, against the search's 6/4/7 at 200 MHz
+     - medium
+     - the loop and spur benches run the search rule (and the long-end trial) on their own line decks and take
+       its band; the loop bench stops if a preset disagrees and prints its beta beside the model's; the model
+       prints its search's band at 160, 200 and 250 MHz
+     - loop bench, spur bench, model bench (search_band_160/200/250)
+     - yes: run N
+   * - W5 the bands bench outside the window
+     - vctrl forced to 0.35 and 1.35 V at every corner; fout_high read above V_hi at ss and tt
+     - high
+     - the corner's own clamp levels at its operating point (two idle pumps); every band 50 mV inside them
+     - bench bands (fout_low, fout_high, band_overlap) prints v_lo_clamp_v and v_hi_clamp_v
+     - yes: design runs at tt ss ff; run N
+   * - W6 a reference gap shorter than refdet's trip
+     - one missing pulse took vctrl 1.042 -> 0.406 V and the line to 1.67 T; ten took vctrl to 0.02 V and the loop
+       back through 2T; nothing flagged it
+     - high
+     - a floor on vctrl rejected (12 D below vwin's threshold up to 2.33 T at tt); the PFD's flops arm only if the
+       other input has not been high past t_w or the other flop is set, so a missing pulse pumps nothing; while
+       locked the controller checks the taps and vwin every clk cycle and drops lock and sets lol at once on vwin
+     - bench gap (make gap: 1 and 10 missing pulses at tt and ss); logic bench (a plant whose vctrl rails while a PFD
+       flop is held; gap_50ns, gap_one_pulse, gap_50ns_2T_restart); pump bench for the static error
+     - yes: gap bench design runs (vctrl within 2.3 mV, line within 1.004 T, relock in 8-10 periods, no restart),
+       logic bench. Not shown: lock falling on the transistor loop, a reference held high (signoff/pending,
+       gap_lock_pin, gap_ref_held_high)
+   * - W7 the limit test read only the midpoint
+     - a chopped search giving (1, 0) kept code 1 and did not move pi 0
+     - medium
+     - either chop state's result at the end of the extended range is a limit
+     - logic bench scenario w7_chop_limit (e8 one step beyond pi 8's range, two-step chop offset)
+     - yes: one pi 0 move, e8 0.0 ps
+   * - W8 CI's cost
+     - runs L and M took 399 and 333 CPU-minutes against 200
+     - medium
+     - pistep on its first period with KLU (313 -> 80-96 CPU-s), xorskew and refdet on coarser steps that hold
+       their figures, the pump's current deck at 10 ps, the model's pi deck on two periods, bands' clamp deck
+       apart, loopcap_half aimed at bench vcap (about 38 CPU-minutes -> under 1); the loop runs doubled, since
+       they now reach the controller's lock
+     - `# cpu_s` lines and signoff's report of run N
+     - yes: run N. Unmet (signoff/pending, ci_budget, loop_cpu_budget, pump_cpu, model_cpu_budget,
+       spur_cpu_per_sample)
+   * - W9 files read as their history
+     - the heads of spur.py (about 65 lines of dated runs), model.py and loop.py; a held preset called a lock
+       transient
+     - low
+     - heads say what each file does and prints; the history is in doc/failures.md; README rows say what their
+       bench shows and who judges lock
+     - reading the files
+     - yes
+   * - W10 the loop rows at 200 MHz only
+     - at ss with a 250 MHz reference the output's worst cycle is 43.66 % at 49 % reference duty
+     - high
+     - the loop bench and the model's step take any reference from 160 to 250 MHz; the sign-off's loop runs take
+       250 MHz at every corner; the duty's cause found (ibuf's fixed-time bend against the pi's trip error, a
+       fraction of T), two repairs tried and not taken
+     - loop bench at 250 MHz in the sign-off; make loop-range; bench phases at 160/200/250 MHz (make phases)
+     - yes: run N; loop-range 2 of 9 points (tt 200, ss 250); phases at 9 points. Unmet (signoff/pending, duty,
+       pi_duty_cause, loop_range_partial)
+   * - W11 the bandwidth row ignored the model's lags
+     - bw_mhz was the first-order formula on beta (6.69 / 4.41 / 11.06 MHz) against the model's own 8.7 / 5.5 /
+       15.6
+     - high
+     - bw_mhz is the -3 dB point of the DTFT of the model's step response read as the impulse response, its
+       settled level removed and its tail bounded; bw_first_order_mhz beside it
+     - model bench (row bandwidth); tests on synthetic impulse responses of known -3 dB point
+     - yes: run N; pytest
