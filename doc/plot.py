@@ -3,7 +3,6 @@
 
   python3 doc/plot.py tuning RUN_NAME BANDS_DIR [BANDS_DIR ...]   one folder a corner (bands.dat)
   python3 doc/plot.py lock RUN_NAME LOOP_DIR                      make acquire's run folder: lock_acquire.png
-  python3 doc/plot.py coldstart RUN_NAME MODEL_DIR                 a model run's folder: reruns its 200 MHz start
   python3 doc/plot.py step RUN_NAME LOOP_DIR [LOOP_DIR ...]       loop runs' logs: model against transistors
 
 RUN_NAME is written in the title, so each picture names the run that made it. Writes doc/plots/.
@@ -80,51 +79,6 @@ def lock(run, d):
     fig.savefig(os.path.join(OUT, 'lock_acquire.png'), dpi=90)
 
 
-def coldstart(run, d):
-    """The model's cold start at 200 MHz (the model bench's start_200/start.cir in a model run's folder), rerun to
-    write its waveforms: vctrl, the stage delay, the band, the codes, the PFD enable, the trim and lock."""
-    wd = os.path.join(os.path.abspath(d), 'start_200')
-    deck = open(os.path.join(wd, 'start.cir')).read()
-    vec = 'v(vctrl) v(d) v(b2) v(b1) v(b0) v(pen) v(spdeta) v(locka) v(c0v) v(c4v) v(c8v) v(hold) v(hlo)'
-    dat = os.path.join(wd, 'coldstart.dat')
-    deck = deck.replace('\nmeas tran tlock',
-                        f'\nset wr_singlescale\nset wr_vecnames\nwrdata {dat} {vec}\nmeas tran tlock', 1)
-    if dat not in deck:
-        sys.exit("plot: the model's start deck has no 'meas tran tlock' line to write the waveforms after")
-    path = os.path.join(wd, 'coldstart.cir')
-    open(path, 'w').write(deck)
-    import subprocess
-    r = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=wd)
-    if r.returncode != 0 or not os.path.exists(dat):
-        sys.exit(f"plot: ngspice failed on {path}")
-    w = ms.read_wrdata(dat)
-    t = w['time'] * 1e6
-    vdd = float(np.max(w['v(locka)'])) or 1.8
-    band = sum((w[f'v(b{k})'] > 0.9) * (1 << k) for k in (2, 1, 0))
-    fig, ax = plt.subplots(3, 1, figsize=(7, 5.2), sharex=True)
-    ax[0].plot(t, w['v(vctrl)'], lw=0.8, label='vctrl (V)')
-    ax[0].plot(t, w['v(hold)'] / 1.8, lw=0.6, label='hold')
-    ax[0].plot(t, w['v(hlo)'] / 1.8, lw=0.6, label='hlo')
-    ax[0].legend(fontsize=6, loc='upper right')
-    ax[1].plot(t, 12 * w['v(d)'] / 1e3, lw=0.8)
-    ax[1].axhline(5.0, color='0.5', lw=0.5)
-    ax[1].set_ylabel('line delay 12 D (ns)')
-    ax[2].plot(t, band, lw=0.8, label='band')
-    for k in (0, 4, 8):
-        ax[2].plot(t, w[f'v(c{k}v)'], lw=0.8, label=f'code {k}')
-    ax[2].plot(t, 2 * (w['v(pen)'] > 0.9), lw=0.6, label='PFD on (x2)')
-    ax[2].plot(t, 4 * (w['v(spdeta)'] > 0.9), lw=0.6, label='trim (x4)')
-    ax[2].plot(t, 6 * (w['v(locka)'] > vdd / 2), lw=0.8, label='lock (x6)')
-    ax[2].legend(fontsize=6, ncol=3, loc='upper left')
-    ax[2].set_xlabel('time (us)')
-    for a in ax:
-        a.grid(True, lw=0.3)
-    ax[0].set_title('The model\'s cold start at 200 MHz with the controller\'s RTL: band search, long-end trial, '
-                    f'acquisition, check, trim\n(bench model, {run})', fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(OUT, 'coldstart.png'), dpi=90)
-
-
 def log_series(path, head):
     """The numbers after 'ps:' on the comment line of a loop run's log that starts with head."""
     for line in open(path):
@@ -154,14 +108,12 @@ def step(run, dirs):
 
 
 if __name__ == '__main__':
-    if len(sys.argv) < 4 or sys.argv[1] not in ('tuning', 'lock', 'step', 'coldstart'):
+    if len(sys.argv) < 4 or sys.argv[1] not in ('tuning', 'lock', 'step'):
         sys.exit(__doc__)
     os.makedirs(OUT, exist_ok=True)
     if sys.argv[1] == 'tuning':
         tuning(sys.argv[2], sys.argv[3:])
     elif sys.argv[1] == 'step':
         step(sys.argv[2], sys.argv[3:])
-    elif sys.argv[1] == 'coldstart':
-        coldstart(sys.argv[2], sys.argv[3])
     else:
         lock(sys.argv[2], sys.argv[3])
