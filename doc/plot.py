@@ -101,7 +101,7 @@ def step(run, dirs):
         ax.grid(True, lw=0.3)
     axes[0][0].set_ylabel('tap0-to-tap12 delay change (ps)')
     axes[0][-1].legend(fontsize=7)
-    fig.suptitle(f'600 ps reference phase step: the model against the transistor loop (bench loop, {run})',
+    fig.suptitle(f'Reference phase step of 0.12 T: the model against the transistor loop (bench loop, {run})',
                  fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, 'step.png'), dpi=90)
