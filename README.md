@@ -144,47 +144,77 @@ pready is always 1; any other or unaligned address answers pslverr.
 
 | addr | name | access | fields (reset value) |
 |---|---|---|---|
-| 0x00 | ID | r | 0x5833_0001 |
+| 0x00 | ID | r | 0x5833_0002 |
 | 0x04 | CTRL | rw | [0] trim_en (1), [1] auto_restart (0); writing [8] = 1 restarts (reads 0) |
 | 0x08 | OVR | rw | [0] band override (0), [6:4] band (0), [8] code override (0), [15:12] code0, [19:16] code4, [23:20] code8 (8 each); taken at a restart only; a band override skips the search and the long-end trial, a code override skips the trim |
-| 0x0C | DWAIT | rw | [7:0] wait before each trim decision, in clk_div cycles (25): 0.40 us at a 250 MHz reference, 0.625 us at 160 MHz; write ceil(0.4 us x f_ref / 4) for the reference in use (16 at 160 MHz) |
-| 0x10 | STATUS | r | [3:0] state (0 reset ... 7 lock, 8 monitor, 9 fail), [6:4] band, [8] lock, [9] lol, [10] start done, [11] trim_fail, [13:12] retries, [15:14] pi 0 moves, [19:16] code0, [23:20] code4, [27:24] code8, [28] ref_lost; each bit is synchronised on its own, so read twice while it changes |
+| 0x0C | DWAIT | rw | [7:0] DWAIT (23), the trim's wait before a decision after a one-code step, [15:8] DSTEP (8), the wait added for each doubling of the step, in clk_div cycles. A decision after a step of n codes (pi 0, 4 and 8's changes summed; a chop change counts 4) waits DWAIT + DSTEP x ceil(log2 n); the V_hi and V_lo clamps wait DWAIT + DSTEP. Sized so that the averagers at ss (poles 218/30 ns, pi step 5.59 ps) settle to 0.85 ps of the step: 443 + 151 log2 n ns. The reset values are those of 200 MHz; system software writes 0x0712 at 160 MHz, 0x0817 at 200 MHz, 0x0A1C at 250 MHz before rst_n rises or a restart, in general DWAIT = ceil(443 ns x f_ref / 4), DSTEP = ceil(151 ns x f_ref / 4). Left at reset, a 250 MHz trim decides up to 1.5 ps before the averagers settle at ss, and a 160 MHz start is slower (signoff/pending) |
+| 0x10 | STATUS | r | [3:0] state (0 reset ... 7 lock, 8 monitor, 9 fail), [6:4] band, [8] lock, [9] lol, [10] start done, [11] trim_fail, [13:12] retries, [15:14] the pis whose trim needed pi 0 (0-2), [19:16] code0, [23:20] code4, [27:24] code8, [28] ref_lost; each bit is synchronised on its own, so read twice while it changes |
 | 0x14 | LOLCLR | w | writing [0] = 1 clears lol |
 
-Start-up, on clk_div (ref/4): reset holds vctrl at V_hi with the PFD off and codes 8; band search MSB first
-on the polarity-corrected taps (majority of 8 after two synchroniser flops); long-end trial at V_lo (some
-corrected tap high and a later one low); acquisition from vctrl clamped at V_hi, then hold released and the
-PFD enabled, 64 cycles; the false-lock check (taps on both tap0 edges, vwin inside, the samplers' clock
-toggling); two retries at most, each with the search's upper band one lower, then lol; trim (pi 8, then pi 4,
-each searched in both chop states and the midpoint kept; a code at a limit moves pi 0 the other way and both
-searches run again, two moves at most, then trim_fail); lock; the check again every 64 cycles, a failure or a
-lost reference setting lol (sticky) and, with auto_restart, restarting.
+Start-up, on clk_div (ref/4): reset holds vctrl at V_hi with the PFD off and codes 8; band search MSB first on
+the polarity-corrected taps (majority of 8 after two synchroniser flops); long-end trial at V_lo (some corrected
+tap high and a later one low); acquisition from vctrl clamped at V_hi (spdet on from here when the trim will run),
+then hold released and the PFD enabled, T_ACQ = 24 cycles (twice the 48 reference periods that the slowest
+measured beta, 0.129 at ss, needs); the false-lock check (taps on both tap0 edges, vwin inside, the samplers'
+clock toggling); two retries at most, each taking the lower of the search's band and the failed band less one
+straight to the long-end trial, then lol; trim: pi 8, then pi 4, each on a code that reaches past its own range
+through pi 0 (for pi 4, pi 0 and pi 8 move together, so t8 - t0 stays where pi 8 put it), searched in both chop
+states (4 bits, then 2 bits around that result, going on past a window edge where the code ran out) and the
+midpoint kept; either chop state's result at the end of that extended range sets trim_fail; lock; the check
+again every 64 cycles, a failure or a lost reference setting lol (sticky) and, with auto_restart, restarting.
+While locked the taps and vwin are also checked on every clk cycle: vctrl leaving the window clears lock and
+sets lol at once, even while a gap stops clk_div, and a wrong tap pattern does so on the next cycle; T_ACQ
+cycles later the full check runs, and lock returns if it passes (lol stays until LOLCLR), or with auto_restart
+the start-up runs again.
+
+### After a reference gap
+
+A missing reference pulse (the reference low for one or more periods, shorter than refdet's 89-150 ns trip)
+stops the line's edges and the output clock. The PFD ignores the unpaired edges on both sides of the gap: each
+of its flops arms only when the other input has not stayed high longer than t_w (0.34-0.61 ns over the
+corners), so the pump does not act. In the gap bench (the transistor top with the controller's RTL, tt band 7
+and ss band 6, 200 MHz, design runs of 2026-12-21, before the loop bench's controller start was reworked)
+vctrl held within 2.3 mV of its lock value for 1 and for 10 missing pulses, the output resumed on the
+reference's first edge after the gap with the line within 1.004 T (that first edge through the idled line runs
+up to 24 ps short at tt), and the loop came back within 2 ps of its rest error, taps' check passing, 8-10
+periods (43-53 ns) after the reference returned, with no restart; vwin and refdet stayed quiet. The controller
+flags a gap from the taps: in the logic bench a 50 ns gap at 200 MHz drops lock and sets lol 1.1-1.5 periods
+after the first missing edge, and lock returns 0.80 us after the reference does (lol stays set); a single
+missing pulse that leaves vctrl inside the window is seen 9 periods after the reference returns. Lock falling
+after a gap is not yet shown on the transistor loop, and a gap with the reference held high is not caught by
+the PFD (its DN runs for the gap, as in a plain PFD): both on signoff/pending.
 
 ## Use
 
 Two commands do all the set-up, from a clone, with the machine's tools on PATH:
 
-- `make` netlists the xschem leaves (cells/ into build/cells/) and runs the main job: the whole transistor
-  loop at the typical corner, 200 MHz reference (`signoff sim signoff/tripler.toml loop --corner tt`), from a
-  preset band and vctrl to a settled lock, then a reference phase step, printing its figures.
-- `make test` runs the Python tests (pytest: measure/, the model's fit and the drawn blocks' benches), draws pi and xor3 (`make layout`)
-  and runs the sign-off on every configuration in signoff/: `signoff run signoff/pi.toml` and
-  `signoff/xor3.toml` (each drawn block alone: drc, lvs, capacitance extraction, its locked rows on the
-  extraction at tt, ss and ff, and for xor3 the planted layout fault) beside `signoff run signoff/tripler.toml`
-  (the whole IP, with the drawn blocks' extracted netlists), then prints signoff/pending, the one list of what
-  is unmet or not built yet.
+- `make` netlists the xschem leaves (cells/ into build/cells/), draws pi and xor3, and runs the main job: the
+  whole transistor loop at the typical corner at its sign-off reference, 250 MHz (750 MHz out; `signoff sim
+  signoff/tripler.toml loop --corner tt`): the band the controller's search rule picks on the bench's own line,
+  the controller's RTL started in acquisition near lock, its check of the transistor taps and its lock pin,
+  then a reference phase step against the model's, printing its figures.
+- `make test` runs the Python tests (pytest: measure/, the model's fit, the loop and spur benches' helpers and
+  the drawn blocks' benches), draws pi and xor3 (`make layout`) and runs the sign-off on every configuration in
+  signoff/: `signoff run signoff/pi.toml` and `signoff/xor3.toml` (each drawn block alone: drc, lvs,
+  capacitance extraction, its locked rows on the extraction at tt, ss and ff, and for xor3 the planted layout
+  fault) beside `signoff run signoff/tripler.toml` (the whole IP, with the drawn blocks' extracted netlists),
+  then prints signoff/pending, the one list of what is unmet or not built yet.
 
 Other targets, outside CI: `make model` (the model at tt: blocks measured, fitted, bandwidth and cold start),
-`make logic` (the controller's logic bench and reset test in Icarus), `make synth` (Yosys synthesis of the
-controller, no latch), `make spacing` (the R6 spacing run at tt), `make spur` (the spur bench's 30 mismatch samples
-at tt alone), `make crossings` (each block's shortest bench at the four resistor-temperature crossings of
-benches/crossings.toml, a design sweep; doc/crossings.md), `make layout` (Magic in batch draws pi and xor3 into
+`make acquire` (the transistor loop at tt, 200 MHz, from the hold clamp at V_hi to lock by the controller),
+`make loop-range` (the loop bench with the model's step at 160, 200 and 250 MHz at every corner), `make gap` (the
+transistor loop with 1 and 10 missing reference pulses at tt and ss), `make phases` (the phases' duty, each
+contributor apart, at 160, 200 and 250 MHz at every corner), `make logic` (the controller's logic bench and reset
+test in Icarus), `make synth` (Yosys synthesis of the controller, no latch), `make spacing` (the R6 spacing run at
+tt), `make spur` (the spur bench's 30 mismatch samples at tt alone), `make spur750` (the same at 250 MHz
+reference, 750 MHz out), `make crossings` (each block's shortest bench at the four resistor-temperature crossings
+of benches/crossings.toml, a design sweep; doc/crossings.md), `make layout` (Magic in batch draws pi and xor3 into
 build/layout/: the .mag files, the kit's generated devices and the GDS; nothing drawn is committed), `make
 layout-plots` (doc/plots/pi_layout.png and xor3_layout.png from that GDS, with KLayout's Python module).
 
 `make` stops with a message when PDK_ROOT has no sky130A kit, or xschem, ngspice, iverilog, vvp, openvaf,
-magic, signoff or python3 is missing (signoff's drawn checks also need netgen and KLayout, which .ci/run checks). `.ci/run` installs the pinned Python packages (requirements.txt) and calls
-`make test`.
+magic, signoff or python3 is missing (signoff's drawn checks also need netgen and KLayout, which .ci/run
+checks). `.ci/run` installs the pinned Python packages (requirements.txt) and calls `make test`.
 
 The project needs the tool `signoff`, the sign-off command of this machine: it runs the benches at every
 corner and judges the specification's rows (signoff/tripler.limits.toml, an equal copy of the locked limits)
