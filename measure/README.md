@@ -16,6 +16,10 @@ empty or partial result: a bench that catches none of them fails, as signoff req
 | `lock.tap_check(rise_bits, fall_bits)`, `lock.judge(err, vctrl, rise_bits, fall_bits, v_lo, v_hi)` | the tap check (corrected taps 1..5 low and 7..11 high on tap0 rising, the inverse on falling); the first period ending a window of 10 with every e within 2 ps of the window's mean, vctrl 50 mV inside both clamps and the tap check passing (the loop bench's `locked`) | per-period errors, vctrl and sampler bits |
 | `lock.error_sign(e)`, `lock.phase_duty(rises, falls, T)` | +1 for a line longer than T; a phase's mean high time over T | |
 | `lock.step_response(t, D, t_step)`, `lock.beta_from_decay(dD, i_peak)` | delay change per period after a reference phase step against the periods before it; beta of a first-order decay, a line through ln abs(dD) from the peak while above 10 % of it | tap0 edge times and D per period |
+| `lock.search_band(d_hi, d_lo, T, ub=7)` | the controller's band search (slowest band <= ub with D(V_hi) < 6T/7) and long-end trial on a line deck's delays, with the text of each step (the loop bench) | tap0 -> tap12 delays at V_hi and V_lo per band |
+| `lock.pin_lock(t, lock, lol, vth, t_from, t_to)`, `lock.read_states(path)` | when the controller's lock pin rose, and whether it stayed high with lol low to t_to (the loop bench's `locked`); the controller's state changes as benches/loop_ctrl.sv writes them | the lock and lol waveforms; ctrl_states.txt |
+| `spur.search_band(d_hi, d_lo, T, frac)`, `spur.guess_vctrl(...)`, `spur.next_vctrl(...)`, `spur.line_delay_rising(...)` | the same search on a mismatch sample's trials (the spur bench; none short: band 0, as the RTL ends); vctrl for D = T from two trials; a secant step of vctrl towards D = T; the line's delay from rising edges only | trial delays; (vctrl, D) points; tap edges |
+| `spur.pi_delay(...)`, `spur.code_table(d_codes)`, `spur.spacing_at_codes(...)`, `spur.trim_reach(...)` | a trimmed phase's delay from its tap; the 16 codes' delays from codes 0, 1, 2, 4, 8; e4 and e8 at given codes with the static error's share; whether the trims can null e4 and e8 | edges; delays per code |
 | `spur_from_edges(rises, falls, T, harmonic=1)` | spur at harmonic/T (f_out/3 by default) in dBc of the carrier at 3/T, from the exact Fourier integral of the two-level wave over a whole number of periods (default: the last whole periods of the record) | output edge times |
 | `spur_from_samples(t, v, T, harmonic=1)` | the same from the sampled waveform, linearly resampled onto 3 x 4096 points a period and transformed (no window: the span is whole periods); sees edge shape | samples |
 | `spur_closed_form(T, rise, fall=None, duty=0.5)` | exact spur for phase edge errors (rise and fall triples) | errors |
