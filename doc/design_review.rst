@@ -333,7 +333,8 @@ Review of the calibrated loop (W1-W11)
 
 The loop with its controller, detector, trim and model and the drawn pi and xor3, read as a design review with
 the transistor loop run at cases the sign-off did not run. Runs named in this table: **run N** is ``bash .ci/run``
-in a clean clone of commit 4f03b00 beside the shared lock with an empty HOME, 2026-12-21; **design runs** are
+in a clean clone of commit 8cb5bb8 beside the shared lock with an empty HOME, 2026-12-21 (a first such run of
+4f03b00, with the PFD's arming, was stopped after its spur samples); **design runs** are
 ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree of that day, before the blocks' changes were
 brought together (named so where a figure comes from one).
 
@@ -398,14 +399,17 @@ brought together (named so where a figure comes from one).
      - one missing pulse took vctrl 1.042 -> 0.406 V and the line to 1.67 T; ten took vctrl to 0.02 V and the loop
        back through 2T; nothing flagged it
      - high
-     - a floor on vctrl rejected (12 D below vwin's threshold up to 2.33 T at tt); the PFD's flops arm only if the
-       other input has not been high past t_w or the other flop is set, so a missing pulse pumps nothing; while
-       locked the controller checks the taps and vwin every clk cycle and drops lock and sets lol at once on vwin
-     - bench gap (make gap: 1 and 10 missing pulses at tt and ss); logic bench (a plant whose vctrl rails while a PFD
-       flop is held; gap_50ns, gap_one_pulse, gap_50ns_2T_restart); pump bench for the static error
-     - yes: gap bench design runs (vctrl within 2.3 mV, line within 1.004 T, relock in 8-10 periods, no restart),
-       logic bench. Not shown: lock falling on the transistor loop, a reference held high (signoff/pending,
-       gap_lock_pin, gap_ref_held_high)
+     - flagged: while locked the controller checks the taps and vwin every clk cycle and drops lock and sets lol
+       at once on vwin, rechecking T_ACQ later. Not kept out of reach of 2T: a floor on vctrl rejected (12 D below
+       vwin's threshold up to 2.33 T at tt); a PFD whose flops arm only if the other input has not been high past
+       t_w held vctrl through 1 and 10 missing pulses but gave one mismatch sample 189.6 ps of static error, and
+       was taken out
+     - logic bench (a plant whose vctrl rails while a PFD flop is held; gap_50ns, gap_one_pulse,
+       gap_50ns_2T_restart); bench gap (make gap: 1 and 10 missing pulses at tt and ss); spur bench for the
+       arming's static error
+     - yes: logic bench; gap bench design runs with the arming PFD (vctrl within 2.3 mV, relock in 8-10 periods);
+       spur bench in a stopped clean-clone run of 4f03b00 (sample 7: 189.6 ps). Unmet (signoff/pending,
+       gap_two_periods, gap_lock_pin)
    * - W7 the limit test read only the midpoint
      - a chopped search giving (1, 0) kept code 1 and did not move pi 0
      - medium

@@ -170,19 +170,21 @@ the start-up runs again.
 ### After a reference gap
 
 A missing reference pulse (the reference low for one or more periods, shorter than refdet's 89-150 ns trip)
-stops the line's edges and the output clock. The PFD ignores the unpaired edges on both sides of the gap: each
-of its flops arms only when the other input has not stayed high longer than t_w (0.34-0.61 ns over the
-corners), so the pump does not act. In the gap bench (the transistor top with the controller's RTL, tt band 7
-and ss band 6, 200 MHz, design runs of 2026-12-21, before the loop bench's controller start was reworked)
-vctrl held within 2.3 mV of its lock value for 1 and for 10 missing pulses, the output resumed on the
-reference's first edge after the gap with the line within 1.004 T (that first edge through the idled line runs
-up to 24 ps short at tt), and the loop came back within 2 ps of its rest error, taps' check passing, 8-10
-periods (43-53 ns) after the reference returned, with no restart; vwin and refdet stayed quiet. The controller
-flags a gap from the taps: in the logic bench a 50 ns gap at 200 MHz drops lock and sets lol 1.1-1.5 periods
-after the first missing edge, and lock returns 0.80 us after the reference does (lol stays set); a single
-missing pulse that leaves vctrl inside the window is seen 9 periods after the reference returns. Lock falling
-after a gap is not yet shown on the transistor loop, and a gap with the reference held high is not caught by
-the PFD (its DN runs for the gap, as in a plain PFD): both on signoff/pending.
+leaves the PFD holding DN: on the loop bench's deck at tt, band 7, 200 MHz, one missing pulse at lock drops vctrl
+from 1.042 V to 0.406 V within one period and the line to 1.67 T, and ten take vctrl to 0.02 V, from where the
+loop slews back through 2T to one period in about 40 periods (the design review's case W6). The IP does not yet
+keep the loop out of reach of two periods by itself (signoff/pending, gap_two_periods): a
+floor on vctrl cannot (the band the search keeps already runs 12 D = 1.87-1.96 T at V_lo at tt), and a PFD whose
+flops arm only when the other input has not been high longer than t_w held vctrl within 2.3 mV through 1 and 10
+missing pulses in the gap bench (tt and ss, design runs of 2026-12-21) but read 189.6 ps of static error on one
+mismatch sample of the spur bench, so it was taken out again. What the IP does now: the controller checks the
+taps and vwin on every clk cycle while locked, so vctrl leaving the window drops lock and sets lol at once, even
+while the gap stops clk_div (in the logic bench a 50 ns gap at 200 MHz drops lock 1.1-1.5 periods after the first
+missing edge), and a wrong tap pattern does so on the next cycle; T_ACQ cycles later the full check runs: if the
+loop is back at one period, lock returns and lol stays set until LOLCLR; if it sits at two periods, the check
+fails, lock stays low, and with auto_restart (off by default) the start-up runs again. System software that sees
+lol should write a restart unless auto_restart is set. Lock falling after a gap is shown in the logic bench, not
+yet on the transistor loop.
 
 ## Use
 

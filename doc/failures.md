@@ -70,18 +70,21 @@ where a committed bench now shows the fixed figure, it is named.
   ss_cold or ff_cold_rhigh, and the bench stopped. Fix: the bench takes its low point from the corner's window,
   upward from V_lo (480 and 385 mV there), and prints it.
 
-- **A missing reference pulse threw the loop toward two periods.** At lock (tt, band 7, 200 MHz) one missing
-  pulse let the PFD hold DN for a period: vctrl fell from 1.042 to 0.406 V and the line to 1.67 T; ten took
-  vctrl to 0.02 V and the loop slewed back through 2T in about 40 periods. A floor on vctrl could not help: the
-  band the search keeps at the low end of its range already runs 12 D = 1.87-1.955 T at V_lo at tt (bands 3 and
-  7) and 2.1-2.33 T at 0.30-0.25 V, below vwin's threshold (scratch line decks, tt, 2026-12-21). Fix: each PFD
-  flop arms only if the other input has not been high longer than t_w (a three-inverter chain, 0.34-0.61 ns
-  over the corners) or the other flop is set, so the unpaired edges on both sides of a gap pump nothing: vctrl
-  within 2.3 mV and the line within 1.004 T for 1 and 10 missing pulses, relock in 8-10 periods with no restart
-  (bench gap, tt band 7 and ss band 6, 200 MHz, 2026-12-21). A reference held high through a gap is not caught
-  this way (signoff/pending, gap_ref_held_high).
-- **The first arming loaded the DN drive chain.** Gating on qub and qdb delayed dn but not upb: static error 12.76
-  against 11.59 ps (pump bench, tt). Fix: the arming signals come from their own inverters on qu and qd: 12.17 ps.
+- **A missing reference pulse throws the loop toward two periods.** At lock (tt, band 7, 200 MHz) one missing
+  pulse lets the PFD hold DN for a period: vctrl falls from 1.042 to 0.406 V and the line to 1.67 T; ten take
+  vctrl to 0.02 V and the loop slews back through 2T in about 40 periods. A floor on vctrl cannot help: the band
+  the search keeps at the low end of its range already runs 12 D = 1.87-1.955 T at V_lo at tt (bands 3 and 7)
+  and 2.1-2.33 T at 0.30-0.25 V, below vwin's threshold (scratch line decks, tt, 2026-12-21). Tried: each PFD
+  flop arms only if the other input has not been high longer than t_w (a three-inverter chain, 0.34-0.61 ns over
+  the corners) or the other flop is set, so the unpaired edges on both sides of a gap pump nothing: vctrl within
+  2.3 mV and the line within 1.004 T for 1 and 10 missing pulses, relock in 8-10 periods with no restart (bench
+  gap, tt band 7 and ss band 6, 200 MHz, 2026-12-21), static error at tt 11.59 -> 12.17 ps (pump bench); a first
+  version gating on qub and qdb loaded the DN chain (12.76 ps) and took the arming signals from their own
+  inverters. But one mismatch sample of the spur bench (sample 7, band 7) then read 189.6 ps of static error: its
+  pump deck's vctrl fell with tap12 both 20 ps early and 20 ps late, so the sample's arming path lost the phase
+  gain (clean-clone run of 4f03b00, stopped, 2026-12-21; not analysed further). Not fixed: the arming was taken
+  out, the controller flags the gap (signoff/pending, gap_two_periods).
+
 - **The bands bench read fout_high above V_hi.** vctrl was forced to 0.35 and 1.35 V at every corner, but V_hi is
   1.264 V at ss and 1.330 V at tt. Fix: a deck of two idle pumps (hold and hlo) gives V_lo and V_hi at the
   corner's operating point and the bench measures 50 mV inside them; a first version with those pumps inside the
