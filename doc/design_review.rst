@@ -5,7 +5,7 @@ Every finding of the design reviews of aleph-tripler, with its failing case, its
 design (or the reason there is none), the test or run that covers it, and whether that test or run has been
 executed. R1-R12 are the findings of the plan's design review; S1-S6 the cases of the second review of the
 plan; V1-V11 the review of the first transistor loop (the specification's first stage); L1-L7 the faults met
-in drawing pi and xor3 (its third stage). Severity: **high**
+in drawing pi and xor3 (its third stage); W1-W11 the review of the calibrated loop. Severity: **high**
 (a row of the specification fails or a lock is wrong), **medium** (a margin or a budget is lost), **low**
 (words, records, tooling).
 
@@ -29,6 +29,8 @@ Runs named here:
   drawn, every loop bench on their extracted netlists); the README's Results.
 - **run M**: the same in a clean clone of commit decbeb4 (docs and five tests added), 2026-12-21: the same
   verdicts and figures.
+- **run N**: ``bash .ci/run`` in a clean clone of commit 8cb5bb8 with an empty HOME, 2026-12-21 (the controller's
+  trim reworked, lock by the controller's own pin, the searched bands, the loop at 250 MHz); the README's Results.
 - **design runs**: ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree as it stood on 2026-12-20,
   before run G; they are named so where a figure comes from one.
 
