@@ -232,8 +232,8 @@ signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending
 | rtl/ | the controller in SystemVerilog: tripler_ctrl (sequencer), tc_sample (majority windows), tc_trim, tc_regs (APB), tc_sync |
 | model/ | the phase-domain model: Verilog-A line (with lctl's two bias lags), travel (each edge's mean stage delay), taps, filter and detector (OpenVAF), the deck, the fit, the step and the cold start with the RTL in d_cosim |
 | layout/ | pi.tcl and xor3.tcl: one Magic Tcl script a drawn block, placing the kit's generated devices and wiring them, with the floorplan note and the matching choices in its comments |
-| benches/ | the command benches signoff runs for the rows (bands, pump, model, loop, spur, logic, vwin, refdet; pistep and xorskew for the drawn blocks) and design benches of single blocks (spdet, spdet_offset, spdetfit, phases, pitrim, combiner, kdl, sampler, spacing; `signoff sim signoff/tripler.toml NAME --corner tt`); loop_behav.cir, the first behavioural closure of the loop |
-| measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, lock and settling, step response, spur at f_out/3, trim reach |
-| tests/ | pytest tests of measure/, the model's fit and the drawn blocks' benches on synthetic input (cases in tests/cases/); faults/, the planted faults (patches of a cell, the RTL or a layout script) |
+| benches/ | the command benches signoff runs for the rows (bands, pump, model, vcap, loop, spur, logic, vwin, refdet; pistep and xorskew for the drawn blocks), design benches no row takes (gap, spur750, spdet, spdet_offset, spdetfit, phases, pitrim, combiner, kdl, sampler, spacing; `signoff sim signoff/tripler.toml NAME --corner tt`); loop_behav.cir, the first behavioural closure of the loop |
+| measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, the band search, the controller's lock pin and settling, step response, spur at f_out/3, trim reach |
+| tests/ | pytest tests of measure/, the model's fit and its -3 dB point, the loop and spur benches' helpers and the drawn blocks' benches on synthetic input (cases in tests/cases/); faults/, the planted faults (patches of a cell, the RTL or a layout script) |
 | signoff/ | tripler.toml (the whole IP), pi.toml and xor3.toml (the drawn blocks alone), the locked limits (tripler, pi, xor3) and pending; benches/crossings.toml holds the crossing corners (a design sweep) |
-| doc/ | design_review.rst (the review table), failures.md (design failures: cause, fix), crossings.md, plots/ (PNG, made by doc/plot.py from a named run and by doc/plot_layout.py from the drawn GDS) |
+| doc/ | design_review.rst (the review table), failures.md (design failures: cause, fix), crossings.md, plots/ (PNG, made by doc/plot.py and doc/plot_start.py from a named run and by doc/plot_layout.py from the drawn GDS) |
