@@ -219,11 +219,14 @@ def main():
     # the line in that band 50 mV inside both clamps and midway: it must hold T there; the model's three points
     m = lk.MARGIN
     vm = 0.5 * (v_lo + v_hi)
-    t_pre = T_REF0 + 2.6 * T
+    # the run reads D up to about 2.9 T: the long end of a band reaches about 2 T at 250 MHz (ff, band 6)
+    t_pre = T_REF0 + 3.5 * T
     vps = [v_lo + m, vm, v_hi - m]
     ends = list(zip(vps, line_delays('preset', net, vdd, [(band, v, t_pre) for v in vps])[1]))
     for v, D in ends:
         print(f"# line deck, band {band}: vctrl {v:.3f} V -> line error {(D - T) * 1e12:+.1f} ps")
+    if not all(np.isfinite(D) for _, D in ends):
+        sys.exit(f"loop: the line deck's tap12 edge came after its run at a preset point (band {band})")
     (va, Da), (vm, Dm), (vb, Db) = ends
     if not (Da > T > Db):
         sys.exit(f"loop: band {band} does not hold T with vctrl 50 mV inside the clamps")

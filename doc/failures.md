@@ -245,6 +245,12 @@ where a committed bench now shows the fixed figure, it is named.
   and the long-end trial on its own line deck at its corner and reference (6 at tt, 200 MHz; 1 at ss, 250 MHz)
   and stops if a preset band disagrees; the first search took 16 line-deck points at about 11 s each, now 3 + 1
   short transients.
+- **The loop bench's preset fitted a line to an edge it never saw.** At ff, 250 MHz, 49 % reference duty, band 6
+  reaches about 1.97 T at V_lo + 50 mV, and the preset deck's 2.6 T run ended before tap12 fell: the delay read
+  infinite, the parabola through 1/D took it as zero, the preset started 192.5 ps long and the model's line gave
+  beta 0.3056 against 0.2201 at 51 %, so model_error_pct read 45.89 % while the transistors' step matched the 51 %
+  run's within 1.5 ps (clean-clone run of 8cb5bb8, 2026-12-21). Fix: the preset deck runs 3.5 T, and a delay past
+  its run stops the bench.
 - **The model's step held a 5 ns period.** Fix: model/step.py takes the reference period.
 - **At ss, 250 MHz the step peaks in the fourth period** (band 1, beta 0.10, lags 3.2 ns), and six periods after
   the step gave too few points for beta. Fix: eight periods; a decay too short prints beta "not measured".
