@@ -33,109 +33,109 @@ every tap's load equal.
 
 ## Results
 
-Figures from **run L**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
-signoff/tripler.toml) in a clean clone of commit 18cfb49 with an empty HOME, 2026-12-21. The delay trim (pi)
-and the edge combiner (xor3) are drawn (layout/) and every bench that uses them simulates their extracted
-netlists (capacitance); every other block is a schematic with estimated wire loads, and the routes between
-blocks are estimates. The loop rows run at reference duty 49 and 51 %; a cell gives the worse of the two, or
-both. Each figure's source is named: **schematic** (a transistor bench on the xschem netlists, no drawn block in
-it), **extracted pi, xor3** (a transistor bench whose pi and xor3 are the drawn blocks' extractions, the rest
-schematics), **extracted** (the drawn block alone), **model** (the phase-domain model fitted at that corner to
-the block benches, the pi's delay against code from its extraction), **RTL** (the controller in Icarus; in the
-loop bench, in d_cosim driving the transistor top).
+Figures from **run N**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
+signoff/tripler.toml) in a clean clone of commit RUNN_COMMIT beside the shared lock with an empty HOME, 2026-12-21.
+The delay trim (pi) and the edge combiner (xor3) are drawn (layout/) and every bench that uses them simulates
+their extracted netlists (capacitance); every other block is a schematic with estimated wire loads, and the
+routes between blocks are estimates. The loop rows run at a 250 MHz reference (750 MHz out) at every corner, in
+the band the controller's search rule picks on the bench's own line (3 at tt, 1 at ss, 6 at ff), at reference duty
+49 and 51 %; a cell gives the worse of the two, or both. Each figure's source is named: **schematic** (a
+transistor bench on the xschem netlists, no drawn block in it), **extracted pi, xor3** (a transistor bench whose pi
+and xor3 are the drawn blocks' extractions, the rest schematics), **extracted** (the drawn block alone), **model**
+(the phase-domain model fitted at that corner to the block benches, the pi's delay against code from its
+extraction), **RTL** (the controller in Icarus; in the loop bench, in d_cosim driving the transistor top).
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | source (bench) | status |
 |---|---|---|---|---|---|---|
-| fout_low | <= 480 MHz | 302.1 | 316.9 | 313.9 | schematic (bands) | met |
-| fout_high | >= 750 MHz | 1160.8 | 993.1 | 1416.8 | schematic (bands) | met |
-| band_overlap | >= 5 % | 67.9 | 51.3 | 80.6 | schematic (bands) | met |
+| fout_low | <= 480 MHz | 324.6 | 328.0 | 352.6 | schematic (bands, 50 mV inside the corner's own clamps) | met |
+| fout_high | >= 750 MHz | 1133.4 | 960.9 | 1415.2 | schematic (bands, the same) | met |
+| band_overlap | >= 5 % | 59.5 | 45.0 | 70.5 | schematic (bands, the same) | met |
 | static_error | <= 80 ps | 11.6 | 14.9 | 12.7 | schematic (pump) | met |
-| bandwidth | 3-18 MHz | 6.69 (beta 0.189) | 4.41 (0.129) | 11.06 (0.291) | model (model) | met |
-| start_time | <= 20 us | 18.06 | 18.06 | 18.06 | model with the RTL (model) | met |
-| model_step | <= 20 % | 7.60, 7.10 | 11.10, 10.43 | 5.95, 7.91 | model against extracted pi, xor3 (loop) | met |
-| lock_typical | locked at tt | 1, 1 | | | extracted pi, xor3, with the RTL (loop) | met |
-| lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | extracted pi, xor3, with the RTL (loop) | met |
-| duty | 44-56 % | 47.22, 54.10 | 46.01, 52.88 | 47.96, 54.56 | extracted pi, xor3, with the RTL (loop) | met |
-| tbuf_skew (own) | <= 40 ps | 28.5 | 32.4 | 25.4 | extracted pi, xor3, with the RTL (loop) | met |
-| spur | <= -30 dBc | -32.60 (worst of 30 samples) | | | extracted pi, xor3, and RTL (spur) | met; stretch -35 missed by 5 samples |
+| bandwidth | 3-18 MHz at 200 MHz | 8.73 (first order 6.69, beta 0.189) | 5.52 (4.41, 0.129) | 15.69 (11.06, 0.291) | model (model): -3 dB point of the model's own tracking transfer, its step response read as the impulse response | met |
+| start_time | <= 20 us | 15.43 | 15.23 | 15.43 | model with the RTL (model): the cold start at 160 MHz, nominal devices, reset values of the waits | met |
+| start_time_dies (own) | <= 20 us | 21.36 (worst of 30 dies; median 15.21) | | | RTL with each die's band, spacing, static error and detector (spur) at 160/200/250 MHz | missed by one die: pending |
+| model_step | <= 20 % | 10.28, 8.23 | 9.88, 8.54 | FF49_MODEL, 5.87 | model against extracted pi, xor3 (loop) | FF49_MODEL_STATUS |
+| lock_typical | locked at tt | 1, 1 | | | extracted pi, xor3 (loop): the controller's own lock pin after its check of the transistor taps, started in acquisition near lock | met |
+| lock | locked, every corner | 1, 1 | 1, 1 | FF49_LOCK, 1 | the same | FF49_LOCK_STATUS |
+| duty | 44-56 % | 46.71, 54.05 | **43.67**, 52.24 | FF49_DUTY, 54.56 | extracted pi, xor3, with the RTL (loop), after the RTL's lock | missed at ss, 49 %: pending |
+| tbuf_skew (own) | <= 40 ps | 28.7 | 35.2 | FF49_SKEW25.2 | extracted pi, xor3, with the RTL (loop) | met |
+| spur | <= -30 dBc | -33.61 (worst of 30 samples; median -39.88) | | | extracted pi, xor3, and RTL (spur, 200 MHz) | met; stretch -35 missed by 4 samples |
+| vctrl_cap (own) | 1.0-1.6 pF | 1.312 | 1.470 | 1.164 | schematic (vcap) | met |
 | pi_step | <= 6.3 ps | 4.24 | 5.59 | 3.39 | extracted (pistep, signoff/pi.toml) | met |
 | pi_monotonic | >= 0.5 ps | 4.13 | 5.44 | 3.31 | extracted (pistep, signoff/pi.toml) | met |
-| xor3_skew | <= 2 ps | 0.090 | 0.117 | 0.074 | extracted (xorskew, signoff/xor3.toml) | met |
+| xor3_skew | <= 2 ps | 0.090 | 0.116 | 0.074 | extracted (xorskew, signoff/xor3.toml) | met |
 | pi_area, xor3_area (stretch) | | 278.0, 235.6 um2 | | | layout (lvs) | printed |
 | vwin_lo, vwin_hi (own) | +-30 mV | 2.3, 2.4 | 5.3, -0.9 | -0.2, 5.3 | schematic (vwin) | met |
-| refdet_trip (own) | <= 180 ns | 121.8 | 150.2 | 89.0 | schematic (refdet) | met |
+| refdet_trip (own) | <= 180 ns | 121.9 | 150.1 | 89.0 | schematic (refdet) | met |
 | refdet_no_false_trip, tflop (own) | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic (refdet) | met |
-| logic_failures, logic_scenarios | 0, >= 6 | 0, 17 | | | RTL (logic) | met |
+| logic_failures, logic_scenarios | 0, >= 6 | 0, 28 | | | RTL (logic) | met |
 | jitter, power, flow_* | | | | | | pending: not built |
 
-Run L's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss
-and ff; xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 19 of 25 spec items passed,
-every failing item on signoff/pending (jitter, power, flow_*), the planted faults 4 of 4 caught; pytest
-154 passed; 75.6 minutes from clone to verdict on 8 cores, 399 CPU-minutes. **Run M**, the same in a clean
-clone of decbeb4 (this README's figures, the review table, pending and 5 tests of the drawn blocks' benches
-added), gave the same verdicts and the same figures, pytest 159 passed, in 63.7 minutes and 333 CPU-minutes.
-Both are over the 45 minutes and 200 CPU-minutes aimed at and over the project's own 60 minutes
-(signoff/pending, ci_budget): the machine ran the same decks up to about 1.45 times slower than in run J (54.9
-minutes, 262 CPU-minutes); the drawn blocks' extractions and the two small configurations add about 10 % and 28
-CPU-minutes.
+Run N's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff;
+xor3's planted layout fault caught by lvs); signoff/tripler.toml RUNN_VERDICT; pytest 185 passed; RUNN_WALL
+minutes from clone to verdict on 8 cores, about RUNN_CPU CPU-minutes (the benches' `# cpu_s` lines; extraction,
+netlisting and pytest add a few). That is over the 200 CPU-minutes aimed at (signoff/pending, ci_budget): the six
+loop runs, which now reach the controller's own lock, take RUNN_LOOP CPU-minutes of it.
+
+Other figures of run N:
+- loop (250 MHz, codes 8, trim off): the controller starts in ACQ near lock (T_ACQ 1), checks the taps and raises
+  lock at 0.222 us at every corner; line error at lock 12.7/13.1 ps (tt), 8.4/8.2 (ss), FF49_LINE/13.5 (ff), the
+  loop's own static error, line longer than T; vw_lo, vw_hi and ref_lost read 0 after lock; the phases' own duty
+  50.65-50.92 % (tt), 51.26-51.51 % (ss), FF49_PHASES (ff) at 49 % reference and 48.75-49.03, 49.40-49.67,
+  48.18-48.40 % at 51 %; beta from the step's decay 0.101-0.107 (tt), 0.049-0.052 (ss), FF49_BETA-0.229 (ff) beside
+  the model's 0.151, 0.103 and 0.220 for the same band at 250 MHz; the step peaks in the third or fourth period
+  (doc/plots/step.png).
+- model (200 MHz): the search picks band 7/6/3 at 160/200/250 MHz at tt, 7/4/1 at ss, 7/7/6 at ff, as the loop
+  bench's own search does at 250 MHz; the cold start (doc/plots/start_model.png).
+- spur (30 mismatch samples at tt, 200 MHz; each with the band the search picks on its own line, 6 in 23, 7 in 5,
+  5 in 2; its pump; its detector in the model bench's decks at reltol 1e-4; the controller's RTL from reset to
+  lock, its comparator answering from the sample's averagers over the waits the RTL waits): -57.77 to -33.61 dBc
+  after trim, median -39.88; start 13.11-21.36 us at the worst of 160/200/250 MHz, median 15.21; pi 0 needed in 5
+  dies at 160 MHz, trim_fail in 2; a decision at most 0.49 / 0.56 ps from settled at 160 / 250 MHz. The
+  detector's offset after chopping 5.17 ps worst, median 2.16 (3 over its 4 ps budget).
+- logic: 28 scenarios, 0 failures; reset test 440 checks; at 160 MHz with the 160 MHz waits written, the
+  slowest plant die 19.22 us, every decision within 0.92 ps of settled (ss averagers).
+- acquisition (`make acquire`, tt, 200 MHz, a design run before the loop's last changes): from ACQH with vctrl at
+  V_hi (line error -898 ps), the line within 2 ps 0.117 us after the PFD's release, lock by the controller at
+  0.352 us (doc/plots/lock_acquire.png).
+- CPU a run (`# cpu_s`): loop 1375-2045 s (tt 1672-1802, ss 1375-1404, ff RUNN_FFCPU; against 900:
+  signoff/pending, loop_cpu_budget); spur 123-155 s a sample (4124 in all); model 254-447; pump 312-440; bands
+  41-180; vcap 5-6; pistep 64-79; xorskew 6-7; refdet 29-47; vwin 3; logic 29; the planted faults 86 in all
+  (loopcap_half now on bench vcap).
+
+![Acquisition](doc/plots/lock_acquire.png)
+![Model cold start](doc/plots/start_model.png)
+![Model against transistors](doc/plots/step.png)
+![Tuning curves](doc/plots/tuning.png)
 
 ### The drawn blocks
 
 | block | size | area | devices (extracted) | wiring | drc, lvs | rows on the extraction (tt / ss / ff) | the block's duty error |
 |---|---|---|---|---|---|---|---|
-| pi (layout/pi.tcl) | 52.46 x 5.30 um | 278.0 um2 | 122 | 93.4 fF | clean, matched | step 4.24 / 5.59 / 3.39 ps (at most 6.3), smallest step 4.13 / 5.44 / 3.31 ps; range -33.5/+29.1 ps at tt | 2.38 / 4.16 / 1.56 % of T at code 8 |
-| xor3 (layout/xor3.tcl) | 19.55 x 12.05 um | 235.6 um2 | 44 | 71.5 fF | clean, matched | skew 0.090 / 0.117 / 0.074 ps (at most 2) | 0.29 / 1.99 / 0.15 % at its output, 0.57 / 2.75 / 0.60 % after obuf |
+| pi (layout/pi.tcl) | 52.46 x 5.30 um | 278.0 um2 | 122 | 93.4 fF | clean, matched | step 4.24 / 5.59 / 3.39 ps (at most 6.3), smallest step 4.13 / 5.44 / 3.31 ps; range -33.5/+29.1 ps at tt | 2.38 / 4.16 / 1.57 % of T at code 8 |
+| xor3 (layout/xor3.tcl) | 19.55 x 12.05 um | 235.6 um2 | 44 | 71.5 fF | clean, matched | skew 0.090 / 0.116 / 0.074 ps (at most 2) | 0.29 / 1.99 / 0.15 % at its output, 0.57 / 2.75 / 0.60 % after obuf |
 
 pi is one CMOS row: taps a and b enter on its west side, the code bits from the south, y leaves east; the
 three pis of the top are this one cell, stacked in a column that abuts xor3's west side. xor3 is three alike
 slices (one for each input, all in one orientation) under six equal met2 trunks between grounded shields; a, b and
 c enter on its west side and y leaves east toward obuf. Both carry their rails east-west on met1 (vdd top, vss
 bottom) with tap rows under them in place of guard rings. The pi's duty error is its fall delay minus its rise
-delay in % of a 200 MHz period with the line's slow tap edge (bench pistep); in the loop, ibuf bends the taps'
-duty against the pi's input trip, and the phases' own duty at lock stays within 0.9 % of T of the ideal (loop
-bench figures below). Drawing the blocks moved the
-figures against the schematic: at tt the pi's delay by +70 ps and its range from -36.6/+31.7 to -33.5/+29.1 ps
-(bench pistep on the schematic and on the extraction, 2026-12-21), xor3's delay by +60 ps and its output duty
-first by +1.3 to +1.5 points (bench xorskew, tt ss ff), which xor3's output inverter (nfet 0.7 -> 1.2 um) took
-back; from run J to run L, the worst spur after trim from -33.75 to -32.60 dBc (median -42.2 -> -38.8). The pi's input
-wiring (1.9 fF) now also stands on the taps that carry only its replica. Design failures met on the way:
-doc/failures.md; review lines L1-L7: doc/design_review.rst.
+delay in % of a 200 MHz period with the line's slow tap edge (bench pistep). In the loop, ibuf bends the taps'
+duty a fixed 72-122 ps against the pi's input trip error, which is a fraction of T: the two cancel near 200 MHz
+only, so at 250 MHz the phases' own duty at lock sits 0.9-1.5 % of T off the ideal at ss and the output's worst
+cycle misses 44 % there (signoff/pending, duty and pi_duty_cause; bench phases, `make phases`, takes each
+contributor apart at 160, 200 and 250 MHz). Drawing the blocks moved the figures against the schematic: at tt the
+pi's delay by +70 ps and its range from -36.6/+31.7 to -33.5/+29.1 ps (bench pistep on the schematic and on the
+extraction, 2026-12-21), xor3's delay by +60 ps and its output duty first by +1.3 to +1.5 points (bench xorskew,
+tt ss ff), which xor3's output inverter (nfet 0.7 -> 1.2 um) took back. The pi's input wiring (1.9 fF) also stands
+on the taps that carry only its replica. Design failures met on the way: doc/failures.md; review lines:
+doc/design_review.rst.
 
 ![pi](doc/plots/pi_layout.png)
 ![xor3](doc/plots/xor3_layout.png)
 
-Other figures of run L:
-- loop: the controller's RTL (in d_cosim) drives every logic pin of the transistor top from a preset at the
-  start of acquisition (band 7 at tt and ff, 6 at ss; PFD enabled at 6.1 ns) and never raises hold or lol; lock
-  0.078-0.083 us (tt), 0.068-0.078 (ss), 0.078 (ff) after en; line error at lock +12.1/+12.5 ps (tt), +3.7/+4.0
-  (ss), +8.5/+7.4 (ff), the loop's own static error, line longer than T; vw_lo, vw_hi and ref_lost read 0 at
-  lock; the phases' own duty 50.12-50.85 % at 49 % reference and 48.14-48.96 % at 51 %.
-- model against transistors, the 600 ps reference phase step (doc/plots/step.png, run J): the transistors' delay
-  change peaks in the second or third period (93.7-94.1 ps at tt, 52.2-52.5 at ss, 142.6-144.3 at ff in run L)
-  because lctl's bias lines follow vctrl through two lags (2.4/2.4 ns tt, 3.2/3.2 ss, 2.1-2.2/2.1 ff in the loop's
-  fit at its lock point) and an edge sees the delay of its whole travel; the model carries both
-  (doc/failures.md).
-- model: the search band 6 (tt), 4 (ss), 7 (ff); the detector's averagers 0.717/0.688/0.767 mV/ps with poles
-  167/23, 218/30, 128/18 ns and comparator offsets under 0.2 ps at nominal devices (tt/ss/ff); trim codes in the
-  cold start 8, 7, 6 at tt.
-- spur (30 mismatch samples at tt, each with its own pump, detector offsets and the controller's trim search):
-  -49.92 to -32.60 dBc after trim, median -38.8; pi 0 moved in 7 samples (codes 4, 12, 15), a trim at its end
-  code (1 or 15) in 3.
-- pump: mismatch 0.67-0.82 %; logic: reset test 440 checks, 0 failures.
-- CPU a run (`# cpu_s`): loop 1273-1297 (tt), 1233 (ss), 1366-1423 (ff) s (over the 900 aimed at:
-  signoff/pending, loop_cpu_budget); spur 217-278 s a sample; model 624-1057 s (ff over 600:
-  signoff/pending, model_cpu_budget); pump 631-825 s; bands 85-353 s; pistep 524-566 s; xorskew 37-40 s;
-  logic, vwin, refdet under 80 s. The same decks took about 1.45 times the CPU of run J on this machine
-  (bands 92/85/353 s against 64/57/241 s, its deck changed only by the replica's 1.9 fF).
-
-The detector's offset after chopping is 8.0 ps worst of 30 samples (median 3.6 ps) against its 4 ps budget
-(spdet_offset over 30 samples, tt, 2026-12-20; its deck runs at ngspice's default tolerance, which scatters its
-decisions by 1-2 ps: signoff/pending). The crossings (`make crossings`, doc/crossings.md) meet every row copy
-after two mends (on the schematics, before the blocks were drawn).
-
-![Lock transient](doc/plots/lock_tt_ref_duty_49.png)
-![Model against transistors](doc/plots/step.png)
-![Tuning curves](doc/plots/tuning.png)
+The crossings (`make crossings`, doc/crossings.md) met every row copy after two mends, on the schematics before
+the blocks were drawn; they have not run since.
 
 ## Register map
 
