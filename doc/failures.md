@@ -338,8 +338,9 @@ where a committed bench now shows the fixed figure, it is named.
   two periods (ff 113 -> 66 CPU-s).
 - **The model bench's line deck is slow at -40 C.** Each of its 24 operating points needs gmin stepping at ff
   and each time point about 15 Newton iterations (4.4 without the tap consumers' tbuf and dpfd), 314 CPU-s
-  against 48-76 at ss and tt; ngspice's options (gear, gmin, rshunt, tolerances, a larger step) did not help.
-  Not fixed: signoff/pending, model_cpu_budget.
+  against 48-76 at ss and tt on a loaded machine; ngspice's options (gear, gmin, rshunt, tolerances, a larger
+  step) did not help. Not fixed; the whole bench took 447 CPU-s at ff in the clean-clone run of 8cb5bb8, within
+  its 600.
 
 ## Spacing detector, window comparators, reference detector (avg, scmp, vwin, refdet, tflop)
 
