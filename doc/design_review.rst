@@ -29,8 +29,10 @@ Runs named here:
   drawn, every loop bench on their extracted netlists); the README's Results.
 - **run M**: the same in a clean clone of commit decbeb4 (docs and five tests added), 2026-12-21: the same
   verdicts and figures.
-- **run N**: ``bash .ci/run`` in a clean clone of commit 8cb5bb8 with an empty HOME, 2026-12-21 (the controller's
+- **run N**: ``bash .ci/run`` in a clean clone of commit c587f75 with an empty HOME, 2026-12-21 (the controller's
   trim reworked, lock by the controller's own pin, the searched bands, the loop at 250 MHz); the README's Results.
+  Clean-clone runs of 4f03b00 (stopped after its spur samples: the PFD's gap arming) and of 8cb5bb8 (failed on
+  model_step at ff, 49 %: the loop bench's preset deck too short) came before it.
 - **design runs**: ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree as it stood on 2026-12-20,
   before run G; they are named so where a figure comes from one.
 
@@ -335,8 +337,9 @@ Review of the calibrated loop (W1-W11)
 
 The loop with its controller, detector, trim and model and the drawn pi and xor3, read as a design review with
 the transistor loop run at cases the sign-off did not run. Runs named in this table: **run N** is ``bash .ci/run``
-in a clean clone of commit 8cb5bb8 beside the shared lock with an empty HOME, 2026-12-21 (a first such run of
-4f03b00, with the PFD's arming, was stopped after its spur samples); **design runs** are
+in a clean clone of commit c587f75 beside the shared lock with an empty HOME, 2026-12-21 (a first such run of
+4f03b00, with the PFD's arming, was stopped after its spur samples; one of 8cb5bb8 failed on a bench defect,
+doc/failures.md); **design runs** are
 ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree of that day, before the blocks' changes were
 brought together (named so where a figure comes from one).
 
