@@ -363,8 +363,8 @@ brought together (named so where a figure comes from one).
      - logic bench (dies at 160 MHz: nominal, one and two pi 0 moves, twelve random dies; start_worst_us); spur
        bench row start_time_dies (each of 30 dies at 160, 200 and 250 MHz with its own spacing, static error and
        detector, the 160/200/250 MHz waits written over APB)
-     - yes: logic bench (slowest die 19.22 us), design runs; spur bench in run N. Unmet: one die of 20 run before
-       run N took 21.36 us at 160 MHz (signoff/pending, start_time_dies)
+     - yes: logic bench (slowest die 19.22 us), design runs; spur bench in run N. Unmet: one die of 30 in run N
+       takes 21.36 us at 160 MHz, the others 13.1-19.7 us (signoff/pending, start_time_dies)
    * - W2 decisions before the detector settles
      - DWAIT 25 is 0.40 us at 250 MHz against 0.52-0.69 us of settling; the spur bench answered from the settled
        spacing (up to 3.8 ps and 24 flipped decisions over 30 samples at 250 MHz once it could see it)
@@ -374,7 +374,7 @@ brought together (named so where a figure comes from one).
        measured poles, gain and levels) over the waits the RTL waits
      - logic bench (settle_worst_ps); spur bench (settle_err_max_ps and settle_flips at 160/200/250 MHz); make
        spur750
-     - yes: logic bench 0.92 ps; spur bench in run N. make spur750 ran 6 samples on the controller before the
+     - yes: logic bench 0.92 ps; spur bench in run N (every decision within 0.56 ps of settled). make spur750 ran 6 samples on the controller before the
        rework, not 30 (signoff/pending, spur750_run)
    * - W3 the lock rows showed a preset held in acquisition
      - the controller waited in ACQ longer than the run; lock was measure/lock.py's judgement
@@ -384,7 +384,8 @@ brought together (named so where a figure comes from one).
        cold start
      - loop bench (rows lock, lock_typical, duty, tbuf_skew, model_step) at every corner and both duties; make
        acquire
-     - yes: run N; make acquire as a design run (tt, 200 MHz: lock by the RTL at 0.352 us), before the PFD's arming
+     - yes: run N; make acquire as a design run (tt, 200 MHz: lock by the RTL at 0.352 us), before the last
+       changes to the loop bench
        (signoff/pending, acquire_old_pfd)
    * - W4 rows in bands the search never picks
      - loop bench 7/6/7, spur bench band 7, against the search's 6/4/7 at 200 MHz
