@@ -34,7 +34,7 @@ every tap's load equal.
 ## Results
 
 Figures from **run N**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
-signoff/tripler.toml) in a clean clone of commit RUNN_COMMIT beside the shared lock with an empty HOME, 2026-12-21.
+signoff/tripler.toml) in a clean clone of commit c587f75 beside the shared lock with an empty HOME, 2026-12-21.
 The delay trim (pi) and the edge combiner (xor3) are drawn (layout/) and every bench that uses them simulates
 their extracted netlists (capacitance); every other block is a schematic with estimated wire loads, and the
 routes between blocks are estimates. The loop rows run at a 250 MHz reference (750 MHz out) at every corner, in
@@ -54,11 +54,11 @@ extraction), **RTL** (the controller in Icarus; in the loop bench, in d_cosim dr
 | bandwidth | 3-18 MHz at 200 MHz | 8.73 (first order 6.69, beta 0.189) | 5.52 (4.41, 0.129) | 15.69 (11.06, 0.291) | model (model): -3 dB point of the model's own tracking transfer, its step response read as the impulse response | met |
 | start_time | <= 20 us | 15.43 | 15.23 | 15.43 | model with the RTL (model): the cold start at 160 MHz, nominal devices, reset values of the waits | met |
 | start_time_dies (own) | <= 20 us | 21.36 (worst of 30 dies; median 15.21) | | | RTL with each die's band, spacing, static error and detector (spur) at 160/200/250 MHz | missed by one die: pending |
-| model_step | <= 20 % | 10.28, 8.23 | 9.88, 8.54 | FF49_MODEL, 5.87 | model against extracted pi, xor3 (loop) | FF49_MODEL_STATUS |
+| model_step | <= 20 % | 10.28, 8.23 | 9.88, 8.54 | 5.87 at 51 %; 49 %: see below | model against extracted pi, xor3 (loop) | met at 51 %; 49 % below |
 | lock_typical | locked at tt | 1, 1 | | | extracted pi, xor3 (loop): the controller's own lock pin after its check of the transistor taps, started in acquisition near lock | met |
-| lock | locked, every corner | 1, 1 | 1, 1 | FF49_LOCK, 1 | the same | FF49_LOCK_STATUS |
-| duty | 44-56 % | 46.71, 54.05 | **43.67**, 52.24 | FF49_DUTY, 54.56 | extracted pi, xor3, with the RTL (loop), after the RTL's lock | missed at ss, 49 %: pending |
-| tbuf_skew (own) | <= 40 ps | 28.7 | 35.2 | FF49_SKEW25.2 | extracted pi, xor3, with the RTL (loop) | met |
+| lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | the same | met |
+| duty | 44-56 % | 46.71, 54.05 | **43.67**, 52.24 | 47.45, 54.56 | extracted pi, xor3, with the RTL (loop), after the RTL's lock | missed at ss, 49 %: pending |
+| tbuf_skew (own) | <= 40 ps | 28.7 | 35.2 | 25.2 | extracted pi, xor3, with the RTL (loop) | met |
 | spur | <= -30 dBc | -33.61 (worst of 30 samples; median -39.88) | | | extracted pi, xor3, and RTL (spur, 200 MHz) | met; stretch -35 missed by 4 samples |
 | vctrl_cap (own) | 1.0-1.6 pF | 1.312 | 1.470 | 1.164 | schematic (vcap) | met |
 | pi_step | <= 6.3 ps | 4.24 | 5.59 | 3.39 | extracted (pistep, signoff/pi.toml) | met |
@@ -71,18 +71,26 @@ extraction), **RTL** (the controller in Icarus; in the loop bench, in d_cosim dr
 | logic_failures, logic_scenarios | 0, >= 6 | 0, 28 | | | RTL (logic) | met |
 | jitter, power, flow_* | | | | | | pending: not built |
 
-Run N's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff;
-xor3's planted layout fault caught by lvs); signoff/tripler.toml RUNN_VERDICT; pytest 185 passed; RUNN_WALL
-minutes from clone to verdict on 8 cores, about RUNN_CPU CPU-minutes (the benches' `# cpu_s` lines; extraction,
-netlisting and pytest add a few). That is over the 200 CPU-minutes aimed at (signoff/pending, ci_budget): the six
-loop runs, which now reach the controller's own lock, take RUNN_LOOP CPU-minutes of it.
+The loop's figures at ff, 49 % come from the clean-clone run of 8cb5bb8 (the same code but for the loop bench's
+preset deck), whose preset started the top 192.5 ps long (the loop settled and locked all the same) and whose
+model read model_error_pct 45.89 % from a line fitted to a delay past the deck's run (doc/failures.md); run N's
+ff, 49 % run had not finished when these figures were written: its model's beta is 0.2399 against 0.2201 at 51 %,
+as its preset deck reads the next edge at the window's low end (signoff/pending, loop_preset_fit).
+
+Verdicts of the clean-clone run of 8cb5bb8, whose figures run N repeats but for the loop bench's ff, 49 % run:
+signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff; xor3's planted
+layout fault caught by lvs); signoff/tripler.toml SIGNOFF FAIL on model_step at ff, 49 % alone, every other
+failing item on signoff/pending (duty, start_time_dies, jitter, power, flow_*), the planted faults 4 of 4 caught;
+pytest 185 passed; 52.6 minutes from clone to verdict on 8 cores, about 291 CPU-minutes (the benches' `# cpu_s`
+lines; extraction, netlisting and pytest add a few). That is over the 200 CPU-minutes aimed at (signoff/pending,
+ci_budget): the six loop runs, which now reach the controller's own lock, take 176 CPU-minutes of it.
 
 Other figures of run N:
 - loop (250 MHz, codes 8, trim off): the controller starts in ACQ near lock (T_ACQ 1), checks the taps and raises
-  lock at 0.222 us at every corner; line error at lock 12.7/13.1 ps (tt), 8.4/8.2 (ss), FF49_LINE/13.5 (ff), the
+  lock at 0.222 us at every corner; line error at lock 12.7/13.1 ps (tt), 8.4/8.2 (ss), 14.2/13.5 (ff), the
   loop's own static error, line longer than T; vw_lo, vw_hi and ref_lost read 0 after lock; the phases' own duty
-  50.65-50.92 % (tt), 51.26-51.51 % (ss), FF49_PHASES (ff) at 49 % reference and 48.75-49.03, 49.40-49.67,
-  48.18-48.40 % at 51 %; beta from the step's decay 0.101-0.107 (tt), 0.049-0.052 (ss), FF49_BETA-0.229 (ff) beside
+  50.65-50.92 % (tt), 51.26-51.51 % (ss), 50.13-50.38 % (ff) at 49 % reference and 48.75-49.03, 49.40-49.67,
+  48.18-48.40 % at 51 %; beta from the step's decay 0.101-0.107 (tt), 0.049-0.052 (ss), 0.229-0.233 (ff) beside
   the model's 0.151, 0.103 and 0.220 for the same band at 250 MHz; the step peaks in the third or fourth period
   (doc/plots/step.png).
 - model (200 MHz): the search picks band 7/6/3 at 160/200/250 MHz at tt, 7/4/1 at ss, 7/7/6 at ff, as the loop
@@ -98,7 +106,7 @@ Other figures of run N:
 - acquisition (`make acquire`, tt, 200 MHz, a design run before the loop's last changes): from ACQH with vctrl at
   V_hi (line error -898 ps), the line within 2 ps 0.117 us after the PFD's release, lock by the controller at
   0.352 us (doc/plots/lock_acquire.png).
-- CPU a run (`# cpu_s`): loop 1375-2045 s (tt 1672-1802, ss 1375-1404, ff RUNN_FFCPU; against 900:
+- CPU a run (`# cpu_s`): loop 1375-2045 s (tt 1672-1802, ss 1375-1404, ff 2045-2240; against 900:
   signoff/pending, loop_cpu_budget); spur 123-155 s a sample (4124 in all); model 254-447; pump 312-440; bands
   41-180; vcap 5-6; pistep 64-79; xorskew 6-7; refdet 29-47; vwin 3; logic 29; the planted faults 86 in all
   (loopcap_half now on bench vcap).

@@ -250,7 +250,9 @@ where a committed bench now shows the fixed figure, it is named.
   infinite, the parabola through 1/D took it as zero, the preset started 192.5 ps long and the model's line gave
   beta 0.3056 against 0.2201 at 51 %, so model_error_pct read 45.89 % while the transistors' step matched the 51 %
   run's within 1.5 ps (clean-clone run of 8cb5bb8, 2026-12-21). Fix: the preset deck runs 3.5 T, and a delay past
-  its run stops the bench.
+  its run stops the bench. In run N the same point, now inside the 3.5 T run, read 2.96 T: at 49 % the line at
+  its long end swallows the first 1.9 ns pulse and the deck reads the next edge, so the model's beta is 0.2399
+  against 0.2201 at 51 %. Not fixed: signoff/pending, loop_preset_fit.
 - **The model's step held a 5 ns period.** Fix: model/step.py takes the reference period.
 - **At ss, 250 MHz the step peaks in the fourth period** (band 1, beta 0.10, lags 3.2 ns), and six periods after
   the step gave too few points for beta. Fix: eight periods; a decay too short prints beta "not measured".
