@@ -54,7 +54,7 @@ extraction), **RTL** (the controller in Icarus; in the loop bench, in d_cosim dr
 | bandwidth | 3-18 MHz at 200 MHz | 8.73 (first order 6.69, beta 0.189) | 5.52 (4.41, 0.129) | 15.69 (11.06, 0.291) | model (model): -3 dB point of the model's own tracking transfer, its step response read as the impulse response | met |
 | start_time | <= 20 us | 15.43 | 15.23 | 15.43 | model with the RTL (model): the cold start at 160 MHz, nominal devices, reset values of the waits | met |
 | start_time_dies (own) | <= 20 us | 21.36 (worst of 30 dies; median 15.21) | | | RTL with each die's band, spacing, static error and detector (spur) at 160/200/250 MHz | missed by one die: pending |
-| model_step | <= 20 % | 10.28, 8.23 | 9.88, 8.54 | 5.87 at 51 %; 49 %: see below | model against extracted pi, xor3 (loop) | met at 51 %; 49 % below |
+| model_step | <= 20 % | 10.28, 8.23 | 9.88, 8.54 | 16.61, 5.87 | model against extracted pi, xor3 (loop) | met |
 | lock_typical | locked at tt | 1, 1 | | | extracted pi, xor3 (loop): the controller's own lock pin after its check of the transistor taps, started in acquisition near lock | met |
 | lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | the same | met |
 | duty | 44-56 % | 46.71, 54.05 | **43.67**, 52.24 | 47.45, 54.56 | extracted pi, xor3, with the RTL (loop), after the RTL's lock | missed at ss, 49 %: pending |
@@ -71,19 +71,15 @@ extraction), **RTL** (the controller in Icarus; in the loop bench, in d_cosim dr
 | logic_failures, logic_scenarios | 0, >= 6 | 0, 28 | | | RTL (logic) | met |
 | jitter, power, flow_* | | | | | | pending: not built |
 
-The loop's figures at ff, 49 % come from the clean-clone run of 8cb5bb8 (the same code but for the loop bench's
-preset deck), whose preset started the top 192.5 ps long (the loop settled and locked all the same) and whose
-model read model_error_pct 45.89 % from a line fitted to a delay past the deck's run (doc/failures.md); run N's
-ff, 49 % run had not finished when these figures were written: its model's beta is 0.2399 against 0.2201 at 51 %,
-as its preset deck reads the next edge at the window's low end (signoff/pending, loop_preset_fit).
-
-Verdicts of the clean-clone run of 8cb5bb8, whose figures run N repeats but for the loop bench's ff, 49 % run:
-signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff; xor3's planted
-layout fault caught by lvs); signoff/tripler.toml SIGNOFF FAIL on model_step at ff, 49 % alone, every other
+Run N's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff;
+xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 19 of 27 spec items passed, every
 failing item on signoff/pending (duty, start_time_dies, jitter, power, flow_*), the planted faults 4 of 4 caught;
-pytest 185 passed; 52.6 minutes from clone to verdict on 8 cores, about 291 CPU-minutes (the benches' `# cpu_s`
-lines; extraction, netlisting and pytest add a few). That is over the 200 CPU-minutes aimed at (signoff/pending,
-ci_budget): the six loop runs, which now reach the controller's own lock, take 176 CPU-minutes of it.
+pytest 185 passed; exit 0 in 69.2 minutes from clone to verdict on 8 cores, about 411 CPU-minutes by the benches'
+`# cpu_s` lines (the machine ran the same decks about 1.35 times slower than in the clean-clone run of 8cb5bb8 an
+hour before, 52.6 minutes and 291 CPU-minutes). That is over the 200 CPU-minutes aimed at (signoff/pending,
+ci_budget): the six loop runs, which now reach the controller's own lock, take 232 CPU-minutes of it. At ff, 49 %
+the loop bench's model reads 16.61 % against 5.87 % at 51 %, where the transistors' steps agree: its preset deck
+reads the next edge at the window's low end (signoff/pending, loop_preset_fit).
 
 Other figures of run N:
 - loop (250 MHz, codes 8, trim off): the controller starts in ACQ near lock (T_ACQ 1), checks the taps and raises
@@ -106,7 +102,7 @@ Other figures of run N:
 - acquisition (`make acquire`, tt, 200 MHz, a design run before the loop's last changes): from ACQH with vctrl at
   V_hi (line error -898 ps), the line within 2 ps 0.117 us after the PFD's release, lock by the controller at
   0.352 us (doc/plots/lock_acquire.png).
-- CPU a run (`# cpu_s`): loop 1375-2045 s (tt 1672-1802, ss 1375-1404, ff 2045-2240; against 900:
+- CPU a run (`# cpu_s`): loop 1375-2045 s (tt 1672-1802, ss 1375-1404, ff 2593-2784 in run N; against 900:
   signoff/pending, loop_cpu_budget); spur 123-155 s a sample (4124 in all); model 254-447; pump 312-440; bands
   41-180; vcap 5-6; pistep 64-79; xorskew 6-7; refdet 29-47; vwin 3; logic 29; the planted faults 86 in all
   (loopcap_half now on bench vcap).
