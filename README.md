@@ -103,7 +103,7 @@ Other figures of run N:
   V_hi (line error -898 ps), the line within 2 ps 0.117 us after the PFD's release, lock by the controller at
   0.352 us (doc/plots/lock_acquire.png).
 - CPU a run (`# cpu_s`): loop 2257-2389 s at tt, 1898-1969 at ss, 2593-2784 at ff in run N (1375-2045 in the
-  clean-clone run of 8cb5bb8 an hour before; against 900: signoff/pending, loop_cpu_budget); spur 123-155 s a sample (4124 in all); model 254-447; pump 312-440; bands
+  clean-clone run of 8cb5bb8 an hour before; against 900: signoff/pending, loop_cpu_budget); in the run of 8cb5bb8: spur 123-155 s a sample (4124 in all); model 254-447; pump 312-440; bands
   41-180; vcap 5-6; pistep 64-79; xorskew 6-7; refdet 29-47; vwin 3; logic 29; the planted faults 86 in all
   (loopcap_half now on bench vcap).
 
