@@ -386,7 +386,7 @@ brought together (named so where a figure comes from one).
        acquire
      - yes: run N; make acquire as a design run (tt, 200 MHz: lock by the RTL at 0.352 us), before the last
        changes to the loop bench
-       (signoff/pending, acquire_old_pfd)
+       (signoff/pending, acquire_rerun)
    * - W4 rows in bands the search never picks
      - loop bench 7/6/7, spur bench band 7, against the search's 6/4/7 at 200 MHz
      - medium
