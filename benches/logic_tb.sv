@@ -285,10 +285,11 @@ module logic_tb;
   real start_worst = 0.0;
   int  start_missing = 0;        // dies without a start time (no lock): start_worst_us is not printed
   task automatic scn_die(input string name, input real e8m, input real e4m, input real vo, input bit no_avg_off,
-                         input int exp_moves, input bit at_reset = 0);
+                         input int exp_moves, input bit at_reset = 0, input real vo1 = 0.005);
     begin_scn(name);
     power_up(6.25, at_reset ? 32'd0 : DW160);
     e8_mis = e8m; e4_mis = e4m; voff = vo;    // vo: pi 8's decision only
+    voff1 = vo1;                              // vo1: pi 4's
     if (no_avg_off) begin o04 = 0; o48 = 0; o80 = 0; end
     wait_lock(40.0, t_us);
     apb_read(A_STATUS, rd, err);
@@ -681,6 +682,11 @@ module logic_tb;
     scn_die("die160_pi4_late", 0.0, -12.0 * STEP, 0.005, 0, 1);
     scn_die("die160_pi4_early", 0.0, 12.0 * STEP, 0.005, 0, 1);
     scn_die("die160_both_out", -11.0 * STEP, -13.0 * STEP, 0.005, 0, 2);
+    // chop states about five codes apart on pi 8 and four on pi 4 (comparator offsets 24 and 15 mV, averagers'
+    // none), pi 8 four codes early, pi 4 seven late: spur sample 18's figures at 160 MHz (the slowest start of
+    // run N); in _anti pi 4's chop distance runs against pi 8's, so the trim's guess for it is wrong by 8 codes
+    scn_die("die160_wide_chop", -4.0 * STEP, 7.0 * STEP, 0.024, 1, 0, 0, 0.015);
+    scn_die("die160_wide_chop_anti", -4.0 * STEP, 7.0 * STEP, 0.024, 1, 0, 0, -0.015);
     scn_die("w7_chop_limit", -8.0 * STEP, 0.0, 2.0 * 1000.0 * STEP * 3.0 * VDD * 2.0 / 6250.0, 1, 1);
     scn_random_dies(12);
     // the slowest of these dies with DWAIT left at its reset value (no write by system software)

@@ -12,11 +12,13 @@
 // Each pi is searched once in each chop state (chop = 1 inverts the answer; pi 8 in chop 0 then 1, pi 4 in
 // chop 1 then 0, so no chop change falls between them) and the midpoint of the two results is kept, since a
 // chopped one-bit pair gives no sign inside the offset. The first chop state's search is a 4-bit binary search
-// of the pi's own range (v 16..31); the second one a 2-bit search around the first's result (v - 2 .. v + 1).
-// A search whose result lies at its window's top (the top trial raised) or bottom (the lowest trial did not)
-// goes on beyond that edge: the first chop state's in windows of up to 8 codes (3 bits, fewer where the range
-// ends), so the code that ran out sizes pi 0's move; the second one's a code at a time (its distance from the
-// first result is the detector's offset, a few codes). Either chop state's result at an end of the virtual
+// of the pi's own range (v 16..31); the second one a 2-bit search around the first's result (c - 2 .. c + 1,
+// c = the first result; for pi 4 moved by 3/4 of pi 8's chop distance, which pi 4's follows on the spur
+// bench's mismatch samples). A search whose result lies at its window's top (the top trial raised) or bottom
+// (the lowest trial did not) goes on beyond that edge: the first chop state's in windows of 1, then 3, then 7
+// codes (fewer where the range ends), so a die just past the pi's range pays one small step and one far past
+// it pays the binary windows; the second one's a code at a time (its distance from the first result is the
+// detector's offset, a few codes). Either chop state's result at an end of the virtual
 // range is a limit: the trim keeps the midpoint, goes on, and ends with trim_fail = 1. moves counts the pis
 // whose kept code needed pi 0.
 // Waits (the averagers, two poles, are to settle to within 1 ps of each decision's own step before the strobe;
@@ -66,6 +68,7 @@ module tc_trim (
   logic [3:0]  wtop;               // window's top offset, 2^bits - 1 (15, 7, 3 or 1)
   logic [3:0]  res, bitm;          // bitm one-hot
   logic [5:0]  va;                 // first chop state's result
+  logic signed [6:0] dch;          // pi 8's chop distance: its second chop state's result less its first
   logic [5:0]  vmin, vmax;         // the virtual range of the pi searched
   logic        ph;                 // 0: first chop state's search, 1: second
   logic        up_ok, dn_ok;       // the window may go on above its top / below its bottom (0 in a window that
@@ -126,10 +129,28 @@ module tc_trim (
     return s[6:1];
   endfunction
 
+  // pi 4's chop distance guessed from pi 8's: 3/4 of it, rounded (v of pi 4 in chop 0 less chop 1 against v of
+  // pi 8 in chop 1 less chop 0; over the spur bench's 30 mismatch samples the two follow each other, slope 0.70,
+  // correlation 0.87, since the offsets that change sign with chop sit partly in the averagers both selections read)
+  function automatic logic signed [7:0] pred4(input logic signed [6:0] d);
+    logic signed [8:0] t;
+    t = 9'(d) * 9'sd3 + 9'sd2;
+    return 8'(t >>> 2);
+  endfunction
+
   function automatic logic [3:0] room_top(input logic [5:0] room);   // a window beyond an edge: 2^bits - 1
     if      (room >= 6'd7) return 4'd7;
     else if (room >= 6'd3) return 4'd3;
     else                   return 4'd1;
+  endfunction
+
+  // the next window beyond an edge in the first chop state: 1 code after the 4-bit window, then twice the last
+  // one's size plus one (3, 7), as far as the range has room
+  function automatic logic [3:0] grow(input logic [3:0] top, input logic [5:0] room);
+    logic [3:0] g, rt;
+    g  = (top == 4'd15) ? 4'd1 : 4'((top << 1) | 4'd1);
+    rt = room_top(room);
+    return (g < rt) ? g : rt;
   endfunction
 
   // ---- what the present decision leads to (used in T_DECIDE)
@@ -137,6 +158,7 @@ module tc_trim (
   logic [5:0]  r, m;                // the window's result (on its last bit); the midpoint of va and r
   logic        last, up, down;
   logic [5:0]  nlo, nva, nvmin, nvmax, ntrial;
+  logic signed [7:0] cen;           // the second chop state's first trial
   logic [3:0]  ntop, nres, nbitm, nc0b, nc8b;
   logic        nph, nsel, nchop, fin, lim_now, moved, nup, ndn;
   logic [11:0] nc, mc;              // next codes; the codes of the midpoint
@@ -168,23 +190,27 @@ module tc_trim (
     fin     = 1'b0;
     lim_now = 1'b0;
     moved   = 1'b0;
+    cen     = '0;
     if (last) begin
       nup = 1'b1;
       ndn = 1'b1;
       if (up) begin
         nlo  = r;
-        ntop = ph ? 4'd1 : room_top(vmax - r);
+        ntop = ph ? 4'd1 : grow(wtop, vmax - r);
         ndn  = 1'b0;
       end else if (down) begin
-        ntop = ph ? 4'd1 : room_top(lo - vmin);
+        ntop = ph ? 4'd1 : grow(wtop, lo - vmin);
         nlo  = lo - 6'(ntop);
         nup  = 1'b0;
-      end else if (!ph) begin                           // first chop state done: 2-bit window around r
-        nva   = r;
+      end else if (!ph) begin                           // first chop state done: 2-bit window around r,
+        nva   = r;                                      //   for pi 4 moved by 3/4 of pi 8's chop distance
         nph   = 1'b1;
         nchop = ~chop;
         ntop  = 4'd3;
-        nlo   = (r < vmin + 6'd2) ? vmin : (r + 6'd1 > vmax) ? vmax - 6'd3 : r - 6'd2;
+        cen   = $signed({2'b00, r}) + (cmp_sel ? pred4(dch) : 8'sd0);
+        if      (cen < $signed({2'b00, vmin}) + 8'sd2) nlo = vmin;
+        else if (cen + 8'sd1 > $signed({2'b00, vmax})) nlo = vmax - 6'd3;
+        else                                            nlo = 6'(cen - 8'sd2);
       end else begin                                    // both chop states done: the midpoint is kept
         lim_now = (va <= vmin) || (va >= vmax) || (r <= vmin) || (r >= vmax);
         moved   = (m < V_LO) || (m > V_HI);
@@ -217,6 +243,7 @@ module tc_trim (
       res       <= '0;
       bitm      <= 4'b1000;
       va        <= '0;
+      dch       <= '0;
       vmin      <= V8_MIN;
       vmax      <= V8_MAX;
       ph        <= 1'b0;
@@ -300,6 +327,7 @@ module tc_trim (
           cmp_sel <= nsel;
           chop    <= nchop;
           {code0, code4, code8} <= nc;
+          if (last && ph && !up && !down && !cmp_sel) dch <= $signed({1'b0, r}) - $signed({1'b0, va});
           if (lim_now) trim_fail <= 1'b1;
           if (moved)   moves <= moves + 2'd1;
           if (fin) begin

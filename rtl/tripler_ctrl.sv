@@ -69,7 +69,8 @@ module tripler_ctrl #(
 );
   // waits in clk cycles (25 ns at 160 MHz, 16 ns at 250 MHz)
   // cp clamp to V_hi or V_lo, about 0.5 us: DWAIT + DSTEP cycles (the register's time scale, written for the
-  // reference: 25 cycles at 160 MHz, 31 at 200, 38 at 250 are 0.61-0.63 us); T_CLAMP0 out of reset
+  // reference: 25 cycles at 160 MHz, 31 at 200, 38 at 250 are 0.61-0.63 us); out of reset the shorter of
+  // T_CLAMP0 and that (T_CLAMP0 is 0.5 us at 250 MHz, where the register gives 38 cycles)
   localparam logic [8:0] T_CLAMP0 = 9'd31;
   localparam logic [8:0] T_BAND  = 9'd6;    // band switch: the line settles within a reference cycle;
                                             //   two synchroniser flops and margin
@@ -247,7 +248,8 @@ module tripler_ctrl #(
       end else begin
         case (st)
           S_RESET:
-            if (tmr != '0) tmr <= tmr - 9'd1;
+            if (tmr > t_clamp) tmr <= t_clamp - 9'd1;   // out of reset: the shorter of T_CLAMP0 and the
+            else if (tmr != '0) tmr <= tmr - 9'd1;       //   register's clamp time (0.5 us or more)
             else if (fresh) begin                 // take the overrides, once a start
               fresh       <= 1'b0;
               cap_band_en <= ovr_band_en;
