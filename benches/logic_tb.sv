@@ -27,7 +27,7 @@ module logic_tb;
   localparam real STEP = 0.00559;                        // pi step, ns (pistep at ss: 5.59 ps)
   localparam real SLEW = 0.13;                           // V/ns, vctrl while a PFD flop is held
   // DWAIT register values (DSTEP << 8 | DWAIT) that system software writes at 160, 200 (reset) and 250 MHz
-  localparam logic [31:0] DW160 = 32'h0000_0712, DW200 = 32'h0000_0817, DW250 = 32'h0000_0A1C;
+  localparam logic [31:0] DW160 = 32'h0000_0612, DW200 = 32'h0000_0817, DW250 = 32'h0000_0A1C;
 
   // ---------------- plant state, set by each scenario
   real    T = 5.0;          // reference period, ns

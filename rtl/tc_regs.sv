@@ -8,7 +8,7 @@
 //                  [19:16] code4, [23:20] code8 (8 each); taken at a restart only
 // 0x0C DWAIT   rw  [7:0] the trim's decision wait for a step of one code, [15:8] the wait added for each
 //                  doubling of the step, both in clk cycles (23, 8: the values for a 200 MHz reference; system
-//                  software writes 18, 7 at 160 MHz and 28, 10 at 250 MHz, before rst_n rises or a restart)
+//                  software writes 18, 6 at 160 MHz and 28, 10 at 250 MHz, before rst_n rises or a restart)
 // 0x10 STATUS  r   [3:0] state, [6:4] band, [8] lock, [9] lol, [10] start done, [11] trim_fail,
 //                  [13:12] retries, [15:14] pis whose trim needed pi 0, [19:16] code0, [23:20] code4, [27:24] code8,
 //                  [28] ref_lost (bit by bit through synchronisers: read twice while it changes)
@@ -41,7 +41,8 @@ module tc_regs (
   // slowest; pi step 5.59 ps at ss) settle to 0.85 ps of a step of n codes (0.15 ps left to earlier steps'
   // tails) in 443 + 151 log2 n ns: 23 and 8 cycles of 20 ns (200 MHz reference) give 460 + 160 L ns. At
   // 250 MHz they give 368 + 128 L ns: settled at tt and ff (tau1 167, 128 ns), not at ss (1.2 ps after a
-  // one-code step), hence the write of 28, 10 there; at 160 MHz they are 1.25 times longer than needed.
+  // one-code step), hence the write of 28, 10 there; at 160 MHz they are 1.25 times longer than needed, and
+  // 18, 6 (450 + 150 L ns) meet 443 + 151 L ns for every L the trim uses (0..5).
   localparam logic [7:0]  DWAIT_RST = 8'd23;
   localparam logic [7:0]  DSTEP_RST = 8'd8;
 

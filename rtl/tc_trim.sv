@@ -15,10 +15,11 @@
 // of the pi's own range (v 16..31); the second one a 2-bit search around the first's result (c - 2 .. c + 1,
 // c = the first result; for pi 4 moved by 3/4 of pi 8's chop distance, which pi 4's follows on the spur
 // bench's mismatch samples). A search whose result lies at its window's top (the top trial raised) or bottom
-// (the lowest trial did not) goes on beyond that edge: the first chop state's in windows of 1, then 3, then 7
-// codes (fewer where the range ends), so a die just past the pi's range pays one small step and one far past
-// it pays the binary windows; the second one's a code at a time (its distance from the first result is the
-// detector's offset, a few codes). Either chop state's result at an end of the virtual
+// (the lowest trial did not) goes on beyond that edge: the first chop state's in binary windows that move the
+// codes about seven in all, 7 v for pi 8 (pi 0 alone moves, a code a v) and 3 v for pi 4 (pi 0 and pi 8 move
+// together), each further one twice the last plus one (fewer where the range ends), so the code that ran out
+// sizes pi 0's move; the second one's a code at a time (its distance from the first result is the detector's
+// offset, a few codes). Either chop state's result at an end of the virtual
 // range is a limit: the trim keeps the midpoint, goes on, and ends with trim_fail = 1. moves counts the pis
 // whose kept code needed pi 0.
 // Waits (the averagers, two poles, are to settle to within 1 ps of each decision's own step before the strobe;
@@ -144,11 +145,11 @@ module tc_trim (
     else                   return 4'd1;
   endfunction
 
-  // the next window beyond an edge in the first chop state: 1 code after the 4-bit window, then twice the last
-  // one's size plus one (3, 7), as far as the range has room
+  // the next window beyond an edge in the first chop state: after the 4-bit window 7 v (pi 8) or 3 v (pi 4),
+  // then twice the last one's size plus one, as far as the range has room
   function automatic logic [3:0] grow(input logic [3:0] top, input logic [5:0] room);
     logic [3:0] g, rt;
-    g  = (top == 4'd15) ? 4'd1 : 4'((top << 1) | 4'd1);
+    g  = (top == 4'd15) ? (cmp_sel ? 4'd3 : 4'd7) : 4'((top << 1) | 4'd1);
     rt = room_top(room);
     return (g < rt) ? g : rt;
   endfunction

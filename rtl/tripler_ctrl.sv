@@ -4,7 +4,8 @@
 // Sequence on clk (clk_div = ref/4), after reset (rst_n low or ref_lost high: asynchronous assert,
 // release through two flops):
 //   RESET   hold = 1 (vctrl at V_hi), PFD off, codes 8 (or the override), wait T_CLAMP for the clamp
-//           (T_CLAMP = DWAIT + DSTEP of the register DWAIT, about 0.6 us at the values for the reference).
+//           (T_CLAMP = DWAIT + DSTEP of the register DWAIT, about 0.6 us at the values for the reference; out of
+//           reset the shorter of that and T_CLAMP0, 0.5 us at 250 MHz).
 //   BAND    MSB first, keep the slowest band <= ub whose corrected taps 1..7 all read low on tap0 rising
 //           (12 D(V_hi) < 0.857 T); each band waits T_BAND, then a window of 8 samples (tc_sample).
 //   TRIAL   hlo = 1 (vctrl at V_lo), wait T_CLAMP: passes when some tap reads high and a later tap reads
