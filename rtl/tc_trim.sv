@@ -131,8 +131,10 @@ module tc_trim (
   endfunction
 
   // pi 4's chop distance guessed from pi 8's: 3/4 of it, rounded (v of pi 4 in chop 0 less chop 1 against v of
-  // pi 8 in chop 1 less chop 0; over the spur bench's 30 mismatch samples the two follow each other, slope 0.70,
-  // correlation 0.87, since the offsets that change sign with chop sit partly in the averagers both selections read)
+  // pi 8 in chop 1 less chop 0). Over the spur bench's 30 mismatch samples (tt, 200 MHz, run N, 2026-12-21) the
+  // two settled distances follow each other, slope 0.70, correlation 0.87 (A04 and A48 enter both selections);
+  // the guess leaves at most 2.1 codes of pi 4's distance to walk, against 3.6 without it. A wrong guess costs
+  // a decision a code, no accuracy: the window goes on past its edge as ever.
   function automatic logic signed [7:0] pred4(input logic signed [6:0] d);
     logic signed [8:0] t;
     t = 9'(d) * 9'sd3 + 9'sd2;
