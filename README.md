@@ -151,7 +151,7 @@ pready is always 1; any other or unaligned address answers pslverr.
 | 0x00 | ID | r | 0x5833_0002 |
 | 0x04 | CTRL | rw | [0] trim_en (1), [1] auto_restart (0); writing [8] = 1 restarts (reads 0) |
 | 0x08 | OVR | rw | [0] band override (0), [6:4] band (0), [8] code override (0), [15:12] code0, [19:16] code4, [23:20] code8 (8 each); taken at a restart only; a band override skips the search and the long-end trial, a code override skips the trim |
-| 0x0C | DWAIT | rw | [7:0] DWAIT (23), the trim's wait before a decision after a one-code step, [15:8] DSTEP (8), the wait added for each doubling of the step, in clk_div cycles. A decision after a step of n codes (pi 0, 4 and 8's changes summed; a chop change counts 4) waits DWAIT + DSTEP x ceil(log2 n); the V_hi and V_lo clamps wait DWAIT + DSTEP. Sized so that the averagers at ss (poles 218/30 ns, pi step 5.59 ps) settle to 0.85 ps of the step: 443 + 151 log2 n ns. The reset values are those of 200 MHz; system software writes 0x0712 at 160 MHz, 0x0817 at 200 MHz, 0x0A1C at 250 MHz before rst_n rises or a restart, in general DWAIT = ceil(443 ns x f_ref / 4), DSTEP = ceil(151 ns x f_ref / 4). Left at reset, a 250 MHz trim decides up to 1.5 ps before the averagers settle at ss, and a 160 MHz start is slower (signoff/pending) |
+| 0x0C | DWAIT | rw | [7:0] DWAIT (23), the trim's wait before a decision after a one-code step, [15:8] DSTEP (8), the wait added for each doubling of the step, in clk_div cycles. A decision after a step of n codes (pi 0, 4 and 8's changes summed; a chop change counts 4) waits DWAIT + DSTEP x ceil(log2 n); the V_hi and V_lo clamps wait DWAIT + DSTEP. Sized so that the averagers at ss (poles 218/30 ns, pi step 5.59 ps) settle to 0.85 ps of the step: 443 + 151 log2 n ns. The reset values are those of 200 MHz; system software writes 0x0612 at 160 MHz, 0x0817 at 200 MHz, 0x0A1C at 250 MHz before rst_n rises or a restart, in general DWAIT = ceil(443 ns x f_ref / 4) and DSTEP = floor(151 ns x f_ref / 4) where DWAIT + 5 DSTEP still covers (443 + 5 x 151) ns x f_ref / 4 (the longest step the trim takes), else ceil(151 ns x f_ref / 4). Out of reset the V_hi clamp waits the shorter of DWAIT + DSTEP and T_CLAMP0 (31 cycles, 0.5 us at 250 MHz). Left at reset, a 250 MHz trim decides up to 1.5 ps before the averagers settle at ss, and a 160 MHz start is slower (signoff/pending) |
 | 0x10 | STATUS | r | [3:0] state (0 reset ... 7 lock, 8 monitor, 9 fail), [6:4] band, [8] lock, [9] lol, [10] start done, [11] trim_fail, [13:12] retries, [15:14] the pis whose trim needed pi 0 (0-2), [19:16] code0, [23:20] code4, [27:24] code8, [28] ref_lost; each bit is synchronised on its own, so read twice while it changes |
 | 0x14 | LOLCLR | w | writing [0] = 1 clears lol |
 
@@ -163,7 +163,9 @@ measured beta, 0.129 at ss, needs); the false-lock check (taps on both tap0 edge
 clock toggling); two retries at most, each taking the lower of the search's band and the failed band less one
 straight to the long-end trial, then lol; trim: pi 8, then pi 4, each on a code that reaches past its own range
 through pi 0 (for pi 4, pi 0 and pi 8 move together, so t8 - t0 stays where pi 8 put it), searched in both chop
-states (4 bits, then 2 bits around that result, going on past a window edge where the code ran out) and the
+states (4 bits; past a window edge where the code ran out the search goes on in windows of 7 codes for pi 8
+and 3 for pi 4, each further window twice the last plus one; then the second chop state, 2 bits around the first
+result, for pi 4 moved by 3/4 of pi 8's measured chop distance, going on a code at a time past its edge) and the
 midpoint kept; either chop state's result at the end of that extended range sets trim_fail; lock; the check
 again every 64 cycles, a failure or a lost reference setting lol (sticky) and, with auto_restart, restarting.
 While locked the taps and vwin are also checked on every clk cycle: vctrl leaving the window clears lock and

@@ -303,6 +303,20 @@ where a committed bench now shows the fixed figure, it is named.
 - **The detector's warm-up outlasted the shorter clamp waits.** With the clamp waits cut to DWAIT + DSTEP,
   spdet's on-time before the trim fell under the warm count of 64 and the first decision waited cold. Fix: a
   warm count of 48; a first warm wait of one step left 1.8 ps at 250 MHz, so three steps are kept.
+- **One die of 30 took 21.36 us to lock at 160 MHz (run N, spur sample 18).** Its trim took 16.5 us of it: the
+  second chop state walked a code per decision from the first state's result (5 codes on pi 8, 6 on pi 4), pi 4's
+  walk ignored pi 8's chop distance though the two follow each other (slope 0.70, correlation 0.87 over the 30
+  samples at tt, run N), the first window past pi 4's range moved pi 0 and pi 8 by up to 14 codes and paid the
+  long waits, and the 160 MHz DSTEP rounded 6.04 cycles up to 7. Fix: pi 4's second chop state starts 3/4 of pi
+  8's measured distance from its first result; first windows past an edge of 7 codes for pi 8 and 3 for pi 4,
+  each further one twice the last plus one; 0x0612 at 160 MHz (18 + 6 L cycles cover 443 + 151 L ns for L up to
+  5); out of reset the clamp waits the shorter of T_CLAMP0 and DWAIT + DSTEP. The 30 samples' RTL starts,
+  rerun on run N's sample data, reproduced 21.36 us before the change; after it the spur bench's 30 samples take
+  12.71-17.61 us, median 14.28, spur and settling unchanged (tt, design run of 256c318, 2026-12-21). The guess's
+  slope was read from these same 30 samples; a die whose distances run against each other takes 18.78 us (logic
+  bench die160_wide_chop_anti). Not taken: waits by the step of the decision's own spacing (two logic-bench dies
+  at the range's end flipped within 0.15 ps and ended with trim_fail), windows of 1, 3, 7 codes for both pis
+  (19.01 us), the second state centred on the first's last trial (20.22 us in the logic bench).
 
 ## Model
 
