@@ -444,11 +444,14 @@ brought together (named so where a figure comes from one).
      - at ss with a 250 MHz reference the output's worst cycle is 43.66 % at 49 % reference duty
      - high
      - the loop bench and the model's step take any reference from 160 to 250 MHz; the sign-off's loop runs take
-       250 MHz at every corner; the duty's cause found (ibuf's fixed-time bend against the pi's trip error, a
-       fraction of T), two repairs tried and not taken
-     - loop bench at 250 MHz in the sign-off; make loop-range; bench phases at 160/200/250 MHz (make phases)
-     - yes: run N; loop-range 2 of 9 points (tt 200, ss 250); phases at 9 points. Unmet (signoff/pending, duty,
-       pi_duty_cause, loop_range_partial)
+       250 MHz at every corner; the cause: the XOR of three squares triples the phases' duty error, the
+       reference's +-1 % taking 6.0-7.3 of the 12 points; repairs of single contributors (two) not taken; phases
+       from rising tap edges only (the pi on taps k and k+6, set and reset) held 48.05-51.14 % in scratch decks,
+       not built yet (it needs the top's pi wiring and a redrawn pi)
+     - loop bench at 250 MHz in the sign-off; make loop-range; bench phases at 160/200/250 MHz; scratch decks of
+       bench phases for the route
+     - yes: run N; loop-range 2 of 9 points; phases at 160 and 250 MHz, tt ss ff (2026-12-21); the route in
+       scratch decks only. Unmet (signoff/pending, duty, pi_duty_cause, loop_range_partial)
    * - W11 the bandwidth row ignored the model's lags
      - bw_mhz was the first-order formula on beta (6.69 / 4.41 / 11.06 MHz) against the model's own 8.7 / 5.5 /
        15.6

@@ -117,18 +117,19 @@ Other figures of run N:
 | block | size | area | devices (extracted) | wiring | drc, lvs | rows on the extraction (tt / ss / ff) | the block's duty error |
 |---|---|---|---|---|---|---|---|
 | pi (layout/pi.tcl) | 52.46 x 5.30 um | 278.0 um2 | 122 | 93.4 fF | clean, matched | step 4.24 / 5.59 / 3.39 ps (at most 6.3), smallest step 4.13 / 5.44 / 3.31 ps; range -33.5/+29.1 ps at tt | 2.38 / 4.16 / 1.57 % of T at code 8 |
-| xor3 (layout/xor3.tcl) | 19.55 x 12.05 um | 235.6 um2 | 44 | 71.5 fF | clean, matched | skew 0.090 / 0.116 / 0.074 ps (at most 2) | 0.29 / 1.99 / 0.15 % at its output, 0.57 / 2.75 / 0.60 % after obuf |
+| xor3 (layout/xor3.tcl) | 19.55 x 12.05 um | 235.6 um2 | 44 | 71.5 fF | clean, matched | skew 0.090 / 0.116 / 0.074 ps (at most 2) | 0.29 / 1.99 / 0.15 % at its output, 0.57 / 2.75 / 0.60 % after obuf (bench xorskew, run L); bench combiner on the present tree reads -0.82 / -1.54 / -1.09 and -1.08 / -2.27 / -1.51 points at 200 MHz (2026-12-21); the two benches' readings are not yet reconciled |
 
 pi is one CMOS row: taps a and b enter on its west side, the code bits from the south, y leaves east; the
 three pis of the top are this one cell, stacked in a column that abuts xor3's west side. xor3 is three alike
 slices (one for each input, all in one orientation) under six equal met2 trunks between grounded shields; a, b and
 c enter on its west side and y leaves east toward obuf. Both carry their rails east-west on met1 (vdd top, vss
 bottom) with tap rows under them in place of guard rings. The pi's duty error is its fall delay minus its rise
-delay in % of a 200 MHz period with the line's slow tap edge (bench pistep). In the loop, ibuf bends the taps'
-duty a fixed 72-122 ps against the pi's input trip error, which is a fraction of T: the two cancel near 200 MHz
-only, so at 250 MHz the phases' own duty at lock sits 0.9-1.5 % of T off the ideal at ss and the output's worst
-cycle misses 44 % there (signoff/pending, duty and pi_duty_cause; bench phases, `make phases`, takes each
-contributor apart at 160, 200 and 250 MHz). Drawing the blocks moved the figures against the schematic: at tt the
+delay in % of a 200 MHz period with the line's slow tap edge (bench pistep). An output cycle's duty moves three times the phases' duty error (the XOR of three
+squares), so the reference's +-1 % alone moves it 6.0-7.3 points, and the rest (ibuf, d0, the pi, xor3 and obuf)
+misses 44 % at ss, 250 MHz (signoff/pending, duty and pi_duty_cause; bench phases, `make phases`, takes each
+contributor apart at 160, 200 and 250 MHz). Phases built from rising tap edges only (each pi on taps k and k+6,
+a latch set by one and reset by the other ahead of its trim) held the output within 48.05-51.14 % over the
+corners, 160-250 MHz and both reference duties in scratch decks; it is not built yet. Drawing the blocks moved the figures against the schematic: at tt the
 pi's delay by +70 ps and its range from -36.6/+31.7 to -33.5/+29.1 ps (bench pistep on the schematic and on the
 extraction, 2026-12-21), xor3's delay by +60 ps and its output duty first by +1.3 to +1.5 points (bench xorskew,
 tt ss ff), which xor3's output inverter (nfet 0.7 -> 1.2 um) took back. The pi's input wiring (1.9 fF) also stands

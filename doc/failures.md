@@ -140,6 +140,22 @@ where a committed bench now shows the fixed figure, it is named.
   cycle in bench phases fell to 41.22 % at ss, 250 MHz. Not taken. A pre-stage pairing d0 helped at ss and made
   ff worse (a starved stage's rise-fall difference depends on its input edge: -80 ps on a tap edge, -20 ps on a
   sharp one at ff). Not fixed: signoff/pending, duty.
+- **The output's duty at ss, 250 MHz: attempt 3, the XOR of three squares.** An output cycle is 50 - 3 e + x %
+  (e the phases' duty error in % of T, x xor3's and obuf's own): the reference's +-1 % alone moves the cycles
+  6.0-7.3 points from 49 to 51 %, the three cycles spread 1.7-2.6 points at code 8, so ibuf (-1.1..-3.0 % of T),
+  d0 (-0.6..+0.9), the pi (-1.0..-4.0) and xor3 with obuf (-1.1..-2.3 points, bench combiner) together keep only
+  about +-1.5 points over the corners and 160-250 MHz; they sit at -1.9..+0.7 (worst cycles 43.43 % at ss 250 MHz,
+  49 %, and 55.22 % at ff 160 MHz, 51 %; bench phases, tt ss ff at 160 and 250 MHz, 2026-12-21). Cause: the
+  phases' duty carries the reference's and every stage's rise-fall difference, and the combiner triples it; no
+  resizing of one contributor holds the sum. Fix, not built: every phase edge from a rising tap edge. The pi's b
+  on tap k+6 (pi 8 on tap 2), and a latch ahead of its DAC set on tap a's rising edge and reset on tap b's: the
+  phase's duty is 6 D / T, 50 % at lock by the line alone; xor3, spdet, dpi and the tap loads unchanged; output
+  48.05-51.14 % at tt ss ff, 160 and 250 MHz, 49 and 51 %, 47.97-48.25 % at 45 and 55 % (ss 250 MHz), 48.04-48.21 %
+  at codes 0 and 15 (scratch decks of bench phases, schematic pi with its drawn wiring as lumped capacitance,
+  2026-12-21). Also tried: the pi forming tap k AND NOT tap k+2 and an OR for xor3, 48.82-50.77 %, but spdet's
+  averagers see no spacing in pulses. Not taken yet: the route needs the top's pi wiring (spice/tripler.spice and
+  every bench that puts the pi's b on tap k+2), a redrawn pi and its benches. Open: signoff/pending, duty,
+  pi_duty_cause.
 
 ## Samplers (tbuf, sflop)
 
