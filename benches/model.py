@@ -159,24 +159,32 @@ def lag_response(tau_a, tau_b, x):
 def fit_lag(stages, t_s):
     """stages: per stage and edge direction, (times, delays) of its edges (the time an edge passes the stage's
     middle). Per (tau_a, tau_b) on the grid each series is D0 + dD r(t - t_s) with D0 and dD by least squares;
-    returns tau_a, tau_b (tau_a >= tau_b) of the least summed square and its rms (s)."""
+    returns tau_a, tau_b (tau_a >= tau_b) of the least summed square, its rms (s) and each series' dD (s).
+    The least squares of a series on [1, r] in closed form: its sum of squares about its mean less
+    (sum r (D - mean))^2 / sum (r - mean r)^2, all series at once per grid point (np.bincount by series)."""
+    x = np.concatenate([tm - t_s for tm, _ in stages])
+    grp = np.concatenate([np.full(len(tm), k) for k, (tm, _) in enumerate(stages)])
+    dc = np.concatenate([dl - np.mean(dl) for _, dl in stages])    # each series about its own mean
+    cnt = np.bincount(grp).astype(float)
+    sdd = np.bincount(grp, dc * dc)
+    n = len(x)
     best = None
     for i, ta in enumerate(LAG_TAU_GRID):
         for tb in LAG_TAU_GRID[:i + 1]:
-            sse, n = 0.0, 0
-            for tm, dl in stages:
-                a = np.column_stack([np.ones_like(tm), lag_response(ta, tb, tm - t_s)])
-                coef, *_ = np.linalg.lstsq(a, dl, rcond=None)
-                sse += float(np.sum((a @ coef - dl) ** 2))
-                n += len(dl)
+            r = lag_response(ta, tb, x)
+            sr = np.bincount(grp, r)
+            srr = np.bincount(grp, r * r) - sr * sr / cnt
+            srd = np.bincount(grp, r * dc)
+            fit = np.divide(srd * srd, srr, out=np.zeros_like(srr), where=srr > 1e-12 * cnt)
+            sse = float(np.sum(sdd - fit))
             if best is None or sse < best[0]:
-                best = (sse, ta, tb, n)
-    sse, ta, tb, n = best
+                best = (sse, ta, tb)
+    sse, ta, tb = best
     steps = []
     for tm, dl in stages:
         a = np.column_stack([np.ones_like(tm), lag_response(ta, tb, tm - t_s)])
         steps.append(float(np.linalg.lstsq(a, dl, rcond=None)[0][1]))
-    return float(ta), float(tb), float(np.sqrt(sse / n)), steps
+    return float(ta), float(tb), float(np.sqrt(max(sse, 0.0) / n)), steps
 
 
 def measure_lag(d, hdr, net, vdd, band, v0):
@@ -295,7 +303,13 @@ def measure_pump(d, hdr, net, vdd, vpts=None, name='pump'):
 
 
 # ---------------------------------------------------------------------------------------------- pi
-PI_TRAN = ('.tran {tper/100} {td+5*tper}', '.tran {tper/100} {td+2*tper}')
+# benches/pi.cir's run and solver line, and the model's: the run ends 1 ns after the reference tap's second falling
+# crossing (td + 1.75 T), past the slowest code's (561 ps after it at ss), and the time step limit stays tper/100
+# (tstop/50 is longer); KLU solves the 16 pis' matrix (10063 equations). The 32 delays read the same to the 7 digits
+# ngspice prints (scratch run of the ff deck), and the bench's pi part took 22 in place of 38 CPU-s at ff, 17 in place
+# of 24 at tt (model bench, 2026-12-21)
+PI_TRAN = ('.tran {tper/100} {td+5*tper}', '.tran {tper/100} {td+1.75*tper+1n}')
+PI_OPTIONS = ('.options method=trap\n', '.options method=trap klu\n')
 
 
 def measure_pi(d, hdr, net, vdd):
@@ -305,10 +319,12 @@ def measure_pi(d, hdr, net, vdd):
     # its supply and edge-time measures (i8, tr8) are not the model's: left out
     src = "".join(x for x in open(os.path.join(ROOT, 'benches', 'pi.cir')).read().splitlines(keepends=True)
                   if not re.match(r'\.meas tran (i8|tr8) ', x))
-    if PI_TRAN[0] not in src or src.count('RISE=4') != 32 or src.count('FALL=4') != 32:
-        sys.exit("model: benches/pi.cir has changed (its .tran line or its RISE=4 / FALL=4 measures): the pi deck "
-                 "cannot be cut to two periods")
-    src = src.replace(PI_TRAN[0], PI_TRAN[1]).replace('RISE=4', 'RISE=2').replace('FALL=4', 'FALL=2')
+    if (PI_TRAN[0] not in src or src.count(PI_OPTIONS[0]) != 1 or src.count('RISE=4') != 32
+            or src.count('FALL=4') != 32):
+        sys.exit("model: benches/pi.cir has changed (its .tran or .options line or its RISE=4 / FALL=4 measures): the "
+                 "pi deck cannot be cut to two periods")
+    src = src.replace(PI_TRAN[0], PI_TRAN[1]).replace(PI_OPTIONS[0], PI_OPTIONS[1])
+    src = src.replace('RISE=4', 'RISE=2').replace('FALL=4', 'FALL=2')
     txt = (f"* model: pi delay against code, 200 MHz (benches/pi.cir, on the second edges)\n.include {hdr}\n"
            f".include {net}\n.param tper={T} tedge=300e-12 cl=15f\n{src}\n")
     mv = meas_values(ngspice(d, 'pi', txt))
@@ -756,12 +772,15 @@ def main():
     # cold start with the controller's RTL: the band its search picks and the start time at 160, 200 and 250 MHz
     try:
         mstart.compile_rtl(d)
-    except FileNotFoundError as e:
+        # the Verilog-A models once for the three starts
+        os.makedirs(os.path.join(d, 'start_va'), exist_ok=True)
+        osdi = mstep.compile_va(os.path.join(d, 'start_va'))
+    except (FileNotFoundError, RuntimeError) as e:
         sys.exit(f"model: {e}")
     times = []
     for f in FREFS:
         try:
-            r = mstart.start(p, corner, f, d, tstop=START_STOP, wave=(f == WAVE_FREF))
+            r = mstart.start(p, corner, f, d, tstop=START_STOP, wave=(f == WAVE_FREF), osdi=osdi)
         except RuntimeError as e:
             sys.exit(f"model: {e}")
         cpu.done(f'start_{f / 1e6:.0f}')

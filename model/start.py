@@ -128,15 +128,15 @@ def deck(p, fref, vvp, osdi, tstop, duty=0.5, vos=0.0, e4=0.0, e8=0.0, wave=None
     return "\n".join(L) + "\n"
 
 
-def start(p, corner, fref, workdir, tstop=30e-6, duty=0.5, vos=0.0, e4=0.0, e8=0.0, wave=False):
+def start(p, corner, fref, workdir, tstop=30e-6, duty=0.5, vos=0.0, e4=0.0, e8=0.0, wave=False, osdi=None):
     """Run the cold start at reference fref; returns {'start_us': lock's rise after reset (us) or None, 'acq_us' and
     'trim_us' (pfd_en's and spdet_en's first rise), 'band_acq' (the band when the PFD is first enabled, or None), and
     at the end 'band', 'codes', 'vctrl', 'lol', 'd_ps'}. wave: write the waveforms to start.dat in the run's folder
     on a T/20 grid (vctrl, the line's stage delay d, the sequencer's state, band, clamps, PFD enable, spdet_en, codes,
-    lock, lol)."""
+    lock, lol). osdi: the models compiled once (model/step.py compile_va) for several starts, else compiled here."""
     wd = os.path.join(workdir, f"start_{fref / 1e6:.0f}")
     os.makedirs(wd, exist_ok=True)
-    osdi = mstep.compile_va(wd)
+    osdi = osdi or mstep.compile_va(wd)
     vvp = compile_rtl(wd)
     path = os.path.join(wd, 'start.cir')
     open(path, 'w').write(deck(p, fref, vvp, osdi, tstop, duty, vos, e4, e8,

@@ -299,3 +299,31 @@ def test_start_deck_passes_the_fitted_detector():
     fitted = mst.deck(p, 200e6, 'ctrl.vvp', [], 1e-6)
     assert 'lvl=0.99000 tau1=1.70000e-07 tau2=2.30000e-08 off00=0.1000 off01=-0.2000 off10=0.3000 off11=-0.4000' \
         in fitted
+
+
+def test_lag_fit_closed_form_is_the_series_least_squares():
+    # benches/model.py fit_lag: the grid search's summed square in closed form per series equals numpy's least
+    # squares of each series on [1, r]; it finds the two lags a synthetic line was made with, and each series' step
+    from benches import model as bm
+    rng = np.random.default_rng(3)
+    t_s, ta0, tb0 = 11.2e-9, 3.0e-9, 0.8e-9
+    stages = []
+    for k in range(24):
+        tm = np.sort(1e-9 + 2.5e-9 * np.arange(9) + rng.uniform(0, 0.3e-9, 9))
+        dl = 300e-12 + (1.5e-12 + 0.05e-12 * k) * bm.lag_response(ta0, tb0, tm - t_s) + rng.normal(0, 0.02e-12, 9)
+        stages.append((tm, dl))
+    ta, tb, rms, steps = bm.fit_lag(stages, t_s)
+    assert (ta, tb) == (pytest.approx(ta0), pytest.approx(tb0))
+    assert rms == pytest.approx(0.002e-12, rel=0.3)
+    assert steps[5] == pytest.approx(1.75e-12, rel=0.05)
+    # the closed form's summed square against lstsq at the found point and at a degenerate one (no lag: r = 1)
+    for a_, b_ in ((ta, tb), (0.0, 0.0)):
+        sse = 0.0
+        for tm, dl in stages:
+            a = np.column_stack([np.ones_like(tm), bm.lag_response(a_, b_, tm - t_s)])
+            coef, *_ = np.linalg.lstsq(a, dl, rcond=None)
+            sse += float(np.sum((a @ coef - dl) ** 2))
+        if (a_, b_) == (ta, tb):
+            assert rms == pytest.approx(math.sqrt(sse / (24 * 9)), rel=1e-9)
+        else:
+            assert sse > (rms ** 2) * 24 * 9 * 10
