@@ -608,3 +608,10 @@ where a committed bench now shows the fixed figure, it is named.
   period; with only an unconnected source's breakpoints moved it shifted 0.35 ps at T/400, 1.9 at T/300 and 5.8
   at T/200, and trtol=1 at T/200 cost more than T/400 and still moved 0.8 ps. Not fixed: T/400 kept
   (signoff/pending, pump_cpu).
+- **The model bench's CPU at ff (W8).** The pi deck's 16 extracted pis ran on the default solver for 2 periods past
+  the first, and the lag fit ran 80 000 small least squares in Python. Fix: the pi deck on KLU, stopped 1 ns past
+  its last read edge (the same grid, the same delays to 7 digits), the lag fit in closed form (the same lags, rms
+  within 1e-14), the starts' models compiled once: 320 -> 292 CPU-s at ff, 197 -> 189 at tt, 202 -> 176 at ss,
+  every figure unchanged (signoff sim model, design runs of 99efc25, 2026-12-21). Not fixed: the line deck at
+  -40 C (114 CPU-s, about 12 Newton iterations a point); KLU on the spdet decks moves their offsets by up to
+  0.04 ps and was not taken.
