@@ -58,8 +58,8 @@ acquire: netlist layout
 	LOOP_START=acquire LOOP_T_ACQ=2 signoff sim signoff/tripler.toml loop --corner tt --at ref_duty=49 --at ref_mhz=200 \
 	  --out build/acquire
 
-# The transistor loop with 1 and 10 missing reference pulses after lock, at tt and ss (the slowest loop); no row
-# takes it. Each run costs 15-30 CPU-minutes: two at a time.
+# The transistor loop with 1 and 10 missing reference pulses after the controller's lock, at tt and ss (the slowest
+# loop); no row takes it. Each run costs about 47 CPU-minutes (2811-2847 CPU-s at tt): two at a time.
 gap: netlist layout
 	signoff sim signoff/tripler.toml gap --corner tt,ss --at gap_pulses=1,10 -j 2
 

@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
-"""Bench `gap`: the whole transistor tripler at 200 MHz with missing reference pulses after lock.
+"""Bench `gap`: the whole transistor tripler at 200 MHz with missing reference pulses after the controller's lock.
 
 Run by signoff as a command (env SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER;
 SIGNOFF_GAP_PULSES the number of missing pulses, 1 if unset; SIGNOFF_REF_DUTY, 50 if unset). A design bench: no
 row takes it; `make gap` runs 1 and 10 missing pulses at tt and ss.
-1. Preset, as the loop bench's: a line deck (the line with lctl, biasgen and every tap's consumer inputs, two idle
-   pumps with hold and hlo on) gives the clamp levels V_lo, V_hi at the operating point and D at 50 mV inside
-   them and midway; vctrl is preset where the line deck's line is PRESET_PS shorter than T (a parabola in 1/D).
-2. The whole top (benches/top.py's deck) from that vctrl, with the controller's RTL in d_cosim (benches/loop_ctrl.sv
-   around rtl/, preset in acquisition with the band given), as the loop bench runs it. The reference (50 ohm,
-   100 ps edges) drops GAP_PULSES high pulses in a row N_LOCK periods after the PFD's release: it stays low for
-   the gap, then runs on in phase. The run ends N_AFTER periods after the gap.
+1. The loop bench's line deck and band search (benches/loop.py) pick the band and the clamp levels V_lo, V_hi;
+   vctrl is preset where the line deck's line is the loop bench's PRESET_FRAC shorter than T.
+2. The whole top (benches/top.py's deck) from that vctrl, with the controller's RTL in d_cosim started as the loop
+   bench starts it (benches/loop_ctrl.sv, START 0: in ACQ with T_ACQ 1, then its check to its lock pin). The
+   reference (50 ohm, 100 ps edges) drops GAP_PULSES high pulses in a row N_REST periods after lock's expected
+   rise: it stays low for the gap, then runs on in phase. The run ends N_AFTER periods after the gap, past the end
+   of the controller's check after the gap (lock falls; the check runs T_ACQ cycles later).
 3. Figures per reference period (measure/lock.py): the line error e = D - T (tap0 -> tap12 on the same edge),
    vctrl and the corrected taps. rest_error_ps: the mean error of the last N_REST periods before the gap (each
    within 2 ps of it, else the bench stops: not settled), not counting the last edge, which travels the line
@@ -18,8 +18,9 @@ row takes it; `make gap` runs 1 and 10 missing pulses at tt and ss.
    (vctrl_min_v, vctrl_max_v), the longest line period over T (line_max_t), the first error and its largest
    departure from the rest (gap_error_max_ps), and relocked = 1 when, from some period on, every period to the
    end has its error within 2 ps of the rest and the taps' check pattern (relock_periods: periods from the
-   reference's return to the first of those). The controller's hold (a restart clamps vctrl: restart = 1),
-   lock and lol pins at their highest after the gap.
+   reference's return to the first of those). The controller: lock_before (the lock pin high at the first
+   missing edge), lock_fall_periods and lol_rise_periods (from the first missing edge), ctrl_relocked (lock high
+   again at the end) with lock_return_periods, restart (hold rose after the gap) and its states after the gap.
 Prints `name = number` lines and `# cpu_s: N`; exits non-zero when a simulation or a measurement fails.
 """
 import os
@@ -33,24 +34,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import measure as ms  # noqa: E402
 from measure import lock as lk  # noqa: E402
-from benches.top import T, T_REF0, TR, deck as top_deck, env, run  # noqa: E402
+from benches.top import T, T_REF0, T_RST, TR, deck as top_deck, env, run  # noqa: E402
+from benches.loop import (PRESET_FRAC, RTL, STEPS_PER_OUT, T_ACQ_NEAR, T_ACQH, line_deck,  # noqa: E402
+                          line_delays, search)
 
-# the band per corner (the loop bench's: band 7 holds T inside the window at tt, band 6 at ss, 200 MHz)
-BAND = {'tt': 7, 'ss': 6, 'ff': 7}
-# the preset's line is this much shorter than T (the loop bench's figures: the top starts 3-20 ps below T)
-PRESET_PS = {'tt': 15.0, 'ss': 12.0, 'ff': 30.0}
-# reference periods from the PFD's release to the first missing pulse: the loop bench's lock (the last of 10
-# periods within 2 ps) came 19 (tt) and 20 (ss) periods after en from these presets (run L), so its error settled
-# from about the tenth; N_REST settled periods before the gap give the rest
-N_LOCK = {'tt': 16, 'ss': 20, 'ff': 16}
+# reference periods of rest between lock's expected rise and the first missing pulse: their mean is the rest error
 N_REST = 4
-# periods after the reference's return: the first edge through the idle line runs about 18 ps short and the loop
-# takes it back over several periods with beta about 0.19 (this bench, tt, 1 missing pulse, 2026-12-21)
-N_AFTER = 16
+# periods after the reference's return: the controller's check after the gap ends about T_ACQ + 14 clk_div cycles
+# after it (two to synchronise the taps' failure, T_ACQ, the window's start and its 10 cycles, the judgement), and
+# the loop's own relock comes within that
+N_AFTER = 4 * (T_ACQ_NEAR + 16)
 TOL = 2e-12                      # relocked: error within 2 ps of the rest (the loop bench's settling window)
-MAX_STEP = T / 400               # the loop bench's time step limit (its note on the pump's charge per period)
-RTL = ['benches/loop_ctrl.sv', 'rtl/tc_sync.sv', 'rtl/tc_sample.sv', 'rtl/tc_trim.sv', 'rtl/tc_regs.sv',
-       'rtl/tripler_ctrl.sv']
+MAX_STEP = T / 3 / STEPS_PER_OUT  # the loop bench's time step limit: 50 a cycle of the output
 TAPS = range(1, 12)
 
 
@@ -70,130 +65,91 @@ def gap_pwl(vdd, duty_frac, t_stop, k_gap, n_gap):
     return "PWL(" + " ".join(f"{a:.6e} {b:.4g}" for a, b in pts) + ")"
 
 
-def line_deck(vdd, duty_frac, band):
-    """The preset deck: line, lctl, biasgen, each tap's consumer inputs; two idle pumps with hold and hlo on."""
-    bits = [(band >> k) & 1 for k in (2, 1, 0)]
-    taps = "\n".join(f"xdpi{k} t{k} vdd 0 dpi\nxdpfd{k} t{k} vdd 0 dpfd\nxtb{k} t{k} tbo{k} tbb{k} vdd 0 tbuf\n"
-                     f"ctbo{k} tbo{k} 0 4f\nctbb{k} tbb{k} 0 4f" for k in range(13))
-    return f"""* gap bench, preset: the line in band {band} against vctrl, and the pump's clamp levels
-.include {env('SIGNOFF_HEADER')}
-.include {env('SIGNOFF_NETLIST')}
-.include {ROOT}/spice/line.spice
-Vdd  vdd 0 {vdd}
-Vc   vctrl 0 {0.5 * vdd:.4f}
-Vb2  b2 0 {vdd * bits[0]}
-Vb1  b1 0 {vdd * bits[1]}
-Vb0  b0 0 {vdd * bits[2]}
-Ven  en 0 {vdd}
-Vref ref_src 0 PULSE(0 {vdd} {T_REF0:.3e} 100p 100p {duty_frac * T - 100e-12:.5e} {T:.5e})
-Rref ref_src ref 50
-Vis  vdd is 0
-xbg  en ibf nb2 nb3 nb4 vdd 0 biasgen
-Vb234 vdd nb2 0
-Rnb3 nb3 nb2 1
-Rnb4 nb4 nb2 1
-xlc  vctrl ibf vbn vbp is vdd 0 lctl
-xln  ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vbn vbp b2 b1 b0 vdd 0 line
-{taps}
-xcph 0 vdd 0 vdd vdd 0 ish vclh vdd 0 cp
-xcpl 0 vdd 0 vdd 0 vdd isl vcll vdd 0 cp
-iish ish 0 100u
-iisl isl 0 100u
-.options method=trap klu
-.control
-set num_threads=1
-op
-echo "CLAMP $&v(vclh) $&v(vcll)"
-let h = v(vclh)
-let l = v(vcll)
-setplot const
-let p0 = op1.l + {lk.MARGIN}
-let p1 = (op1.l + op1.h) / 2
-let p2 = op1.h - {lk.MARGIN}
-destroy all
-""" + "\n".join(f"""alter Vc dc = $&const.{p}
-tran 40p {T_REF0 + 2.3 * T:.4e} 0 100p
-meas tran ta when v(t0)={vdd / 2} fall=1
-meas tran tb when v(t12)={vdd / 2} fall=1
-echo "POINT $&const.{p} $&ta $&tb"
-destroy all""" for p in ('p0', 'p1', 'p2')) + "\n.endc\n.end\n"
-
-
-def preset(vdd, dfrac, band, target):
-    """Clamp levels and the vctrl where the line deck's line is D = T + target."""
-    log = run('gap_preset', line_deck(vdd, dfrac, band))
-    clamp, pts = None, []
-    for line in log.splitlines():
-        if line.startswith('CLAMP'):
-            clamp = [float(x) for x in line.split()[1:3]]
-        elif line.startswith('POINT'):
-            v, ta, tb = (float(x) for x in line.split()[1:4])
-            pts.append((v, (tb - ta) - T))
-    if clamp is None or len(pts) != 3:
-        sys.exit(f"gap: preset: clamp levels or line points not measured ({len(pts)} of 3 points)")
-    (va, ea), (vm, em), (vb, eb) = pts
-    if not ea > 0 > eb:
-        sys.exit(f"gap: band {band} does not hold T 50 mV inside the clamps ({ea * 1e12:+.0f} ps at {va:.3f} V, "
-                 f"{eb * 1e12:+.0f} ps at {vb:.3f} V)")
-    c = np.polyfit([va, vm, vb], [1 / (T + ea), 1 / (T + em), 1 / (T + eb)], 2)
-    roots = [r.real for r in np.roots(c - np.array([0, 0, 1 / (T + target)])) if abs(r.imag) < 1e-9]
+def preset(net, vdd, band, v_lo, v_hi):
+    """The loop bench's preset: the line deck's D in the band 50 mV inside both clamps and midway, and the vctrl
+    where a parabola in 1/D through them gives D = (1 - PRESET_FRAC) T."""
+    m = lk.MARGIN
+    vps = [v_lo + m, 0.5 * (v_lo + v_hi), v_hi - m]
+    ends = list(zip(vps, line_delays('preset', net, vdd, [(band, v, T_REF0 + 3.5 * T) for v in vps])[1]))
+    for v, D in ends:
+        print(f"# line deck, band {band}: vctrl {v:.3f} V -> line error {(D - T) * 1e12:+.1f} ps")
+    if not all(np.isfinite(D) for _, D in ends):
+        sys.exit(f"gap: the line deck's tap12 edge came after its run at a preset point (band {band})")
+    (va, Da), (vm, Dm), (vb, Db) = ends
+    if not Da > T > Db:
+        sys.exit(f"gap: band {band} does not hold T with vctrl 50 mV inside the clamps")
+    c = np.polyfit([va, vm, vb], [1 / Da, 1 / Dm, 1 / Db], 2)
+    roots = [r.real for r in np.roots(c - np.array([0, 0, 1 / ((1 - PRESET_FRAC) * T)])) if abs(r.imag) < 1e-9]
     roots = [r for r in roots if va <= r <= vb]
     if len(roots) != 1:
-        sys.exit(f"gap: preset: no single vctrl for D = T {target * 1e12:+.0f} ps in {va:.3f}..{vb:.3f} V")
-    return clamp[0], clamp[1], pts, roots[0]
+        sys.exit(f"gap: no single vctrl for the preset's D in {va:.3f}..{vb:.3f} V")
+    return roots[0]
 
 
 def main():
     t_cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     vdd = float(env('SIGNOFF_VDD'))
-    corner = env('SIGNOFF_CORNER')
     duty_pct = float(os.environ.get('SIGNOFF_REF_DUTY', '50'))
     n_gap = int(round(float(os.environ.get('SIGNOFF_GAP_PULSES', '1'))))
     if n_gap < 1:
         sys.exit("gap: SIGNOFF_GAP_PULSES must be 1 or more")
-    per = lambda tab: tab.get(corner, tab.get(os.environ.get('SIGNOFF_PROCESS', ''), tab['ss']))
-    band, dfrac = per(BAND), duty_pct / 100.0
+    dfrac = duty_pct / 100.0
     d = env('SIGNOFF_DIR')
-    print(f"band = {band}")
     print(f"gap_pulses = {n_gap}")
     print(f"ref_duty_pct = {duty_pct:.1f}")
 
-    v_hi, v_lo, pts, v_pre = preset(vdd, dfrac, band, -per(PRESET_PS) * 1e-12)
+    # 1. the loop bench's band search on its line deck, then its preset
+    net = line_deck(vdd, dfrac, T)
+    v_hi, v_lo, band = search(net, vdd, T)
     print(f"v_hi_clamp_v = {v_hi:.4f}")
     print(f"v_lo_clamp_v = {v_lo:.4f}")
-    for v, e in pts:
-        print(f"# preset, band {band}: vctrl {v:.3f} V -> line error {e * 1e12:+.1f} ps (line deck)")
+    print(f"band = {band}")
+    v_pre = preset(net, vdd, band, v_lo, v_hi)
     print(f"vctrl_preset_v = {v_pre:.4f}")
 
+    # 2. the top with the controller started as the loop bench starts it: ACQ, T_ACQ 1, then its check and lock
     d_abs = os.path.realpath(d)
-    r = subprocess.run(['iverilog', '-g2012', '-s', 'loop_ctrl', f'-Ploop_ctrl.BAND={band}', '-o',
-                        os.path.join(d_abs, 'ctrl.vvp')] + [os.path.join(ROOT, f) for f in RTL],
+    t_acq = T_ACQ_NEAR
+    r = subprocess.run(['iverilog', '-g2012', '-s', 'loop_ctrl', f'-Ploop_ctrl.BAND={band}',
+                        f'-Ploop_ctrl.T_ACQ={t_acq}', f'-Ploop_ctrl.T_ACQH={T_ACQH}', '-Ploop_ctrl.START=0',
+                        '-o', os.path.join(d_abs, 'ctrl.vvp')] + [os.path.join(ROOT, f) for f in RTL],
                        capture_output=True, text=True)
     if r.returncode != 0:
         sys.exit(f"gap: iverilog failed on the controller: {(r.stdout + r.stderr)[-600:]}")
-    # en rises at the controller's first clk_div edge after its reset, about 1.5 T after the first edge
-    k_gap = 2 + per(N_LOCK)
+    # lock's latest rise (the loop bench's count): clk_div's first edge after rst_n, ACQ's wait, CHECK's start,
+    # the window (10 edges) and two for its result and lock's flop
+    t_lock_x = T_RST + (1 + t_acq + 12) * 4 * T
+    k_gap = int(np.ceil((t_lock_x - T_REF0) / T)) + N_REST + 1
     t_gap = T_REF0 + k_gap * T                       # the first missing rising edge of the reference
     t_back = t_gap + n_gap * T                       # the reference's first rising edge after the gap
     t_stop = t_back + (N_AFTER + 0.5) * T
+    print(f"# controller: START 0 (ACQ), T_ACQ {t_acq} clk_div cycles; lock expected by {t_lock_x * 1e9:.1f} ns; "
+          f"first missing edge {t_gap * 1e9:.1f} ns, return {t_back * 1e9:.1f} ns, run {t_stop * 1e9:.1f} ns")
     rise_names = [f'v(s_r{k})' for k in TAPS]
     fall_names = [f'v(s_f{k})' for k in TAPS]
     vec = ['v(en)', 'v(hold)', 'v(lock)', 'v(lol)', 'v(vctrl)', 'v(xtop.tap0)', 'v(xtop.tap6)', 'v(xtop.tap12)',
            'v(ref)', 'v(xtop.up)', 'v(xtop.dn)', 'v(vw_lo)', 'v(vw_hi)', 'v(ref_lost)'] + rise_names + fall_names
-    out = os.path.join(d, 'gap.dat')
+    out = os.path.join(d_abs, 'gap.dat')
     control = f"""save {' '.join(vec)}
-tran 2p {t_stop:.4e} 0 {MAX_STEP:.4e}
+tran {T / 500:.4e} {t_stop:.4e} 0 {MAX_STEP:.4e}
 wrdata {out} {' '.join(vec)}"""
+    # vctrl preset near lock and refdet's timer empty, as in a running loop (the loop bench's start)
     extra = f".ic v(vctrl)={v_pre:.5f} v(xtop.xrefdet.vc)=0"
-    run('gap', top_deck(f"gap bench: tripler at 200 MHz from a preset vctrl, lock, then {n_gap} missing "
-                        "reference pulses", vdd, gap_pwl(vdd, dfrac, t_stop, k_gap, n_gap), {}, extra, control,
-                        ctrl='ctrl.vvp'))
-    analyse(out, vdd, t_gap, t_back, n_gap)
+    run('gap', top_deck(f"gap bench: tripler at 200 MHz, the controller from ACQ near lock to its lock, then "
+                        f"{n_gap} missing reference pulses", vdd, gap_pwl(vdd, dfrac, t_stop, k_gap, n_gap), {},
+                        extra, control, ctrl='ctrl.vvp'))
+    analyse(out, d_abs, vdd, t_gap, t_back, v_lo, v_hi)
     c = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# cpu_s: {c.ru_utime + c.ru_stime - t_cpu0.ru_utime - t_cpu0.ru_stime:.0f}")
 
 
-def analyse(out, vdd, t_gap, t_back, n_gap):
+def edges(t, v, vth, kind, t_from):
+    """Times after t_from where v crosses vth (kind 'rise' or 'fall')."""
+    x = ms.crossings(t, v, vth, kind, min_count=0)
+    return x[x > t_from]
+
+
+def analyse(out, d, vdd, t_gap, t_back, v_lo, v_hi):
     w = ms.read_wrdata(out)
     t = w['time']
     vth = vdd / 2
@@ -204,6 +160,14 @@ def analyse(out, vdd, t_gap, t_back, n_gap):
         sys.exit("gap: the controller never enabled the PFD (en stayed low)")
     t_en = float(t_en[0])
     print(f"ctrl_en_ns = {t_en * 1e9:.3f}")
+    states = lk.read_states(os.path.join(d, 'ctrl_states.txt'))
+    print("# controller states: " + ", ".join(f"{lk.STATE_NAMES[s] if s < len(lk.STATE_NAMES) else s} "
+                                               f"{ts * 1e9:.1f} ns" for ts, s in states))
+    # the controller's lock before the gap: it rose after rst_n, before the first missing edge, and lol stayed low
+    t_rise, locked = lk.pin_lock(t, w['v(lock)'], w['v(lol)'], vth, T_RST, t_gap)
+    print(f"lock_before = {locked}")
+    if t_rise is not None:
+        print(f"lock_rise_ns = {t_rise * 1e9:.2f}")
     # tap0 rises about T/2 after the reference's rising edge (on its falling edge): a period k is the tap0 edge
     # at tn; the gap's periods have no tap0 edge, so the error list skips them
     sel = (tn > t_en) & (tn + 0.9 * T < t[-1])
@@ -228,7 +192,8 @@ def analyse(out, vdd, t_gap, t_back, n_gap):
     if np.max(np.abs(e_rest - rest)) > TOL:
         sys.exit(f"gap: the loop had not settled before the gap (last {N_REST} errors "
                  + " ".join(f"{x * 1e12:.1f}" for x in e_rest) + " ps)")
-    taps_before = all(lk.tap_check(r, f) for r, f in zip(np.array(rb)[before][-N_REST:], np.array(fb)[before][-N_REST:]))
+    taps_before = all(lk.tap_check(r, f) for r, f in zip(np.array(rb)[before][-N_REST:],
+                                                        np.array(fb)[before][-N_REST:]))
     print(f"taps_before = {int(taps_before)}")
     # from the last period before the gap to the end
     win = t > t_gap - T
@@ -236,6 +201,8 @@ def analyse(out, vdd, t_gap, t_back, n_gap):
     print(f"vctrl_before_v = {float(np.mean(w['v(vctrl)'][(t > t_gap - 2 * T) & (t < t_gap - T)])):.4f}")
     print(f"vctrl_min_v = {float(np.min(vc)):.4f}")
     print(f"vctrl_max_v = {float(np.max(vc)):.4f}")
+    print(f"# clamps V_lo {v_lo:.4f} V, V_hi {v_hi:.4f} V; vctrl per period after the gap, V: " +
+          " ".join(f"{float(np.mean(w['v(vctrl)'][(t >= a) & (t < a + T)])):.3f}" for a in tl[tl > t_gap - T]))
     ea, ta = el[after], tl[after]
     print(f"line_max_t = {float(np.max(1 + ea / T)):.4f}")
     print(f"first_error_ps = {ea[0] * 1e12:.2f}")
@@ -262,8 +229,28 @@ def analyse(out, vdd, t_gap, t_back, n_gap):
     aft = t > t_gap
     for p in ('hold', 'lock', 'lol', 'vw_lo', 'vw_hi', 'ref_lost'):
         print(f"# {p} after the gap: {float(np.min(w[f'v({p})'][aft])):.3f}..{float(np.max(w[f'v({p})'][aft])):.3f} V")
-        print(f"{p}_after = {int(np.max(w[f'v({p})'][aft]) > vth)}")
+    # the controller's pins after the gap, in reference periods from the first missing edge
+    lf = edges(t, w['v(lock)'], vth, 'fall', t_gap - T)
+    lr = edges(t, w['v(lol)'], vth, 'rise', t_gap - T)
+    if lf.size:
+        print(f"lock_fall_periods = {(lf[0] - t_gap) / T:.2f}")
+    else:
+        print("# lock did not fall after the gap")
+    if lr.size:
+        print(f"lol_rise_periods = {(lr[0] - t_gap) / T:.2f}")
+    else:
+        print("# lol did not rise after the gap")
+    back = edges(t, w['v(lock)'], vth, 'rise', lf[0]) if lf.size else np.array([])
+    ctrl_relocked = int(bool(lf.size) and w['v(lock)'][-1] > vth)
+    print(f"ctrl_relocked = {ctrl_relocked}")
+    if back.size:
+        print(f"lock_return_periods = {(back[0] - t_gap) / T:.2f}")
+    print(f"lol_end = {int(w['v(lol)'][-1] > vth)}")
+    print("# controller states after the gap: " + ", ".join(
+        f"{lk.STATE_NAMES[s] if s < len(lk.STATE_NAMES) else s} at {(ts - t_gap) / T:+.1f} T"
+        for ts, s in states if ts > t_gap - T) + f" (run ends at {(t[-1] - t_gap) / T:+.1f} T)")
     print(f"restart = {int(np.max(w['v(hold)'][aft]) > vth)}")
+    print(f"ref_lost_after = {int(np.max(w['v(ref_lost)'][aft]) > vth)}")
 
 
 if __name__ == '__main__':
