@@ -40,10 +40,11 @@ from benches.loop import (PRESET_FRAC, RTL, STEPS_PER_OUT, T_ACQ_NEAR, T_ACQH, l
 
 # reference periods of rest between lock's expected rise and the first missing pulse: their mean is the rest error
 N_REST = 4
-# periods after the reference's return: the controller's check after the gap ends about T_ACQ + 14 clk_div cycles
-# after it (two to synchronise the taps' failure, T_ACQ, the window's start and its 10 cycles, the judgement), and
-# the loop's own relock comes within that
-N_AFTER = 4 * (T_ACQ_NEAR + 16)
+# periods after the reference's return: lock falls up to about 3.5 clk_div cycles after the first missing edge (the
+# taps' samplers and synchroniser; at once when vctrl leaves the window), and its check runs T_ACQ cycles later: the
+# window's start, its 10 cycles and the judgement. Lock came back 69.3 periods after the first missing edge with one
+# missing pulse (tt, 2026-12-21, in a run that ended at 69.5): 80 periods leave three cycles of room
+N_AFTER = 4 * (T_ACQ_NEAR + 19)
 TOL = 2e-12                      # relocked: error within 2 ps of the rest (the loop bench's settling window)
 MAX_STEP = T / 3 / STEPS_PER_OUT  # the loop bench's time step limit: 50 a cycle of the output
 TAPS = range(1, 12)
