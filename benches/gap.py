@@ -19,8 +19,9 @@ row takes it; `make gap` runs 1 and 10 missing pulses at tt and ss.
    departure from the rest (gap_error_max_ps), and relocked = 1 when, from some period on, every period to the
    end has its error within 2 ps of the rest and the taps' check pattern (relock_periods: periods from the
    reference's return to the first of those). The controller: lock_before (the lock pin high at the first
-   missing edge), lock_fall_periods and lol_rise_periods (from the first missing edge), ctrl_relocked (lock high
-   again at the end) with lock_return_periods, restart (hold rose after the gap) and its states after the gap.
+   missing edge), lock_fall_periods and lol_rise_periods (from the first missing edge), lock_end (lock high at the
+   end), and when lock fell ctrl_relocked (high again at the end) with lock_return_periods; restart (hold rose after
+   the gap) and the controller's states after the gap.
 Prints `name = number` lines and `# cpu_s: N`; exits non-zero when a simulation or a measurement fails.
 """
 import os
@@ -241,11 +242,14 @@ def analyse(out, d, vdd, t_gap, t_back, v_lo, v_hi):
         print(f"lol_rise_periods = {(lr[0] - t_gap) / T:.2f}")
     else:
         print("# lol did not rise after the gap")
-    back = edges(t, w['v(lock)'], vth, 'rise', lf[0]) if lf.size else np.array([])
-    ctrl_relocked = int(bool(lf.size) and w['v(lock)'][-1] > vth)
-    print(f"ctrl_relocked = {ctrl_relocked}")
-    if back.size:
-        print(f"lock_return_periods = {(back[0] - t_gap) / T:.2f}")
+    # the controller's relock: lock fell after the gap and is high again at the end (a gap that leaves the loop
+    # inside the check's pattern does not drop lock: lock_end alone)
+    print(f"lock_end = {int(w['v(lock)'][-1] > vth)}")
+    if lf.size:
+        back = edges(t, w['v(lock)'], vth, 'rise', lf[0])
+        print(f"ctrl_relocked = {int(w['v(lock)'][-1] > vth)}")
+        if back.size:
+            print(f"lock_return_periods = {(back[0] - t_gap) / T:.2f}")
     print(f"lol_end = {int(w['v(lol)'][-1] > vth)}")
     print("# controller states after the gap: " + ", ".join(
         f"{lk.STATE_NAMES[s] if s < len(lk.STATE_NAMES) else s} at {(ts - t_gap) / T:+.1f} T"
