@@ -407,15 +407,17 @@ brought together (named so where a figure comes from one).
      - high
      - flagged: while locked the controller checks the taps and vwin every clk cycle and drops lock and sets lol
        at once on vwin, rechecking T_ACQ later. Not kept out of reach of 2T: a floor on vctrl rejected (12 D below
-       vwin's threshold up to 2.33 T at tt); a PFD whose flops arm only if the other input has not been high past
-       t_w held vctrl through 1 and 10 missing pulses but gave one mismatch sample 189.6 ps of static error, and
-       was taken out
+       vwin's threshold up to 2.33 T at tt); two PFDs whose flops arm only if the other input has not been high
+       past t_w held vctrl within 2.3 mV through 1 and 10 missing pulses; the first was taken out for a spur
+       sample's 189.6 ps (since traced to the spur bench's two-instance pump deck), the second for +1.87 ps of
+       static error at ss
      - logic bench (a plant whose vctrl rails while a PFD flop is held; gap_50ns, gap_one_pulse,
-       gap_50ns_2T_restart); bench gap (make gap: 1 and 10 missing pulses at tt and ss); spur bench for the
-       arming's static error
-     - yes: logic bench; gap bench design runs with the arming PFD (vctrl within 2.3 mV, relock in 8-10 periods);
-       spur bench in a stopped clean-clone run of 4f03b00 (sample 7: 189.6 ps). Unmet (signoff/pending,
-       gap_two_periods, gap_lock_pin)
+       gap_50ns_2T_restart); bench gap (make gap: 1 and 10 missing pulses, the controller started as in the loop
+       bench); pump bench for the arming's static error
+     - yes: logic bench; gap bench on the controller's start, plain PFD, tt, 200 MHz (1 and 10 missing pulses:
+       lock falls 13.3 / 3.1 periods after the gap, the loop back in 26 / 31 periods, lock back, no restart;
+       design runs, 2026-12-21); attempt 3 in the gap and pump benches. Not run: ss. Unmet (signoff/pending,
+       gap_two_periods, gap_lock_latency, gap_ss_run, spur_static_two_instances)
    * - W7 the limit test read only the midpoint
      - a chopped search giving (1, 0) kept code 1 and did not move pi 0
      - medium

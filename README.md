@@ -177,21 +177,28 @@ the start-up runs again.
 ### After a reference gap
 
 A missing reference pulse (the reference low for one or more periods, shorter than refdet's 89-150 ns trip)
-leaves the PFD holding DN: on the loop bench's deck at tt, band 7, 200 MHz, one missing pulse at lock drops vctrl
-from 1.042 V to 0.406 V within one period and the line to 1.67 T, and ten take vctrl to 0.02 V, from where the
-loop slews back through 2T to one period in about 40 periods (the design review's case W6). The IP does not yet
-keep the loop out of reach of two periods by itself (signoff/pending, gap_two_periods): a
-floor on vctrl cannot (the band the search keeps already runs 12 D = 1.87-1.96 T at V_lo at tt), and a PFD whose
-flops arm only when the other input has not been high longer than t_w held vctrl within 2.3 mV through 1 and 10
-missing pulses in the gap bench (tt and ss, design runs of 2026-12-21) but read 189.6 ps of static error on one
-mismatch sample of the spur bench, so it was taken out again. What the IP does now: the controller checks the
-taps and vwin on every clk cycle while locked, so vctrl leaving the window drops lock and sets lol at once, even
-while the gap stops clk_div (in the logic bench a 50 ns gap at 200 MHz drops lock 1.1-1.5 periods after the first
-missing edge), and a wrong tap pattern does so on the next cycle; T_ACQ cycles later the full check runs: if the
-loop is back at one period, lock returns and lol stays set until LOLCLR; if it sits at two periods, the check
-fails, lock stays low, and with auto_restart (off by default) the start-up runs again. System software that sees
-lol should write a restart unless auto_restart is set. Lock falling after a gap is shown in the logic bench, not
-yet on the transistor loop.
+leaves the PFD holding DN for the gap. On the gap bench (`make gap`: the whole transistor top, tt, 200 MHz, 50 %
+duty, band 6 from the search, the controller's RTL started as the loop bench starts it and locked before the gap;
+design runs of 2026-12-21, the runs 68 periods after the reference's return where the bench now runs 80) one
+missing pulse takes vctrl from 0.945 V to 0.377 V, still inside vwin's window, and the line to 1.63 T; ten take
+vctrl to 0 V and the line to about 8.6 T, and it slews back through 2 T within one period. The loop returns to one
+period by itself, with no restart: within 2 ps of its error before the gap, with the taps' pattern right, 26
+periods after the reference returns for one missing pulse and 31 for ten. The controller flags the gap. With ten
+missing pulses vctrl leaves the window, and lock falls and lol rises at once, 3.1 periods after the first missing
+edge, while clk_div is stopped. With one, vctrl stays inside the window, and the wrong tap pattern drops lock on
+the controller's synchronised check 13.3 periods after the first missing edge (lol 17.3). T_ACQ cycles later the
+full check runs; it passed, and lock returned 69.3 and 74.3 periods after the first missing edge with the bench's
+T_ACQ of 1 (the IP's T_ACQ of 24 brings it about 92 periods later). lol stays set until LOLCLR. So after a gap
+the output is wrong for about 26-31 reference periods (and has no edges during the gap itself), lock says so, and
+lol records it; no restart was needed in these runs. If the loop were left at two periods, the check would fail
+and lock would stay low, and auto_restart (off by default) or a restart write starts again: system software that
+sees lol with lock still low after the check should write a restart. The ss runs have not run on this bench
+(signoff/pending, gap_ss_run). The IP does not yet keep the loop out of reach of two periods (signoff/pending,
+gap_two_periods): a floor on vctrl cannot (the band the search keeps already runs 12 D = 1.87-1.96 T at V_lo at
+tt), and two PFDs whose flops arm only when the other input has not been high longer than t_w held vctrl within
+2.3 mV through 1 and 10 missing pulses; the first was taken out for a spur sample's 189.6 ps of static error,
+since traced to the spur bench's pump deck, not to the arming (signoff/pending, spur_static_two_instances), the
+second for 1.87 ps more static error at ss than the plain PFD.
 
 ## Use
 

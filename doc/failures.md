@@ -81,9 +81,22 @@ where a committed bench now shows the fixed figure, it is named.
   gap, tt band 7 and ss band 6, 200 MHz, 2026-12-21), static error at tt 11.59 -> 12.17 ps (pump bench); a first
   version gating on qub and qdb loaded the DN chain (12.76 ps) and took the arming signals from their own
   inverters. But one mismatch sample of the spur bench (sample 7, band 7) then read 189.6 ps of static error: its
-  pump deck's vctrl fell with tap12 both 20 ps early and 20 ps late, so the sample's arming path lost the phase
-  gain (clean-clone run of 4f03b00, stopped, 2026-12-21; not analysed further). Not fixed: the arming was taken
-  out, the controller flags the gap (signoff/pending, gap_two_periods).
+  pump deck's vctrl fell with tap12 both 20 ps early and 20 ps late (clean-clone run of 4f03b00, stopped,
+  2026-12-21), and the arming was taken out. Read later, that was not the arming: the spur bench's pump deck
+  holds two PFD-and-pump instances with their own mismatch draws, and read one at a time (the same draws, skews
+  swapped) they gave +6.7 and +37.4 ps with normal phase gain, the arming nodes armed before every compared edge;
+  the plain, first-arming and later PFDs share the same spread of that two-instance reading (sd 16-17 ps over
+  10 pairs each; scratch decks, tt, 2026-12-21). Open: the bench's reading (signoff/pending,
+  spur_static_two_instances).
+- **Attempt 3 at the arming.** Its t_w chains and the disarm stacks' tap condition fed from cke and ckx, so the
+  input inverters carry the plain PFD's loads: vctrl within 2.3 mV through 1 and 10 missing pulses, lock never
+  fell (bench gap, tt, 2026-12-21), but the static error at ss read 16.78 ps against the plain PFD's 14.91 (+1.87,
+  tt +0.61, ff +0.69; pump bench), over the 1 ps allowed; the qu/qd inverters alone add 0.81 ps. Not taken: the
+  plain PFD kept (signoff/pending, gap_two_periods).
+- **The gap bench's controller sat in acquisition.** It compiled loop_ctrl with its default T_ACQ of 64, so lock
+  could not rise within the run. Fix: the loop bench's start (ACQ, T_ACQ 1), search, preset and time step
+  imported from benches/loop.py; the run ends 80 periods after the reference's return, since lock came back
+  69.3 periods after the first missing edge in a run that ended at 69.5.
 
 - **The bands bench read fout_high above V_hi.** vctrl was forced to 0.35 and 1.35 V at every corner, but V_hi is
   1.264 V at ss and 1.330 V at tt. Fix: a deck of two idle pumps (hold and hlo) gives V_lo and V_hi at the
