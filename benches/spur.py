@@ -301,7 +301,9 @@ vb0 b0 0 {bits[2]}
 {chr(10).join(src)}
 cload clk_out 0 150f
 xtop {' '.join(inst)} tripler_spur
-.options method=trap klu
+* noopiter: each operating point goes to gmin stepping at once (the direct Newton failed on every one of the
+* start's and the trim's but one, 100 iterations each; the points agree to ten digits)
+.options method=trap klu noopiter
 .control
 set num_threads=1
 set wr_singlescale
@@ -571,7 +573,7 @@ def step_a(vdd):
     start's converged probe is the codes run's own first T_PROBE, so no period is simulated twice."""
     d = env('SIGNOFF_DIR')
     src = {(k, b): code_pwl(k, CODES_A, vdd, b) for k in (0, 4, 8) for b in range(4)}
-    t_full = t_tap(0, N_DV + 2) + 1.6 * T              # D read two periods after the vctrl step, falling edges too
+    t_full = t_tap(0, N_DV + 2) + 1.1 * T              # D read two periods after the vctrl step (rising edges)
     t_short = t_tap(0, N_DV - 1) + 1.6 * T             # the last code's period, falling edges too
     wr = os.path.join(d, 'codes.dat')
     ctl = f"""op
@@ -589,7 +591,10 @@ end"""
         fail(f"deck A: the codes ran at {v_a} V, the last probe at {hist[-1][0]} V")
     w = ms.read_wrdata(wr)
     per = [period_measure(w, vdd, N_LEAD + j) for j in range(len(CODES_A))]
-    s_dv = period_measure(w, vdd, N_DV + 2) if len(hist) == 1 else None
+    s_dv = None
+    if len(hist) == 1:                                 # the line's delay after the vctrl step, rising edges only
+        r = [ms.edges(w['time'], w[f'v(xtop.{x})'], vdd / 2, name=x)[0] for x in ('tap0', 'tap6', 'tap12')]
+        s_dv = {'D': msp.line_delay_rising(*r, t_tap(0, N_DV + 2), T, name='the line after the vctrl step')}
     return band, trials, hist, v_a, per, s_dv, op_values(os.path.join(d, 'op_a.dat'))
 
 
@@ -626,10 +631,10 @@ sp{j} vp{j} vc{j} swc 0 swpre
 """
     # 2 cycles to settle after the release at 6 ns, N_PUMP measured (vctrl sampled mid-cycle); 4 settled and 6
     # measured gave e 11.750 ps, 2 and 4 11.785 ps, 4 and 4 11.769 ps (this deck, tt nominal, 2026-12-21; a 20 ps
-    # time step limit moved it 0.46 ps)
+    # time step limit moved it 0.46 ps). The run ends 0.1 ns after the last sample.
     ta, tb = 1e-9 + 3 * T + T / 2, 1e-9 + (3 + N_PUMP) * T + T / 2
-    txt += f""".options method=trap
-.tran 10p {tb + 1e-9:.4e}
+    txt += f""".options method=trap noopiter
+.tran 10p {tb + 0.1e-9:.4e}
 .control
 set num_threads=1
 run

@@ -42,6 +42,18 @@ def test_line_delay_rising_missing_tap12_fails():
         msp.line_delay_rising(r0, r6, r12, 4e-9 + T, T)
 
 
+@pytest.mark.parametrize("dd_ps", [-100.0, -62.0, 0.0, 30.0])
+def test_line_delay_rising_reads_a_record_cut_after_the_last_tap12_rise(dd_ps):
+    """The spur bench's codes run ends 1.1 T after tap0's rising edge of the period it reads after the vctrl
+    step (period 10): the line there, within 30 ps of T before the step and shorter after it, still reads in
+    full, with none of that period's falling edges in the record."""
+    D = T + dd_ps * PS
+    r0, r6, r12 = taps(D, n=11)
+    t_end = 4e-9 + 10 * T + 1.1 * T
+    got = msp.line_delay_rising(r0, r6, r12[r12 < t_end], 4e-9 + 10 * T, T)
+    assert abs(got - D) < 1e-6 * PS
+
+
 def test_line_delay_rising_no_tap0_near_reference_fails():
     r0, r6, r12 = taps(T)
     with pytest.raises(MeasureError, match="0 tap0 rising edges"):
