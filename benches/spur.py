@@ -301,8 +301,9 @@ vb0 b0 0 {bits[2]}
 {chr(10).join(src)}
 cload clk_out 0 150f
 xtop {' '.join(inst)} tripler_spur
-* noopiter: each operating point goes to gmin stepping at once (the direct Newton failed on every one of the
-* start's and the trim's but one, 100 iterations each; the points agree to ten digits)
+* noopiter: each operating point goes to gmin stepping at once; the direct Newton (100 iterations) had failed on
+* 131 of the 157 points of deck A and 51 of the 60 of deck E over 30 samples at tt, and gmin stepping starts from
+* zero either way, so those points are the same to ten digits (2026-12-21)
 .options method=trap klu noopiter
 .control
 set num_threads=1
