@@ -628,3 +628,10 @@ where a committed bench now shows the fixed figure, it is named.
   every figure unchanged (signoff sim model, design runs of 99efc25, 2026-12-21). Not fixed: the line deck at
   -40 C (114 CPU-s, about 12 Newton iterations a point); KLU on the spdet decks moves their offsets by up to
   0.04 ps and was not taken.
+- **Every operating point of the spur bench's top first spent 100 Newton iterations that failed.** The direct
+  Newton failed on 131 of 157 points of deck A and 51 of 60 of deck E before gmin stepping, which starts from
+  zero. Fix: noopiter; same-load paired runs of sample 1's decks: A 36.0 -> 31.8, E 17.1 -> 15.1 CPU-s; figures
+  identical on 29 of 30 samples, sample 17 within 0.003 ps (spur bench, tt, 2026-12-21).
+- **A shorter pump read moved the spur bench's last step.** Step E's figures carry the grid's noise, so a 0.065 ps
+  change of the static error moved its spacing 0.31 ps, its spur 2.7 dB and one start by 0.96 us (30 samples at
+  tt, 2026-12-21). Not taken: the pump deck stays at four cycles (signoff/pending, spur_e_noise).
