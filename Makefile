@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst %,build/cells/%.spice,$(CELLS))
 PYTHON     ?= python3
 export HOME ?= $(CURDIR)/build/home
 
-.PHONY: all check-env netlist layout layout-plots loop loop-range acquire gap spacing phases model logic synth crossings spur spur750 test pytest signoff clean
+.PHONY: all check-env netlist layout layout-plots loop loop-corners loop-range acquire gap spacing phases model logic synth crossings spur spur750 test pytest signoff clean
 
 all: loop
 
@@ -45,6 +45,11 @@ layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 # The main job: the whole transistor loop at typical (its sign-off reference), printing its figures.
 loop: netlist layout
 	signoff sim signoff/tripler.toml loop --corner tt
+
+# The loop bench at every corner, both reference duties (49 and 51 %), three runs at a time (each about 10-12
+# CPU-minutes): the six runs of the sign-off's loop rows, logs in build/loop-corners/spec/loop/.
+loop-corners: netlist layout
+	signoff sim signoff/tripler.toml loop --corner tt,ss,ff -j 3 --out build/loop-corners
 
 # The loop bench with the model's step at 160, 200 and 250 MHz at every corner, reference duty 49 % (outside CI;
 # the sign-off's loop runs take each corner at its hardest reference): logs in build/loop-range/spec/loop/.

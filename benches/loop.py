@@ -39,20 +39,35 @@ T_ACQH = 2                       # cycles left of the ACQH clamp wait in the run
 N_AFTER_LOCK = 4                 # reference periods from lock's expected rise to the phase step (duty, skew)
 STEP_T = 0.12                    # the reference phase step, x T
 N_DECAY = 8                      # reference periods after the step: the peak comes in the 2nd to 4th
+CARRY = 0.5                      # a stage delay past this (x T) marks an edge the line swallowed
+LOW_STEP = 0.05                  # the low preset point's step up (V) when the line swallows its first pulse
 N_AFTER_ACQ = 6                  # the run from the clamp: reference periods after lock's expected rise
 # largest time step of the top: 50 a cycle of the output (3 f_ref), the least for its frequency
 STEPS_PER_OUT = 50
+# the top's trtol: ngspice sets it to 1 in any deck with an XSPICE device (the controller's d_cosim and bridges; the
+# same deck with its pins held runs at the default 7 on about half the time points). At 3 the figures move no more
+# than between trtol 1 and 2 (line error within 0.8 ps, beta_step within 0.003, duty within 0.1 %; tt ss ff, 49 %,
+# 2026-12-21), for a third of the CPU; 7 moved the line error 3.7 ps and beta_step 8 % (ff)
+XTRTOL = 3
+# ngspice's variable skywaterpdk (its shortcut when reading the SkyWater kit): the top's setup takes about 30 CPU-s
+# against 85, a line deck's run 6.4 against 9.2, with the same operating point and waveforms to the last digit
+NG_DEFINES = ('skywaterpdk',)
 RTL = ['benches/loop_ctrl.sv', 'rtl/tc_sync.sv', 'rtl/tc_sample.sv', 'rtl/tc_trim.sv', 'rtl/tc_regs.sv',
        'rtl/tripler_ctrl.sv']
 TAPS = range(1, 12)
 FLAGS = ('vw_lo', 'vw_hi', 'ref_lost')   # the detectors' flags to the logic: each must read 0 at lock
 
 
-def line_deck(vdd, duty_frac, tper):
+def line_deck(vdd, duty_frac, tper, one_edge=False):
     """The line deck: line, lctl, biasgen, each tap's consumer inputs (bands bench); two pumps with hold and
-    hlo on for the clamp levels; vctrl from source vc, the band from sources vb2, vb1, vb0."""
+    hlo on for the clamp levels; vctrl from source vc, the band from sources vb2, vb1, vb0. The reference is the
+    pulse train of duty_frac (the search's trials), or with one_edge its first rising edge alone, held high (the
+    preset points: a line near 2 T swallows a pulse of half a period, so tap12's first edge would be the next
+    pulse's)."""
     taps = "\n".join(f"xdpi{k} t{k} vdd 0 dpi\nxdpfd{k} t{k} vdd 0 dpfd\nxtb{k} t{k} tbo{k} tbb{k} vdd 0 tbuf\n"
                      f"ctbo{k} tbo{k} 0 4f\nctbb{k} tbb{k} 0 4f" for k in range(13))
+    ref = (f"PWL(0 0 {T_REF0:.3e} 0 {T_REF0 + 100e-12:.3e} {vdd})" if one_edge else
+           f"PULSE(0 {vdd} {T_REF0:.3e} 100p 100p {duty_frac * tper - 100e-12:.5e} {tper:.5e})")
     return f"""* loop bench, line deck: the line against band and vctrl, and the pump's clamp levels
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
@@ -63,7 +78,7 @@ Vb2  b2 0 0
 Vb1  b1 0 0
 Vb0  b0 0 0
 Ven  en 0 {vdd}
-Vref ref_src 0 PULSE(0 {vdd} {T_REF0:.3e} 100p 100p {duty_frac * tper - 100e-12:.5e} {tper:.5e})
+Vref ref_src 0 {ref}
 Rref ref_src ref 50
 Vis  vdd is 0
 xbg  en ibf nb2 nb3 nb4 vdd 0 biasgen
@@ -84,8 +99,8 @@ iisl isl 0 100u
 
 def line_control(vdd, points, d, with_clamps):
     """Control lines: (with_clamps: the clamp levels at the operating point, as const.h and const.l) then per point
-    (band, vctrl or an expression such as $&const.h, tstop) a transient over the reference's first edge, tap0 and
-    tap12 written to d/pt<i>.dat."""
+    (band, vctrl or an expression such as $&const.h, tstop) a transient over the reference's first edge, taps 0 to
+    12 written to d/pt<i>.dat."""
     ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     if with_clamps:
         ctl += ["op", 'echo "CLAMP $&v(vclh) $&v(vcll)"', "let h = v(vclh)", "let l = v(vcll)", "setplot const",
@@ -94,34 +109,36 @@ def line_control(vdd, points, d, with_clamps):
         bits = [vdd * ((band >> k) & 1) for k in (2, 1, 0)]
         ctl += [f"alter Vb2 dc = {bits[0]}", f"alter Vb1 dc = {bits[1]}", f"alter Vb0 dc = {bits[2]}",
                 f"alter Vc dc = {v if isinstance(v, str) else f'{v:.5f}'}", f"tran 20p {tstop:.4e} 0 40p",
-                f"wrdata {os.path.join(d, f'pt{i}.dat')} v(t0) v(t12)", "destroy all"]
+                f"wrdata {os.path.join(d, f'pt{i}.dat')} " + " ".join(f"v(t{k})" for k in range(13)),
+                "destroy all"]
     return "\n".join(ctl)
 
 
 def line_delays(name, net, vdd, points, with_clamps=False):
-    """Runs the line deck over points (band, vctrl, tstop); returns (clamps (V_hi, V_lo) or None, [D]): D the
-    delay of the reference's first edge from tap0 to tap12 (both fall on it), inf when tap12 has not fallen by
-    tstop."""
+    """Runs the line deck over points (band, vctrl, tstop); returns (clamps (V_hi, V_lo) or None, [D], [longest
+    stage delay]): D the delay of the reference's first edge from tap0 to tap12 (both fall on it), inf when tap12
+    has not fallen by tstop; the longest stage delay of that edge (measure/lock.py's longest_stage)."""
     d = os.path.realpath(env('SIGNOFF_DIR'))
     for f in os.listdir(d):
         if f.startswith('pt') and f.endswith('.dat'):
             os.remove(os.path.join(d, f))
-    log = run(name, net + ".control\n" + line_control(vdd, points, d, with_clamps) + "\n.endc\n.end\n")
+    log = run(name, net + ".control\n" + line_control(vdd, points, d, with_clamps) + "\n.endc\n.end\n", NG_DEFINES)
     clamp = None
     for line in log.splitlines():
         if line.startswith('CLAMP'):
             clamp = [float(x) for x in line.split()[1:3]]
     if with_clamps and clamp is None:
         sys.exit(f"loop: line deck {name}: no clamp levels printed")
-    out = []
-    for i in range(len(points)):
+    out, stage = [], []
+    for i, (_, _, tstop) in enumerate(points):
         w = ms.read_wrdata(os.path.join(d, f'pt{i}.dat'))
         ta = ms.crossings(w['time'], w['v(t0)'], vdd / 2, 'fall')
         tb = ms.crossings(w['time'], w['v(t12)'], vdd / 2, 'fall', min_count=0)
         if not ta.size:
             sys.exit(f"loop: line deck {name}: tap0 never fell at point {i}")
         out.append(float(tb[0] - ta[0]) if tb.size else np.inf)
-    return clamp, out
+        stage.append(lk.longest_stage(w['time'], [w[f'v(t{k})'] for k in range(13)], vdd / 2, tstop))
+    return clamp, out, stage
 
 
 def search(net, vdd, T):
@@ -133,7 +150,7 @@ def search(net, vdd, T):
     for bit in (4, 2, 1):
         cand = band + bit
         if clamps is None:
-            clamps, (dh,) = line_delays(f'search{cand}', net, vdd, [(cand, '$&const.h', t_hi)], True)
+            clamps, (dh,), _ = line_delays(f'search{cand}', net, vdd, [(cand, '$&const.h', t_hi)], True)
         else:
             dh = line_delays(f'search{cand}', net, vdd, [(cand, clamps[0], t_hi)])[1][0]
         ok = dh < lk.SEARCH_FRAC * T
@@ -219,10 +236,28 @@ def main():
     # the line in that band 50 mV inside both clamps and midway: it must hold T there; the model's three points
     m = lk.MARGIN
     vm = 0.5 * (v_lo + v_hi)
-    # the run reads D up to about 2.9 T: the long end of a band reaches about 2 T at 250 MHz (ff, band 6)
-    t_pre = T_REF0 + 3.5 * T
+    # the low point's run reads D up to about 2.9 T: the long end of a band reaches about 2 T at 250 MHz (ff, band
+    # 6); the other two read up to about 1.9 T (run N: 0.85-1.14 T at 250 MHz, every corner)
+    t_pre = [T_REF0 + 3.5 * T, T_REF0 + 2.5 * T, T_REF0 + 2.5 * T]
     vps = [v_lo + m, vm, v_hi - m]
-    ends = list(zip(vps, line_delays('preset', net, vdd, [(band, v, t_pre) for v in vps])[1]))
+    _, Ds, stage = line_delays('preset', net, vdd, [(band, v, t) for v, t in zip(vps, t_pre)])
+    # the points must lie where the line carries the reference's first pulse through its twelve stages: a line
+    # near 2 T swallows a pulse of half a period (ff, band 6, 49 % duty) and tap12's first edge is then the next
+    # pulse's, a period late. The low point moves up in LOW_STEP steps until the pulse comes through
+    n = 0
+    while not stage[0] < CARRY * T:
+        print(f"# line deck, band {band}: vctrl {vps[0]:.3f} V: a stage holds the first edge {stage[0] / T:.2f} T "
+              f"(the pulse does not come through); the low point moves {LOW_STEP * 1e3:.0f} mV up")
+        n += 1
+        vps[0] = v_lo + m + n * LOW_STEP
+        if vps[0] > vm - LOW_STEP:
+            sys.exit(f"loop: the line in band {band} carries no first pulse up to {vps[0] - LOW_STEP:.3f} V")
+        _, (Ds[0],), (stage[0],) = line_delays(f'preset_lo{n}', net, vdd, [(band, vps[0], t_pre[0])])
+    if not all(x < CARRY * T for x in stage[1:]):
+        sys.exit(f"loop: the line in band {band} swallows the first pulse at a preset point above its low one")
+    print(f"# line deck, band {band}: longest stage delay of the first edge at the three points, x T: "
+          + " ".join(f"{x / T:.3f}" for x in stage))
+    ends = list(zip(vps, Ds))
     for v, D in ends:
         print(f"# line deck, band {band}: vctrl {v:.3f} V -> line error {(D - T) * 1e12:+.1f} ps")
     if not all(np.isfinite(D) for _, D in ends):
@@ -276,9 +311,12 @@ def main():
            'v(xtop.tap12)', 'v(clk_out)', 'v(ref)', 'v(xtop.p0)', 'v(xtop.p4)', 'v(xtop.p8)', 'v(xtop.clkr)',
            'v(xtop.dt4)'] + rise_names + fall_names + [f'v({n})' for n in FLAGS]
     out = os.path.join(d_abs, 'lock.dat')
+    xtrtol = os.environ.get('LOOP_XTRTOL') or XTRTOL
     control = f"""save {' '.join(vec)}
+set xtrtol={xtrtol}
 tran {T / 500:.4e} {t_stop:.4e} 0 {T / 3 / STEPS_PER_OUT:.4e}
-wrdata {out} {' '.join(vec)}"""
+wrdata {out} {' '.join(vec)}
+rusage all"""
     # vctrl preset (near lock, or at V_hi under hold) and refdet's timer empty, as in a running loop (at the
     # operating point, with no clk_div edge yet, the timer sits charged and ref_lost high, which resets the
     # controller)
@@ -286,7 +324,7 @@ wrdata {out} {' '.join(vec)}"""
     title = (f"loop bench: tripler at {f_ref:.0f} MHz, the controller from "
              + ("ACQH at V_hi, acquisition to lock" if acquire else "ACQ near lock, then a reference phase step"))
     run('loop', top_deck(title, vdd, ref_pwl(vdd, dfrac, t_stop, t_step, step if t_step else 0.0, tper=T), {},
-                         extra, control, ctrl='ctrl.vvp'))
+                         extra, control, ctrl='ctrl.vvp'), NG_DEFINES)
     res = analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d_abs)
     if not acquire:
         dD, locked, beta_t = res

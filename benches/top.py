@@ -150,23 +150,25 @@ def known_messages(txt):
     return KNOWN.sub("", txt)
 
 
-def ngspice(d, name, text):
-    """Write d/name.cir and run `ngspice -b` on it in d. Returns (exit code, the log, the log without the kit's
-    known resistor-body messages, which are printed as comments, the deck's path, the log's path); the bench
-    judges the run."""
+def ngspice(d, name, text, defines=()):
+    """Write d/name.cir and run `ngspice -b` on it in d, each of defines set as an ngspice variable before the deck
+    is read (-D). Returns (exit code, the log, the log without the kit's known resistor-body messages, which are
+    printed as comments, the deck's path, the log's path); the bench judges the run."""
     path = os.path.join(d, name + '.cir')
     with open(path, 'w') as f:
         f.write(text)
     log = os.path.join(d, name + '.log')
     with open(log, 'w') as f:
-        r = subprocess.run(['ngspice', '-b', path], stdout=f, stderr=subprocess.STDOUT, cwd=d)
+        r = subprocess.run(['ngspice'] + [a for v in defines for a in ('-D', v)] + ['-b', path], stdout=f,
+                           stderr=subprocess.STDOUT, cwd=d)
     txt = open(log).read()
     return r.returncode, txt, known_messages(txt), path, log
 
 
-def run(name, text):
-    """Write DIR/name.cir, run ngspice on it in DIR, return its log; stop the bench if ngspice failed."""
-    code, txt, rest, path, log = ngspice(env('SIGNOFF_DIR'), name, text)
+def run(name, text, defines=()):
+    """Write DIR/name.cir, run ngspice on it in DIR (defines as in ngspice()), return its log; stop the bench if
+    ngspice failed."""
+    code, txt, rest, path, log = ngspice(env('SIGNOFF_DIR'), name, text, defines)
     if code != 0 or 'Error' in rest or 'error:' in rest.lower():
         sys.exit(f"{os.path.basename(sys.argv[0])}: ngspice failed on {path}; see {log}")
     return txt

@@ -13,7 +13,7 @@ verdict `locked` is the controller's own lock pin (pin_lock); judge() is its set
 """
 import numpy as np
 
-from .edges import MeasureError
+from .edges import MeasureError, crossings
 
 TOL = 2e-12          # settled: within 2 ps of the window's mean
 N_SETTLE = 10        # for this many reference periods
@@ -46,6 +46,24 @@ def search_band(d_hi, d_lo, T, ub=7):
         if b >= ub:
             return None, found, log
         b += 1
+
+
+def longest_stage(t, taps, vth, t_end):
+    """The reference's first edge stage by stage through the line: taps[k] is tap k's waveform on the times t
+    (tap k inverts k times, so tap0 falls on the edge and tap k falls for even k, rises for odd k); each tap's
+    first crossing in its polarity after the previous tap's. Returns the longest stage delay (s): near a period
+    where a stage swallowed the pulse and the next pulse's edge went on; t_end minus the last crossing when a tap
+    never crossed."""
+    prev = crossings(t, taps[0], vth, 'fall')[0]
+    worst = 0.0
+    for k in range(1, len(taps)):
+        c = crossings(t, taps[k], vth, 'fall' if k % 2 == 0 else 'rise', min_count=0)
+        c = c[c > prev]
+        if not c.size:
+            return max(worst, t_end - prev)
+        worst = max(worst, float(c[0] - prev))
+        prev = c[0]
+    return worst
 
 
 def pin_lock(t, lock, lol, vth, t_from, t_to):

@@ -122,3 +122,33 @@ def test_phase_duty(c):
     r = T_OFF + np.arange(8) * T
     f = r + c["duty"] * T
     assert abs(lk.phase_duty(r, f, T) - c["duty"]) < 1e-9
+
+
+def _line_taps(t, edges, stage_delay, swallow_at=None):
+    """Taps 0..12 of a line of inverting stages fed the reference's rising edges at `edges` (tap0 falls on each,
+    held low half a period): tap k switches stage_delay * k after tap0; with swallow_at = j the first pulse dies
+    at stage j (taps j..12 miss it)."""
+    taps = []
+    for k in range(13):
+        v = np.ones_like(t)
+        for i, e in enumerate(edges):
+            if swallow_at is not None and i == 0 and k >= swallow_at:
+                continue
+            a = e + k * stage_delay
+            v[(t >= a) & (t < a + 0.5 * T)] = 0.0
+        taps.append(v if k % 2 == 0 else 1.0 - v)
+    return taps
+
+
+def test_longest_stage_carried_and_swallowed():
+    t = np.arange(0.0, 4.5 * T, T / 2000)
+    edges = [T_OFF + i * T for i in range(4)]
+    d = 2.0 * T / 12                      # a line of 2 T: each stage T/6
+    carried = lk.longest_stage(t, _line_taps(t, edges, d), 0.5, t[-1])
+    assert abs(carried - d) < T / 1000
+    # the first pulse dies at stage 7: tap 7's first edge is the second pulse's, a period and a stage later
+    swallowed = lk.longest_stage(t, _line_taps(t, edges, d, swallow_at=7), 0.5, t[-1])
+    assert abs(swallowed - (T + d)) < T / 1000
+    # one pulse, swallowed at stage 7: tap 7 never switches within the run, and the rest of the run counts
+    cut = lk.longest_stage(t, _line_taps(t, edges[:1], d, swallow_at=7), 0.5, t[-1])
+    assert abs(cut - (t[-1] - (T_OFF + 6 * d))) < T / 1000
