@@ -44,11 +44,12 @@ LOW_STEP = 0.05                  # the low preset point's step up (V) when the l
 N_AFTER_ACQ = 6                  # the run from the clamp: reference periods after lock's expected rise
 # largest time step of the top: 50 a cycle of the output (3 f_ref), the least for its frequency
 STEPS_PER_OUT = 50
-# the top's trtol: ngspice sets it to 1 in any deck with an XSPICE device (the controller's d_cosim and bridges; the
-# same deck with its pins held runs at the default 7 on about half the time points). At 3 the figures move no more
-# than between trtol 1 and 2 (line error within 0.8 ps, beta_step within 0.003, duty within 0.1 %; tt ss ff, 49 %,
-# 2026-12-21), for a third of the CPU; 7 moved the line error 3.7 ps and beta_step 8 % (ff)
-XTRTOL = 3
+# the top's trtol by process corner: ngspice sets it to 1 in any deck with an XSPICE device (the controller's d_cosim
+# and bridges; the same deck with its pins held runs at the default 7 on half the time points). At 3 the tt and ss
+# figures move no more than between trtol 1 and 2 at tt (line error within 0.8 ps and steady period to period,
+# beta_step within 0.003, duty within 0.1 %), for 35-40 % of the CPU; at ff, 3 left the line error jittering 0.8 ps
+# a period and 3 ps off, and 7 moved it at tt by 3.7 ps: ff keeps 1 (loop bench, 49 %, 2026-12-21)
+XTRTOL = {'tt': 3, 'ss': 3, 'ff': 1}
 # ngspice's variable skywaterpdk (its shortcut when reading the SkyWater kit): the top's setup takes about 30 CPU-s
 # against 85, a line deck's run 6.4 against 9.2, with the same operating point and waveforms to the last digit
 NG_DEFINES = ('skywaterpdk',)
@@ -311,7 +312,8 @@ def main():
            'v(xtop.tap12)', 'v(clk_out)', 'v(ref)', 'v(xtop.p0)', 'v(xtop.p4)', 'v(xtop.p8)', 'v(xtop.clkr)',
            'v(xtop.dt4)'] + rise_names + fall_names + [f'v({n})' for n in FLAGS]
     out = os.path.join(d_abs, 'lock.dat')
-    xtrtol = os.environ.get('LOOP_XTRTOL') or XTRTOL
+    xtrtol = os.environ.get('LOOP_XTRTOL') or XTRTOL.get(process, 1)
+    print(f"# top: trtol {xtrtol}")
     control = f"""save {' '.join(vec)}
 set xtrtol={xtrtol}
 tran {T / 500:.4e} {t_stop:.4e} 0 {T / 3 / STEPS_PER_OUT:.4e}
