@@ -46,8 +46,8 @@ layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 loop: netlist layout
 	signoff sim signoff/tripler.toml loop --corner tt
 
-# The loop bench at every corner, both reference duties (49 and 51 %), three runs at a time (each about 10-12
-# CPU-minutes): the six runs of the sign-off's loop rows, logs in build/loop-corners/spec/loop/.
+# The loop bench at every corner, both reference duties (49 and 51 %), three runs at a time (12-16 CPU-minutes a
+# run at tt and ss, about 45 at ff): the six runs of the sign-off's loop rows, logs in build/loop-corners/spec/loop/.
 loop-corners: netlist layout
 	signoff sim signoff/tripler.toml loop --corner tt,ss,ff -j 3 --out build/loop-corners
 
