@@ -60,16 +60,11 @@ TAPS = range(1, 12)
 FLAGS = ('vw_lo', 'vw_hi', 'ref_lost')   # the detectors' flags to the logic: each must read 0 at lock
 
 
-def line_deck(vdd, duty_frac, tper, one_edge=False):
+def line_deck(vdd, duty_frac, tper):
     """The line deck: line, lctl, biasgen, each tap's consumer inputs (bands bench); two pumps with hold and
-    hlo on for the clamp levels; vctrl from source vc, the band from sources vb2, vb1, vb0. The reference is the
-    pulse train of duty_frac (the search's trials), or with one_edge its first rising edge alone, held high (the
-    preset points: a line near 2 T swallows a pulse of half a period, so tap12's first edge would be the next
-    pulse's)."""
+    hlo on for the clamp levels; vctrl from source vc, the band from sources vb2, vb1, vb0."""
     taps = "\n".join(f"xdpi{k} t{k} vdd 0 dpi\nxdpfd{k} t{k} vdd 0 dpfd\nxtb{k} t{k} tbo{k} tbb{k} vdd 0 tbuf\n"
                      f"ctbo{k} tbo{k} 0 4f\nctbb{k} tbb{k} 0 4f" for k in range(13))
-    ref = (f"PWL(0 0 {T_REF0:.3e} 0 {T_REF0 + 100e-12:.3e} {vdd})" if one_edge else
-           f"PULSE(0 {vdd} {T_REF0:.3e} 100p 100p {duty_frac * tper - 100e-12:.5e} {tper:.5e})")
     return f"""* loop bench, line deck: the line against band and vctrl, and the pump's clamp levels
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
@@ -80,7 +75,7 @@ Vb2  b2 0 0
 Vb1  b1 0 0
 Vb0  b0 0 0
 Ven  en 0 {vdd}
-Vref ref_src 0 {ref}
+Vref ref_src 0 PULSE(0 {vdd} {T_REF0:.3e} 100p 100p {duty_frac * tper - 100e-12:.5e} {tper:.5e})
 Rref ref_src ref 50
 Vis  vdd is 0
 xbg  en ibf nb2 nb3 nb4 vdd 0 biasgen
