@@ -47,9 +47,9 @@ STEPS_PER_OUT = 50
 # the top's trtol by process corner: ngspice sets it to 1 in any deck with an XSPICE device (the controller's d_cosim
 # and bridges; the same deck with its pins held runs at the default 7 on half the time points). At 3, tt and ss
 # (49 and 51 %) against 1: line error within 1.3 ps (steady period to period), tbuf skew within 1.2 ps, duty per
-# cycle within 0.2 %, phases' duty within 0.04 %, beta_step within 6 %, the same lock, for 35-40 % of the CPU. At ff
-# 3 left the line error jittering 0.8 ps a period and 3 ps off, and 7 moved it 3.7 ps at tt: ff keeps 1 (loop
-# bench, 250 MHz, 2026-12-21)
+# cycle within 0.2 %, phases' duty within 0.04 %, beta_step within 6 %, the same lock, for about half the CPU. At ff
+# 3 left the line error jittering 0.8 ps a period and 3 ps off and 2 jittering 1-2 ps for 15 % less CPU, and 7 moved
+# it 3.7 ps at tt: ff keeps 1 (loop bench, 250 MHz, 2026-12-21)
 XTRTOL = {'tt': 3, 'ss': 3, 'ff': 1}
 # ngspice's variable skywaterpdk (its shortcut when reading the SkyWater kit): the top's setup takes about 30 CPU-s
 # against 85, a line deck's run 6.4 against 9.2, with the same operating point and waveforms to the last digit
