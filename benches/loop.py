@@ -47,7 +47,8 @@ STEPS_PER_OUT = 50
 # the top's trtol by process corner: ngspice sets it to 1 in any deck with an XSPICE device (the controller's d_cosim
 # and bridges; the same deck with its pins held runs at the default 7 on half the time points). At 3, tt and ss
 # (49 and 51 %) against 1: line error within 1.3 ps (steady period to period), tbuf skew within 1.2 ps, duty per
-# cycle within 0.2 %, phases' duty within 0.04 %, beta_step within 6 %, the same lock, for about half the CPU. At ff
+# cycle within 0.2 %, phases' duty within 0.04 %, beta_step within 6 %, the same lock; 929-942 CPU-s a run at tt and
+# 732-750 at ss against 2257-2389 and 1898-1969 in run N, whose machine took 1.5x as long on ff's unchanged run. At ff
 # 3 left the line error jittering 0.8 ps a period and 3 ps off and 2 jittering 1-2 ps for 15 % less CPU, and 7 moved
 # it 3.7 ps at tt: ff keeps 1 (loop bench, 250 MHz, 2026-12-21)
 XTRTOL = {'tt': 3, 'ss': 3, 'ff': 1}
