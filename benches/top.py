@@ -80,6 +80,8 @@ def ctrl_lines(vdd, vvp):
          "actlout [" + " ".join(f"q_{n}" for n in CTRL_OUT) + "] [" + " ".join(f"in_{n}" for n in CTRL_OUT)
          + "] ctlout"]
     L += [f"xdrv_{p} in_{p} {p} vdd vss logic_inv" for p in CTRL_OUT]
+    # lock and lol leave the IP: the system's input gate on each (inv_1) is their next stage
+    L += [f"xsys_{p} {p} sys_{p} vdd vss logic_inv" for p in ('lock', 'lol')]
     return "\n".join(L)
 
 

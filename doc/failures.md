@@ -93,6 +93,9 @@ where a committed bench now shows the fixed figure, it is named.
   fell (bench gap, tt, 2026-12-21), but the static error at ss read 16.78 ps against the plain PFD's 14.91 (+1.87,
   tt +0.61, ff +0.69; pump bench), over the 1 ps allowed; the qu/qd inverters alone add 0.81 ps. Not taken: the
   plain PFD kept (signoff/pending, gap_two_periods).
+- **The controller's lock and lol pins drove nothing in the benches of the top.** In the gap runs they swung
+  beyond the rails (lock -0.9 to 2.8 V, lol -0.88 to 1.81 V; bench gap, tt, 2026-12-21). Fix: the system's input
+  gate (inv_1) on each, as their next stage (benches/top.py).
 - **The gap bench's controller sat in acquisition.** It compiled loop_ctrl with its default T_ACQ of 64, so lock
   could not rise within the run. Fix: the loop bench's start (ACQ, T_ACQ 1), search, preset and time step
   imported from benches/loop.py; the run ends 80 periods after the reference's return, since lock came back
