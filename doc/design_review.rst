@@ -429,10 +429,14 @@ brought together (named so where a figure comes from one).
      - medium
      - pistep on its first period with KLU (313 -> 80-96 CPU-s), xorskew and refdet on coarser steps that hold
        their figures, the pump's current deck at 10 ps, the model's pi deck on two periods, bands' clamp deck
-       apart, loopcap_half aimed at bench vcap (about 38 CPU-minutes -> under 1); the loop runs doubled, since
-       they now reach the controller's lock
-     - `# cpu_s` lines and signoff's report of run N
-     - yes: run N. Unmet (signoff/pending, ci_budget, loop_cpu_budget, pump_cpu, model_cpu_budget,
+       apart, loopcap_half aimed at bench vcap (about 38 CPU-minutes -> under 1); the loop's top at trtol 3 at tt
+       and ss where ngspice's XSPICE rule had set 1, and ngspice's skywaterpdk variable (2257-2389 -> 929-942
+       CPU-s at tt, 1898-1969 -> 732-750 at ss, ff at trtol 1: 1712-1911); the model bench's pi deck on KLU and
+       its lag fit in closed form; the spur bench's operating points straight to gmin stepping, every figure
+       unchanged
+     - `# cpu_s` lines and signoff's report of run O; design runs of the loop (six), model (three) and spur (30
+       samples) benches against run N
+     - yes: run O (see README). Unmet (signoff/pending, ci_budget, loop_cpu_budget, pump_cpu, model_cpu_ff,
        spur_cpu_per_sample)
    * - W9 files read as their history
      - the heads of spur.py (about 65 lines of dated runs), model.py and loop.py; a held preset called a lock

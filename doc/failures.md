@@ -285,6 +285,10 @@ where a committed bench now shows the fixed figure, it is named.
   its run stops the bench. In run N the same point, now inside the 3.5 T run, read 2.96 T: at 49 % the line at
   its long end swallows the first 1.9 ns pulse and the deck reads the next edge, so the model's beta is 0.2399
   against 0.2201 at 51 %. Not fixed: signoff/pending, loop_preset_fit.
+  Then at ff, 49 % the preset read the next pulse (model_error_pct 16.61 % in run N against 5.87 % at 51 %): at V_lo
+  + 50 mV band 6 runs about 2 T and one stage swallowed the 1.96 ns pulse (longest stage delay 1.13 T). Fix: the
+  preset deck writes every tap, and the low point moves up 50 mV while a stage holds the first edge past T/2
+  (0.464 V, 0.169 T): model_beta 0.2204 against 0.2201 at 51 %, model_error_pct 5.76 (design run, 2026-12-22).
 - **The model's step held a 5 ns period.** Fix: model/step.py takes the reference period.
 - **At ss, 250 MHz the step peaks in the fourth period** (band 1, beta 0.10, lags 3.2 ns), and six periods after
   the step gave too few points for beta. Fix: eight periods; a decay too short prints beta "not measured".
@@ -638,3 +642,12 @@ where a committed bench now shows the fixed figure, it is named.
 - **A shorter pump read moved the spur bench's last step.** Step E's figures carry the grid's noise, so a 0.065 ps
   change of the static error moved its spacing 0.31 ps, its spur 2.7 dB and one start by 0.96 us (30 samples at
   tt, 2026-12-21). Not taken: the pump deck stays at four cycles (signoff/pending, spur_e_noise).
+- **The controller's d_cosim doubled the top's time points.** ngspice lowers trtol from 7 to 1 whenever a deck
+  holds any XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"): one adc_bridge on an isolated node
+  doubled a 40 ns slice (3362/1442 against 1696/109 accepted/rejected points), and the bridges' edges and inputs
+  changed nothing. Fix: `set xtrtol` in the loop's top, 3 at tt and ss (929-942 and 732-750 CPU-s a run against
+  2257-2389 and 1898-1969 in run N; figures within 1.3 ps, 1.2 ps, 0.2 % and 6 %), 1 at ff, where 3 and 2 left
+  the line error jittering 1-2 ps a period (loop bench, 250 MHz, design runs of 2026-12-21/22; trtol 7 at tt moved
+  the line error 3.7 ps).
+- **Reading the kit cost 85 CPU-s at every start of the top.** Fix: ngspice's `skywaterpdk` variable (31.5 CPU-s,
+  the same operating point and waveforms to the byte); the loop bench's line decks go from 9.2 to 6.4 CPU-s.
