@@ -284,9 +284,7 @@ where a committed bench now shows the fixed figure, it is named.
   run's within 1.5 ps (clean-clone run of 8cb5bb8, 2026-12-21). Fix: the preset deck runs 3.5 T, and a delay past
   its run stops the bench. In run N the same point, now inside the 3.5 T run, read 2.96 T: at 49 % the line at
   its long end swallows the first 1.9 ns pulse and the deck reads the next edge, so the model's beta is 0.2399
-  against 0.2201 at 51 %. Not fixed: signoff/pending, loop_preset_fit.
-  Then at ff, 49 % the preset read the next pulse (model_error_pct 16.61 % in run N against 5.87 % at 51 %): at V_lo
-  + 50 mV band 6 runs about 2 T and one stage swallowed the 1.96 ns pulse (longest stage delay 1.13 T). Fix: the
+  against 0.2201 at 51 %, model_error_pct 16.61 % against 5.87 % (one stage held the first edge 1.13 T). Fix: the
   preset deck writes every tap, and the low point moves up 50 mV while a stage holds the first edge past T/2
   (0.464 V, 0.169 T): model_beta 0.2204 against 0.2201 at 51 %, model_error_pct 5.76 (design run, 2026-12-22).
 - **The model's step held a 5 ns period.** Fix: model/step.py takes the reference period.
