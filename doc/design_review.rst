@@ -33,6 +33,8 @@ Runs named here:
   trim reworked, lock by the controller's own pin, the searched bands, the loop at 250 MHz); the README's Results.
   Clean-clone runs of 4f03b00 (stopped after its spur samples: the PFD's gap arming) and of 8cb5bb8 (failed on
   model_step at ff, 49 %: the loop bench's preset deck too short) came before it.
+- **run O**: ``bash .ci/run`` in a clean clone of commit 4f9c710 with an empty HOME, 2026-12-22 (the trim's
+  chop-distance start, the loop's trtol and preset fix, the benches' CPU cuts); the README's Results.
 - **design runs**: ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree as it stood on 2026-12-20,
   before run G; they are named so where a figure comes from one.
 
@@ -339,7 +341,7 @@ The loop with its controller, detector, trim and model and the drawn pi and xor3
 the transistor loop run at cases the sign-off did not run. Runs named in this table: **run N** is ``bash .ci/run``
 in a clean clone of commit c587f75 beside the shared lock with an empty HOME, 2026-12-21 (a first such run of
 4f03b00, with the PFD's arming, was stopped after its spur samples; one of 8cb5bb8 failed on a bench defect,
-doc/failures.md); **design runs** are
+doc/failures.md); **run O** the same in a clean clone of 4f9c710, 2026-12-22; **design runs** are
 ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree of that day, before the blocks' changes were
 brought together (named so where a figure comes from one).
 
@@ -355,16 +357,19 @@ brought together (named so where a figure comes from one).
      - ran
    * - W1 start time only for the nominal die
      - a pi 0 move reran the whole trim pass: 29.3 us at 160 MHz with one move, 40.5 us with two; 9 of 30 dies
-       over 20 us on the controller before the rework (spur bench, design run)
+       over 20 us on the controller before the rework (spur bench, design run); after a first rework one die of
+       30 still took 21.36 us (run N)
      - high
      - each pi searched on a code that reaches past its range through pi 0, going on past a window edge where it
-       ran out (sizing pi 0's move); the second chop state 2 bits around the first; step-scaled waits; a retry
-       straight to the long-end trial; spdet warmed during the hold clamp; T_ACQ 24
-     - logic bench (dies at 160 MHz: nominal, one and two pi 0 moves, twelve random dies; start_worst_us); spur
-       bench row start_time_dies (each of 30 dies at 160, 200 and 250 MHz with its own spacing, static error and
-       detector, the 160/200/250 MHz waits written over APB)
-     - yes: logic bench (slowest die 19.22 us), design runs; spur bench in run N. Unmet: one die of 30 in run N
-       takes 21.36 us at 160 MHz, the others 13.1-19.7 us (signoff/pending, start_time_dies)
+       ran out (first windows of 7 codes for pi 8 and 3 for pi 4, then twice plus one); the second chop state 2
+       bits around the first, for pi 4 moved by 3/4 of pi 8's measured chop distance; step-scaled waits (0x0612
+       at 160 MHz); a retry straight to the long-end trial; spdet warmed during the hold clamp; T_ACQ 24
+     - logic bench (dies at 160 MHz: nominal, one and two pi 0 moves, wide chop distances both ways, twelve
+       random dies; start_worst_us); spur bench row start_time_dies (each of 30 dies at 160, 200 and 250 MHz with
+       its own spacing, static error and detector, the 160/200/250 MHz waits written over APB)
+     - yes: run O (30 dies 12.71-17.61 us, median 14.28); logic bench (slowest die 18.78 us, one whose chop
+       distances run against each other). The chop-distance guess was read from the same 30 samples
+       (signoff/pending, trim_chop_guess)
    * - W2 decisions before the detector settles
      - DWAIT 25 is 0.40 us at 250 MHz against 0.52-0.69 us of settling; the spur bench answered from the settled
        spacing (up to 3.8 ps and 24 flipped decisions over 30 samples at 250 MHz once it could see it)
