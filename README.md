@@ -220,7 +220,8 @@ Two commands do all the set-up, from a clone, with the machine's tools on PATH:
 
 Other targets, outside CI: `make model` (the model at tt: blocks measured, fitted, bandwidth and cold start),
 `make acquire` (the transistor loop at tt, 200 MHz, from the hold clamp at V_hi to lock by the controller),
-`make loop-range` (the loop bench with the model's step at 160, 200 and 250 MHz at every corner), `make gap` (the
+`make loop-corners` (the sign-off's six loop runs alone, three at a time), `make loop-range` (the loop bench with
+the model's step at 160, 200 and 250 MHz at every corner), `make gap` (the
 transistor loop with 1 and 10 missing reference pulses at tt and ss), `make phases` (the phases' duty, each
 contributor apart, at 160, 200 and 250 MHz at every corner), `make logic` (the controller's logic bench and reset
 test in Icarus), `make synth` (Yosys synthesis of the controller, no latch), `make spacing` (the R6 spacing run at
