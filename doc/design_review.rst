@@ -389,9 +389,8 @@ brought together (named so where a figure comes from one).
        cold start
      - loop bench (rows lock, lock_typical, duty, tbuf_skew, model_step) at every corner and both duties; make
        acquire
-     - yes: run N; make acquire as a design run (tt, 200 MHz: lock by the RTL at 0.352 us), before the last
-       changes to the loop bench
-       (signoff/pending, acquire_rerun)
+     - yes: runs N and O; make acquire on the tree of 4f9c710 (tt, 200 MHz: lock by the RTL at 0.3525 us; the
+       target exits 2 on model_step not measured, signoff/pending, acquire_target_exit)
    * - W4 rows in bands the search never picks
      - loop bench 7/6/7, spur bench band 7, against the search's 6/4/7 at 200 MHz
      - medium

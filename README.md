@@ -98,9 +98,12 @@ Other figures of run O:
 - logic: 30 scenarios, 0 failures; reset test 440 checks; at 160 MHz with the 160 MHz waits written, the
   slowest plant die 18.78 us (die160_wide_chop_anti, whose two chop distances run against each other), every
   decision within 0.92 ps of settled (ss averagers).
-- acquisition (`make acquire`, tt, 200 MHz, a design run before the loop's last changes): from ACQH with vctrl at
-  V_hi (line error -898 ps), the line within 2 ps 0.117 us after the PFD's release, lock by the controller at
-  0.352 us (doc/plots/lock_acquire.png).
+- acquisition (`make acquire` on the tree of 4f9c710, tt, 200 MHz, 49 %, design run of 2026-12-22): band 6 from
+  the search, from ACQH with vctrl at V_hi (line error -898 ps), the line within 2 ps 0.112 us after the PFD's
+  release, lock by the controller at 0.3525 us; after lock duty 47.22 %, skew 29.4 ps, line error 11.1 ps; 1678
+  CPU-s (doc/plots/lock_acquire.png). The target itself ends with exit 2: signoff sim judges the loop's rows on
+  the run, and an acquisition has no phase step, so model_step reads "not measured" (signoff/pending,
+  acquire_target_exit).
 - CPU a run (`# cpu_s`, run O): loop 1300-1372 s at tt, 1020-1129 at ss, 2470-2679 at ff (against 900:
   signoff/pending, loop_cpu_budget); spur 131-158 s a sample, median 141 (4282 in all); model 274 / 257 / 468;
   pump 358 / 308 / 477; bands 303 in all; pistep 218 in all; refdet 108; logic 98; vcap 42; xorskew 21; vwin 23;
