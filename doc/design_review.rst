@@ -420,8 +420,9 @@ brought together (named so where a figure comes from one).
        bench); pump bench for the arming's static error
      - yes: logic bench; gap bench on the controller's start, plain PFD, tt, 200 MHz (1 and 10 missing pulses:
        lock falls 13.3 / 3.1 periods after the gap, the loop back in 26 / 31 periods, lock back, no restart;
-       design runs, 2026-12-21); attempt 3 in the gap and pump benches. Not run: ss. Unmet (signoff/pending,
-       gap_two_periods, gap_lock_latency, gap_ss_run, spur_static_two_instances)
+       design runs, 2026-12-21); at ss, band 4 (lock falls 13.3 / 3.6 periods after, the loop back in 39 / 44
+       periods, no restart; design runs of 4f9c710, 2026-12-22); attempt 3 in the gap and pump benches. Unmet
+       (signoff/pending, gap_two_periods, gap_lock_latency, spur_static_two_instances)
    * - W7 the limit test read only the midpoint
      - a chopped search giving (1, 0) kept code 1 and did not move pi 0
      - medium

@@ -197,8 +197,11 @@ T_ACQ of 1 (the IP's T_ACQ of 24 brings it about 92 periods later). lol stays se
 the output is wrong for about 26-31 reference periods (and has no edges during the gap itself), lock says so, and
 lol records it; no restart was needed in these runs. If the loop were left at two periods, the check would fail
 and lock would stay low, and auto_restart (off by default) or a restart write starts again: system software that
-sees lol with lock still low after the check should write a restart. The ss runs have not run on this bench
-(signoff/pending, gap_ss_run). The IP does not yet keep the loop out of reach of two periods (signoff/pending,
+sees lol with lock still low after the check should write a restart. At ss (band 4, the slowest loop; design runs
+of 2026-12-22 on the tree of 4f9c710, 80 periods after the return) one missing pulse takes vctrl from 0.862 to
+0.513 V and the line to 1.26 T, ten take vctrl to 0 V and the line to 7.5 T; lock falls 13.3 and 3.6 periods after
+the first missing edge, the loop is back within 2 ps 39 and 44 periods after the reference returns, with no
+restart, and the controller's lock returns 69.3 and 74.3 periods after the first missing edge. The IP does not yet keep the loop out of reach of two periods (signoff/pending,
 gap_two_periods): a floor on vctrl cannot (the band the search keeps already runs 12 D = 1.87-1.96 T at V_lo at
 tt), and two PFDs whose flops arm only when the other input has not been high longer than t_w held vctrl within
 2.3 mV through 1 and 10 missing pulses; the first was taken out for a spur sample's 189.6 ps of static error,
