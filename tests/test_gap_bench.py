@@ -1,4 +1,4 @@
-"""Tests of benches/gap.py's reference with missing pulses and its pin edge helper."""
+"""Tests of benches/gap.py's reference with missing pulses and the edge finder it reads its pins with."""
 import numpy as np
 
 from benches import gap

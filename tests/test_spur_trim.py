@@ -1,4 +1,4 @@
-"""Tests of the trim helpers of measure/spur.py on synthetic three-phase edges (tests/cases/spur_trim_cases.json).
+"""Tests of the trim functions of measure/spur.py on synthetic three-phase edges (tests/cases/spur_trim_cases.json).
 
 A line of delay D = T + static gives taps 0, 4, 8 (rising at nT, nT + D/3 + tap_e4, nT + 2D/3 + tap_e8, 50 %
 duty); each pi delays its tap by base + the steps of its code's set bits (or, inverting, its opposite edge).

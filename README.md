@@ -217,7 +217,7 @@ Two commands do all the set-up, from a clone, with the machine's tools on PATH:
   signoff/tripler.toml loop --corner tt`): the band the controller's search rule picks on the bench's own line,
   the controller's RTL started in acquisition near lock, its check of the transistor taps and its lock pin,
   then a reference phase step against the model's, printing its figures.
-- `make test` runs the Python tests (pytest: measure/, the model's fit, the loop and spur benches' helpers and
+- `make test` runs the Python tests (pytest: measure/, the model's fit, the loop and spur benches' functions and
   the drawn blocks' benches), draws pi and xor3 (`make layout`) and runs the sign-off on every configuration in
   signoff/: `signoff run signoff/pi.toml` and `signoff/xor3.toml` (each drawn block alone: drc, lvs,
   capacitance extraction, its locked rows on the extraction at tt, ss and ff, and for xor3 the planted layout
@@ -257,6 +257,6 @@ signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending
 | layout/ | pi.tcl and xor3.tcl: one Magic Tcl script a drawn block, placing the kit's generated devices and wiring them, with the floorplan note and the matching choices in its comments |
 | benches/ | the command benches signoff runs for the rows (bands, pump, model, vcap, loop, spur, logic, vwin, refdet; pistep and xorskew for the drawn blocks), design benches no row takes (gap, spur750, spdet, spdet_offset, spdetfit, phases, pitrim, combiner, kdl, sampler, spacing; `signoff sim signoff/tripler.toml NAME --corner tt`); loop_behav.cir, the first behavioural closure of the loop |
 | measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, the band search, the controller's lock pin and settling, step response, spur at f_out/3, trim reach |
-| tests/ | pytest tests of measure/, the model's fit and its -3 dB point, the loop and spur benches' helpers and the drawn blocks' benches on synthetic input (cases in tests/cases/); faults/, the planted faults (patches of a cell, the RTL or a layout script) |
+| tests/ | pytest tests of measure/, the model's fit and its -3 dB point, the loop and spur benches' functions and the drawn blocks' benches on synthetic input (cases in tests/cases/); faults/, the planted faults (patches of a cell, the RTL or a layout script) |
 | signoff/ | tripler.toml (the whole IP), pi.toml and xor3.toml (the drawn blocks alone), the locked limits (tripler, pi, xor3) and pending; benches/crossings.toml holds the crossing corners (a design sweep) |
 | doc/ | design_review.rst (the review table), failures.md (design failures: cause, fix), crossings.md, plots/ (PNG, made by doc/plot.py and doc/plot_start.py from a named run and by doc/plot_layout.py from the drawn GDS) |
