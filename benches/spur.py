@@ -600,65 +600,77 @@ end"""
 
 
 def step_b(vdd, v_lock):
-    """Short pump deck of the sample: static error at v_lock."""
-    d = env('SIGNOFF_DIR')
-    txt = f"""* spur bench B: static error of the sample's pump at vctrl = {v_lock:.4f} V
+    """The sample's pump deck: one PFD+pump instance (one die's pfd, cp, lctl, loopcap) at v_lock, run twice in one
+    ngspice process with tap12 20 ps early, then (alterparam, reset) 20 ps late, so both runs keep the sample's
+    mismatch draws; the static error is where the drift a cycle crosses zero on the line through the two."""
+    txt = f"""* spur bench B: static error of the sample's pump at vctrl = {v_lock:.4f} V, tap12 at T - 20 ps, then T + 20 ps
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
+.param skew=-20e-12
 vdd vdd 0 {vdd}
-* tap0 and two tap12 trains, tap12 at T - 20 ps and T + 20 ps after tap0, through 50 ohm with 100 ps edges
+* tap0 and tap12 (T + skew after tap0) through 50 ohm with 100 ps edges
 vt0s t0s 0 pulse(0 {vdd} 1n {TR:.3e} {TR:.3e} {T / 2 - TR:.4e} {T:.4e})
 rt0 t0s tap0 50
-vt1s t1s 0 pulse(0 {vdd} {1e-9 + T - 20e-12:.5e} {TR:.3e} {TR:.3e} {T / 2 - TR:.4e} {T:.4e})
-rt1 t1s t12_1 50
-vt2s t2s 0 pulse(0 {vdd} {1e-9 + T + 20e-12:.5e} {TR:.3e} {TR:.3e} {T / 2 - TR:.4e} {T:.4e})
-rt2 t2s t12_2 50
+vt1s t1s 0 pulse(0 {vdd} {{{1e-9 + T:.5e} + skew}} {TR:.3e} {TR:.3e} {T / 2 - TR:.4e} {T:.4e})
+rt1 t1s t12 50
 * en rises at 3.5 ns: the PFD is released by the tap0 edge at 6 ns
 ven en 0 pwl(0 0 3.4n 0 3.5n {vdd})
 * the loop capacitor sits at its point through a switch until 3 ns (the operating point), then the pump has it
 vswc swc 0 pwl(0 1 2.9n 1 3n 0)
 .model swpre sw vt=0.5 vh=0.1 ron=10 roff=1e14
+* biasgen's ib1 feeds lctl as in the top; the others held from vdd
 xbias vdd ib1 ib2 ib3 ib4 vdd 0 biasgen
+rib2 ib2 vdd 1e9
 rib3 ib3 vdd 1e9
 rib4 ib4 vdd 1e9
-"""
-    for j in (1, 2):
-        txt += f"""xpfd{j} tap0 t12_{j} en up{j} upb{j} dn{j} dnb{j} vdd 0 pfd
-xcp{j} up{j} upb{j} dn{j} dnb{j} 0 0 is{j} vc{j} vdd 0 cp
-xcap{j} vc{j} 0 loopcap
-xlctl{j} vc{j} ib{j} vbn{j} vbp{j} is{j} vdd 0 lctl
-vp{j} vp{j} 0 {v_lock:.4f}
-sp{j} vp{j} vc{j} swc 0 swpre
+xpfd tap0 t12 en up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb 0 0 is vc vdd 0 cp
+xcap vc 0 loopcap
+xlctl vc ib1 vbn vbp is vdd 0 lctl
+vp vp 0 {v_lock:.4f}
+sp vp vc swc 0 swpre
 """
     # 2 cycles to settle after the release at 6 ns, N_PUMP measured (vctrl sampled mid-cycle); 4 settled and 6
-    # measured gave e 11.750 ps, 2 and 4 11.785 ps, 4 and 4 11.769 ps (this deck, tt nominal, 2026-12-21; a 20 ps
-    # time step limit moved it 0.46 ps). The run ends 0.1 ns after the last sample.
+    # measured gave e 11.750 ps, 2 and 4 11.785 ps, 4 and 4 11.769 ps (the deck of two instances, tt nominal,
+    # 2026-12-21; a 20 ps time step limit moved it 0.46 ps). Each run ends 0.1 ns after the last sample. The
+    # parameter's reset re-reads the deck: the same draws as a deck of its own at that skew (sample 7 at tt, the
+    # drift to 7 digits, 2026-12-22); vbn and is at 2 ns, before any edge, check it in every run.
     ta, tb = 1e-9 + 3 * T + T / 2, 1e-9 + (3 + N_PUMP) * T + T / 2
+    runs = ''
+    for j, skew in ((1, -20e-12), (2, 20e-12)):
+        if j > 1:
+            runs += f"alterparam skew={skew:.0e}\nreset\n"
+        runs += f"""run
+meas tran va{j} find v(vc) at={ta:.4e}
+meas tran vb{j} find v(vc) at={tb:.4e}
+meas tran vbn{j} find v(vbn) at=2n
+meas tran vis{j} find v(is) at=2n
+"""
     txt += f""".options method=trap noopiter
 .tran 10p {tb + 0.1e-9:.4e}
 .control
 set num_threads=1
-run
-meas tran va1 find v(vc1) at={ta:.4e}
-meas tran vb1 find v(vc1) at={tb:.4e}
-meas tran va2 find v(vc2) at={ta:.4e}
-meas tran vb2 find v(vc2) at={tb:.4e}
-.endc
+{runs}.endc
 .end
 """
     log = run('pump', txt)
     m = {}
     for ln in log.splitlines():
-        r = re.match(r'^(v[ab][12])\s*=\s*([-+0-9.eE]+)', ln.strip())
+        r = re.match(r'^((?:va|vb|vbn|vis)[12])\s*=\s*([-+0-9.eE]+)', ln.strip())
         if r:
             m[r.group(1)] = float(r.group(2))
-    if len(m) != 4:
+    if len(m) != 8:
         fail(f"pump deck: measures missing ({sorted(m)})")
+    for x in ('vbn', 'vis'):
+        if abs(m[f'{x}1'] - m[f'{x}2']) > 1e-6:
+            fail(f"pump deck: the two runs' {x} before any edge differ ({m[f'{x}1']:.6f}, {m[f'{x}2']:.6f} V): "
+                 f"not the same draws")
     dr1 = (m['vb1'] - m['va1']) / N_PUMP
     dr2 = (m['vb2'] - m['va2']) / N_PUMP
     slope = (dr2 - dr1) / 40.0
     if not slope > 0:
         fail(f"pump deck: drift does not rise with skew ({dr1 * 1e6:.1f}, {dr2 * 1e6:.1f} uV a cycle)")
+    print(f"# pump deck: drift {dr1 * 1e6:.1f} uV a cycle at -20 ps, {dr2 * 1e6:.1f} at +20 ps")
     return (-20.0 - dr1 / slope) * 1e-12
 
 
