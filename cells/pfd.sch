@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pfd: phase-frequency detector, tap0 (reference) against tap12; UP = tap0 first (line too slow)} -400 -300 0 0 0.4 0.4 {}
-T {Two precharged resettable flops (data = 1) with an AND-type reset through a delay; no dead zone: both outputs pulse for the reset width at zero skew.} -400 -250 0 0 0.25 0.25 {}
+T {Two precharged resettable flops with an AND-type reset through a delay; no dead zone: both outputs pulse for the reset width at zero skew.} -400 -250 0 0 0.25 0.25 {}
 T {Input load: tap0 and tap12 each see one inverter Wn=0.5 Wp=1 L=0.15 and nothing else, the same in every PFD instance (dummies with en=0 too).} -400 -220 0 0 0.25 0.25 {}
 T {en: async clear; enu = en taken on tap0 rising releases both flops (the releasing edge is not counted), so the first compared pair is} -400 -190 0 0 0.25 0.25 {}
 T {tap12(n) against tap0(n+1) for any 12 D < T: a DN pulse at start-up, where the band search leaves 12 D < 6T/7 at V_hi.} -400 -160 0 0 0.25 0.25 {}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1900 400 0 0 {name=l_MP1u_D lab=mu}
 C {devices/lab_pin.sym} 1900 370 0 0 {name=l_MP1u_B lab=vdd}
 T {flop u: precharge stack 1/1 (series), reset pull-down 0.5} 1940 310 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 370 0 0 {name=MP2u W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 340 0 0 {name=l_MP2u_S lab=mu}
+C {devices/lab_pin.sym} 2320 340 0 0 {name=l_MP2u_S lab=mu2}
 C {devices/lab_pin.sym} 2280 370 0 1 {name=l_MP2u_G lab=cku}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l_MP2u_D lab=xu}
 C {devices/lab_pin.sym} 2320 370 0 0 {name=l_MP2u_B lab=vdd}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 220 800 0 0 {name=l_MP1d_D lab=md}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l_MP1d_B lab=vdd}
 T {flop d: precharge stack 1/1 (series), reset pull-down 0.5} 260 710 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 770 0 0 {name=MP2d W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 740 0 0 {name=l_MP2d_S lab=md}
+C {devices/lab_pin.sym} 640 740 0 0 {name=l_MP2d_S lab=md2}
 C {devices/lab_pin.sym} 600 770 0 1 {name=l_MP2d_G lab=ckd}
 C {devices/lab_pin.sym} 640 800 0 0 {name=l_MP2d_D lab=xd}
 C {devices/lab_pin.sym} 640 770 0 0 {name=l_MP2d_B lab=vdd}
@@ -379,3 +379,143 @@ C {devices/lab_pin.sym} 2320 2540 0 0 {name=l_MNO3d_D lab=dnb}
 C {devices/lab_pin.sym} 2280 2570 0 1 {name=l_MNO3d_G lab=qdt}
 C {devices/lab_pin.sym} 2320 2600 0 0 {name=l_MNO3d_S lab=vss}
 C {devices/lab_pin.sym} 2320 2570 0 0 {name=l_MNO3d_B lab=vss}
+T {Arming (a missing reference edge): a flop sets on its clock edge only if the other input has not been high for longer than t_w (0.44-0.49 ns tt, 0.58-0.61 ss, 0.34-0.40 ff), or the other flop is set.} -400 2700 0 0 0.25 0.25 {}
+T {A missing reference pulse leaves tap0 high: the unpaired tap12 edge (tap0 high since the last edge) and then the unpaired tap0 edge (tap12 high) are both ignored, and the pump stays off.} -400 2730 0 0 0.25 0.25 {}
+T {Pairs compare as before while T/2 + t_w < 12 D < 1.5 T - t_w (acquisition starts at 12 D >= 0.78 T); the arming node settles long before the edge. A reference held high (tap0 low) is not caught: DN runs for the gap, as before.} -400 2760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2770 0 0 {name=MPW1_0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2740 0 0 {name=l_MPW1_0_S lab=vdd}
+C {devices/lab_pin.sym} 180 2770 0 1 {name=l_MPW1_0_G lab=t0b}
+C {devices/lab_pin.sym} 220 2800 0 0 {name=l_MPW1_0_D lab=t0x1}
+C {devices/lab_pin.sym} 220 2770 0 0 {name=l_MPW1_0_B lab=vdd}
+T {t_w chain: first inverter minimum size (small load on the input inverter's output)} 260 2710 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2770 0 0 {name=MNW1_0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2740 0 0 {name=l_MNW1_0_D lab=t0x1}
+C {devices/lab_pin.sym} 600 2770 0 1 {name=l_MNW1_0_G lab=t0b}
+C {devices/lab_pin.sym} 640 2800 0 0 {name=l_MNW1_0_S lab=vss}
+C {devices/lab_pin.sym} 640 2770 0 0 {name=l_MNW1_0_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2770 0 0 {name=MPW2_0 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2740 0 0 {name=l_MPW2_0_S lab=vdd}
+C {devices/lab_pin.sym} 1020 2770 0 1 {name=l_MPW2_0_G lab=t0x1}
+C {devices/lab_pin.sym} 1060 2800 0 0 {name=l_MPW2_0_D lab=t0x2}
+C {devices/lab_pin.sym} 1060 2770 0 0 {name=l_MPW2_0_B lab=vdd}
+T {slow stages: W=0.42 L=0.5 both devices, they set t_w} 1100 2710 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2770 0 0 {name=MNW2_0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 2740 0 0 {name=l_MNW2_0_D lab=t0x2}
+C {devices/lab_pin.sym} 1440 2770 0 1 {name=l_MNW2_0_G lab=t0x1}
+C {devices/lab_pin.sym} 1480 2800 0 0 {name=l_MNW2_0_S lab=vss}
+C {devices/lab_pin.sym} 1480 2770 0 0 {name=l_MNW2_0_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 2770 0 0 {name=MPW3_0 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 2740 0 0 {name=l_MPW3_0_S lab=vdd}
+C {devices/lab_pin.sym} 1860 2770 0 1 {name=l_MPW3_0_G lab=t0x2}
+C {devices/lab_pin.sym} 1900 2800 0 0 {name=l_MPW3_0_D lab=t0d}
+C {devices/lab_pin.sym} 1900 2770 0 0 {name=l_MPW3_0_B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2770 0 0 {name=MNW3_0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2740 0 0 {name=l_MNW3_0_D lab=t0d}
+C {devices/lab_pin.sym} 2280 2770 0 1 {name=l_MNW3_0_G lab=t0x2}
+C {devices/lab_pin.sym} 2320 2800 0 0 {name=l_MNW3_0_S lab=vss}
+C {devices/lab_pin.sym} 2320 2770 0 0 {name=l_MNW3_0_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2970 0 0 {name=MPW1_12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2940 0 0 {name=l_MPW1_12_S lab=vdd}
+C {devices/lab_pin.sym} 180 2970 0 1 {name=l_MPW1_12_G lab=t12b}
+C {devices/lab_pin.sym} 220 3000 0 0 {name=l_MPW1_12_D lab=t12x1}
+C {devices/lab_pin.sym} 220 2970 0 0 {name=l_MPW1_12_B lab=vdd}
+T {t_w chain, same as tap0's} 260 2910 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2970 0 0 {name=MNW1_12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2940 0 0 {name=l_MNW1_12_D lab=t12x1}
+C {devices/lab_pin.sym} 600 2970 0 1 {name=l_MNW1_12_G lab=t12b}
+C {devices/lab_pin.sym} 640 3000 0 0 {name=l_MNW1_12_S lab=vss}
+C {devices/lab_pin.sym} 640 2970 0 0 {name=l_MNW1_12_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2970 0 0 {name=MPW2_12 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2940 0 0 {name=l_MPW2_12_S lab=vdd}
+C {devices/lab_pin.sym} 1020 2970 0 1 {name=l_MPW2_12_G lab=t12x1}
+C {devices/lab_pin.sym} 1060 3000 0 0 {name=l_MPW2_12_D lab=t12x2}
+C {devices/lab_pin.sym} 1060 2970 0 0 {name=l_MPW2_12_B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2970 0 0 {name=MNW2_12 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 2940 0 0 {name=l_MNW2_12_D lab=t12x2}
+C {devices/lab_pin.sym} 1440 2970 0 1 {name=l_MNW2_12_G lab=t12x1}
+C {devices/lab_pin.sym} 1480 3000 0 0 {name=l_MNW2_12_S lab=vss}
+C {devices/lab_pin.sym} 1480 2970 0 0 {name=l_MNW2_12_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 2970 0 0 {name=MPW3_12 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 2940 0 0 {name=l_MPW3_12_S lab=vdd}
+C {devices/lab_pin.sym} 1860 2970 0 1 {name=l_MPW3_12_G lab=t12x2}
+C {devices/lab_pin.sym} 1900 3000 0 0 {name=l_MPW3_12_D lab=t12d}
+C {devices/lab_pin.sym} 1900 2970 0 0 {name=l_MPW3_12_B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2970 0 0 {name=MNW3_12 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2940 0 0 {name=l_MNW3_12_D lab=t12d}
+C {devices/lab_pin.sym} 2280 2970 0 1 {name=l_MNW3_12_G lab=t12x2}
+C {devices/lab_pin.sym} 2320 3000 0 0 {name=l_MNW3_12_S lab=vss}
+C {devices/lab_pin.sym} 2320 2970 0 0 {name=l_MNW3_12_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3170 0 0 {name=MPUa1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3140 0 0 {name=l_MPUa1_S lab=mu}
+C {devices/lab_pin.sym} 180 3170 0 1 {name=l_MPUa1_G lab=t12d}
+C {devices/lab_pin.sym} 220 3200 0 0 {name=l_MPUa1_D lab=mu2}
+C {devices/lab_pin.sym} 220 3170 0 0 {name=l_MPUa1_B lab=vdd}
+T {flop u arming: precharge pair in parallel, 1/0.15 on t12d, 0.42 on qdc (DN clear)} 260 3110 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 3170 0 0 {name=MPUa2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 3140 0 0 {name=l_MPUa2_S lab=mu}
+C {devices/lab_pin.sym} 600 3170 0 1 {name=l_MPUa2_G lab=qdc}
+C {devices/lab_pin.sym} 640 3200 0 0 {name=l_MPUa2_D lab=mu2}
+C {devices/lab_pin.sym} 640 3170 0 0 {name=l_MPUa2_B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3170 0 0 {name=MNUa1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 3140 0 0 {name=l_MNUa1_D lab=xu}
+C {devices/lab_pin.sym} 1020 3170 0 1 {name=l_MNUa1_G lab=t12d}
+C {devices/lab_pin.sym} 1060 3200 0 0 {name=l_MNUa1_S lab=au1}
+C {devices/lab_pin.sym} 1060 3170 0 0 {name=l_MNUa1_B lab=vss}
+T {flop u disarm stack 0.5/0.15 (0.42 on qdc): xu low while tap0 low (t0b), tap12 high past t_w, DN clear} 1100 3110 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 3170 0 0 {name=MNUa2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 3140 0 0 {name=l_MNUa2_D lab=au1}
+C {devices/lab_pin.sym} 1440 3170 0 1 {name=l_MNUa2_G lab=qdc}
+C {devices/lab_pin.sym} 1480 3200 0 0 {name=l_MNUa2_S lab=au2}
+C {devices/lab_pin.sym} 1480 3170 0 0 {name=l_MNUa2_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 3170 0 0 {name=MNUa3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 3140 0 0 {name=l_MNUa3_D lab=au2}
+C {devices/lab_pin.sym} 1860 3170 0 1 {name=l_MNUa3_G lab=t0b}
+C {devices/lab_pin.sym} 1900 3200 0 0 {name=l_MNUa3_S lab=vss}
+C {devices/lab_pin.sym} 1900 3170 0 0 {name=l_MNUa3_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 3170 0 0 {name=MPDa1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 3140 0 0 {name=l_MPDa1_S lab=md}
+C {devices/lab_pin.sym} 2280 3170 0 1 {name=l_MPDa1_G lab=t0d}
+C {devices/lab_pin.sym} 2320 3200 0 0 {name=l_MPDa1_D lab=md2}
+C {devices/lab_pin.sym} 2320 3170 0 0 {name=l_MPDa1_B lab=vdd}
+T {flop d arming: the same with tap0 and tap12 exchanged} 2360 3110 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3370 0 0 {name=MPDa2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3340 0 0 {name=l_MPDa2_S lab=md}
+C {devices/lab_pin.sym} 180 3370 0 1 {name=l_MPDa2_G lab=quc}
+C {devices/lab_pin.sym} 220 3400 0 0 {name=l_MPDa2_D lab=md2}
+C {devices/lab_pin.sym} 220 3370 0 0 {name=l_MPDa2_B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 620 3370 0 0 {name=MNDa1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 3340 0 0 {name=l_MNDa1_D lab=xd}
+C {devices/lab_pin.sym} 600 3370 0 1 {name=l_MNDa1_G lab=t0d}
+C {devices/lab_pin.sym} 640 3400 0 0 {name=l_MNDa1_S lab=ad1}
+C {devices/lab_pin.sym} 640 3370 0 0 {name=l_MNDa1_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3370 0 0 {name=MNDa2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 3340 0 0 {name=l_MNDa2_D lab=ad1}
+C {devices/lab_pin.sym} 1020 3370 0 1 {name=l_MNDa2_G lab=quc}
+C {devices/lab_pin.sym} 1060 3400 0 0 {name=l_MNDa2_S lab=ad2}
+C {devices/lab_pin.sym} 1060 3370 0 0 {name=l_MNDa2_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 3370 0 0 {name=MNDa3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 3340 0 0 {name=l_MNDa3_D lab=ad2}
+C {devices/lab_pin.sym} 1440 3370 0 1 {name=l_MNDa3_G lab=t12b}
+C {devices/lab_pin.sym} 1480 3400 0 0 {name=l_MNDa3_S lab=vss}
+C {devices/lab_pin.sym} 1480 3370 0 0 {name=l_MNDa3_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3570 0 0 {name=MPUc W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3540 0 0 {name=l_MPUc_S lab=vdd}
+C {devices/lab_pin.sym} 180 3570 0 1 {name=l_MPUc_G lab=qu}
+C {devices/lab_pin.sym} 220 3600 0 0 {name=l_MPUc_D lab=quc}
+C {devices/lab_pin.sym} 220 3570 0 0 {name=l_MPUc_B lab=vdd}
+T {quc, qdc = not qu, not qd for the other flop's arming: own inverters, so qu and qd carry equal loads and the pump's drive chains none} 260 3510 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 3570 0 0 {name=MNUc W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 3540 0 0 {name=l_MNUc_D lab=quc}
+C {devices/lab_pin.sym} 600 3570 0 1 {name=l_MNUc_G lab=qu}
+C {devices/lab_pin.sym} 640 3600 0 0 {name=l_MNUc_S lab=vss}
+C {devices/lab_pin.sym} 640 3570 0 0 {name=l_MNUc_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 3570 0 0 {name=MPDc W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 3540 0 0 {name=l_MPDc_S lab=vdd}
+C {devices/lab_pin.sym} 1020 3570 0 1 {name=l_MPDc_G lab=qd}
+C {devices/lab_pin.sym} 1060 3600 0 0 {name=l_MPDc_D lab=qdc}
+C {devices/lab_pin.sym} 1060 3570 0 0 {name=l_MPDc_B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 3570 0 0 {name=MNDc W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 3540 0 0 {name=l_MNDc_D lab=qdc}
+C {devices/lab_pin.sym} 1440 3570 0 1 {name=l_MNDc_G lab=qd}
+C {devices/lab_pin.sym} 1480 3600 0 0 {name=l_MNDc_S lab=vss}
+C {devices/lab_pin.sym} 1480 3570 0 0 {name=l_MNDc_B lab=vss}
