@@ -387,7 +387,7 @@ C {devices/lab_pin.sym} 220 2740 0 0 {name=l_MPW1_0_S lab=vdd}
 C {devices/lab_pin.sym} 180 2770 0 1 {name=l_MPW1_0_G lab=t0b}
 C {devices/lab_pin.sym} 220 2800 0 0 {name=l_MPW1_0_D lab=t0x1}
 C {devices/lab_pin.sym} 220 2770 0 0 {name=l_MPW1_0_B lab=vdd}
-T {t_w chain: first inverter minimum size (small load on the input inverter's output)} 260 2710 0 0 0.18 0.18 {}
+T {t_w chain: first inverter minimum size, 0.42/0.15: about 1 fF more on t0b beside the flops' clock buffers} 260 2710 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 2770 0 0 {name=MNW1_0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 2740 0 0 {name=l_MNW1_0_D lab=t0x1}
 C {devices/lab_pin.sym} 600 2770 0 1 {name=l_MNW1_0_G lab=t0b}
@@ -398,7 +398,7 @@ C {devices/lab_pin.sym} 1060 2740 0 0 {name=l_MPW2_0_S lab=vdd}
 C {devices/lab_pin.sym} 1020 2770 0 1 {name=l_MPW2_0_G lab=t0x1}
 C {devices/lab_pin.sym} 1060 2800 0 0 {name=l_MPW2_0_D lab=t0x2}
 C {devices/lab_pin.sym} 1060 2770 0 0 {name=l_MPW2_0_B lab=vdd}
-T {slow stages: W=0.42 L=0.5 both devices, they set t_w} 1100 2710 0 0 0.18 0.18 {}
+T {slow stages: W=0.42 L=0.5 both devices set t_w, 0.34-0.61 ns over corners: longer than the other flop's set path (clock buffer, flop, quc/qdc), short against T/2} 1100 2710 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 2770 0 0 {name=MNW2_0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 2740 0 0 {name=l_MNW2_0_D lab=t0x2}
 C {devices/lab_pin.sym} 1440 2770 0 1 {name=l_MNW2_0_G lab=t0x1}
@@ -450,7 +450,7 @@ C {devices/lab_pin.sym} 220 3140 0 0 {name=l_MPUa1_S lab=mu}
 C {devices/lab_pin.sym} 180 3170 0 1 {name=l_MPUa1_G lab=t12d}
 C {devices/lab_pin.sym} 220 3200 0 0 {name=l_MPUa1_D lab=mu2}
 C {devices/lab_pin.sym} 220 3170 0 0 {name=l_MPUa1_B lab=vdd}
-T {flop u arming: precharge pair in parallel, 1/0.15 on t12d, 0.42 on qdc (DN clear)} 260 3110 0 0 0.18 0.18 {}
+T {flop u arming, in series with the precharge stack: 1/0.15 on t12d, as wide as the stack so the precharge keeps its speed; 0.42 on qdc, which only holds it while DN is set} 260 3110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 3170 0 0 {name=MPUa2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 3140 0 0 {name=l_MPUa2_S lab=mu}
 C {devices/lab_pin.sym} 600 3170 0 1 {name=l_MPUa2_G lab=qdc}
@@ -461,7 +461,7 @@ C {devices/lab_pin.sym} 1060 3140 0 0 {name=l_MNUa1_D lab=xu}
 C {devices/lab_pin.sym} 1020 3170 0 1 {name=l_MNUa1_G lab=t12d}
 C {devices/lab_pin.sym} 1060 3200 0 0 {name=l_MNUa1_S lab=au1}
 C {devices/lab_pin.sym} 1060 3170 0 0 {name=l_MNUa1_B lab=vss}
-T {flop u disarm stack 0.5/0.15 (0.42 on qdc): xu low while tap0 low (t0b), tap12 high past t_w, DN clear} 1100 3110 0 0 0.18 0.18 {}
+T {flop u disarm stack 0.5/0.15, as the reset pull-down (0.42 on qdc, minimum: no edge rides on it): xu low while tap0 low (t0b), tap12 high past t_w, DN clear} 1100 3110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 3170 0 0 {name=MNUa2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 3140 0 0 {name=l_MNUa2_D lab=au1}
 C {devices/lab_pin.sym} 1440 3170 0 1 {name=l_MNUa2_G lab=qdc}
