@@ -3,8 +3,9 @@
 (SIGNOFF_REF_MHZ, else the corner's sign-off reference REF_MHZ) and corner. On the bench's line deck it takes the
 band the search rule picks; it fits the model in that band and runs the model's step at the same reference; the top
 then runs with the controller started in ACQ near lock (or, LOOP_START=acquire, in ACQH at V_hi) through its check
-of the transistor taps to its lock pin; after lock the output's and phases' duty, tbuf skew and line error, then a
-reference phase step. Prints `name = number` lines (locked: the RTL's lock pin; settled: measure/lock.py's settling
+of the transistor taps to its lock pin (at a loose trtol up to N_ACCURATE periods before lock's expected rise, the
+corner's XTRTOL from there); after lock the output's and phases' duty, tbuf skew and line error, then a reference
+phase step. Prints `name = number` lines (locked: the RTL's lock pin; settled: measure/lock.py's settling
 beside it; beta_step beside model_beta; model_error_pct) and `# cpu_s: N`; exits non-zero when a simulation or
 measurement fails or a band preset (LOOP_BAND) disagrees with the search.
 """
@@ -52,6 +53,13 @@ STEPS_PER_OUT = 50
 # 3 left the line error jittering 0.8 ps a period and 3 ps off and 2 jittering 1-2 ps for 15 % less CPU, and 7 moved
 # it 3.7 ps at tt: ff keeps 1 (loop bench, 250 MHz, 2026-12-21)
 XTRTOL = {'tt': 3, 'ss': 3, 'ff': 1}
+# the run from near lock takes XTRTOL only for its last part: trtol XTRTOL_LOOSE from the start through the
+# controller's check (its samplers need the taps right to a few ps, not to the picosecond), then the corner's XTRTOL
+# (stop, set xtrtol, resume) from N_ACCURATE reference periods before lock's expected rise, so that the line error
+# and vctrl have forgotten the loose part when lock rises and the figures are read. LOOP_XTRTOL_LOOSE and
+# LOOP_N_ACCURATE set them; LOOP_XTRTOL_LOOSE=0 runs the whole top at XTRTOL. The run from the clamp keeps XTRTOL
+XTRTOL_LOOSE = 7
+N_ACCURATE = 12
 # ngspice's variable skywaterpdk (its shortcut when reading the SkyWater kit): the top's setup takes about 30 CPU-s
 # against 85, a line deck's run 6.4 against 9.2, with the same operating point and waveforms to the last digit
 NG_DEFINES = ('skywaterpdk',)
@@ -309,22 +317,36 @@ def main():
            'v(xtop.tap12)', 'v(clk_out)', 'v(ref)', 'v(xtop.p0)', 'v(xtop.p4)', 'v(xtop.p8)', 'v(xtop.clkr)',
            'v(xtop.dt4)'] + rise_names + fall_names + [f'v({n})' for n in FLAGS]
     out = os.path.join(d_abs, 'lock.dat')
-    xtrtol = os.environ.get('LOOP_XTRTOL') or XTRTOL.get(process, 1)
-    print(f"# top: trtol {xtrtol}")
-    control = f"""save {' '.join(vec)}
-set xtrtol={xtrtol}
-tran {T / 500:.4e} {t_stop:.4e} 0 {T / 3 / STEPS_PER_OUT:.4e}
-wrdata {out} {' '.join(vec)}
-rusage all"""
+    xtrtol = int(os.environ.get('LOOP_XTRTOL') or XTRTOL.get(process, 1))
+    loose = 0 if acquire else int(os.environ.get('LOOP_XTRTOL_LOOSE') or XTRTOL_LOOSE)
+    n_acc = int(os.environ.get('LOOP_N_ACCURATE') or N_ACCURATE)
+    t_switch = t_lock_x - n_acc * T
+    loose_tmax = os.environ.get('LOOP_LOOSE_TMAX', '1') == '1'
+    if loose == xtrtol:
+        loose = 0
+    if loose:
+        if t_switch <= T_REF0:
+            sys.exit(f"loop: the switch to trtol {xtrtol} at {t_switch * 1e9:.1f} ns comes before the reference")
+        print(f"# top: trtol {loose} to {t_switch * 1e9:.1f} ns ({n_acc} periods before lock's expected rise), "
+              f"then {xtrtol}")
+    else:
+        t_switch = None
+        print(f"# top: trtol {xtrtol}")
+    control = top_control(vec, out, T, t_stop, xtrtol, loose, t_switch, loose_tmax)
     # vctrl preset (near lock, or at V_hi under hold) and refdet's timer empty, as in a running loop (at the
     # operating point, with no clk_div edge yet, the timer sits charged and ref_lost high, which resets the
     # controller)
     extra = f".ic v(vctrl)={(v_hi if acquire else v_pre):.5f} v(xtop.xrefdet.vc)=0"
     title = (f"loop bench: tripler at {f_ref:.0f} MHz, the controller from "
              + ("ACQH at V_hi, acquisition to lock" if acquire else "ACQ near lock, then a reference phase step"))
-    run('loop', top_deck(title, vdd, ref_pwl(vdd, dfrac, t_stop, t_step, step if t_step else 0.0, tper=T), {},
-                         extra, control, ctrl='ctrl.vvp'), NG_DEFINES)
-    res = analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d_abs)
+    log = run('loop', top_deck(title, vdd, ref_pwl(vdd, dfrac, t_stop, t_step, step if t_step else 0.0, tper=T),
+                               {}, extra, control, ctrl='ctrl.vvp'), NG_DEFINES)
+    if t_switch is not None:
+        t_sw = top_switch(log, t_switch, T)
+        print(f"# top: trtol {xtrtol} from {t_sw * 1e9:.2f} ns")
+    else:
+        t_sw = None
+    res = analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d_abs, t_sw)
     if not acquire:
         dD, locked, beta_t = res
         n = min(len(dD), len(m_dline) - 1)
@@ -337,6 +359,42 @@ rusage all"""
         fig(f"model_error_pct = {100 * float(np.max(gap)) / peak:.2f}")
     c = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# cpu_s: {c.ru_utime + c.ru_stime - t_cpu0.ru_utime - t_cpu0.ru_stime:.0f}")
+
+
+def top_control(vec, out, T, t_stop, xtrtol, loose=0, t_switch=None, loose_tmax=True):
+    """The top's control lines: save vec, the transient to t_stop, vec written to out, ngspice's rusage. Largest
+    time step T/3/STEPS_PER_OUT. With loose (a trtol) and t_switch: trtol loose up to the first time point past
+    t_switch (a stop, the first debug entry, so `delete 1` takes it), rusage, then trtol xtrtol (and the largest
+    step back, resume re-reads both) to t_stop. loose_tmax: the first part's largest step is ngspice's t_stop/50
+    (nostepsizelimit; the tran line's step, which is the largest without a tmax, from the switch on)."""
+    wr = [f"wrdata {out} {' '.join(vec)}", "rusage all"]
+    tmax = T / 3 / STEPS_PER_OUT
+    if not loose:
+        return "\n".join([f"save {' '.join(vec)}", f"set xtrtol={xtrtol}",
+                          f"tran {T / 500:.4e} {t_stop:.4e} 0 {tmax:.4e}"] + wr)
+    tran = [f"set nostepsizelimit", f"tran {tmax:.4e} {t_stop:.4e}"] if loose_tmax else \
+        [f"tran {T / 500:.4e} {t_stop:.4e} 0 {tmax:.4e}"]
+    return "\n".join([f"stop when time > {t_switch:.5e}", f"save {' '.join(vec)}", f"set xtrtol={loose}"] + tran
+                     + ['let t_sw = time[length(time) - 1]', 'echo "SWITCH $&t_sw"', "rusage all", "delete 1", "unset nostepsizelimit",
+                        f"set xtrtol={xtrtol}", "resume"] + wr)
+
+
+def top_switch(log, t_switch, T):
+    """The top's log with the trtol switch: the time its first part stopped (SWITCH line) and each part's time
+    points and analysis seconds (ngspice's rusage, cumulative at the switch and at the end), printed as comments.
+    Stops the bench when the first part did not stop within a period after t_switch."""
+    sw = [float(ln.split()[1]) for ln in log.splitlines() if ln.startswith('SWITCH ')]
+    if len(sw) != 1 or not t_switch <= sw[0] < t_switch + T:
+        sys.exit(f"loop: the top's first part did not stop once just after {t_switch * 1e9:.1f} ns (SWITCH {sw})")
+    stat = {}
+    for key in ('Transient timepoints', 'Accepted timepoints', 'Rejected timepoints', 'Transient analysis time'):
+        stat[key] = [float(ln.split('=')[1]) for ln in log.splitlines() if ln.strip().startswith(key + ' =')]
+        if len(stat[key]) != 2:
+            sys.exit(f"loop: the top's log has not two rusage lines '{key}'")
+    for i, part in enumerate(('first part', 'second part')):
+        a = [v[i] - (v[0] if i else 0.0) for v in stat.values()]
+        print(f"# top, {part}: {a[0]:.0f} time points ({a[1]:.0f} accepted, {a[2]:.0f} rejected), {a[3]:.0f} s")
+    return sw[0]
 
 
 def tbuf_skew(w, vdd, t_from, t_to):
@@ -356,7 +414,7 @@ def tbuf_skew(w, vdd, t_from, t_to):
     return worst
 
 
-def analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d):
+def analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d, t_switch=None):
     w = ms.read_wrdata(out)
     t = w['time']
     vth = vdd / 2
@@ -394,6 +452,8 @@ def analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d):
     vc = [float(np.mean(w['v(vctrl)'][(t >= a) & (t < a + T)])) for a in tl]
     print(f"# line error per period from release, ps: " + " ".join(f"{x * 1e12:.1f}" for x in el))
     print(f"# vctrl per period from release, V: " + " ".join(f"{x:.3f}" for x in vc))
+    if t_switch is not None:
+        print(f"# trtol switch in period {int(np.sum(tl < t_switch))} of the lines above (from 1)")
     print(f"start_error_ps = {el[0] * 1e12:.2f}")
     # measure/lock.py's settling judgement (10 periods within 2 ps, vctrl inside, taps): a figure beside lock
     i_set, sts = lk.judge(el, vc, rb, fb, v_lo, v_hi)
