@@ -3,8 +3,7 @@
 (SIGNOFF_REF_MHZ, else the corner's sign-off reference REF_MHZ) and corner. On the bench's line deck it takes the
 band the search rule picks; it fits the model in that band and runs the model's step at the same reference; the top
 then runs with the controller started in ACQ near lock (or, LOOP_START=acquire, in ACQH at V_hi) through its check
-of the transistor taps to its lock pin (at a loose trtol up to N_ACCURATE periods before lock's expected rise, the
-corner's XTRTOL from there); after lock the output's and phases' duty, tbuf skew and line error, then a reference
+of the transistor taps to its lock pin; after lock the output's and phases' duty, tbuf skew and line error, then a reference
 phase step. Prints `name = number` lines (locked: the RTL's lock pin; settled: measure/lock.py's settling
 beside it; beta_step beside model_beta; model_error_pct) and `# cpu_s: N`; exits non-zero when a simulation or
 measurement fails or a band preset (LOOP_BAND) disagrees with the search.
@@ -53,12 +52,13 @@ STEPS_PER_OUT = 50
 # 3 left the line error jittering 0.8 ps a period and 3 ps off and 2 jittering 1-2 ps for 15 % less CPU, and 7 moved
 # it 3.7 ps at tt: ff keeps 1 (loop bench, 250 MHz, 2026-12-21)
 XTRTOL = {'tt': 3, 'ss': 3, 'ff': 1}
-# the run from near lock takes XTRTOL only for its last part: trtol XTRTOL_LOOSE from the start through the
-# controller's check (its samplers need the taps right to a few ps, not to the picosecond), then the corner's XTRTOL
-# (stop, set xtrtol, resume) from N_ACCURATE reference periods before lock's expected rise, so that the line error
-# and vctrl have forgotten the loose part when lock rises and the figures are read. LOOP_XTRTOL_LOOSE and
-# LOOP_N_ACCURATE set them; LOOP_XTRTOL_LOOSE=0 runs the whole top at XTRTOL. The run from the clamp keeps XTRTOL
-XTRTOL_LOOSE = 7
+# LOOP_XTRTOL_LOOSE=N (a design knob, off by default): the run from near lock at trtol N from the start through the
+# controller's check, then the corner's XTRTOL (stop, set xtrtol, resume) from LOOP_N_ACCURATE (default N_ACCURATE)
+# reference periods before lock's expected rise, for the line error and vctrl to forget the loose part before lock
+# rises and the figures are read. At 7 and 12 periods the line error came back at tt and ss 49 % and ff but not at
+# tt 51 % (1.6 ps off run O's): it stays off, as the sign-off's runs need every figure unchanged. The run from the
+# clamp keeps XTRTOL
+XTRTOL_LOOSE = 0
 N_ACCURATE = 12
 # ngspice's variable skywaterpdk (its shortcut when reading the SkyWater kit): the top's setup takes about 30 CPU-s
 # against 85, a line deck's run 6.4 against 9.2, with the same operating point and waveforms to the last digit
@@ -319,6 +319,7 @@ def main():
     out = os.path.join(d_abs, 'lock.dat')
     xtrtol = int(os.environ.get('LOOP_XTRTOL') or XTRTOL.get(process, 1))
     loose = 0 if acquire else int(os.environ.get('LOOP_XTRTOL_LOOSE') or XTRTOL_LOOSE)
+    # the switch's first part without the step limit (ngspice's nostepsizelimit): LOOP_LOOSE_TMAX=0 keeps it
     n_acc = int(os.environ.get('LOOP_N_ACCURATE') or N_ACCURATE)
     t_switch = t_lock_x - n_acc * T
     loose_tmax = os.environ.get('LOOP_LOOSE_TMAX', '1') == '1'
