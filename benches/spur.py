@@ -6,7 +6,8 @@ $SIGNOFF_HEADER (the sample's mismatch) and $SIGNOFF_NETLIST; a step that cannot
     150 fF), one ngspice run: the band the controller's search picks on this line (12 D(V_hi) < 6T/7 from band 7
     down, then the long-end trial D(V_lo) > T), vctrl probes until D is within 30 ps of T, then each pi at codes
     8 0 1 2 4 15: the taps' spacing, the pis' delay against code, the line's delay gain.
- B  the sample's pump (pfd, cp, lctl, loopcap) at A's lock point: the static error e.
+ B  the sample's pump (pfd, cp, lctl, loopcap; one instance, run with tap12 20 ps early and 20 ps late in one
+    ngspice process, so both runs hold the die's draws) at A's lock point: the static error e.
  C  the sample's detector in the model bench's decks spdet_avg and spdet_cmp (reltol 1e-4): the averagers' gain,
     poles and levels per chop state, the comparator's threshold per decision and chop state.
  D  the controller's RTL in Icarus (benches/spur_tb.sv) from reset release to lock at 160, 200 and 250 MHz at

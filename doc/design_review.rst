@@ -409,20 +409,20 @@ brought together (named so where a figure comes from one).
      - one missing pulse took vctrl 1.042 -> 0.406 V and the line to 1.67 T; ten took vctrl to 0.02 V and the loop
        back through 2T; nothing flagged it
      - high
-     - flagged: while locked the controller checks the taps and vwin every clk cycle and drops lock and sets lol
-       at once on vwin, rechecking T_ACQ later. Not kept out of reach of 2T: a floor on vctrl rejected (12 D below
-       vwin's threshold up to 2.33 T at tt); two PFDs whose flops arm only if the other input has not been high
-       past t_w held vctrl within 2.3 mV through 1 and 10 missing pulses; the first was taken out for a spur
-       sample's 189.6 ps (since traced to the spur bench's two-instance pump deck), the second for +1.87 ps of
-       static error at ss
-     - logic bench (a plant whose vctrl rails while a PFD flop is held; gap_50ns, gap_one_pulse,
-       gap_50ns_2T_restart); bench gap (make gap: 1 and 10 missing pulses, the controller started as in the loop
-       bench); pump bench for the arming's static error
-     - yes: logic bench; gap bench on the controller's start, plain PFD, tt, 200 MHz (1 and 10 missing pulses:
-       lock falls 13.3 / 3.1 periods after the gap, the loop back in 26 / 31 periods, lock back, no restart;
-       design runs, 2026-12-21); at ss, band 4 (lock falls 13.3 / 3.6 periods after, the loop back in 39 / 44
-       periods, no restart; design runs of 4f9c710, 2026-12-22); attempt 3 in the gap and pump benches. Unmet
-       (signoff/pending, gap_two_periods, gap_lock_latency, spur_static_two_instances)
+     - kept out of reach of 2T by the PFD's arming (each flop arms only if the other input has not been high past
+       t_w or the other flop is set), the second of three arming designs, back once the spur bench read one die's
+       pump (its two-instance reading had shown 189.6 ps on one sample); a floor on vctrl rejected (12 D below
+       vwin's threshold up to 2.33 T at tt). Flagged only with the plain PFD (lock fell 13.3 / 3.1 periods after
+       the gap): with the arming the loop is not disturbed enough for vwin or the taps' check to see it, and lock
+       stays high
+     - bench gap (make gap: 1 and 10 missing pulses, the controller started as in the loop bench); pump bench at
+       tt ss ff for the arming's static error; spur bench, 30 samples at tt, one pump instance read at both skews;
+       logic bench (a plant whose vctrl rails while a PFD flop is held; gap_50ns, gap_one_pulse,
+       gap_50ns_2T_restart)
+     - yes: gap bench with the arming at tt, 200 MHz (tree of f518c6e with the former pi, 2026-12-22): vctrl
+       0.9426-0.9464 V from 0.9449, the line at most 1.004 T, back within 2 ps 8 periods after the reference
+       returns, no restart, lock did not fall; pump bench +0.58 / +0.87 / +0.46 ps against run O; the pump and
+       spur benches in run P. Not run: the gap at ss with the arming. Unmet (signoff/pending, gap_flag, gap_ss_arming)
    * - W7 the limit test read only the midpoint
      - a chopped search giving (1, 0) kept code 1 and did not move pi 0
      - medium
@@ -455,14 +455,17 @@ brought together (named so where a figure comes from one).
      - at ss with a 250 MHz reference the output's worst cycle is 43.66 % at 49 % reference duty
      - high
      - the loop bench and the model's step take any reference from 160 to 250 MHz; the sign-off's loop runs take
-       250 MHz at every corner; the cause: the XOR of three squares triples the phases' duty error, the
-       reference's +-1 % taking 6.0-7.3 of the 12 points; repairs of single contributors (two) not taken; phases
-       from rising tap edges only (the pi on taps k and k+6, set and reset) held 48.05-51.14 % in scratch decks,
-       not built yet (it needs the top's pi wiring and a redrawn pi)
-     - loop bench at 250 MHz in the sign-off; make loop-range; bench phases at 160/200/250 MHz; scratch decks of
-       bench phases for the route
-     - yes: run N; loop-range 2 of 9 points; phases at 160 and 250 MHz, tt ss ff (2026-12-21); the route in
-       scratch decks only. Unmet (signoff/pending, duty, pi_duty_cause, loop_range_partial)
+       250 MHz at every corner. The cause: the XOR of three squares triples the phases' duty error, the
+       reference's +-1 % taking 6.0-7.3 of the 12 points; two repairs of single contributors not taken. A third,
+       every phase from rising tap edges (the pi a latch set by tap k and reset by tap k+6 ahead of its delay
+       trim, redrawn; pi 8 reset by tap14, the line's stage past tap12), met the duty but not the spur: not in the
+       product
+     - loop bench at 250 MHz in the sign-off; make loop-range; bench phases at 160/200/250 MHz; signoff/pi.toml
+       for the redrawn pi; spur bench, 30 samples, with it
+     - yes: run N and run P (former pi, unmet at ss); with the latch pi (design runs, 2026-12-22): loop bench at
+       ss, 250 MHz 47.95 / 47.84 % at 49 / 51 % (pi 8 on tap 2), phases at tt, ss and ff, 250 MHz, signoff/pi.toml
+       SIGNOFF PASS, spur bench -28.61 dBc worst of 30 (pi 8 on tap14). loop-range 2 of 9 points. Unmet
+       (signoff/pending, duty, pi_duty_cause, pi_latch_spur, loop_range_partial)
    * - W11 the bandwidth row ignored the model's lags
      - bw_mhz was the first-order formula on beta (6.69 / 4.41 / 11.06 MHz) against the model's own 8.7 / 5.5 /
        15.6

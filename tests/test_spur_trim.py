@@ -2,8 +2,9 @@
 
 A line of delay D = T + static gives taps 0, 4, 8 (rising at nT, nT + D/3 + tap_e4, nT + 2D/3 + tap_e8, 50 %
 duty); each pi delays its tap by base + the steps of its code's set bits (or, inverting, its opposite edge).
-The expected spacing errors were worked by hand and are listed in the cases; pi_delay, code_table,
-spacing_at_codes and spacing_errors on the edges must agree with them, and the spur of the XOR of the edges
+The expected spacing errors are written in the cases from their formula (the tap's error plus pi k's delay
+less pi 0's, plus static/3 or 2 static/3); pi_delay, code_table, spacing_at_codes and spacing_errors on the
+edges must agree with them, and the spur of the XOR of the edges
 with the exact closed form. Tolerances: delays and errors 1e-6 ps (float rounding of ns-scale times), spur
 1e-6 dB.
 """

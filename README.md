@@ -182,31 +182,27 @@ the start-up runs again.
 ### After a reference gap
 
 A missing reference pulse (the reference low for one or more periods, shorter than refdet's 89-150 ns trip)
-leaves the PFD holding DN for the gap. On the gap bench (`make gap`: the whole transistor top, tt, 200 MHz, 50 %
-duty, band 6 from the search, the controller's RTL started as the loop bench starts it and locked before the gap;
-design runs of 2026-12-21, the runs 68 periods after the reference's return where the bench now runs 80) one
-missing pulse takes vctrl from 0.945 V to 0.377 V, still inside vwin's window, and the line to 1.63 T; ten take
-vctrl to 0 V and the line to about 8.6 T, and it slews back through 2 T within one period. The loop returns to one
-period by itself, with no restart: within 2 ps of its error before the gap, with the taps' pattern right, 26
-periods after the reference returns for one missing pulse and 31 for ten. The controller flags the gap. With ten
-missing pulses vctrl leaves the window, and lock falls and lol rises at once, 3.1 periods after the first missing
-edge, while clk_div is stopped. With one, vctrl stays inside the window, and the wrong tap pattern drops lock on
-the controller's synchronised check 13.3 periods after the first missing edge (lol 17.3). T_ACQ cycles later the
-full check runs; it passed, and lock returned 69.3 and 74.3 periods after the first missing edge with the bench's
-T_ACQ of 1 (the IP's T_ACQ of 24 brings it about 92 periods later). lol stays set until LOLCLR. So after a gap
-the output is wrong for about 26-31 reference periods (and has no edges during the gap itself), lock says so, and
-lol records it; no restart was needed in these runs. If the loop were left at two periods, the check would fail
-and lock would stay low, and auto_restart (off by default) or a restart write starts again: system software that
-sees lol with lock still low after the check should write a restart. At ss (band 4, the slowest loop; design runs
-of 2026-12-22 on the tree of 4f9c710, 80 periods after the return) one missing pulse takes vctrl from 0.862 to
-0.513 V and the line to 1.26 T, ten take vctrl to 0 V and the line to 7.5 T; lock falls 13.3 and 3.6 periods after
-the first missing edge, the loop is back within 2 ps 39 and 44 periods after the reference returns, with no
-restart, and the controller's lock returns 69.3 and 74.3 periods after the first missing edge. The IP does not yet keep the loop out of reach of two periods (signoff/pending,
-gap_two_periods): a floor on vctrl cannot (the band the search keeps already runs 12 D = 1.87-1.96 T at V_lo at
-tt), and two PFDs whose flops arm only when the other input has not been high longer than t_w held vctrl within
-2.3 mV through 1 and 10 missing pulses; the first was taken out for a spur sample's 189.6 ps of static error,
-since traced to the spur bench's pump deck, not to the arming (signoff/pending, spur_static_two_instances), the
-second for 1.87 ps more static error at ss than the plain PFD.
+leaves tap0 high for the gap. Each PFD flop arms only if the other input has not been high longer than t_w (a
+three-inverter chain, 0.34-0.61 ns over the corners) or the other flop is set, so the unpaired tap12 edge in the
+gap and the unpaired tap0 edge after it pump nothing. On the gap bench (`make gap`: the whole transistor top, tt,
+200 MHz, 50 % duty, band 6 from the search, the controller's RTL started as the loop bench starts it and locked
+before the gap; design runs of 2026-12-22 on the tree of f518c6e) one and ten missing pulses move vctrl by at most
+2.3 mV from 0.945 V and the line stays within 1.004 T; the first periods after the gap are 6-11 ps off the line's
+error before it and at most 20-25 ps, and the loop is back within 2 ps, with the taps' pattern right, 8 periods
+(43 ns) after the reference returns, with no restart. So after such a gap the output has no edges during the gap
+itself and is up to 25 ps off its phase for about 8 periods after it.
+
+The controller does not see such a gap: vctrl stays inside vwin's window and the taps' pattern stays right, so
+lock stays high and lol low (signoff/pending, gap_flag). A reference stopped longer than refdet's trip resets the
+controller and sets lol. A reference held high (tap0 low) is not caught by the arming (the PFD holds DN for the
+gap); no bench has run that case. At ss the gap bench has not run with the arming on the current tree
+(signoff/pending, gap_ss_arming); design runs of 2026-12-21 there, with an earlier controller start, held vctrl
+within 2.3 mV and the line within 1.004 T and relocked in 8-10 periods. With the plain PFD of run O the same gaps
+took vctrl to 0.377 V (one pulse) and 0 V (ten) and the line to 1.63 T and about 8.6 T at tt, the loop came back
+by itself in 26-31 periods, and lock fell 13.3 and 3.1 periods after the first missing edge (doc/failures.md). If
+the loop were ever left at two periods, the controller's check would fail and lock stay low; auto_restart (off by
+default) or a restart write starts again: system software that sees lol with lock still low after the check should
+write a restart.
 
 ## Use
 

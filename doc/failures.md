@@ -86,13 +86,19 @@ where a committed bench now shows the fixed figure, it is named.
   holds two PFD-and-pump instances with their own mismatch draws, and read one at a time (the same draws, skews
   swapped) they gave +6.7 and +37.4 ps with normal phase gain, the arming nodes armed before every compared edge;
   the plain, first-arming and later PFDs share the same spread of that two-instance reading (sd 16-17 ps over
-  10 pairs each; scratch decks, tt, 2026-12-21). Open: the bench's reading (signoff/pending,
-  spur_static_two_instances).
+  10 pairs each; scratch decks, tt, 2026-12-21). Fixed later (Spur bench section: the pump deck read
+  two dies).
 - **Attempt 3 at the arming.** Its t_w chains and the disarm stacks' tap condition fed from cke and ckx, so the
   input inverters carry the plain PFD's loads: vctrl within 2.3 mV through 1 and 10 missing pulses, lock never
   fell (bench gap, tt, 2026-12-21), but the static error at ss read 16.78 ps against the plain PFD's 14.91 (+1.87,
   tt +0.61, ff +0.69; pump bench), over the 1 ps allowed; the qu/qd inverters alone add 0.81 ps. Not taken: the
-  plain PFD kept (signoff/pending, gap_two_periods).
+  plain PFD kept then.
+- **Attempt 2 at the arming back.** Cause of its removal: the spur bench's two-instance reading (Spur bench
+  section), not the arming. With the bench reading one die: pump bench static error +0.58 / +0.87 / +0.46 ps at
+  tt / ss / ff against run O; spur bench, 30 samples at tt, worst -30.86 dBc, start 18.29 us; gap bench at tt
+  (1 and 10 missing pulses, 200 MHz): vctrl 0.9426-0.9464 V from 0.9449, the line at most 1.004 T, back within
+  2 ps 8 periods after the reference returns, no restart (tree of f518c6e with the former pi, 2026-12-22). Kept.
+  Left: lock no longer falls after such a gap (signoff/pending, gap_flag); ss not rerun (gap_ss_arming).
 - **The controller's lock and lol pins drove nothing in the benches of the top.** In the gap runs they swung
   beyond the rails (lock -0.9 to 2.8 V, lol -0.88 to 1.81 V; bench gap, tt, 2026-12-21). Fix: the system's input
   gate (inv_1) on each, as their next stage (benches/top.py).
@@ -172,6 +178,31 @@ where a committed bench now shows the fixed figure, it is named.
   averagers see no spacing in pulses. Not taken yet: the route needs the top's pi wiring (spice/tripler.spice and
   every bench that puts the pi's b on tap k+2), a redrawn pi and its benches. Open: signoff/pending, duty,
   pi_duty_cause.
+- **The phases from rising tap edges, built.** The pi is a set-reset latch ahead of its delay trim: tap k's rising
+  edge sets it through a NAND pulse, tap k+6's rising edge resets it through a NOR pulse (design of the third
+  attempt above). On the way: (1) the drawn latch left the phases 1 % of T long (p0 50.99 %, output 44.41-46.44 %
+  at ss, 250 MHz): the NOR side's input stage was slower than the NAND side's (n1b fell 209 ps after its tap, n1a
+  56 ps); fix: the NOR's series pMOS 2.0 -> 1.4 um (p0 50.41 %). (2) With a on the NOR side (y following a, the old
+  trim's polarity) the loop's static line error shortened the third output cycle (phases at ss 48.41 / 48.08 /
+  46.40 %); fix: a on the NAND side, so y falls after a (48.42 / 48.47 / 48.44 %). (3) pistep's sixteen latches
+  settled into either state at the operating point (pi 5 read 1.4 ps more in every period, step_max 6.0 ps at
+  tt); fix: `.nodeset` y low. Loop bench at ss, 250 MHz: worst cycle 47.95 / 47.84 % at 49 / 51 % reference duty
+  against 43.67 / 52.43 % (design runs of the latch pi, 2026-12-22). Not in the product: see the next two notes
+  (signoff/pending, pi_latch_spur).
+- **Pi 8 reset on tap 2 of the next period put the loop's static error into one phase.** Tap 2 of period n+1 comes
+  at T + 2 D, 12 D - T (the loop's static error e) earlier than 14 D, so p8 alone was e short; the trim moves both
+  of a phase's edges and split it (e8 after trim about -e/2): the spur bench's first 12 samples read -29.51 to
+  -54.88 dBc, sample 1 (e = 39.6 ps) -29.51 with e8 -20.6 ps after trim where the RTL's prediction was -2.0 ps
+  (tt, 2026-12-22). Fix: pi 8's b on tap14, the line's d14 output past tap12 on the same pass, loaded as a tap is
+  (d15, the dpfd and tbuf replicas, the same wire), and a dpi on tap 2; every phase then carries the same e/2, the
+  three output cycles stay alike and the spur does not see e (sample 1: -37.79 dBc, e8 -2.6 ps after trim).
+- **The latch pi's spur over 30 samples.** With pi 8 on tap14 the spur bench read -61.33 to -28.61 dBc at tt
+  (sample 21 over the -30 dBc limit; run O -57.77 to -33.61), six samples with trim_fail at 160 MHz (run O two).
+  Its code tables show 5-24 ps between the delay at code 15 and the sum of the bit steps (3.5 ps on the former pi)
+  and negative steps down to -13.5 ps, and the trimmed spacing lands up to 15 ps from the RTL's prediction
+  (sample 21: e8 -19.2 against -4.2 ps); the extracted pi alone steps 4.1-4.6 ps (design runs, 2026-12-22). Cause
+  not found (the latch's pulses under mismatch, or the bench's code-table deck for a pi whose edges come from two
+  inputs). Not taken: the former pi stays in the product (signoff/pending, pi_latch_spur, duty).
 
 ## Samplers (tbuf, sflop)
 
@@ -559,8 +590,15 @@ where a committed bench now shows the fixed figure, it is named.
 - **The comparator sweep chased its threshold.** With one decision on a side, the rerun moved beyond that side and
   left one decision on the other; a sample stopped after two reruns. Fix: such a rerun is centred on that
   decision's gap (the model bench's own sweep keeps the old rule: signoff/pending).
-- **A sample rerun by hand was another sample.** signoff's spiceinit (`ngbehavior=hsa`) changes the mismatch
-  draws. Fix: a hand rerun sets `SPICE_USERINIT_DIR` to the run's `spice/` folder.
+- **A sample rerun outside the bench was another sample.** signoff's spiceinit (`ngbehavior=hsa`) changes the mismatch
+  draws. Fix: a rerun outside the bench sets `SPICE_USERINIT_DIR` to the run's `spice/` folder.
+- **The spur bench's pump deck read two dies.** Step B took the slope between two PFD-and-pump instances, one at
+  -20 ps and one at +20 ps, each with its own mismatch draws, while one instance's static error spreads with sd
+  12-13 ps: the reading lost its slope (sample 7: 189.6 ps with the arming). Fix: one instance run twice in one
+  ngspice process (alterparam, reset), which keeps the draws, its bias nodes before any edge checked equal between
+  the runs. With the plain PFD samples 1-7 at tt read 4.3-35.8 ps (run O 4.5-18.8), sample 7 8.5 ps; over 30
+  samples sd 12.9 ps, up to 43.1 ps (2026-12-22). Same-numbered samples also change die when the PFD's device
+  count changes, since the PFD comes first in the deck (signoff/pending, spur_static_draw_order).
 - **Earlier spur-bench history, shortened from its old file head.** A single first-step gain of -3.4 ps/mV missed
   5 ps on 10 of 30 samples (8 of them short); fix: -3.35 / -3.12 ps/mV for long and short lines. Run J's 30
   samples on the schematics gave -62.35 to -33.75 dBc, median -42.2. The reduced top against the whole top, at
@@ -613,6 +651,14 @@ where a committed bench now shows the fixed figure, it is named.
   failed xor3 script exited 0 because its handler called quit before exit 1. Fix: each script deletes its
   .mag and GDS first, checks every placement, and exits 1 on any error (make then stops).
 
+- **The redrawn pi's two-finger gates and a via notch.** The poly bar of MNQ, MPQ and S2 reached only their first
+  finger, leaving three gates open (Magic's extraction and Netgen, before sign-off); qb's two vias 0.42 um apart
+  left a 0.10 um met1/met2 notch (rule 0.14). Fix: the bar runs to the last finger; I2A's tab joins K2's drain
+  strap on met1 and the gap between the vias is filled. pistep at ss then failed: its run ended 1.5 ns after the
+  tap edge, before y's falling edge at the slow codes; fix: 2.5 ns after b's source edge. signoff/pi.toml then
+  passed (drc, lvs, pex, pi_step 4.27 / 5.61 / 3.43 ps, 2026-12-22; 74.87 x 5.30 um, 152 devices). The latch pi
+  is not in the product (pi_latch_spur); layout/pi.tcl draws the former pi.
+
 ## Benches' cost
 
 - **pistep spent its CPU on a solver and a period it did not need.** ngspice's default solver took 24 CPU-s for
@@ -649,3 +695,8 @@ where a committed bench now shows the fixed figure, it is named.
   the line error 3.7 ps).
 - **Reading the kit cost 85 CPU-s at every start of the top.** Fix: ngspice's `skywaterpdk` variable (31.5 CPU-s,
   the same operating point and waveforms to the byte); the loop bench's line decks go from 9.2 to 6.4 CPU-s.
+- **A looser trtol through the controller's check moved a slow state.** The loop's top at trtol 7 without the step
+  limit until 12 periods before lock's expected rise, then the corner's trtol (stop, set xtrtol, resume): 20-30 %
+  less CPU a run, every row's figure within its resolution, but at tt, 51 % the line error stayed 1.61 ps off run
+  O's to the end (1.55 ps with 24 periods at the corner's trtol; design runs, 2026-12-22). Not taken: the switch
+  stays off by default (LOOP_XTRTOL_LOOSE; signoff/pending, loop_cpu_budget).
