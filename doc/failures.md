@@ -200,9 +200,11 @@ where a committed bench now shows the fixed figure, it is named.
   (sample 21 over the -30 dBc limit; run O -57.77 to -33.61), six samples with trim_fail at 160 MHz (run O two).
   Its code tables show 5-24 ps between the delay at code 15 and the sum of the bit steps (3.5 ps on the former pi)
   and negative steps down to -13.5 ps, and the trimmed spacing lands up to 15 ps from the RTL's prediction
-  (sample 21: e8 -19.2 against -4.2 ps); the extracted pi alone steps 4.1-4.6 ps (design runs, 2026-12-22). Cause
-  not found (the latch's pulses under mismatch, or the bench's code-table deck for a pi whose edges come from two
-  inputs). Not taken: the former pi stays in the product (signoff/pending, pi_latch_spur, duty).
+  (sample 21: e8 -19.2 against -4.2 ps); the extracted pi alone steps 4.1-4.6 ps (design runs, 2026-12-22). In
+  sample 21's code deck the latch pi's delay at one code moves 3-7 ps over the periods after a code change (pi 0 at
+  code 15: 772.4, 766.2, 764.8, 767.0 ps; the former pi 604.7-605.8 ps on run O's sample 1), so a one-period table
+  misreads its steps. Cause not found (the latch's or the DAC's nodes settling after a code change). Not taken:
+  the former pi stays in the product (signoff/pending, pi_latch_spur, duty).
 
 ## Samplers (tbuf, sflop)
 
