@@ -341,7 +341,8 @@ The loop with its controller, detector, trim and model and the drawn pi and xor3
 the transistor loop run at cases the sign-off did not run. Runs named in this table: **run N** is ``bash .ci/run``
 in a clean clone of commit c587f75 beside the shared lock with an empty HOME, 2026-12-21 (a first such run of
 4f03b00, with the PFD's arming, was stopped after its spur samples; one of 8cb5bb8 failed on a bench defect,
-doc/failures.md); **run O** the same in a clean clone of 4f9c710, 2026-12-22; **design runs** are
+doc/failures.md); **run O** the same in a clean clone of 4f9c710, 2026-12-22; **run P** the same in a clean clone of
+fa0a751, 2026-12-22; **design runs** are
 ``signoff sim signoff/tripler.toml BENCH --corner C`` on the tree of that day, before the blocks' changes were
 brought together (named so where a figure comes from one).
 
@@ -441,8 +442,10 @@ brought together (named so where a figure comes from one).
        unchanged
      - `# cpu_s` lines and signoff's report of run O; design runs of the loop (six), model (three) and spur (30
        samples) benches against run N
-     - yes: run O (see README). Unmet (signoff/pending, ci_budget, loop_cpu_budget, pump_cpu, model_cpu_ff,
-       spur_cpu_per_sample)
+     - yes: run O (see README); run P (57.5 minutes, 300 CPU-minutes for the whole .ci/run); a trtol switch through
+       the controller's check (design runs at tt ss ff, both duties, 2026-12-22: 128 CPU-minutes for the six loop
+       runs, the line error at tt 51 % 1.61 ps off; off by default). Unmet (signoff/pending, ci_budget,
+       loop_cpu_budget, pump_cpu, model_cpu_ff, spur_cpu_per_sample)
    * - W9 files read as their history
      - the heads of spur.py (about 65 lines of dated runs), model.py and loop.py; a held preset called a lock
        transient

@@ -33,8 +33,8 @@ every tap's load equal.
 
 ## Results
 
-Figures from **run O**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
-signoff/tripler.toml) in a clean clone of commit 4f9c710 beside the shared lock with an empty HOME, 2026-12-22.
+Figures from **run P**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
+signoff/tripler.toml) in a clean clone of commit fa0a751 beside the shared lock with an empty HOME, 2026-12-22.
 The delay trim (pi) and the edge combiner (xor3) are drawn (layout/) and every bench that uses them simulates
 their extracted netlists (capacitance); every other block is a schematic with estimated wire loads, and the
 routes between blocks are estimates. The loop rows run at a 250 MHz reference (750 MHz out) at every corner, in
@@ -50,16 +50,16 @@ extraction), **RTL** (the controller in Icarus; in the loop bench, in d_cosim dr
 | fout_low | <= 480 MHz | 324.6 | 328.0 | 352.6 | schematic (bands, 50 mV inside the corner's own clamps) | met |
 | fout_high | >= 750 MHz | 1133.4 | 960.9 | 1415.2 | schematic (bands, the same) | met |
 | band_overlap | >= 5 % | 59.5 | 45.0 | 70.5 | schematic (bands, the same) | met |
-| static_error | <= 80 ps | 11.6 | 14.9 | 12.7 | schematic (pump) | met |
-| bandwidth | 3-18 MHz at 200 MHz | 8.73 (first order 6.69, beta 0.189) | 5.52 (4.41, 0.129) | 15.69 (11.06, 0.291) | model (model): -3 dB point of the model's own tracking transfer, its step response read as the impulse response | met |
+| static_error | <= 80 ps | 12.2 | 15.8 | 13.2 | schematic (pump; the PFD with its arming against a missing reference pulse) | met |
+| bandwidth | 3-18 MHz at 200 MHz | 8.72 | 5.49 | 15.10 | model (model): -3 dB point of the model's own tracking transfer, its step response read as the impulse response; bw_first_order_mhz printed beside it | met |
 | start_time | <= 20 us | 15.43 | 15.23 | 15.43 | model with the RTL (model): the cold start at 160 MHz, nominal devices, reset values of the waits | met |
-| start_time_dies (own) | <= 20 us | 17.61 (worst of 30 dies, samples 12 and 18 at 160 MHz; median 14.28) | | | RTL with each die's band, spacing, static error and detector (spur) at 160/200/250 MHz | met |
-| model_step | <= 20 % | 9.72, 7.45 | 9.70, 9.78 | 5.56, 5.86 | model against extracted pi, xor3 (loop) | met |
+| start_time_dies (own) | <= 20 us | 18.29 (worst of 30 dies, sample 12 at 160 MHz; median 14.43) | | | RTL with each die's band, spacing, static error and detector (spur) at 160/200/250 MHz | met |
+| model_step | <= 20 % | 11.83, 7.83 | 9.69, 7.82 | 6.15, 6.42 | model against extracted pi, xor3 (loop) | met |
 | lock_typical | locked at tt | 1, 1 | | | extracted pi, xor3 (loop): the controller's own lock pin after its check of the transistor taps, started in acquisition near lock | met |
 | lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | the same | met |
-| duty | 44-56 % | 46.68, 54.01 | **43.67**, 52.43 | 47.44, 54.56 | extracted pi, xor3, with the RTL (loop), after the RTL's lock | missed at ss, 49 %: pending |
-| tbuf_skew (own) | <= 40 ps | 29.8 | 35.5 | 25.2 | extracted pi, xor3, with the RTL (loop) | met |
-| spur | <= -30 dBc | -33.61 (worst of 30 samples; median -39.88) | | | extracted pi, xor3, and RTL (spur, 200 MHz) | met; stretch -35 missed by 4 samples |
+| duty | 44-56 % | 46.59, 54.12 | **43.59**, 52.40 | 47.42, 54.60 | extracted pi, xor3, with the RTL (loop), after the RTL's lock | missed at ss, 49 %: pending |
+| tbuf_skew (own) | <= 40 ps | 29.8 | 34.6 | 25.3 | extracted pi, xor3, with the RTL (loop) | met |
+| spur | <= -30 dBc | -30.86 (worst of 30 samples, sample 17; median -40.00) | | | extracted pi, xor3, and RTL (spur, 200 MHz) | met; stretch -35 missed by 3 samples |
 | vctrl_cap (own) | 1.0-1.6 pF | 1.312 | 1.470 | 1.164 | schematic (vcap) | met |
 | pi_step | <= 6.3 ps | 4.24 | 5.59 | 3.39 | extracted (pistep, signoff/pi.toml) | met |
 | pi_monotonic | >= 0.5 ps | 4.13 | 5.44 | 3.31 | extracted (pistep, signoff/pi.toml) | met |
@@ -71,46 +71,49 @@ extraction), **RTL** (the controller in Icarus; in the loop bench, in d_cosim dr
 | logic_failures, logic_scenarios | 0, >= 6 | 0, 30 | | | RTL (logic) | met |
 | jitter, power, flow_* | | | | | | pending: not built |
 
-Run O's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff;
+Run P's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff;
 xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 20 of 27 spec items passed, every
-failing item on signoff/pending (duty, jitter, power, flow_*), the planted faults 4 of 4 caught; pytest 194
-passed; exit 0 in 60.2 minutes from clone to verdict on 8 cores, about 287 CPU-minutes by the benches' `# cpu_s`
-lines, against the 200 aimed at (signoff/pending, ci_budget): the six loop runs take 166 CPU-minutes of it, the two
-at ff 86 (they keep ngspice's trtol 1, which its XSPICE rule sets; tt and ss run at 3).
+failing item on signoff/pending (duty, jitter, power, flow_*), the planted faults 4 of 4 caught; pytest 201
+passed; exit 0 in 57.5 minutes from clone to verdict on 8 cores, 300 CPU-minutes for the whole `.ci/run` (user
+and system time of its process tree; 299 by the benches' `# cpu_s` lines), against the 200 aimed at
+(signoff/pending, ci_budget): the six loop runs take 161 CPU-minutes of it, the two at ff 76 (they keep ngspice's
+trtol 1, which its XSPICE rule sets; tt and ss run at 3).
 
-Other figures of run O:
+Other figures of run P:
 - loop (250 MHz, codes 8, trim off): the controller starts in ACQ near lock (T_ACQ 1), checks the taps and raises
-  lock at 0.222 us at every corner; line error at lock 12.0/12.1 ps (tt), 8.4/9.5 (ss), 14.1/13.4 (ff), the
+  lock at 0.2224-0.2226 us at every corner; line error at lock 15.3/14.1 ps (tt), 9.6/8.8 (ss), 14.6/14.9 (ff), the
   loop's own static error, line longer than T; vw_lo, vw_hi and ref_lost read 0 after lock; the phases' own duty
-  50.68-50.95 % (tt), 51.25-51.51 % (ss), 50.13-50.38 % (ff) at 49 % reference and 48.75-49.03, 49.38-49.65,
-  48.18-48.41 % at 51 %; beta from the step's decay 0.095-0.104 (tt), 0.048-0.053 (ss), 0.229-0.233 (ff) beside
-  the model's 0.151, 0.103 and 0.220 for the same band at 250 MHz (at ff, 49 % the preset's low point moved 50 mV
-  up to where the line carries the first pulse); the step peaks in the third or fourth period (doc/plots/step.png,
-  from the clean-clone run of 8cb5bb8). The top runs at ngspice's trtol 3 at tt and ss and 1 at ff.
-- model (200 MHz): the search picks band 7/6/3 at 160/200/250 MHz at tt, 7/4/1 at ss, 7/7/6 at ff, as the loop
-  bench's own search does at 250 MHz; the cold start (doc/plots/start_model.png).
+  50.67-50.93 % (tt), 51.26-51.52 % (ss), 50.14-50.38 % (ff) at 49 % reference and 48.74-49.02, 49.37-49.65,
+  48.18-48.41 % at 51 %; beta from the step's decay 0.102-0.116 (tt), 0.045-0.048 (ss), 0.231-0.234 (ff) beside
+  the model's 0.151, 0.103 and 0.220 for the same band at 250 MHz; the step peaks in the third or fourth period
+  (doc/plots/step.png, from the clean-clone run of 8cb5bb8). The top runs at ngspice's trtol 3 at tt and ss and 1
+  at ff.
+- model (200 MHz): the search picks band 7/6/3 at 160/200/250 MHz at tt, 7/4/1 at ss, 7/7/6 at ff; the cold
+  start (doc/plots/start_model.png).
 - spur (30 mismatch samples at tt, 200 MHz; each with the band the search picks on its own line, 6 in 23, 7 in 5,
-  5 in 2; its pump; its detector in the model bench's decks at reltol 1e-4; the controller's RTL from reset to
-  lock, its comparator answering from the sample's averagers over the waits the RTL waits): -57.77 to -33.61 dBc
-  after trim, median -39.88; start 12.71-17.61 us at the worst of 160/200/250 MHz, median 14.28; pi 0 needed in 5
-  dies at 160 MHz, trim_fail in 2; a decision at most 0.49 / 0.56 ps from settled at 160 / 250 MHz. The
-  detector's offset after chopping 5.17 ps worst of the 60 (two per die; 3 over its 4 ps budget).
+  5 in 2; its PFD and pump, one instance read at both skews; its detector in the model bench's decks at reltol
+  1e-4; the controller's RTL from reset to lock, its comparator answering from the sample's averagers over the
+  waits the RTL waits): -66.01 to -30.86 dBc after trim, median -40.00; start 12.56-18.29 us at the worst of
+  160/200/250 MHz, median 14.43; pi 0 needed in 7 dies at 160 MHz, trim_fail in 2; a decision at most 0.55 ps
+  from settled. The detector's offset after chopping 5.17 ps worst of the 60 (two per die; 3 over its 4 ps
+  budget).
 - logic: 30 scenarios, 0 failures; reset test 440 checks; at 160 MHz with the 160 MHz waits written, the
   slowest plant die 18.78 us (die160_wide_chop_anti, whose two chop distances run against each other), every
   decision within 0.92 ps of settled (ss averagers).
-- acquisition (`make acquire` on the tree of 4f9c710, tt, 200 MHz, 49 %, design run of 2026-12-22): band 6 from
-  the search, from ACQH with vctrl at V_hi (line error -898 ps), the line within 2 ps 0.112 us after the PFD's
-  release, lock by the controller at 0.3525 us; after lock duty 47.22 %, skew 29.4 ps, line error 11.1 ps; 1678
-  CPU-s (doc/plots/lock_acquire.png). The target itself ends with exit 2: signoff sim judges the loop's rows on
-  the run, and an acquisition has no phase step, so model_step reads "not measured" (signoff/pending,
+- acquisition (`make acquire` on the tree of 4f9c710, tt, 200 MHz, 49 %, design run of 2026-12-22, the plain PFD):
+  band 6 from the search, from ACQH with vctrl at V_hi (line error -898 ps), the line within 2 ps 0.112 us after
+  the PFD's release, lock by the controller at 0.3525 us; after lock duty 47.22 %, skew 29.4 ps, line error 11.1
+  ps; 1678 CPU-s (doc/plots/lock_acquire.png). The target itself ends with exit 2: signoff sim judges the loop's
+  rows on the run, and an acquisition has no phase step, so model_step reads "not measured" (signoff/pending,
   acquire_target_exit).
-- CPU a run (`# cpu_s`, run O): loop 1300-1372 s at tt, 1020-1129 at ss, 2470-2679 at ff (against 900:
-  signoff/pending, loop_cpu_budget); spur 131-158 s a sample, median 141 (4282 in all); model 274 / 257 / 468;
-  pump 358 / 308 / 477; bands 303 in all; pistep 218 in all; refdet 108; logic 98; vcap 42; xorskew 21; vwin 23;
-  the planted faults 37 s of wall time.
-- loop at 160 MHz (`make loop-range`, design runs of 2026-12-22, 49 %): tt band 7, lock by the controller at
-  0.340 us, duty 47.82 %, skew 29.8 ps, model_error_pct 8.06; ss band 7, 0.340 us, 46.86 %, 35.0 ps, 8.83. ff at
-  160 MHz and every corner at 200 MHz have not run on this bench (signoff/pending, loop_range_partial).
+- CPU a run (`# cpu_s`, run P): loop 1357-1385 s at tt, 1137-1190 at ss, 2234-2352 at ff (against 900:
+  signoff/pending, loop_cpu_budget); spur 140-175 s a sample, median 159 (4775 in all); model 336 / 314 / 594
+  (tt / ss / ff); pump 412 / 359 / 571; bands 372 in all; pistep 252 in all; refdet 120; logic 88; vcap 37;
+  xorskew 21; vwin 19; the planted faults 29 s of wall time.
+- loop at 160 MHz (`make loop-range`, design runs of 2026-12-22 with the plain PFD, 49 %): tt band 7, lock by the
+  controller at 0.340 us, duty 47.82 %, skew 29.8 ps, model_error_pct 8.06; ss band 7, 0.340 us, 46.86 %, 35.0
+  ps, 8.83. ff at 160 MHz and every corner at 200 MHz have not run on this bench (signoff/pending,
+  loop_range_partial).
 
 ![Acquisition](doc/plots/lock_acquire.png)
 ![Model cold start](doc/plots/start_model.png)
