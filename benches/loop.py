@@ -3,8 +3,8 @@
 (SIGNOFF_REF_MHZ, else the corner's sign-off reference REF_MHZ) and corner. On the bench's line deck it takes the
 band the search rule picks; it fits the model in that band and runs the model's step at the same reference; the top
 then runs with the controller started in ACQ near lock (or, LOOP_START=acquire, in ACQH at V_hi) through its check
-of the transistor taps to its lock pin; after lock the output's and phases' duty, tbuf skew and line error, then a reference
-phase step. Prints `name = number` lines (locked: the RTL's lock pin; settled: measure/lock.py's settling
+of the transistor taps to its lock pin; after lock the output's and phases' duty, tbuf skew and line error, then a
+reference phase step. Prints `name = number` lines (locked: the RTL's lock pin; settled: measure/lock.py's settling
 beside it; beta_step beside model_beta; model_error_pct) and `# cpu_s: N`; exits non-zero when a simulation or
 measurement fails or a band preset (LOOP_BAND) disagrees with the search.
 """
@@ -373,11 +373,11 @@ def top_control(vec, out, T, t_stop, xtrtol, loose=0, t_switch=None, loose_tmax=
     if not loose:
         return "\n".join([f"save {' '.join(vec)}", f"set xtrtol={xtrtol}",
                           f"tran {T / 500:.4e} {t_stop:.4e} 0 {tmax:.4e}"] + wr)
-    tran = [f"set nostepsizelimit", f"tran {tmax:.4e} {t_stop:.4e}"] if loose_tmax else \
+    tran = ["set nostepsizelimit", f"tran {tmax:.4e} {t_stop:.4e}"] if loose_tmax else \
         [f"tran {T / 500:.4e} {t_stop:.4e} 0 {tmax:.4e}"]
     return "\n".join([f"stop when time > {t_switch:.5e}", f"save {' '.join(vec)}", f"set xtrtol={loose}"] + tran
-                     + ['let t_sw = time[length(time) - 1]', 'echo "SWITCH $&t_sw"', "rusage all", "delete 1", "unset nostepsizelimit",
-                        f"set xtrtol={xtrtol}", "resume"] + wr)
+                     + ['let t_sw = time[length(time) - 1]', 'echo "SWITCH $&t_sw"', "rusage all", "delete 1",
+                        "unset nostepsizelimit", f"set xtrtol={xtrtol}", "resume"] + wr)
 
 
 def top_switch(log, t_switch, T):

@@ -600,6 +600,9 @@ end"""
     return band, trials, hist, v_a, per, s_dv, op_values(os.path.join(d, 'op_a.dat'))
 
 
+PUMP_SKEW = 20e-12      # tap12 this much early, then late, against T in step B's two runs
+
+
 def step_b(vdd, v_lock):
     """The sample's pump deck: one PFD+pump instance (one die's pfd, cp, lctl, loopcap) at v_lock, run twice in one
     ngspice process with tap12 20 ps early, then (alterparam, reset) 20 ps late, so both runs keep the sample's
@@ -607,7 +610,7 @@ def step_b(vdd, v_lock):
     txt = f"""* spur bench B: static error of the sample's pump at vctrl = {v_lock:.4f} V, tap12 at T - 20 ps, then T + 20 ps
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
-.param skew=-20e-12
+.param skew={-PUMP_SKEW:.0e}
 vdd vdd 0 {vdd}
 * tap0 and tap12 (T + skew after tap0) through 50 ohm with 100 ps edges
 vt0s t0s 0 pulse(0 {vdd} 1n {TR:.3e} {TR:.3e} {T / 2 - TR:.4e} {T:.4e})
@@ -638,7 +641,7 @@ sp vp vc swc 0 swpre
     # drift to 7 digits, 2026-12-22); vbn and is at 2 ns, before any edge, check it in every run.
     ta, tb = 1e-9 + 3 * T + T / 2, 1e-9 + (3 + N_PUMP) * T + T / 2
     runs = ''
-    for j, skew in ((1, -20e-12), (2, 20e-12)):
+    for j, skew in ((1, -PUMP_SKEW), (2, PUMP_SKEW)):
         if j > 1:
             runs += f"alterparam skew={skew:.0e}\nreset\n"
         runs += f"""run
@@ -668,11 +671,11 @@ set num_threads=1
                  f"not the same draws")
     dr1 = (m['vb1'] - m['va1']) / N_PUMP
     dr2 = (m['vb2'] - m['va2']) / N_PUMP
-    slope = (dr2 - dr1) / 40.0
+    slope = (dr2 - dr1) / (2 * PUMP_SKEW * 1e12)
     if not slope > 0:
         fail(f"pump deck: drift does not rise with skew ({dr1 * 1e6:.1f}, {dr2 * 1e6:.1f} uV a cycle)")
     print(f"# pump deck: drift {dr1 * 1e6:.1f} uV a cycle at -20 ps, {dr2 * 1e6:.1f} at +20 ps")
-    return (-20.0 - dr1 / slope) * 1e-12
+    return (-PUMP_SKEW * 1e12 - dr1 / slope) * 1e-12
 
 
 CMP_N = (8, 12)         # strobes a comparator sweep in step C's two passes (model bench: 24 in one of +-5 mV)

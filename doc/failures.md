@@ -203,7 +203,7 @@ where a committed bench now shows the fixed figure, it is named.
   (sample 21: e8 -19.2 against -4.2 ps); the extracted pi alone steps 4.1-4.6 ps (design runs, 2026-12-22). In
   sample 21's code deck the latch pi's delay at one code moves 3-7 ps over the periods after a code change (pi 0 at
   code 15: 772.4, 766.2, 764.8, 767.0 ps; the former pi 604.7-605.8 ps on run O's sample 1), so a one-period table
-  misreads its steps. Holding each code three periods (sample 21 rerun in a scratch tree) made pi 4's and pi 8's
+  misreads its steps. Holding each code three periods (sample 21, a version of the spur bench) made pi 4's and pi 8's
   tables regular but not pi 0's (bit 0 -1.5 ps, bit 2 +20.5 ps), spur -29.89 dBc. Cause not found. Not taken:
   the former pi stays in the product (signoff/pending, pi_latch_spur, duty).
 
