@@ -703,3 +703,20 @@ where a committed bench now shows the fixed figure, it is named.
   less CPU a run, every row's figure within its resolution, but at tt, 51 % the line error stayed 1.61 ps off run
   O's to the end (1.55 ps with 24 periods at the corner's trtol; design runs, 2026-12-22). Not taken: the switch
   stays off by default (LOOP_XTRTOL_LOOSE; signoff/pending, loop_cpu_budget).
+
+## Power bench (benches/power.py)
+
+- **0 V sources from vdd into each block's supply stopped the top at its first time step.** The bench's copy of the
+  top with one supply net a block, each fed from vdd through a 0 V source, stopped at 8e-14 s ("timestep too
+  small", node xtop.ib2: biasgen's sink into the spacing detector's bias, off after trim) under the sign-off's
+  .spiceinit (ngbehavior=hsa and the rest of its lines) and ran without it; under it the unsplit top and the split
+  with a source at vdd for each supply both ran (2 ns slices of the same deck, tt, design runs, 2026-12-22). Cause
+  not found beyond that. Fix: a source at vdd for each block's supply, its current read with the sign reversed.
+- **The line does not sit within a few ps of T when locked.** The loop holds its static error: the line error
+  settled at 16.07 ps (0.12 ps spread over the 8 averaged periods, vctrl drifting 0.011 mV a period) at tt, 250
+  MHz, 50 % (the loop bench read 15.3 / 14.1 ps at 49 / 51 %). Fix: the bench judges lock as the loop bench's
+  settling does (the error within 2 ps of its mean over the averaged periods) and bounds the mean by the static
+  error row's 80 ps, beside vctrl's drift, the samplers' tap pattern and the RTL's lock pin.
+- **Yosys's check failed on the mapped netlist** (57 outputs "used but has no driver") when abc mapped to the
+  sky130_fd_sc_hd Liberty without the cells read as a library: their ports had no directions. Fix: `read_liberty
+  -lib` before the RTL.
