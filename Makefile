@@ -15,7 +15,7 @@ all: loop
 
 check-env:
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "make: PDK_ROOT ($(PDK_ROOT)) has no sky130A kit; set PDK_ROOT" >&2; exit 1; }
-	@for t in xschem ngspice iverilog vvp openvaf magic signoff $(PYTHON); do command -v $$t >/dev/null || { echo "make: the tool $$t is not on PATH" >&2; exit 1; }; done
+	@for t in xschem ngspice iverilog vvp openvaf yosys sta magic signoff $(PYTHON); do command -v $$t >/dev/null || { echo "make: the tool $$t is not on PATH" >&2; exit 1; }; done
 	@mkdir -p "$(HOME)/.xschem"
 
 # One netlist a leaf: xschem in batch, with the top as a .subckt (ports in the order of the pins).
