@@ -62,12 +62,31 @@ def vpoints(vdd, n):
     return np.linspace(VLO_F * vdd, VHI_F * vdd, n)
 
 
+# The line and lag decks' solver line (benches/bands.cir's, and the model's): an operating point that direct Newton
+# misses goes to source stepping, not gmin stepping. At ff (-40 C) it misses at each of the line deck's 24 points: a
+# band capacitor's plate behind its open switch floats, its leakage under abstol, so any value passes; gmin stepping
+# took about 400 iterations a point, 54 of the deck's 174 CPU-s. Source stepping: 119 CPU-s, D within 0.32 ps (the
+# 100 ps grid's own spread, model_line_grid; scratch runs of the ff deck, 2026-12-22). It leaves the open plates at
+# another voltage (0.39 V in place of vdd/2), so the lag deck, whose lock point the line deck gives, takes the same
+# line. tt and ss converge directly and never reach either.
+LINE_OPTIONS = ('.options method=trap klu\n', '.options method=trap klu gminsteps=-1\n')
+
+
+def bands_head(hdr, net):
+    """benches/bands.cir's lines before .control, its includes filled in and its solver line the model's."""
+    src = open(os.path.join(ROOT, 'benches', 'bands.cir')).read()
+    head = src[:src.index('.control')]
+    if head.count(LINE_OPTIONS[0]) != 1:
+        sys.exit("model: benches/bands.cir has no single line '.options method=trap klu': the line and lag decks "
+                 "cannot take their solver line")
+    head = head.replace(LINE_OPTIONS[0], LINE_OPTIONS[1])
+    return head.replace('@HEADER@', hdr).replace('@NETLIST@', net).replace('@ROOT@', ROOT)
+
+
 # ---------------------------------------------------------------------------------------------- line
 def line_deck(hdr, net, vdd, vpts):
     """benches/bands.cir's circuit (its lines before .control) with a control block of the model's points."""
-    src = open(os.path.join(ROOT, 'benches', 'bands.cir')).read()
-    head = src[:src.index('.control')]
-    head = head.replace('@HEADER@', hdr).replace('@NETLIST@', net).replace('@ROOT@', ROOT)
+    head = bands_head(hdr, net)
     vth = vdd / 2
     ctl = [".control", "set num_threads=1", "set tstop = 9e-9"]
     for b in range(8):
@@ -120,9 +139,7 @@ def lag_deck(hdr, net, vdd, band, v0, tper=T):
     """benches/bands.cir's circuit with a 200 MHz reference (50 ohm, 100 ps edges) in band `band`, vctrl at v0 and
     stepped by LAG_DV (20 ps edge) LAG_PRE periods in: the bias lines (lctl's diode nodes and vbn, vbp with the
     line's gates on them) follow vctrl with a lag, which every stage's delay shows."""
-    src = open(os.path.join(ROOT, 'benches', 'bands.cir')).read()
-    head = src[:src.index('.control')]
-    head = head.replace('@HEADER@', hdr).replace('@NETLIST@', net).replace('@ROOT@', ROOT)
+    head = bands_head(hdr, net)
     t_s = 1e-9 + (LAG_PRE + 0.4) * tper
     bits = [vdd * ((band >> k) & 1) for k in (2, 1, 0)]
     rep = {'Vc   vctrl 0 {vc}': f'Vc   vctrl 0 pwl(0 {v0:.5f} {t_s:.5e} {v0:.5f} {t_s + 20e-12:.5e} {v0 + LAG_DV:.5f})',

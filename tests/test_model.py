@@ -327,3 +327,16 @@ def test_lag_fit_closed_form_is_the_series_least_squares():
             assert rms == pytest.approx(math.sqrt(sse / (24 * 9)), rel=1e-9)
         else:
             assert sse > (rms ** 2) * 24 * 9 * 10
+
+
+def test_line_and_lag_decks_take_source_stepping():
+    # benches/model.py: the line and lag decks carry benches/bands.cir's circuit with its one solver line, an
+    # operating point that direct Newton misses going to source stepping (gminsteps=-1), and no other options line
+    from benches import model as bm
+    vdd = 1.8
+    for text in (bm.line_deck('hdr.spice', 'net.spice', vdd, bm.vpoints(vdd, bm.NPTS_LINE)),
+                 bm.lag_deck('hdr.spice', 'net.spice', vdd, 3, 0.7)[0]):
+        assert [x for x in text.splitlines() if x.lower().startswith('.options')] == \
+            ['.options method=trap klu gminsteps=-1']
+        assert '.include hdr.spice' in text and '.include net.spice' in text
+        assert 'xln  ref t0 t1' in text

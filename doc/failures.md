@@ -703,3 +703,19 @@ where a committed bench now shows the fixed figure, it is named.
   less CPU a run, every row's figure within its resolution, but at tt, 51 % the line error stayed 1.61 ps off run
   O's to the end (1.55 ps with 24 periods at the corner's trtol; design runs, 2026-12-22). Not taken: the switch
   stays off by default (LOOP_XTRTOL_LOOSE; signoff/pending, loop_cpu_budget).
+- **The model bench's line deck at ff spent a third of its CPU on operating points.** At -40 C the direct Newton
+  missed each of the 24 points (100 iterations) and gmin stepping took about 300 more: a band capacitor's plate
+  behind its open switch floats, its leakage under abstol, so any voltage passes (gmin stepping leaves it at vdd/2,
+  source stepping at 0.39 V). Fix: the line and lag decks go to source stepping (gminsteps=-1): the ff line deck
+  174 -> 119 CPU-s alone, D within 0.32 ps (scratch decks); model bench at ff 453 -> 332 CPU-s (line 160 -> 92),
+  tt and ss every figure identical (they converge directly), ff beta 0.2863 -> 0.2861, lag_taua_ns 2.10 -> 2.00
+  (one step of the fit's 0.1 ns grid), bw_mhz 15.099 -> 14.977, start_us unchanged (signoff sim model, design runs
+  of 0f6e911 and its change, 2026-12-22, beside about 6 other ngspice runs). Not fixed: the transient's own cost at
+  -40 C, 9.5 Newton iterations a time point against 5 at 27 C (band 0 at V_hi, ff models). Narrowed, cause not
+  found: it appears between -20 and -10 C; gmin, abstol, vntol, rshunt, bypass and itl4 leave it unchanged, and so
+  do zero junction areas, the consumers removed and ideal vbn, vbp (8.3 against 4.3 a point); gear (4.9 a point)
+  and a 25 ps step limit (4.6 against 4.2) remove it, both moving D; a 12-stage starved chain of the kit's devices
+  at V_hi's bias shows it (6.7 against 3.3 a point), with either starving device alone it does not. The loop
+  bench's top at ff does not share it: 4.2 iterations a time point at its T/150 step limit (254156 over 60586
+  points, 19348 of them rejected; log of a loop acquisition at ff, 160 MHz, duty 49 %, design run of 0f6e911,
+  2026-12-22); its cost is its rejected points at trtol 1, and its one operating point is not worth a change.
