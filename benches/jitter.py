@@ -130,8 +130,16 @@ def circuit(vdd, band, vc, title):
 # ------------------------------------------------------------------------------------------------ 2. bias noise
 def bias_noise(vdd, band, vc, d):
     """lctl and biasgen devices: per-stage delay noise (s^2/Hz on F_GRID) of each, and the sensitivities."""
-    net = circuit(vdd, band, vc, "the bias lines' noise, the line static").replace(
-        f"PULSE(0 {vdd} {T_REF0:.3e}", f"PULSE(0 0 {T_REF0:.3e}")
+    bits = [vdd * ((band >> s) & 1) for s in (2, 1, 0)]
+    # the loop bench's line deck (line, every tap's consumer inputs, lctl, biasgen): its reference source is low at
+    # the operating point, so the line sits in one static state
+    net = bl.line_deck(vdd, 0.5, T).replace(f"Vc   vctrl 0 {0.5 * vdd:.4f}", f"Vc   vctrl 0 DC {vc:.5f} AC 1")
+    for n, v in zip(('Vb2  b2 0 0', 'Vb1  b1 0 0', 'Vb0  b0 0 0'), bits):
+        net = net.replace(n, n[:-1] + f"{v}")
+    # KLU breaks .noise: the sparse solver
+    net = net.replace(".options method=trap klu", ".options method=trap")
+    if f"Vc   vctrl 0 DC {vc:.5f} AC 1" not in net or "klu" in net:
+        fail("the loop bench's line deck has no line 'Vc   vctrl 0 ...': the bias noise deck cannot be built")
     f0, f1, npd = F_GRID[0], F_GRID[-1], 4
     ctl = ["set num_threads=1", "set filetype=ascii", "op", 'echo "BIAS $&v(vbn) $&v(vbp)"']
     outs = {'n': "v(vbn)", 'p': "v(vbp)", 's': "v(vbn)+v(vbp)"}
@@ -140,9 +148,8 @@ def bias_noise(vdd, band, vc, d):
         ctl += [f"noise v(e_{tag}) Vc dec {npd} {f0:.0e} {f1:.0e} 1", f"setplot noise{k}",
                 f"write {os.path.join(d, f'bias_{tag}.raw')}", "setplot const"]
         k += 2
-    text = (net.replace(f"Vc vctrl 0 {vc:.5f}", f"Vc vctrl 0 DC {vc:.5f} AC 1")
-            + "\nE_n e_n 0 vbn 0 1\nE_p e_p 0 vbp 0 1\nE_s e_s 0 POLY(2) vbn 0 vbp 0 0 1 1\n"
-            + ".options method=trap\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+    text = (net + "\nE_n e_n 0 vbn 0 1\nE_p e_p 0 vbp 0 1\nE_s e_s 0 POLY(2) vbn 0 vbp 0 0 1 1\n"
+            + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
     log = ngrun('bias_noise', text)
     mb = re.search(r'^BIAS (\S+) (\S+)', log, re.M)
     if not mb:
@@ -151,7 +158,6 @@ def bias_noise(vdd, band, vc, d):
     raws = {t: mj.read_raw(os.path.join(d, f'bias_{t}.raw')) for t in outs}
     # stage delay against vbn and vbp: the line deck with both forced
     net2 = bl.line_deck(vdd, 0.5, T) + f"Vfn vbn 0 {vbn:.6f}\nVfp vbp 0 {vbp:.6f}\n"
-    bits = [vdd * ((band >> s) & 1) for s in (2, 1, 0)]
     tstop = T_REF0 + 2.2 * T
     ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"alter Vb2 dc = {bits[0]}",
            f"alter Vb1 dc = {bits[1]}", f"alter Vb0 dc = {bits[2]}", f"alter Vc dc = {vc:.5f}"]
@@ -190,6 +196,10 @@ def bias_noise(vdd, band, vc, d):
         out[(grp, dev)] = out[(grp, dev)] + np.maximum(s, 0.0)
     if not out:
         fail("bias_noise: no lctl or biasgen device in the .noise output")
+    tot = sum(out.values())
+    print("# bias lines' devices, share of the per-stage delay noise 10 kHz..100 MHz: " + ", ".join(
+        f"{dv} {100 * mj.rms(fr, v) ** 2 / mj.rms(fr, tot) ** 2:.1f} %"
+        for (g, dv), v in sorted(out.items(), key=lambda x: -mj.rms(fr, x[1]))[:6]))
     return fr, out
 
 

@@ -703,3 +703,23 @@ where a committed bench now shows the fixed figure, it is named.
   less CPU a run, every row's figure within its resolution, but at tt, 51 % the line error stayed 1.61 ps off run
   O's to the end (1.55 ps with 24 periods at the corner's trtol; design runs, 2026-12-22). Not taken: the switch
   stays off by default (LOOP_XTRTOL_LOOSE; signoff/pending, loop_cpu_budget).
+
+## Jitter bench (benches/jitter.py, measure/jitter.py)
+
+- **A kick read at the kicked stage's own crossing.** The first sensitivity read each stage's kick as the shift of
+  its own output's crossing less its input's. A stage output kicked after its crossing cannot move that crossing,
+  yet read up to 0.75 of the peak there, and the stages kicked in the same wave disturbed each other: a kick that
+  lands after a crossing still changes the rest of the edge, which the next stage sees (design run of the bench
+  before 0e7cdbd, tt, 2026-12-22). Cause: the observable was not yet a pure time shift. Fix: every other stage is
+  kicked in a wave (3, 5, 7, 9, 11), each read one stage on (tap j+1) less the wave's shift one stage after the
+  previous kicked stage (tap j-1); the pis', xor3's and obuf's kicks are read on the output pin's edge less the
+  wave's shift at its tap; ibuf's at tap 2.
+- **The bias lines' settling read as sensitivity.** ibuf's kicks, read with no edge to subtract, gave 12 ps/fC
+  1.5 transition times before its output's crossing, where nothing can be seen: vbn and vbp still settle for some
+  periods after the operating point (the lag deck's 2.5-2.6 ns lags) and the line's delay drifts across the run.
+  Fix: ibuf is kicked in every other period, and the periods between give tap 2's drift, taken off by
+  interpolation; the warm-up before the reference period is 3 periods; the kick's charge 0.4 fC (0.1 fC read
+  shifts of 0.2-2.5 ps against a scatter of about 0.5 ps).
+- **A 1500-vector print made no output.** One `print i(Vd0) ... i(Vd1495)` line in the device-noise deck wrote an
+  empty file, so the pump's current read 0 A and the bench stopped. Fix: only the pump's up-current copies are
+  printed.
