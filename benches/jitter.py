@@ -190,6 +190,8 @@ def bias_noise(vdd, band, vc, d):
             continue
         dev = mm.group(1) or mm.group(2)
         X, Y, Z = (raws[t][name] ** 2 for t in ('n', 'p', 's'))
+        if not all(np.all(np.isfinite(q)) for q in (X, Y, Z)):
+            fail(f"bias_noise: non-finite noise of {dev}")
         s = a * a * X + b * b * Y + a * b * (Z - X - Y)
         grp = 'lctl' if dev.startswith('xlc') else 'biasgen'
         out.setdefault((grp, dev), np.zeros_like(fr))
@@ -433,6 +435,10 @@ def dev_noise(devs_t, w, vdd, d, want_id=()):
           f"write {os.path.join(d, 'dev_noise.raw')}", ".endc", ".end"]
     ngrun('dev_noise', "\n".join(L) + "\n")
     raw = mj.read_raw(os.path.join(d, 'dev_noise.raw'))
+    nan = mj.nan_parts(raw)
+    if nan:
+        print(f"# dev_noise: {len(nan)} device parts nan in ngspice, left out of their totals: "
+              + ", ".join(n.replace('onoise.m.', '') for n in nan[:4]) + (" ..." if len(nan) > 4 else ""))
     ids = {}
     for m in re.finditer(r'i\(vd(\d+)\)\s*=\s*(\S+)', open(os.path.join(d, 'dev_id.txt')).read(), re.I):
         ids[int(m.group(1))] = float(m.group(2))

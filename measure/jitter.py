@@ -59,14 +59,17 @@ def read_raw(path):
     if i != len(tok) or any(len(r) != nv for r in data) or npt == 0:
         raise NoiseFileError(f"{path}: {len(tok)} value fields for {npt} points of {nv} variables")
     a = np.array(data)
-    if not np.all(np.isfinite(a)):
-        raise NoiseFileError(f"{path}: non-finite values")
+    if not np.all(np.isfinite(a[:, 0])):
+        raise NoiseFileError(f"{path}: non-finite values of the scale {names[0]}")
+    # a device's part may be nan (BSIM4's channel noise at Vds = 0 at -40 C): its total, the root sum of its
+    # finite parts, is what device_psd reads and checks
     return {n: a[:, k] for k, n in enumerate(names)}
 
 
 def device_psd(raw, dev):
     """From a .noise raw file whose output is the devices' summed drain current through 1 ohm: the device's
-    (flicker, white) current PSDs (A^2/Hz) against the raw's frequency. ngspice gives amplitude densities."""
+    (flicker, white) current PSDs (A^2/Hz) against the raw's frequency. ngspice gives amplitude densities; a part
+    that ngspice leaves nan is missing from its total (the number of such parts: nan_parts)."""
     key = next((n for n in raw if n.startswith(f'onoise.m.{dev}.') and n.count('.') == 3), None)
     if key is None:
         raise NoiseFileError(f"no noise of device {dev} in the .noise output")
@@ -75,7 +78,14 @@ def device_psd(raw, dev):
     if fl is None:
         raise NoiseFileError(f"no flicker part of device {dev} in the .noise output")
     fl = fl ** 2
+    if not (np.all(np.isfinite(tot)) and np.all(np.isfinite(fl))):
+        raise NoiseFileError(f"device {dev}: non-finite noise in the .noise output")
     return fl, np.maximum(tot - fl, 0.0)
+
+
+def nan_parts(raw):
+    """The device parts that ngspice left nan in a .noise output."""
+    return sorted(n for n, v in raw.items() if not np.all(np.isfinite(v)))
 
 
 def trapz(y, x):

@@ -137,3 +137,24 @@ def test_noise_file_without_device(tmp_path):
     raw = mj.read_raw(RAW)
     with pytest.raises(mj.NoiseFileError):
         mj.device_psd(raw, 'xr2')
+
+
+def test_nan_part_is_reported_and_total_kept(tmp_path):
+    """ngspice leaves a device's channel part nan at Vds = 0 (-40 C): the file reads, the part is listed, the
+    device's finite total is used; a nan total is refused."""
+    txt = open(RAW).read().splitlines()
+    names = [ln.split()[1] for ln in txt[txt.index('Variables:') + 1:txt.index('Values:')]]
+    i_id = names.index('onoise.m.xr1.msky130_fd_pr__nfet_01v8.id')
+    v0 = txt.index('Values:') + 1
+    txt[v0 + i_id] = '\t-nan'
+    p = tmp_path / 'nan.raw'
+    p.write_text("\n".join(txt) + "\n")
+    raw = mj.read_raw(str(p))
+    assert mj.nan_parts(raw) == ['onoise.m.xr1.msky130_fd_pr__nfet_01v8.id']
+    fl, wh = mj.device_psd(raw, 'xr1')
+    assert np.all(np.isfinite(fl)) and np.all(np.isfinite(wh))
+    i_tot = names.index('onoise.m.xr1.msky130_fd_pr__nfet_01v8')
+    txt[v0 + i_tot] = '\tnan'
+    p.write_text("\n".join(txt) + "\n")
+    with pytest.raises(mj.NoiseFileError):
+        mj.device_psd(mj.read_raw(str(p)), 'xr1')

@@ -718,8 +718,8 @@ where a committed bench now shows the fixed figure, it is named.
   1.5 transition times before its output's crossing, where nothing can be seen: vbn and vbp still settle for some
   periods after the operating point (the lag deck's 2.5-2.6 ns lags) and the line's delay drifts across the run.
   Fix: ibuf is kicked in every other period, and the periods between give tap 2's drift, taken off by
-  interpolation; the warm-up before the reference period is 3 periods; the kick's charge 0.4 fC (0.1 fC read
-  shifts of 0.2-2.5 ps against a scatter of about 0.5 ps).
+  interpolation (it spans -0.23..+0.17 ps at tt); the warm-up before the reference period is 3 periods; the kick's
+  charge 0.4 fC (kicks of 0.1 and 0.2 fC read shifts of 0.2-2.5 ps against a scatter of about 0.5 ps).
 - **A 1500-vector print made no output.** One `print i(Vd0) ... i(Vd1495)` line in the device-noise deck wrote an
   empty file, so the pump's current read 0 A and the bench stopped. Fix: only the pump's up-current copies are
   printed.
