@@ -723,3 +723,8 @@ where a committed bench now shows the fixed figure, it is named.
 - **A 1500-vector print made no output.** One `print i(Vd0) ... i(Vd1495)` line in the device-noise deck wrote an
   empty file, so the pump's current read 0 A and the bench stopped. Fix: only the pump's up-current copies are
   printed.
+- **A nan in the device-noise output stopped the bench at ff.** Six copies of obuf's output nfet (W 8) sat fully
+  on with 0.8 mV across them at -40 C, and ngspice gave their channel-noise part as nan (their totals, the root
+  sum of the other parts, stayed finite): the reader refused the whole file (tree of f0e8967, ff, 2026-12-22).
+  Fix: the reader keeps nan parts, the bench lists them, and a device's total must be finite. The part left out
+  is the thermal noise of an idle on-device on the 168 fF pin, whose sensitivity is the smallest of the chain.
