@@ -736,3 +736,29 @@ where a committed bench now shows the fixed figure, it is named.
 - **Yosys's check failed on the mapped netlist** (57 outputs "used but has no driver") when abc mapped to the
   sky130_fd_sc_hd Liberty without the cells read as a library: their ports had no directions. Fix: `read_liberty
   -lib` before the RTL.
+
+
+## Jitter bench (benches/jitter.py, measure/jitter.py)
+
+- **A kick read at the kicked stage's own crossing.** The first sensitivity read each stage's kick as the shift of
+  its own output's crossing less its input's. A stage output kicked after its crossing cannot move that crossing,
+  yet read up to 0.75 of the peak there, and the stages kicked in the same wave disturbed each other: a kick that
+  lands after a crossing still changes the rest of the edge, which the next stage sees (design run of the bench
+  before 0e7cdbd, tt, 2026-12-22). Cause: the observable was not yet a pure time shift. Fix: every other stage is
+  kicked in a wave (3, 5, 7, 9, 11), each read one stage on (tap j+1) less the wave's shift one stage after the
+  previous kicked stage (tap j-1); the pis', xor3's and obuf's kicks are read on the output pin's edge less the
+  wave's shift at its tap; ibuf's at tap 2.
+- **The bias lines' settling read as sensitivity.** ibuf's kicks, read with no edge to subtract, gave 12 ps/fC
+  1.5 transition times before its output's crossing, where nothing can be seen: vbn and vbp still settle for some
+  periods after the operating point (the lag deck's 2.5-2.6 ns lags) and the line's delay drifts across the run.
+  Fix: ibuf is kicked in every other period, and the periods between give tap 2's drift, taken off by
+  interpolation (it spans -0.23..+0.17 ps at tt); the warm-up before the reference period is 3 periods; the kick's
+  charge 0.4 fC (kicks of 0.1 and 0.2 fC read shifts of 0.2-2.5 ps against a scatter of about 0.5 ps).
+- **A 1500-vector print made no output.** One `print i(Vd0) ... i(Vd1495)` line in the device-noise deck wrote an
+  empty file, so the pump's current read 0 A and the bench stopped. Fix: only the pump's up-current copies are
+  printed.
+- **A nan in the device-noise output stopped the bench at ff.** Six copies of obuf's output nfet (W 8) sat fully
+  on with 0.8 mV across them at -40 C, and ngspice gave their channel-noise part as nan (their totals, the root
+  sum of the other parts, stayed finite): the reader refused the whole file (tree of f0e8967, ff, 2026-12-22).
+  Fix: the reader keeps nan parts, the bench lists them, and a device's total must be finite. The part left out
+  is the thermal noise of an idle on-device on the 168 fF pin, whose sensitivity is the smallest of the chain.
