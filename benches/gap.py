@@ -20,8 +20,8 @@ row takes it; `make gap` runs 1 and 10 missing pulses at tt and ss.
    end has its error within 2 ps of the rest and the taps' check pattern (relock_periods: periods from the
    reference's return to the first of those). The controller: lock_before (the lock pin high at the first
    missing edge), lock_fall_periods and lol_rise_periods (from the first missing edge), lock_end (lock high at the
-   end), and when lock fell ctrl_relocked (high again at the end) with lock_return_periods; restart (hold rose after
-   the gap) and the controller's states after the gap.
+   end), gs_flip_periods (gapdet's first change after the gap), and when lock fell ctrl_relocked (high again at
+   the end) with lock_return_periods; restart (hold rose after the gap) and the controller's states after the gap.
 Prints `name = number` lines and `# cpu_s: N`; exits non-zero when a simulation or a measurement fails.
 """
 import os
@@ -130,7 +130,7 @@ def main():
     rise_names = [f'v(s_r{k})' for k in TAPS]
     fall_names = [f'v(s_f{k})' for k in TAPS]
     vec = ['v(en)', 'v(hold)', 'v(lock)', 'v(lol)', 'v(vctrl)', 'v(xtop.tap0)', 'v(xtop.tap6)', 'v(xtop.tap12)',
-           'v(ref)', 'v(xtop.up)', 'v(xtop.dn)', 'v(vw_lo)', 'v(vw_hi)', 'v(ref_lost)'] + rise_names + fall_names
+           'v(ref)', 'v(xtop.up)', 'v(xtop.dn)', 'v(vw_lo)', 'v(vw_hi)', 'v(ref_lost)', 'v(gs)'] + rise_names + fall_names
     out = os.path.join(d_abs, 'gap.dat')
     control = f"""save {' '.join(vec)}
 tran {T / 500:.4e} {t_stop:.4e} 0 {MAX_STEP:.4e}
@@ -232,6 +232,13 @@ def analyse(out, d, vdd, t_gap, t_back, v_lo, v_hi):
     for p in ('hold', 'lock', 'lol', 'vw_lo', 'vw_hi', 'ref_lost'):
         print(f"# {p} after the gap: {float(np.min(w[f'v({p})'][aft])):.3f}..{float(np.max(w[f'v({p})'][aft])):.3f} V")
     # the controller's pins after the gap, in reference periods from the first missing edge
+    # gapdet's flag: gs's edges after the gap (one level while every pulse arrives; a missing pulse flips it for
+    # a period), in reference periods from the first missing edge
+    gse = np.sort(np.concatenate([edges(t, w['v(gs)'], vth, e, t_gap - T) for e in ('rise', 'fall')]))
+    print("# gs edges after the gap, periods from the first missing edge: " +
+          (" ".join(f"{(x - t_gap) / T:+.2f}" for x in gse) or "none"))
+    if gse.size:
+        print(f"gs_flip_periods = {(gse[0] - t_gap) / T:.2f}")
     lf = edges(t, w['v(lock)'], vth, 'fall', t_gap - T)
     lr = edges(t, w['v(lol)'], vth, 'rise', t_gap - T)
     if lf.size:

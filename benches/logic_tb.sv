@@ -16,6 +16,9 @@
 // 1 ns steps), a comparator with an offset whose inputs chop swaps. At each strobe the averagers' distance
 // from their settled value, in ps of the decision's own spacing, is kept (settle_ps). Scenario faults of the
 // plant: a PFD pairing two periods (in one band), a stopped line, a slow line that pins vctrl, reference gaps.
+// With `armed` the plant's PFD ignores an unpaired edge (the PFD's arming): vctrl holds through a gap. gapdet: as
+// on the top, where tap0 is the inverted reference: a toggle flop on tap0 rising (the reference's falling edge),
+// one on tap12 rising (12 D later), their XOR sampled on tap0 falling (the reference's rising edge) into gs.
 // Prints a line per scenario, "# start_us NAME: t" lines, start_worst_us (the slowest start at 160 MHz over
 // the trim scenarios at the register values for 160 MHz), settle_worst_ps, scenarios and failures.
 module logic_tb;
@@ -47,11 +50,12 @@ module logic_tb;
   bit     pfd_run = 0;
   bit     two_period_seen = 0;   // the plant's loop settled at 12 D = 2 T with vctrl inside the window
   bit     pinned_pattern_ok = 0; // the plant sat at a clamp with a tap pattern that passes the check
+  bit     armed = 0;        // the PFD's arming: a missing reference edge leaves the pump off
 
   // ---------------- DUT
   logic        ref_clk = 0, clk, rst_n = 1'bx, ref_lost = 0;   // rst_n: power-on edge X -> 0
   logic [11:1] s_r = '0, s_f = '0;
-  logic        tog = 0, vw_lo = 0, vw_hi = 0, cmp = 0;
+  logic        tog = 0, gs = 0, vw_lo = 0, vw_hi = 0, cmp = 0;
   logic        cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, lock, lol;
   logic [2:0]  band;
   logic [3:0]  code0, code4, code8;
@@ -87,7 +91,7 @@ module logic_tb;
   always #0.5 begin : pfd_hold
     real d;
     d = stage_delay(v, band);
-    if (pfd_en && pfd_run && !stuck && ($realtime - t_last_ref) > ((12.0 * d > T) ? 12.0 * d : T) + 0.5) begin
+    if (pfd_en && pfd_run && !stuck && !armed && ($realtime - t_last_ref) > ((12.0 * d > T) ? 12.0 * d : T) + 0.5) begin
       v = v - SLEW * 0.5;
       if (v < VMIN) v = VMIN;
     end
@@ -140,6 +144,19 @@ module logic_tb;
       pfd_run = pfd_en;                    // the PFD releases on a tap0 rising edge
     end
   end
+
+  // gapdet (the top's tap0 is the inverted reference): toggle flops on tap0 rising and tap12 rising, XOR on tap0
+  // falling, each 0.2 ns behind its edge (the tbufs and the flop)
+  bit g0 = 0, g12 = 0;
+  always @(negedge ref_clk) if (!stuck) begin : gap_toggles
+    real d;
+    d = stage_delay(v, band);
+    fork
+      begin #0.7; g0 = ~g0; end
+      begin #(0.7 + 12.0 * d); g12 = ~g12; end
+    join_none
+  end
+  always @(posedge ref_clk) if (!stuck) gs <= #0.7 (g0 ^ g12);
 
   // clamps, vwin
   always #2 begin
@@ -239,7 +256,7 @@ module logic_tb;
     T = t_ns; ref_on = 1; scale = 1.0; A = 0.9; pair2_band = -1; stuck = 0;
     e_static = 0; e4_mis = 0; e8_mis = 0; settle_ps = 0.0;
     voff = 0.005; voff1 = 0.005; o04 = 0.004; o48 = -0.003; o80 = 0.002;
-    v = 0.0; two_period_seen = 0; pinned_pattern_ok = 0; VMAX = V_HI + 0.10;
+    v = 0.0; two_period_seen = 0; pinned_pattern_ok = 0; VMAX = V_HI + 0.10; armed = 0;
     #200;
     presetn = 1;
     #40;
@@ -386,8 +403,11 @@ module logic_tb;
   // (gap_ns >= 50: vctrl leaves the window during the gap) or within four clk cycles of the reference's
   // return (the taps); lol set and sticky. The plant relocks by itself: lock returns with the next passing
   // check, without a restart. two_t: after the gap the plant's PFD pairs two periods in the present band, so
-  // the check fails and auto_restart (on) restarts the start-up, which relocks one band lower.
-  task automatic scn_gap(input string name, input real gap_ns, input bit two_t, input bit autorst);
+  // the check fails and auto_restart (on) restarts the start-up, which relocks one band lower. arm: the plant's
+  // PFD has its arming (vctrl holds through the gap, the taps keep their pattern): only gapdet's gs sees the gap,
+  // and lock must fall within two periods of the reference's return, with STATUS gap set.
+  task automatic scn_gap(input string name, input real gap_ns, input bit two_t, input bit autorst,
+                         input bit arm = 0);
     real t_first, t_back, t_fall, t_lol;
     logic [3:0] c0, c4, c8;
     logic [2:0] b0;
@@ -404,6 +424,7 @@ module logic_tb;
     t_fall  = -1.0; t_lol = -1.0;
     ref_on  = 0;
     if (two_t) pair2_band = band;
+    armed = arm;
     fork
       begin
         #(T + gap_ns - 0.5);
@@ -416,7 +437,10 @@ module logic_tb;
       end
     join
     check(ref_lost === 1'b0, "refdet did not trip (the gap is shorter than its timer)");
-    if (gap_ns >= 50.0)
+    if (arm)
+      check(t_fall > 0 && t_fall - t_back <= 2.0 * T,
+            $sformatf("lock fell within two periods of the reference's return (%0.1f periods)", (t_fall - t_back) / T));
+    else if (gap_ns >= 50.0)
       check(t_fall > 0 && t_fall - t_first <= 2.0 * T,
             $sformatf("lock fell within two periods of the first missing edge (%0.1f periods)",
                       (t_fall - t_first) / T));
@@ -438,6 +462,9 @@ module logic_tb;
       check(lol === 1'b1, "lol stays set");
       check(band == b0 && code0 == c0 && code4 == c4 && code8 == c8, "no restart: band and codes kept");
       $display("# gap %s: lock back %0.2f us after the reference returned", scn, t_us);
+      apb_read(A_STATUS, rd, err);
+      check(rd[29] === 1'b1, $sformatf("STATUS gap set (0x%08h)", rd));
+      if (arm) check(v > V_LO + 0.05 && v < V_HI - 0.05, "vctrl held through the gap (arming; scenario valid)");
     end else begin
       #2000;
       check(hold === 1'b1 || band != b0, "the failed check restarted the start-up (auto_restart)");
@@ -696,6 +723,9 @@ module logic_tb;
     scn_gap("gap_50ns", 50.0, 0, 0);
     scn_gap("gap_one_pulse", 5.0, 0, 0);
     scn_gap("gap_50ns_2T_restart", 50.0, 1, 1);
+    // ---- 29-30: the same gaps with the PFD's arming: vctrl and the taps hold, gapdet alone sees them (X6)
+    scn_gap("gap_armed_one_pulse", 5.0, 0, 0, 1);
+    scn_gap("gap_armed_50ns", 50.0, 0, 0, 1);
 
     if (start_missing == 0) $display("start_worst_us = %0.2f", start_worst);
     else $display("# start_worst_us not given: %0d dies did not lock", start_missing);

@@ -18,19 +18,19 @@ module loop_ctrl #(
   parameter logic [8:0] T_ACQH = 9'd2,
   parameter bit         START  = 1'b0
 ) (
-  input  logic [28:0] din,   // {clk, rst_n, ref_lost, s_r[11:1], s_f[11:1], tog, vw_lo, vw_hi, cmp}
+  input  logic [29:0] din,   // {clk, rst_n, ref_lost, s_r[11:1], s_f[11:1], tog, vw_lo, vw_hi, cmp, gs}
   output logic [23:0] dout   // {cmp_clk, cmp_sel, chop, spdet_en, band[2:0], hold, hlo, pfd_en, code0, code4,
                              //  code8, lock, lol}
 );
-  logic        clk, rst_n, ref_lost, tog, vw_lo, vw_hi, cmp;
+  logic        clk, rst_n, ref_lost, tog, vw_lo, vw_hi, cmp, gs;
   logic [11:1] s_r, s_f;
-  assign {clk, rst_n, ref_lost, s_r, s_f, tog, vw_lo, vw_hi, cmp} = din;
+  assign {clk, rst_n, ref_lost, s_r, s_f, tog, vw_lo, vw_hi, cmp, gs} = din;
   logic        cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, lock, lol, pready, pslverr;
   logic [2:0]  band;
   logic [3:0]  code0, code4, code8;
   logic [31:0] prdata;
   tripler_ctrl #(.T_ACQ(T_ACQ)) u_ctrl (
-    .clk, .rst_n, .ref_lost, .s_r, .s_f, .tog, .vw_lo, .vw_hi, .cmp, .cmp_clk, .cmp_sel, .chop,
+    .clk, .rst_n, .ref_lost, .s_r, .s_f, .tog, .gs, .vw_lo, .vw_hi, .cmp, .cmp_clk, .cmp_sel, .chop,
     .spdet_en, .band, .hold, .hlo, .pfd_en, .code0, .code4, .code8, .lock, .lol,
     .pclk(clk), .presetn(rst_n), .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(6'd0), .pwdata(32'd0),
     .prdata, .pready, .pslverr);

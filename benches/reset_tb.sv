@@ -10,7 +10,7 @@
 module reset_tb;
   logic        clk = 0, rst_n = 1'bx, ref_lost = 0;
   logic [11:1] s_r = '0, s_f = '0;
-  logic        tog = 0, vw_lo = 0, vw_hi = 0, cmp = 0;
+  logic        tog = 0, gs = 0, vw_lo = 0, vw_hi = 0, cmp = 0;
   logic        cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, lock, lol;
   logic [2:0]  band;
   logic [3:0]  code0, code4, code8;
@@ -27,7 +27,7 @@ module reset_tb;
   logic [3:0]  d_code0, d_code4, d_code8;
   logic [31:0] d_prdata;
   tripler_ctrl dut_level (
-    .clk, .rst_n(1'b0), .ref_lost(1'b0), .s_r, .s_f, .tog, .vw_lo, .vw_hi, .cmp, .cmp_clk(d_cmp_clk),
+    .clk, .rst_n(1'b0), .ref_lost(1'b0), .s_r, .s_f, .tog, .gs, .vw_lo, .vw_hi, .cmp, .cmp_clk(d_cmp_clk),
     .cmp_sel(d_cmp_sel), .chop(d_chop), .spdet_en(d_spdet_en), .band(d_band), .hold(d_hold), .hlo(d_hlo),
     .pfd_en(d_pfd_en), .code0(d_code0), .code4(d_code4), .code8(d_code8), .lock(d_lock), .lol(d_lol),
     .pclk, .presetn(1'b0), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata(d_prdata), .pready(d_pready),

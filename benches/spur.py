@@ -118,7 +118,7 @@ C_CP_IS = 0.2e-12       # the pump's mirror gates on is (XMPS 60/0.5, XMPTP and 
                         # gate at about 8.5 fF/um2, two thirds of it in saturation
 R_IB = 100e3            # biasgen's outputs ib2..ib4 held from vdd, as benches/spdet_offset.py holds them, once their
                         # consumers (spdet, vwin, refdet) are gone
-GATE_LOADS = ('spdet', 'vwin', 'refdet', 'pfd', 'tflop', 'cp', 'loopcap', 'sflop', 'tbuf', 'tbufc')
+GATE_LOADS = ('spdet', 'vwin', 'refdet', 'pfd', 'tflop', 'gapdet', 'cp', 'loopcap', 'sflop', 'tbuf', 'tbufc')
 
 
 def join_lines(text):
@@ -178,7 +178,7 @@ def top_subckt(full=False):
     body, ports, seen = [], None, []
     behind = set()                       # tbuf outputs and the nets of the consumers that go
     if not full:
-        behind = {'vw_lo', 'vw_hi', 'ref_lost', 'tog', 'togd'}
+        behind = {'vw_lo', 'vw_hi', 'ref_lost', 'tog', 'gs'}
         for ln in lines:
             tok = ln.split()
             if tok and tok[0].lower().startswith('x') and tok[-1] in ('tbuf', 'tbufc'):
@@ -223,8 +223,8 @@ def top_subckt(full=False):
             body.append(f"{tok[0]}12 {tok[2]} vdd vss dpfd")
         elif cell == 'cp':
             body.append(f"{tok[0]} {tok[7]} vdd vss cp_is")
-        # tflop (on clkr, clkf behind tap0's tbuf) and loopcap (on the forced vctrl): nothing
-    want = {'sflop': 22, 'tbuf': 12, 'tbufc': 1, 'tflop': 2, 'spdet': 1, 'vwin': 1, 'refdet': 1, 'pfd': 1,
+        # tflop and gapdet (on clkr, clkf, dt12, behind the tbufs) and loopcap (on the forced vctrl): nothing
+    want = {'sflop': 22, 'tbuf': 12, 'tbufc': 1, 'tflop': 1, 'gapdet': 1, 'spdet': 1, 'vwin': 1, 'refdet': 1, 'pfd': 1,
             'cp': 1, 'loopcap': 1}
     got = {c: seen.count(c) for c in want}
     if ports is None or got != want:

@@ -53,7 +53,7 @@ module spur_tb;
   real t_last = 0.0;
 
   tripler_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .ref_lost(1'b0), .s_r(s_r), .s_f(s_f), .tog(tog),
+    .clk(clk), .rst_n(rst_n), .ref_lost(1'b0), .s_r(s_r), .s_f(s_f), .tog(tog), .gs(1'b0),
     .vw_lo(1'b0), .vw_hi(1'b0), .cmp(cmp), .cmp_clk(cmp_clk), .cmp_sel(cmp_sel), .chop(chop),
     .spdet_en(spdet_en), .band(band), .hold(hold), .hlo(hlo), .pfd_en(pfd_en),
     .code0(code0), .code4(code4), .code8(code8), .lock(lock), .lol(lol),

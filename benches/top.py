@@ -4,7 +4,7 @@ deck(): the top with its supply, the reference (ref_pwl: 200 MHz unless given an
 100 ps edges (optionally with a phase step), every logic pin (hold, hlo, en, rst_n, bias_en, band, codes 8, the
 spacing detector's cmp_clk, cmp_sel, chop, spdet_en) driven by a kit inverter as the controller's gates would drive
 it (from a PWL, or from the controller's RTL in d_cosim through dac_bridges), a kit inverter's input on each output
-to the logic (cmp, vw_lo, vw_hi, ref_lost, tog), 150 fF on clk_out, and the bench's own extra lines; run(): one
+to the logic (cmp, vw_lo, vw_hi, ref_lost, tog, gs), 150 fF on clk_out, and the bench's own extra lines; run(): one
 ngspice session in $SIGNOFF_DIR, which stops the bench when ngspice fails.
 """
 import os
@@ -18,7 +18,7 @@ TR = 100e-12                     # its edges, 0-100 %
 R_SRC = 50                       # its source impedance (ohm)
 T_REF0 = 1e-9                    # its first rising edge starts here
 TR_LOGIC = 100e-12               # edges of the logic drivers' inputs
-RECEIVED = ('cmp', 'vw_lo', 'vw_hi', 'ref_lost', 'tog')   # the top's outputs to the logic
+RECEIVED = ('cmp', 'vw_lo', 'vw_hi', 'ref_lost', 'tog', 'gs')   # the top's outputs to the logic
 
 
 def env(name):
@@ -61,7 +61,7 @@ def logic_pwl(vdd, points):
 CTRL_OUT = ['cmp_clk', 'cmp_sel', 'chop', 'spdet_en', 'b2', 'b1', 'b0', 'hold', 'hlo', 'en'] + \
     [f"c{k}_{b}" for k in (0, 4, 8) for b in (3, 2, 1, 0)] + ['lock', 'lol']
 CTRL_IN = ['clk_div', 'rst_n_c', 'ref_lost'] + [f"s_r{k}" for k in range(11, 0, -1)] + \
-    [f"s_f{k}" for k in range(11, 0, -1)] + ['tog', 'vw_lo', 'vw_hi', 'cmp']
+    [f"s_f{k}" for k in range(11, 0, -1)] + ['tog', 'vw_lo', 'vw_hi', 'cmp', 'gs']
 T_RST = 5e-9                     # rst_n rises (the top's and the controller's)
 BRIDGE_IN_PS = 20                # adc_bridge delay into the controller: an input gate and its wire
 BRIDGE_OUT_PS = 100              # dac_bridge edge into the output gate's input (as TR_LOGIC)
@@ -127,7 +127,7 @@ cload clk_out 0 150f
 xtop ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en {codes}
 + clk_div s_r1 s_r2 s_r3 s_r4 s_r5 s_r6 s_r7 s_r8 s_r9 s_r10 s_r11
 + s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11
-+ cmp_clk cmp_sel chop spdet_en cmp vw_lo vw_hi ref_lost tog vdd vss tripler
++ cmp_clk cmp_sel chop spdet_en cmp vw_lo vw_hi ref_lost tog gs vdd vss tripler
 .options {options}
 .control
 set num_threads=1

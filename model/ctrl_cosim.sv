@@ -1,6 +1,6 @@
 // ctrl_cosim: the controller (rtl/tripler_ctrl.sv) with one input vector and one output vector, for ngspice's
 // d_cosim (Icarus). The register block idles on the controller's clock with its reset values (trim on,
-// no override, no auto-restart); ref_lost is low (the reference runs). The sequencer's state is read out for the
+// no override, no auto-restart); ref_lost is low and gs constant (the reference runs without a gap). The sequencer's state is read out for the
 // model bench's waveforms (st: 0 reset, 1 band search, 2 long-end trial, 3-4 acquisition, 5 check, 6 trim, 7 lock,
 // 8 monitor, 9 fail).
 `timescale 1ns / 1ps
@@ -17,7 +17,7 @@ module ctrl_cosim (
   logic [3:0]  code0, code4, code8;
   logic [31:0] prdata;
   tripler_ctrl u_ctrl (
-    .clk, .rst_n, .ref_lost(1'b0), .s_r, .s_f, .tog, .vw_lo, .vw_hi, .cmp, .cmp_clk, .cmp_sel, .chop,
+    .clk, .rst_n, .ref_lost(1'b0), .s_r, .s_f, .tog, .gs(1'b0), .vw_lo, .vw_hi, .cmp, .cmp_clk, .cmp_sel, .chop,
     .spdet_en, .band, .hold, .hlo, .pfd_en, .code0, .code4, .code8, .lock, .lol,
     .pclk(clk), .presetn(rst_n), .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(6'd0), .pwdata(32'd0),
     .prdata, .pready, .pslverr);

@@ -11,7 +11,8 @@
 //                  software writes 18, 6 at 160 MHz and 28, 10 at 250 MHz, before rst_n rises or a restart)
 // 0x10 STATUS  r   [3:0] state, [6:4] band, [8] lock, [9] lol, [10] start done, [11] trim_fail,
 //                  [13:12] retries, [15:14] pis whose trim needed pi 0, [19:16] code0, [23:20] code4, [27:24] code8,
-//                  [28] ref_lost (bit by bit through synchronisers: read twice while it changes)
+//                  [28] ref_lost, [29] gap: a missing reference pulse flagged while locked (sticky, cleared by
+//                  LOLCLR) (bit by bit through synchronisers: read twice while it changes)
 // 0x14 LOLCLR  w   [0] = 1: clear lol (reads 0)
 // Any other address, or an unaligned one: pslverr. pready is always 1.
 module tc_regs (

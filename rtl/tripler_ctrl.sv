@@ -29,6 +29,12 @@
 //           after acquisition: passing, lock returns (lol stays); failing, as any failed check.
 //           vw_lo or vw_hi while locked also clears lock and sets lol at once, unsynchronised (vw_trip), so
 //           both change while a gap stops the clock, as soon as vctrl leaves the window.
+//           A change of gs (cell gapdet: tap0's and tap12's rising edges counted against each other, sampled on
+//           tap0 falling) while locked is a missing reference pulse: gap_hit, a flop clocked by that edge,
+//           clears lock and sets lol at once, as vw_trip does, and sets STATUS gap (sticky, cleared with lol);
+//           through its synchroniser it fails the every-cycle sample, so the check runs again T_ACQ cycles
+//           later, as after a throw-off. The PFD's arming keeps the loop in place across such a gap, so the
+//           check passes and lock returns (lol stays).
 //   FAIL    hold = 1, PFD off, lol = 1, until a restart, a reset or ref_lost (a start-up failure does not
 //           restart by itself, even with auto_restart: a pinned or unreachable line would loop).
 // Overrides (band, codes) are taken at a restart (leaving reset or a restart write) only. A band override
@@ -48,6 +54,8 @@ module tripler_ctrl #(
   input  logic [11:1] s_r,       // polarity-corrected taps 1..11 sampled on tap0 rising (asynchronous)
   input  logic [11:1] s_f,       // the same on tap0 falling
   input  logic        tog,       // toggle flop on the samplers' clock; stops with the line (asynchronous)
+  input  logic        gs,        // gapdet: one level while every reference pulse arrives; a missing pulse
+                                 //   flips it for one reference period (asynchronous)
   input  logic        vw_lo,     // vwin: vctrl below V_lo - 50 mV
   input  logic        vw_hi,     // vwin: vctrl above V_hi + 50 mV
   input  logic        cmp,       // spdet's clocked comparator, valid after the rising edge of cmp_clk
@@ -148,9 +156,26 @@ module tripler_ctrl #(
   always_ff @(posedge clk or negedge rst_s)
     if (!rst_s) trip_ack <= 1'b0;
     else        trip_ack <= vw_trip_s;
+  // gap_hit: gs changed while locked (a missing reference pulse). Two flops clocked by gs's edges themselves
+  // (the gap stops clk, and gs's second edge follows one reference period after its first), each taking lock_q,
+  // kept until the clk side has seen them through the synchroniser (gap_hit_s) and acknowledged (gap_ack).
+  logic        gap_r, gap_f, gap_hit, gap_hit_s, gap_ack, gap_clr, gap_seen;
+  assign gap_clr = ~rst_s | gap_ack;
+  always_ff @(posedge gs or posedge gap_clr)
+    if (gap_clr) gap_r <= 1'b0;
+    else         gap_r <= lock_q;
+  always_ff @(negedge gs or posedge gap_clr)
+    if (gap_clr) gap_f <= 1'b0;
+    else         gap_f <= lock_q;
+  assign gap_hit = gap_r | gap_f;
+  tc_sync #(.W(1)) u_sync_gap (.clk(clk), .rst_n(rst_s), .d(gap_hit), .q(gap_hit_s));
+  always_ff @(posedge clk or negedge rst_s)
+    if (!rst_s) gap_ack <= 1'b0;
+    else        gap_ack <= gap_hit_s & ~lock_q;   // once lock_q has fallen: lock has no glitch
   // one sample of the locked pattern, every clk cycle (LOCK and MON)
   logic        fast_ok;
-  assign fast_ok = ~|s_r_s[5:1] && &s_r_s[11:7] && &s_f_s[5:1] && ~|s_f_s[11:7] && !vw_bad_s && !vw_trip_s;
+  assign fast_ok = ~|s_r_s[5:1] && &s_r_s[11:7] && &s_f_s[5:1] && ~|s_f_s[11:7] && !vw_bad_s && !vw_trip_s
+                   && !gap_hit_s;
   always_ff @(posedge tog or posedge tog_clr)   // an edge of the samplers' clock since the last clear
     if (tog_clr) tog_seen <= 1'b0;
     else         tog_seen <= 1'b1;
@@ -461,12 +486,17 @@ module tripler_ctrl #(
   logic lol_q;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                           lol_q <= 1'b0;
-    else if (fail_set || vw_trip_s || (por_s && !rst_s)) lol_q <= 1'b1;
+    else if (fail_set || vw_trip_s || gap_hit_s || (por_s && !rst_s)) lol_q <= 1'b1;
     else if (lolclr_p)                    lol_q <= 1'b0;
-  assign lol  = lol_q | ref_lost | vw_trip;
-  assign lock = lock_q & ~vw_trip;
+  assign lol  = lol_q | ref_lost | vw_trip | gap_hit;
+  assign lock = lock_q & ~vw_trip & ~gap_hit;
+  // gap_seen: a missing reference pulse was flagged (STATUS[29]); sticky, cleared as lol is
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)         gap_seen <= 1'b0;
+    else if (gap_hit_s) gap_seen <= 1'b1;
+    else if (lolclr_p)  gap_seen <= 1'b0;
 
   // status word (see tc_regs: STATUS)
-  assign status = {3'd0, ref_lost, code8, code4, code0, moves, retries, trim_fail, trimmed, lol, lock, 1'b0,
+  assign status = {2'd0, gap_seen, ref_lost, code8, code4, code0, moves, retries, trim_fail, trimmed, lol, lock, 1'b0,
                    band, st};
 endmodule

@@ -11,14 +11,16 @@
 * copy of Is that sets the pump current.
 * Samplers: 11 sflops on tap0 rising (clk tbuf out), 11 on tap0 falling (tbuf outb); odd taps are inverted in
 * the line, so their corrected sample is qb (R1). s_rK / s_fK: corrected tap K sampled on tap0 rising / falling.
-* tog: the samplers' toggle flop on clkr (the false-lock check reads it); a replica on clkf keeps both clocks' loads equal.
+* tog: the samplers' toggle flop on clkr (the false-lock check reads it). gs: gapdet, a toggle flop on tap12's dummy
+* tbuf output against tog, their XOR sampled on clkf (tap0 falling): it changes level for one period after a missing
+* reference pulse (the logic flags that); its sampler on clkf balances tog's flop on clkr.
 * Until the logic drives them, band, codes, hold, hlo, en, rst_n and the detectors' pins are ports.
 
 .subckt tripler ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en
 + c0_3 c0_2 c0_1 c0_0 c4_3 c4_2 c4_1 c4_0 c8_3 c8_2 c8_1 c8_0
 + clk_div s_r1 s_r2 s_r3 s_r4 s_r5 s_r6 s_r7 s_r8 s_r9 s_r10 s_r11
 + s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11
-+ cmp_clk cmp_sel chop spdet_en cmp vw_lo vw_hi ref_lost tog vdd vss
++ cmp_clk cmp_sel chop spdet_en cmp vw_lo vw_hi ref_lost tog gs vdd vss
 
 * delay line and its control
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vbn vbp b2 b1 b0 vdd vss line
@@ -92,10 +94,10 @@ cdtb8 dtb8 vss 4f
 cdtb9 dtb9 vss 4f
 cdtb10 dtb10 vss 4f
 cdtb11 dtb11 vss 4f
-* the dummy tbuf on tap12 drives what a data tbuf drives: two sampler inputs on out, 4 fF on outb. An open
-* output is a net with no wire, which no layout has (in the line deck at ff, open tbuf outputs also took 2.6
-* times the Newton iterations a time point)
-cdt12 dt12 vss 4f
+* the tbuf on tap12 drives what a data tbuf drives: on out gapdet's toggle flop clock input (one sampler input,
+* about 2 fF) and 2 fF for the second, 4 fF on outb. An open output is a net with no wire, which no layout has (in
+* the line deck at ff, open tbuf outputs also took 2.6 times the Newton iterations a time point)
+cdt12 dt12 vss 2f
 cdtb12 dtb12 vss 4f
 
 * samplers: even taps give q, odd taps qb (the corrected sample)
@@ -122,10 +124,10 @@ xsf10 dt10 clkf s_f10 sf10b vdd vss sflop
 xsr11 dt11 clkr sr11q s_r11 vdd vss sflop
 xsf11 dt11 clkf sf11q s_f11 vdd vss sflop
 
-* the samplers' toggle flop (clkr) and its replica (clkf): each clock carries 11 sflops and a tflop
+* the samplers' toggle flop (clkr) and the gap flag (gapdet: tap12's toggle flop, the XOR with tog, sampled on
+* clkf): each clock carries 11 sflops and one flop clock input of the same circuit
 xtflop clkr tog vdd vss tflop
-xtflopd clkf togd vdd vss tflop
-cw_togd togd vss 4f
+xgap dt12 tog clkf gs vdd vss gapdet
 
 * the logic's clock
 xdiv ref rst_n clk_div vdd vss div4
@@ -162,6 +164,7 @@ cw_vwlo vw_lo vss 24f
 cw_vwhi vw_hi vss 24f
 cw_rlost ref_lost vss 24f
 cw_tog tog vss 24f
+cw_gs gs vss 24f
 * obuf to the ADC's clock pin, about 150 um (the ADC's own 150 fF is the bench's)
 cw_out clk_out vss 18f
 .ends tripler
