@@ -2,8 +2,8 @@
 # logic: the controller's RTL in Icarus: the self-checking bench (benches/logic_tb.sv, behavioural plant) and
 # the reset test (benches/reset_tb.sv). Command bench, no corners; runs from the project root.
 # Prints scenarios = N (scenarios of the logic bench run), failures = N (failed checks of both benches),
-# reset_checks, reset_failures, start_worst_us (the slowest start at 160 MHz over the bench's dies, with the
-# decision wait system software writes for 160 MHz) and settle_worst_ps (the averagers' largest distance from
+# reset_checks, reset_failures, start_worst_us (the slowest start at 160 MHz over the bench's dies at reset values,
+# the waits taken from the band) and settle_worst_ps (the averagers' largest distance from
 # settled at a strobe, in ps of the decision's spacing, over every scenario); the scenario lines and start
 # times go out as comments.
 set -uo pipefail

@@ -20,7 +20,7 @@
 // on the top, where tap0 is the inverted reference: a toggle flop on tap0 rising (the reference's falling edge),
 // one on tap12 rising (12 D later), their XOR sampled on tap0 falling (the reference's rising edge) into gs.
 // Prints a line per scenario, "# start_us NAME: t" lines, start_worst_us (the slowest start at 160 MHz over
-// the trim scenarios at the register values for 160 MHz), settle_worst_ps, scenarios and failures.
+// the dies at reset values: the waits from the band, DWAIT.AUTO), settle_worst_ps, scenarios and failures.
 module logic_tb;
   // ---------------- plant constants (tt-like; the loop's figures are the architecture's)
   localparam real V_HI = 1.33, V_LO = 0.347, VW = V_HI - V_LO, VDD = 1.8;
@@ -29,7 +29,8 @@ module logic_tb;
   localparam real TAU1 = 218.0, TAU2 = 30.0;             // averager poles, ns (ss, model bench, run L)
   localparam real STEP = 0.00559;                        // pi step, ns (pistep at ss: 5.59 ps)
   localparam real SLEW = 0.13;                           // V/ns, vctrl while a PFD flop is held
-  // DWAIT register values (DSTEP << 8 | DWAIT) that system software writes at 160, 200 (reset) and 250 MHz
+  // DWAIT register values (DSTEP << 8 | DWAIT, AUTO clear: the register's counts) for 160, 200 and 250 MHz; at
+  // reset (AUTO) the waits come from the band
   localparam logic [31:0] DW160 = 32'h0000_0612, DW200 = 32'h0000_0817, DW250 = 32'h0000_0A1C;
 
   // ---------------- plant state, set by each scenario
@@ -297,14 +298,19 @@ module logic_tb;
     if (settle_ps > settle_worst) settle_worst = settle_ps;
   endtask
 
-  // a die at 160 MHz with the DWAIT that system software writes there: start time, spacing after trim,
-  // pi 0's use (moves: pis whose result needed pi 0), settling at every decision
+  // a die at 160 MHz at reset values (dw = 0; else that DWAIT written before rst_n rises): start time, spacing
+  // after trim, pi 0's use (moves: pis whose result needed pi 0), settling at every decision
   real start_worst = 0.0;
   int  start_missing = 0;        // dies without a start time (no lock): start_worst_us is not printed
   task automatic scn_die(input string name, input real e8m, input real e4m, input real vo, input bit no_avg_off,
-                         input int exp_moves, input bit at_reset = 0, input real vo1 = 0.005);
+                         input int exp_moves, input logic [31:0] dw = 0, input real vo1 = 0.005);
+    bit    at_reset;
+    string dws;
+    at_reset = dw == 0;
+    if (at_reset) dws = "at reset";
+    else          dws = $sformatf("0x%08h", dw);
     begin_scn(name);
-    power_up(6.25, at_reset ? 32'd0 : DW160);
+    power_up(6.25, dw);
     e8_mis = e8m; e4_mis = e4m; voff = vo;    // vo: pi 8's decision only
     voff1 = vo1;                              // vo1: pi 4's
     if (no_avg_off) begin o04 = 0; o48 = 0; o80 = 0; end
@@ -315,20 +321,20 @@ module logic_tb;
     check(rd[15:14] == exp_moves, $sformatf("pis that needed pi 0: %0d, expected %0d", rd[15:14], exp_moves));
     check($abs(spacing_err(4)) <= 1000.0 * STEP + 0.01 && $abs(spacing_err(8)) <= 1000.0 * STEP + 0.01,
           $sformatf("spacing within one step: e4 %0.1f ps, e8 %0.1f ps", spacing_err(4), spacing_err(8)));
-    if (!at_reset) check(t_us > 0 && t_us <= 20.0, $sformatf("start within 20 us (%0.2f us)", t_us));
+    check(t_us > 0 && t_us <= 20.0, $sformatf("start within 20 us (%0.2f us)", t_us));
     check(settle_ps <= 1.0, $sformatf("averagers settled within 1 ps at every decision (%0.2f ps)", settle_ps));
     note_settle();
-    if (!at_reset) begin
+    if (at_reset) begin
       if (t_us < 0) start_missing++;
       else if (t_us > start_worst) start_worst = t_us;
     end
     $display("# start_us %s: %0.2f (160 MHz, DWAIT %s; codes %0d %0d %0d, e4 %0.1f ps, e8 %0.1f ps, settle %0.2f ps)",
-             scn, t_us, at_reset ? "at reset" : "for 160 MHz", code0, code4, code8, spacing_err(4),
+             scn, t_us, dws, code0, code4, code8, spacing_err(4),
              spacing_err(8), settle_ps);
     end_scn();
   endtask
 
-  // lock at a reference; at 250 MHz with the DWAIT written for 250 MHz, else at the reset value
+  // lock at a reference at reset values
   // random dies at 160 MHz (seeded): e4 and e8 Gaussian, sigma 20 ps (3 sigma 60 ps, the architecture's
   // mismatch), the comparator's offsets uniform within +-8 mV and the averagers' within +-5 mV. Each must lock
   // within 20 us with settled decisions; a die whose trim passes must end within one step plus 1 ps (the
@@ -347,7 +353,7 @@ module logic_tb;
     begin_scn("dies160_random");
     nfail = 0;
     for (int i = 0; i < n; i++) begin
-      power_up(6.25, DW160);
+      power_up(6.25);
       e8m   = 0.020 * gauss();
       e4m   = 0.020 * gauss();
       e8_mis = e8m; e4_mis = e4m;
@@ -379,7 +385,7 @@ module logic_tb;
   task automatic scn_lock(input real f_mhz);
     int eb;
     begin_scn($sformatf("lock_%0.0f", f_mhz));
-    power_up(1000.0 / f_mhz, (f_mhz > 225.0) ? DW250 : 32'd0);
+    power_up(1000.0 / f_mhz);
     eb = expect_band(T);
     wait_lock(40.0, t_us);
     check(lock === 1'b1, "lock within 40 us");
@@ -394,8 +400,8 @@ module logic_tb;
     check(lock === 1'b1 && lol === 1'b0, "still locked 3 us later (supervising checks pass)");
     check(settle_ps <= 1.0, $sformatf("averagers settled within 1 ps at every decision (%0.2f ps)", settle_ps));
     note_settle();
-    $display("# start_us %s: %0.2f (reset release to lock, DWAIT %s; band %0d, codes %0d %0d %0d)", scn, t_us,
-             (f_mhz > 225.0) ? "for 250 MHz" : "at reset", band, code0, code4, code8);
+    $display("# start_us %s: %0.2f (reset release to lock, DWAIT at reset; band %0d, codes %0d %0d %0d, settle %0.2f ps)",
+             scn, t_us, band, code0, code4, code8, settle_ps);
     end_scn();
   endtask
 
@@ -561,7 +567,7 @@ module logic_tb;
     apb_read(A_OVR, rd, err);
     check(rd == 32'h0088_8000 && !err, $sformatf("OVR reset 0x00888000 (0x%08h)", rd));
     apb_read(A_DWAIT, rd, err);
-    check(rd == 32'h0000_0817 && !err, $sformatf("DWAIT reset 23, DSTEP 8 (0x%08h)", rd));
+    check(rd == 32'h0001_0817 && !err, $sformatf("DWAIT reset AUTO, 23, DSTEP 8 (0x%08h)", rd));
     apb_read(6'h18, rd, err);    check(err === 1'b1, "pslverr on 0x18");
     apb_read(6'h3C, rd, err);    check(err === 1'b1, "pslverr on 0x3C");
     apb_read(6'h02, rd, err);    check(err === 1'b1, "pslverr on an unaligned 0x02");
@@ -687,16 +693,16 @@ module logic_tb;
     $display("# start_us %s: %0.2f (restart write to lock)", scn, t_us);
     end_scn();
 
-    // ---- 16: 160 MHz with the DWAIT for 160 MHz and one retry (nominal die): the start budget
+    // ---- 16: 160 MHz at reset values and one retry (nominal die): the start budget
     begin_scn("retry_160");
-    power_up(6.25, DW160);
+    power_up(6.25);
     pair2_band = 7;
     wait_lock(40.0, t_us);
     check(lock === 1'b1 && band == 3'd6 && locked_ok(), "lock in band 6 after one retry");
     check(t_us > 0 && t_us <= 20.0, $sformatf("start within 20 us with one retry (%0.2f us)", t_us));
     check(settle_ps <= 1.0, $sformatf("averagers settled within 1 ps at every decision (%0.2f ps)", settle_ps));
     note_settle();
-    $display("# start_us %s: %0.2f (160 MHz, DWAIT for 160 MHz, one retry)", scn, t_us);
+    $display("# start_us %s: %0.2f (160 MHz, reset values, one retry)", scn, t_us);
     end_scn();
 
     // ---- 17-24: dies at 160 MHz (W1, W7): nominal; pi 8 out of its range by 4 codes, and by 6 with tap 4 as
@@ -716,8 +722,8 @@ module logic_tb;
     scn_die("die160_wide_chop_anti", -4.0 * STEP, 7.0 * STEP, 0.024, 1, 0, 0, -0.015);
     scn_die("w7_chop_limit", -8.0 * STEP, 0.0, 2.0 * 1000.0 * STEP * 3.0 * VDD * 2.0 / 6250.0, 1, 1);
     scn_random_dies(12);
-    // the slowest of these dies with DWAIT left at its reset value (no write by system software)
-    scn_die("die160_both_out_at_reset", -11.0 * STEP, -13.0 * STEP, 0.005, 0, 2, 1);
+    // one of these dies with the register's counts for 160 MHz written (AUTO clear): the override
+    scn_die("die160_both_out_dw160", -11.0 * STEP, -13.0 * STEP, 0.005, 0, 2, DW160);
 
     // ---- 26-28: reference gaps at lock (W6): the plant's PFD flop holds and vctrl slews to its floor
     scn_gap("gap_50ns", 50.0, 0, 0);

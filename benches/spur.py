@@ -17,8 +17,8 @@ $SIGNOFF_HEADER (the sample's mismatch) and $SIGNOFF_NETLIST; a step that cannot
 At the two references other than its own, D takes the sample's figures as derived: the taps' errors times T_f / T
 (a stage's mismatch is a share of its delay, T/12 at lock), the pis' delays, e and the detector's drivers' skew in
 ps as measured, the detector's levels, thresholds and poles as measured, its gain (2 vdd lvl / T per ps) times
-T / T_f; the search's band at those references is not simulated (the controller's timing does not depend on it
-while the first long-end trial passes). Checked on one sample each against its own decks there (tt, 2026-12-21):
+T / T_f; the search's band at those references is not simulated: the sample's band shifted as the tt line's
+(BAND_TT; the controller's waits come from the band). Checked on one sample each against its own decks there (tt, 2026-12-21):
 at 160 MHz (sample 2, band 7 for 6) the spacing at code 8 came out 2.9 / 4.9 ps (e4 / e8) off the derived, the
 static error 2.1 ps, the detector's offsets up to 1.5 ps; at 250 MHz (sample 1, band 3) 2.4 / 2.6 ps, 0.2 ps
 and 0.4 ps; the codes differed by one or two steps, the pi 0 moves and the start times not. Prints band,
@@ -43,6 +43,10 @@ from benches.top import ngspice  # noqa: E402
 REF_MHZ = float(sys.argv[1] if len(sys.argv) > 1 else os.environ.get('SPUR_REF_MHZ', '200'))
 T = 1e-6 / REF_MHZ      # the reference period of the run (200 MHz: the spur row's 600 MHz out)
 FREFS_MHZ = (160.0, 200.0, 250.0)   # the controller's start at these references (step D)
+# the band the search keeps at each of them on the tt line (bands bench, tt, D(V_hi) 347.5 / 369.4 ps in bands 6 / 7,
+# design run of 2026-12-22): at another reference the sample's band is its own one shifted by the same steps, since
+# the controller's waits come from the band (DWAIT.AUTO)
+BAND_TT = {160.0: 7, 200.0: 6, 250.0: 3}
 TR = 100e-12            # reference edges (0-100 %) behind 50 ohm
 T0 = 1e-9               # first reference rising edge
 VLO_F, VHI_F = 0.19, 0.739   # the pump's clamps hlo and hold, fractions of vdd (as benches/model.py takes them)
@@ -950,7 +954,9 @@ def main():
     # ---- D: the controller's start at each reference; the codes of this run's own
     starts, own = {}, None
     for f in FREFS_MHZ:
-        r = step_d(f, tb_data(f, band, table, tap_e4, tap_e8, e_s, det))
+        b_f = min(7, max(0, band + BAND_TT[f] - BAND_TT[REF_MHZ]))
+        print(f"# band at {f:.0f} MHz (derived): {b_f}")
+        r = step_d(f, tb_data(f, b_f, table, tap_e4, tap_e8, e_s, det))
         tag = f"{f:.0f}"
         out(f'start_us_{tag}', r['start_us'][0], '%.3f')
         out(f'trim_moves_{tag}', r['moves'][0], '%d')

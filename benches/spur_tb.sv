@@ -1,10 +1,8 @@
 // spur_tb: the controller's whole start-up and trim search against one mismatch sample (run by benches/spur.py)
 //
-// tripler_ctrl runs from reset release to lock with the decision waits that system software writes for the
-// reference (the smallest pair with DWAIT + DSTEP x L >= (443 + 151 L) ns f_ref/4 for L = 0..5: DWAIT =
-// ceil(443 ns f_ref/4), DSTEP = floor(151 ns f_ref/4) where that pair meets L = 5, else the ceiling; written over
-// APB before rst_n rises; no override), its ports answered as the analog top would at the reference period T_NS
-// of spur_tb_data.svh:
+// tripler_ctrl runs from reset release to lock at reset values (no register write: the waits come from the band
+// the search keeps, DWAIT.AUTO; no override), its ports answered as the analog top would at the reference period
+// T_NS of spur_tb_data.svh:
 //  - the line: corrected tap k is tap0 delayed by k D / 12. Under hold (V_hi) band b gives D = (0.40 + 0.055 b) T
 //    for b <= BAND_PICK and 0.95 T above it (12 D(V_hi) >= 6T/7 fails the search), so the search ends at BAND_PICK,
 //    the band the rule picks on the sample's own line; under hlo (V_lo) D = 1.25 T (the long end reaches past T at
@@ -168,16 +166,7 @@ module spur_tb;
   end
 
   initial begin
-    int dw, ds;
     #20 presetn = 1;
-    dw = $ceil(443.0 / (4.0 * T_NS));                // the waits in clk_div cycles for this reference
-    ds = $floor(151.0 / (4.0 * T_NS));
-    if (dw + 5 * ds < (443.0 + 5 * 151.0) / (4.0 * T_NS)) ds = ds + 1;
-    @(negedge pclk) begin psel = 1; pwrite = 1; paddr = 6'h0C; pwdata = {16'd0, 8'(ds), 8'(dw)}; end
-    @(negedge pclk) penable = 1;
-    @(negedge pclk) begin psel = 0; penable = 0; pwrite = 0; end
-    $display("dwait = %0d", dw);
-    $display("dstep = %0d", ds);
     #(100 - $realtime) rst_n = 1;
     t_rel = $realtime;
     fork

@@ -22,9 +22,10 @@
 // offset, a few codes). Either chop state's result at an end of the virtual
 // range is a limit: the trim keeps the midpoint, goes on, and ends with trim_fail = 1. moves counts the pis
 // whose kept code needed pi 0.
-// Waits (the averagers, two poles, are to settle to within 1 ps of each decision's own step before the strobe;
-// tc_regs gives the register values sized for that): a decision waits dwait + dstep * L clk cycles after its
-// codes change, L = ceil(log2 n) for a step of n codes (the sum over pi 0, pi 4 and pi 8 of the code change; a
+// Waits (the averagers, two poles, are to settle to within 1 ps of each decision's own step before the strobe:
+// 443 + 151 L ns at ss, tc_regs): a decision waits, after its codes change, ceil((443 + 151 L) ns rclk / 4096)
+// clk cycles with wauto (rclk: 4096 / the clk period's lower bound in ns, from the band; tripler_ctrl), else
+// dwait + dstep * L (the register's counts); L = ceil(log2 n) for a step of n codes (the sum over pi 0, pi 4 and pi 8 of the code change; a
 // chop change counts CHOP_N codes more; n <= 1: L = 0). The
 // trim's first decision waits L = 3 when spdet has been on for WARM cycles (the sequencer turns it on from
 // acquisition), else L = 6 (averagers from 0 V). A decision takes its wait + 2 cycles: the strobe, then cmp
@@ -40,6 +41,8 @@ module tc_trim (
   input  logic       pre_on,     // spdet on ahead of the trim (acquisition and check), so its averagers settle
   input  logic [7:0] dwait,      // decision wait for a step of one code, clk cycles
   input  logic [7:0] dstep,      // added wait for each doubling of the step, clk cycles
+  input  logic       wauto,      // 1: waits from the settling time and rclk; 0: from dwait, dstep
+  input  logic [8:0] rclk,       // 4096 ns / the shortest clk period the band allows (ceil)
   input  logic       cmp,        // comparator output, valid after cmp_clk rises
   output logic       cmp_clk,
   output logic       cmp_sel,
@@ -59,6 +62,8 @@ module tc_trim (
                                            //   sign), an assumption: the offsets are not split by part
   localparam logic [2:0] L_WARM = 3'd3;    // first decision, spdet warm
   localparam logic [2:0] L_COLD = 3'd6;    // first decision, averagers from 0 V
+  localparam int        SET0_NS = 443;  // the averagers' settling at ss to 0.85 ps of a one-code step, ns
+  localparam int        SETL_NS = 151;  //   and its growth for each doubling of the step (tc_regs)
   localparam logic [6:0] WARM   = 7'd48;   // cycles of spdet on before the trim that count as warm: with
                                            //   the first wait, at least 1.7 us (8 tau1 at ss) at 250 MHz
 
@@ -120,7 +125,9 @@ module tc_trim (
 
   function automatic logic [10:0] wait_of(input logic [2:0] l);   // wait - 1: T_WAIT's count
     logic [10:0] w;
-    w = 11'(dwait) + 11'(dstep) * 11'(l);
+    logic [21:0] p;
+    p = (22'(SET0_NS) + 22'(SETL_NS) * 22'(l)) * 22'(rclk) + 22'd4095;
+    w = wauto ? 11'(p >> 12) : 11'(dwait) + 11'(dstep) * 11'(l);
     return (w == '0) ? 11'd0 : w - 11'd1;
   endfunction
 

@@ -4,8 +4,7 @@
 // Sequence on clk (clk_div = ref/4), after reset (rst_n low or ref_lost high: asynchronous assert,
 // release through two flops):
 //   RESET   hold = 1 (vctrl at V_hi), PFD off, codes 8 (or the override), wait T_CLAMP for the clamp
-//           (T_CLAMP = DWAIT + DSTEP of the register DWAIT, about 0.6 us at the values for the reference; out of
-//           reset the shorter of that and T_CLAMP0, 0.5 us at 250 MHz).
+//           (T_CLAMP0, 0.5 us at 250 MHz, before the search has found a band; see Waits).
 //   BAND    MSB first, keep the slowest band <= ub whose corrected taps 1..7 all read low on tap0 rising
 //           (12 D(V_hi) < 0.857 T); each band waits T_BAND, then a window of 8 samples (tc_sample).
 //   TRIAL   hlo = 1 (vctrl at V_lo), wait T_CLAMP: passes when some tap reads high and a later tap reads
@@ -37,6 +36,17 @@
 //           check passes and lock returns (lol stays).
 //   FAIL    hold = 1, PFD off, lol = 1, until a restart, a reset or ref_lost (a start-up failure does not
 //           restart by itself, even with auto_restart: a pinned or unreachable line would loop).
+// Waits (the clamp's T_CLAMP, the trim's decision waits) are counts of clk, whose period is 4 T; the settling
+// they cover is in absolute time. With DWAIT.AUTO = 1 (reset) they are taken from the band the search kept:
+// each band holds T no shorter than T_LO(b), so a wait of t ns is ceil(t / (4 T_LO(b))) cycles (RCLK, the
+// reciprocal in 1/4096 ns). T_LO(b) = 14 x 190 ps x 1.12^b, at least 4 ns: the search keeps band b for
+// 12 D(V_hi) < 6T/7 on the architecture's line (D(V_hi) 190 ps in band 0, ratio 1.12; the logic bench's plant).
+// The measured bands (bands bench, design run of 2026-12-22) give shorter periods per band at tt and ff, whose
+// averagers are faster: taken with each corner's own poles, ss, tt and ff all need fewer cycles than these give
+// with the ss poles (443 + 151 L ns, tc_regs); a tt or ff line with ss-like averagers (the crossings) is not
+// covered. Before a band is known (RESET, a restart) the clamp waits T_CLAMP0. With AUTO = 0 the register's
+// counts act as before: clamp DWAIT + DSTEP (out of reset the shorter of that and T_CLAMP0), decisions
+// DWAIT + DSTEP L.
 // Overrides (band, codes) are taken at a restart (leaving reset or a restart write) only. A band override
 // skips the search and the trial; a code override skips the trim. lol is sticky: set by a failure or by
 // ref_lost (at once, while it is high); cleared by a LOLCLR write or rst_n.
@@ -81,6 +91,7 @@ module tripler_ctrl #(
   // reference: 25 cycles at 160 MHz, 31 at 200, 38 at 250 are 0.61-0.63 us); out of reset the shorter of
   // T_CLAMP0 and that (T_CLAMP0 is 0.5 us at 250 MHz, where the register gives 38 cycles)
   localparam logic [8:0] T_CLAMP0 = 9'd31;
+  localparam int         T_CLAMP_NS = 500;  // the clamp's settling, ns (AUTO)
   localparam logic [8:0] T_BAND  = 9'd6;    // band switch: the line settles within a reference cycle;
                                             //   two synchroniser flops and margin
   //                         T_ACQ (parameter): acquisition, 96 reference cycles at 24
@@ -103,27 +114,49 @@ module tripler_ctrl #(
   logic [2:0]  ovr_band_p;
   logic [3:0]  ovr_code0_p, ovr_code4_p, ovr_code8_p;
   logic [7:0]  dwait_p, dstep_p;
+  logic        wauto_p;
   logic [31:0] status;
   tc_regs u_regs (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .status, .trim_en(trim_en_p), .auto_restart(auto_restart_p), .restart_tgl(restart_tgl_p),
     .ovr_band_en(ovr_band_en_p), .ovr_band(ovr_band_p), .ovr_code_en(ovr_code_en_p),
     .ovr_code0(ovr_code0_p), .ovr_code4(ovr_code4_p), .ovr_code8(ovr_code8_p), .dwait(dwait_p),
-    .dstep(dstep_p), .lolclr_tgl(lolclr_tgl_p));
+    .dstep(dstep_p), .wauto(wauto_p), .lolclr_tgl(lolclr_tgl_p));
 
   // configuration is static while used (overrides are taken at a restart only): bit-wise synchronisers
   logic        trim_en, auto_restart, ovr_band_en, ovr_code_en, restart_t, lolclr_t;
   logic [2:0]  ovr_band;
   logic [3:0]  ovr_code0, ovr_code4, ovr_code8;
   logic [7:0]  dwait, dstep;
-  logic [8:0]  t_clamp;
-  assign t_clamp = {1'b0, dwait} + {1'b0, dstep};
-  tc_sync #(.W(37), .INIT({1'b1, 1'b0, 1'b0, 1'b0, 3'd0, 4'd8, 4'd8, 4'd8, 8'd23, 8'd8, 1'b0, 1'b0}))
+  logic        wauto;            // DWAIT.AUTO: waits from the band (1) or the register's counts (0)
+  logic [8:0]  t_clamp;          // the clamp wait before a band is known (RESET, restart)
+  tc_sync #(.W(38), .INIT({1'b1, 1'b0, 1'b0, 1'b0, 3'd0, 4'd8, 4'd8, 4'd8, 8'd23, 8'd8, 1'b1, 1'b0, 1'b0}))
     u_sync_cfg (.clk(clk), .rst_n(rst_n),
       .d({trim_en_p, auto_restart_p, ovr_band_en_p, ovr_code_en_p, ovr_band_p, ovr_code0_p, ovr_code4_p,
-          ovr_code8_p, dwait_p, dstep_p, restart_tgl_p, lolclr_tgl_p}),
+          ovr_code8_p, dwait_p, dstep_p, wauto_p, restart_tgl_p, lolclr_tgl_p}),
       .q({trim_en, auto_restart, ovr_band_en, ovr_code_en, ovr_band, ovr_code0, ovr_code4, ovr_code8,
-          dwait, dstep, restart_t, lolclr_t}));
+          dwait, dstep, wauto, restart_t, lolclr_t}));
+  assign t_clamp = wauto ? T_CLAMP0 : {1'b0, dwait} + {1'b0, dstep};
+
+  // RCLK(b) = ceil(4096 ns / (4 T_LO(b))): 4 T_LO 16.00 (bands 0-3, the 4 ns floor), 16.74, 18.75, 21.00,
+  // 23.52 ns (bands 4-7)
+  function automatic logic [8:0] rclk_of(input logic [2:0] b);
+    case (b)
+      3'd4:    return 9'd245;
+      3'd5:    return 9'd219;
+      3'd6:    return 9'd196;
+      3'd7:    return 9'd175;
+      default: return 9'd256;
+    endcase
+  endfunction
+  // the clamp wait in band b: ceil(T_CLAMP_NS RCLK / 4096) (AUTO; 32, 32, 32, 32, 30, 27, 24, 22 cycles), else
+  // the register's DWAIT + DSTEP
+  function automatic logic [8:0] clamp_of(input logic [2:0] b, input logic au, input logic [7:0] dw,
+                                          input logic [7:0] ds);
+    logic [18:0] p;
+    p = 19'(T_CLAMP_NS) * 19'(rclk_of(b)) + 19'd4095;
+    return au ? 9'(p >> 12) : {1'b0, dw} + {1'b0, ds};
+  endfunction
   logic restart_d, lolclr_d, restart_p, lolclr_p;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -208,7 +241,8 @@ module tripler_ctrl #(
   logic load_ovr;               // trim_load takes the override codes (else 8)
   tc_trim u_trim (.clk, .rst_n(rst_s), .load(trim_load), .load_code0(load_ovr ? ovr_code0 : 4'd8),
                   .load_code4(load_ovr ? ovr_code4 : 4'd8), .load_code8(load_ovr ? ovr_code8 : 4'd8),
-                  .start(trim_start), .abort(st != S_TRIM), .pre_on(spdet_pre), .dwait, .dstep, .cmp,
+                  .start(trim_start), .abort(st != S_TRIM), .pre_on(spdet_pre), .dwait, .dstep,
+                  .wauto, .rclk(rclk_of(band)), .cmp,
                   .cmp_clk, .cmp_sel, .chop,
                   .spdet_en, .code0, .code4, .code8, .done(trim_done), .trim_fail, .moves);
 
@@ -287,7 +321,7 @@ module tripler_ctrl #(
               if (ovr_band_en) begin
                 band      <= ovr_band;
                 st        <= S_ACQH;
-                tmr       <= t_clamp;
+                tmr       <= clamp_of(ovr_band, wauto, dwait, dstep);
                 spdet_pre <= trim_en && !ovr_code_en;
               end else begin
                 res     <= 3'd0;
@@ -298,7 +332,7 @@ module tripler_ctrl #(
               end
             end else if (cap_band_en) begin       // retry with the band override: the same band again
               st        <= S_ACQH;
-              tmr       <= t_clamp;
+              tmr       <= clamp_of(band, wauto, dwait, dstep);
               spdet_pre <= trim_en && !cap_code_en;
             end else begin
               res     <= 3'd0;
@@ -315,7 +349,7 @@ module tripler_ctrl #(
                 hold    <= 1'b0;
                 hlo     <= 1'b1;
                 waiting <= 1'b1;
-                tmr     <= t_clamp;
+                tmr     <= clamp_of(res, wauto, dwait, dstep);
               end else begin
                 bitm    <= bitm >> 1;
                 waiting <= 1'b1;
@@ -336,7 +370,7 @@ module tripler_ctrl #(
                 hold    <= 1'b0;
                 hlo     <= 1'b1;
                 waiting <= 1'b1;
-                tmr     <= t_clamp;
+                tmr     <= clamp_of(res_next, wauto, dwait, dstep);
               end else begin
                 bitm    <= bitm >> 1;
                 waiting <= 1'b1;
@@ -356,7 +390,7 @@ module tripler_ctrl #(
                 hlo       <= 1'b0;
                 hold      <= 1'b1;
                 waiting   <= 1'b1;
-                tmr       <= t_clamp;
+                tmr       <= clamp_of(band, wauto, dwait, dstep);
                 spdet_pre <= trim_en && !cap_code_en;
               end else if (band < ub) begin     // the long end falls short of T: next slower band
                 band    <= band + 3'd1;
@@ -406,7 +440,7 @@ module tripler_ctrl #(
                 st      <= S_RESET;
                 hold    <= 1'b1;
                 pfd_en  <= 1'b0;
-                tmr     <= t_clamp;
+                tmr     <= clamp_of(band, wauto, dwait, dstep);
               end else begin                      // retry below the band that failed: the search's answer with
                 retries <= retries + 2'd1;        //   ub = band - 1 is min(res, band - 1), since the short test
                 ub      <= band - 3'd1;           //   passes every band faster than one that passes; so the
@@ -416,7 +450,7 @@ module tripler_ctrl #(
                 hlo     <= 1'b1;
                 pfd_en  <= 1'b0;
                 waiting <= 1'b1;
-                tmr     <= t_clamp;
+                tmr     <= clamp_of((band > res) ? res : band - 3'd1, wauto, dwait, dstep);
               end
             end
           S_TRIM:

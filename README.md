@@ -160,9 +160,9 @@ pready is always 1; any other or unaligned address answers pslverr.
 | 0x00 | ID | r | 0x5833_0002 |
 | 0x04 | CTRL | rw | [0] trim_en (1), [1] auto_restart (0); writing [8] = 1 restarts (reads 0) |
 | 0x08 | OVR | rw | [0] band override (0), [6:4] band (0), [8] code override (0), [15:12] code0, [19:16] code4, [23:20] code8 (8 each); taken at a restart only; a band override skips the search and the long-end trial, a code override skips the trim |
-| 0x0C | DWAIT | rw | [7:0] DWAIT (23), the trim's wait before a decision after a one-code step, [15:8] DSTEP (8), the wait added for each doubling of the step, in clk_div cycles. A decision after a step of n codes (pi 0, 4 and 8's changes summed; a chop change counts 4) waits DWAIT + DSTEP x ceil(log2 n); the V_hi and V_lo clamps wait DWAIT + DSTEP. Sized so that the averagers at ss (poles 218/30 ns, pi step 5.59 ps) settle to 0.85 ps of the step: 443 + 151 log2 n ns. The reset values are those of 200 MHz; system software writes 0x0612 at 160 MHz, 0x0817 at 200 MHz, 0x0A1C at 250 MHz before rst_n rises or a restart, in general DWAIT = ceil(443 ns x f_ref / 4) and DSTEP = floor(151 ns x f_ref / 4) where DWAIT + 5 DSTEP still covers (443 + 5 x 151) ns x f_ref / 4 (the longest step the trim takes), else ceil(151 ns x f_ref / 4). Out of reset the V_hi clamp waits the shorter of DWAIT + DSTEP and T_CLAMP0 (31 cycles, 0.5 us at 250 MHz). Left at reset, a 250 MHz trim decides up to 1.5 ps before the averagers settle at ss, and a 160 MHz start is slower (signoff/pending) |
-| 0x10 | STATUS | r | [3:0] state (0 reset ... 7 lock, 8 monitor, 9 fail), [6:4] band, [8] lock, [9] lol, [10] start done, [11] trim_fail, [13:12] retries, [15:14] the pis whose trim needed pi 0 (0-2), [19:16] code0, [23:20] code4, [27:24] code8, [28] ref_lost; each bit is synchronised on its own, so read twice while it changes |
-| 0x14 | LOLCLR | w | writing [0] = 1 clears lol |
+| 0x0C | DWAIT | rw | [16] AUTO (1): the waits come from the band the search keeps (below), [7:0] and [15:8] then unused; with AUTO = 0: [7:0] DWAIT (23), the trim's wait before a decision after a one-code step, [15:8] DSTEP (8), the wait added for each doubling of the step, in clk_div cycles: a decision after a step of n codes (pi 0, 4 and 8's changes summed; a chop change counts 4) waits DWAIT + DSTEP x ceil(log2 n), the V_hi and V_lo clamps DWAIT + DSTEP (out of reset the shorter of that and T_CLAMP0, 31 cycles, 0.5 us at 250 MHz). The waits cover the averagers' settling at ss (poles 218/30 ns, pi step 5.59 ps) to 0.85 ps of the step, 443 + 151 log2 n ns, and the clamp's 0.5 us. With AUTO each band b holds a reference period no shorter than T_LO(b) = 14 x 190 ps x 1.12^b, at least 4 ns, so a wait of t ns is ceil(t / (4 T_LO(b))) cycles: decisions 19, 26, 32, 39, 45, 52 cycles for L = 0..5 in band 7 (0.48-1.30 us at 160 MHz), 28 to 75 in bands 0-3 (0.45-1.20 us at 250 MHz); clamps 22 cycles in band 7 to 32 in bands 0-3; T_CLAMP0 before the search has a band. The measured bands at tt, ss and ff with their own averagers need fewer cycles than these; a tt or ff line with ss-like averagers (the crossings) is not covered (signoff/pending). A write with bit 16 clear (e.g. 0x0612 at 160 MHz, 0x0A1C at 250 MHz) gives the register's counts, as in the former map; written before rst_n rises or a restart |
+| 0x10 | STATUS | r | [3:0] state (0 reset ... 7 lock, 8 monitor, 9 fail), [6:4] band, [8] lock, [9] lol, [10] start done, [11] trim_fail, [13:12] retries, [15:14] the pis whose trim needed pi 0 (0-2), [19:16] code0, [23:20] code4, [27:24] code8, [28] ref_lost, [29] gap (a missing reference pulse flagged by gapdet while locked; sticky, cleared by LOLCLR); each bit is synchronised on its own, so read twice while it changes |
+| 0x14 | LOLCLR | w | writing [0] = 1 clears lol and STATUS gap |
 
 Start-up, on clk_div (ref/4): reset holds vctrl at V_hi with the PFD off and codes 8; band search MSB first on
 the polarity-corrected taps (majority of 8 after two synchroniser flops); long-end trial at V_lo (some corrected

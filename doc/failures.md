@@ -386,6 +386,20 @@ where a committed bench now shows the fixed figure, it is named.
   at the range's end flipped within 0.15 ps and ended with trim_fail), windows of 1, 3, 7 codes for both pis
   (19.01 us), the second state centred on the first's last trial (20.22 us in the logic bench).
 
+- **The waits at reset fitted 200 MHz only (review X4).** The clamp and decision waits were clk_div counts
+  (DWAIT 23, DSTEP 8 at reset), and clk_div is ref/4 while the averagers settle in absolute time: at reset the
+  slowest logic-bench die took 21.82 us at 160 MHz and decisions at 250 MHz came up to 1.51 ps before the
+  averagers settled (logic bench, ss poles, 2026-12-21), unless system software wrote the waits for its
+  reference. Fix: DWAIT.AUTO (bit 16, reset 1) takes the waits from the band the search keeps, as
+  ceil(t / (4 T_LO(b))) with T_LO(b) = 14 x 190 ps x 1.12^b (at least 4 ns), the shortest period the band holds
+  on the architecture's line; a write with bit 16 clear keeps the former counts. Logic bench at reset values:
+  slowest die 19.74 us at 160 MHz (die160_wide_chop_anti; 17.72 us for die160_both_out with 0x0612 written
+  against 18.70 at reset), every decision within 0.913 ps of settled, 0.91 ps at 250 MHz (design run of the
+  tree after 8b0829f, 2026-12-22). The band measures T coarsely: over tt, ss and ff the band-7 span runs
+  4.21-6.25 ns (bands bench, design runs of 2026-12-22), so the waits hold only because each corner's averagers
+  are as fast as its line; the crossings are not covered (signoff/pending, wait_crossings). Not taken: one pair
+  sized for both ends (0x0A1C waits 1.58 times what 160 MHz needs).
+
 ## Model
 
 - **The pump deck as first copied was too slow.** Fifteen pump copies, each with its own biasgen, ran 59 ns and
