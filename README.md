@@ -195,10 +195,15 @@ error before it and at most 20-25 ps, and the loop is back within 2 ps, with the
 (43 ns) after the reference returns, with no restart. So after such a gap the output has no edges during the gap
 itself and is up to 25 ps off its phase for about 8 periods after it.
 
-The controller does not see such a gap: vctrl stays inside vwin's window and the taps' pattern stays right, so
-lock stays high and lol low (signoff/pending, gap_flag). A reference stopped longer than refdet's trip resets the
-controller and sets lol. A reference held high (tap0 low) is not caught by the arming (the PFD holds DN for the
-gap); no bench has run that case. At ss the gap bench has not run with the arming on the current tree
+The gap flag (cell gapdet: a toggle flop on tap12 against the samplers' toggle flop on tap0, their XOR sampled on
+tap0 falling) keeps one level while every pulse arrives and takes the other for one period after a gap; the
+controller takes a change while locked as a gap: lock falls and lol rises at once, STATUS gap (bit 29) is set, and
+T_ACQ cycles later the full check runs and lock returns (lol and gap stay until LOLCLR). On the gap bench at tt with
+one missing pulse (tree of 8b0829f, design run of 2026-12-22) lock fell and lol rose 1.48 periods after the first
+missing edge and lock returned at 69.3 periods, with no restart (signoff/pending, gap_flag_runs: ten pulses and ss
+not run). A reference stopped longer than refdet's trip resets the
+controller and sets lol. A reference held high (tap0 low) is caught neither by the arming (the PFD holds DN for the
+gap) nor by gapdet (the sample edge that would see the counts differ is missing too); no bench has run that case. At ss the gap bench has not run with the arming on the current tree
 (signoff/pending, gap_ss_arming); design runs of 2026-12-21 there, with an earlier controller start, held vctrl
 within 2.3 mV and the line within 1.004 T and relocked in 8-10 periods. With the plain PFD of run O the same gaps
 took vctrl to 0.377 V (one pulse) and 0 V (ten) and the line to 1.63 T and about 8.6 T at tt, the loop came back

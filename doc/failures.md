@@ -395,10 +395,23 @@ where a committed bench now shows the fixed figure, it is named.
   on the architecture's line; a write with bit 16 clear keeps the former counts. Logic bench at reset values:
   slowest die 19.74 us at 160 MHz (die160_wide_chop_anti; 17.72 us for die160_both_out with 0x0612 written
   against 18.70 at reset), every decision within 0.913 ps of settled, 0.91 ps at 250 MHz (design run of the
-  tree after 8b0829f, 2026-12-22). The band measures T coarsely: over tt, ss and ff the band-7 span runs
+  tree of 745ec11, 2026-12-22). The band measures T coarsely: over tt, ss and ff the band-7 span runs
   4.21-6.25 ns (bands bench, design runs of 2026-12-22), so the waits hold only because each corner's averagers
   are as fast as its line; the crossings are not covered (signoff/pending, wait_crossings). Not taken: one pair
   sized for both ends (0x0A1C waits 1.58 times what 160 MHz needs).
+
+- **A reference gap left lock high (review X6).** With the PFD's arming the loop rides through one or ten
+  missing reference pulses (vctrl within 2.3 mV, the taps' pattern right), and clk_div stops with the reference,
+  so the controller saw nothing while the output skipped edges (gap bench, tt, tree of f518c6e, 2026-12-22). Fix:
+  cell gapdet, a toggle flop on tap12 (its dummy tbuf's output) against the samplers' toggle flop on tap0, their
+  XOR sampled on tap0 falling: one level while every pulse arrives, the other for one period after a gap (tap0's
+  count loses its edge a period before tap12's); the controller takes a change of it while locked with flops
+  clocked by its edges, clears lock and sets lol at once, sets STATUS gap, and checks again T_ACQ cycles later.
+  Gap bench, tt, one missing pulse (tree of 8b0829f, 2026-12-22, 3516 CPU-s): gs changed 1.28 periods after the
+  first missing edge, lock fell and lol rose at 1.48, the loop was back within 2 ps 8 periods after the
+  reference's return (vctrl 0.943-0.947 V), lock returned at 69.3 periods with no restart. Loop bench at tt,
+  250 MHz, 49 % (tree of 745ec11): locked, lol low to the end. A reference held high (tap0 low) removes the
+  sample edge that would see the counts differ and is not flagged.
 
 ## Model
 
