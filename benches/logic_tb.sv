@@ -16,8 +16,11 @@
 // 1 ns steps), a comparator with an offset whose inputs chop swaps. At each strobe the averagers' distance
 // from their settled value, in ps of the decision's own spacing, is kept (settle_ps). Scenario faults of the
 // plant: a PFD pairing two periods (in one band), a stopped line, a slow line that pins vctrl, reference gaps.
+// With `armed` the plant's PFD ignores an unpaired edge (the PFD's arming): vctrl holds through a gap. gapdet: as
+// on the top, where tap0 is the inverted reference: a toggle flop on tap0 rising (the reference's falling edge),
+// one on tap12 rising (12 D later), their XOR sampled on tap0 falling (the reference's rising edge) into gs.
 // Prints a line per scenario, "# start_us NAME: t" lines, start_worst_us (the slowest start at 160 MHz over
-// the trim scenarios at the register values for 160 MHz), settle_worst_ps, scenarios and failures.
+// the dies at reset values: the waits from the band, DWAIT.AUTO), settle_worst_ps, scenarios and failures.
 module logic_tb;
   // ---------------- plant constants (tt-like; the loop's figures are the architecture's)
   localparam real V_HI = 1.33, V_LO = 0.347, VW = V_HI - V_LO, VDD = 1.8;
@@ -26,7 +29,8 @@ module logic_tb;
   localparam real TAU1 = 218.0, TAU2 = 30.0;             // averager poles, ns (ss, model bench, run L)
   localparam real STEP = 0.00559;                        // pi step, ns (pistep at ss: 5.59 ps)
   localparam real SLEW = 0.13;                           // V/ns, vctrl while a PFD flop is held
-  // DWAIT register values (DSTEP << 8 | DWAIT) that system software writes at 160, 200 (reset) and 250 MHz
+  // DWAIT register values (DSTEP << 8 | DWAIT, AUTO clear: the register's counts) for 160, 200 and 250 MHz; at
+  // reset (AUTO) the waits come from the band
   localparam logic [31:0] DW160 = 32'h0000_0612, DW200 = 32'h0000_0817, DW250 = 32'h0000_0A1C;
 
   // ---------------- plant state, set by each scenario
@@ -47,11 +51,12 @@ module logic_tb;
   bit     pfd_run = 0;
   bit     two_period_seen = 0;   // the plant's loop settled at 12 D = 2 T with vctrl inside the window
   bit     pinned_pattern_ok = 0; // the plant sat at a clamp with a tap pattern that passes the check
+  bit     armed = 0;        // the PFD's arming: a missing reference edge leaves the pump off
 
   // ---------------- DUT
   logic        ref_clk = 0, clk, rst_n = 1'bx, ref_lost = 0;   // rst_n: power-on edge X -> 0
   logic [11:1] s_r = '0, s_f = '0;
-  logic        tog = 0, vw_lo = 0, vw_hi = 0, cmp = 0;
+  logic        tog = 0, gs = 0, vw_lo = 0, vw_hi = 0, cmp = 0;
   logic        cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, lock, lol;
   logic [2:0]  band;
   logic [3:0]  code0, code4, code8;
@@ -87,7 +92,7 @@ module logic_tb;
   always #0.5 begin : pfd_hold
     real d;
     d = stage_delay(v, band);
-    if (pfd_en && pfd_run && !stuck && ($realtime - t_last_ref) > ((12.0 * d > T) ? 12.0 * d : T) + 0.5) begin
+    if (pfd_en && pfd_run && !stuck && !armed && ($realtime - t_last_ref) > ((12.0 * d > T) ? 12.0 * d : T) + 0.5) begin
       v = v - SLEW * 0.5;
       if (v < VMIN) v = VMIN;
     end
@@ -140,6 +145,19 @@ module logic_tb;
       pfd_run = pfd_en;                    // the PFD releases on a tap0 rising edge
     end
   end
+
+  // gapdet (the top's tap0 is the inverted reference): toggle flops on tap0 rising and tap12 rising, XOR on tap0
+  // falling, each 0.2 ns behind its edge (the tbufs and the flop)
+  bit g0 = 0, g12 = 0;
+  always @(negedge ref_clk) if (!stuck) begin : gap_toggles
+    real d;
+    d = stage_delay(v, band);
+    fork
+      begin #0.7; g0 = ~g0; end
+      begin #(0.7 + 12.0 * d); g12 = ~g12; end
+    join_none
+  end
+  always @(posedge ref_clk) if (!stuck) gs <= #0.7 (g0 ^ g12);
 
   // clamps, vwin
   always #2 begin
@@ -239,7 +257,7 @@ module logic_tb;
     T = t_ns; ref_on = 1; scale = 1.0; A = 0.9; pair2_band = -1; stuck = 0;
     e_static = 0; e4_mis = 0; e8_mis = 0; settle_ps = 0.0;
     voff = 0.005; voff1 = 0.005; o04 = 0.004; o48 = -0.003; o80 = 0.002;
-    v = 0.0; two_period_seen = 0; pinned_pattern_ok = 0; VMAX = V_HI + 0.10;
+    v = 0.0; two_period_seen = 0; pinned_pattern_ok = 0; VMAX = V_HI + 0.10; armed = 0;
     #200;
     presetn = 1;
     #40;
@@ -280,14 +298,19 @@ module logic_tb;
     if (settle_ps > settle_worst) settle_worst = settle_ps;
   endtask
 
-  // a die at 160 MHz with the DWAIT that system software writes there: start time, spacing after trim,
-  // pi 0's use (moves: pis whose result needed pi 0), settling at every decision
+  // a die at 160 MHz at reset values (dw = 0; else that DWAIT written before rst_n rises): start time, spacing
+  // after trim, pi 0's use (moves: pis whose result needed pi 0), settling at every decision
   real start_worst = 0.0;
   int  start_missing = 0;        // dies without a start time (no lock): start_worst_us is not printed
   task automatic scn_die(input string name, input real e8m, input real e4m, input real vo, input bit no_avg_off,
-                         input int exp_moves, input bit at_reset = 0, input real vo1 = 0.005);
+                         input int exp_moves, input logic [31:0] dw = 0, input real vo1 = 0.005);
+    bit    at_reset;
+    string dws;
+    at_reset = dw == 0;
+    if (at_reset) dws = "at reset";
+    else          dws = $sformatf("0x%08h", dw);
     begin_scn(name);
-    power_up(6.25, at_reset ? 32'd0 : DW160);
+    power_up(6.25, dw);
     e8_mis = e8m; e4_mis = e4m; voff = vo;    // vo: pi 8's decision only
     voff1 = vo1;                              // vo1: pi 4's
     if (no_avg_off) begin o04 = 0; o48 = 0; o80 = 0; end
@@ -298,20 +321,20 @@ module logic_tb;
     check(rd[15:14] == exp_moves, $sformatf("pis that needed pi 0: %0d, expected %0d", rd[15:14], exp_moves));
     check($abs(spacing_err(4)) <= 1000.0 * STEP + 0.01 && $abs(spacing_err(8)) <= 1000.0 * STEP + 0.01,
           $sformatf("spacing within one step: e4 %0.1f ps, e8 %0.1f ps", spacing_err(4), spacing_err(8)));
-    if (!at_reset) check(t_us > 0 && t_us <= 20.0, $sformatf("start within 20 us (%0.2f us)", t_us));
+    check(t_us > 0 && t_us <= 20.0, $sformatf("start within 20 us (%0.2f us)", t_us));
     check(settle_ps <= 1.0, $sformatf("averagers settled within 1 ps at every decision (%0.2f ps)", settle_ps));
     note_settle();
-    if (!at_reset) begin
+    if (at_reset) begin
       if (t_us < 0) start_missing++;
       else if (t_us > start_worst) start_worst = t_us;
     end
     $display("# start_us %s: %0.2f (160 MHz, DWAIT %s; codes %0d %0d %0d, e4 %0.1f ps, e8 %0.1f ps, settle %0.2f ps)",
-             scn, t_us, at_reset ? "at reset" : "for 160 MHz", code0, code4, code8, spacing_err(4),
+             scn, t_us, dws, code0, code4, code8, spacing_err(4),
              spacing_err(8), settle_ps);
     end_scn();
   endtask
 
-  // lock at a reference; at 250 MHz with the DWAIT written for 250 MHz, else at the reset value
+  // lock at a reference at reset values
   // random dies at 160 MHz (seeded): e4 and e8 Gaussian, sigma 20 ps (3 sigma 60 ps, the architecture's
   // mismatch), the comparator's offsets uniform within +-8 mV and the averagers' within +-5 mV. Each must lock
   // within 20 us with settled decisions; a die whose trim passes must end within one step plus 1 ps (the
@@ -330,7 +353,7 @@ module logic_tb;
     begin_scn("dies160_random");
     nfail = 0;
     for (int i = 0; i < n; i++) begin
-      power_up(6.25, DW160);
+      power_up(6.25);
       e8m   = 0.020 * gauss();
       e4m   = 0.020 * gauss();
       e8_mis = e8m; e4_mis = e4m;
@@ -362,7 +385,7 @@ module logic_tb;
   task automatic scn_lock(input real f_mhz);
     int eb;
     begin_scn($sformatf("lock_%0.0f", f_mhz));
-    power_up(1000.0 / f_mhz, (f_mhz > 225.0) ? DW250 : 32'd0);
+    power_up(1000.0 / f_mhz);
     eb = expect_band(T);
     wait_lock(40.0, t_us);
     check(lock === 1'b1, "lock within 40 us");
@@ -377,8 +400,8 @@ module logic_tb;
     check(lock === 1'b1 && lol === 1'b0, "still locked 3 us later (supervising checks pass)");
     check(settle_ps <= 1.0, $sformatf("averagers settled within 1 ps at every decision (%0.2f ps)", settle_ps));
     note_settle();
-    $display("# start_us %s: %0.2f (reset release to lock, DWAIT %s; band %0d, codes %0d %0d %0d)", scn, t_us,
-             (f_mhz > 225.0) ? "for 250 MHz" : "at reset", band, code0, code4, code8);
+    $display("# start_us %s: %0.2f (reset release to lock, DWAIT at reset; band %0d, codes %0d %0d %0d, settle %0.2f ps)",
+             scn, t_us, band, code0, code4, code8, settle_ps);
     end_scn();
   endtask
 
@@ -386,8 +409,11 @@ module logic_tb;
   // (gap_ns >= 50: vctrl leaves the window during the gap) or within four clk cycles of the reference's
   // return (the taps); lol set and sticky. The plant relocks by itself: lock returns with the next passing
   // check, without a restart. two_t: after the gap the plant's PFD pairs two periods in the present band, so
-  // the check fails and auto_restart (on) restarts the start-up, which relocks one band lower.
-  task automatic scn_gap(input string name, input real gap_ns, input bit two_t, input bit autorst);
+  // the check fails and auto_restart (on) restarts the start-up, which relocks one band lower. arm: the plant's
+  // PFD has its arming (vctrl holds through the gap, the taps keep their pattern): only gapdet's gs sees the gap,
+  // and lock must fall within two periods of the reference's return, with STATUS gap set.
+  task automatic scn_gap(input string name, input real gap_ns, input bit two_t, input bit autorst,
+                         input bit arm = 0);
     real t_first, t_back, t_fall, t_lol;
     logic [3:0] c0, c4, c8;
     logic [2:0] b0;
@@ -404,6 +430,7 @@ module logic_tb;
     t_fall  = -1.0; t_lol = -1.0;
     ref_on  = 0;
     if (two_t) pair2_band = band;
+    armed = arm;
     fork
       begin
         #(T + gap_ns - 0.5);
@@ -416,7 +443,10 @@ module logic_tb;
       end
     join
     check(ref_lost === 1'b0, "refdet did not trip (the gap is shorter than its timer)");
-    if (gap_ns >= 50.0)
+    if (arm)
+      check(t_fall > 0 && t_fall - t_back <= 2.0 * T,
+            $sformatf("lock fell within two periods of the reference's return (%0.1f periods)", (t_fall - t_back) / T));
+    else if (gap_ns >= 50.0)
       check(t_fall > 0 && t_fall - t_first <= 2.0 * T,
             $sformatf("lock fell within two periods of the first missing edge (%0.1f periods)",
                       (t_fall - t_first) / T));
@@ -438,6 +468,9 @@ module logic_tb;
       check(lol === 1'b1, "lol stays set");
       check(band == b0 && code0 == c0 && code4 == c4 && code8 == c8, "no restart: band and codes kept");
       $display("# gap %s: lock back %0.2f us after the reference returned", scn, t_us);
+      apb_read(A_STATUS, rd, err);
+      check(rd[29] === 1'b1, $sformatf("STATUS gap set (0x%08h)", rd));
+      if (arm) check(v > V_LO + 0.05 && v < V_HI - 0.05, "vctrl held through the gap (arming; scenario valid)");
     end else begin
       #2000;
       check(hold === 1'b1 || band != b0, "the failed check restarted the start-up (auto_restart)");
@@ -534,7 +567,7 @@ module logic_tb;
     apb_read(A_OVR, rd, err);
     check(rd == 32'h0088_8000 && !err, $sformatf("OVR reset 0x00888000 (0x%08h)", rd));
     apb_read(A_DWAIT, rd, err);
-    check(rd == 32'h0000_0817 && !err, $sformatf("DWAIT reset 23, DSTEP 8 (0x%08h)", rd));
+    check(rd == 32'h0001_0817 && !err, $sformatf("DWAIT reset AUTO, 23, DSTEP 8 (0x%08h)", rd));
     apb_read(6'h18, rd, err);    check(err === 1'b1, "pslverr on 0x18");
     apb_read(6'h3C, rd, err);    check(err === 1'b1, "pslverr on 0x3C");
     apb_read(6'h02, rd, err);    check(err === 1'b1, "pslverr on an unaligned 0x02");
@@ -660,16 +693,16 @@ module logic_tb;
     $display("# start_us %s: %0.2f (restart write to lock)", scn, t_us);
     end_scn();
 
-    // ---- 16: 160 MHz with the DWAIT for 160 MHz and one retry (nominal die): the start budget
+    // ---- 16: 160 MHz at reset values and one retry (nominal die): the start budget
     begin_scn("retry_160");
-    power_up(6.25, DW160);
+    power_up(6.25);
     pair2_band = 7;
     wait_lock(40.0, t_us);
     check(lock === 1'b1 && band == 3'd6 && locked_ok(), "lock in band 6 after one retry");
     check(t_us > 0 && t_us <= 20.0, $sformatf("start within 20 us with one retry (%0.2f us)", t_us));
     check(settle_ps <= 1.0, $sformatf("averagers settled within 1 ps at every decision (%0.2f ps)", settle_ps));
     note_settle();
-    $display("# start_us %s: %0.2f (160 MHz, DWAIT for 160 MHz, one retry)", scn, t_us);
+    $display("# start_us %s: %0.2f (160 MHz, reset values, one retry)", scn, t_us);
     end_scn();
 
     // ---- 17-24: dies at 160 MHz (W1, W7): nominal; pi 8 out of its range by 4 codes, and by 6 with tap 4 as
@@ -689,13 +722,16 @@ module logic_tb;
     scn_die("die160_wide_chop_anti", -4.0 * STEP, 7.0 * STEP, 0.024, 1, 0, 0, -0.015);
     scn_die("w7_chop_limit", -8.0 * STEP, 0.0, 2.0 * 1000.0 * STEP * 3.0 * VDD * 2.0 / 6250.0, 1, 1);
     scn_random_dies(12);
-    // the slowest of these dies with DWAIT left at its reset value (no write by system software)
-    scn_die("die160_both_out_at_reset", -11.0 * STEP, -13.0 * STEP, 0.005, 0, 2, 1);
+    // one of these dies with the register's counts for 160 MHz written (AUTO clear): the override
+    scn_die("die160_both_out_dw160", -11.0 * STEP, -13.0 * STEP, 0.005, 0, 2, DW160);
 
     // ---- 26-28: reference gaps at lock (W6): the plant's PFD flop holds and vctrl slews to its floor
     scn_gap("gap_50ns", 50.0, 0, 0);
     scn_gap("gap_one_pulse", 5.0, 0, 0);
     scn_gap("gap_50ns_2T_restart", 50.0, 1, 1);
+    // ---- 29-30: the same gaps with the PFD's arming: vctrl and the taps hold, gapdet alone sees them (X6)
+    scn_gap("gap_armed_one_pulse", 5.0, 0, 0, 1);
+    scn_gap("gap_armed_50ns", 50.0, 0, 0, 1);
 
     if (start_missing == 0) $display("start_worst_us = %0.2f", start_worst);
     else $display("# start_worst_us not given: %0d dies did not lock", start_missing);

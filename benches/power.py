@@ -54,7 +54,7 @@ TAPS = range(1, 12)
 # each leaf (the cell an instance of tripler's subckt names) to its supply: one 0 V source a supply
 SUPPLY = {'line': 'line', 'lctl': 'lctl', 'biasgen': 'biasgen', 'pfd': 'pfd', 'cp': 'cp', 'pi': 'pi', 'dpi': 'dpi',
           'dpfd': 'dpfd', 'xor3': 'xor3', 'obuf': 'obuf', 'tbufc': 'tbuf', 'tbuf': 'tbuf', 'sflop': 'sampler',
-          'tflop': 'sampler', 'spdet': 'spdet', 'vwin': 'vwin', 'refdet': 'refdet', 'div4': 'div4'}
+          'tflop': 'sampler', 'gapdet': 'sampler', 'spdet': 'spdet', 'vwin': 'vwin', 'refdet': 'refdet', 'div4': 'div4'}
 SUPPLIES = list(dict.fromkeys(SUPPLY.values()))
 # the shares printed, as the architecture lists the blocks: (figure, supplies, what)
 SHARES = [('line_mw', ('line',), 'line: ibuf, d0..d12, dummy d13'),
@@ -320,10 +320,10 @@ def main():
     text = top_deck(f"power bench: tripler locked at {F_REF_MHZ:.0f} MHz, a supply a block", vdd,
                     ref_pwl(vdd, dfrac, t_stop, tper=T), {}, extra, top_control(vec, out, T, t_stop, xtrtol),
                     ctrl='ctrl.vvp')
-    old = "ref_lost tog vdd vss tripler\n"
+    old = "ref_lost tog gs vdd vss tripler\n"
     if text.count(old) != 1:
         sys.exit("power: the top's instance line in benches/top.py's deck is not where the bench expects it")
-    text = text.replace(old, "ref_lost tog vdd vss\n+ " + " ".join(f"vdd_{s}" for s in SUPPLIES)
+    text = text.replace(old, "ref_lost tog gs vdd vss\n+ " + " ".join(f"vdd_{s}" for s in SUPPLIES)
                         + " tripler_pwr\n")
     run('power', text, NG_DEFINES)
 

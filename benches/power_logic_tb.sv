@@ -30,7 +30,7 @@ module power_logic_tb;
   wire  [31:0] prdata;
 
   tripler_ctrl dut (
-    .clk, .rst_n, .ref_lost, .s_r, .s_f, .tog, .vw_lo, .vw_hi, .cmp, .cmp_clk, .cmp_sel, .chop, .spdet_en, .band,
+    .clk, .rst_n, .ref_lost, .s_r, .s_f, .tog, .gs(1'b0), .vw_lo, .vw_hi, .cmp, .cmp_clk, .cmp_sel, .chop, .spdet_en, .band,
     .hold, .hlo, .pfd_en, .code0, .code4, .code8, .lock, .lol, .pclk(clk), .presetn, .psel, .penable, .pwrite,
     .paddr, .pwdata, .prdata, .pready, .pslverr);
 

@@ -17,8 +17,8 @@ $SIGNOFF_HEADER (the sample's mismatch) and $SIGNOFF_NETLIST; a step that cannot
 At the two references other than its own, D takes the sample's figures as derived: the taps' errors times T_f / T
 (a stage's mismatch is a share of its delay, T/12 at lock), the pis' delays, e and the detector's drivers' skew in
 ps as measured, the detector's levels, thresholds and poles as measured, its gain (2 vdd lvl / T per ps) times
-T / T_f; the search's band at those references is not simulated (the controller's timing does not depend on it
-while the first long-end trial passes). Checked on one sample each against its own decks there (tt, 2026-12-21):
+T / T_f; the search's band at those references is not simulated: the sample's band shifted as the tt line's
+(BAND_TT; the controller's waits come from the band). Checked on one sample each against its own decks there (tt, 2026-12-21):
 at 160 MHz (sample 2, band 7 for 6) the spacing at code 8 came out 2.9 / 4.9 ps (e4 / e8) off the derived, the
 static error 2.1 ps, the detector's offsets up to 1.5 ps; at 250 MHz (sample 1, band 3) 2.4 / 2.6 ps, 0.2 ps
 and 0.4 ps; the codes differed by one or two steps, the pi 0 moves and the start times not. Prints band,
@@ -43,6 +43,10 @@ from benches.top import ngspice  # noqa: E402
 REF_MHZ = float(sys.argv[1] if len(sys.argv) > 1 else os.environ.get('SPUR_REF_MHZ', '200'))
 T = 1e-6 / REF_MHZ      # the reference period of the run (200 MHz: the spur row's 600 MHz out)
 FREFS_MHZ = (160.0, 200.0, 250.0)   # the controller's start at these references (step D)
+# the band the search keeps at each of them on the tt line (bands bench, tt, D(V_hi) 347.5 / 369.4 ps in bands 6 / 7,
+# design run of 2026-12-22): at another reference the sample's band is its own one shifted by the same steps, since
+# the controller's waits come from the band (DWAIT.AUTO)
+BAND_TT = {160.0: 7, 200.0: 6, 250.0: 3}
 TR = 100e-12            # reference edges (0-100 %) behind 50 ohm
 T0 = 1e-9               # first reference rising edge
 VLO_F, VHI_F = 0.19, 0.739   # the pump's clamps hlo and hold, fractions of vdd (as benches/model.py takes them)
@@ -118,7 +122,7 @@ C_CP_IS = 0.2e-12       # the pump's mirror gates on is (XMPS 60/0.5, XMPTP and 
                         # gate at about 8.5 fF/um2, two thirds of it in saturation
 R_IB = 100e3            # biasgen's outputs ib2..ib4 held from vdd, as benches/spdet_offset.py holds them, once their
                         # consumers (spdet, vwin, refdet) are gone
-GATE_LOADS = ('spdet', 'vwin', 'refdet', 'pfd', 'tflop', 'cp', 'loopcap', 'sflop', 'tbuf', 'tbufc')
+GATE_LOADS = ('spdet', 'vwin', 'refdet', 'pfd', 'tflop', 'gapdet', 'cp', 'loopcap', 'sflop', 'tbuf', 'tbufc')
 
 
 def join_lines(text):
@@ -178,7 +182,7 @@ def top_subckt(full=False):
     body, ports, seen = [], None, []
     behind = set()                       # tbuf outputs and the nets of the consumers that go
     if not full:
-        behind = {'vw_lo', 'vw_hi', 'ref_lost', 'tog', 'togd'}
+        behind = {'vw_lo', 'vw_hi', 'ref_lost', 'tog', 'gs'}
         for ln in lines:
             tok = ln.split()
             if tok and tok[0].lower().startswith('x') and tok[-1] in ('tbuf', 'tbufc'):
@@ -223,8 +227,8 @@ def top_subckt(full=False):
             body.append(f"{tok[0]}12 {tok[2]} vdd vss dpfd")
         elif cell == 'cp':
             body.append(f"{tok[0]} {tok[7]} vdd vss cp_is")
-        # tflop (on clkr, clkf behind tap0's tbuf) and loopcap (on the forced vctrl): nothing
-    want = {'sflop': 22, 'tbuf': 12, 'tbufc': 1, 'tflop': 2, 'spdet': 1, 'vwin': 1, 'refdet': 1, 'pfd': 1,
+        # tflop and gapdet (on clkr, clkf, dt12, behind the tbufs) and loopcap (on the forced vctrl): nothing
+    want = {'sflop': 22, 'tbuf': 12, 'tbufc': 1, 'tflop': 1, 'gapdet': 1, 'spdet': 1, 'vwin': 1, 'refdet': 1, 'pfd': 1,
             'cp': 1, 'loopcap': 1}
     got = {c: seen.count(c) for c in want}
     if ports is None or got != want:
@@ -950,7 +954,9 @@ def main():
     # ---- D: the controller's start at each reference; the codes of this run's own
     starts, own = {}, None
     for f in FREFS_MHZ:
-        r = step_d(f, tb_data(f, band, table, tap_e4, tap_e8, e_s, det))
+        b_f = min(7, max(0, band + BAND_TT[f] - BAND_TT[REF_MHZ]))
+        print(f"# band at {f:.0f} MHz (derived): {b_f}")
+        r = step_d(f, tb_data(f, b_f, table, tap_e4, tap_e8, e_s, det))
         tag = f"{f:.0f}"
         out(f'start_us_{tag}', r['start_us'][0], '%.3f')
         out(f'trim_moves_{tag}', r['moves'][0], '%d')

@@ -386,6 +386,33 @@ where a committed bench now shows the fixed figure, it is named.
   at the range's end flipped within 0.15 ps and ended with trim_fail), windows of 1, 3, 7 codes for both pis
   (19.01 us), the second state centred on the first's last trial (20.22 us in the logic bench).
 
+- **The waits at reset fitted 200 MHz only (review X4).** The clamp and decision waits were clk_div counts
+  (DWAIT 23, DSTEP 8 at reset), and clk_div is ref/4 while the averagers settle in absolute time: at reset the
+  slowest logic-bench die took 21.82 us at 160 MHz and decisions at 250 MHz came up to 1.51 ps before the
+  averagers settled (logic bench, ss poles, 2026-12-21), unless system software wrote the waits for its
+  reference. Fix: DWAIT.AUTO (bit 16, reset 1) takes the waits from the band the search keeps, as
+  ceil(t / (4 T_LO(b))) with T_LO(b) = 14 x 190 ps x 1.12^b (at least 4 ns), the shortest period the band holds
+  on the architecture's line; a write with bit 16 clear keeps the former counts. Logic bench at reset values:
+  slowest die 19.74 us at 160 MHz (die160_wide_chop_anti; 17.72 us for die160_both_out with 0x0612 written
+  against 18.70 at reset), every decision within 0.913 ps of settled, 0.91 ps at 250 MHz (design run of the
+  tree of 745ec11, 2026-12-22). The band measures T coarsely: over tt, ss and ff the band-7 span runs
+  4.21-6.25 ns (bands bench, design runs of 2026-12-22), so the waits hold only because each corner's averagers
+  are as fast as its line; the crossings are not covered (signoff/pending, wait_crossings). Not taken: one pair
+  sized for both ends (0x0A1C waits 1.58 times what 160 MHz needs).
+
+- **A reference gap left lock high (review X6).** With the PFD's arming the loop rides through one or ten
+  missing reference pulses (vctrl within 2.3 mV, the taps' pattern right), and clk_div stops with the reference,
+  so the controller saw nothing while the output skipped edges (gap bench, tt, tree of f518c6e, 2026-12-22). Fix:
+  cell gapdet, a toggle flop on tap12 (its dummy tbuf's output) against the samplers' toggle flop on tap0, their
+  XOR sampled on tap0 falling: one level while every pulse arrives, the other for one period after a gap (tap0's
+  count loses its edge a period before tap12's); the controller takes a change of it while locked with flops
+  clocked by its edges, clears lock and sets lol at once, sets STATUS gap, and checks again T_ACQ cycles later.
+  Gap bench, tt, one missing pulse (tree of 8b0829f, 2026-12-22, 3516 CPU-s): gs changed 1.28 periods after the
+  first missing edge, lock fell and lol rose at 1.48, the loop was back within 2 ps 8 periods after the
+  reference's return (vctrl 0.943-0.947 V), lock returned at 69.3 periods with no restart. Loop bench at tt,
+  250 MHz, 49 % (tree of 745ec11): locked, lol low to the end. A reference held high (tap0 low) removes the
+  sample edge that would see the counts differ and is not flagged.
+
 ## Model
 
 - **The pump deck as first copied was too slow.** Fifteen pump copies, each with its own biasgen, ran 59 ns and
