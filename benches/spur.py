@@ -24,7 +24,9 @@ static error 2.1 ps, the detector's offsets up to 1.5 ps; at 250 MHz (sample 1, 
 and 0.4 ps; the codes differed by one or two steps, the pi 0 moves and the start times not. Prints band,
 start_us_{160,200,250}, start_worst_us, spur_dbc and each step's figures (ps, mV, dBc, us), `# cpu_s step X` and
 `# cpu_s`. Design studies: SPUR_STOP_AFTER = A or B stops
-there (exit 1); SPUR_FULL_TOP=1 keeps the whole top and prints study_spur_dbc in place of spur_dbc.
+there (exit 1); SPUR_FULL_TOP=1 keeps the whole top and prints study_spur_dbc in place of spur_dbc;
+SPUR_STATIC_GROUPS=1 runs step B again with the mismatch of one device group at a time (STATIC_GROUPS) and prints
+static_error_nominal_ps and each group's part, static_error_part_GROUP_ps.
 """
 import os
 import re
@@ -601,16 +603,74 @@ end"""
 
 
 PUMP_SKEW = 20e-12      # tap12 this much early, then late, against T in step B's two runs
+# Step B's static error over 30 samples at tt, 200 MHz (design run of 0f6e911, 2026-12-22, SPUR_STOP_AFTER=B):
+# static_error_signed_ps mean 14.76, sigma 12.91, worst 43.14 (sample 17), least -19.47 (sample 8); with no
+# mismatch 12.04 +- 0.35 ps over the samples' lock points. Its parts by device group (pump decks of the same 30
+# samples with one group's mismatch left on, the mechanism of STATIC_GROUPS): the PFD without its four slow
+# switch drivers sigma 8.81 ps (47 % of the variance), the slow drivers MPO2u MPO3u MNO2d MNO3d 6.21 ps (23 %),
+# the rest (pump switches, replica amplifier, mirrors, lctl, clamps) 5.95 ps; on samples 1-5 the switches
+# 2.9 and the amplifier 2.2 ps, mirrors, lctl, biasgen, clamps and loop capacitor under 0.2 ps. In sample 17 the
+# PFD's input inverters (the tap load, matched by dpfd) give +10.4 ps, its clock buffers +1.6, its flops +5.1.
 
 
-def step_b(vdd, v_lock):
+# Design study SPUR_STATIC_GROUPS=1: step B again with the kit's mismatch left on one device group at a time. The kit
+# uses a device's `mult` only in its mismatch terms (the draw over sqrt(l w mult)), so the deck's copies of the cells
+# (named CELL_mm) carry mult x 1e12 on every device outside the group: the group keeps its draws, the rest are
+# nominal, and every draw stays in its place (all groups on gives the bench's figure to the last digit, sample 1,
+# 39.112 ps; the parts add to the whole within 0.4 ps: sample 1 nominal 11.333, slow drivers +12.483, flops +3.255,
+# input inverters and clock buffers +3.371, pump switches +2.829, amplifier +2.220; step B then costs about 150
+# CPU-s a sample; design run of 0f6e911, tt, 2026-12-22). Groups: PFD parts (name patterns in pfd), the pump's
+# switches, mirrors and replica amplifier, lctl with biasgen, and the rest (the pump's clamps, the loop capacitor).
+STATIC_GROUPS = (
+    ('pfd_in', 'pfd', r'M[PN]I(0|12)|M[PN]C[UDEX]'),              # input inverters, clock buffers
+    ('pfd_flop', 'pfd', r'M[PN]\d[ud]|M[PN]Q[ud]|M[PN]\de1|M[PN][QK]e1|M[PN]EN'),   # flops u, d, the enable flop
+    ('pfd_reset', 'pfd', r'M[PN][AB](UD|RU|RD)'),                  # the AND and the reset gates
+    ('pfd_drvw', 'pfd', r'MPO2u|MPO3u|MNO2d|MNO3d'),                # the switch drivers' slow halves
+    ('pfd_out', 'pfd', r'M[PN]O\d[ud]|M[NP]TO[ud]'),               # the rest of the output chains
+    ('pfd_arm', 'pfd', r'M[PN]W.*|M[PN][UD]a\d|M[PN][UD]c'),       # the arming: t_w chains, arming stacks, quc/qdc
+    ('cp_sw', 'cp', r'M(PUP|PUD|NDN|NDD)'),                        # the pump's switches
+    ('cp_mir', 'cp', r'M(PIS|PS|NS)'),                             # the is diode, the UP and DN sources
+    ('cp_amp', 'cp', r'M(PTP|PBN|NBN|NTN|N1|N2|PA1|PA2|PO1|PO2|NB1|NO1|P5|P6|NC1|NC2|NO2|NO3|PD1|PO3)|CR|CC'),
+    ('lctl', 'lctl', r'.*'), ('lctl', 'biasgen', r'.*'),
+    ('rest', 'cp', r'.*'), ('rest', 'loopcap', r'.*'))
+STATIC_CELLS = ('pfd', 'cp', 'lctl', 'biasgen', 'loopcap')
+
+
+def static_group_cells():
+    """The deck's copies of the pump's cells, CELL_mm, each device's mult times {mm_GROUP} (STATIC_GROUPS, the first
+    pattern that matches the device's name in its cell)."""
+    text = []
+    for cell in STATIC_CELLS:
+        lines = join_lines(open(env('SIGNOFF_NETLIST')).read())
+        head = [ln for ln in lines if ln.split()[:2] == ['.subckt', cell]]
+        text.append(head[0].replace(f'.subckt {cell} ', f'.subckt {cell}_mm ', 1))
+        for ln in cell_lines(cell):
+            tok = ln.split()
+            g = next((g for g, c, rx in STATIC_GROUPS if c == cell and re.fullmatch(rx, tok[0][1:])), None)
+            if g is None or 'sky130_fd_pr__' not in ln:
+                fail(f"static groups: device {tok[0]} of {cell} in no group")
+            m = re.search(r' mult=(\S+)', ln)
+            ln = ln.replace(m.group(0), f" mult={{{m.group(1)}*mm_{g}}}", 1) if m else ln + f" mult={{mm_{g}}}"
+            text.append(ln)
+        text.append(f'.ends {cell}_mm')
+    return '\n'.join(text)
+
+
+def step_b(vdd, v_lock, group=None):
     """The sample's pump deck: one PFD+pump instance (one die's pfd, cp, lctl, loopcap) at v_lock, run twice in one
     ngspice process with tap12 20 ps early, then (alterparam, reset) 20 ps late, so both runs keep the sample's
-    mismatch draws; the static error is where the drift a cycle crosses zero on the line through the two."""
+    mismatch draws; the static error is where the drift a cycle crosses zero on the line through the two. With
+    group (the study SPUR_STATIC_GROUPS): the cells' copies with the mismatch of that group alone ('none': of none)."""
+    sfx, groups = '', ''
+    if group is not None:
+        sfx = '_mm'
+        names = sorted({g for g, c, rx in STATIC_GROUPS})
+        groups = static_group_cells() + '\n' + '\n'.join(
+            f".param mm_{g}={1 if g == group else 1e12}" for g in names) + '\n'
     txt = f"""* spur bench B: static error of the sample's pump at vctrl = {v_lock:.4f} V, tap12 at T - 20 ps, then T + 20 ps
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
-.param skew={-PUMP_SKEW:.0e}
+{groups}.param skew={-PUMP_SKEW:.0e}
 vdd vdd 0 {vdd}
 * tap0 and tap12 (T + skew after tap0) through 50 ohm with 100 ps edges
 vt0s t0s 0 pulse(0 {vdd} 1n {TR:.3e} {TR:.3e} {T / 2 - TR:.4e} {T:.4e})
@@ -623,14 +683,14 @@ ven en 0 pwl(0 0 3.4n 0 3.5n {vdd})
 vswc swc 0 pwl(0 1 2.9n 1 3n 0)
 .model swpre sw vt=0.5 vh=0.1 ron=10 roff=1e14
 * biasgen's ib1 feeds lctl as in the top; the others held from vdd
-xbias vdd ib1 ib2 ib3 ib4 vdd 0 biasgen
+xbias vdd ib1 ib2 ib3 ib4 vdd 0 biasgen{sfx}
 rib2 ib2 vdd 1e9
 rib3 ib3 vdd 1e9
 rib4 ib4 vdd 1e9
-xpfd tap0 t12 en up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb 0 0 is vc vdd 0 cp
-xcap vc 0 loopcap
-xlctl vc ib1 vbn vbp is vdd 0 lctl
+xpfd tap0 t12 en up upb dn dnb vdd 0 pfd{sfx}
+xcp up upb dn dnb 0 0 is vc vdd 0 cp{sfx}
+xcap vc 0 loopcap{sfx}
+xlctl vc ib1 vbn vbp is vdd 0 lctl{sfx}
 vp vp 0 {v_lock:.4f}
 sp vp vc swc 0 swpre
 """
@@ -657,7 +717,7 @@ set num_threads=1
 {runs}.endc
 .end
 """
-    log = run('pump', txt)
+    log = run('pump' if group is None else f'pump_{group}', txt)
     m = {}
     for ln in log.splitlines():
         r = re.match(r'^((?:va|vb|vbn|vis)[12])\s*=\s*([-+0-9.eE]+)', ln.strip())
@@ -939,6 +999,11 @@ def main():
     out('e8_c8_static_ps', (e8_8 + 2 * e_s / 3) * 1e12)
     out('reach_all_static', int(msp.trim_reach(e4_8 + e_s / 3, e8_8 + 2 * e_s / 3, table, use_pi0=True)), '%d')
     out('spur_c8_predicted_dbc', msp.spur_phasor(T, [0.0, e4_8 + e_s / 3, e8_8 + 2 * e_s / 3]), '%.2f')
+    if os.environ.get('SPUR_STATIC_GROUPS') == '1':
+        e_n = step_b(vdd, v_lock, 'none')
+        out('static_error_nominal_ps', e_n * 1e12)
+        for g in sorted({g for g, c, rx in STATIC_GROUPS}):
+            out(f'static_error_part_{g}_ps', (step_b(vdd, v_lock, g) - e_n) * 1e12)
     c0 = step_done('B', c0)
     if stop == 'B':
         fail("SPUR_STOP_AFTER=B: stopped after the static error (no spur measured)")

@@ -112,6 +112,23 @@ where a committed bench now shows the fixed figure, it is named.
   corner's operating point and the bench measures 50 mV inside them; a first version with those pumps inside the
   line deck took 130 CPU-s at tt against 57 with a deck of their own.
 
+- **The static error's worst die out of the trim's reach (review X5): slow drivers resized and centred, not
+  taken.** The spur bench's 30 samples at tt read the static error at mean 14.76 ps, sigma 12.91, worst 43.14
+  (sample 17, out of reach with its line and pi errors); its parts by device group: the PFD without its slow
+  drivers 47 % of the variance, the four slow drivers (0.42/0.15) 23 %, pump switches and amplifier most of the
+  rest (design run of 0f6e911, step B alone, and scratch pump decks of the same samples, 2026-12-22; spur bench
+  head). Tried: MPO2u 1.26/0.45, MPO3u 0.75/0.45, MNO2d 2.0/0.45, MNO3d 1.26/0.45 (7-32 times the area; the
+  ratios set so step B's nominal reads -11.4 ps at 0.95 V, centred on the trim's reach: over the 30 dies the
+  static error that pi 0, 4 and 8 can null lies in -32.7..+14.9 ps at 160 MHz, -34.6..+23.6 at 200). Spur bench,
+  30 samples at tt (design run, tree of 0f6e911 with that pfd, 2026-12-22): static error mean -10.72, sigma 12.15,
+  from -55.11 (sample 8) to +5.86 (sample 17); spur -32.33 dBc worst (sample 6), median -39.47, 2 samples over
+  the stretch row; start 19.209 us worst (sample 12); sample 17 still trim_fail at 160 MHz (codes 14 9 0), and 12
+  samples end with a pi at code 0 or 15. Pump bench: -42.5 / -52.0 / -34.2 ps worst at tt / ss / ff (from about
+  12): the slow drivers set a charge, so the shift grows as the pump's current falls. Cause: the spread is mostly
+  in PFD devices the drivers do not hold (the input inverters, which are the taps' load, and the flops), and the
+  weaker MPO3u added its own; equal-ratio drivers (all 1.26/0.45) moved step B by -1.2 ps, while the pump bench's
+  350 mV point at tt read -6.9 ps (its 850 mV point gave no valid reading; scratch run). Not taken: pfd.sch keeps its sizes (signoff/pending, spur_static_spread).
+
 ## Output path (pi, xor3, obuf)
 
 - **No true interpolation.** Taps k and k+2 are 834 ps apart at 200 MHz and a tap edge lasts about 500 ps, so
