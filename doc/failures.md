@@ -128,6 +128,13 @@ where a committed bench now shows the fixed figure, it is named.
   in PFD devices the drivers do not hold (the input inverters, which are the taps' load, and the flops), and the
   weaker MPO3u added its own; equal-ratio drivers (all 1.26/0.45) moved step B by -1.2 ps, while the pump bench's
   350 mV point at tt read -6.9 ps (its 850 mV point gave no valid reading; scratch run). Not taken: pfd.sch keeps its sizes (signoff/pending, spur_static_spread).
+- **The arming stalls a cold start at ff, 160 MHz (review X3).** The arming compares only while 12 D > d T + t_w;
+  at ff and 160 MHz the search keeps band 7 (no slower band), whose line at the V_hi clamp is 0.565 T. From the
+  clamp with the PFD enabled (make acquire's form at ff, 160 MHz, 49 and 51 %; design runs of 0f6e911,
+  2026-12-22) vctrl stayed at 1.399 V through acquisition and the check, tap12 rising 0.7 ns after each reference
+  edge with neither flop firing; the check failed at 438.8 ns and the controller restarted. Not repaired: a
+  lower bound on the band test leaves no band there; the repair is the arming enabled only once locked (an input
+  from the controller's lock state gating the arming stacks), not built (signoff/pending, acquire_ff160_stall).
 
 ## Output path (pi, xor3, obuf)
 
