@@ -7,10 +7,14 @@
 // released and the taps' synchroniser holding the locked pattern (tap0 rising 1..5 low, 7..11 high; falling the
 // inverse; vctrl inside the window). Everything is released at once: from the next clk edge the logic runs on its
 // own, and its fast check (every clk cycle in LOCK) clears lock and sets lol if the transistor taps or vwin
-// disagree. Each change of the sequencer's state is written with its time (ns) to ctrl_states.txt.
+// disagree. gapdet's flops come out of the operating point in either state, so its output may change once as the
+// first edges run through the line: the gap flag's two flops are held clear for the first GAP_HOLD clk cycles (the
+// bench's settling, before its averaged periods) and then run on their own, a later change of gs clearing lock.
+// Each change of the sequencer's state is written with its time (ns) to ctrl_states.txt.
 `timescale 1ns / 1ps
 module power_ctrl #(
-  parameter logic [2:0] BAND = 3'd7
+  parameter logic [2:0] BAND = 3'd7,
+  parameter integer     GAP_HOLD = 2      // clk cycles (8 reference periods) with the gap flag held clear
 ) (
   input  logic [29:0] din,   // {clk, rst_n, ref_lost, s_r[11:1], s_f[11:1], tog, vw_lo, vw_hi, cmp, gs}
   output logic [23:0] dout   // {cmp_clk, cmp_sel, chop, spdet_en, band[2:0], hold, hlo, pfd_en, code0, code4,
@@ -86,5 +90,10 @@ module power_ctrl #(
     release u_ctrl.cap_code_en;
     release u_ctrl.band;
     release dout;
+    force u_ctrl.gap_r = 1'b0;
+    force u_ctrl.gap_f = 1'b0;
+    repeat (GAP_HOLD) @(posedge clk);
+    release u_ctrl.gap_r;
+    release u_ctrl.gap_f;
   end
 endmodule
