@@ -24,9 +24,10 @@ from benches import model as bmodel  # noqa: E402
 from model import fit as mf  # noqa: E402
 from model import step as mstep  # noqa: E402
 
-# the sign-off's reference at each corner, where its rows are hardest: the output's duty errors and the tbuf skew
-# are fixed in ps, so they weigh most at the shortest period (make loop-range runs 160, 200 and 250 MHz)
-REF_MHZ = {'tt': 250.0, 'ss': 250.0, 'ff': 250.0}
+# the sign-off's reference at each corner: 200 MHz, as the rows' text names it (duty at 600 MHz out, model_step and
+# the bandwidth at a 200 MHz reference); the 480 and 750 MHz duty is the row duty_range (bench duty_range), and make
+# loop-range runs the loop at 160, 200 and 250 MHz
+REF_MHZ = {'tt': 200.0, 'ss': 200.0, 'ff': 200.0}
 REF_RANGE = (160.0, 250.0)       # the specification's reference range
 # the line deck's line is this much shorter than T at the preset (x T): the top starts below T, as acquisition
 # leaves it, and its real consumers make its line a few ps longer than the line deck's
@@ -60,6 +61,18 @@ XTRTOL = {'tt': 3, 'ss': 3, 'ff': 1}
 # clamp keeps XTRTOL
 XTRTOL_LOOSE = 0
 N_ACCURATE = 12
+# The two-run form, for a corner whose single run takes over 30 CPU-minutes (ff: 1978-2090 CPU-s at 200 MHz on the
+# tree of 0f6e911): the model, fitted in this bench, carries the settling from acquisition to its lock point, and the
+# transistor deck starts there (vctrl at the model's lock point, the controller in ACQ with no wait, so its check's
+# window opens at its first clk edge on the transistor taps). The duty and skew are read over N_READ periods and the
+# reference step decays over N_DECAY periods inside the check's window, ending before lock's latest rise; the run
+# ends LOCK_SEEN periods after it. The window takes each tap as the majority of 8 samples, 4 periods apart: the step
+# turns tap 7's sample on tap0 rising for one period only (0.12 T more low time ahead of the edge), one sample at
+# most. locked is still the lock pin after the check, held to the run's end with lol low. LOOP_FORM=single|two
+# overrides the corner's form.
+TWO_RUN = ('ff',)
+N_READ = 6
+LOCK_SEEN = 1.5
 # ngspice's variable skywaterpdk (its shortcut when reading the SkyWater kit): the top's setup takes about 30 CPU-s
 # against 85, a line deck's run 6.4 against 9.2, with the same operating point and waveforms to the last digit
 NG_DEFINES = ('skywaterpdk',)
@@ -209,7 +222,8 @@ def model_at_corner(vdd, band, ends, v_lo, v_hi, corner, step, tper):
         res = mstep.step(p, corner, size=step * 1e12, band=band, workdir=dm, tper=tper)
     except RuntimeError as e:
         sys.exit(f"loop: {e}")
-    return res['dline'], beta
+    print(f"# model lock point: vctrl {res['vlock']:.4f} V (12 D = T + static error)")
+    return res['dline'], beta, res['vlock']
 
 
 def main():
@@ -223,11 +237,17 @@ def main():
         sys.exit(f"loop: reference {f_ref} MHz is outside {REF_RANGE[0]:.0f}-{REF_RANGE[1]:.0f} MHz")
     T = 1e-6 / f_ref
     acquire = os.environ.get('LOOP_START', 'near') == 'acquire'
+    form = os.environ.get('LOOP_FORM') or ('two' if process in TWO_RUN else 'single')
+    if form not in ('single', 'two'):
+        sys.exit(f"loop: LOOP_FORM {form} is neither single nor two")
+    two = form == 'two' and not acquire
     dfrac = duty_pct / 100.0
     d = env('SIGNOFF_DIR')
     print(f"ref_mhz = {f_ref:.1f}")
     print(f"ref_duty_pct = {duty_pct:.1f}")
-    print(f"# start: {'ACQH, vctrl at V_hi (acquisition)' if acquire else 'ACQ, vctrl near lock'}")
+    print(f"# start: {'ACQH, vctrl at V_hi (acquisition)' if acquire else 'ACQ, vctrl near lock'}"
+          + ("; two-run form: the model's settling, the transistors from its lock point" if two else ""))
+    print(f"loop_two_run = {int(two)}")
 
     # 1. the band search on the line deck (the clamp levels at its operating point)
     net = line_deck(vdd, dfrac, T)
@@ -284,13 +304,15 @@ def main():
     # 2. the model at the corner and its step, at this reference
     step = STEP_T * T
     if not acquire:
-        m_dline, m_beta = model_at_corner(vdd, band, ends, v_lo, v_hi, corner, step, T)
+        m_dline, m_beta, m_vlock = model_at_corner(vdd, band, ends, v_lo, v_hi, corner, step, T)
+        if two and not v_lo < m_vlock < v_hi:
+            sys.exit(f"loop: the model's lock point {m_vlock:.4f} V lies outside the clamps")
         print("# model step: tap0-to-tap12 delay change per edge from the step, ps: "
               + " ".join(f"{x:.1f}" for x in m_dline[1:13]))
 
     # 3. the top, the controller's RTL driving its logic pins
     d_abs = os.path.realpath(d)
-    t_acq = int(os.environ.get('LOOP_T_ACQ') or (64 if acquire else T_ACQ_NEAR))
+    t_acq = int(os.environ.get('LOOP_T_ACQ') or (64 if acquire else (0 if two else T_ACQ_NEAR)))
     print(f"# controller: T_ACQ {t_acq} clk_div cycles" + (f", {T_ACQH} left of ACQH's wait" if acquire else ""))
     r = subprocess.run(['iverilog', '-g2012', '-s', 'loop_ctrl', f'-Ploop_ctrl.BAND={band}',
                         f'-Ploop_ctrl.T_ACQ={t_acq}', f'-Ploop_ctrl.T_ACQH={T_ACQH}',
@@ -302,15 +324,10 @@ def main():
     # (T_ACQ edges), CHECK's start, the window (10 edges) and two for its result and lock's flop
     cycles = 1 + (T_ACQH + 1 if acquire else 0) + t_acq + 12
     t_lock_x = T_RST + cycles * 4 * T
-    n_ref = int(np.ceil((t_lock_x - T_REF0) / T))
-    if acquire:
-        t_step = None
-        t_stop = T_REF0 + (n_ref + N_AFTER_ACQ + 0.5) * T
-    else:
-        t_step = T_REF0 + (n_ref + N_AFTER_LOCK) * T
-        t_stop = t_step + (N_DECAY + 0.5) * T
+    t_step, t_read, t_stop = run_times(T, t_lock_x, acquire, two)
     print(f"# run: {t_stop * 1e9:.1f} ns; lock expected at {t_lock_x * 1e9:.1f} ns"
-          + ("" if acquire else f", the step at {t_step * 1e9:.1f} ns"))
+          + ("" if acquire else f", the step at {t_step * 1e9:.1f} ns")
+          + (f", duty and skew read from {t_read * 1e9:.1f} ns" if two else ""))
     rise_names = [f'v(s_r{k})' for k in TAPS]
     fall_names = [f'v(s_f{k})' for k in TAPS]
     vec = ['v(en)', 'v(hold)', 'v(lock)', 'v(lol)', 'v(vctrl)', 'v(xtop.tap0)', 'v(xtop.tap4)', 'v(xtop.tap6)',
@@ -337,7 +354,7 @@ def main():
     # vctrl preset (near lock, or at V_hi under hold) and refdet's timer empty, as in a running loop (at the
     # operating point, with no clk_div edge yet, the timer sits charged and ref_lost high, which resets the
     # controller)
-    extra = f".ic v(vctrl)={(v_hi if acquire else v_pre):.5f} v(xtop.xrefdet.vc)=0"
+    extra = f".ic v(vctrl)={(v_hi if acquire else (m_vlock if two else v_pre)):.5f} v(xtop.xrefdet.vc)=0"
     title = (f"loop bench: tripler at {f_ref:.0f} MHz, the controller from "
              + ("ACQH at V_hi, acquisition to lock" if acquire else "ACQ near lock, then a reference phase step"))
     log = run('loop', top_deck(title, vdd, ref_pwl(vdd, dfrac, t_stop, t_step, step if t_step else 0.0, tper=T),
@@ -347,7 +364,7 @@ def main():
         print(f"# top: trtol {xtrtol} from {t_sw * 1e9:.2f} ns")
     else:
         t_sw = None
-    res = analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d_abs, t_sw)
+    res = analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d_abs, t_sw, t_read)
     if not acquire:
         dD, locked, beta_t = res
         n = min(len(dD), len(m_dline) - 1)
@@ -360,6 +377,24 @@ def main():
         fig(f"model_error_pct = {100 * float(np.max(gap)) / peak:.2f}")
     c = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# cpu_s: {c.ru_utime + c.ru_stime - t_cpu0.ru_utime - t_cpu0.ru_stime:.0f}")
+
+
+def run_times(T, t_lock_x, acquire, two):
+    """The top's timeline from lock's latest rise t_lock_x: (t_step or None, t_read or None, t_stop). Single run:
+    the step N_AFTER_LOCK periods after lock's rise, N_DECAY + 0.5 periods after it to the end. Two-run form: the
+    step's decay ends half a period before lock's latest rise, the reads take the N_READ periods before the step,
+    and the run ends LOCK_SEEN periods after lock's rise. From the clamp: N_AFTER_ACQ periods after lock."""
+    n_ref = int(np.ceil((t_lock_x - T_REF0) / T))
+    if acquire:
+        return None, None, T_REF0 + (n_ref + N_AFTER_ACQ + 0.5) * T
+    if two:
+        t_step = T_REF0 + (n_ref - N_DECAY - 1) * T
+        t_read = t_step - N_READ * T
+        if t_read < T_RST + 8 * T:
+            sys.exit(f"loop: the two-run form's reads would start {t_read * 1e9:.1f} ns, within 8 periods of reset")
+        return t_step, t_read, T_REF0 + (n_ref + LOCK_SEEN) * T
+    t_step = T_REF0 + (n_ref + N_AFTER_LOCK) * T
+    return t_step, None, t_step + (N_DECAY + 0.5) * T
 
 
 def top_control(vec, out, T, t_stop, xtrtol, loose=0, t_switch=None, loose_tmax=True):
@@ -415,7 +450,10 @@ def tbuf_skew(w, vdd, t_from, t_to):
     return worst
 
 
-def analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d, t_switch=None):
+def analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d, t_switch=None, t_read=None):
+    """The run's figures. Single run: lock judged up to the step (or the run's end), the figures read from lock's
+    rise to it. Two-run form (t_read given): lock judged to the run's end, the figures read from t_read to the step,
+    inside the check's window."""
     w = ms.read_wrdata(out)
     t = w['time']
     vth = vdd / 2
@@ -436,10 +474,16 @@ def analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d, t_switch=
         sys.exit("loop: the controller raised hold after enabling the PFD")
     # the RTL's lock pin: it must rise, with room after it for the figures, and stay high; lol must stay low
     t_end = t_step if t_step is not None else t_stop
-    t_rise, locked = lk.pin_lock(t, w['v(lock)'], w['v(lol)'], vth, T_RST, t_end)
-    if t_rise is not None and t_rise > t_end - 3 * T:
-        print(f"# lock rose at {t_rise * 1e9:.1f} ns, less than 3 periods before {t_end * 1e9:.1f} ns")
-        locked = 0
+    if t_read is None:
+        t_rise, locked = lk.pin_lock(t, w['v(lock)'], w['v(lol)'], vth, T_RST, t_end)
+        if t_rise is not None and t_rise > t_end - 3 * T:
+            print(f"# lock rose at {t_rise * 1e9:.1f} ns, less than 3 periods before {t_end * 1e9:.1f} ns")
+            locked = 0
+    else:
+        t_rise, locked = lk.pin_lock(t, w['v(lock)'], w['v(lol)'], vth, T_RST, t_stop)
+        if t_rise is not None and t_rise > t_stop - 0.5 * T:
+            print(f"# lock rose at {t_rise * 1e9:.1f} ns, less than half a period before the run's end")
+            locked = 0
     print(f"locked = {locked}")
     if t_rise is not None:
         print(f"lock_rise_us = {t_rise * 1e6:.4f}")
@@ -469,9 +513,10 @@ def analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d, t_switch=
               f"falling {''.join(map(str, fb[-1]))}")
     # without lock the figures below have no meaning: printed as comments, so their rows read not measured
     fig = print if locked else (lambda x: print("# not locked: " + x))
-    t_a = t_rise if locked else t_end - 3 * T
+    t_a = t_read if t_read is not None else (t_rise if locked else t_end - 3 * T)
     win = (t > t_a) & (t < t_end)
-    print(f"# after lock: {(t_end - t_a) / T:.1f} reference periods, {t_a * 1e9:.1f}-{t_end * 1e9:.1f} ns")
+    print(f"# {'read' if t_read is not None else 'after lock'}: {(t_end - t_a) / T:.1f} reference periods, "
+          f"{t_a * 1e9:.1f}-{t_end * 1e9:.1f} ns")
     e_end = float(np.mean(el[tl > t_a - T]))
     fig(f"vctrl_end_v = {float(np.mean(w['v(vctrl)'][win])):.4f}")
     fig(f"line_error_ps = {abs(e_end) * 1e12:.2f}")
@@ -495,7 +540,8 @@ def analyse(out, vdd, T, v_lo, v_hi, t_step, t_stop, step, acquire, d, t_switch=
     if acquire:
         return None, locked, None
     # the phase step: D per period (tap0 -> tap12), its change against the periods before the step
-    dD, ipk = lk.step_response(tn, err + T, t_step)
+    ks = tn < t_step + (N_DECAY + 0.5) * T        # the step's periods (the two-run form runs on to lock)
+    dD, ipk = lk.step_response(tn[ks], err[ks] + T, t_step)
     fig(f"step_ps = {step * 1e12:.1f}")
     print("# step: tap0-to-tap12 delay change per period from the step, ps: "
           + " ".join(f"{x * 1e12:.1f}" for x in dD))

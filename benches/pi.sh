@@ -2,7 +2,8 @@
 # pi.sh: delay of the pi (capacitor-DAC delay trim) against code (16 codes) at the corners and reference
 # frequencies given (bench pitrim); with the argument phases, the duty of the phases p0, p4, p8 in the line
 # (bench phases, below).
-# Usage: benches/pi.sh [corner ...]   (default: $SIGNOFF_CORNER, else tt ss ff);  benches/pi.sh phases
+# Usage: benches/pi.sh [corner ...]   (default: $SIGNOFF_CORNER, else tt ss ff);  benches/pi.sh phases;
+# benches/pi.sh duty_range (bench duty_range: the phases bench cut short at 160 and 250 MHz, below)
 # (PHASE_FREQ: reference in MHz, default 200; PHASE_BAND: the band, default the search rule's; PHASE_DUTIES:
 # reference duties in %, default "49 50 51"), e.g. PHASE_FREQ=250 signoff sim signoff/tripler.toml phases --corner ss
 # Needs: SIGNOFF_NETLIST (a file with the pi .subckt; default build/cells/pi.spice) and SIGNOFF_HEADER, the
@@ -24,17 +25,32 @@ RUN=${SIGNOFF_DIR:?run through signoff sim, which sets SIGNOFF_DIR}; mkdir -p "$
 # inverted taps and phases), what d0, a line stage, pi 0 and each stage of pi 0 (I1A: tap 0 -> n1a, I2A: ->
 # n2, I3: -> n3, I4: -> y) add to the duty (fall minus rise delay), the three output cycles' duty, and the
 # largest phase error over R (phase_duty_err_max_pct), all in % of T.
-if [ "${1:-}" = phases ]; then
+# With the argument duty_range (bench duty_range, row duty_range): the same line at its lock point at 160 and 250 MHz
+# (480 and 750 MHz out; DUTY_FREQS), reference duty 49 and 51 %, in one run: the band search and the lock point on
+# runs cut to the edges they decide on, the output read in the 5th reference period of a 5.75-period run; prints the
+# three output cycles per reference and duty (out_cycle{k}_pct_F_R) and the cycle farthest from 50 %
+# (duty_range_worst_pct, with duty_range_min_pct and duty_range_max_pct).
+if [ "${1:-}" = phases ] || [ "${1:-}" = duty_range ]; then
   : "${SIGNOFF_HEADER:?run through signoff sim}" "${SIGNOFF_NETLIST:?run through signoff sim}"
   HDR=$(realpath "$SIGNOFF_HEADER"); NET=$(realpath "$SIGNOFF_NETLIST")
-  VDD=${SIGNOFF_VDD:-1.8}; BAND=${PHASE_BAND:--1}; F=${PHASE_FREQ:-200}
-  python3 - "$RUN" "$HDR" "$NET" "$ROOT" "$VDD" "$BAND" "$F" "${PHASE_DUTIES:-49 50 51}" <<'PY'
+  VDD=${SIGNOFF_VDD:-1.8}; BAND=${PHASE_BAND:--1}
+  if [ "$1" = phases ]; then F=${PHASE_FREQ:-200}; DUT=${PHASE_DUTIES:-49 50 51}
+  else F=${DUTY_FREQS:-160 250}; DUT="49 51"; fi
+  python3 - "$1" "$RUN" "$HDR" "$NET" "$ROOT" "$VDD" "$BAND" "$F" "$DUT" <<'PY'
 import sys, re, subprocess, resource
-run, hdr, net, root, vdd, band, f, duties = sys.argv[1:]
+mode, run, hdr, net, root, vdd, band0, freqs, duties = sys.argv[1:]
 duties = [int(x) for x in duties.split()]
-vdd, band, f = float(vdd), int(band), float(f)
-T = 1e-6 / f; vth = vdd / 2
+vdd, band0, freqs = float(vdd), int(band0), [float(x) for x in freqs.split()]
+short = mode == 'duty_range'
+vth = vdd / 2
 V_LO, V_HI = 0.19 * vdd, 0.739 * vdd     # the pump's clamps hlo and hold (architecture: cp)
+# duty_range's cut runs: D from the reference's first (rising) edge, tap0's and tap12's first fall, as the loop
+# bench's line deck reads it; the search reads tap12 up to 0.9 T after it (a kept band's 12 D is under 0.86 T; a
+# later edge reads as too slow), the secant up to 2.6 T (the long end of a band reaches about 2 T at 250 MHz) and
+# starts from the kept band's V_hi run; the output is read from the 5th period, as in bench phases (cycles read
+# from the 4th period sat up to 0.09 % from the 5th's and the 5th 0.012 % from the 6th's: tt, 160 MHz, 49 %, a
+# scratch run of this deck, 2026-12-22)
+T_SEARCH, T_SECANT, P_READ, P_RUN = (0.9, 2.6, 4, 5.75) if short else (None, None, 4, 7)
 def deck(vc, rd, tstop, nodes, name):
     bits = [(band >> 2) & 1, (band >> 1) & 1, band & 1]
     L = [f"* phases: line, pis, xor3, obuf; band {band}, vctrl {vc:.5f}, reference duty {rd} %",
@@ -72,84 +88,116 @@ def cross(w, rising):
         if (v0 < vth <= v1) if rising else (v0 >= vth > v1):
             out.append(t0 + (vth - v0) * (t1 - t0) / (v1 - v0))
     return out
-def delay(vc, name):                     # D from tap0's first rise to tap12's first rise
-    w = deck(vc, 50, 1.5 * T + 16e-9, ["t0", "t12"], name)
-    a, b = cross(w["t0"], True), cross(w["t12"], True)
-    if not a or not b:
+def delay(vc, name, span=None):
+    """D from tap0's first rise to tap12's first rise; with span (duty_range) from their first falls, the run
+    ending span T after 1 ns, inf when tap12 has not fallen by then"""
+    w = deck(vc, 50, (1e-9 + span * T) if span else 1.5 * T + 16e-9, ["t0", "t12"], name)
+    a, b = cross(w["t0"], not span), cross(w["t12"], not span)
+    if not a:
+        sys.exit(f"pi.sh phases: tap0 has no edge at vctrl {vc}")
+    if not b:
+        if span:
+            return float('inf')
         sys.exit(f"pi.sh phases: no edge at vctrl {vc}")
     return (b[0] - a[0]) / 12
-if band < 0:                             # the controller's search: MSB first, 12 D(V_hi) < 6T/7 keeps a bit
-    band = 0
-    for bit in (4, 2, 1):
-        band += bit
-        d = delay(V_HI, f"band{band}")
-        keep = 12 * d < 6 * T / 7
-        print(f"# search: band {band} at V_hi {V_HI:.3f} V: 12 D = {12 * d / T:.3f} T, {'kept' if keep else 'dropped'}")
-        if not keep:
-            band -= bit
-print(f"# reference {f:.0f} MHz, band {band}")
-print(f"band = {band}")
-target = T / 12
-pts = [(v, delay(v, f"search{i}")) for i, v in enumerate((0.55, 1.15))]
-for it in range(3):                      # secant on 1/D (about linear in vctrl)
-    (va, da), (vb, db) = pts[-2], pts[-1]
-    v = va + (1 / target - 1 / da) * (vb - va) / (1 / db - 1 / da)
-    if not V_LO <= v <= V_HI:
-        sys.exit(f"pi.sh phases: band {band} does not reach {target * 1e12:.1f} ps inside V_lo..V_hi "
-                 f"{V_LO:.3f}..{V_HI:.3f} V (vctrl {v:.3f})")
-    pts.append((v, delay(v, f"search{it + 2}")))
-    if abs(pts[-1][1] - target) < 0.5e-12:
-        break
-vc, dl = pts[-1]
-print(f"# band {band}: lock point vctrl = {vc:.4f} V, D = {dl * 1e12:.2f} ps (T/12 = {target * 1e12:.2f} ps)")
-print(f"lock_vctrl = {vc:.4f}")
-nodes = ["ref", "xln.n_in", "t0", "t1", "t4", "t8", "xpi0.n1a", "xpi0.n2", "xpi0.n3", "p0", "p4", "p8", "out"]
+cycles = []                              # duty_range: (duty %, reference MHz, reference duty, cycle)
 worst, worst_out = 0.0, 0.0
-for rd in duties:
-    w = deck(vc, rd, 7 * T, nodes, f"duty{rd}")
-    res = {}
-    for n in nodes[:-1]:
-        r, fl = cross(w[n], True), cross(w[n], False)
-        r = [x for x in r if x > 4 * T]  # a full period after tap 12 settles: the 5th reference period on
-        if not r:
-            sys.exit(f"pi.sh phases: no rising edge on {n} at duty {rd}")
-        nf = [x for x in fl if x > r[0]]
-        if not nf:
-            sys.exit(f"pi.sh phases: no falling edge on {n} at duty {rd}")
-        res[n] = (nf[0] - r[0]) / T * 100
-    ideal = {"ref": rd, "xln.n_in": rd, "t1": rd}
-    for n in ("t0", "t4", "t8", "p0", "p4", "p8"):
-        ideal[n] = 100 - rd
-    names = {"ref": "ref", "xln.n_in": "ibuf", "t0": "tap0", "t1": "tap1", "t4": "tap4", "t8": "tap8", "p0": "p0", "p4": "p4", "p8": "p8"}
-    for n in names:
-        e = res[n] - ideal[n]
-        print(f"{names[n]}_duty_err_pct_{rd} = {e:.3f}")
-        if n in ("p0", "p4", "p8"):
-            worst = max(worst, abs(e))
-            print(f"{n}_duty_pct_{rd} = {res[n]:.3f}")
-    for k in (0, 4, 8):                  # what the pi adds to its tap's duty
-        print(f"pi{k}_duty_add_pct_{rd} = {res[f'p{k}'] - res[f't{k}']:.3f}")
-    chain = ["t0", "xpi0.n1a", "xpi0.n2", "xpi0.n3", "p0"]
-    for st, (a, b) in zip(("i1", "i2", "i3", "i4"), zip(chain, chain[1:])):   # each inverter of pi 0
-        print(f"pi0_{st}_duty_add_pct_{rd} = {res[b] - (100 - res[a]):.3f}")
-    # what d0 (on ibuf's sharp edge) and d1 (on a tap's edge) add to the duty (fall minus rise delay)
-    print(f"d0_duty_add_pct_{rd} = {res['t0'] - ideal['t0'] + res['xln.n_in'] - ideal['xln.n_in']:.3f}")
-    print(f"stage_duty_add_pct_{rd} = {res['t1'] - ideal['t1'] + res['t0'] - ideal['t0']:.3f}")
-    r, fl = cross(w["out"], True), cross(w["out"], False)
-    r = [x for x in r if x > 4 * T][:3]
-    cyc = []
-    for x in r:
-        nf = [y for y in fl if y > x]
-        if nf:
-            cyc.append((nf[0] - x) / (T / 3) * 100)
-    if len(cyc) != 3:
-        sys.exit(f"pi.sh phases: {len(cyc)} of 3 output cycles at duty {rd}")
-    print(f"# reference duty {rd} %: output cycles " + " ".join(f"{c:.2f}" for c in cyc) + " %")
-    wo = max(abs(c - 50) for c in cyc)
-    print(f"out_duty_dev_pct_{rd} = {wo:.3f}")
-    worst_out = max(worst_out, wo)
+for f in freqs:
+    T = 1e-6 / f
+    band = band0
+    sfx = f"_{f:.0f}" if short else ""    # duty_range names each figure after its reference
+    d_hi = None                          # the kept band's D at V_hi: duty_range's first secant point
+    if band < 0:                         # the controller's search: MSB first, 12 D(V_hi) < 6T/7 keeps a bit
+        for bit in (4, 2, 1):
+            band = max(band, 0) + bit
+            d = delay(V_HI, f"band{band}{sfx}", T_SEARCH)
+            keep = 12 * d < 6 * T / 7
+            if keep:
+                d_hi = d
+            print(f"# search at {f:.0f} MHz: band {band} at V_hi {V_HI:.3f} V: 12 D = "
+                  + (f"{12 * d / T:.3f} T" if d < float('inf') else f"> {T_SEARCH:.1f} T")
+                  + f", {'kept' if keep else 'dropped'}")
+            if not keep:
+                band -= bit
+    print(f"# reference {f:.0f} MHz, band {band}")
+    print(f"band{sfx} = {band}")
+    target = T / 12
+    if short and d_hi is not None:
+        pts = [(V_HI, d_hi), (0.55, delay(0.55, f"search0{sfx}", T_SECANT))]
+    else:
+        pts = [(v, delay(v, f"search{i}{sfx}", T_SECANT)) for i, v in enumerate((0.55, 1.15))]
+    if not all(d < float('inf') for _, d in pts):
+        sys.exit(f"pi.sh phases: tap12 has no edge within {T_SECANT} T at a secant start point ({f:.0f} MHz)")
+    for it in range(3):                  # secant on 1/D (about linear in vctrl)
+        (va, da), (vb, db) = pts[-2], pts[-1]
+        v = va + (1 / target - 1 / da) * (vb - va) / (1 / db - 1 / da)
+        if not V_LO <= v <= V_HI:
+            sys.exit(f"pi.sh phases: band {band} does not reach {target * 1e12:.1f} ps inside V_lo..V_hi "
+                     f"{V_LO:.3f}..{V_HI:.3f} V (vctrl {v:.3f})")
+        pts.append((v, delay(v, f"search{it + 2}{sfx}", T_SECANT)))
+        if not pts[-1][1] < float('inf'):
+            sys.exit(f"pi.sh phases: tap12 has no edge within {T_SECANT} T at vctrl {v:.4f} ({f:.0f} MHz)")
+        if abs(pts[-1][1] - target) < 0.5e-12:
+            break
+    vc, dl = pts[-1]
+    print(f"# band {band}: lock point vctrl = {vc:.4f} V, D = {dl * 1e12:.2f} ps (T/12 = {target * 1e12:.2f} ps)")
+    print(f"lock_vctrl{sfx} = {vc:.4f}")
+    nodes = ["ref", "xln.n_in", "t0", "t1", "t4", "t8", "xpi0.n1a", "xpi0.n2", "xpi0.n3", "p0", "p4", "p8", "out"]
+    for rd in duties:
+        w = deck(vc, rd, P_RUN * T, nodes, f"duty{rd}{sfx}")
+        res = {}
+        for n in nodes[:-1]:
+            r, fl = cross(w[n], True), cross(w[n], False)
+            r = [x for x in r if x > P_READ * T]   # a full period after tap 12 settles
+            if not r:
+                sys.exit(f"pi.sh phases: no rising edge on {n} at duty {rd}")
+            nf = [x for x in fl if x > r[0]]
+            if not nf:
+                sys.exit(f"pi.sh phases: no falling edge on {n} at duty {rd}")
+            res[n] = (nf[0] - r[0]) / T * 100
+        ideal = {"ref": rd, "xln.n_in": rd, "t1": rd}
+        for n in ("t0", "t4", "t8", "p0", "p4", "p8"):
+            ideal[n] = 100 - rd
+        names = {"ref": "ref", "xln.n_in": "ibuf", "t0": "tap0", "t1": "tap1", "t4": "tap4", "t8": "tap8", "p0": "p0",
+                 "p4": "p4", "p8": "p8"}
+        for n in names:
+            e = res[n] - ideal[n]
+            print(f"{names[n]}_duty_err_pct_{rd}{sfx} = {e:.3f}")
+            if n in ("p0", "p4", "p8"):
+                worst = max(worst, abs(e))
+                print(f"{n}_duty_pct_{rd}{sfx} = {res[n]:.3f}")
+        for k in (0, 4, 8):              # what the pi adds to its tap's duty
+            print(f"pi{k}_duty_add_pct_{rd}{sfx} = {res[f'p{k}'] - res[f't{k}']:.3f}")
+        chain = ["t0", "xpi0.n1a", "xpi0.n2", "xpi0.n3", "p0"]
+        for st, (a, b) in zip(("i1", "i2", "i3", "i4"), zip(chain, chain[1:])):   # each inverter of pi 0
+            print(f"pi0_{st}_duty_add_pct_{rd}{sfx} = {res[b] - (100 - res[a]):.3f}")
+        # what d0 (on ibuf's sharp edge) and d1 (on a tap's edge) add to the duty (fall minus rise delay)
+        print(f"d0_duty_add_pct_{rd}{sfx} = {res['t0'] - ideal['t0'] + res['xln.n_in'] - ideal['xln.n_in']:.3f}")
+        print(f"stage_duty_add_pct_{rd}{sfx} = {res['t1'] - ideal['t1'] + res['t0'] - ideal['t0']:.3f}")
+        r, fl = cross(w["out"], True), cross(w["out"], False)
+        r = [x for x in r if x > P_READ * T][:3]
+        cyc = []
+        for x in r:
+            nf = [y for y in fl if y > x]
+            if nf:
+                cyc.append((nf[0] - x) / (T / 3) * 100)
+        if len(cyc) != 3:
+            sys.exit(f"pi.sh phases: {len(cyc)} of 3 output cycles at duty {rd}, {f:.0f} MHz")
+        print(f"# reference {f:.0f} MHz, duty {rd} %: output cycles " + " ".join(f"{c:.2f}" for c in cyc) + " %")
+        for k, c in enumerate(cyc):
+            print(f"out_cycle{k}_pct_{rd}{sfx} = {c:.3f}")
+            cycles.append((c, f, rd, k))
+        wo = max(abs(c - 50) for c in cyc)
+        print(f"out_duty_dev_pct_{rd}{sfx} = {wo:.3f}")
+        worst_out = max(worst_out, wo)
 print(f"phase_duty_err_max_pct = {worst:.3f}")
 print(f"out_duty_dev_max_pct = {worst_out:.3f}")
+if short:
+    c, f, rd, k = max(cycles, key=lambda x: abs(x[0] - 50))
+    print(f"# worst output cycle: {c:.3f} % (cycle {k}, {f:.0f} MHz reference, duty {rd} %)")
+    print(f"duty_range_worst_pct = {c:.3f}")
+    print(f"duty_range_min_pct = {min(x[0] for x in cycles):.3f}")
+    print(f"duty_range_max_pct = {max(x[0] for x in cycles):.3f}")
 ru = resource.getrusage(resource.RUSAGE_CHILDREN)
 print(f"# cpu_s: {ru.ru_utime + ru.ru_stime:.0f}")
 PY
