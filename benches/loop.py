@@ -4,9 +4,11 @@
 band the search rule picks; it fits the model in that band and runs the model's step at the same reference; the top
 then runs with the controller started in ACQ near lock (or, LOOP_START=acquire, in ACQH at V_hi) through its check
 of the transistor taps to its lock pin; after lock the output's and phases' duty, tbuf skew and line error, then a
-reference phase step. Prints `name = number` lines (locked: the RTL's lock pin; settled: measure/lock.py's settling
-beside it; beta_step beside model_beta; model_error_pct) and `# cpu_s: N`; exits non-zero when a simulation or
-measurement fails or a band preset (LOOP_BAND) disagrees with the search.
+reference phase step. At a corner in TWO_RUN (ff) the run takes the two-run form: the top starts at the model's
+lock point, its controller's check window opening at once, with the reads and the step inside the window and the
+lock pin read at its end. Prints `name = number` lines (locked: the RTL's lock pin; settled: measure/lock.py's
+settling beside it; beta_step beside model_beta; model_error_pct) and `# cpu_s: N`; exits non-zero when a
+simulation or measurement fails or a band preset (LOOP_BAND) disagrees with the search.
 """
 import os
 import resource

@@ -49,8 +49,10 @@ V_LO, V_HI = 0.19 * vdd, 0.739 * vdd     # the pump's clamps hlo and hold (archi
 # later edge reads as too slow), the secant up to 2.6 T (the long end of a band reaches about 2 T at 250 MHz) and
 # starts from the kept band's V_hi run; the output is read from the 5th period, as in bench phases (cycles read
 # from the 4th period sat up to 0.09 % from the 5th's and the 5th 0.012 % from the 6th's: tt, 160 MHz, 49 %, a
-# scratch run of this deck, 2026-12-22)
+# scratch run of this deck, 2026-12-22); its largest time step 15 ps against bench phases' 10 ps (every output
+# cycle within 0.02 % of the 10 ps run's, 260 against 464 CPU-s; 25 ps moved them up to 0.19 %; tt, 2026-12-22)
 T_SEARCH, T_SECANT, P_READ, P_RUN = (0.9, 2.6, 4, 5.75) if short else (None, None, 4, 7)
+TMAX = '15p' if short else '10p'
 def deck(vc, rd, tstop, nodes, name):
     bits = [(band >> 2) & 1, (band >> 1) & 1, band & 1]
     L = [f"* phases: line, pis, xor3, obuf; band {band}, vctrl {vc:.5f}, reference duty {rd} %",
@@ -70,7 +72,7 @@ def deck(vc, rd, tstop, nodes, name):
         L.append(f"xdpi{k} t{k} vdd 0 dpi")
     for k in range(13):
         L += [f"xdpfd{k} t{k} vdd 0 dpfd", f"xtb{k} t{k} tbo{k} tbb{k} vdd 0 tbuf", f"ctbo{k} tbo{k} 0 4f", f"ctbb{k} tbb{k} 0 4f"]
-    L += [".options method=trap klu", ".control", "set num_threads=1", f"tran 5p {tstop:.4e} 0 10p",
+    L += [".options method=trap klu", ".control", "set num_threads=1", f"tran 5p {tstop:.4e} 0 {TMAX}",
           "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
           f"wrdata {name}.dat " + " ".join(f"v({n})" for n in nodes), ".endc", ".end"]
     open(f"{run}/{name}.cir", "w").write("\n".join(L) + "\n")
