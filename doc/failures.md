@@ -334,6 +334,14 @@ where a committed bench now shows the fixed figure, it is named.
   T/400 settled at +11.5 ps in 534 CPU-s; reltol 1e-4 had not finished after 1285 CPU-s (tt, 51 %,
   2026-12-20). The top's line is longer than the line deck's by 5-9 ps at tt, -4 to -1 at ss, 9-22 at ff. The
   largest step is now T/150 (50 steps an output cycle): the line error at tt held at 11.4-11.7 ps.
+- **The loop rows ran at 250 MHz where their text names 600 MHz out (review X1).** REF_MHZ put every corner at
+  250 MHz, where the duty and skew errors fixed in ps weigh most, so the duty row read 43.59 % at ss and went to
+  signoff/pending while the case it names, 600 MHz out, was not gated. Fix: the loop rows at 200 MHz at every
+  corner (benches/loop.py REF_MHZ), and the 480 and 750 MHz duty a row of its own (duty_range: bench duty_range,
+  the phases bench at 160 and 250 MHz, 49 and 51 %). At ff, 200 MHz the loop reads 47.904 / 54.582 % (design runs
+  of 0f6e911, 2026-12-22); duty_range reads 54.477 % at tt, 43.936 % at ss (250 MHz, 49 %: the failure of
+  pi_duty_cause, below 44 %) and 54.682 % at ff (design runs of e4a33fe's deck, 2026-12-22; 260, 259 and 406
+  CPU-s).
 
 ## Controller (rtl/)
 
@@ -703,3 +711,17 @@ where a committed bench now shows the fixed figure, it is named.
   less CPU a run, every row's figure within its resolution, but at tt, 51 % the line error stayed 1.61 ps off run
   O's to the end (1.55 ps with 24 periods at the corner's trtol; design runs, 2026-12-22). Not taken: the switch
   stays off by default (LOOP_XTRTOL_LOOSE; signoff/pending, loop_cpu_budget).
+- **The ff loop runs took over 30 CPU-minutes at 200 MHz (review X6).** The single run is about 70 reference
+  periods on transistors at -40 C (2351 and 2161 CPU-s at 49 and 51 %, design runs of 0f6e911, 2026-12-22), 52 of
+  them the controller's way to lock from near it. Fix: the two-run form at ff (benches/loop.py TWO_RUN): the model,
+  fitted in the bench, carries the settling to its lock point; the top starts there with the controller's check
+  window opening at its first clk edge, the duty and skew read over 6 periods and the reference step decaying over
+  8.5 periods inside the window (each tap is a majority of 8 samples 4 periods apart; the step turns tap 7's sample
+  on tap0 rising for one period), and the lock pin read at the window's end: 54.5 periods against 69.5. ff, 200
+  MHz, two-run against single: 49 %: 1691 against 2351 CPU-s, duty 47.905 / 47.904 %, skew 25.39 / 25.40 ps,
+  model_error_pct 7.14 / 7.17; 51 %: 1621 against 2161 CPU-s, duty 54.581 / 54.582 %, skew 24.94 / 24.96 ps,
+  model_error_pct 8.22 / 8.37; locked 1 in all four (design runs of a52200f and 0f6e911, 2026-12-22).
+- **The duty_range bench's first cut runs read the wrong edges.** The search's run, cut to 1.1 T past the first
+  edge, read tap0's first rise, which comes half a period after the reference's first (rising) edge, so every band
+  read too slow (band 0 at 250 MHz, tt), and a 5.4-period duty run ended before tap 4's fall. Fix: D from tap0's and
+  tap12's first falls (the reference's rising edge, as the loop bench's line deck reads it) and 5.75-period runs.
