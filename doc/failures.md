@@ -339,7 +339,7 @@ where a committed bench now shows the fixed figure, it is named.
   signoff/pending while the case it names, 600 MHz out, was not gated. Fix: the loop rows at 200 MHz at every
   corner (benches/loop.py REF_MHZ), and the 480 and 750 MHz duty a row of its own (duty_range: bench duty_range,
   the phases bench at 160 and 250 MHz, 49 and 51 %). At 200 MHz the loop reads 47.904 / 54.582 % at ff, 49 / 51 %
-  (design runs of 0f6e911), 47.049 % at tt and 45.489 % at ss, 49 % (design runs of e4a33fe; 2026-12-22); duty_range reads 54.477 % at tt, 43.936 % at ss (250 MHz, 49 %: the failure of
+  (design runs of 0f6e911), 47.049 / 53.899 % at tt and 45.489 / 52.704 % at ss (design runs of e4a33fe and e016dc8; 2026-12-22); duty_range reads 54.477 % at tt, 43.936 % at ss (250 MHz, 49 %: the failure of
   pi_duty_cause, below 44 %) and 54.682 % at ff (design runs of e4a33fe's deck, 2026-12-22; 260, 259 and 406
   CPU-s).
 
