@@ -90,7 +90,7 @@ def lock_and_loop(vdd, corner):
     n_after = mstep.N_AFTER
     mstep.N_AFTER = 120
     try:
-        dline, beta = bl.model_at_corner(vdd, band, list(zip(vps, Ds)), v_lo, v_hi, corner, bl.STEP_T * T, T)
+        dline, beta, _ = bl.model_at_corner(vdd, band, list(zip(vps, Ds)), v_lo, v_hi, corner, bl.STEP_T * T, T)
     finally:
         mstep.N_AFTER = n_after
     h = np.asarray(dline, float) / (bl.STEP_T * T * 1e12)
