@@ -5,7 +5,8 @@ Every finding of the design reviews of aleph-tripler, with its failing case, its
 design (or the reason there is none), the test or run that covers it, and whether that test or run has been
 executed. R1-R12 are the findings of the plan's design review; S1-S6 the cases of the second review of the
 plan; V1-V11 the review of the first transistor loop (the specification's first stage); L1-L7 the faults met
-in drawing pi and xor3 (its third stage); W1-W11 the review of the calibrated loop. Severity: **high**
+in drawing pi and xor3 (its third stage); W1-W11 the review of the calibrated loop; X1-X6 the review of the every-die loop (with the
+specification's jitter and power). Severity: **high**
 (a row of the specification fails or a lock is wrong), **medium** (a margin or a budget is lost), **low**
 (words, records, tooling).
 
@@ -477,3 +478,99 @@ brought together (named so where a figure comes from one).
        settled level removed and its tail bounded; bw_first_order_mhz beside it
      - model bench (row bandwidth); tests on synthetic impulse responses of known -3 dB point
      - yes: run N; pytest
+
+Review of the every-die loop (X1-X6)
+------------------------------------
+
+Read from a clean clone of 0f6e911 and its sign-off logs, with loop bench runs the sign-off did not make. Runs
+named in this table: **run R** is ``bash .ci/run`` in a clean clone of commit d3fe8e9 beside the shared lock with an
+empty HOME, 2026-12-22 (see README); **design runs** are ``signoff sim signoff/tripler.toml BENCH --corner C`` on the
+tree (commit) named beside each figure, 2026-12-22, made before the changes were brought together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 6 22 22 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - ran
+   * - X1 the duty row at 750 MHz
+     - the loop rows ran at 250 MHz at every corner, though the duty row's text sets 600 MHz; the row went to
+       pending at ss (43.59 %) and the case the specification sets was not gated
+     - high
+     - the loop rows run at 200 MHz at every corner (REF_MHZ); the 480 and 750 MHz duty is the project's row
+       duty_range, from bench duty_range (the phases bench cut to one run a corner at 160 and 250 MHz, both
+       reference duties, the line at its lock point, the pis, xor3 and obuf on 170 fF)
+     - loop bench (rows duty, lock, lock_typical, model_step, tbuf_skew) and bench duty_range in the sign-off;
+       tests/test_loop_form.py; make loop-range outside CI
+     - yes: design runs at 200 MHz, every corner, both duties (duty 45.49-54.58 %, tt and ss on e4a33fe and
+       e016dc8, ff on a52200f); duty_range 43.94 % at ss, 250 MHz, 49 % (e4a33fe): unmet, on signoff/pending with
+       its three attempts (duty_range); run R. make loop-range not run on this bench (loop_range_partial)
+   * - X2 no circuit fault moved a model row
+     - loopcap_half failed vctrl_cap and vwin_tap_high vwin_hi; neither moved bandwidth or start_time
+     - medium
+     - loopcap_half is planted twice: against vctrl_cap (bench vcap) and against bandwidth (bench model); the model
+       bench's line and lag decks find their operating points by source stepping (ff 453 -> 332 CPU-s)
+     - [[fault]] loopcap_half_bandwidth in signoff/tripler.toml
+     - yes: the patched tree reads bw_mhz 23.00 / 14.49 / 34.70 MHz at tt / ss / ff (design runs of 0f6e911 and
+       958d53d), out of 3-18 at tt and ff; run R
+   * - X3 the arming can stall a cold start in band 7
+     - at ff, 160 MHz the search keeps band 7 (12 D at V_hi 0.565 T); the arming needs 12 D > d T + t_w
+     - high
+     - not repaired: a lower bound on the band test leaves no band at ff, 160 MHz; the arming enabled only once
+       locked (an input from the controller's lock state) is the repair, not built
+     - make acquire's form (LOOP_START=acquire, LOOP_T_ACQ=2) at ff, 160 MHz, 49 and 51 %
+     - yes: design runs of 0f6e911: vctrl stays at V_hi (1.399 V) at both duties, the check fails at 438.8 ns and
+       the controller restarts. Unmet (signoff/pending, acquire_ff160_stall)
+   * - X4 waits at reset fit 200 MHz only
+     - at reset values the slowest logic-bench die took 21.82 us at 160 MHz; decisions at 250 MHz came up to
+       1.51 ps before the averagers settled
+     - high
+     - DWAIT.AUTO (bit 16, reset 1): the clamp and decision waits are taken from the band the search keeps, a
+       coarse measure of T (the shortest period each band holds); a write with the bit clear keeps the counts
+       written; the spur bench starts every die at reset values
+     - logic bench (scenarios at reset values, one with 0x0612 written), reset test, make synth; spur bench's
+       start_time_dies
+     - yes: logic bench on 745ec11, 32 scenarios, 0 failures: slowest die 19.74 us at 160 MHz, every decision at
+       250 MHz within 0.91 ps of settled; spur bench 3 samples (745ec11); run R (30 samples). The crossings (a tt
+       or ff line with ss-like averagers) are not covered (signoff/pending, wait_crossings)
+   * - X5 the spur's worst die beyond the trim's reach
+     - sample 17's static error 43.1 ps put e8 beyond what pi 0 and pi 8 span: -30.86 dBc, trim at its limit
+     - medium
+     - the spread measured and taken apart (study SPUR_STATIC_GROUPS in the spur bench): sigma 12.91 ps over the
+       30 samples, the PFD 70 % of the variance (its slow drivers 23 %, its input inverters most of sample 17's
+       part). Tried: resized and centred slow drivers: sigma 12.15 ps, sample 17 still out of reach at 160 MHz,
+       the pump bench's worst 52 ps; not taken. Next: the PFD's and dpfd's input inverters together, or a wider pi
+     - spur bench steps A and B over 30 samples with one device group's mismatch at a time; spur bench, 30
+       samples, with the resized drivers
+     - yes: design runs of 0f6e911 (and with the resized drivers); unmet (signoff/pending, spur_static_spread,
+       spur_stretch_missed)
+   * - X6 ff loop runs over 30 CPU-minutes; a gap leaves lock high
+     - the ff loop runs took 2161-2351 CPU-s at 200 MHz; with the arming a gap of 1 or 10 pulses left lock high
+       while the output skipped edges
+     - medium
+     - the two-run form at ff: the model fitted in the bench carries the settling to its lock point, the
+       transistor top starts there with the controller's check window open at its first clk edge, the duty, skew
+       and step read inside the window, lock the pin after the check. Cell gapdet (tap0's and tap12's rising
+       edges counted against each other, sampled on tap0 falling): a change while locked clears lock, sets lol
+       and STATUS gap, and the check runs again
+     - loop bench at ff in the sign-off; tests/test_loop_form.py; logic bench scenarios gap_armed_one_pulse and
+       gap_armed_50ns; planted fault logic_gap_blind; gap bench at tt
+     - yes: ff two-run against single at 49 / 51 %: 1691 / 1621 against 2351 / 2161 CPU-s, duty, skew and
+       model_error_pct within 0.001 %, 0.02 ps and 0.15 (design runs of a52200f and 0f6e911); gap bench at tt, 1
+       pulse (8b0829f): lock fell and lol rose 1.48 periods after the missing edge, lock back at 69.3 periods, no
+       restart; run R. Not run: 10 pulses and ss (gap_flag_runs); CI's whole cost still over 200 CPU-minutes
+       (ci_budget)
+   * - jitter and power (the specification's fourth stage)
+     - not built
+     - high
+     - bench jitter: .noise of each source at the cycle's bias points, charge kicks for the impulse sensitivities,
+       the model's tracking transfer, measure/jitter.py's budget (an estimate); bench power: the whole transistor
+       top locked at 250 MHz into 150 fF, a supply a block, the logic's share from its synthesised netlist
+     - rows jitter, jitter_stretch (every corner) and power (tt); tests/test_jitter.py, tests/test_power.py
+     - yes: jitter 2.55 / 2.60 / 2.78 ps at tt / ss / ff (design runs of f0e8967 and de44b27), lctl's vbn diode the
+       largest source; power 5.35 mW at tt (IP 3.93, logic 1.41 estimated; design run of the merged tree,
+       2026-12-22); run R

@@ -33,17 +33,18 @@ every tap's load equal.
 
 ## Results
 
-Figures from **run P**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
-signoff/tripler.toml) in a clean clone of commit fa0a751 beside the shared lock with an empty HOME, 2026-12-22.
+Figures from **run S**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
+signoff/tripler.toml) in a clean clone of commit 0871bea beside the shared lock with an empty HOME, 2026-12-22.
 The delay trim (pi) and the edge combiner (xor3) are drawn (layout/) and every bench that uses them simulates
 their extracted netlists (capacitance); every other block is a schematic with estimated wire loads, and the
-routes between blocks are estimates. The loop rows run at a 250 MHz reference (750 MHz out) at every corner, in
-the band the controller's search rule picks on the bench's own line (3 at tt, 1 at ss, 6 at ff), at reference duty
-49 and 51 %; a cell gives the worse of the two, or both. Each figure's source is named: **schematic** (a
-transistor bench on the xschem netlists, no drawn block in it), **extracted pi, xor3** (a transistor bench whose pi
-and xor3 are the drawn blocks' extractions, the rest schematics), **extracted** (the drawn block alone), **model**
-(the phase-domain model fitted at that corner to the block benches, the pi's delay against code from its
-extraction), **RTL** (the controller in Icarus; in the loop bench, in d_cosim driving the transistor top).
+routes between blocks are estimates. The loop rows run at a 200 MHz reference (600 MHz out, as their text sets) at
+every corner, in the band the controller's search rule picks on the bench's own line (6 at tt, 4 at ss, 7 at ff),
+at reference duty 49 and 51 %; a cell gives the worse of the two, or both. Each figure's source is named:
+**schematic** (a transistor bench on the xschem netlists, no drawn block in it), **extracted pi, xor3** (a
+transistor bench whose pi and xor3 are the drawn blocks' extractions, the rest schematics), **extracted** (the drawn
+block alone), **model** (the phase-domain model fitted at that corner to the block benches, the pi's delay against
+code from its extraction), **RTL** (the controller in Icarus; in the loop bench, in d_cosim driving the transistor
+top), **estimate** (a budget from simulated sensitivities and spectra, or from a synthesised netlist).
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | source (bench) | status |
 |---|---|---|---|---|---|---|
@@ -51,15 +52,18 @@ extraction), **RTL** (the controller in Icarus; in the loop bench, in d_cosim dr
 | fout_high | >= 750 MHz | 1133.4 | 960.9 | 1415.2 | schematic (bands, the same) | met |
 | band_overlap | >= 5 % | 59.5 | 45.0 | 70.5 | schematic (bands, the same) | met |
 | static_error | <= 80 ps | 12.2 | 15.8 | 13.2 | schematic (pump; the PFD with its arming against a missing reference pulse) | met |
-| bandwidth | 3-18 MHz at 200 MHz | 8.72 | 5.49 | 15.10 | model (model): -3 dB point of the model's own tracking transfer, its step response read as the impulse response; bw_first_order_mhz printed beside it | met |
-| start_time | <= 20 us | 15.43 | 15.23 | 15.43 | model with the RTL (model): the cold start at 160 MHz, nominal devices, reset values of the waits | met |
-| start_time_dies (own) | <= 20 us | 18.29 (worst of 30 dies, sample 12 at 160 MHz; median 14.43) | | | RTL with each die's band, spacing, static error and detector (spur) at 160/200/250 MHz | met |
-| model_step | <= 20 % | 11.83, 7.83 | 9.69, 7.82 | 6.15, 6.42 | model against extracted pi, xor3 (loop) | met |
+| bandwidth | 3-18 MHz at 200 MHz | 8.72 | 5.49 | 14.98 | model (model): -3 dB point of the model's own tracking transfer, its step response read as the impulse response; bw_first_order_mhz printed beside it | met |
+| start_time | <= 20 us | 13.31 | 13.37 | 13.31 | model with the RTL (model): the cold start at the worst of 160, 200 and 250 MHz, nominal devices, the waits from the band (reset values) | met |
+| start_time_dies (own) | <= 20 us | 19.16 (worst of 30 dies, sample 12 at 160 MHz; median 15.13) | | | RTL with each die's band, spacing, static error and detector (spur) at 160/200/250 MHz, reset values | met |
+| model_step | <= 20 % | 7.96, 8.12 | 8.56, 7.36 | 8.82, 8.26 | model against extracted pi, xor3 (loop) | met |
 | lock_typical | locked at tt | 1, 1 | | | extracted pi, xor3 (loop): the controller's own lock pin after its check of the transistor taps, started in acquisition near lock | met |
-| lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | the same | met |
-| duty | 44-56 % | 46.59, 54.12 | **43.59**, 52.40 | 47.42, 54.60 | extracted pi, xor3, with the RTL (loop), after the RTL's lock | missed at ss, 49 %: pending |
-| tbuf_skew (own) | <= 40 ps | 29.8 | 34.6 | 25.3 | extracted pi, xor3, with the RTL (loop) | met |
+| lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | the same; at ff in the two-run form (below) | met |
+| duty | 44-56 % at 600 MHz | 47.05, 53.90 | 45.49, 52.70 | 47.91, 54.56 | extracted pi, xor3, with the RTL (loop), after the RTL's lock | met |
+| duty_range (own) | 44-56 % at 480 and 750 MHz | 54.48 | **43.94** | 54.68 | extracted pi, xor3 (duty_range: the line at its lock point, the pis, xor3 and obuf on 170 fF; worst cycle of 160 and 250 MHz, 49 and 51 %) | missed at ss, 250 MHz, 49 %: pending |
+| tbuf_skew (own) | <= 40 ps | 28.7 | 34.3 | 25.4 | extracted pi, xor3, with the RTL (loop) | met |
 | spur | <= -30 dBc | -30.86 (worst of 30 samples, sample 17; median -40.00) | | | extracted pi, xor3, and RTL (spur, 200 MHz) | met; stretch -35 missed by 3 samples |
+| jitter | <= 8 ps rms | 2.55 | 2.60 | 2.78 | estimate (jitter: .noise at the cycle's bias points, charge kicks, the model's transfer) | met, and the 6 ps stretch |
+| power | <= 10 mW at tt, 750 MHz | 5.35 (IP 3.93, logic 1.41) | | | schematic with extracted pi, xor3 (power: the top locked at 250 MHz into 150 fF, a supply a block); the logic's share an estimate from its synthesised netlist | met |
 | vctrl_cap (own) | 1.0-1.6 pF | 1.312 | 1.470 | 1.164 | schematic (vcap) | met |
 | pi_step | <= 6.3 ps | 4.24 | 5.59 | 3.39 | extracted (pistep, signoff/pi.toml) | met |
 | pi_monotonic | >= 0.5 ps | 4.13 | 5.44 | 3.31 | extracted (pistep, signoff/pi.toml) | met |
@@ -68,57 +72,55 @@ extraction), **RTL** (the controller in Icarus; in the loop bench, in d_cosim dr
 | vwin_lo, vwin_hi (own) | +-30 mV | 2.3, 2.4 | 5.3, -0.9 | -0.2, 5.3 | schematic (vwin) | met |
 | refdet_trip (own) | <= 180 ns | 121.9 | 150.1 | 89.0 | schematic (refdet) | met |
 | refdet_no_false_trip, tflop (own) | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic (refdet) | met |
-| logic_failures, logic_scenarios | 0, >= 6 | 0, 30 | | | RTL (logic) | met |
-| jitter, power, flow_* | | | | | | pending: not built |
+| logic_failures, logic_scenarios | 0, >= 6 | 0, 32 | | | RTL (logic) | met |
+| flow_* | | | | | | pending: not built |
 
-Run P's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff;
-xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 20 of 27 spec items passed, every
-failing item on signoff/pending (duty, jitter, power, flow_*), the planted faults 4 of 4 caught; pytest 201
-passed; exit 0 in 57.5 minutes from clone to verdict on 8 cores, 300 CPU-minutes for the whole `.ci/run` (user
-and system time of its process tree; 299 by the benches' `# cpu_s` lines), against the 200 aimed at
-(signoff/pending, ci_budget): the six loop runs take 161 CPU-minutes of it, the two at ff 76 (they keep ngspice's
-trtol 1, which its XSPICE rule sets; tt and ss run at 3).
+Run S's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff;
+xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 23 of 28 spec items passed, every
+failing item on signoff/pending (duty_range at ss, flow_*), the planted faults 6 of 6 caught; pytest 236 passed;
+exit 0 in 52.4 minutes from clone to verdict on 8 cores.
 
-Other figures of run P:
-- loop (250 MHz, codes 8, trim off): the controller starts in ACQ near lock (T_ACQ 1), checks the taps and raises
-  lock at 0.2224-0.2226 us at every corner; line error at lock 15.3/14.1 ps (tt), 9.6/8.8 (ss), 14.6/14.9 (ff), the
-  loop's own static error, line longer than T; vw_lo, vw_hi and ref_lost read 0 after lock; the phases' own duty
-  50.67-50.93 % (tt), 51.26-51.52 % (ss), 50.14-50.38 % (ff) at 49 % reference and 48.74-49.02, 49.37-49.65,
-  48.18-48.41 % at 51 %; beta from the step's decay 0.102-0.116 (tt), 0.045-0.048 (ss), 0.231-0.234 (ff) beside
-  the model's 0.151, 0.103 and 0.220 for the same band at 250 MHz; the step peaks in the third or fourth period
-  (doc/plots/step.png, from the clean-clone run of 8cb5bb8). The top runs at ngspice's trtol 3 at tt and ss and 1
-  at ff.
-- model (200 MHz): the search picks band 7/6/3 at 160/200/250 MHz at tt, 7/4/1 at ss, 7/7/6 at ff; the cold
-  start (doc/plots/start_model.png).
-- spur (30 mismatch samples at tt, 200 MHz; each with the band the search picks on its own line, 6 in 23, 7 in 5,
-  5 in 2; its PFD and pump, one instance read at both skews; its detector in the model bench's decks at reltol
-  1e-4; the controller's RTL from reset to lock, its comparator answering from the sample's averagers over the
-  waits the RTL waits): -66.01 to -30.86 dBc after trim, median -40.00; start 12.56-18.29 us at the worst of
-  160/200/250 MHz, median 14.43; pi 0 needed in 7 dies at 160 MHz, trim_fail in 2; a decision at most 0.55 ps
-  from settled. The detector's offset after chopping 5.17 ps worst of the 60 (two per die; 3 over its 4 ps
-  budget).
-- logic: 30 scenarios, 0 failures; reset test 440 checks; at 160 MHz with the 160 MHz waits written, the
-  slowest plant die 18.78 us (die160_wide_chop_anti, whose two chop distances run against each other), every
-  decision within 0.92 ps of settled (ss averagers).
-- acquisition (`make acquire` on the tree of 4f9c710, tt, 200 MHz, 49 %, design run of 2026-12-22, the plain PFD):
-  band 6 from the search, from ACQH with vctrl at V_hi (line error -898 ps), the line within 2 ps 0.112 us after
-  the PFD's release, lock by the controller at 0.3525 us; after lock duty 47.22 %, skew 29.4 ps, line error 11.1
-  ps; 1678 CPU-s (doc/plots/lock_acquire.png). The target itself ends with exit 2: signoff sim judges the loop's
-  rows on the run, and an acquisition has no phase step, so model_step reads "not measured" (signoff/pending,
-  acquire_target_exit).
-- CPU a run (`# cpu_s`, run P): loop 1357-1385 s at tt, 1137-1190 at ss, 2234-2352 at ff (against 900:
-  signoff/pending, loop_cpu_budget); spur 140-175 s a sample, median 159 (4775 in all); model 336 / 314 / 594
-  (tt / ss / ff); pump 412 / 359 / 571; bands 372 in all; pistep 252 in all; refdet 120; logic 88; vcap 37;
-  xorskew 21; vwin 19; the planted faults 29 s of wall time.
-- loop at 160 MHz (`make loop-range`, design runs of 2026-12-22 with the plain PFD, 49 %): tt band 7, lock by the
-  controller at 0.340 us, duty 47.82 %, skew 29.8 ps, model_error_pct 8.06; ss band 7, 0.340 us, 46.86 %, 35.0
-  ps, 8.83. ff at 160 MHz and every corner at 200 MHz have not run on this bench (signoff/pending,
-  loop_range_partial).
+Other figures of run S:
+- loop (200 MHz, codes 8, trim off): at tt and ss the controller starts in ACQ near lock (T_ACQ 1), checks the
+  transistor taps and raises lock; at ff the run takes the two-run form, as a single run there costs over 30
+  CPU-minutes: the model fitted in the bench carries the settling to its lock point, the transistor top starts
+  there with the controller's check window open at its first clk edge, the duty, skew and reference step are read
+  inside the window, and locked is the lock pin after the check (against the single run at ff, design runs of
+  2026-12-22: duty within 0.001 %, skew 0.02 ps, model_error_pct 0.15; 1691 / 1621 against 2351 / 2161 CPU-s).
+  Line error at lock 16.7/13.4 ps (tt), 8.8/9.1 (ss), 9.1/8.8 (ff), the loop's own static error, line longer than
+  T. The top runs at ngspice's trtol 3 at tt and ss and 1 at ff.
+- spur (30 mismatch samples at tt, 200 MHz; each with the band the search picks on its own line; its PFD and pump,
+  one instance read at both skews; its detector in the model bench's decks at reltol 1e-4; the controller's RTL
+  from reset to lock at reset values, its comparator answering from the sample's averagers over the waits the
+  RTL waits): -66.01 to -30.86 dBc after trim, median -40.00; start 13.13-19.16 us at the worst of 160/200/250
+  MHz, median 15.13; trim_fail at 160 MHz in 2 dies (12 and 17). The static error spreads with sigma 12.9 ps over
+  the samples (mean 14.8, sample 17 43.1 ps), 70 % of its variance from the PFD (signoff/pending,
+  spur_static_spread): sample 17 ends with its trim at a limit.
+- jitter (estimate, 600 MHz out, 10 kHz-100 MHz): lctl's reference devices (its vbn diode first) give 53-67 % of
+  the variance at every corner, the line 1.1-1.2 ps, biasgen about 1.0, the pis, xor3, obuf and pump 0.2-0.6 ps
+  each (doc/plots/phase_noise.png; signoff/pending, jitter_lctl_share and jitter_coverage).
+- power (tt, 250 MHz, 150 fF): line 0.57 mW, lctl and biasgen 0.34, PFD and pump 0.52, pis 0.32, xor3 0.19, obuf
+  0.54, samplers and tap buffers (with gapdet) 1.20, the tap-load replicas 0.16, vwin 0.04, refdet 0.03, div4 0.02,
+  spdet off; the logic 1.41 mW (Yosys on sky130_fd_sc_hd, its switching from an Icarus run to lock, OpenSTA's
+  report_power, no clock tree).
+- logic: 32 scenarios, 0 failures, at reset values (the waits from the band): the slowest plant die at 160 MHz
+  19.74 us, every decision at 250 MHz within 0.91 ps of settled (ss averagers); the gap scenarios with the PFD's
+  arming; reset test 440 checks.
+- CPU: 266 CPU-minutes for the whole `.ci/run` (user and system time of its process tree; 248 by the benches'
+  `# cpu_s` lines), against the 200 aimed at (signoff/pending, ci_budget): the six loop runs 121.5 (tt 1173 / 1073
+  CPU-s, ss 920 / 890, ff two-run 1677 / 1560), spur 55.4 (97-142 CPU-s a sample, median 109), jitter 18.3, model
+  14.1, duty_range 14.0, pump 13.2, power 5.6, bands 3.7, the rest under 2 each; the planted faults 711 s of wall
+  time.
+- acquisition from the V_hi clamp (`make acquire`'s form): at tt, 200 MHz (tree of 4f9c710, 49 %) lock by the
+  controller at 0.3525 us (doc/plots/lock_acquire.png); at ff, 160 MHz (tree of 0f6e911, 49 and 51 %) it stalls:
+  band 7's line at V_hi is 0.565 T, inside the PFD's arming window, vctrl stays at V_hi and the check fails
+  (signoff/pending, acquire_ff160_stall). The target itself ends with exit 2 (acquire_target_exit).
 
 ![Acquisition](doc/plots/lock_acquire.png)
 ![Model cold start](doc/plots/start_model.png)
 ![Model against transistors](doc/plots/step.png)
 ![Tuning curves](doc/plots/tuning.png)
+![Phase noise by source](doc/plots/phase_noise.png)
 
 ### The drawn blocks
 
@@ -134,10 +136,11 @@ c enter on its west side and y leaves east toward obuf. Both carry their rails e
 bottom) with tap rows under them in place of guard rings. The pi's duty error is its fall delay minus its rise
 delay in % of a 200 MHz period with the line's slow tap edge (bench pistep). An output cycle's duty moves three times the phases' duty error (the XOR of three
 squares), so the reference's +-1 % alone moves it 6.0-7.3 points, and the rest (ibuf, d0, the pi, xor3 and obuf)
-misses 44 % at ss, 250 MHz (signoff/pending, duty and pi_duty_cause; bench phases, `make phases`, takes each
+misses 44 % at ss, 250 MHz (signoff/pending, duty_range and pi_duty_cause; bench phases, `make phases`, takes each
 contributor apart at 160, 200 and 250 MHz). Phases built from rising tap edges only (each pi on taps k and k+6,
 a latch set by one and reset by the other ahead of its trim) held the output within 48.05-51.14 % over the
-corners, 160-250 MHz and both reference duties in scratch decks; it is not built yet. Drawing the blocks moved the figures against the schematic: at tt the
+corners, 160-250 MHz and both reference duties in scratch decks; built and drawn, it met the duty but not the spur
+and is held out of the product (signoff/pending, pi_latch_spur). Drawing the blocks moved the figures against the schematic: at tt the
 pi's delay by +70 ps and its range from -36.6/+31.7 to -33.5/+29.1 ps (bench pistep on the schematic and on the
 extraction, 2026-12-21), xor3's delay by +60 ps and its output duty first by +1.3 to +1.5 points (bench xorskew,
 tt ss ff), which xor3's output inverter (nfet 0.7 -> 1.2 um) took back. The pi's input wiring (1.9 fF) also stands
@@ -205,7 +208,7 @@ not run). A reference stopped longer than refdet's trip resets the
 controller and sets lol. A reference held high (tap0 low) is caught neither by the arming (the PFD holds DN for the
 gap) nor by gapdet (the sample edge that would see the counts differ is missing too); no bench has run that case. At ss the gap bench has not run with the arming on the current tree
 (signoff/pending, gap_ss_arming); design runs of 2026-12-21 there, with an earlier controller start, held vctrl
-within 2.3 mV and the line within 1.004 T and relocked in 8-10 periods. With the plain PFD of run O the same gaps
+within 2.3 mV and the line within 1.004 T and relocked in 8-10 periods. With the plain PFD of run O (doc/design_review.rst) the same gaps
 took vctrl to 0.377 V (one pulse) and 0 V (ten) and the line to 1.63 T and about 8.6 T at tt, the loop came back
 by itself in 26-31 periods, and lock fell 13.3 and 3.1 periods after the first missing edge (doc/failures.md). If
 the loop were ever left at two periods, the controller's check would fail and lock stay low; auto_restart (off by
@@ -217,7 +220,7 @@ write a restart.
 Two commands do all the set-up, from a clone, with the machine's tools on PATH:
 
 - `make` netlists the xschem leaves (cells/ into build/cells/), draws pi and xor3, and runs the main job: the
-  whole transistor loop at the typical corner at its sign-off reference, 250 MHz (750 MHz out; `signoff sim
+  whole transistor loop at the typical corner at its sign-off reference, 200 MHz (600 MHz out; `signoff sim
   signoff/tripler.toml loop --corner tt`): the band the controller's search rule picks on the bench's own line,
   the controller's RTL started in acquisition near lock, its check of the transistor taps and its lock pin,
   then a reference phase step against the model's, printing its figures.
@@ -242,7 +245,7 @@ build/layout/: the .mag files, the kit's generated devices and the GDS; nothing 
 layout-plots` (doc/plots/pi_layout.png and xor3_layout.png from that GDS, with KLayout's Python module).
 
 `make` stops with a message when PDK_ROOT has no sky130A kit, or xschem, ngspice, iverilog, vvp, openvaf,
-magic, signoff or python3 is missing (signoff's drawn checks also need netgen and KLayout, which .ci/run
+yosys, sta (OpenSTA, for the power bench's logic share), magic, signoff or python3 is missing (signoff's drawn checks also need netgen and KLayout, which .ci/run
 checks). `.ci/run` installs the pinned Python packages (requirements.txt) and calls `make test`.
 
 The project needs the tool `signoff`, the sign-off command of this machine: it runs the benches at every
@@ -259,8 +262,8 @@ signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending
 | rtl/ | the controller in SystemVerilog: tripler_ctrl (sequencer), tc_sample (majority windows), tc_trim, tc_regs (APB), tc_sync |
 | model/ | the phase-domain model: Verilog-A line (with lctl's two bias lags), travel (each edge's mean stage delay), taps, filter and detector (OpenVAF), the deck, the fit, the step and the cold start with the RTL in d_cosim |
 | layout/ | pi.tcl and xor3.tcl: one Magic Tcl script a drawn block, placing the kit's generated devices and wiring them, with the floorplan note and the matching choices in its comments |
-| benches/ | the command benches signoff runs for the rows (bands, pump, model, vcap, loop, spur, logic, vwin, refdet; pistep and xorskew for the drawn blocks), design benches no row takes (gap, spur750, spdet, spdet_offset, spdetfit, phases, pitrim, combiner, kdl, sampler, spacing; `signoff sim signoff/tripler.toml NAME --corner tt`); loop_behav.cir, the first behavioural closure of the loop |
-| measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, the band search, the controller's lock pin and settling, step response, spur at f_out/3, trim reach |
+| benches/ | the command benches signoff runs for the rows (bands, pump, model, vcap, loop, duty_range, spur, jitter, power, logic, vwin, refdet; pistep and xorskew for the drawn blocks), design benches no row takes (gap, spur750, spdet, spdet_offset, spdetfit, phases, pitrim, combiner, kdl, sampler, spacing; `signoff sim signoff/tripler.toml NAME --corner tt`); loop_behav.cir, the first behavioural closure of the loop |
+| measure/ | Python: wrdata reading, edges, per-cycle duty, spacing, the band search, the controller's lock pin and settling, step response, spur at f_out/3, trim reach, the jitter budget (jitter.py) |
 | tests/ | pytest tests of measure/, the model's fit and its -3 dB point, the loop and spur benches' functions and the drawn blocks' benches on synthetic input (cases in tests/cases/); faults/, the planted faults (patches of a cell, the RTL or a layout script) |
 | signoff/ | tripler.toml (the whole IP), pi.toml and xor3.toml (the drawn blocks alone), the locked limits (tripler, pi, xor3) and pending; benches/crossings.toml holds the crossing corners (a design sweep) |
 | doc/ | design_review.rst (the review table), failures.md (design failures: cause, fix), crossings.md, plots/ (PNG, made by doc/plot.py and doc/plot_start.py from a named run and by doc/plot_layout.py from the drawn GDS) |

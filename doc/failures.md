@@ -835,3 +835,8 @@ where a committed bench now shows the fixed figure, it is named.
   sum of the other parts, stayed finite): the reader refused the whole file (tree of f0e8967, ff, 2026-12-22).
   Fix: the reader keeps nan parts, the bench lists them, and a device's total must be finite. The part left out
   is the thermal noise of an idle on-device on the 168 fF pin, whose sensitivity is the smallest of the chain.
+- **The jitter bench stopped in its first clean-clone run.** It takes the loop bench's model_at_corner, which came to
+  return the model's lock point as well (for the loop's two-run form) when the two benches were brought together:
+  "too many values to unpack" at every corner, the jitter rows not measured and the sign-off FAIL (run R:
+  `bash .ci/run` in a clean clone of d3fe8e9, 2026-12-22; every other item as in run S). Fix: the jitter bench
+  takes the third value and leaves it (0871bea).
