@@ -483,8 +483,8 @@ Review of the every-die loop (X1-X6)
 ------------------------------------
 
 Read from a clean clone of 0f6e911 and its sign-off logs, with loop bench runs the sign-off did not make. Runs
-named in this table: **run R** is ``bash .ci/run`` in a clean clone of commit d3fe8e9 beside the shared lock with an
-empty HOME, 2026-12-22 (see README); **design runs** are ``signoff sim signoff/tripler.toml BENCH --corner C`` on the
+named in this table: **run S** is ``bash .ci/run`` in a clean clone of commit 0871bea beside the shared lock with an
+empty HOME, 2026-12-22 (see README; run R, the same on d3fe8e9, failed on the jitter bench: doc/failures.md); **design runs** are ``signoff sim signoff/tripler.toml BENCH --corner C`` on the
 tree (commit) named beside each figure, 2026-12-22, made before the changes were brought together.
 
 .. list-table::
@@ -508,7 +508,7 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
        tests/test_loop_form.py; make loop-range outside CI
      - yes: design runs at 200 MHz, every corner, both duties (duty 45.49-54.58 %, tt and ss on e4a33fe and
        e016dc8, ff on a52200f); duty_range 43.94 % at ss, 250 MHz, 49 % (e4a33fe): unmet, on signoff/pending with
-       its three attempts (duty_range); run R. make loop-range not run on this bench (loop_range_partial)
+       its three attempts (duty_range); run S. make loop-range not run on this bench (loop_range_partial)
    * - X2 no circuit fault moved a model row
      - loopcap_half failed vctrl_cap and vwin_tap_high vwin_hi; neither moved bandwidth or start_time
      - medium
@@ -516,7 +516,7 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
        bench's line and lag decks find their operating points by source stepping (ff 453 -> 332 CPU-s)
      - [[fault]] loopcap_half_bandwidth in signoff/tripler.toml
      - yes: the patched tree reads bw_mhz 23.00 / 14.49 / 34.70 MHz at tt / ss / ff (design runs of 0f6e911 and
-       958d53d), out of 3-18 at tt and ff; run R
+       958d53d), out of 3-18 at tt and ff; run S
    * - X3 the arming can stall a cold start in band 7
      - at ff, 160 MHz the search keeps band 7 (12 D at V_hi 0.565 T); the arming needs 12 D > d T + t_w
      - high
@@ -535,7 +535,7 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
      - logic bench (scenarios at reset values, one with 0x0612 written), reset test, make synth; spur bench's
        start_time_dies
      - yes: logic bench on 745ec11, 32 scenarios, 0 failures: slowest die 19.74 us at 160 MHz, every decision at
-       250 MHz within 0.91 ps of settled; spur bench 3 samples (745ec11); run R (30 samples). The crossings (a tt
+       250 MHz within 0.91 ps of settled; spur bench 3 samples (745ec11); run S (30 samples). The crossings (a tt
        or ff line with ss-like averagers) are not covered (signoff/pending, wait_crossings)
    * - X5 the spur's worst die beyond the trim's reach
      - sample 17's static error 43.1 ps put e8 beyond what pi 0 and pi 8 span: -30.86 dBc, trim at its limit
@@ -562,7 +562,7 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
      - yes: ff two-run against single at 49 / 51 %: 1691 / 1621 against 2351 / 2161 CPU-s, duty, skew and
        model_error_pct within 0.001 %, 0.02 ps and 0.15 (design runs of a52200f and 0f6e911); gap bench at tt, 1
        pulse (8b0829f): lock fell and lol rose 1.48 periods after the missing edge, lock back at 69.3 periods, no
-       restart; run R. Not run: 10 pulses and ss (gap_flag_runs); CI's whole cost still over 200 CPU-minutes
+       restart; run S. Not run: 10 pulses and ss (gap_flag_runs); CI's whole cost still over 200 CPU-minutes
        (ci_budget)
    * - jitter and power (the specification's fourth stage)
      - not built
@@ -573,4 +573,4 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
      - rows jitter, jitter_stretch (every corner) and power (tt); tests/test_jitter.py, tests/test_power.py
      - yes: jitter 2.55 / 2.60 / 2.78 ps at tt / ss / ff (design runs of f0e8967 and de44b27), lctl's vbn diode the
        largest source; power 5.35 mW at tt (IP 3.93, logic 1.41 estimated; design run of the merged tree,
-       2026-12-22); run R
+       2026-12-22); run S
