@@ -63,6 +63,9 @@ TMAX = T / 200                 # the transient's step limit: 200 a cycle for jit
 BLOCKS = {'dcell': f'xln.xd{STAGE_REP}', 'ibuf': 'xln.xib', 'pi': ('xpi0', 'xpi4', 'xpi8'), 'xor3': 'xx',
           'obuf': 'xo', 'cp': 'xcp'}
 PUMP_DEVS = ('xmps', 'xmpup', 'xmns', 'xmndn')   # the pump's current sources and switches into vctrl
+# the transient decks' solver line: each operating point goes to gmin stepping at once, as it does anyway after 100
+# failed direct Newton iterations (every corner's ref, kicks, bias_sens and bias_noise logs, run S, 2026-12-22)
+OPTIONS = ".options method=trap klu noopiter"
 
 
 def fail(msg):
@@ -136,8 +139,9 @@ def bias_noise(vdd, band, vc, d):
     net = bl.line_deck(vdd, 0.5, T).replace(f"Vc   vctrl 0 {0.5 * vdd:.4f}", f"Vc   vctrl 0 DC {vc:.5f} AC 1")
     for n, v in zip(('Vb2  b2 0 0', 'Vb1  b1 0 0', 'Vb0  b0 0 0'), bits):
         net = net.replace(n, n[:-1] + f"{v}")
-    # KLU breaks .noise: the sparse solver
-    net = net.replace(".options method=trap klu", ".options method=trap")
+    # KLU breaks .noise: the sparse solver. noopiter: the direct Newton misses this deck's operating point (and the
+    # sensitivity deck's, the reference and kick runs') at tt, ss and ff; gmin stepping finds it (OPTIONS)
+    net = net.replace(".options method=trap klu", ".options method=trap noopiter")
     if f"Vc   vctrl 0 DC {vc:.5f} AC 1" not in net or "klu" in net:
         fail("the loop bench's line deck has no line 'Vc   vctrl 0 ...': the bias noise deck cannot be built")
     f0, f1, npd = F_GRID[0], F_GRID[-1], 4
@@ -157,7 +161,10 @@ def bias_noise(vdd, band, vc, d):
     vbn, vbp = float(mb.group(1)), float(mb.group(2))
     raws = {t: mj.read_raw(os.path.join(d, f'bias_{t}.raw')) for t in outs}
     # stage delay against vbn and vbp: the line deck with both forced
-    net2 = bl.line_deck(vdd, 0.5, T) + f"Vfn vbn 0 {vbn:.6f}\nVfp vbp 0 {vbp:.6f}\n"
+    net2 = bl.line_deck(vdd, 0.5, T).replace(".options method=trap klu", OPTIONS) + \
+        f"Vfn vbn 0 {vbn:.6f}\nVfp vbp 0 {vbp:.6f}\n"
+    if OPTIONS not in net2:
+        fail("the loop bench's line deck has no line '.options method=trap klu': the sensitivity deck cannot be built")
     tstop = T_REF0 + 2.2 * T
     ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"alter Vb2 dc = {bits[0]}",
            f"alter Vb1 dc = {bits[1]}", f"alter Vb0 dc = {bits[2]}", f"alter Vc dc = {vc:.5f}"]
@@ -455,7 +462,7 @@ def run_kicks(vdd, band, vc, d, devs):
     w0_text = circuit(vdd, band, vc, "reference period")
     tstop0 = t_ref + 1.2 * T
     dat0 = os.path.join(d, 'ref.dat')
-    ngrun('ref', w0_text + "\n.options method=trap klu\n.control\nset num_threads=1\nset wr_singlescale\n"
+    ngrun('ref', w0_text + f"\n{OPTIONS}\n.control\nset num_threads=1\nset wr_singlescale\n"
           f"set wr_vecnames\ntran 5p {tstop0:.5e} 0 {TMAX:.4e}\nwrdata {dat0} " + " ".join(f"v({n})" for n in nodes)
           + "\n.endc\n.end\n")
     w = ms.read_wrdata(dat0)
@@ -473,7 +480,7 @@ def run_kicks(vdd, band, vc, d, devs):
                                       'p0', 'p4', 'p8', 'out']})
     dat1 = os.path.join(d, 'kicks.dat')
     ngrun('kicks', circuit(vdd, band, vc, f"{len(kicks)} charge kicks of {Q_KICK * 1e15:.1f} fC") + "\n"
-          + "\n".join(L) + f"\n.options method=trap klu\n.control\nset num_threads=1\nset wr_singlescale\n"
+          + "\n".join(L) + f"\n{OPTIONS}\n.control\nset num_threads=1\nset wr_singlescale\n"
           f"set wr_vecnames\ntran 5p {tstop:.5e} 0 {TMAX:.4e}\nwrdata {dat1} " + " ".join(obs) + "\n.endc\n.end\n")
     wk = ms.read_wrdata(dat1)
     crk = {}

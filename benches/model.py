@@ -68,8 +68,20 @@ def vpoints(vdd, n):
 # took about 400 iterations a point, 54 of the deck's 174 CPU-s. Source stepping: 119 CPU-s, D within 0.32 ps (the
 # 100 ps grid's own spread, model_line_grid; scratch runs of the ff deck, 2026-12-22). It leaves the open plates at
 # another voltage (0.39 V in place of vdd/2), so the lag deck, whose lock point the line deck gives, takes the same
-# line. tt and ss converge directly and never reach either.
+# line. tt and ss converge directly and never reach either. Below 0 C the direct Newton's 100 failed iterations a
+# point are skipped (noopiter: source stepping at once; the bench's line part at ff 110 -> 75 CPU-s, every figure the
+# same: run S against a design run of this change on 5f47307, 2026-12-22); at tt noopiter moved D by up to 0.1 ps.
+# The pi and spdet decks, which converge directly at tt and ss, miss at ff too and go to gmin stepping: below 0 C they
+# take noopiter as well (the same fallback at once); the pump deck misses at every corner and always takes it.
 LINE_OPTIONS = ('.options method=trap klu\n', '.options method=trap klu gminsteps=-1\n')
+COLD_C = 0.0                  # SIGNOFF_TEMP (C) below which the decks skip the direct Newton
+
+
+def noopiter(line):
+    """A deck's .options line (with or without its newline) with noopiter added below COLD_C."""
+    if float(os.environ.get('SIGNOFF_TEMP', '27')) >= COLD_C:
+        return line
+    return line[:-1] + ' noopiter\n' if line.endswith('\n') else line + ' noopiter'
 
 
 def bands_head(hdr, net):
@@ -79,7 +91,7 @@ def bands_head(hdr, net):
     if head.count(LINE_OPTIONS[0]) != 1:
         sys.exit("model: benches/bands.cir has no single line '.options method=trap klu': the line and lag decks "
                  "cannot take their solver line")
-    head = head.replace(LINE_OPTIONS[0], LINE_OPTIONS[1])
+    head = head.replace(LINE_OPTIONS[0], noopiter(LINE_OPTIONS[1]))
     return head.replace('@HEADER@', hdr).replace('@NETLIST@', net).replace('@ROOT@', ROOT)
 
 
@@ -276,7 +288,8 @@ def pump_deck(hdr, net, vdd, vpts):
     vm = vpts[len(vpts) // 2]
     L += ["xcpc zero vdd zero vdd 0 0 isc vcc vdd 0 cp", "xcapc vcc 0 loopcap"] + lctl("vcc", "isc") + \
          [f"vrc vrc 0 pwl(0 {vm:.4f} 20n {vm:.4f} 22n {vm + 0.02:.4f})", "vmc vrc vcc 0"]
-    L += [".options method=trap", ".tran 10p 29n", ".control", "set num_threads=1", "run"]
+    # noopiter: the direct Newton misses this deck's operating point at tt, ss and ff; gmin stepping finds it
+    L += [".options method=trap noopiter", ".tran 10p 29n", ".control", "set num_threads=1", "run"]
     for i, _ in enumerate(vpts):
         for j, _ in enumerate(SKEWS_PS):
             t = f"{i}_{j}"
@@ -340,7 +353,7 @@ def measure_pi(d, hdr, net, vdd):
             or src.count('FALL=4') != 32):
         sys.exit("model: benches/pi.cir has changed (its .tran or .options line or its RISE=4 / FALL=4 measures): the "
                  "pi deck cannot be cut to two periods")
-    src = src.replace(PI_TRAN[0], PI_TRAN[1]).replace(PI_OPTIONS[0], PI_OPTIONS[1])
+    src = src.replace(PI_TRAN[0], PI_TRAN[1]).replace(PI_OPTIONS[0], noopiter(PI_OPTIONS[1]))
     src = src.replace('RISE=4', 'RISE=2').replace('FALL=4', 'FALL=2')
     txt = (f"* model: pi delay against code, 200 MHz (benches/pi.cir, on the second edges)\n.include {hdr}\n"
            f".include {net}\n.param tper={T} tedge=300e-12 cl=15f\n{src}\n")
@@ -402,7 +415,7 @@ def spdet_avg_deck(hdr, net, vdd, dat):
                    SD_TEND, so.ic_nominal(vdd), loads=False)
     if '.options method=trap\n' not in text:
         sys.exit("model: benches/spdet_offset.py's deck has no line '.options method=trap' to set reltol in")
-    text = text.replace('.options method=trap\n', SD_OPTIONS + '\n', 1)
+    text = text.replace('.options method=trap\n', noopiter(SD_OPTIONS) + '\n', 1)
     text = text.replace('* spacing detector deck (benches/spdet_offset.py)',
                         '* model: spdet averagers at nominal spacing in chop 1 and 0, then an e8 step; comparator idle '
                         '(deck of benches/spdet_offset.py)', 1)
@@ -583,7 +596,7 @@ def spdet_cmp_deck(hdr, net, vdd, states, level, dat):
            "cw_clk cclk 0 12f", "cw_sel csel 0 12f", "cw_chop cchop 0 12f", "cw_en cen 0 12f", "cw_cmp cmp 0 24f",
            "xcmp y04 y48 y80 csel cchop cclk cen ib2 cmp vds 0 scmp",
            "xl cmp vdd 0 lin",
-           f".ic {ic}", SD_OPTIONS, f".tran 1n {tend:.4e}",
+           f".ic {ic}", noopiter(SD_OPTIONS), f".tran 1n {tend:.4e}",
            ".control", "set num_threads=1", "run", f"wrdata {dat} v(y04) v(y48) v(y80) v(cmp)", ".endc", ".end"]
     return "\n".join(L_) + "\n", spans
 

@@ -11,7 +11,8 @@
 # Pump bench runs of 2026-12-20: 350 mV at tt, 330 at ss, 360 at ff, 480 at ss_cold, 385 at ff_cold_rhigh.
 # PUMP_POINTS="A B C" fixes the points instead.
 # 1. pump_band: at each point, from band 7 down, the first band whose tap0 -> tap12 delay D12 is at most 6.25 ns
-#    (160 MHz) sets T = D12 (at ff, 1.35 V, band 7 already gives 305 MHz: the point is taken there).
+#    (160 MHz) sets T = D12 (at ff, 1.35 V, band 7 already gives 305 MHz: the point is taken there). At the low
+#    point the same band is found going up from band 1 (D rises with the band).
 # 2. pump_static: each point and duty, 7 periods; over the last 3, the line's skew s = D12 - T (rising edges at
 #    vdd/2, through tap6) and the net charge Q into vctrl per period. No dead zone: s0 = s - Q / I_up is the skew
 #    at which the pump puts no net charge, the static error (s0 > 0: the loop locks with the line slow). The
@@ -125,6 +126,9 @@ band_alter() {  # $1 = band 0..7: the band sources at 0 or vdd
 } 
 band_alter_v() { band_alter "$1" | sed "s/dc = 1\$/dc = $VDD/"; }
 
+# Every deck's operating point: the direct Newton fails (100 iterations) at each of them, tt ss ff, and gmin stepping
+# finds it; noopiter goes to gmin stepping at once (the same point to the 10 digits printed at the static deck's three
+# points, tt). Source stepping failed on the static deck's first point at tt and took 343 CPU-s (2026-12-22).
 # ---- deck 0: the low point, the first candidate at which band 0 (the fastest) reaches D12 <= TMAX ----
 # (its own deck: ngspice's control blocks nested four deep in one deck skipped the later band searches)
 run_deck() {
@@ -139,7 +143,7 @@ if [ -n "$LOCAND" ]; then
     echo "* pump bench, the low point (written by benches/pump.sh)"
     echo ".param T=12n"
     circuit "vrs refs 0 pulse(0 {vdd} 1n 100p 100p 5n 12n)"
-    echo ".options method=trap klu"
+    echo ".options method=trap klu noopiter"
     echo ".control"
     echo "set num_threads=1"
     echo "let lowdone = 0"
@@ -173,24 +177,66 @@ fi
   echo "* pump bench, band and period at each point (written by benches/pump.sh)"
   echo ".param T=12n"
   circuit "vrs refs 0 pulse(0 {vdd} 1n 100p 100p 5n 12n)"
-  echo ".options method=trap klu"
+  echo ".options method=trap klu noopiter"
   echo ".control"
   echo "set num_threads=1"
   for p in $POINTS; do
     echo "alter vvc dc = $(mv_v "$p")"
     echo "let found = 0"
-    for b in 7 6 5 4 3 2 1 0; do
-      echo "if found eq 0"
-      band_alter_v $b
+    if [ "$p" = "${LOW:-none}" ]; then
+      # the low point: band 0 reaches TMAX there and no lower point does, so most bands are too slow. Each band adds
+      # load (D rises with the band at every point of the model bench's line deck, tt ss ff), so the passing bands
+      # are 0..k: the search goes up from band 1 to its first failure and takes the band below it (k), the band the
+      # search from 7 down finds, in 2 runs where that takes 8 (tt) or 7 (ff). Its state is kept in variables
+      # (set): a vector made by let is local to the run's plot, and b1 is a node
+      echo "set up = 1"
+      echo "set anyb = 0"
+      for b in 1 2 3 4 5 6 7; do
+        echo "let go = \$up"
+        echo "if go eq 1"
+        band_alter_v $b
+        echo "tran 2p 9n 0 50p"
+        echo "let dd = 1"
+        echo "meas tran dd trig v(tap0) val=$VH fall=1 targ v(tap12) val=$VH fall=1"
+        echo "if dd le $TMAX"
+        echo "set anyb = 1"
+        echo "set bb = $b"
+        echo "set ddb = \"\$&dd\""
+        echo "else"
+        echo "set up = 0"
+        echo "end"
+        echo "end"
+      done
+      echo "let go = \$anyb"
+      echo "if go eq 1"
+      echo "let found = 1"
+      echo "echo \"band_point $p \$bb \$ddb\""
+      echo "end"
+      echo "let go = 1 - \$anyb"
+      echo "if go eq 1"
+      band_alter_v 0
       echo "tran 2p 9n 0 50p"
       echo "let dd = 1"
       echo "meas tran dd trig v(tap0) val=$VH fall=1 targ v(tap12) val=$VH fall=1"
       echo "if dd le $TMAX"
       echo "let found = 1"
-      echo "echo \"band_point $p $b \$&dd\""
+      echo "echo \"band_point $p 0 \$&dd\""
       echo "end"
       echo "end"
-    done
+    else
+      for b in 7 6 5 4 3 2 1 0; do
+        echo "if found eq 0"
+        band_alter_v $b
+        echo "tran 2p 9n 0 50p"
+        echo "let dd = 1"
+        echo "meas tran dd trig v(tap0) val=$VH fall=1 targ v(tap12) val=$VH fall=1"
+        echo "if dd le $TMAX"
+        echo "let found = 1"
+        echo "echo \"band_point $p $b \$&dd\""
+        echo "end"
+        echo "end"
+      done
+    fi
     echo "if found eq 0"
     echo "echo \"band_point $p none 0\""
     echo "end"
@@ -214,7 +260,7 @@ done
 {
   echo "* pump bench, static phase error with the line's taps (written by benches/pump.sh)"
   circuit "vrs refs 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)"
-  echo ".options method=trap klu"
+  echo ".options method=trap klu noopiter"
   echo ".control"
   echo "set num_threads=1"
   echo "set wr_singlescale"
@@ -266,7 +312,7 @@ lctl() {  # one biasgen feeds four lctl (its four equal outputs are the floor cu
       echo "xcp$x$p u$U ub$U u$N ub$N 0 0 is$x$p vc$x$p vdd 0 cp"
     done
   done
-  echo ".options method=trap"
+  echo ".options method=trap noopiter"
   # largest step 10 ps (a fifth of the pulses' 50 ps edges), to the end of the measured periods: I_up within 0.01 %
   # and the mismatch within 0.02 points of a 5 ps step to 32 ns, in 3/4 of its CPU (tt, 2026-12-21)
   echo ".tran 5p 31n 0 10p"

@@ -102,6 +102,9 @@ def deck(p, fref, vvp, osdi, tstop, duty=0.5, vos=0.0, e4=0.0, e8=0.0, wave=None
          "adst [st3 st2 st1 st0] [st3a st2a st1a st0a] dac1",
          "bstv stv 0 v=8*v(st3a)+4*v(st2a)+2*v(st1a)+v(st0a)",
          ".ic v(vctrl)=0",
+         # only the vectors read below are kept: a start holds about 450 000 time points (model bench, tt, 200 MHz)
+         ".save v(vctrl) v(d) v(stv) v(b2) v(b1) v(b0) v(hold) v(hlo) v(pen) v(spdeta) v(c0v) v(c4v) v(c8v) v(locka) "
+         "v(lola)",
          ".options method=trap",
          ".control", "set num_threads=1",
          # the run stops when lock rises (or at tstop); the state is read at its last point

@@ -792,6 +792,37 @@ where a committed bench now shows the fixed figure, it is named.
   bench's top at ff does not share it: 4.2 iterations a time point at its T/150 step limit (254156 over 60586
   points, 19348 of them rejected; log of a loop acquisition at ff, 160 MHz, duty 49 %, design run of 0f6e911,
   2026-12-22); its cost is its rejected points at trtol 1, and its one operating point is not worth a change.
+- **The model, pump, jitter and power benches cost 3071 CPU-s of run S** (clean clone of 0871bea, 2026-12-22), and
+  the planted fault loopcap_half_bandwidth 709 more, against 1750 aimed at (model and pump 150 a corner, jitter 200,
+  power 250). Timed by deck (ngspice's rusage, design runs of 5f47307, tt, 2026-12-22). Cut, every figure the same
+  as run S's at every corner (design runs of this change on 5f47307, 2026-12-22, beside 2-6 other ngspice runs):
+  the pump bench's band deck spent 8 of its 10 runs at the low point on bands too slow by construction: it goes up
+  from band 1 there (2 runs; D rises with the band). The pump, model and jitter decks skip the direct Newton that
+  fails at each of their operating points before gmin stepping (noopiter; the pump's three static points the same
+  to the 10 digits printed; the model's line, lag, pi and spdet decks only below 0 C, where it fails: at tt
+  noopiter moved the line's D 0.1 ps). The model's starts keep only the vectors they read. The power bench averages
+  after 4 periods in place of 12 (the line error reaches the static error in 3): every share the same to 0.2 uW,
+  total 5.3493 against 5.3494 mW. CPU-s, run S -> design run: pump 251 / 248 / 295 -> 204 / 193 / 221 (tt / ss /
+  ff; 226 -> 204 at tt on this machine), model 259 / 253 / 333 -> 216 / 229 / 291 (241 -> 216 at tt), jitter 346 /
+  319 / 433 -> 262 / 312 / 385 (within the load's spread but for a few CPU-s), power 334 -> 225. Not cut, with
+  what was tried:
+  - the pump's static deck (six runs, about 27 CPU-s each at tt) is bound by its T/400 step limit: 2975 time points
+    a run, every one at the limit, 3.9 Newton iterations each, 70 % of the time in device loads. Device bypass
+    (bypass=1) took 23 in place of 26 CPU-s and moved the skew from 29.69 to 8.31 ps (350 mV, duty 49, tt); source
+    stepping on its first operating point failed and took 343 CPU-s.
+  - the model's pump deck (3105 time points at its 10 ps limit): a 15 or 20 ps limit moved the charge slope 1.5-8 %
+    and the static error up to 2.7 ps; KLU 46 against 48 CPU-s.
+  - the model's spdet decks (tt: avg 24 CPU-s, 10305 time points and 2641 rejected at reltol 1e-4 about the
+    phases' edges; cmp 15, 12329 points over its 100 strobes): KLU would take only the factor and solve time (6 of
+    31 s); the averager deck cut to 120 ns moved the gain 2.1 % (spur_cpu_per_sample). Both stay at 36-39 CPU-s.
+  - the model's starts: 448 163 time points for 11.6 us at 200 MHz (187 a period, the median step 0.4 ps), bunched
+    after the model's 1 ps strobe edges (model/loop.cir), and a third of the CPU is system time in 567 000 thread
+    hand-offs to Icarus (futex) in the first 25 s; xtrtol 7 (352 088 points) and minbreak 2 ps (no change) left
+    every figure the same and saved under 3 CPU-s, .save about 2 of 28. Softer strobe edges change the model that
+    the loop and jitter benches share: not tried.
+  - the jitter's kick run: 10 362 time points in 33.5 periods, about 230 a period from the T/200 limit and 90 from
+    the kicks' breakpoints (three a kick, each followed by steps of a tenth of the last); a kick without breakpoints
+    could be stepped over, and fewer kick periods put two kicks on one output edge: not changed.
 
 ## Power bench (benches/power.py)
 
