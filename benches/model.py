@@ -340,6 +340,10 @@ def measure_pump(d, hdr, net, vdd, vpts=None, name='pump'):
 # of 24 at tt (model bench, 2026-12-21)
 PI_TRAN = ('.tran {tper/100} {td+5*tper}', '.tran {tper/100} {td+1.75*tper+1n}')
 PI_OPTIONS = ('.options method=trap\n', '.options method=trap klu\n')
+# and its control block without run: ngspice ran the transient twice, once from that run and once more as the batch
+# run of the netlist's .tran with its .meas lines (two 'Initial Transient Solution' in the log, the 32 delays the same
+# from either; tt, 2026-12-22: 17 -> 9.4 CPU-s for the deck)
+PI_CONTROL = ('.control\nset num_threads=1\nrun\n.endc\n', '.control\nset num_threads=1\n.endc\n')
 
 
 def measure_pi(d, hdr, net, vdd):
@@ -350,11 +354,11 @@ def measure_pi(d, hdr, net, vdd):
     src = "".join(x for x in open(os.path.join(ROOT, 'benches', 'pi.cir')).read().splitlines(keepends=True)
                   if not re.match(r'\.meas tran (i8|tr8) ', x))
     if (PI_TRAN[0] not in src or src.count(PI_OPTIONS[0]) != 1 or src.count('RISE=4') != 32
-            or src.count('FALL=4') != 32):
-        sys.exit("model: benches/pi.cir has changed (its .tran or .options line or its RISE=4 / FALL=4 measures): the "
-                 "pi deck cannot be cut to two periods")
+            or src.count('FALL=4') != 32 or src.count(PI_CONTROL[0]) != 1):
+        sys.exit("model: benches/pi.cir has changed (its .tran, .options or control lines or its RISE=4 / FALL=4 "
+                 "measures): the pi deck cannot be cut to two periods")
     src = src.replace(PI_TRAN[0], PI_TRAN[1]).replace(PI_OPTIONS[0], noopiter(PI_OPTIONS[1]))
-    src = src.replace('RISE=4', 'RISE=2').replace('FALL=4', 'FALL=2')
+    src = src.replace('RISE=4', 'RISE=2').replace('FALL=4', 'FALL=2').replace(PI_CONTROL[0], PI_CONTROL[1])
     txt = (f"* model: pi delay against code, 200 MHz (benches/pi.cir, on the second edges)\n.include {hdr}\n"
            f".include {net}\n.param tper={T} tedge=300e-12 cl=15f\n{src}\n")
     mv = meas_values(ngspice(d, 'pi', txt))

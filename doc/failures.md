@@ -800,7 +800,10 @@ where a committed bench now shows the fixed figure, it is named.
   from band 1 there (2 runs; D rises with the band). The pump, model and jitter decks skip the direct Newton that
   fails at each of their operating points before gmin stepping (noopiter; the pump's three static points the same
   to the 10 digits printed; the model's line, lag, pi and spdet decks only below 0 C, where it fails: at tt
-  noopiter moved the line's D 0.1 ps). The model's starts keep only the vectors they read. The power bench averages
+  noopiter moved the line's D 0.1 ps). The model's pi deck ran its transient twice, from its control block's run and
+  again as the batch run of its .tran with the netlist's .meas lines (two 'Initial Transient Solution' in every
+  corner's log of run S; no other deck of run S did): its control block has no run now (17 -> 9.4 CPU-s for the
+  deck, the 32 delays the same). The model's starts keep only the vectors they read. The power bench averages
   after 4 periods in place of 12 (the line error reaches the static error in 3): every share the same to 0.2 uW,
   total 5.3493 against 5.3494 mW. CPU-s, run S -> design run: pump 251 / 248 / 295 -> 204 / 193 / 221 (tt / ss /
   ff; 226 -> 204 at tt on this machine), model 259 / 253 / 333 -> 216 / 229 / 291 (241 -> 216 at tt), jitter 346 /
