@@ -795,7 +795,7 @@ where a committed bench now shows the fixed figure, it is named.
 - **The model, pump, jitter and power benches cost 3071 CPU-s of run S** (clean clone of 0871bea, 2026-12-22), and
   the planted fault loopcap_half_bandwidth 709 more, against 1750 aimed at (model and pump 150 a corner, jitter 200,
   power 250). Timed by deck (ngspice's rusage, design runs of 5f47307, tt, 2026-12-22). Cut, every figure the same
-  as run S's at every corner (design runs of this change on 5f47307, 2026-12-22, beside 2-6 other ngspice runs):
+  as run S's at every corner (design runs of this change on 5f47307, 2026-12-22, beside 2-9 other ngspice runs):
   the pump bench's band deck spent 8 of its 10 runs at the low point on bands too slow by construction: it goes up
   from band 1 there (2 runs; D rises with the band). The pump, model and jitter decks skip the direct Newton that
   fails at each of their operating points before gmin stepping (noopiter; the pump's three static points the same
@@ -806,9 +806,10 @@ where a committed bench now shows the fixed figure, it is named.
   deck, the 32 delays the same). The model's starts keep only the vectors they read. The power bench averages
   after 4 periods in place of 12 (the line error reaches the static error in 3): every share the same to 0.2 uW,
   total 5.3493 against 5.3494 mW. CPU-s, run S -> design run: pump 251 / 248 / 295 -> 204 / 193 / 221 (tt / ss /
-  ff; 226 -> 204 at tt on this machine), model 259 / 253 / 333 -> 216 / 229 / 291 (241 -> 216 at tt), jitter 346 /
-  319 / 433 -> 262 / 312 / 385 (within the load's spread but for a few CPU-s), power 334 -> 225. Not cut, with
-  what was tried:
+  ff; 226 -> 204 at tt on this machine), model 259 / 253 / 333 -> 216 / 229 / 291 (241 -> 216 at tt) before the
+  pi deck's change and 254 / 238 / 339 after it on a busier machine (its pi part 19 / 18 / 23 -> 11 / 12 / 16),
+  jitter 346 / 319 / 433 -> 262 / 312 / 385 (within the load's spread but for a few CPU-s), power 334 -> 225. Not
+  cut, with what was tried:
   - the pump's static deck (six runs, about 27 CPU-s each at tt) is bound by its T/400 step limit: 2975 time points
     a run, every one at the limit, 3.9 Newton iterations each, 70 % of the time in device loads. Device bypass
     (bypass=1) took 23 in place of 26 CPU-s and moved the skew from 29.69 to 8.31 ps (350 mV, duty 49, tt); source
