@@ -118,7 +118,7 @@ def circuit(vdd, band, vc, title):
          "* pi outputs to xor3 (15 um), xor3 to obuf (5 um), obuf to the ADC's pin (150 um) and its 150 fF",
          "cwp0 p0 0 2f", "cwp4 p4 0 2f", "cwp8 p8 0 2f", "xx p0 p4 p8 x3 vdd 0 xor3", "cwx3 x3 0 1f",
          "xo x3 out vdd 0 obuf", "cout out 0 168f",
-         "xpfd t0 t12 en up upb dn dnb vdd 0 pfd", "xcp up upb dn dnb lo lo is vctrl vdd 0 cp"]
+         "xpfd t0 t12 en vdd up upb dn dnb vdd 0 pfd", "xcp up upb dn dnb lo lo is vctrl vdd 0 cp"]
     L += [f"xdpi{k} t{k} vdd 0 dpi" for k in (1, 3, 5, 7, 9, 11, 12)]
     for k in range(13):
         L += [f"xtb{k} t{k} tbo{k} tbb{k} vdd 0 tbuf", f"ctbo{k} tbo{k} 0 4f", f"ctbb{k} tbb{k} 0 4f"]

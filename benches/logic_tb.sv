@@ -57,7 +57,7 @@ module logic_tb;
   logic        ref_clk = 0, clk, rst_n = 1'bx, ref_lost = 0;   // rst_n: power-on edge X -> 0
   logic [11:1] s_r = '0, s_f = '0;
   logic        tog = 0, gs = 0, vw_lo = 0, vw_hi = 0, cmp = 0;
-  logic        cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, lock, lol;
+  logic        cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, arm, lock, lol;
   logic [2:0]  band;
   logic [3:0]  code0, code4, code8;
   logic        pclk = 0, presetn = 1'bx, psel = 0, penable = 0, pwrite = 0;

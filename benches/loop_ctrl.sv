@@ -19,22 +19,22 @@ module loop_ctrl #(
   parameter bit         START  = 1'b0
 ) (
   input  logic [29:0] din,   // {clk, rst_n, ref_lost, s_r[11:1], s_f[11:1], tog, vw_lo, vw_hi, cmp, gs}
-  output logic [23:0] dout   // {cmp_clk, cmp_sel, chop, spdet_en, band[2:0], hold, hlo, pfd_en, code0, code4,
-                             //  code8, lock, lol}
+  output logic [24:0] dout   // {cmp_clk, cmp_sel, chop, spdet_en, band[2:0], hold, hlo, pfd_en, arm, code0,
+                             //  code4, code8, lock, lol}
 );
   logic        clk, rst_n, ref_lost, tog, vw_lo, vw_hi, cmp, gs;
   logic [11:1] s_r, s_f;
   assign {clk, rst_n, ref_lost, s_r, s_f, tog, vw_lo, vw_hi, cmp, gs} = din;
-  logic        cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, lock, lol, pready, pslverr;
+  logic        cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, arm, lock, lol, pready, pslverr;
   logic [2:0]  band;
   logic [3:0]  code0, code4, code8;
   logic [31:0] prdata;
   tripler_ctrl #(.T_ACQ(T_ACQ)) u_ctrl (
     .clk, .rst_n, .ref_lost, .s_r, .s_f, .tog, .gs, .vw_lo, .vw_hi, .cmp, .cmp_clk, .cmp_sel, .chop,
-    .spdet_en, .band, .hold, .hlo, .pfd_en, .code0, .code4, .code8, .lock, .lol,
+    .spdet_en, .band, .hold, .hlo, .pfd_en, .arm, .code0, .code4, .code8, .lock, .lol,
     .pclk(clk), .presetn(rst_n), .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(6'd0), .pwdata(32'd0),
     .prdata, .pready, .pslverr);
-  assign dout = {cmp_clk, cmp_sel, chop, spdet_en, band, hold, hlo, pfd_en, code0, code4, code8, lock, lol};
+  assign dout = {cmp_clk, cmp_sel, chop, spdet_en, band, hold, hlo, pfd_en, arm, code0, code4, code8, lock, lol};
 
   integer fst;
   initial fst = $fopen("ctrl_states.txt", "w");
@@ -44,8 +44,9 @@ module loop_ctrl #(
   end
 
   initial begin
-    // the outputs at the start's values from time 0 (band BAND, codes 8; PFD off; hold on for START = 1)
-    force dout = {4'b0000, BAND, START, 2'b00, 4'd8, 4'd8, 4'd8, 2'b00};
+    // the outputs at the start's values from time 0 (band BAND, codes 8; PFD off, arm low; hold on for START = 1);
+    // arm stays low (its reset value) until the controller's check passes
+    force dout = {4'b0000, BAND, START, 3'b000, 4'd8, 4'd8, 4'd8, 2'b00};
     // an edge of the resets at time 0, whatever the bridge's first value: every flop resets
     force u_ctrl.rst_n = 1'b1;
     force u_ctrl.presetn = 1'b1;

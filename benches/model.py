@@ -269,7 +269,7 @@ def pump_deck(hdr, net, vdd, vpts):
     for i, v in enumerate(vpts):
         for j, _ in enumerate(SKEWS_PS):
             t = f"{i}_{j}"
-            L += [f"xpfd{t} tap0 t12_{j} en up{t} upb{t} dn{t} dnb{t} vdd 0 pfd",
+            L += [f"xpfd{t} tap0 t12_{j} en vdd up{t} upb{t} dn{t} dnb{t} vdd 0 pfd",
                   f"xcp{t} up{t} upb{t} dn{t} dnb{t} 0 0 is{t} vc{t} vdd 0 cp",
                   f"xcap{t} vc{t} 0 loopcap"] + lctl(f"vc{t}", f"is{t}") + \
                  [f"vp{t} vp{t} 0 {v:.4f}", f"sp{t} vp{t} vc{t} swc 0 swpre"]

@@ -24,14 +24,14 @@ module power_logic_tb;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [5:0]  paddr = 6'd0;
   logic [31:0] pwdata = 32'd0;
-  wire         cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, lock, lol, pready, pslverr;
+  wire         cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, arm, lock, lol, pready, pslverr;
   wire  [2:0]  band;
   wire  [3:0]  code0, code4, code8;
   wire  [31:0] prdata;
 
   tripler_ctrl dut (
     .clk, .rst_n, .ref_lost, .s_r, .s_f, .tog, .gs(1'b0), .vw_lo, .vw_hi, .cmp, .cmp_clk, .cmp_sel, .chop, .spdet_en, .band,
-    .hold, .hlo, .pfd_en, .code0, .code4, .code8, .lock, .lol, .pclk(clk), .presetn, .psel, .penable, .pwrite,
+    .hold, .hlo, .pfd_en, .arm, .code0, .code4, .code8, .lock, .lol, .pclk(clk), .presetn, .psel, .penable, .pwrite,
     .paddr, .pwdata, .prdata, .pready, .pslverr);
 
   always #(T / 2.0) ref_clk = ~ref_clk;

@@ -97,7 +97,7 @@ xlctl vctrl ib1 vbn vbp is vdd vss lctl
 vib2 ib2 vdd 0
 vib3 ib3 vdd 0
 vib4 ib4 vdd 0
-xpfd tap0 tap12 en up upb dn dnb vdd vss pfd
+xpfd tap0 tap12 en vdd up upb dn dnb vdd vss pfd
 xcp up upb dn dnb hold hlo is vctrl vdd vss cp
 xcap vctrl vss loopcap
 EOF

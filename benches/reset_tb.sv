@@ -11,7 +11,7 @@ module reset_tb;
   logic        clk = 0, rst_n = 1'bx, ref_lost = 0;
   logic [11:1] s_r = '0, s_f = '0;
   logic        tog = 0, gs = 0, vw_lo = 0, vw_hi = 0, cmp = 0;
-  logic        cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, lock, lol;
+  logic        cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, arm, lock, lol;
   logic [2:0]  band;
   logic [3:0]  code0, code4, code8;
   logic        pclk = 0, presetn = 1'bx, psel = 0, penable = 0, pwrite = 0;
@@ -21,7 +21,7 @@ module reset_tb;
 
   tripler_ctrl dut (.*);
 
-  logic        d_cmp_clk, d_cmp_sel, d_chop, d_spdet_en, d_hold, d_hlo, d_pfd_en, d_lock, d_lol;
+  logic        d_cmp_clk, d_cmp_sel, d_chop, d_spdet_en, d_hold, d_hlo, d_pfd_en, d_arm, d_lock, d_lol;
   logic        d_pready, d_pslverr;
   logic [2:0]  d_band;
   logic [3:0]  d_code0, d_code4, d_code8;
@@ -29,7 +29,7 @@ module reset_tb;
   tripler_ctrl dut_level (
     .clk, .rst_n(1'b0), .ref_lost(1'b0), .s_r, .s_f, .tog, .gs, .vw_lo, .vw_hi, .cmp, .cmp_clk(d_cmp_clk),
     .cmp_sel(d_cmp_sel), .chop(d_chop), .spdet_en(d_spdet_en), .band(d_band), .hold(d_hold), .hlo(d_hlo),
-    .pfd_en(d_pfd_en), .code0(d_code0), .code4(d_code4), .code8(d_code8), .lock(d_lock), .lol(d_lol),
+    .pfd_en(d_pfd_en), .arm(d_arm), .code0(d_code0), .code4(d_code4), .code8(d_code8), .lock(d_lock), .lol(d_lol),
     .pclk, .presetn(1'b0), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata(d_prdata), .pready(d_pready),
     .pslverr(d_pslverr));
 
@@ -47,11 +47,11 @@ module reset_tb;
   endtask
   task automatic outputs_known(input string when);
     // a reduction XOR is X when any bit is X or Z
-    check((^{cmp_clk, cmp_sel, chop, spdet_en, band, hold, hlo, pfd_en, code0, code4, code8, lock, lol, prdata,
+    check((^{cmp_clk, cmp_sel, chop, spdet_en, band, hold, hlo, pfd_en, arm, code0, code4, code8, lock, lol, prdata,
              pready, pslverr}) !== 1'bx, {"outputs known: ", when});
   endtask
   task automatic reset_values(input string when);
-    check(hold === 1'b1 && hlo === 1'b0 && pfd_en === 1'b0 && lock === 1'b0 && spdet_en === 1'b0
+    check(hold === 1'b1 && hlo === 1'b0 && pfd_en === 1'b0 && arm === 1'b0 && lock === 1'b0 && spdet_en === 1'b0
           && cmp_clk === 1'b0 && code0 === 4'd8 && code4 === 4'd8 && code8 === 4'd8 && pready === 1'b1
           && pslverr === 1'b0, {"reset values: ", when});
   endtask
@@ -68,9 +68,10 @@ module reset_tb;
     repeat (8) @(posedge clk);
     #1;
     // D
-    check((^{d_cmp_clk, d_cmp_sel, d_chop, d_spdet_en, d_band, d_hold, d_hlo, d_pfd_en, d_code0, d_code4, d_code8,
+    check((^{d_cmp_clk, d_cmp_sel, d_chop, d_spdet_en, d_band, d_hold, d_hlo, d_pfd_en, d_arm, d_code0, d_code4, d_code8,
              d_lock, d_lol, d_prdata, d_pready, d_pslverr}) !== 1'bx, "outputs known: reset level from time 0");
-    check(d_hold === 1'b1 && d_hlo === 1'b0 && d_pfd_en === 1'b0 && d_lock === 1'b0 && d_spdet_en === 1'b0
+    check(d_hold === 1'b1 && d_hlo === 1'b0 && d_pfd_en === 1'b0 && d_arm === 1'b0 && d_lock === 1'b0
+          && d_spdet_en === 1'b0
           && d_cmp_clk === 1'b0 && d_code0 === 4'd8 && d_code4 === 4'd8 && d_code8 === 4'd8 && d_lol === 1'b0,
           "reset values: reset level from time 0");
     #100;

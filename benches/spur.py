@@ -270,7 +270,7 @@ def deck(title, vdd, vctl, code_src, control):
     src = [f"vc{k}_{b} c{k}_{b} 0 {code_src[(k, b)]}" for k in (0, 4, 8) for b in range(4)]
     bits = [vdd * ((BAND_OP >> k) & 1) for k in (2, 1, 0)]
     conn = {'ref': 'ref', 'clk_out': 'clk_out', 'vctrl': 'vctrl', 'b2': 'b2', 'b1': 'b1', 'b0': 'b0',
-            'hold': 'hold', 'hlo': 'hlo', 'en': 'en', 'rst_n': 'rst_n', 'bias_en': 'bias_en',
+            'hold': 'hold', 'hlo': 'hlo', 'en': 'en', 'arm': 'vdd', 'rst_n': 'rst_n', 'bias_en': 'bias_en',
             'cmp_clk': 'cmp_clk', 'cmp_sel': 'cmp_sel', 'chop': 'chop', 'spdet_en': 'spdet_en',
             'vdd': 'vdd', 'vss': 'vss'}
     for k in (0, 4, 8):
@@ -691,7 +691,7 @@ xbias vdd ib1 ib2 ib3 ib4 vdd 0 biasgen{sfx}
 rib2 ib2 vdd 1e9
 rib3 ib3 vdd 1e9
 rib4 ib4 vdd 1e9
-xpfd tap0 t12 en up upb dn dnb vdd 0 pfd{sfx}
+xpfd tap0 t12 en vdd up upb dn dnb vdd 0 pfd{sfx}
 xcp up upb dn dnb 0 0 is vc vdd 0 cp{sfx}
 xcap vc 0 loopcap{sfx}
 xlctl vc ib1 vbn vbp is vdd 0 lctl{sfx}

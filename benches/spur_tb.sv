@@ -36,7 +36,7 @@ module spur_tb;
   logic ref_clk = 0, clk = 0, pclk = 0, rst_n = 0, presetn = 0;
   logic [11:1] s_r = '0, s_f = '0;
   logic tog = 0, cmp = 0;
-  logic cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, lock, lol, pready, pslverr;
+  logic cmp_clk, cmp_sel, chop, spdet_en, hold, hlo, pfd_en, arm, lock, lol, pready, pslverr;
   logic [2:0] band;
   logic [3:0] code0, code4, code8;
   logic [31:0] prdata;
@@ -53,7 +53,7 @@ module spur_tb;
   tripler_ctrl dut (
     .clk(clk), .rst_n(rst_n), .ref_lost(1'b0), .s_r(s_r), .s_f(s_f), .tog(tog), .gs(1'b0),
     .vw_lo(1'b0), .vw_hi(1'b0), .cmp(cmp), .cmp_clk(cmp_clk), .cmp_sel(cmp_sel), .chop(chop),
-    .spdet_en(spdet_en), .band(band), .hold(hold), .hlo(hlo), .pfd_en(pfd_en),
+    .spdet_en(spdet_en), .band(band), .hold(hold), .hlo(hlo), .pfd_en(pfd_en), .arm(arm),
     .code0(code0), .code4(code4), .code8(code8), .lock(lock), .lol(lol),
     .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr));

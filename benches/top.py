@@ -1,8 +1,8 @@
 """The whole transistor top (spice/tripler.spice) as an ngspice deck, shared by the benches loop and spacing.
 
 deck(): the top with its supply, the reference (ref_pwl: 200 MHz unless given another period) through 50 ohms with
-100 ps edges (optionally with a phase step), every logic pin (hold, hlo, en, rst_n, bias_en, band, codes 8, the
-spacing detector's cmp_clk, cmp_sel, chop, spdet_en) driven by a kit inverter as the controller's gates would drive
+100 ps edges (optionally with a phase step), every logic pin (hold, hlo, en, arm, rst_n, bias_en, band, codes 8,
+the spacing detector's cmp_clk, cmp_sel, chop, spdet_en) driven by a kit inverter as the controller's gates would drive
 it (from a PWL, or from the controller's RTL in d_cosim through dac_bridges), a kit inverter's input on each output
 to the logic (cmp, vw_lo, vw_hi, ref_lost, tog, gs), 150 fF on clk_out, and the bench's own extra lines; run(): one
 ngspice session in $SIGNOFF_DIR, which stops the bench when ngspice fails.
@@ -58,7 +58,7 @@ def logic_pwl(vdd, points):
 
 
 # the controller's pins on the top, in the order of its d_cosim output vector (benches/loop_ctrl.sv's dout)
-CTRL_OUT = ['cmp_clk', 'cmp_sel', 'chop', 'spdet_en', 'b2', 'b1', 'b0', 'hold', 'hlo', 'en'] + \
+CTRL_OUT = ['cmp_clk', 'cmp_sel', 'chop', 'spdet_en', 'b2', 'b1', 'b0', 'hold', 'hlo', 'en', 'arm'] + \
     [f"c{k}_{b}" for k in (0, 4, 8) for b in (3, 2, 1, 0)] + ['lock', 'lol']
 CTRL_IN = ['clk_div', 'rst_n_c', 'ref_lost'] + [f"s_r{k}" for k in range(11, 0, -1)] + \
     [f"s_f{k}" for k in range(11, 0, -1)] + ['tog', 'vw_lo', 'vw_hi', 'cmp', 'gs']
@@ -86,13 +86,13 @@ def ctrl_lines(vdd, vvp):
 
 
 def deck(title, vdd, ref_src, pins, extra, control, ctrl=None, options="method=trap klu"):
-    """ref_src: the reference source's waveform (ref_pwl); pins: {pin: [(t, level)]} for hold, hlo, en, rst_n,
-    b2, b1, b0 (each driven by a kit inverter; bias_en is on, the codes at 8); extra: other lines (vctrl
+    """ref_src: the reference source's waveform (ref_pwl); pins: {pin: [(t, level)]} for hold, hlo, en, arm,
+    rst_n, b2, b1, b0 (each driven by a kit inverter; bias_en is on, the codes at 8, arm high unless given); extra: other lines (vctrl
     forcing, .ic); control: the .control body. ctrl: the controller's compiled wrapper (benches/loop_ctrl.sv),
     which then drives every logic pin but rst_n and bias_en through d_cosim (pins are not used). options: the
     deck's .options line."""
-    levels = dict(hlo=[(0, 0)], rst_n=[(0, 0), (T_RST, 1)], bias_en=[(0, 1)], chi=[(0, 1)], clo=[(0, 0)],
-                  cmp_clk=[(0, 0)], cmp_sel=[(0, 0)], chop=[(0, 0)], spdet_en=[(0, 0)])
+    levels = dict(hlo=[(0, 0)], arm=[(0, 1)], rst_n=[(0, 0), (T_RST, 1)], bias_en=[(0, 1)], chi=[(0, 1)],
+                  clo=[(0, 0)], cmp_clk=[(0, 0)], cmp_sel=[(0, 0)], chop=[(0, 0)], spdet_en=[(0, 0)])
     levels.update(pins)
     if ctrl:
         levels = {p: lv for p, lv in levels.items() if p in ('rst_n', 'bias_en')}
@@ -124,7 +124,7 @@ rref ref_src ref {R_SRC}
 {rcv}
 {extra}
 cload clk_out 0 150f
-xtop ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en {codes}
+xtop ref clk_out vctrl b2 b1 b0 hold hlo en arm rst_n bias_en {codes}
 + clk_div s_r1 s_r2 s_r3 s_r4 s_r5 s_r6 s_r7 s_r8 s_r9 s_r10 s_r11
 + s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11
 + cmp_clk cmp_sel chop spdet_en cmp vw_lo vw_hi ref_lost tog gs vdd vss tripler

@@ -33,7 +33,7 @@ rb2 ib2 vdd 1e5
 rb4 ib4 vdd 1e5
 xlctl vctrl ib1 vbn vbp is vdd 0 lctl
 xline lo t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vbn vbp bh bh bh vdd 0 line
-xpfd lo lo lo up upb dn dnb vdd 0 pfd
+xpfd lo lo lo vdd up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb lo lo is vctrl vdd 0 cp
 xcap vctrl 0 loopcap
 xvwin vctrl ib3 vw_lo vw_hi vdd 0 vwin

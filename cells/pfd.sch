@@ -12,6 +12,7 @@ T {tap12(n) against tap0(n+1) for any 12 D < T: a DN pulse at start-up, where th
 C {devices/ipin.sym} -600 -300 0 0 {name=p1 lab=tap0}
 C {devices/ipin.sym} -600 -260 0 0 {name=p2 lab=tap12}
 C {devices/ipin.sym} -600 -220 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -800 -220 0 0 {name=p10 lab=arm}
 C {devices/opin.sym} -600 -180 0 0 {name=p4 lab=up}
 C {devices/opin.sym} -600 -140 0 0 {name=p5 lab=upb}
 C {devices/opin.sym} -600 -100 0 0 {name=p6 lab=dn}
@@ -381,7 +382,9 @@ C {devices/lab_pin.sym} 2320 2600 0 0 {name=l_MNO3d_S lab=vss}
 C {devices/lab_pin.sym} 2320 2570 0 0 {name=l_MNO3d_B lab=vss}
 T {Arming (a missing reference edge): a flop sets on its clock edge only if the other input has not been high for longer than t_w (0.44-0.49 ns tt, 0.58-0.61 ss, 0.34-0.40 ff), or the other flop is set.} -400 2700 0 0 0.25 0.25 {}
 T {A missing reference pulse leaves tap0 high: the unpaired tap12 edge (tap0 high since the last edge) and then the unpaired tap0 edge (tap12 high) are both ignored, and the pump stays off.} -400 2730 0 0 0.25 0.25 {}
-T {Pairs compare as before while T/2 + t_w < 12 D < 1.5 T - t_w (acquisition starts at 12 D >= 0.78 T); the arming node settles long before the edge. A reference held high (tap0 low) is not caught: DN runs for the gap, as before.} -400 2760 0 0 0.25 0.25 {}
+T {Pairs compare as before while T/2 + t_w < 12 D < 1.5 T - t_w; the arming node settles long before the edge. A reference held high (tap0 low) is not caught: DN runs for the gap, as before.} -400 2760 0 0 0.25 0.25 {}
+T {arm (from the controller, high once its check has found the loop locked): each t_w chain's second stage is a NAND with arm, so arm low holds t0d and t12d low: the arming stacks' pull-ups conduct and their disarm stacks are off, a plain PFD that compares every edge pair (acquisition from any 12 D, review X3).} -400 2790 0 0 0.25 0.25 {}
+T {arm high: the chains and stacks as without the gate. Four devices; t0b, t12b and the flops' nodes carry the same loads as before.} -400 2820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2770 0 0 {name=MPW1_0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2740 0 0 {name=l_MPW1_0_S lab=vdd}
 C {devices/lab_pin.sym} 180 2770 0 1 {name=l_MPW1_0_G lab=t0b}
@@ -402,7 +405,7 @@ T {slow stages: W=0.42 L=0.5 both devices set t_w, 0.34-0.61 ns over corners: lo
 C {sky130_fd_pr/nfet_01v8.sym} 1460 2770 0 0 {name=MNW2_0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 2740 0 0 {name=l_MNW2_0_D lab=t0x2}
 C {devices/lab_pin.sym} 1440 2770 0 1 {name=l_MNW2_0_G lab=t0x1}
-C {devices/lab_pin.sym} 1480 2800 0 0 {name=l_MNW2_0_S lab=vss}
+C {devices/lab_pin.sym} 1480 2800 0 0 {name=l_MNW2_0_S lab=t0n2}
 C {devices/lab_pin.sym} 1480 2770 0 0 {name=l_MNW2_0_B lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 2770 0 0 {name=MPW3_0 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 2740 0 0 {name=l_MPW3_0_S lab=vdd}
@@ -433,7 +436,7 @@ C {devices/lab_pin.sym} 1060 2970 0 0 {name=l_MPW2_12_B lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 2970 0 0 {name=MNW2_12 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 2940 0 0 {name=l_MNW2_12_D lab=t12x2}
 C {devices/lab_pin.sym} 1440 2970 0 1 {name=l_MNW2_12_G lab=t12x1}
-C {devices/lab_pin.sym} 1480 3000 0 0 {name=l_MNW2_12_S lab=vss}
+C {devices/lab_pin.sym} 1480 3000 0 0 {name=l_MNW2_12_S lab=t12n2}
 C {devices/lab_pin.sym} 1480 2970 0 0 {name=l_MNW2_12_B lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 2970 0 0 {name=MPW3_12 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 2940 0 0 {name=l_MPW3_12_S lab=vdd}
@@ -519,3 +522,27 @@ C {devices/lab_pin.sym} 1480 3540 0 0 {name=l_MNDc_D lab=qdc}
 C {devices/lab_pin.sym} 1440 3570 0 1 {name=l_MNDc_G lab=qd}
 C {devices/lab_pin.sym} 1480 3600 0 0 {name=l_MNDc_S lab=vss}
 C {devices/lab_pin.sym} 1480 3570 0 0 {name=l_MNDc_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 2770 0 0 {name=MPWA_0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 2740 0 0 {name=l_MPWA_0_S lab=vdd}
+C {devices/lab_pin.sym} 2700 2770 0 1 {name=l_MPWA_0_G lab=arm}
+C {devices/lab_pin.sym} 2740 2800 0 0 {name=l_MPWA_0_D lab=t0x2}
+C {devices/lab_pin.sym} 2740 2770 0 0 {name=l_MPWA_0_B lab=vdd}
+T {arm gate: pull-up of t0x2 parallel to MPW2_0, minimum 0.42/0.15 (static; its drain is the only load it adds to t0x2)} 2780 2710 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 2770 0 0 {name=MNWA_0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 2740 0 0 {name=l_MNWA_0_D lab=t0n2}
+C {devices/lab_pin.sym} 3120 2770 0 1 {name=l_MNWA_0_G lab=arm}
+C {devices/lab_pin.sym} 3160 2800 0 0 {name=l_MNWA_0_S lab=vss}
+C {devices/lab_pin.sym} 3160 2770 0 0 {name=l_MNWA_0_B lab=vss}
+T {arm gate: in series under MNW2_0, 1/0.15: about 1/8 of the 0.42/0.5 device's resistance, so t_w moves little with arm high} 3200 2740 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 2970 0 0 {name=MPWA_12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 2940 0 0 {name=l_MPWA_12_S lab=vdd}
+C {devices/lab_pin.sym} 2700 2970 0 1 {name=l_MPWA_12_G lab=arm}
+C {devices/lab_pin.sym} 2740 3000 0 0 {name=l_MPWA_12_D lab=t12x2}
+C {devices/lab_pin.sym} 2740 2970 0 0 {name=l_MPWA_12_B lab=vdd}
+T {arm gate: pull-up of t12x2 parallel to MPW2_12, minimum 0.42/0.15 (static; its drain is the only load it adds to t12x2)} 2780 2910 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 2970 0 0 {name=MNWA_12 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 2940 0 0 {name=l_MNWA_12_D lab=t12n2}
+C {devices/lab_pin.sym} 3120 2970 0 1 {name=l_MNWA_12_G lab=arm}
+C {devices/lab_pin.sym} 3160 3000 0 0 {name=l_MNWA_12_S lab=vss}
+C {devices/lab_pin.sym} 3160 2970 0 0 {name=l_MNWA_12_B lab=vss}
+T {arm gate: in series under MNW2_12, 1/0.15: about 1/8 of the 0.42/0.5 device's resistance, so t_w moves little with arm high} 3200 2940 0 0 0.18 0.18 {}

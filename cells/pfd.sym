@@ -17,6 +17,9 @@ T {tap12} -55 -76 0 0 0.2 0.2 {}
 L 4 -80 -50 -60 -50 {}
 B 5 -82.5 -52.5 -77.5 -47.5 {name=en dir=in}
 T {en} -55 -56 0 0 0.2 0.2 {}
+L 4 -80 -30 -60 -30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=arm dir=in}
+T {arm} -55 -36 0 0 0.2 0.2 {}
 L 4 60 -30 80 -30 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=up dir=out}
 T {up} 55 -36 0 1 0.2 0.2 {}

@@ -12,12 +12,17 @@
 //           way; with none left the reference is beyond every band's long end: lol, FAIL.
 //   ACQH    hold = 1 again, wait T_CLAMP, so acquisition starts with the line shorter than T. spdet is turned on
 //           here when the trim will run, so its averagers have settled from 0 V by the trim's first decision.
-//   ACQ     hold released, pfd_en = 1 (the PFD releases on a tap0 rising edge), wait T_ACQ.
+//   ACQ     hold released, pfd_en = 1 (the PFD releases on a tap0 rising edge), wait T_ACQ. arm is low: the
+//           PFD compares every edge pair (its arming would stall a line far from T: review X3).
 //   CHECK   taps, tap0 rising: 1..5 low, 7..11 high; tap0 falling: 1..5 high, 7..11 low; vctrl inside
 //           the window; tog toggled during the window. A failure retries with ub = band - 1: the long-end
 //           trial at once on min(search result, band - 1), which is what a new search bounded by ub would
 //           give (the short test is monotonic in the band); at most two retries; band 0 failing or a third
 //           failure: lol, FAIL. With a band override a retry goes through RESET to the same band.
+//           A passing check sets arm (the PFD's arming on: an unpaired edge leaves the pump off, so the loop rides
+//           through missing reference pulses); it stays set through TRIM, LOCK, MON and a gap flag's recheck.
+//           arm is cleared by reset, ref_lost, a restart, a failed check (a retry's new search, FAIL, a failed
+//           supervising check, with or without auto_restart) and in FAIL.
 //   TRIM    tc_trim (if trim_en and no code override).
 //   LOCK    lock = 1; every T_MON cycles the check runs again (MON). A failure sets lol and clears lock;
 //           with auto_restart the controller starts again from RESET, else it goes on checking.
@@ -77,6 +82,7 @@ module tripler_ctrl #(
   output logic        hold,      // cp clamps vctrl to V_hi
   output logic        hlo,       // cp clamps vctrl to V_lo
   output logic        pfd_en,    // PFD enable
+  output logic        arm,       // PFD arming on: set by a passing check, cleared by any start or failure
   output logic [3:0]  code0, code4, code8,   // pi codes, nominal 8; a higher code delays that phase
   output logic        lock,      // locked and trimmed
   output logic        lol,       // loss of lock, sticky, cleared by a register write
@@ -273,6 +279,7 @@ module tripler_ctrl #(
       hold       <= 1'b1;
       hlo        <= 1'b0;
       pfd_en     <= 1'b0;
+      arm        <= 1'b0;
       lock_q     <= 1'b0;
       trimmed    <= 1'b0;
       fresh      <= 1'b1;
@@ -299,6 +306,7 @@ module tripler_ctrl #(
         hold       <= 1'b1;
         hlo        <= 1'b0;
         pfd_en     <= 1'b0;
+        arm        <= 1'b0;
         lock_q     <= 1'b0;
         trimmed    <= 1'b0;
         fresh      <= 1'b1;
@@ -420,6 +428,7 @@ module tripler_ctrl #(
           S_CHECK:
             if (win_done) begin
               spdet_pre <= 1'b0;                  // the trim holds spdet on from its start
+              arm       <= check_ok;              // the loop is found locked: the arming from here on
               if (check_ok) begin
                 if (trim_en && !cap_code_en) begin
                   st         <= S_TRIM;
@@ -477,6 +486,7 @@ module tripler_ctrl #(
               st       <= S_LOCK;
               tmr      <= T_ACQ;
             end else if (win_done) begin
+              arm <= check_ok;                    // a failed check: plain PFD, so the loop can be pulled back
               if (check_ok) begin
                 lock_q <= 1'b1;
                 st     <= S_LOCK;
@@ -506,6 +516,7 @@ module tripler_ctrl #(
             hold   <= 1'b1;
             hlo    <= 1'b0;
             pfd_en <= 1'b0;
+            arm    <= 1'b0;
             lock_q <= 1'b0;
           end
           default: st <= S_FAIL;

@@ -14,9 +14,10 @@
 * tog: the samplers' toggle flop on clkr (the false-lock check reads it). gs: gapdet, a toggle flop on tap12's dummy
 * tbuf output against tog, their XOR sampled on clkf (tap0 falling): it changes level for one period after a missing
 * reference pulse (the logic flags that); its sampler on clkf balances tog's flop on clkr.
-* Until the logic drives them, band, codes, hold, hlo, en, rst_n and the detectors' pins are ports.
+* Until the logic drives them, band, codes, hold, hlo, en, arm (the PFD's arming, high once the controller finds
+* the loop locked), rst_n and the detectors' pins are ports.
 
-.subckt tripler ref clk_out vctrl b2 b1 b0 hold hlo en rst_n bias_en
+.subckt tripler ref clk_out vctrl b2 b1 b0 hold hlo en arm rst_n bias_en
 + c0_3 c0_2 c0_1 c0_0 c4_3 c4_2 c4_1 c4_0 c8_3 c8_2 c8_1 c8_0
 + clk_div s_r1 s_r2 s_r3 s_r4 s_r5 s_r6 s_r7 s_r8 s_r9 s_r10 s_r11
 + s_f1 s_f2 s_f3 s_f4 s_f5 s_f6 s_f7 s_f8 s_f9 s_f10 s_f11
@@ -33,7 +34,7 @@ xvwin vctrl ib3 vw_lo vw_hi vdd vss vwin
 xrefdet clk_div ib4 ref_lost vdd vss refdet
 
 * phase detector, pump, loop capacitor
-xpfd tap0 tap12 en up upb dn dnb vdd vss pfd
+xpfd tap0 tap12 en arm up upb dn dnb vdd vss pfd
 xcp up upb dn dnb hold hlo is vctrl vdd vss cp
 xcap vctrl vss loopcap
 
