@@ -16,7 +16,9 @@
 // 1 ns steps), a comparator with an offset whose inputs chop swaps. At each strobe the averagers' distance
 // from their settled value, in ps of the decision's own spacing, is kept (settle_ps). Scenario faults of the
 // plant: a PFD pairing two periods (in one band), a stopped line, a slow line that pins vctrl, reference gaps.
-// With `armed` the plant's PFD ignores an unpaired edge (the PFD's arming): vctrl holds through a gap. gapdet: as
+// With `armed` the plant's PFD has its arming, effective while the controller's arm is high: an unpaired edge is
+// ignored (vctrl holds through a gap), and a pair compares only while T/2 + TW < 12 D < 1.5 T - TW (from a line
+// far from T it stalls, review X3). gapdet: as
 // on the top, where tap0 is the inverted reference: a toggle flop on tap0 rising (the reference's falling edge),
 // one on tap12 rising (12 D later), their XOR sampled on tap0 falling (the reference's rising edge) into gs.
 // Prints a line per scenario, "# start_us NAME: t" lines, start_worst_us (the slowest start at 160 MHz over
@@ -29,6 +31,7 @@ module logic_tb;
   localparam real TAU1 = 218.0, TAU2 = 30.0;             // averager poles, ns (ss, model bench, run L)
   localparam real STEP = 0.00559;                        // pi step, ns (pistep at ss: 5.59 ps)
   localparam real SLEW = 0.13;                           // V/ns, vctrl while a PFD flop is held
+  localparam real TW = 0.45;                             // ns, the arming's t_w (0.34-0.61 over corners)
   // DWAIT register values (DSTEP << 8 | DWAIT, AUTO clear: the register's counts) for 160, 200 and 250 MHz; at
   // reset (AUTO) the waits come from the band
   localparam logic [31:0] DW160 = 32'h0000_0612, DW200 = 32'h0000_0817, DW250 = 32'h0000_0A1C;
@@ -51,7 +54,9 @@ module logic_tb;
   bit     pfd_run = 0;
   bit     two_period_seen = 0;   // the plant's loop settled at 12 D = 2 T with vctrl inside the window
   bit     pinned_pattern_ok = 0; // the plant sat at a clamp with a tap pattern that passes the check
-  bit     armed = 0;        // the PFD's arming: a missing reference edge leaves the pump off
+  bit     armed = 0;        // the PFD has its arming (effective with arm high): a missing edge leaves the pump off
+  bit     arm_stalled = 0;  // the plant's armed PFD skipped a pair outside its comparing window
+  bit     arm_in_acq = 0;   // arm was high while the controller acquired (ACQ)
 
   // ---------------- DUT
   logic        ref_clk = 0, clk, rst_n = 1'bx, ref_lost = 0;   // rst_n: power-on edge X -> 0
@@ -92,12 +97,13 @@ module logic_tb;
   always #0.5 begin : pfd_hold
     real d;
     d = stage_delay(v, band);
-    if (pfd_en && pfd_run && !stuck && !armed && ($realtime - t_last_ref) > ((12.0 * d > T) ? 12.0 * d : T) + 0.5) begin
+    if (pfd_en && pfd_run && !stuck && !(armed && arm) && ($realtime - t_last_ref) > ((12.0 * d > T) ? 12.0 * d : T) + 0.5) begin
       v = v - SLEW * 0.5;
       if (v < VMIN) v = VMIN;
     end
   end
   initial forever #10 pclk = ~pclk;     // 50 MHz APB clock, unrelated to the reference
+  always @(posedge clk) if (dut.st == dut.S_ACQ && arm !== 1'b0) arm_in_acq = 1;
 
   // ---------------- line
   function automatic real dhi(input int b);
@@ -128,7 +134,9 @@ module logic_tb;
       s_r <= #0.1 nr;
       s_f <= #(T / 2.0 + 0.1) nf;
       tog <= #0.1 ~tog;
-      if (pfd_en && pfd_run) begin
+      if (pfd_en && pfd_run && armed && arm && (12.0 * d < T / 2.0 + TW || 12.0 * d > 1.5 * T - TW))
+        arm_stalled = 1;                   // the arming leaves both flops clear: no pump
+      else if (pfd_en && pfd_run) begin
         tgt = ((band == pair2_band) ? 2.0 * T : T) + e_static;
         e   = 12.0 * d - tgt;
         if (e > T) e = T;
@@ -257,7 +265,8 @@ module logic_tb;
     T = t_ns; ref_on = 1; scale = 1.0; A = 0.9; pair2_band = -1; stuck = 0;
     e_static = 0; e4_mis = 0; e8_mis = 0; settle_ps = 0.0;
     voff = 0.005; voff1 = 0.005; o04 = 0.004; o48 = -0.003; o80 = 0.002;
-    v = 0.0; two_period_seen = 0; pinned_pattern_ok = 0; VMAX = V_HI + 0.10; armed = 0;
+    v = 0.0; two_period_seen = 0; pinned_pattern_ok = 0; VMAX = V_HI + 0.10; armed = 0; arm_stalled = 0;
+    arm_in_acq = 0;
     #200;
     presetn = 1;
     #40;
@@ -409,12 +418,14 @@ module logic_tb;
   // (gap_ns >= 50: vctrl leaves the window during the gap) or within four clk cycles of the reference's
   // return (the taps); lol set and sticky. The plant relocks by itself: lock returns with the next passing
   // check, without a restart. two_t: after the gap the plant's PFD pairs two periods in the present band, so
-  // the check fails and auto_restart (on) restarts the start-up, which relocks one band lower. arm: the plant's
+  // the check fails and auto_restart (on) restarts the start-up, which relocks one band lower. armd: the plant's
   // PFD has its arming (vctrl holds through the gap, the taps keep their pattern): only gapdet's gs sees the gap,
-  // and lock must fall within two periods of the reference's return, with STATUS gap set.
+  // and lock must fall within two periods of the reference's return, with STATUS gap set; the controller's arm,
+  // set by its check, must stay high from before the gap through lock's drop and the recheck to lock's return.
   task automatic scn_gap(input string name, input real gap_ns, input bit two_t, input bit autorst,
-                         input bit arm = 0);
+                         input bit armd = 0);
     real t_first, t_back, t_fall, t_lol;
+    bit  arm_dropped;
     logic [3:0] c0, c4, c8;
     logic [2:0] b0;
     begin_scn(name);
@@ -423,14 +434,16 @@ module logic_tb;
     wait_lock(40.0, t_us);
     #3000;
     check(lock === 1'b1 && lol === 1'b0, "locked before the gap");
+    check(arm === 1'b1, "arm high once locked");
     c0 = code0; c4 = code4; c8 = code8; b0 = band;
+    arm_dropped = 0;
     @(posedge ref_clk);
     t_first = $realtime + T;               // the first missing edge
     t_back  = t_first + gap_ns;
     t_fall  = -1.0; t_lol = -1.0;
     ref_on  = 0;
     if (two_t) pair2_band = band;
-    armed = arm;
+    armed = armd;
     fork
       begin
         #(T + gap_ns - 0.5);
@@ -440,10 +453,11 @@ module logic_tb;
         #0.1;
         if (t_fall < 0 && lock !== 1'b1) t_fall = $realtime;
         if (t_lol < 0 && lol === 1'b1) t_lol = $realtime;
+        if (arm !== 1'b1) arm_dropped = 1;
       end
     join
     check(ref_lost === 1'b0, "refdet did not trip (the gap is shorter than its timer)");
-    if (arm)
+    if (armd)
       check(t_fall > 0 && t_fall - t_back <= 2.0 * T,
             $sformatf("lock fell within two periods of the reference's return (%0.1f periods)", (t_fall - t_back) / T));
     else if (gap_ns >= 50.0)
@@ -463,14 +477,19 @@ module logic_tb;
              (t_lol - t_fall) / T));
     if (!two_t) begin
       t_rel = t_back;
+      while (!lock && ($realtime - t_back) < 10000.0) begin
+        #1;
+        if (arm !== 1'b1) arm_dropped = 1;
+      end
       wait_lock(10.0, t_us);
+      if (armd) check(!arm_dropped && arm === 1'b1, "arm held from before the gap through the recheck to lock");
       check(lock === 1'b1 && locked_ok(), "lock returns with the next passing check");
       check(lol === 1'b1, "lol stays set");
       check(band == b0 && code0 == c0 && code4 == c4 && code8 == c8, "no restart: band and codes kept");
       $display("# gap %s: lock back %0.2f us after the reference returned", scn, t_us);
       apb_read(A_STATUS, rd, err);
       check(rd[29] === 1'b1, $sformatf("STATUS gap set (0x%08h)", rd));
-      if (arm) check(v > V_LO + 0.05 && v < V_HI - 0.05, "vctrl held through the gap (arming; scenario valid)");
+      if (armd) check(v > V_LO + 0.05 && v < V_HI - 0.05, "vctrl held through the gap (arming; scenario valid)");
     end else begin
       #2000;
       check(hold === 1'b1 || band != b0, "the failed check restarted the start-up (auto_restart)");
@@ -503,6 +522,7 @@ module logic_tb;
     check(lol === 1'b1, "lol set");
     apb_read(A_STATUS, rd, err);
     check(rd[3:0] == 4'd9 && rd[13:12] == 2'd2, $sformatf("status: FAIL after two retries (0x%08h)", rd));
+    check(arm === 1'b0, "arm low in FAIL");
     end_scn();
 
     // ---- 5: stuck line rejected (locked at 200 MHz, then the line stops with the locked pattern sampled)
@@ -513,6 +533,7 @@ module logic_tb;
     stuck = 1;
     #5000;
     check(lock === 1'b0, "lock cleared by the supervising check (tog stopped)");
+    check(arm === 1'b0, "arm cleared by the failed supervising check");
     check(lol === 1'b1, "lol set");
     check(!vw_lo && !vw_hi, "vctrl inside the window (only tog can see the stop)");
     end_scn();
@@ -539,6 +560,7 @@ module logic_tb;
     check(ref_lost === 1'b1, "refdet flags the loss");
     check(lol === 1'b1 && lock === 1'b0, "lol set, lock cleared while the reference is absent");
     check(hold === 1'b1 && pfd_en === 1'b0, "hold forced, PFD off while the reference is absent");
+    check(arm === 1'b0, "arm cleared while the reference is absent");
     #600;
     ref_on = 1;
     t_rel = $realtime;
@@ -732,6 +754,41 @@ module logic_tb;
     // ---- 29-30: the same gaps with the PFD's arming: vctrl and the taps hold, gapdet alone sees them (X6)
     scn_gap("gap_armed_one_pulse", 5.0, 0, 0, 1);
     scn_gap("gap_armed_50ns", 50.0, 0, 0, 1);
+
+    // ---- 31: the arming from the controller (X3): a plant PFD with its arming, effective only with arm high. In
+    // band 7 at 160 MHz the line at V_hi is 0.55 T (range 2.2, so the long-end trial passes): acquisition with arm
+    // low pulls it to T; an armed PFD would stall there (12 D < T/2 + t_w) and the check would fail
+    begin_scn("arm_acq_short_line");
+    power_up(6.25);
+    armed = 1;
+    A = 1.2;
+    scale = 0.55 * 6.25 / (12.0 * DHI0 * (G ** 7));
+    wait_lock(40.0, t_us);
+    apb_read(A_STATUS, rd, err);
+    check(lock === 1'b1 && locked_ok() && band == 3'd7, $sformatf("lock in band 7 (band %0d)", band));
+    check(rd[13:12] == 2'd0, $sformatf("no retry (status 0x%08h)", rd));
+    check(!arm_in_acq, "arm low through acquisition");
+    check(!arm_stalled, "the plant's PFD compared every pair (arming off until the check)");
+    check(arm === 1'b1, "arm high once locked");
+    $display("# start_us %s: %0.2f (160 MHz, band 7 at 0.55 T from V_hi)", scn, t_us);
+    end_scn();
+
+    // ---- 32: arm set by the check, cleared by a restart write and low through the new start, set again
+    begin_scn("arm_restart");
+    power_up(5.0);
+    armed = 1;
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1 && arm === 1'b1, "arm high once locked");
+    check(!arm_in_acq, "arm low through the first acquisition");
+    apb_write(A_CTRL, 32'h0000_0101);     // restart (trim_en kept)
+    #500;
+    check(arm === 1'b0 && hold === 1'b1 && lock === 1'b0, "arm cleared by the restart write");
+    t_rel = $realtime;
+    wait_lock(40.0, t_us);
+    check(lock === 1'b1 && locked_ok() && arm === 1'b1, "relock, arm high again");
+    check(!arm_in_acq, "arm low through the new start's acquisition");
+    $display("# start_us %s: %0.2f (restart write to lock)", scn, t_us);
+    end_scn();
 
     if (start_missing == 0) $display("start_worst_us = %0.2f", start_worst);
     else $display("# start_worst_us not given: %0d dies did not lock", start_missing);

@@ -533,7 +533,7 @@ C {devices/lab_pin.sym} 3160 2740 0 0 {name=l_MNWA_0_D lab=t0n2}
 C {devices/lab_pin.sym} 3120 2770 0 1 {name=l_MNWA_0_G lab=arm}
 C {devices/lab_pin.sym} 3160 2800 0 0 {name=l_MNWA_0_S lab=vss}
 C {devices/lab_pin.sym} 3160 2770 0 0 {name=l_MNWA_0_B lab=vss}
-T {arm gate: in series under MNW2_0, 1/0.15: about 1/8 of the 0.42/0.5 device's resistance, so t_w moves little with arm high} 3200 2740 0 0 0.18 0.18 {}
+T {arm gate: in series under MNW2_0, 1/0.15: about 1/8 of the 0.42/0.5 device's resistance; with arm high the chain's rising delay (t_w) grows 369 -> 380 ps at tt, 591 -> 630 at ss, 259 -> 266 at ff, and the flops' timing is unchanged (cell deck, design run of fe14357, 2026-12-22)} 3200 2740 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 2970 0 0 {name=MPWA_12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2740 2940 0 0 {name=l_MPWA_12_S lab=vdd}
 C {devices/lab_pin.sym} 2700 2970 0 1 {name=l_MPWA_12_G lab=arm}
@@ -545,4 +545,4 @@ C {devices/lab_pin.sym} 3160 2940 0 0 {name=l_MNWA_12_D lab=t12n2}
 C {devices/lab_pin.sym} 3120 2970 0 1 {name=l_MNWA_12_G lab=arm}
 C {devices/lab_pin.sym} 3160 3000 0 0 {name=l_MNWA_12_S lab=vss}
 C {devices/lab_pin.sym} 3160 2970 0 0 {name=l_MNWA_12_B lab=vss}
-T {arm gate: in series under MNW2_12, 1/0.15: about 1/8 of the 0.42/0.5 device's resistance, so t_w moves little with arm high} 3200 2940 0 0 0.18 0.18 {}
+T {arm gate: in series under MNW2_12, 1/0.15: about 1/8 of the 0.42/0.5 device's resistance; with arm high the chain's rising delay (t_w) grows 369 -> 380 ps at tt, 591 -> 630 at ss, 259 -> 266 at ff, and the flops' timing is unchanged (cell deck, design run of fe14357, 2026-12-22)} 3200 2940 0 0 0.18 0.18 {}

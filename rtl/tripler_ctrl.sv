@@ -261,6 +261,7 @@ module tripler_ctrl #(
   logic       fresh;            // a start from reset or restart (not a retry): overrides are taken
   logic       cap_band_en;      // band override taken at this start
   logic       cap_code_en;      // code override taken at this start
+  logic       arm_q;            // the PFD's arming on (output arm)
 
   logic [2:0] cand, res_next;
   assign cand     = res | bitm;
@@ -279,7 +280,7 @@ module tripler_ctrl #(
       hold       <= 1'b1;
       hlo        <= 1'b0;
       pfd_en     <= 1'b0;
-      arm        <= 1'b0;
+      arm_q      <= 1'b0;
       lock_q     <= 1'b0;
       trimmed    <= 1'b0;
       fresh      <= 1'b1;
@@ -306,7 +307,7 @@ module tripler_ctrl #(
         hold       <= 1'b1;
         hlo        <= 1'b0;
         pfd_en     <= 1'b0;
-        arm        <= 1'b0;
+        arm_q      <= 1'b0;
         lock_q     <= 1'b0;
         trimmed    <= 1'b0;
         fresh      <= 1'b1;
@@ -428,7 +429,7 @@ module tripler_ctrl #(
           S_CHECK:
             if (win_done) begin
               spdet_pre <= 1'b0;                  // the trim holds spdet on from its start
-              arm       <= check_ok;              // the loop is found locked: the arming from here on
+              arm_q     <= check_ok;              // the loop is found locked: the arming from here on
               if (check_ok) begin
                 if (trim_en && !cap_code_en) begin
                   st         <= S_TRIM;
@@ -486,7 +487,7 @@ module tripler_ctrl #(
               st       <= S_LOCK;
               tmr      <= T_ACQ;
             end else if (win_done) begin
-              arm <= check_ok;                    // a failed check: plain PFD, so the loop can be pulled back
+              arm_q <= check_ok;                  // a failed check: plain PFD, so the loop can be pulled back
               if (check_ok) begin
                 lock_q <= 1'b1;
                 st     <= S_LOCK;
@@ -516,13 +517,15 @@ module tripler_ctrl #(
             hold   <= 1'b1;
             hlo    <= 1'b0;
             pfd_en <= 1'b0;
-            arm    <= 1'b0;
+            arm_q  <= 1'b0;
             lock_q <= 1'b0;
           end
           default: st <= S_FAIL;
         endcase
       end
     end
+
+  assign arm = arm_q;
 
   // lol: sticky. Set by a failed start or check, and by ref_lost: while the reference is absent ref_lost
   // drives lol directly (clk has stopped), and when clk returns the sequencer is still held by the reset

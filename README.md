@@ -27,8 +27,8 @@ every tap's load equal.
                 │ s_r, s_f, tog               └─► spdet: avg x3 (chopped) ─► scmp ─► cmp
    ref ─► div4 ─► clk_div ─► refdet ─► ref_lost        vw_lo, vw_hi ◄────────────────┘
                      │
-                     └─► tripler_ctrl (rtl/): band, hold, hlo, pfd_en, codes, chop, cmp_sel, cmp_clk,
-                         spdet_en, lock, lol; APB registers on pclk
+                     └─► tripler_ctrl (rtl/): band, hold, hlo, pfd_en, arm (the PFD's arming, once a check
+                         passed), codes, chop, cmp_sel, cmp_clk, spdet_en, lock, lol; APB registers on pclk
 ```
 
 ## Results
