@@ -132,9 +132,14 @@ where a committed bench now shows the fixed figure, it is named.
   at ff and 160 MHz the search keeps band 7 (no slower band), whose line at the V_hi clamp is 0.565 T. From the
   clamp with the PFD enabled (make acquire's form at ff, 160 MHz, 49 and 51 %; design runs of 0f6e911,
   2026-12-22) vctrl stayed at 1.399 V through acquisition and the check, tap12 rising 0.7 ns after each reference
-  edge with neither flop firing; the check failed at 438.8 ns and the controller restarted. Not repaired: a
-  lower bound on the band test leaves no band there; the repair is the arming enabled only once locked (an input
-  from the controller's lock state gating the arming stacks), not built (signoff/pending, acquire_ff160_stall).
+  edge with neither flop firing; the check failed at 438.8 ns and the controller restarted. A lower bound on the
+  band test leaves no band there. Fix: the controller's output arm, a flop set by a passing check and cleared by
+  reset, ref_lost, a restart, FAIL and any failed check; in pfd each t_w chain's second stage is a NAND with arm,
+  so arm low holds t0d and t12d low (four devices; the flops' timing and the taps' loads unchanged; t_w with arm
+  high 369 -> 380 ps at tt, 591 -> 630 at ss). Acquisition compares every pair; lock, trim and a gap's recheck run
+  armed. Bench pull (row acq_pull, ff): vctrl falls 983.5 mV in 3 periods from the clamp with arm low, -1.6 mV
+  with the gates tied high (fault pfd_arm_ungated); design runs of a4a2188, ff, 2026-12-22. Pump bench (static error):
+  12.24 / 15.80 / 12.83 ps at tt / ss / ff (design runs of fe14357; run S 12.2 / 15.8 / 13.2).
 
 ## Output path (pi, xor3, obuf)
 
