@@ -112,9 +112,11 @@ Other figures of run S:
   14.1, duty_range 14.0, pump 13.2, power 5.6, bands 3.7, the rest under 2 each; the planted faults 711 s of wall
   time.
 - acquisition from the V_hi clamp (`make acquire`'s form): at tt, 200 MHz (tree of 4f9c710, 49 %) lock by the
-  controller at 0.3525 us (doc/plots/lock_acquire.png); at ff, 160 MHz (tree of 0f6e911, 49 and 51 %) it stalls:
-  band 7's line at V_hi is 0.565 T, inside the PFD's arming window, vctrl stays at V_hi and the check fails
-  (signoff/pending, acquire_ff160_stall). The target itself ends with exit 2 (acquire_target_exit).
+  controller at 0.3525 us; at ff, 160 MHz the tree of 0f6e911 stalled (band 7's line at V_hi is 0.565 T, outside
+  the PFD's arming window: review X3); with the arming enabled by the controller's arm pin once its check passes,
+  lock by the controller's check at 0.4399 us with no restart at 49 and 51 %, the line within 2.3 / 2.5 ps of T
+  (design runs of fe14357, 2026-12-22; doc/plots/lock_acquire.png, 49 %). The target itself ends with exit 2
+  (acquire_target_exit).
 
 ![Acquisition](doc/plots/lock_acquire.png)
 ![Model cold start](doc/plots/start_model.png)

@@ -140,6 +140,9 @@ where a committed bench now shows the fixed figure, it is named.
   armed. Bench pull (row acq_pull, ff): vctrl falls 983.5 mV in 3 periods from the clamp with arm low, -1.6 mV
   with the gates tied high (fault pfd_arm_ungated); design runs of a4a2188, ff, 2026-12-22. Pump bench (static error):
   12.24 / 15.80 / 12.83 ps at tt / ss / ff (design runs of fe14357; run S 12.2 / 15.8 / 13.2).
+  make acquire's form at ff, 160 MHz (design runs of fe14357, 2026-12-22): vctrl fell from the clamp to 0.42 V in
+  3 periods, overshot to a line 1.9 ns long and settled by 0.16 us after en; the check passed at 438.85 ns at 49
+  and 51 %, lock rose at 0.4399 us with no restart, the line within 2.29 / 2.50 ps of T (2500 / 2301 CPU-s).
 
 ## Output path (pi, xor3, obuf)
 
