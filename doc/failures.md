@@ -143,6 +143,10 @@ where a committed bench now shows the fixed figure, it is named.
   make acquire's form at ff, 160 MHz (design runs of fe14357, 2026-12-22): vctrl fell from the clamp to 0.42 V in
   3 periods, overshot to a line 1.9 ns long and settled by 0.16 us after en; the check passed at 438.85 ns at 49
   and 51 %, lock rose at 0.4399 us with no restart, the line within 2.29 / 2.50 ps of T (2500 / 2301 CPU-s).
+  Gap bench, one missing pulse, arm set by the check before the gap (design runs of ee1cc0e, 2026-12-22): tt
+  vctrl 0.9430-0.9464 V, line at most 1.0037 T, pump off through the gap, gs at 1.28 periods, lock down at 1.48,
+  back at 69.29 with no restart (3314 CPU-s); ss 0.8598-0.8627 V, 1.0023 T, gs 1.33, lock down 1.54, back 69.31,
+  no restart (2647 CPU-s).
 
 ## Output path (pi, xor3, obuf)
 
