@@ -26,10 +26,11 @@ RUN=${SIGNOFF_DIR:?run through signoff sim, which sets SIGNOFF_DIR}; mkdir -p "$
 # n2, I3: -> n3, I4: -> y) add to the duty (fall minus rise delay), the three output cycles' duty, and the
 # largest phase error over R (phase_duty_err_max_pct), all in % of T.
 # With the argument duty_range (bench duty_range, row duty_range): the same line at its lock point at 160 and 250 MHz
-# (480 and 750 MHz out; DUTY_FREQS), reference duty 49 and 51 %, in one run: the band search and the lock point on
-# runs cut to the edges they decide on, the output read in the 5th reference period of a 5.75-period run; prints the
-# three output cycles per reference and duty (out_cycle{k}_pct_F_R) and the cycle farthest from 50 %
-# (duty_range_worst_pct, with duty_range_min_pct and duty_range_max_pct).
+# (480 and 750 MHz out; DUTY_FREQS), reference duty 49 and 51 %, in one run: the band search and the lock point
+# (within 0.1 ps a stage) on runs that stop at the edge they decide on, then one 8.75-period run a reference, 49 % for
+# 5 periods and 51 % after, the output read in its 5th and 8th periods; prints the three output cycles per reference
+# and duty (out_cycle{k}_pct_F_R) and the cycle farthest from 50 % (duty_range_worst_pct, with duty_range_min_pct
+# and duty_range_max_pct). Every run of the bench goes through one ngspice process (pipe mode).
 if [ "${1:-}" = phases ] || [ "${1:-}" = duty_range ]; then
   : "${SIGNOFF_HEADER:?run through signoff sim}" "${SIGNOFF_NETLIST:?run through signoff sim}"
   HDR=$(realpath "$SIGNOFF_HEADER"); NET=$(realpath "$SIGNOFF_NETLIST")
@@ -38,6 +39,7 @@ if [ "${1:-}" = phases ] || [ "${1:-}" = duty_range ]; then
   else F=${DUTY_FREQS:-160 250}; DUT="49 51"; fi
   python3 - "$1" "$RUN" "$HDR" "$NET" "$ROOT" "$VDD" "$BAND" "$F" "$DUT" <<'PY'
 import sys, re, subprocess, resource
+import numpy as np
 mode, run, hdr, net, root, vdd, band0, freqs, duties = sys.argv[1:]
 duties = [int(x) for x in duties.split()]
 vdd, band0, freqs = float(vdd), int(band0), [float(x) for x in freqs.split()]
@@ -52,16 +54,28 @@ V_LO, V_HI = 0.19 * vdd, 0.739 * vdd     # the pump's clamps hlo and hold (archi
 # scratch run of this deck, 2026-12-22); its largest time step 15 ps against bench phases' 10 ps (every output
 # cycle within 0.02 % of the 10 ps run's, 260 against 464 CPU-s; 25 ps moved them up to 0.19 %; tt, 2026-12-22)
 T_SEARCH, T_SECANT, P_READ, P_RUN = (0.9, 2.6, 4, 5.75) if short else (None, None, 4, 7)
+# duty_range runs both reference duties in one run a reference: the first duty for the first P_SWITCH periods, the
+# second after them, read P_NEXT periods after the first's read (cycles 0.003-0.033 % from separate runs' at the
+# same vctrl, and within 0.02 % from P_NEXT = 2: tt, 160 and 250 MHz, scratch runs of this deck, 2026-12-22); each
+# delay run stops at tap12's first fall (ngspice's stop), its span the longest it may take
+P_SWITCH, P_NEXT = 5, 3
+if short:
+    P_RUN += P_NEXT
 TMAX = '15p' if short else '10p'
-def deck(vc, rd, tstop, nodes, name):
-    bits = [(band >> 2) & 1, (band >> 1) & 1, band & 1]
-    L = [f"* phases: line, pis, xor3, obuf; band {band}, vctrl {vc:.5f}, reference duty {rd} %",
+# One ngspice for the whole bench (pipe mode, the kit's models read once with ngspice's skywaterpdk shortcut: about
+# 7 CPU-s a start against 12, and a start a run cost more than the cut runs themselves): the circuit is written once
+# and each run sets vctrl, the band and the reference (period, duty) by alter, runs its transient and writes its
+# nodes; the reference is a PWL set by alter (100 ps edges, each period's duty its own). Against a deck of its own a
+# run a start: D the same to 1e-14 s, output cycles within 0.002 % (tt, 160 MHz, scratch runs, 2026-12-22)
+NODES = ["ref", "xln.n_in", "t0", "t1", "t4", "t8", "xpi0.n1a", "xpi0.n2", "xpi0.n3", "p0", "p4", "p8", "out", "t12"]
+ng = None
+def circuit():
+    L = ["* phases: line, pis, xor3, obuf; band, vctrl and the reference set by alter before each run",
          f".include {hdr}", f".include {net}", f".include {root}/spice/line.spice",
-         "Vdd vdd 0 {vdd}", f"Vc vctrl 0 {vc:.6f}",
-         f"Vb2 b2 0 {bits[0] * vdd}", f"Vb1 b1 0 {bits[1] * vdd}", f"Vb0 b0 0 {bits[2] * vdd}",
+         "Vdd vdd 0 {vdd}", "Vc vctrl 0 0.9", "Vb2 b2 0 0", "Vb1 b1 0 0", "Vb0 b0 0 0",
          "Ven en 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
-         # 100 ps edges, mid-edge to mid-edge high time rd % of T, through 50 ohm
-         f"Vref refs 0 pulse(0 {{vdd}} 0.5n 100p 100p {rd / 100 * T - 100e-12:.4e} {T:.4e})", "Rref refs ref 50",
+         # through 50 ohm; the PWL is set before each run (ref_pwl)
+         "Vref refs 0 pwl(0 0 1n 0)", "Rref refs ref 50",
          "Vis vdd is 0", "xbg en ibf nb2 nb3 nb4 vdd 0 biasgen", "Vb234 vdd nb2 0", "Rnb3 nb3 nb2 1", "Rnb4 nb4 nb2 1",
          "xlc vctrl ibf vbn vbp is vdd 0 lctl",
          "xln ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vbn vbp b2 b1 b0 vdd 0 line",
@@ -72,15 +86,53 @@ def deck(vc, rd, tstop, nodes, name):
         L.append(f"xdpi{k} t{k} vdd 0 dpi")
     for k in range(13):
         L += [f"xdpfd{k} t{k} vdd 0 dpfd", f"xtb{k} t{k} tbo{k} tbb{k} vdd 0 tbuf", f"ctbo{k} tbo{k} 0 4f", f"ctbb{k} tbb{k} 0 4f"]
-    L += [".options method=trap klu", ".control", "set num_threads=1", f"tran 5p {tstop:.4e} 0 {TMAX}",
-          "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-          f"wrdata {name}.dat " + " ".join(f"v({n})" for n in nodes), ".endc", ".end"]
-    open(f"{run}/{name}.cir", "w").write("\n".join(L) + "\n")
-    with open(f"{run}/{name}.log", "w") as lg:
-        r = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=run, stdout=lg, stderr=subprocess.STDOUT)
-    txt = open(f"{run}/{name}.log").read()
-    if r.returncode != 0 or re.search(r"(?im)^(error|.*error:)", txt):
+    L += [".options method=trap klu", ".end"]
+    open(f"{run}/phases.cir", "w").write("\n".join(L) + "\n")
+def send(cmds, name):
+    """Sends cmds to the session and returns its output up to the marker; stops the bench on an error or an end."""
+    global ng
+    if ng is None:
+        circuit()
+        ng = subprocess.Popen(["ngspice", "-D", "skywaterpdk", "-p", "phases.cir"], cwd=run, text=True, bufsize=1,
+                              stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        cmds = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"] + cmds
+    mark = f"@@end {name}"
+    try:
+        ng.stdin.write("\n".join(cmds + [f"echo {mark}"]) + "\n")
+        ng.stdin.flush()
+    except BrokenPipeError:
+        sys.exit(f"pi.sh phases: ngspice ended before run {name}, see {run}/{name}.log")
+    out = []
+    for line in ng.stdout:
+        if line.strip() == mark:
+            break
+        out.append(line)
+    else:
+        open(f"{run}/{name}.log", "w").write("".join(out))
+        sys.exit(f"pi.sh phases: ngspice ended in run {name}, see {run}/{name}.log")
+    txt = "".join(out)
+    open(f"{run}/{name}.log", "w").write(txt)
+    if re.search(r"(?im)^(error|.*error:)", txt):
         sys.exit(f"pi.sh phases: ngspice failed, see {run}/{name}.log")
+    return txt
+def ref_pwl(duties, tstop):
+    """The reference from 0.5 ns: 100 ps edges, mid-edge to mid-edge high time duties[k] % of T in period k (the last
+    for the periods after), as pulse(0 vdd 0.5n 100p 100p rd T - 100p T) for one duty."""
+    pts, k = ["0 0"], 0
+    while 0.5e-9 + k * T < tstop:
+        t0, hi = 0.5e-9 + k * T, duties[min(k, len(duties) - 1)] / 100 * T
+        pts += [f"{t0:.5e} 0", f"{t0 + 100e-12:.5e} {vdd}", f"{t0 + hi:.5e} {vdd}", f"{t0 + hi + 100e-12:.5e} 0"]
+        k += 1
+    return " ".join(pts)
+def deck(vc, duties, tstop, nodes, name, until_t12=False):
+    """One run: vctrl vc, the band, the reference (ref_pwl) up to tstop, or up to tap12's first fall (until_t12)."""
+    bits = [vdd * ((band >> k) & 1) for k in (2, 1, 0)]
+    send([f"echo run {name}: band {band}, vctrl {vc:.5f}, reference duty {duties} %, {T * 1e9:.3f} ns period",
+          f"alter vc dc = {vc:.6f}", f"alter vb2 dc = {bits[0]}", f"alter vb1 dc = {bits[1]}", f"alter vb0 dc = {bits[2]}",
+          f"alter @vref[pwl] = [ {ref_pwl(duties, tstop)} ]", "delete all", "save " + " ".join(f"v({n})" for n in NODES)]
+         + (["stop when v(t12) < {:.3f}".format(vth)] if until_t12 else [])
+         + [f"tran 5p {tstop:.4e} 0 {TMAX}", f"wrdata {name}.dat " + " ".join(f"v({n})" for n in nodes), "destroy all"],
+         name)
     rows = [l.split() for l in open(f"{run}/{name}.dat")]
     hdrs, data = rows[0], [[float(x) for x in r] for r in rows[1:]]
     return {n: [(r[0], r[i + 1]) for r in data] for i, n in enumerate(nodes)}
@@ -93,7 +145,7 @@ def cross(w, rising):
 def delay(vc, name, span=None):
     """D from tap0's first rise to tap12's first rise; with span (duty_range) from their first falls, the run
     ending span T after 1 ns, inf when tap12 has not fallen by then"""
-    w = deck(vc, 50, (1e-9 + span * T) if span else 1.5 * T + 16e-9, ["t0", "t12"], name)
+    w = deck(vc, [50], (1e-9 + span * T) if span else 1.5 * T + 16e-9, ["t0", "t12"], name, until_t12=bool(span))
     a, b = cross(w["t0"], not span), cross(w["t12"], not span)
     if not a:
         sys.exit(f"pi.sh phases: tap0 has no edge at vctrl {vc}")
@@ -133,24 +185,33 @@ for f in freqs:
     for it in range(3):                  # secant on 1/D (about linear in vctrl)
         (va, da), (vb, db) = pts[-2], pts[-1]
         v = va + (1 / target - 1 / da) * (vb - va) / (1 / db - 1 / da)
+        if short and len(pts) >= 3:      # duty_range: a parabola in 1/D through the last three points, its root
+            c = np.polyfit([x for x, _ in pts[-3:]], [1 / y for _, y in pts[-3:]], 2) - [0, 0, 1 / target]
+            roots = [r.real for r in np.roots(c) if abs(r.imag) < 1e-9 and V_LO <= r.real <= V_HI]
+            if roots:                    # nearest the secant's point
+                v = min(roots, key=lambda r: abs(r - v))
         if not V_LO <= v <= V_HI:
             sys.exit(f"pi.sh phases: band {band} does not reach {target * 1e12:.1f} ps inside V_lo..V_hi "
                      f"{V_LO:.3f}..{V_HI:.3f} V (vctrl {v:.3f})")
         pts.append((v, delay(v, f"search{it + 2}{sfx}", T_SECANT)))
         if not pts[-1][1] < float('inf'):
             sys.exit(f"pi.sh phases: tap12 has no edge within {T_SECANT} T at vctrl {v:.4f} ({f:.0f} MHz)")
-        if abs(pts[-1][1] - target) < 0.5e-12:
+        if abs(pts[-1][1] - target) < (0.1e-12 if short else 0.5e-12):   # duty_range: 0.1 ps a stage, 1.2 ps of T
             break
     vc, dl = pts[-1]
     print(f"# band {band}: lock point vctrl = {vc:.4f} V, D = {dl * 1e12:.2f} ps (T/12 = {target * 1e12:.2f} ps)")
     print(f"lock_vctrl{sfx} = {vc:.4f}")
     nodes = ["ref", "xln.n_in", "t0", "t1", "t4", "t8", "xpi0.n1a", "xpi0.n2", "xpi0.n3", "p0", "p4", "p8", "out"]
-    for rd in duties:
-        w = deck(vc, rd, P_RUN * T, nodes, f"duty{rd}{sfx}")
+    if short:                            # both duties in one run (P_SWITCH, P_NEXT)
+        w = deck(vc, [duties[0]] * P_SWITCH + [duties[1]], P_RUN * T, nodes, f"duty{sfx}")
+    for i, rd in enumerate(duties):
+        p_read = P_READ + (P_NEXT * i if short else 0)
+        if not short:
+            w = deck(vc, [rd], P_RUN * T, nodes, f"duty{rd}{sfx}")
         res = {}
         for n in nodes[:-1]:
             r, fl = cross(w[n], True), cross(w[n], False)
-            r = [x for x in r if x > P_READ * T]   # a full period after tap 12 settles
+            r = [x for x in r if x > p_read * T]   # a full period after tap 12 settles
             if not r:
                 sys.exit(f"pi.sh phases: no rising edge on {n} at duty {rd}")
             nf = [x for x in fl if x > r[0]]
@@ -177,7 +238,7 @@ for f in freqs:
         print(f"d0_duty_add_pct_{rd}{sfx} = {res['t0'] - ideal['t0'] + res['xln.n_in'] - ideal['xln.n_in']:.3f}")
         print(f"stage_duty_add_pct_{rd}{sfx} = {res['t1'] - ideal['t1'] + res['t0'] - ideal['t0']:.3f}")
         r, fl = cross(w["out"], True), cross(w["out"], False)
-        r = [x for x in r if x > P_READ * T][:3]
+        r = [x for x in r if x > p_read * T][:3]
         cyc = []
         for x in r:
             nf = [y for y in fl if y > x]
@@ -200,6 +261,11 @@ if short:
     print(f"duty_range_worst_pct = {c:.3f}")
     print(f"duty_range_min_pct = {min(x[0] for x in cycles):.3f}")
     print(f"duty_range_max_pct = {max(x[0] for x in cycles):.3f}")
+if ng is not None:                       # the session's CPU counts once it has ended
+    ng.stdin.write("quit\n")
+    ng.stdin.close()
+    if ng.wait(timeout=60) != 0:
+        sys.exit(f"pi.sh phases: ngspice ended with {ng.returncode} at quit")
 ru = resource.getrusage(resource.RUSAGE_CHILDREN)
 print(f"# cpu_s: {ru.ru_utime + ru.ru_stime:.0f}")
 PY
