@@ -4,9 +4,10 @@
 band the search rule picks; it fits the model in that band and runs the model's step at the same reference; the top
 then runs with the controller started in ACQ near lock (or, LOOP_START=acquire, in ACQH at V_hi) through its check
 of the transistor taps to its lock pin; after lock the output's and phases' duty, tbuf skew and line error, then a
-reference phase step. At a corner in TWO_RUN (ff) the run takes the two-run form: the top starts at the model's
-lock point, its controller's check window opening at once, with the reads and the step inside the window and the
-lock pin read at its end. Prints `name = number` lines (locked: the RTL's lock pin; settled: measure/lock.py's
+reference phase step. At a corner in TWO_RUN (every corner) the run takes the two-run form: the top starts at the
+model's lock point, its controller's check window opening at once, its first part at a loose trtol, with the reads
+and the step inside the window (before the check has passed, so with the PFD as it is before lock) and the lock pin
+read at its end. Prints `name = number` lines (locked: the RTL's lock pin; settled: measure/lock.py's
 settling beside it; beta_step beside model_beta; model_error_pct) and `# cpu_s: N`; exits non-zero when a
 simulation or measurement fails or a band preset (LOOP_BAND) disagrees with the search.
 """
@@ -55,24 +56,24 @@ STEPS_PER_OUT = 50
 # 3 left the line error jittering 0.8 ps a period and 3 ps off and 2 jittering 1-2 ps for 15 % less CPU, and 7 moved
 # it 3.7 ps at tt: ff keeps 1 (loop bench, 250 MHz, 2026-12-21)
 XTRTOL = {'tt': 3, 'ss': 3, 'ff': 1}
-# LOOP_XTRTOL_LOOSE=N (a design knob, off by default): the run from near lock at trtol N from the start through the
-# controller's check, then the corner's XTRTOL (stop, set xtrtol, resume) from LOOP_N_ACCURATE (default N_ACCURATE)
-# reference periods before lock's expected rise, for the line error and vctrl to forget the loose part before lock
-# rises and the figures are read. At 7 and 12 periods the line error came back at tt and ss 49 % and ff but not at
-# tt 51 % (1.6 ps off run O's): it stays off, as the sign-off's runs need every figure unchanged. The run from the
-# clamp keeps XTRTOL
-XTRTOL_LOOSE = 0
+# The two-run form's first part at trtol XTRTOL_LOOSE without the step limit, then the corner's XTRTOL (stop, set
+# xtrtol, resume) from N_ACCURATE reference periods before the reads (LOOP_N_ACCURATE), for the line error and vctrl
+# to forget the loose part before the duty, skew and step are read: at 200 MHz about 26 of the run's 54.7 periods.
+# LOOP_XTRTOL_LOOSE=N sets it (0 off); the single form keeps it off unless set (there at tt 51 % the line error stayed
+# 1.6 ps off, failures.md), and the run from the clamp keeps XTRTOL
+XTRTOL_LOOSE = 7
 N_ACCURATE = 12
-# The two-run form, for a corner whose single run takes over 30 CPU-minutes (ff: 1978-2090 CPU-s at 200 MHz on the
-# tree of 0f6e911): the model, fitted in this bench, carries the settling from acquisition to its lock point, and the
+# The two-run form, at every corner (CI's cost: the single run took 15-20 CPU-minutes at tt and ss and over 30 at ff
+# at 200 MHz; failures.md): the model, fitted in this bench, carries the settling from acquisition to its lock point, and the
 # transistor deck starts there (vctrl at the model's lock point, the controller in ACQ with no wait, so its check's
 # window opens at its first clk edge on the transistor taps). The duty and skew are read over N_READ periods and the
 # reference step decays over N_DECAY periods inside the check's window, ending before lock's latest rise; the run
 # ends LOCK_SEEN periods after it. The window takes each tap as the majority of 8 samples, 4 periods apart: the step
 # turns tap 7's sample on tap0 rising for one period only (0.12 T more low time ahead of the edge), one sample at
-# most. locked is still the lock pin after the check, held to the run's end with lol low. LOOP_FORM=single|two
-# overrides the corner's form.
-TWO_RUN = ('ff',)
+# most. locked is still the lock pin after the check, held to the run's end with lol low. The reads come before the
+# check has passed: a PFD whose arming the controller turns on only after the check would be read unarmed here.
+# LOOP_FORM=single|two overrides the corner's form.
+TWO_RUN = ('tt', 'ss', 'ff')
 N_READ = 6
 LOCK_SEEN = 1.5
 # ngspice's variable skywaterpdk (its shortcut when reading the SkyWater kit): the top's setup takes about 30 CPU-s
@@ -337,18 +338,19 @@ def main():
            'v(xtop.dt4)'] + rise_names + fall_names + [f'v({n})' for n in FLAGS]
     out = os.path.join(d_abs, 'lock.dat')
     xtrtol = int(os.environ.get('LOOP_XTRTOL') or XTRTOL.get(process, 1))
-    loose = 0 if acquire else int(os.environ.get('LOOP_XTRTOL_LOOSE') or XTRTOL_LOOSE)
+    loose = 0 if acquire else int(os.environ.get('LOOP_XTRTOL_LOOSE') or (XTRTOL_LOOSE if two else 0))
     # the switch's first part without the step limit (ngspice's nostepsizelimit): LOOP_LOOSE_TMAX=0 keeps it
     n_acc = int(os.environ.get('LOOP_N_ACCURATE') or N_ACCURATE)
-    t_switch = t_lock_x - n_acc * T
+    # before lock's expected rise, or in the two-run form before the reads
+    t_switch = (t_read if two else t_lock_x) - n_acc * T
     loose_tmax = os.environ.get('LOOP_LOOSE_TMAX', '1') == '1'
     if loose == xtrtol:
         loose = 0
     if loose:
         if t_switch <= T_REF0:
             sys.exit(f"loop: the switch to trtol {xtrtol} at {t_switch * 1e9:.1f} ns comes before the reference")
-        print(f"# top: trtol {loose} to {t_switch * 1e9:.1f} ns ({n_acc} periods before lock's expected rise), "
-              f"then {xtrtol}")
+        what = 'the reads' if two else "lock's expected rise"
+        print(f"# top: trtol {loose} to {t_switch * 1e9:.1f} ns ({n_acc} periods before {what}), then {xtrtol}")
     else:
         t_switch = None
         print(f"# top: trtol {xtrtol}")

@@ -29,8 +29,18 @@ def test_rows_run_at_200_mhz_everywhere():
     assert loop.REF_MHZ == {'tt': 200.0, 'ss': 200.0, 'ff': 200.0}
 
 
-def test_two_run_form_at_ff_only():
-    assert loop.TWO_RUN == ('ff',)
+def test_two_run_form_at_every_corner():
+    assert loop.TWO_RUN == ('tt', 'ss', 'ff')
+
+
+@pytest.mark.parametrize("mhz", [160.0, 200.0, 250.0])
+def test_two_run_loose_part_ends_before_the_reads(mhz):
+    # the first part's loose trtol ends N_ACCURATE periods before the reads, after the reference's first edge
+    T = 1e-6 / mhz
+    _, t_read, _ = loop.run_times(T, lock_time(T, 0), acquire=False, two=True)
+    assert loop.XTRTOL_LOOSE > max(loop.XTRTOL.values())
+    t_switch = t_read - loop.N_ACCURATE * T
+    assert T_REF0 < t_switch < t_read - 10 * T
 
 
 @pytest.mark.parametrize("mhz", [160.0, 200.0, 250.0])
