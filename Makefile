@@ -47,13 +47,13 @@ loop: netlist layout
 	signoff sim signoff/tripler.toml loop --corner tt
 
 # The loop bench at every corner, both reference duties (49 and 51 %), at the rows' 200 MHz reference, three runs at
-# a time (ff in the two-run form, benches/loop.py TWO_RUN): the six runs of the sign-off's loop rows, logs in
+# a time (each in the two-run form, benches/loop.py TWO_RUN): the six runs of the sign-off's loop rows, logs in
 # build/loop-corners/spec/loop/.
 loop-corners: netlist layout
 	signoff sim signoff/tripler.toml loop --corner tt,ss,ff -j 3 --out build/loop-corners
 
 # The loop bench with the model's step at 160, 200 and 250 MHz at every corner, reference duty 49 % (outside CI;
-# the sign-off's loop runs take 200 MHz, the reference the rows name; ff in the two-run form): nine runs, logs in
+# the sign-off's loop runs take 200 MHz, the reference the rows name; the two-run form): nine runs, logs in
 # build/loop-range/spec/loop/.
 loop-range: netlist layout
 	signoff sim signoff/tripler.toml loop --corner ss,tt,ff --at ref_duty=49 --at ref_mhz=250,200,160 -j 3 \
