@@ -62,6 +62,9 @@ XTRTOL = {'tt': 3, 'ss': 3, 'ff': 1}
 # LOOP_XTRTOL_LOOSE=N sets it (0 off); the single form keeps it off unless set (there at tt 51 % the line error stayed
 # 1.6 ps off, failures.md), and the run from the clamp keeps XTRTOL
 XTRTOL_LOOSE = 7
+# the corners whose loose part also runs without the step limit: at ff (-40 C) a time point of it cost 114 ms against
+# 40 ms at trtol 1 with the limit (Newton's iterations), 762 CPU-s for its 131 ns (ff, 49 %, 2026-12-22): ff keeps it
+LOOSE_FREE = ('tt', 'ss')
 N_ACCURATE = 12
 # The two-run form, at every corner (CI's cost: the single run took 15-20 CPU-minutes at tt and ss and over 30 at ff
 # at 200 MHz; failures.md): the model, fitted in this bench, carries the settling from acquisition to its lock point, and the
@@ -339,11 +342,12 @@ def main():
     out = os.path.join(d_abs, 'lock.dat')
     xtrtol = int(os.environ.get('LOOP_XTRTOL') or XTRTOL.get(process, 1))
     loose = 0 if acquire else int(os.environ.get('LOOP_XTRTOL_LOOSE') or (XTRTOL_LOOSE if two else 0))
-    # the switch's first part without the step limit (ngspice's nostepsizelimit): LOOP_LOOSE_TMAX=0 keeps it
+    # the switch's first part without the step limit (ngspice's nostepsizelimit) at a corner in LOOSE_FREE:
+    # LOOP_LOOSE_TMAX=0 keeps the limit, 1 lifts it
     n_acc = int(os.environ.get('LOOP_N_ACCURATE') or N_ACCURATE)
     # before lock's expected rise, or in the two-run form before the reads
     t_switch = (t_read if two else t_lock_x) - n_acc * T
-    loose_tmax = os.environ.get('LOOP_LOOSE_TMAX', '1') == '1'
+    loose_tmax = os.environ.get('LOOP_LOOSE_TMAX', '1' if process in LOOSE_FREE else '0') == '1'
     if loose == xtrtol:
         loose = 0
     if loose:
