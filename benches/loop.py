@@ -58,18 +58,20 @@ STEPS_PER_OUT = 50
 XTRTOL = {'tt': 3, 'ss': 3, 'ff': 1}
 # The two-run form's first part at trtol XTRTOL_LOOSE without the step limit, then the corner's XTRTOL (stop, set
 # xtrtol, resume) from N_ACCURATE reference periods before the reads (LOOP_N_ACCURATE), for the line error and vctrl
-# to forget the loose part before the duty, skew and step are read: at 200 MHz about 26 of the run's 54.7 periods.
+# to forget the loose part before the duty, skew and step are read: at 200 MHz 26 of the run's 54.7 periods (32 at ff).
 # LOOP_XTRTOL_LOOSE=N sets it (0 off); the single form keeps it off unless set (there at tt 51 % the line error stayed
 # 1.6 ps off, failures.md), and the run from the clamp keeps XTRTOL
 XTRTOL_LOOSE = 7
 # the corners whose loose part also runs without the step limit: at ff (-40 C) a time point of it cost 114 ms against
 # 40 ms at trtol 1 with the limit (Newton's iterations), 762 CPU-s for its 131 ns (ff, 49 %, 2026-12-22): ff keeps it
 LOOSE_FREE = ('tt', 'ss')
-N_ACCURATE = 12
+# periods at the corner's trtol before the reads, by process corner: ff, the costliest at trtol 1 (beta 0.29, a line
+# error down to 0.13 of itself in 6 periods), takes 6
+N_ACCURATE = {'tt': 12, 'ss': 12, 'ff': 6}
 # The two-run form, at every corner (CI's cost: the single run took 15-20 CPU-minutes at tt and ss and over 30 at ff
-# at 200 MHz; failures.md): the model, fitted in this bench, carries the settling from acquisition to its lock point, and the
-# transistor deck starts there (vctrl at the model's lock point, the controller in ACQ with no wait, so its check's
-# window opens at its first clk edge on the transistor taps). The duty and skew are read over N_READ periods and the
+# at 200 MHz; failures.md): the model, fitted in this bench, carries the settling from acquisition to its lock
+# point, and the transistor deck starts there (vctrl at the model's lock point, the controller in ACQ with no wait,
+# so its check's window opens at its first clk edge on the transistor taps). The duty and skew are read over N_READ periods and the
 # reference step decays over N_DECAY periods inside the check's window, ending before lock's latest rise; the run
 # ends LOCK_SEEN periods after it. The window takes each tap as the majority of 8 samples, 4 periods apart: the step
 # turns tap 7's sample on tap0 rising for one period only (0.12 T more low time ahead of the edge), one sample at
@@ -344,7 +346,7 @@ def main():
     loose = 0 if acquire else int(os.environ.get('LOOP_XTRTOL_LOOSE') or (XTRTOL_LOOSE if two else 0))
     # the switch's first part without the step limit (ngspice's nostepsizelimit) at a corner in LOOSE_FREE:
     # LOOP_LOOSE_TMAX=0 keeps the limit, 1 lifts it
-    n_acc = int(os.environ.get('LOOP_N_ACCURATE') or N_ACCURATE)
+    n_acc = int(os.environ.get('LOOP_N_ACCURATE') or N_ACCURATE.get(process, 12))
     # before lock's expected rise, or in the two-run form before the reads
     t_switch = (t_read if two else t_lock_x) - n_acc * T
     loose_tmax = os.environ.get('LOOP_LOOSE_TMAX', '1' if process in LOOSE_FREE else '0') == '1'

@@ -128,8 +128,9 @@ def deck(vc, duties, tstop, nodes, name, until_t12=False):
     """One run: vctrl vc, the band, the reference (ref_pwl) up to tstop, or up to tap12's first fall (until_t12)."""
     bits = [vdd * ((band >> k) & 1) for k in (2, 1, 0)]
     send([f"echo run {name}: band {band}, vctrl {vc:.5f}, reference duty {duties} %, {T * 1e9:.3f} ns period",
-          f"alter vc dc = {vc:.6f}", f"alter vb2 dc = {bits[0]}", f"alter vb1 dc = {bits[1]}", f"alter vb0 dc = {bits[2]}",
-          f"alter @vref[pwl] = [ {ref_pwl(duties, tstop)} ]", "delete all", "save " + " ".join(f"v({n})" for n in NODES)]
+          f"alter vc dc = {vc:.6f}", f"alter vb2 dc = {bits[0]}", f"alter vb1 dc = {bits[1]}",
+          f"alter vb0 dc = {bits[2]}", f"alter @vref[pwl] = [ {ref_pwl(duties, tstop)} ]", "delete all",
+          "save " + " ".join(f"v({n})" for n in NODES)]
          + (["stop when v(t12) < {:.3f}".format(vth)] if until_t12 else [])
          + [f"tran 5p {tstop:.4e} 0 {TMAX}", f"wrdata {name}.dat " + " ".join(f"v({n})" for n in nodes), "destroy all"],
          name)

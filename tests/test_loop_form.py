@@ -39,8 +39,9 @@ def test_two_run_loose_part_ends_before_the_reads(mhz):
     T = 1e-6 / mhz
     _, t_read, _ = loop.run_times(T, lock_time(T, 0), acquire=False, two=True)
     assert loop.XTRTOL_LOOSE > max(loop.XTRTOL.values())
-    t_switch = t_read - loop.N_ACCURATE * T
-    assert T_REF0 < t_switch < t_read - 10 * T
+    for n_acc in loop.N_ACCURATE.values():
+        t_switch = t_read - n_acc * T
+        assert T_REF0 < t_switch <= t_read - 6 * T
 
 
 @pytest.mark.parametrize("mhz", [160.0, 200.0, 250.0])
