@@ -54,7 +54,8 @@ STEPS_PER_OUT = 50
 # cycle within 0.2 %, phases' duty within 0.04 %, beta_step within 6 %, the same lock; 929-942 CPU-s a run at tt and
 # 732-750 at ss against 2257-2389 and 1898-1969 in run N, whose machine took 1.5x as long on ff's unchanged run. At ff
 # 3 left the line error jittering 0.8 ps a period and 3 ps off and 2 jittering 1-2 ps for 15 % less CPU, and 7 moved
-# it 3.7 ps at tt: ff keeps 1 (loop bench, 250 MHz, 2026-12-21)
+# it 3.7 ps at tt: ff keeps 1 (loop bench, 250 MHz, 2026-12-21); in the two-run form at 200 MHz 2 moved ff's
+# model_error_pct 1.34 points (failures.md, 2026-12-22)
 XTRTOL = {'tt': 3, 'ss': 3, 'ff': 1}
 # The two-run form's first part at trtol XTRTOL_LOOSE without the step limit, then the corner's XTRTOL (stop, set
 # xtrtol, resume) from N_ACCURATE reference periods before the reads (LOOP_N_ACCURATE), for the line error and vctrl
@@ -69,14 +70,14 @@ LOOSE_FREE = ('tt', 'ss')
 # error down to 0.13 of itself in 6 periods), takes 6
 N_ACCURATE = {'tt': 12, 'ss': 12, 'ff': 6}
 # The two-run form, at every corner (CI's cost: the single run took 15-20 CPU-minutes at tt and ss and over 30 at ff
-# at 200 MHz; failures.md): the model, fitted in this bench, carries the settling from acquisition to its lock
-# point, and the transistor deck starts there (vctrl at the model's lock point, the controller in ACQ with no wait,
-# so its check's window opens at its first clk edge on the transistor taps). The duty and skew are read over N_READ periods and the
-# reference step decays over N_DECAY periods inside the check's window, ending before lock's latest rise; the run
-# ends LOCK_SEEN periods after it. The window takes each tap as the majority of 8 samples, 4 periods apart: the step
-# turns tap 7's sample on tap0 rising for one period only (0.12 T more low time ahead of the edge), one sample at
-# most. locked is still the lock pin after the check, held to the run's end with lol low. The reads come before the
-# check has passed: a PFD whose arming the controller turns on only after the check would be read unarmed here.
+# at 200 MHz; failures.md): the model, fitted in this bench, carries the settling from acquisition to its lock point,
+# and the transistor deck starts there (vctrl at the model's lock point, the controller in ACQ with no wait, so its
+# check's window opens at its first clk edge on the transistor taps). The duty and skew are read over N_READ periods
+# and the reference step decays over N_DECAY periods inside the check's window, ending before lock's latest rise; the
+# run ends LOCK_SEEN periods after it. The window takes each tap as the majority of 8 samples, 4 periods apart: the
+# step turns tap 7's sample on tap0 rising for one period only (0.12 T more low time ahead of the edge), one sample
+# at most. locked is still the lock pin after the check, held to the run's end with lol low. The reads come before
+# the check has passed: a PFD whose arming the controller turns on only after the check would be read unarmed here.
 # LOOP_FORM=single|two overrides the corner's form.
 TWO_RUN = ('tt', 'ss', 'ff')
 N_READ = 6

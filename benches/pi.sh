@@ -89,7 +89,7 @@ def circuit():
     L += [".options method=trap klu", ".end"]
     open(f"{run}/phases.cir", "w").write("\n".join(L) + "\n")
 def send(cmds, name):
-    """Sends cmds to the session and returns its output up to the marker; stops the bench on an error or an end."""
+    """Sends cmds to the ngspice process; returns its output up to the marker; stops on an error or an end."""
     global ng
     if ng is None:
         circuit()
@@ -262,7 +262,7 @@ if short:
     print(f"duty_range_worst_pct = {c:.3f}")
     print(f"duty_range_min_pct = {min(x[0] for x in cycles):.3f}")
     print(f"duty_range_max_pct = {max(x[0] for x in cycles):.3f}")
-if ng is not None:                       # the session's CPU counts once it has ended
+if ng is not None:                       # the process's CPU counts once it has ended
     ng.stdin.write("quit\n")
     ng.stdin.close()
     if ng.wait(timeout=60) != 0:

@@ -776,6 +776,49 @@ where a committed bench now shows the fixed figure, it is named.
   edge, read tap0's first rise, which comes half a period after the reference's first (rising) edge, so every band
   read too slow (band 0 at 250 MHz, tt), and a 5.4-period duty run ended before tap 4's fall. Fix: D from tap0's and
   tap12's first falls (the reference's rising edge, as the loop bench's line deck reads it) and 5.75-period runs.
+- **The loop's six runs took 121.5 CPU-minutes of CI's 200 (run S).** The single run at tt and ss spent about 70
+  reference periods on transistors (the controller's way to lock from near it, then the reads and the step after lock)
+  and ff's two-run form ran its whole check at trtol 1. Fix: the two-run form at every corner (TWO_RUN), its first
+  part at trtol 7 up to 12 periods before the reads (6 at ff), then the corner's trtol (XTRTOL_LOOSE, N_ACCURATE; tt
+  and ss without the step limit in that part, ff with it, below). At 200 MHz, duty / largest change of a cycle / skew
+  / model_error_pct / CPU-s, this form against run S (clean clone of 0871bea): tt 49 % 47.084 / 47.054 %, cycles
+  within 0.087 %, 28.34 / 28.74 ps, 7.39 / 7.96, 772 / 1173; tt 51 % 53.906 / 53.899, 0.036, 28.13 / 27.98, 8.67 /
+  8.12, 697 / 1073; ss 49 % 45.522 / 45.491, 0.031, 34.59 / 34.30, 7.95 / 8.56, 592 / 920; ss 51 % 52.699 / 52.700,
+  0.002, 34.40 / 34.17, 7.58 / 7.36, 638 / 890; ff 49 % 47.907 / 47.910, 0.018, 25.41 / 25.44, 8.61 / 8.82, 1193 /
+  1677; ff 51 % 54.537 / 54.558, 0.021, 25.07 / 24.95, 9.04 / 8.26, 1116 / 1560 (design runs of 94c740e to 711faf8, tt
+  and ss unchanged over them, 2026-12-22/23): 5008 CPU-s, 83.5 CPU-minutes for the six against 121.5, every figure
+  within its resolution (duty 0.2 %, skew 1.2 ps, model error 1 point) and every corner locked; time points 14325 /
+  13178 / 11495 / 11542 / 22184 / 21128 against 22943 / 20650 / 17817 / 17989 / 36853 / 33919. ff with 12 periods at
+  trtol 1 (829ae34): 47.906 %, 25.44 ps, 8.36, 1369 CPU-s at 49 %; 54.596 %, 24.95 ps, 7.53, 1300 at 51 %. ff's step
+  decays with about 1.5 ps of spread between runs at trtol 1 (3rd to 6th period: 77.7 47.5 24.6 with 12 periods, 80.0
+  49.9 27.2 with 6, run S 78.9 48.8 26.0, at 51 %), about 0.8 points of model_error_pct. The two-run form alone at tt
+  49 % (trtol 3 throughout; design run of 5f47307 with LOOP_FORM=two): 886 CPU-s, 17969 points, duty 47.055 %, skew
+  28.48 ps, model_error_pct 8.93 (0.97 from run S's), its step's response within 1 ps of the single run's (34.5 87.9
+  95.5 ps against 34.8 88.5 96.4); the model error at tt is a gap of about 8 ps on a 96 ps peak, so 1 ps moves it 1
+  point. These runs shared the machine with about 8 other ngspice runs (load 8-9 on 8 cores): main's duty_range at tt
+  took 427 CPU-s there against 275 in run S, so their CPU-s read high against run S's.
+- **ff's loose part without the step limit cost more than it saved.** At ff (-40 C) the first part at trtol 7 without
+  the step limit took 6658 time points and 762 CPU-s for 131 ns (114 ms a point) against 19328 points and 771 s for
+  the remaining 142.5 ns at trtol 1 with it (40 ms a point): 1479 CPU-s against run S's 1677, every figure within its
+  resolution (ff, 49 %, design run of the code of 94c740e, 2026-12-22). Fix: ff's loose part keeps the
+  T/150 step limit (LOOSE_FREE = tt, ss): 5649 points and 366 CPU-s for the same 131 ns, 1369 CPU-s the run (ff, 49 %,
+  design run of 829ae34).
+- **trtol 2 at ff moved the step's decay.** The two-run form at ff, 49 %, trtol 2 against run S's 1: duty 47.923 /
+  47.910 %, cycles within 0.033 %, skew 24.85 / 25.44 ps, but the step's response 1-2.6 ps higher from its 4th period
+  (65.9 143.1 139.9 112.6 80.4 50.8 27.3 ps against 66.5 143.3 139.8 111.8 78.5 48.2 25.4) and model_error_pct 10.16
+  against 8.82, 1.34 points, over the 1 point it must hold; 1361 against 1677 CPU-s (design run of 5f47307 with
+  LOOP_XTRTOL=2, 2026-12-22). Not taken: ff keeps trtol 1.
+- **duty_range spent most of its CPU starting ngspice.** Each of its 17-18 runs a corner was an ngspice start that
+  read the kit's models (11-12 CPU-s a start, 6-7 with ngspice's skywaterpdk, more than most cut runs themselves),
+  every delay run went on to its whole span past the edge it reads, and each reference duty had its own run. Fix: one
+  ngspice process for the bench (pipe mode; alter sets vctrl, the band and the reference's PWL between runs), delay
+  runs that stop at tap12's first fall (ngspice's stop), both duties in one 8.75-period run a reference (49 % for 5
+  periods, 51 % after, read 3 periods later: cycles within 0.033 % of separate runs'), and the lock point by a
+  parabola through the last three points within 0.1 ps a stage. With the former 0.5 ps the parabola stopped 0.17 ps a
+  stage off and moved the worst cycle 0.06 % (tt): hence 0.1 ps. tt 427 -> 134 CPU-s on the same loaded machine
+  (main's pi.sh and 5c7fe25, 2026-12-22); ss 114, ff 216 CPU-s against run S's 249 and 318; worst cycle 54.470 /
+  43.948 / 54.729 % against run S's 54.477 / 43.936 / 54.682, every cycle within 0.05 % (design runs of 5c7fe25,
+  2026-12-22).
 - **The model bench's line deck at ff spent a third of its CPU on operating points.** At -40 C the direct Newton
   missed each of the 24 points (100 iterations) and gmin stepping took about 300 more: a band capacitor's plate
   behind its open switch floats, its leakage under abstol, so any voltage passes (gmin stepping leaves it at vdd/2,
