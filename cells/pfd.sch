@@ -52,12 +52,12 @@ C {devices/lab_pin.sym} 2320 -60 0 0 {name=l_MNCU_D lab=cku}
 C {devices/lab_pin.sym} 2280 -30 0 1 {name=l_MNCU_G lab=t0b}
 C {devices/lab_pin.sym} 2320 0 0 0 {name=l_MNCU_S lab=vss}
 C {devices/lab_pin.sym} 2320 -30 0 0 {name=l_MNCU_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 170 0 0 {name=MPCD W=2 L=0.19 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 170 0 0 {name=MPCD W=2 L=0.17 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 140 0 0 {name=l_MPCD_S lab=vdd}
 C {devices/lab_pin.sym} 180 170 0 1 {name=l_MPCD_G lab=t12b}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l_MPCD_D lab=ckd}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l_MPCD_B lab=vdd}
-T {clock buffer of the DN flop; MPCD L=0.19 against MPCU's 0.15: ckd rises about 12 ps after cku at tt, a skew that takes the static error from about +12 to about 0 ps (spur bench pump deck, tt, no mismatch), so the dies' spread sits in the middle of the trim's reach (review X5)} 260 110 0 0 0.18 0.18 {}
+T {clock buffer of the DN flop; MPCD L=0.17 against MPCU's 0.15: ckd rises a few ps after cku, a skew that moves the static error from about +10 ps toward 0 on the line's own taps (pump bench; L=0.19 moved it by -20 ps there and by -12 ps on the spur bench's 100 ps edges, over-centred at ss); review X5} 260 110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 170 0 0 {name=MNCD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 140 0 0 {name=l_MNCD_D lab=ckd}
 C {devices/lab_pin.sym} 600 170 0 1 {name=l_MNCD_G lab=t12b}
