@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 220 -60 0 0 {name=l_MPI0_S lab=vdd}
 C {devices/lab_pin.sym} 180 -30 0 1 {name=l_MPI0_G lab=tap0}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l_MPI0_D lab=t0b}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l_MPI0_B lab=vdd}
-T {input inverter: the tap load (1/2, L=0.15), same on tap0 and tap12; twice the first 0.5/1: its delay mismatch (area and its own delay) was most of the PFD's share of the static error's spread, sigma 12.91 -> 10.89 ps over the spur bench's 30 dies; 4x gave 10.53 for twice the tap load} 260 -90 0 0 0.18 0.18 {}
+T {input inverter: the tap load (1/2, L=0.15), same on tap0 and tap12; twice the first 0.5/1: its delay mismatch (area and its own delay) was most of the PFD's share of the static error's spread, sigma 12.91 -> 10.89 ps over the spur bench's 30 dies (run S's pump decks, sizes alone changed, 2026-12-22); 4x gave 10.53 for twice the tap load} 260 -90 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -30 0 0 {name=MNI0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -60 0 0 {name=l_MNI0_D lab=t0b}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l_MNI0_G lab=tap0}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 220 140 0 0 {name=l_MPCD_S lab=vdd}
 C {devices/lab_pin.sym} 180 170 0 1 {name=l_MPCD_G lab=t12b}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l_MPCD_D lab=ckd}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l_MPCD_B lab=vdd}
-T {clock buffer of the DN flop; MPCD L=0.17 against MPCU's 0.15: ckd rises a few ps after cku, a skew that moves the static error from about +10 ps toward 0 on the line's own taps (pump bench; L=0.19 moved it by -20 ps there and by -12 ps on the spur bench's 100 ps edges, over-centred at ss); review X5} 260 110 0 0 0.18 0.18 {}
+T {clock buffer of the DN flop; MPCD L=0.17 against MPCU's 0.15: ckd rises a few ps after cku, a skew that moves the static error toward 0 (pump bench 1.90 / 9.18 / 4.74 ps at tt / ss / ff against 12.17 / 15.78 / 13.16 with L=0.15; design runs of e6987e2, 2026-12-22/23); L=0.19 over-centred ss (-19.4 ps); review X5} 260 110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 170 0 0 {name=MNCD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 140 0 0 {name=l_MNCD_D lab=ckd}
 C {devices/lab_pin.sym} 600 170 0 1 {name=l_MNCD_G lab=t12b}

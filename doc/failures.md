@@ -128,6 +128,35 @@ where a committed bench now shows the fixed figure, it is named.
   in PFD devices the drivers do not hold (the input inverters, which are the taps' load, and the flops), and the
   weaker MPO3u added its own; equal-ratio drivers (all 1.26/0.45) moved step B by -1.2 ps, while the pump bench's
   350 mV point at tt read -6.9 ps (its 850 mV point gave no valid reading; scratch run). Not taken: pfd.sch keeps its sizes (signoff/pending, spur_static_spread).
+- **X5 attempt 2: the PFD's input inverters 1/2 (from 0.5/1), dpfd's to match.** On run S's 30 pump decks (the
+  same draws, sizes alone changed; scratch, tt, 2026-12-22) step B's sigma fell 12.91 -> 10.89 ps (4x: 10.53), worst
+  43.14 -> 36.90: the inverter's delay falls with its width, so its delay mismatch falls faster than Pelgrom's
+  1/sqrt(WL). At 4x the parts left were the inverters 0.93 ps, clock buffers 0.53, flops 3.01, slow drivers 6.14
+  (each with the 0.34 of the nominal's spread), the rest (reset gates, output chains, arming, pump) about 7.9.
+  The taps' load grows: bands fout_low 312.6 / 315.9 / 339.6 MHz, fout_high 1069.1 / 906.9 / 1329.9, overlap
+  60.2 / 45.6 / 71.3 % at tt / ss / ff (4x: fout_high 812.5 at ss); pump bench 12.06 ps at tt (design runs of
+  1264f5c, 2026-12-22). Spur bench, 30 samples at tt (1264f5c, with the arm pin merged, which moves step B's
+  draws: spur_static_draw_order): static error mean 15.79, sigma 10.95, worst 40.02 (sample 1); spur -32.85 dBc
+  worst (sample 17, still trim_fail at 160, 200 and 250 MHz), median -39.16, 5 samples over -35; start 22.21 us
+  worst (sample 12), 2 over 20. Cause of the start: the slower line puts the tt line one band faster at 200 and
+  250 MHz (5 and 2), while the bench's table of the tt line's bands (BAND_TT) still said 6 and 3, so each die's
+  band at 160 MHz came out one band fast. Fix: the table from the bands bench's run (7, 5, 2). Not taken alone
+  (median and the stretch count worse); kept under attempt 3.
+- **X5 attempt 3: a skew in the DN flop's clock to centre the static error.** Over run S's dies the static error
+  e adds 2e/3 to e8 and e/3 to e4, and its mean (14.8 ps) is most of e8's mean (11.4 ps); pi 0 and pi 8 reach
+  about +-65 ps of e8. A ckd edge later than cku moves e by a time, not a charge (attempt 1's drivers set a charge,
+  which grew as the pump's current fell). MPCD at L 0.19 (MPCU 0.15): step B -12 ps, but the pump bench, on the
+  line's own taps, -20 ps: 12.00 / 19.40 ps at tt / ss (-7.9..-12.0 and -7.2..-19.4 signed; design runs of 522fd6c,
+  2026-12-22), ss worse than run S's 15.78; 18 of its 30 spur samples ran (stopped): spur -34.19 dBc worst,
+  median -40.61 on those 18 against -32.85 / -39.79 for attempt 2's same samples, sample 17 -37.78 and still
+  trim_fail. The skew grows with the slew of t12b, which follows the input edge: step B's 100 ps edges show 0.6
+  of what the taps' edges give (spur_static_edges). MPCD at L 0.17 (e6987e2): pump bench 1.90 / 9.18 / 4.74 ps at
+  tt / ss / ff (run S 12.17 / 15.78 / 13.16; design runs of e6987e2, 2026-12-22/23); step B about -6 ps.
+  Spur bench, 30 samples at tt (design run of e6987e2, 2026-12-22/23): static error mean 9.87, sigma 10.97, worst
+  34.22 (sample 1); spur -33.18 dBc worst (sample 6), median -39.83, 3 samples over -35 (6, 17, 28); sample 17
+  -34.95 dBc, still trim_fail at 160, 200 and 250 MHz (codes 15 10 0); start 20.73 us worst (sample 12, pi 4 and
+  pi 8 at code 0), 1 over the 20 us row: the slower line sits one band faster at each reference, and the
+  controller's waits, taken from the band's shortest period on the architecture's line, grow by 1.12 a band.
 - **The arming stalls a cold start at ff, 160 MHz (review X3).** The arming compares only while 12 D > d T + t_w;
   at ff and 160 MHz the search keeps band 7 (no slower band), whose line at the V_hi clamp is 0.565 T. From the
   clamp with the PFD enabled (make acquire's form at ff, 160 MHz, 49 and 51 %; design runs of 0f6e911,
