@@ -45,10 +45,12 @@ from benches.top import ngspice  # noqa: E402
 REF_MHZ = float(sys.argv[1] if len(sys.argv) > 1 else os.environ.get('SPUR_REF_MHZ', '200'))
 T = 1e-6 / REF_MHZ      # the reference period of the run (200 MHz: the spur row's 600 MHz out)
 FREFS_MHZ = (160.0, 200.0, 250.0)   # the controller's start at these references (step D)
-# the band the search keeps at each of them on the tt line (bands bench, tt, D(V_hi) 347.5 / 369.4 ps in bands 6 / 7,
-# design run of 2026-12-22): at another reference the sample's band is its own one shifted by the same steps, since
-# the controller's waits come from the band (DWAIT.AUTO)
-BAND_TT = {160.0: 7, 200.0: 6, 250.0: 3}
+# the band the search keeps at each of them on the tt line (12 D(V_hi) < 6T/7, D(V_hi) < T/14: bands bench, tt,
+# D(V_hi) 340.0 / 361.6 ps in bands 5 / 6 against 357.1 at 200 MHz, 275.2 / 296.5 in bands 2 / 3 against 285.7 at
+# 250, 383.8 in band 7 against 446.4 at 160; design run of 1264f5c, the PFD's input inverters at 1/2, 2026-12-22):
+# at another reference the sample's band is its own one shifted by the same steps, since the controller's waits come
+# from the band (DWAIT.AUTO)
+BAND_TT = {160.0: 7, 200.0: 5, 250.0: 2}
 TR = 100e-12            # reference edges (0-100 %) behind 50 ohm
 T0 = 1e-9               # first reference rising edge
 VLO_F, VHI_F = 0.19, 0.739   # the pump's clamps hlo and hold, fractions of vdd (as benches/model.py takes them)

@@ -6,7 +6,7 @@ S {}
 E {}
 T {pfd: phase-frequency detector, tap0 (reference) against tap12; UP = tap0 first (line too slow)} -400 -300 0 0 0.4 0.4 {}
 T {Two precharged resettable flops with an AND-type reset through a delay; no dead zone: both outputs pulse for the reset width at zero skew.} -400 -250 0 0 0.25 0.25 {}
-T {Input load: tap0 and tap12 each see one inverter Wn=0.5 Wp=1 L=0.15 and nothing else, the same in every PFD instance (dummies with en=0 too).} -400 -220 0 0 0.25 0.25 {}
+T {Input load: tap0 and tap12 each see one inverter Wn=1 Wp=2 L=0.15 and nothing else, the same in every PFD instance (dummies with en=0 too).} -400 -220 0 0 0.25 0.25 {}
 T {en: async clear; enu = en taken on tap0 rising releases both flops (the releasing edge is not counted), so the first compared pair is} -400 -190 0 0 0.25 0.25 {}
 T {tap12(n) against tap0(n+1) for any 12 D < T: a DN pulse at start-up, where the band search leaves 12 D < 6T/7 at V_hi.} -400 -160 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -600 -300 0 0 {name=p1 lab=tap0}
@@ -19,24 +19,24 @@ C {devices/opin.sym} -600 -100 0 0 {name=p6 lab=dn}
 C {devices/opin.sym} -600 -60 0 0 {name=p7 lab=dnb}
 C {devices/iopin.sym} -600 -20 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -600 20 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -30 0 0 {name=MPI0 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -30 0 0 {name=MPI0 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -60 0 0 {name=l_MPI0_S lab=vdd}
 C {devices/lab_pin.sym} 180 -30 0 1 {name=l_MPI0_G lab=tap0}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l_MPI0_D lab=t0b}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l_MPI0_B lab=vdd}
-T {input inverter: the tap load (0.5/1, L=0.15), same on tap0 and tap12} 260 -90 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -30 0 0 {name=MNI0 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input inverter: the tap load (1/2, L=0.15), same on tap0 and tap12; twice the first 0.5/1: its delay mismatch (area and its own delay) was most of the PFD's share of the static error's spread, sigma 12.91 -> 10.89 ps over the spur bench's 30 dies (run S's pump decks, sizes alone changed, 2026-12-22); 4x gave 10.53 for twice the tap load} 260 -90 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -30 0 0 {name=MNI0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -60 0 0 {name=l_MNI0_D lab=t0b}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l_MNI0_G lab=tap0}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l_MNI0_S lab=vss}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l_MNI0_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -30 0 0 {name=MPI12 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -30 0 0 {name=MPI12 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -60 0 0 {name=l_MPI12_S lab=vdd}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l_MPI12_G lab=tap12}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l_MPI12_D lab=t12b}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l_MPI12_B lab=vdd}
-T {input inverter: the tap load, same as tap0} 1100 -90 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -30 0 0 {name=MNI12 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input inverter: the tap load (1/2), same as tap0} 1100 -90 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -30 0 0 {name=MNI12 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -60 0 0 {name=l_MNI12_D lab=t12b}
 C {devices/lab_pin.sym} 1440 -30 0 1 {name=l_MNI12_G lab=tap12}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l_MNI12_S lab=vss}
@@ -52,12 +52,12 @@ C {devices/lab_pin.sym} 2320 -60 0 0 {name=l_MNCU_D lab=cku}
 C {devices/lab_pin.sym} 2280 -30 0 1 {name=l_MNCU_G lab=t0b}
 C {devices/lab_pin.sym} 2320 0 0 0 {name=l_MNCU_S lab=vss}
 C {devices/lab_pin.sym} 2320 -30 0 0 {name=l_MNCU_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 170 0 0 {name=MPCD W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 170 0 0 {name=MPCD W=2 L=0.17 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 140 0 0 {name=l_MPCD_S lab=vdd}
 C {devices/lab_pin.sym} 180 170 0 1 {name=l_MPCD_G lab=t12b}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l_MPCD_D lab=ckd}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l_MPCD_B lab=vdd}
-T {clock buffer of the DN flop, same as UP} 260 110 0 0 0.18 0.18 {}
+T {clock buffer of the DN flop; MPCD L=0.17 against MPCU's 0.15: ckd rises a few ps after cku, a skew that moves the static error toward 0 (pump bench 1.90 / 9.18 / 4.74 ps at tt / ss / ff against 12.17 / 15.78 / 13.16 with L=0.15; design runs of e6987e2, 2026-12-22/23); L=0.19 over-centred ss (-19.4 ps); review X5} 260 110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 170 0 0 {name=MNCD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 140 0 0 {name=l_MNCD_D lab=ckd}
 C {devices/lab_pin.sym} 600 170 0 1 {name=l_MNCD_G lab=t12b}
