@@ -157,6 +157,12 @@ where a committed bench now shows the fixed figure, it is named.
   -34.95 dBc, still trim_fail at 160, 200 and 250 MHz (codes 15 10 0); start 20.73 us worst (sample 12, pi 4 and
   pi 8 at code 0), 1 over the 20 us row: the slower line sits one band faster at each reference, and the
   controller's waits, taken from the band's shortest period on the architecture's line, grow by 1.12 a band.
+  Baseline on the same dies (the arm commit's sizes and band table, design run of a60ee34, 2026-12-23): static
+  error mean 15.76, sigma 14.54, worst 44.43 (sample 30); spur -30.68 dBc worst (sample 17, trim_fail at all three
+  references), median -38.78, 4 over -35; start 20.21 us worst (sample 12), already over the 20 us row. Taken
+  (worst -33.18 against -30.68 dBc, median -39.83 against -38.78, pump bench's worst 1.90 / 9.18 / 4.74 against
+  12.17 / 15.78 / 13.16 ps): the input inverters at 1/2 and MPCD at L 0.17. Open: sample 17 (e8 49 ps at code 8
+  from its taps and pi alone) and the start row (signoff/pending).
 - **The arming stalls a cold start at ff, 160 MHz (review X3).** The arming compares only while 12 D > d T + t_w;
   at ff and 160 MHz the search keeps band 7 (no slower band), whose line at the V_hi clamp is 0.565 T. From the
   clamp with the PFD enabled (make acquire's form at ff, 160 MHz, 49 and 51 %; design runs of 0f6e911,
