@@ -43,11 +43,11 @@ from benches.loop import (CARRY, LOW_STEP, NG_DEFINES, RTL, XTRTOL, line_deck, l
                           top_control)
 
 F_REF_MHZ = 250.0                # the specification's power point: 750 MHz out
-N_SETTLE = 4                     # reference periods from the start before the average: the controller starts in LOCK
-                                 # at the preset, and the line error rises to the static error in 3 periods (-4.4, 11.6,
-                                 # 16.5, 18.1 ps at tt); with 12 every share read the same to 0.2 uW (tt: total 5.3494
-                                 # mW, 334 CPU-s in run S, clean clone of 0871bea; 5.3493 mW, 225 CPU-s, design run
-                                 # of 5f47307 with 4, 2026-12-22)
+N_SETTLE = 16                    # reference periods from the start before the average: the controller starts in LOCK
+                                 # at the preset (the line deck's line at T); the top's line first runs about 18 ps
+                                 # long (-3.8, 12.9, 17.9, 18.2 ps at tt) and the loop then walks it to its own static
+                                 # error, a few ps with the PFD's centred clock buffers, shrinking about 0.78 a period
+                                 # (5.7 ps in period 11): from period 16 the line is within 1 ps of it
 N_AVG = 8                        # whole reference periods averaged: a multiple of 4, as clk_div = ref/4
 # locked: the line error D - T in each averaged period within LINE_TOL of its mean over them (measure/lock.py's
 # settling window), the mean being the loop's static error, which the specification bounds by STATIC_MAX

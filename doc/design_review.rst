@@ -507,8 +507,9 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
      - loop bench (rows duty, lock, lock_typical, model_step, tbuf_skew) and bench duty_range in the sign-off;
        tests/test_loop_form.py; make loop-range outside CI
      - yes: design runs at 200 MHz, every corner, both duties (duty 45.49-54.58 %, tt and ss on e4a33fe and
-       e016dc8, ff on a52200f); duty_range 43.94 % at ss, 250 MHz, 49 % (e4a33fe): unmet, on signoff/pending with
-       its three attempts (duty_range); run S. make loop-range not run on this bench (loop_range_partial)
+       e016dc8, ff on a52200f); duty_range 43.94 % at ss, 250 MHz, 49 % (e4a33fe): unmet in run S, with three attempts
+       (pi_duty_cause); after the PFD's larger input inverters (X5) 54.570 / 44.069 / 54.793 % at tt / ss / ff
+       (design runs of the merged tree, 2026-12-23), met. make loop-range not run on this bench (loop_range_partial)
    * - X2 no circuit fault moved a model row
      - loopcap_half failed vctrl_cap and vwin_tap_high vwin_hi; neither moved bandwidth or start_time
      - medium
@@ -520,11 +521,15 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
    * - X3 the arming can stall a cold start in band 7
      - at ff, 160 MHz the search keeps band 7 (12 D at V_hi 0.565 T); the arming needs 12 D > d T + t_w
      - high
-     - not repaired: a lower bound on the band test leaves no band at ff, 160 MHz; the arming enabled only once
-       locked (an input from the controller's lock state) is the repair, not built
-     - make acquire's form (LOOP_START=acquire, LOOP_T_ACQ=2) at ff, 160 MHz, 49 and 51 %
-     - yes: design runs of 0f6e911: vctrl stays at V_hi (1.399 V) at both duties, the check fails at 438.8 ns and
-       the controller restarts. Unmet (signoff/pending, acquire_ff160_stall)
+     - the controller's output arm (set by a passing check; cleared by reset, ref_lost, a restart, FAIL and any
+       failed check) gates the arming: each t_w chain's second stage is a NAND with arm (four devices), so in
+       acquisition the PFD compares every edge pair, and once locked it rides through missing pulses as before
+     - bench pull and row acq_pull (ff: vctrl's fall in 3 periods from the V_hi clamp, band 7, 160 MHz, arm low);
+       planted faults pfd_arm_ungated and logic_arm_high; logic scenarios arm_acq_short_line and arm_restart
+     - yes: make acquire's form at ff, 160 MHz, 49 and 51 % (design runs of fe14357, 2026-12-22): lock by the
+       controller's check at 0.4399 us, no restart; pull 983.52 mV, -1.62 mV with the gate removed; gap bench
+       at tt and ss, one missing pulse (ee1cc0e): no restart. Before the repair (0f6e911): vctrl stayed at V_hi
+       and the controller restarted
    * - X4 waits at reset fit 200 MHz only
      - at reset values the slowest logic-bench die took 21.82 us at 160 MHz; decisions at 250 MHz came up to
        1.51 ps before the averagers settled
@@ -540,14 +545,16 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
    * - X5 the spur's worst die beyond the trim's reach
      - sample 17's static error 43.1 ps put e8 beyond what pi 0 and pi 8 span: -30.86 dBc, trim at its limit
      - medium
-     - the spread measured and taken apart (study SPUR_STATIC_GROUPS in the spur bench): sigma 12.91 ps over the
-       30 samples, the PFD 70 % of the variance (its slow drivers 23 %, its input inverters most of sample 17's
-       part). Tried: resized and centred slow drivers: sigma 12.15 ps, sample 17 still out of reach at 160 MHz,
-       the pump bench's worst 52 ps; not taken. Next: the PFD's and dpfd's input inverters together, or a wider pi
-     - spur bench steps A and B over 30 samples with one device group's mismatch at a time; spur bench, 30
-       samples, with the resized drivers
-     - yes: design runs of 0f6e911 (and with the resized drivers); unmet (signoff/pending, spur_static_spread,
-       spur_stretch_missed)
+     - the spread measured and taken apart (study SPUR_STATIC_GROUPS in the spur bench): the PFD 70 % of the
+       variance. Attempt 1, resized and centred slow drivers: not taken. Attempt 2, the PFD's input inverters 1/2
+       with dpfd matched (the taps' load): sigma 10.95 ps. Attempt 3, with MPCD (the DN flop's clock buffer) at L
+       0.17, a skew that centres the static error on the trim's reach: taken
+     - spur bench, 30 samples, per attempt; bands and pump benches at every corner
+     - yes: on the same 30 dies (design runs of a60ee34 and e6987e2, 2026-12-23) sigma 14.54 -> 10.97 ps, spur
+       worst -30.68 -> -33.18 dBc, median -38.78 -> -39.83; pump bench 1.90 / 9.18 / 4.74 ps at tt / ss / ff;
+       bands met (fout_high 1069.1 / 906.9 / 1329.9 MHz). Unmet: sample 17's taps and pi alone put e8 49 ps out,
+       trim_fail, and 3 samples over -35 dBc (spur_static_spread, spur_stretch_missed); sample 12 starts in 20.73 us
+       (start_time_dies, on signoff/pending)
    * - X6 ff loop runs over 30 CPU-minutes; a gap leaves lock high
      - the ff loop runs took 2161-2351 CPU-s at 200 MHz; with the arming a gap of 1 or 10 pulses left lock high
        while the output skipped edges

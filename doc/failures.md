@@ -413,6 +413,10 @@ where a committed bench now shows the fixed figure, it is named.
   (design runs of 0f6e911), 47.049 / 53.899 % at tt and 45.489 / 52.704 % at ss (design runs of e4a33fe and e016dc8; 2026-12-22); duty_range reads 54.477 % at tt, 43.936 % at ss (250 MHz, 49 %: the failure of
   pi_duty_cause, below 44 %) and 54.682 % at ff (design runs of e4a33fe's deck, 2026-12-22; 260, 259 and 406
   CPU-s).
+  Later the PFD's input inverters went to 1/2 with dpfd matched (review X5, the taps' load), and the merged tree
+  (the arm gate, those inverters, MPCD at L 0.17, duty_range in one ngspice process) reads 54.570 / 44.069 / 54.793 %
+  at tt / ss / ff (design runs, 2026-12-23): met, by 0.07 points at ss, 250 MHz. The three attempts aimed at it
+  (pi_duty_cause) were not what moved it; the cause of the 0.13-point gain at ss is not taken apart.
 
 ## Controller (rtl/)
 
@@ -931,6 +935,12 @@ where a committed bench now shows the fixed figure, it is named.
   MHz, 50 % (the loop bench read 15.3 / 14.1 ps at 49 / 51 %). Fix: the bench judges lock as the loop bench's
   settling does (the error within 2 ps of its mean over the averaged periods) and bounds the mean by the static
   error row's 80 ps, beside vctrl's drift, the samplers' tap pattern and the RTL's lock pin.
+- **Four settling periods left the top unlocked once the PFD's static error was centred.** With N_SETTLE 4 the
+  bench read locked = 0 on the merged tree (the PFD's arm gate, its input inverters 1/2 and MPCD at L 0.17; tt,
+  2026-12-23): the top's line runs about 18 ps long in its first periods (-3.8, 12.9, 17.9, 18.2 ps), which the
+  former PFD's static error of about 16 ps matched, and the loop now walks it back to a few ps at about 0.78 a
+  period (5.7 ps in period 11): spread 6.26 ps against 2, vctrl drift 0.57 mV a period against 0.3, no total.
+  Fix: N_SETTLE 16.
 - **Yosys's check failed on the mapped netlist** (57 outputs "used but has no driver") when abc mapped to the
   sky130_fd_sc_hd Liberty without the cells read as a library: their ports had no directions. Fix: `read_liberty
   -lib` before the RTL.
