@@ -529,7 +529,8 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
      - yes: make acquire's form at ff, 160 MHz, 49 and 51 % (design runs of fe14357, 2026-12-22): lock by the
        controller's check at 0.4399 us, no restart; pull 983.52 mV, -1.62 mV with the gate removed; gap bench
        at tt and ss, one missing pulse (ee1cc0e): no restart. Before the repair (0f6e911): vctrl stayed at V_hi
-       and the controller restarted
+       and the controller restarted. Run T: acq_pull 917.8 mV at ff, faults pfd_arm_ungated and logic_arm_high
+       caught
    * - X4 waits at reset fit 200 MHz only
      - at reset values the slowest logic-bench die took 21.82 us at 160 MHz; decisions at 250 MHz came up to
        1.51 ps before the averagers settled
@@ -554,7 +555,7 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
        worst -30.68 -> -33.18 dBc, median -38.78 -> -39.83; pump bench 1.90 / 9.18 / 4.74 ps at tt / ss / ff;
        bands met (fout_high 1069.1 / 906.9 / 1329.9 MHz). Unmet: sample 17's taps and pi alone put e8 49 ps out,
        trim_fail, and 3 samples over -35 dBc (spur_static_spread, spur_stretch_missed); sample 12 starts in 20.73 us
-       (start_time_dies, on signoff/pending)
+       (start_time_dies, on signoff/pending); run T read the same dies and figures
    * - X6 ff loop runs over 30 CPU-minutes; a gap leaves lock high
      - the ff loop runs took 2161-2351 CPU-s at 200 MHz; with the arming a gap of 1 or 10 pulses left lock high
        while the output skipped edges
@@ -569,8 +570,8 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
      - yes: ff two-run against single at 49 / 51 %: 1691 / 1621 against 2351 / 2161 CPU-s, duty, skew and
        model_error_pct within 0.001 %, 0.02 ps and 0.15 (design runs of a52200f and 0f6e911); gap bench at tt, 1
        pulse (8b0829f): lock fell and lol rose 1.48 periods after the missing edge, lock back at 69.3 periods, no
-       restart; run S. Not run: 10 pulses and ss (gap_flag_runs); CI's whole cost still over 200 CPU-minutes
-       (ci_budget)
+       restart; run S. The two-run form later at every corner (CI's cost row); the gap bench with the arm pin at tt
+       and ss, one pulse (ee1cc0e): no restart. Not run: 10 pulses (gap_flag_runs)
    * - jitter and power (the specification's fourth stage)
      - not built
      - high
@@ -581,3 +582,14 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
      - yes: jitter 2.55 / 2.60 / 2.78 ps at tt / ss / ff (design runs of f0e8967 and de44b27), lctl's vbn diode the
        largest source; power 5.35 mW at tt (IP 3.93, logic 1.41 estimated; design run of the merged tree,
        2026-12-22); run S
+   * - CI's cost (architecture, Budgets: simulation)
+     - run S took 266 CPU-minutes against 200: the six loop runs 121.5, the spur bench 55.4
+     - medium
+     - the loop's two-run form at every corner with trtol 7 ahead of the reads; duty_range in one ngspice process
+       with both duties in one run a reference; the pump bench's band search from band 1 at the low point, noopiter
+       where the direct Newton fails, the model's pi deck run once; the loop-capacitor fault aimed at row
+       bandwidth_typ (tt) so that it reruns one model bench; the power bench's settling set to what the centred
+       PFD needs (16 periods)
+     - the whole .ci/run's user and system time; tests/test_loop_form.py
+     - yes: run T (clean clone of 6596c86, 2026-12-23): 234 CPU-minutes (229 by `# cpu_s`), 38.3 minutes on 8
+       cores, every row, corner, duty and fault kept; unmet (signoff/pending, ci_budget, with its three attempts)

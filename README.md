@@ -33,12 +33,12 @@ every tap's load equal.
 
 ## Results
 
-Figures from **run S**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
-signoff/tripler.toml) in a clean clone of commit 0871bea beside the shared lock with an empty HOME, 2026-12-22.
+Figures from **run T**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
+signoff/tripler.toml) in a clean clone of commit 6596c86 beside the shared lock with an empty HOME, 2026-12-23.
 The delay trim (pi) and the edge combiner (xor3) are drawn (layout/) and every bench that uses them simulates
 their extracted netlists (capacitance); every other block is a schematic with estimated wire loads, and the
 routes between blocks are estimates. The loop rows run at a 200 MHz reference (600 MHz out, as their text sets) at
-every corner, in the band the controller's search rule picks on the bench's own line (6 at tt, 4 at ss, 7 at ff),
+every corner, in the band the controller's search rule picks on the bench's own line (6 at tt, 3 at ss, 7 at ff),
 at reference duty 49 and 51 %; a cell gives the worse of the two, or both. Each figure's source is named:
 **schematic** (a transistor bench on the xschem netlists, no drawn block in it), **extracted pi, xor3** (a
 transistor bench whose pi and xor3 are the drawn blocks' extractions, the rest schematics), **extracted** (the drawn
@@ -48,23 +48,25 @@ top), **estimate** (a budget from simulated sensitivities and spectra, or from a
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | source (bench) | status |
 |---|---|---|---|---|---|---|
-| fout_low | <= 480 MHz | 324.6 | 328.0 | 352.6 | schematic (bands, 50 mV inside the corner's own clamps) | met |
-| fout_high | >= 750 MHz | 1133.4 | 960.9 | 1415.2 | schematic (bands, the same) | met |
-| band_overlap | >= 5 % | 59.5 | 45.0 | 70.5 | schematic (bands, the same) | met |
-| static_error | <= 80 ps | 12.2 | 15.8 | 13.2 | schematic (pump; the PFD with its arming against a missing reference pulse) | met |
-| bandwidth | 3-18 MHz at 200 MHz | 8.72 | 5.49 | 14.98 | model (model): -3 dB point of the model's own tracking transfer, its step response read as the impulse response; bw_first_order_mhz printed beside it | met |
-| start_time | <= 20 us | 13.31 | 13.37 | 13.31 | model with the RTL (model): the cold start at the worst of 160, 200 and 250 MHz, nominal devices, the waits from the band (reset values) | met |
-| start_time_dies (own) | <= 20 us | 19.16 (worst of 30 dies, sample 12 at 160 MHz; median 15.13) | | | RTL with each die's band, spacing, static error and detector (spur) at 160/200/250 MHz, reset values | met |
-| model_step | <= 20 % | 7.96, 8.12 | 8.56, 7.36 | 8.82, 8.26 | model against extracted pi, xor3 (loop) | met |
-| lock_typical | locked at tt | 1, 1 | | | extracted pi, xor3 (loop): the controller's own lock pin after its check of the transistor taps, started in acquisition near lock | met |
-| lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | the same; at ff in the two-run form (below) | met |
-| duty | 44-56 % at 600 MHz | 47.05, 53.90 | 45.49, 52.70 | 47.91, 54.56 | extracted pi, xor3, with the RTL (loop), after the RTL's lock | met |
-| duty_range (own) | 44-56 % at 480 and 750 MHz | 54.48 | **43.94** | 54.68 | extracted pi, xor3 (duty_range: the line at its lock point, the pis, xor3 and obuf on 170 fF; worst cycle of 160 and 250 MHz, 49 and 51 %) | missed at ss, 250 MHz, 49 %: pending |
-| tbuf_skew (own) | <= 40 ps | 28.7 | 34.3 | 25.4 | extracted pi, xor3, with the RTL (loop) | met |
-| spur | <= -30 dBc | -30.86 (worst of 30 samples, sample 17; median -40.00) | | | extracted pi, xor3, and RTL (spur, 200 MHz) | met; stretch -35 missed by 3 samples |
-| jitter | <= 8 ps rms | 2.55 | 2.60 | 2.78 | estimate (jitter: .noise at the cycle's bias points, charge kicks, the model's transfer) | met, and the 6 ps stretch |
-| power | <= 10 mW at tt, 750 MHz | 5.35 (IP 3.93, logic 1.41) | | | schematic with extracted pi, xor3 (power: the top locked at 250 MHz into 150 fF, a supply a block); the logic's share an estimate from its synthesised netlist | met |
+| fout_low | <= 480 MHz | 312.6 | 315.9 | 339.6 | schematic (bands, 50 mV inside the corner's own clamps) | met |
+| fout_high | >= 750 MHz | 1069.1 | 906.9 | 1329.9 | schematic (bands, the same) | met |
+| band_overlap | >= 5 % | 60.2 | 45.6 | 71.3 | schematic (bands, the same) | met |
+| static_error | <= 80 ps | 1.9 | 9.2 | 4.7 | schematic (pump; the PFD armed, as once locked) | met |
+| bandwidth | 3-18 MHz at 200 MHz | 8.23 | 5.64 | 14.82 | model (model): -3 dB point of the model's own tracking transfer, its step response read as the impulse response; bw_first_order_mhz printed beside it | met |
+| start_time | <= 20 us | 13.13 | 14.53 | 14.01 | model with the RTL (model): the cold start at the worst of 160, 200 and 250 MHz, nominal devices, the waits from the band (reset values) | met |
+| start_time_dies (own) | <= 20 us | **20.73** (worst of 30 dies, sample 12 at 160 MHz; median 14.71) | | | RTL with each die's band, spacing, static error and detector (spur) at 160/200/250 MHz, reset values | missed by sample 12: pending |
+| model_step | <= 20 % | 9.97, 7.31 | 6.43, 7.97 | 6.30, 8.06 | model against extracted pi, xor3 (loop) | met |
+| lock_typical | locked at tt | 1, 1 | | | extracted pi, xor3 (loop): the controller's own lock pin after its check of the transistor taps | met |
+| lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | the same, in the two-run form at every corner (below) | met |
+| duty | 44-56 % at 600 MHz | 47.60, 53.92 | 45.90, 52.45 | 48.22, 54.54 | extracted pi, xor3, with the RTL (loop), inside the controller's check window | met |
+| duty_range (own) | 44-56 % at 480 and 750 MHz | 54.57 | 44.07 | 54.79 | extracted pi, xor3 (duty_range: the line at its lock point, the pis, xor3 and obuf on 170 fF; worst cycle of 160 and 250 MHz, 49 and 51 %) | met (by 0.07 points at ss, 250 MHz, 49 %) |
+| tbuf_skew (own) | <= 40 ps | 28.6 | 34.8 | 25.6 | extracted pi, xor3, with the RTL (loop) | met |
+| spur | <= -30 dBc | -33.18 (worst of 30 samples, sample 6; median -39.83) | | | extracted pi, xor3, and RTL (spur, 200 MHz) | met; stretch -35 missed by 3 samples |
+| jitter | <= 8 ps rms | 2.42 | 2.69 | 2.67 | estimate (jitter: .noise at the cycle's bias points, charge kicks, the model's transfer) | met, and the 6 ps stretch |
+| power | <= 10 mW at tt, 750 MHz | 5.31 (IP 3.90, logic 1.42) | | | schematic with extracted pi, xor3 (power: the top locked at 250 MHz into 150 fF, a supply a block); the logic's share an estimate from its synthesised netlist | met |
 | vctrl_cap (own) | 1.0-1.6 pF | 1.312 | 1.470 | 1.164 | schematic (vcap) | met |
+| acq_pull (own) | >= 100 mV | | | 917.8 | schematic (pull: band 7, 160 MHz, vctrl's fall in 3 periods from the V_hi clamp with the PFD's arming off, review X3) | met |
+| bandwidth_typ (own) | 3-18 MHz | 8.23 | | | model (model; the loop-capacitor fault's target at one corner) | met |
 | pi_step | <= 6.3 ps | 4.24 | 5.59 | 3.39 | extracted (pistep, signoff/pi.toml) | met |
 | pi_monotonic | >= 0.5 ps | 4.13 | 5.44 | 3.31 | extracted (pistep, signoff/pi.toml) | met |
 | xor3_skew | <= 2 ps | 0.090 | 0.116 | 0.074 | extracted (xorskew, signoff/xor3.toml) | met |
@@ -72,45 +74,42 @@ top), **estimate** (a budget from simulated sensitivities and spectra, or from a
 | vwin_lo, vwin_hi (own) | +-30 mV | 2.3, 2.4 | 5.3, -0.9 | -0.2, 5.3 | schematic (vwin) | met |
 | refdet_trip (own) | <= 180 ns | 121.9 | 150.1 | 89.0 | schematic (refdet) | met |
 | refdet_no_false_trip, tflop (own) | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic (refdet) | met |
-| logic_failures, logic_scenarios | 0, >= 6 | 0, 32 | | | RTL (logic) | met |
+| logic_failures, logic_scenarios | 0, >= 6 | 0, 34 | | | RTL (logic) | met |
 | flow_* | | | | | | pending: not built |
 
-Run S's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff;
-xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 23 of 28 spec items passed, every
-failing item on signoff/pending (duty_range at ss, flow_*), the planted faults 6 of 6 caught; pytest 236 passed;
-exit 0 in 52.4 minutes from clone to verdict on 8 cores.
+Run T's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff;
+xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 25 of 30 spec items passed, every
+failing item on signoff/pending (start_time_dies, flow_*), the planted faults 8 of 8 caught; pytest 239 passed;
+exit 0 in 38.3 minutes from clone to verdict on 8 cores. Only SIGNOFF PASS is signed off: the tripler is not.
 
-Other figures of run S:
-- loop (200 MHz, codes 8, trim off): at tt and ss the controller starts in ACQ near lock (T_ACQ 1), checks the
-  transistor taps and raises lock; at ff the run takes the two-run form, as a single run there costs over 30
-  CPU-minutes: the model fitted in the bench carries the settling to its lock point, the transistor top starts
-  there with the controller's check window open at its first clk edge, the duty, skew and reference step are read
-  inside the window, and locked is the lock pin after the check (against the single run at ff, design runs of
-  2026-12-22: duty within 0.001 %, skew 0.02 ps, model_error_pct 0.15; 1691 / 1621 against 2351 / 2161 CPU-s).
-  Line error at lock 16.7/13.4 ps (tt), 8.8/9.1 (ss), 9.1/8.8 (ff), the loop's own static error, line longer than
-  T. The top runs at ngspice's trtol 3 at tt and ss and 1 at ff.
+Other figures of run T:
+- loop (200 MHz, codes 8, trim off), in the two-run form at every corner: the model fitted in the bench carries the
+  settling from acquisition to its lock point, the transistor top starts there with the controller in ACQ and its
+  check window open at its first clk edge, the duty, skew and reference step are read inside the window (so with
+  the PFD's arming still off: signoff/pending, loop_reads_unarmed), and locked is the lock pin after the check. The
+  top runs at ngspice's trtol 7 up to 12 periods before the reads (6 at ff) and then at the corner's own, 3 at tt
+  and ss, 1 at ff; against the single runs of run S (the same CI in a clean clone of 0871bea, 2026-12-22) the form
+  moved the figures within 0.2 % of duty, 1.2 ps of skew and 1 point of model_error_pct on the PFD of that tree
+  (design runs, doc/failures.md).
 - spur (30 mismatch samples at tt, 200 MHz; each with the band the search picks on its own line; its PFD and pump,
   one instance read at both skews; its detector in the model bench's decks at reltol 1e-4; the controller's RTL
   from reset to lock at reset values, its comparator answering from the sample's averagers over the waits the
-  RTL waits): -66.01 to -30.86 dBc after trim, median -40.00; start 13.13-19.16 us at the worst of 160/200/250
-  MHz, median 15.13; trim_fail at 160 MHz in 2 dies (12 and 17). The static error spreads with sigma 12.9 ps over
-  the samples (mean 14.8, sample 17 43.1 ps), 70 % of its variance from the PFD (signoff/pending,
-  spur_static_spread): sample 17 ends with its trim at a limit.
-- jitter (estimate, 600 MHz out, 10 kHz-100 MHz): lctl's reference devices (its vbn diode first) give 53-67 % of
-  the variance at every corner, the line 1.1-1.2 ps, biasgen about 1.0, the pis, xor3, obuf and pump 0.2-0.6 ps
-  each (doc/plots/phase_noise.png; signoff/pending, jitter_lctl_share and jitter_coverage).
-- power (tt, 250 MHz, 150 fF): line 0.57 mW, lctl and biasgen 0.34, PFD and pump 0.52, pis 0.32, xor3 0.19, obuf
-  0.54, samplers and tap buffers (with gapdet) 1.20, the tap-load replicas 0.16, vwin 0.04, refdet 0.03, div4 0.02,
-  spdet off; the logic 1.41 mW (Yosys on sky130_fd_sc_hd, its switching from an Icarus run to lock, OpenSTA's
-  report_power, no clock tree).
-- logic: 32 scenarios, 0 failures, at reset values (the waits from the band): the slowest plant die at 160 MHz
-  19.74 us, every decision at 250 MHz within 0.91 ps of settled (ss averagers); the gap scenarios with the PFD's
-  arming; reset test 440 checks.
-- CPU: 266 CPU-minutes for the whole `.ci/run` (user and system time of its process tree; 248 by the benches'
-  `# cpu_s` lines), against the 200 aimed at (signoff/pending, ci_budget): the six loop runs 121.5 (tt 1173 / 1073
-  CPU-s, ss 920 / 890, ff two-run 1677 / 1560), spur 55.4 (97-142 CPU-s a sample, median 109), jitter 18.3, model
-  14.1, duty_range 14.0, pump 13.2, power 5.6, bands 3.7, the rest under 2 each; the planted faults 711 s of wall
-  time.
+  RTL waits): -69.56 to -33.18 dBc after trim, median -39.83, 3 samples over -35; start median 14.71 us at the
+  worst of 160/200/250 MHz, 20.73 us on sample 12 (pi 8's second chop state walks six codes one at a time);
+  sample 17 ends in trim_fail (its taps and pi alone put e8 49 ps out: signoff/pending, spur_static_spread).
+- jitter (estimate, 600 MHz out, 10 kHz-100 MHz): lctl's reference devices (its vbn diode first) give 62 % of the
+  variance at tt, the line 18 %, biasgen 13 %, the pis, xor3, obuf and pump 0.5-3 % each
+  (doc/plots/phase_noise.png; signoff/pending, jitter_lctl_share and jitter_coverage).
+- power (tt, 250 MHz, 150 fF): line 0.56 mW, lctl and biasgen 0.33, PFD and pump 0.50, pis 0.32, obuf 0.54,
+  samplers and tap buffers (with gapdet) 1.20, the tap-load replicas 0.17, vwin 0.04, refdet 0.03, spdet off; the
+  logic 1.42 mW (Yosys on sky130_fd_sc_hd, its switching from an Icarus run to lock, OpenSTA's report_power, no
+  clock tree).
+- logic: 34 scenarios, 0 failures, at reset values (the waits from the band), with the PFD's arm: low through
+  acquisition, set by a passing check, held through a gap flag's recheck, cleared by a restart or failure.
+- CPU: 234 CPU-minutes for the whole `.ci/run` (user and system time of its process tree; 229 by the benches'
+  `# cpu_s` lines), against the 200 aimed at (signoff/pending, ci_budget), from 266 in run S: the six loop runs
+  94.0 (tt 810 / 814 CPU-s, ss 682 / 687, ff 1332 / 1318), spur 59.8, jitter 19.3, model 13.8, pump 12.2,
+  duty_range 9.0, power 7.1, the planted faults 7.0, bands 3.4, the rest under 2 each.
 - acquisition from the V_hi clamp (`make acquire`'s form): at tt, 200 MHz (tree of 4f9c710, 49 %) lock by the
   controller at 0.3525 us; at ff, 160 MHz the tree of 0f6e911 stalled (band 7's line at V_hi is 0.565 T, outside
   the PFD's arming window: review X3); with the arming enabled by the controller's arm pin once its check passes,
@@ -138,7 +137,7 @@ c enter on its west side and y leaves east toward obuf. Both carry their rails e
 bottom) with tap rows under them in place of guard rings. The pi's duty error is its fall delay minus its rise
 delay in % of a 200 MHz period with the line's slow tap edge (bench pistep). An output cycle's duty moves three times the phases' duty error (the XOR of three
 squares), so the reference's +-1 % alone moves it 6.0-7.3 points, and the rest (ibuf, d0, the pi, xor3 and obuf)
-misses 44 % at ss, 250 MHz (signoff/pending, duty_range and pi_duty_cause; bench phases, `make phases`, takes each
+met 44 % at ss, 250 MHz by 0.07 points in run T (signoff/pending, pi_duty_cause; bench phases, `make phases`, takes each
 contributor apart at 160, 200 and 250 MHz). Phases built from rising tap edges only (each pi on taps k and k+6,
 a latch set by one and reset by the other ahead of its trim) held the output within 48.05-51.14 % over the
 corners, 160-250 MHz and both reference duties in scratch decks; built and drawn, it met the duty but not the spur
