@@ -469,7 +469,8 @@ brought together (named so where a figure comes from one).
      - yes: run N and run P (former pi, unmet at ss); with the latch pi (design runs, 2026-12-22): loop bench at
        ss, 250 MHz 47.95 / 47.84 % at 49 / 51 % (pi 8 on tap 2), phases at tt, ss and ff, 250 MHz, signoff/pi.toml
        SIGNOFF PASS, spur bench -28.61 dBc worst of 30 (pi 8 on tap14). loop-range 2 of 9 points. Unmet
-       (signoff/pending, duty, pi_duty_cause, pi_latch_spur, loop_range_partial)
+       (then on signoff/pending: duty, pi_duty_cause, pi_latch_spur, loop_range_partial; duty and duty_range met
+       in run T, the two design points off the list)
    * - W11 the bandwidth row ignored the model's lags
      - bw_mhz was the first-order formula on beta (6.69 / 4.41 / 11.06 MHz) against the model's own 8.7 / 5.5 /
        15.6
@@ -508,7 +509,7 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
        tests/test_loop_form.py; make loop-range outside CI
      - yes: design runs at 200 MHz, every corner, both duties (duty 45.49-54.58 %, tt and ss on e4a33fe and
        e016dc8, ff on a52200f); duty_range 43.94 % at ss, 250 MHz, 49 % (e4a33fe): unmet in run S, with three attempts
-       (pi_duty_cause); after the PFD's larger input inverters (X5) 54.570 / 44.069 / 54.793 % at tt / ss / ff
+       (pi_duty_cause, then on signoff/pending); after the PFD's larger input inverters (X5) 54.570 / 44.069 / 54.793 % at tt / ss / ff
        (design runs of the merged tree, 2026-12-23), met. make loop-range not run on this bench (loop_range_partial)
    * - X2 no circuit fault moved a model row
      - loopcap_half failed vctrl_cap and vwin_tap_high vwin_hi; neither moved bandwidth or start_time

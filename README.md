@@ -137,11 +137,11 @@ c enter on its west side and y leaves east toward obuf. Both carry their rails e
 bottom) with tap rows under them in place of guard rings. The pi's duty error is its fall delay minus its rise
 delay in % of a 200 MHz period with the line's slow tap edge (bench pistep). An output cycle's duty moves three times the phases' duty error (the XOR of three
 squares), so the reference's +-1 % alone moves it 6.0-7.3 points, and the rest (ibuf, d0, the pi, xor3 and obuf)
-met 44 % at ss, 250 MHz by 0.07 points in run T (signoff/pending, pi_duty_cause; bench phases, `make phases`, takes each
+meets 44 % at ss, 250 MHz by only 0.07 points in run T (row duty_range; bench phases, `make phases`, takes each
 contributor apart at 160, 200 and 250 MHz). Phases built from rising tap edges only (each pi on taps k and k+6,
 a latch set by one and reset by the other ahead of its trim) held the output within 48.05-51.14 % over the
 corners, 160-250 MHz and both reference duties in scratch decks; built and drawn, it met the duty but not the spur
-and is held out of the product (signoff/pending, pi_latch_spur). Drawing the blocks moved the figures against the schematic: at tt the
+and is held out of the product (doc/failures.md, the latch pi's spur over 30 samples). Drawing the blocks moved the figures against the schematic: at tt the
 pi's delay by +70 ps and its range from -36.6/+31.7 to -33.5/+29.1 ps (bench pistep on the schematic and on the
 extraction, 2026-12-21), xor3's delay by +60 ps and its output duty first by +1.3 to +1.5 points (bench xorskew,
 tt ss ff), which xor3's output inverter (nfet 0.7 -> 1.2 um) took back. The pi's input wiring (1.9 fF) also stands

@@ -417,6 +417,8 @@ where a committed bench now shows the fixed figure, it is named.
   (the arm gate, those inverters, MPCD at L 0.17, duty_range in one ngspice process) reads 54.570 / 44.069 / 54.793 %
   at tt / ss / ff (design runs, 2026-12-23): met, by 0.07 points at ss, 250 MHz. The three attempts aimed at it
   (pi_duty_cause) were not what moved it; the cause of the 0.13-point gain at ss is not taken apart.
+  Run T (clean clone of 6596c86, 2026-12-23) reads the same; pi_duty_cause and pi_latch_spur are off
+  signoff/pending, nothing failing under them, and the latch pi stays out of the product (its spur, above).
 
 ## Controller (rtl/)
 
@@ -495,6 +497,15 @@ where a committed bench now shows the fixed figure, it is named.
   reference's return (vctrl 0.943-0.947 V), lock returned at 69.3 periods with no restart. Loop bench at tt,
   250 MHz, 49 % (tree of 745ec11): locked, lol low to the end. A reference held high (tap0 low) removes the
   sample edge that would see the counts differ and is not flagged.
+
+- **One die of the new mismatch draws starts in 20.73 us (row start_time_dies).** The PFD's four arm-gate devices
+  moved the spur bench's draws (spur_static_draw_order), and sample 12 of the new dies reads 20.73 us at 160 MHz
+  (run T, clean clone of 6596c86, 2026-12-23; 20.21 us on the same dies before the X5 sizes, a60ee34). Cause, read
+  from its logic run's decision log: 23 decisions; pi 8's second chop state starts two codes from the first
+  state's result and walks a code at a time over six codes (decisions 8-15, 0.525 us each), since its two chop
+  states flip about 22 ps of spacing apart on this die, and pi 4 ends at code 0 after a pi 0 move. Not mended
+  yet (signoff/pending): a doubling walk gains little, as a wider step waits longer (443 + 151 L ns); the waits'
+  T_LO re-fitted to the measured line must stay a lower bound of T at every corner (wait_crossings).
 
 ## Model
 
