@@ -31,11 +31,16 @@ RUN=${SIGNOFF_DIR:?run through signoff sim, which sets SIGNOFF_DIR}; mkdir -p "$
 # 5 periods and 51 % after, the output read in its 5th and 8th periods; prints the three output cycles per reference
 # and duty (out_cycle{k}_pct_F_R) and the cycle farthest from 50 % (duty_range_worst_pct, with duty_range_min_pct
 # and duty_range_max_pct). Every run of the bench goes through one ngspice process (pipe mode).
-if [ "${1:-}" = phases ] || [ "${1:-}" = duty_range ]; then
+# With the argument duty_cross (bench duty_cross, row duty_crossings): the same cut form at 200 MHz (600 MHz out),
+# for the crossings of supply and temperature that the row sets with its own vdd and temp (the secant's second
+# point and the second read nearer, below); prints the figures with the suffix _200 and the cycle farthest from
+# 50 % as duty_cross_worst_pct.
+if [ "${1:-}" = phases ] || [ "${1:-}" = duty_range ] || [ "${1:-}" = duty_cross ]; then
   : "${SIGNOFF_HEADER:?run through signoff sim}" "${SIGNOFF_NETLIST:?run through signoff sim}"
   HDR=$(realpath "$SIGNOFF_HEADER"); NET=$(realpath "$SIGNOFF_NETLIST")
   VDD=${SIGNOFF_VDD:-1.8}; BAND=${PHASE_BAND:--1}
   if [ "$1" = phases ]; then F=${PHASE_FREQ:-200}; DUT=${PHASE_DUTIES:-49 50 51}
+  elif [ "$1" = duty_cross ]; then F=200; DUT="49 51"
   else F=${DUTY_FREQS:-160 250}; DUT="49 51"; fi
   python3 - "$1" "$RUN" "$HDR" "$NET" "$ROOT" "$VDD" "$BAND" "$F" "$DUT" <<'PY'
 import sys, re, subprocess, resource
@@ -43,7 +48,7 @@ import numpy as np
 mode, run, hdr, net, root, vdd, band0, freqs, duties = sys.argv[1:]
 duties = [int(x) for x in duties.split()]
 vdd, band0, freqs = float(vdd), int(band0), [float(x) for x in freqs.split()]
-short = mode == 'duty_range'
+short = mode in ('duty_range', 'duty_cross')
 vth = vdd / 2
 V_LO, V_HI = 0.19 * vdd, 0.739 * vdd     # the pump's clamps hlo and hold (architecture: cp)
 # duty_range's cut runs: D from the reference's first (rising) edge, tap0's and tap12's first fall, as the loop
@@ -58,7 +63,9 @@ T_SEARCH, T_SECANT, P_READ, P_RUN = (0.9, 2.6, 4, 5.75) if short else (None, Non
 # second after them, read P_NEXT periods after the first's read (cycles 0.003-0.033 % from separate runs' at the
 # same vctrl, and within 0.02 % from P_NEXT = 2: tt, 160 and 250 MHz, scratch runs of this deck, 2026-12-22); each
 # delay run stops at tap12's first fall (ngspice's stop), its span the longest it may take
-P_SWITCH, P_NEXT = 5, 3
+# duty_cross reads the second duty 2 periods after the first (its cycles within 0.02 % of P_NEXT = 3's and its CPU 15 %
+# less with the secant start below: tt, 1.89 V, -40 C, 200 MHz, scratch runs of this deck, 2026-12-23)
+P_SWITCH, P_NEXT = (5, 2) if mode == 'duty_cross' else (5, 3)
 if short:
     P_RUN += P_NEXT
 TMAX = '15p' if short else '10p'
@@ -178,7 +185,10 @@ for f in freqs:
     print(f"band{sfx} = {band}")
     target = T / 12
     if short and d_hi is not None:
-        pts = [(V_HI, d_hi), (0.55, delay(0.55, f"search0{sfx}", T_SECANT))]
+        # duty_cross's second point 0.35 V under V_hi, nearer the lock points (0.72-1.06 V at 200 MHz over the crossings)
+        # than 0.55 V, whose run is the longest of the secant's
+        v2 = max(V_LO, V_HI - 0.35) if mode == 'duty_cross' else 0.55
+        pts = [(V_HI, d_hi), (v2, delay(v2, f"search0{sfx}", T_SECANT))]
     else:
         pts = [(v, delay(v, f"search{i}{sfx}", T_SECANT)) for i, v in enumerate((0.55, 1.15))]
     if not all(d < float('inf') for _, d in pts):
@@ -259,9 +269,9 @@ print(f"out_duty_dev_max_pct = {worst_out:.3f}")
 if short:
     c, f, rd, k = max(cycles, key=lambda x: abs(x[0] - 50))
     print(f"# worst output cycle: {c:.3f} % (cycle {k}, {f:.0f} MHz reference, duty {rd} %)")
-    print(f"duty_range_worst_pct = {c:.3f}")
-    print(f"duty_range_min_pct = {min(x[0] for x in cycles):.3f}")
-    print(f"duty_range_max_pct = {max(x[0] for x in cycles):.3f}")
+    print(f"{mode}_worst_pct = {c:.3f}")
+    print(f"{mode}_min_pct = {min(x[0] for x in cycles):.3f}")
+    print(f"{mode}_max_pct = {max(x[0] for x in cycles):.3f}")
 if ng is not None:                       # the process's CPU counts once it has ended
     ng.stdin.write("quit\n")
     ng.stdin.close()

@@ -111,6 +111,19 @@ def test_duty_range_row_and_bench():
     assert len(bench) == 1 and bench[0]['command'] == 'bash benches/pi.sh duty_range'
 
 
+def test_duty_crossings_row_and_bench():
+    cfg = tomllib.load(open(os.path.join(ROOT, 'signoff', 'tripler.toml'), 'rb'))
+    row = [s for s in cfg['spec'] if s['name'] == 'duty_crossings']
+    assert len(row) == 1
+    row = row[0]
+    assert row['figure'] == 'duty_cross.duty_cross_worst_pct'
+    assert (row['min'], row['max']) == (44, 56)
+    assert 'corners' not in row                   # tt, ss and ff devices, each with its own passives
+    assert sorted(row['at']['vdd']) == [1.71, 1.89] and sorted(row['at']['temp']) == [-40, 125]
+    bench = [b for b in cfg['bench'] if b['name'] == 'duty_cross']
+    assert len(bench) == 1 and bench[0]['command'] == 'bash benches/pi.sh duty_cross'
+
+
 def test_duty_range_outside_signoff_fails(tmp_path):
     env = {k: v for k, v in os.environ.items() if not k.startswith('SIGNOFF_')}
     env['SIGNOFF_DIR'] = str(tmp_path)
