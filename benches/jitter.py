@@ -54,8 +54,8 @@ U_LINE = (-1.4, 1.0)           # offset span about a stage output's crossing, in
 U_LOGIC = (-1.5, 1.5)          # and about a logic node's own crossing
 STAGE_NODES = ('out', 'np', 'nn')          # per stage d_j: its output (tap j), the starving devices' drains
 PI_NODES = ('n1a', 'n1b', 'n2', 'n2b', 'n3', 'y')
-XO_NODES = ('xx.x', 'x3', 'xo.m', 'out')   # xor3's inner output and output, obuf's inner node and the pin
-XIN = {0: 'xx.ab', 4: 'xx.bb', 8: 'xx.cb'}  # xor3's input inverter on each phase
+XO_NODES = ('xx.m', 'xx.x', 'x3', 'xo.m', 'out')   # xor3's majority node, inner output and output, obuf's inner node
+                                                 # and the pin: each switches on every output edge
 STAGE_REP = 6                  # the stage whose devices are evaluated (every stage is the same cell and load)
 F_GRID = np.logspace(4, 8, 17)  # .noise frequencies: the row's band, 4 a decade
 DV_SENS = 5e-3                 # vbn / vbp move of the sensitivity deck (V)
@@ -297,7 +297,7 @@ def kick_plan(w, vdd, t_ref):
                 kicks.append(dict(node=node, t=te + ulin[off] * wtr + m * T, grp='stage', key=(node_t, pol),
                                   u=ulin[off], tref=te, w=wtr, obs=(f't{j + 1}', opp[pol], t_next + m * T),
                                   cause=(f't{j - 1}', opp[pol], t_prev + m * T)))
-    n_per = N_LINE + int(np.ceil(13 * N_OFF_LOGIC / 3))
+    n_per = N_LINE + int(np.ceil((len(PI_NODES) + len(XO_NODES)) * N_OFF_LOGIC / 3))
     # ibuf's output, read at tap 2 (two stages on, nothing kicked between): both edges of every other period; the
     # periods between give the baseline that the slow settling of the bias lines leaves on tap 2
     n_ib = (n_per + 1) // 2
@@ -331,14 +331,11 @@ def kick_plan(w, vdd, t_ref):
             slots.append(dict(k=k, ppol=ppol, tp=tp, to=to, opol=opol, ttap=tt_, tcause=tc, kcause=kc))
     pooled = {pol: [('pi', n, i) for i in range(N_OFF_LOGIC) for n in PI_NODES] +
               [('xo', n, i) for i in range(N_OFF_LOGIC) for n in XO_NODES] for pol in ('rise', 'fall')}
-    own = {(k, pol): [('xin', XIN[k], i) for i in range(N_OFF_LOGIC)] for k in (0, 4, 8) for pol in ('rise', 'fall')}
     ulog = np.linspace(*U_LOGIC, N_OFF_LOGIC)
     for m in range(N_LINE + 1, n_per + 1):
         for s in slots:
             pol = s['ppol']
-            if own[(s['k'], pol)]:
-                task = own[(s['k'], pol)].pop(0)
-            elif pooled[pol]:
+            if pooled[pol]:
                 task = pooled[pol].pop(0)
             else:
                 continue
@@ -351,12 +348,12 @@ def kick_plan(w, vdd, t_ref):
             else:
                 full = node
                 tx, wtr = xo_frame(tm, w, vdd, full, s['to'])
-                key = ('xin' if kind == 'xin' else node, s['opol'])
+                key = (node, s['opol'])
             # every kick of these blocks is read on the output pin's edge, less the wave's shift at its tap
             obs, cause = ('out', s['opol'], s['to'] + m * T), (f"t{s['kcause']}", pol, s['tcause'] + m * T)
             kicks.append(dict(node=full, t=tx + ulog[i] * wtr + m * T, grp=kind, key=key, u=ulog[i], tref=tx, w=wtr,
                               obs=obs, cause=cause, k=k))
-    left = sum(len(v) for v in pooled.values()) + sum(len(v) for v in own.values())
+    left = sum(len(v) for v in pooled.values())
     if left:
         fail(f"kicks: {left} kicks found no slot")
     return kicks, n_per, slots
@@ -364,7 +361,7 @@ def kick_plan(w, vdd, t_ref):
 
 def save_nodes(devs):
     nodes = {'t0', 't1', 't2', 't4', 't6', 't8', 't10', 't11', 'p0', 'p4', 'p8', 'x3', 'out', 'up', 'dn', 'upb', 'dnb',
-             'xln.n_in', 'xx.x', 'xx.ab', 'xx.bb', 'xx.cb', 'xo.m', 'vbn', 'vbp'}
+             'xln.n_in', 'xx.m', 'xx.x', 'xo.m', 'vbn', 'vbp'}
     nodes |= {f't{j}' for j in range(13)}
     for dv in devs:
         nodes |= {n for n in dv['nodes'] if n not in ('0', 'vdd') and not n.startswith('b')}
@@ -566,7 +563,6 @@ def contexts(w, vdd, t_ref, kicks, gam, slots, devs):
             nm[full] = (pi_frame(tm, w, vdd, k, X, sl['tp']), gam[('pi', (X, ppol))])
         ctx.append((('pi', k, ppol), by('pi', f'xpi{k}'), nm))
         nm = {n: (xo_frame(tm, w, vdd, n, sl['to']), gam[('xo', (n, sl['opol']))]) for n in XO_NODES}
-        nm[XIN[k]] = (xo_frame(tm, w, vdd, XIN[k], sl['to']), gam[('xin', ('xin', sl['opol']))])
         ctx.append((('xor3', si), by('xor3'), nm))
         ctx.append((('obuf', si), by('obuf'), nm))
     return ctx

@@ -3,27 +3,25 @@
 # Floorplan note. Supply rails vdd (top) and vss (bottom) run east-west on met1 across the whole cell width, so
 # the cell abuts in a row with obuf. a, b and c enter on the WEST side (met2, from the pi column), y leaves on
 # the EAST side (met1, toward obuf). From west to east: a dummy slice end, slice A, slice B, slice C, a dummy
-# gate, the output inverter. 19.55 x 12.05 um.
+# strip end, the sum gate's m pair (MNS, MPS), the output inverter.
 #
 # Matching. The three slices are one drawing placed three times, every device in the same orientation (R0,
-# gates vertical, no mirror). A slice holds its input's inverter, its pull-down and pull-up branch and its two
-# holder stacks; the rotation of the schematic (a->b->c) is done only in which trunk each gate column taps.
-# Six trunks (a, b, c, ab, bb, cb), all of the same length, cross the three slices on met2 in a channel between
-# the nmos and pmos rows; every gate column is one vertical poly line from its nmos to its pmos, of the same
-# length everywhere, crossing every trunk, and taps its own trunk there (poly - licon - li - mcon - met1 -
-# via1). So each input has the same wire, the same crossings and the same number and kind of gate taps.
-# Still unequal, and kept small: (1) where on the trunk each tap sits (slice A, B or C), which matters only
-# through the trunk's resistance (met2, about 17 ohm over the cell, against ~20 fF: < 0.3 ps, and the "c"
-# extraction has no wire resistance); (2) the position of x's column in each slice relative to the output
-# inverter at the east end, same remark; (3) inner and outer trunks would couple differently to their
-# neighbours (a complement that switches the other way doubles a coupling): every trunk, x included, runs
-# between two grounded met2 shields, so each sees shield - trunk - shield, and trunks couple to one another
-# only through the crossing columns, which every trunk crosses alike; (4) slice A sits at the cell's west
-# edge and slice C next to the output inverter: a dummy slice end west of A and a dummy gate east of C give
-# the end slices the neighbours (met1 columns, poly line) that the middle one has; only the diffusion
-# surroundings still differ, which the extraction does not see. Signoff pex of this drawing (2026-12-21): a, b,
-# c carry 9.096, 9.076, 9.074 fF and ab, bb, cb 7.568, 7.570, 7.580 fF; benches/xor3.sh at tt, 200 MHz, on the
-# extraction gives 0.07 ps of skew, as on the schematic.
+# gates vertical, no mirror). Slice X (X, Y, Z = a, b, c rotated) holds, west to east, three strips of shared
+# diffusion, each in the nmos row and again in the pmos row with the same gates: the sum gate's group device
+# [rail | X | sg], the majority stack [rail | Y | inner | X | m] and the holder stack [rail | Z | h2 | Y | h1 | X |
+# x]. Each strip's signal contact (sg and sgp, m, x) sits on its east side and its rail contact on the west, so
+# every gap between strips holds one signal column and one rail column, and each input's gate columns have the
+# same neighbours in every slice; the rotation of the schematic lives only in which trunk each gate column taps.
+# Seven trunks (sg, a, b, c, m, x, sgp), all of the same length, cross the three slices on met2 in a channel
+# between the nmos and pmos rows, each between two grounded met2 shields; every gate column is one vertical poly
+# line from its nmos to its pmos, of the same length everywhere, crossing every trunk, and taps its own trunk
+# there (poly - licon - li - mcon - met1 - via1). So each input has the same wire, the same crossings and the
+# same number and kind of gate taps (six: group, majority top and bottom, the three holder places). Still
+# unequal, and kept small: where on the trunk each tap sits (slice A, B or C), which matters only through the
+# trunk's resistance (the "c" extraction has none); slice A sits at the cell's west edge and slice C next to the
+# east end: a dummy slice end west of A (a vss column where x's would be, a vss poly line where the last holder
+# gate would be) and a dummy strip end east of C (a vss poly line and rail column where a fourth slice's group
+# device would be) give the end slices the neighbours that the middle one has.
 #
 # Devices come from the kit's generator (sky130::sky130_fd_pr__{n,p}fet_01v8, nf 1, no guard ring, no gate
 # or diffusion contacts of their own metal); this script places and wires them.
@@ -61,7 +59,7 @@ proc devdef {kind w} {
 # Place a device with its gate centred at (x, yc); the device is symmetric about its centre.
 proc place {def name x yc} {
     box [um $x] [um $yc] [um $x] [um $yc]
-    getcell $def child 0 0 parent [um $x] [um $yc]
+    if {[catch {getcell $def child 0 0 parent [um $x] [um $yc]} e]} { error "placing $name: $e" }
     identify $name
     select clear
 }
@@ -72,46 +70,44 @@ set DX   0.22   ;# gate centre to diffusion contact column centre
 set RAIL 0.48   ;# met1 rails, 3.4x minimum width: ~40 squares end to end, 5 ohm, a few mV at the ~1 mA edge peak
 
 # ---- device definitions: sizes are the schematic's ----
-set dN07 [devdef nfet 0.7]
+set dN10 [devdef nfet 1.0]
+set dN105 [devdef nfet 1.05]
 set dN12 [devdef nfet 1.2]
-set dP17 [devdef pfet 1.7]
-set dN15 [devdef nfet 1.5]
-set dP37 [devdef pfet 3.7]
 set dN04 [devdef nfet 0.42]
+set dP24 [devdef pfet 2.4]
+set dP135 [devdef pfet 1.35]
+set dP30 [devdef pfet 3.0]
+set dP155 [devdef pfet 1.55]
 set dP04 [devdef pfet 0.42]
 
 # ---- rows (y, um) ----
 # nmos diffusions are top-aligned at yN, pmos bottom-aligned at yP, so every gate column's poly line crosses
 # the channel with the same length whatever the device's width.
-set yN   2.30           ;# top of every nmos diffusion (widest, the 1.5 pull-down, starts 0.39 above the tap)
-set y0   2.85           ;# first trunk
+set yN   2.05           ;# top of every nmos diffusion (widest, the output inverter's 1.2, starts 0.41 above the tap)
+set y0   [expr {$yN + 0.55}]   ;# first trunk
 set TP   0.70           ;# trunk pitch: 0.26 via1 landing, 0.15 to a 0.14 shield, 0.15 to the next landing
-set nets {a b c ab bb cb x}
+set nets {sg a b c m x sgp}
 set i 0
 foreach n $nets { set ty($n) [expr {$y0 + $i * $TP}]; incr i }
-set yP   [expr {$ty(x) + 0.55}]            ;# bottom of every pmos diffusion
-set yPt  [expr {$yP + 3.7}]                 ;# top of the widest pmos (3.7 pull-up)
+set yP   [expr {$ty(sgp) + 0.55}]          ;# bottom of every pmos diffusion
+set yPt  [expr {$yP + 3.0}]                 ;# top of the widest pmos (MPS, 3.0)
 set H    [expr {$yPt + 0.75}]               ;# cell height
 
 # ---- columns (x, um) ----
-# A slice, west to east: the inverter [ib | i | vss], the branch [vss | kb | n2 | j | n1 | ib | x] and the
-# holders [x | i | h1 | j | h2 | k | vss], each a strip of shared diffusion; the pmos row above repeats it with
-# vdd, gate for gate. Series devices share diffusion (the stack's inner nodes n1, n2 are one contacted column
-# each, so the least junction on them); strips of different widths are kept apart (Magic will not let two
-# generated cells overlap unequal contacts). x's met1 column runs in the gap between branch and holders, the
-# inverter output's west of the inverter.
-set G0A  2.10                   ;# slice A's inverter gate (west of it: the end columns a slice before it would have)
-set IG   1.00                   ;# inverter gate to the branch's first gate: 0.27 of field between the strips
-set XG   1.04                   ;# last pull-down gate to first holder gate: x's column between them
-set EG   1.30                   ;# last holder gate to the next slice's inverter gate: a vss shield, then the ab column
-set SP   [expr {$IG + 2*$CP + $XG + 2*$CP + $EG}]   ;# slice pitch (5.10)
+# A slice, west to east: the group strip [rail | X | sg], the majority strip [rail | Y | inner | X | m], the
+# holder strip [rail | Z | h2 | Y | h1 | X | x]; GAP from a strip's last gate to the next strip's first: its signal
+# contact, the signal's met1 column 0.30 east of it, then the next strip's rail column and contact.
+set GAP  1.20
+set S0A  1.80                   ;# slice A's group gate (west of it: the end columns a slice before it would have)
+set SP   [expr {3 * $GAP + 3 * $CP}]        ;# slice pitch (4.92)
 set slices {A {a b c} B {b c a} C {c a b}}
-set pD  [expr {$G0A + 3*$SP}]   ;# east dummy gate, where a fourth slice's inverter gate would be
-set o0  [expr {$pD + 0.80}]     ;# output inverter's gate
-set xT0  0.25                   ;# west end of the six trunks (the pins a, b, c run on from 0)
-set xTe  [expr {$pD - $EG + 0.30}]       ;# east end of the six trunks, just past slice C's last gate
-set xS   [expr {$o0 + 0.85}]              ;# the shields' strap to vss
-set W    [expr {$o0 + 1.35}]              ;# cell width
+set gD  [expr {$S0A + 3 * $SP}] ;# east dummy gate, where a fourth slice's group gate would be
+set gS  [expr {$gD + $GAP}]     ;# the sum gate's m pair
+set gO  [expr {$gS + $GAP}]     ;# output inverter's gate
+set xT0  0.25                   ;# west end of the seven trunks (the pins a, b, c run on from 0)
+set xTe  [expr {$gO + 0.16}]    ;# east end of the trunks, at the output inverter's gate tap
+set xS   [expr {$gO + 0.95}]    ;# the shields' strap to vss
+set W    [expr {$gO + 1.45}]    ;# cell width
 
 # ---- rails, taps, well ----
 # No guard ring: the cell lives in a row, and a ring would break the abutment; instead a tap row runs under
@@ -147,18 +143,35 @@ proc via1pad {x y} {
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
+# li strap from the nmos (row n) or pmos (row p) contact column at xn to a met1 column at xm, with its mcon.
+proc strap {row xn xm} {
+    global yN yP
+    set lo [expr {min($xn, $xm)}]; set hi [expr {max($xn, $xm)}]
+    if {$row eq "n"} { set y1 [expr {$yN - 0.36}]; set y2 [expr {$yN - 0.06}] } \
+    else             { set y1 [expr {$yP + 0.06}]; set y2 [expr {$yP + 0.36}] }
+    rect li [expr {$lo - 0.085}] $y1 [expr {$hi + 0.085}] $y2
+    rect mcon [expr {$xm - 0.085}] [expr {$y1 + 0.065}] [expr {$xm + 0.085}] [expr {$y2 - 0.065}]
+}
 # Drain columns (nmos and pmos contact columns at xn) joined by li straps to a met1 column at xm that crosses
 # the channel; tapped onto its trunk if net is given. Met1 columns are 0.26 wide, the via1 landing, so that a
 # column is one straight rectangle.
 proc draincol {xn xm net} {
     global yN yP ty
-    set lo [expr {min($xn, $xm)}]; set hi [expr {max($xn, $xm)}]
-    rect li [expr {$lo - 0.085}] [expr {$yN - 0.36}] [expr {$hi + 0.085}] [expr {$yN - 0.06}]
-    rect li [expr {$lo - 0.085}] [expr {$yP + 0.06}] [expr {$hi + 0.085}] [expr {$yP + 0.36}]
-    rect mcon [expr {$xm - 0.085}] [expr {$yN - 0.295}] [expr {$xm + 0.085}] [expr {$yN - 0.125}]
-    rect mcon [expr {$xm - 0.085}] [expr {$yP + 0.125}] [expr {$xm + 0.085}] [expr {$yP + 0.295}]
+    strap n $xn $xm
+    strap p $xn $xm
     rect metal1 [expr {$xm - 0.13}] [expr {$yN - 0.355}] [expr {$xm + 0.13}] [expr {$yP + 0.355}]
     if {$net ne ""} { via1pad $xm $ty($net) }
+}
+# The sum gate's group node: the nmos contact at xn to the sg trunk and the pmos contact to the sgp trunk, each
+# on a met1 column at xm that stops at its own trunk (sg is the lowest trunk, sgp the highest).
+proc groupcol {xn xm} {
+    global yN yP ty
+    strap n $xn $xm
+    strap p $xn $xm
+    rect metal1 [expr {$xm - 0.13}] [expr {$yN - 0.355}] [expr {$xm + 0.13}] [expr {$ty(sg) + 0.16}]
+    rect metal1 [expr {$xm - 0.13}] [expr {$ty(sgp) - 0.16}] [expr {$xm + 0.13}] [expr {$yP + 0.355}]
+    via1pad $xm $ty(sg)
+    via1pad $xm $ty(sgp)
 }
 # Source column at x to a rail: li from the contact column to the tap row, met1 over it for low resistance.
 proc railcol {x side} {
@@ -175,96 +188,83 @@ proc railcol {x side} {
         rect metal1 [expr {$x - 0.115}] [expr {$ybot + 0.005}] [expr {$x + 0.115}] [expr {$H - 0.2}]
     }
 }
-
-# A slice's east end, after its last holder gate at h2: the holders' rail columns, and a vss met1 shield from
-# the vss rail across the channel, between this slice's x column and the next slice's ib column. Without the
-# shield Magic couples those two 5.6 um columns across the holders (0.10 fF); only slices A and B have a next
-# slice, so ab-x was 0.31 fF against 0.41 for bb-x and cb-x, and input a came out 1.1 ps early (benches/xor3.sh
-# at tt on the extraction, 2026-12-21).
-# A gate-less poly line tied to vss (poly contact below the channel, li to a vss column at xv), as long as a
-# gate column: east of slice C and west of slice A, so that the first inverter gate (a) and the last holder
-# gate (b) have a poly neighbour 1.30 um away like every other slice's end, and b's does not face the output
-# inverter's x gate (b-x 0.33 fF against 0.26 for a-x and c-x without it).
+proc rails {x} { railcol $x vss; railcol $x vdd }
+# A gate-less poly line tied to vss (poly contact below the channel, li to the vss column at xv), as long as a
+# gate column: the neighbour that a strip's gate would be at the ends of the slice row.
 proc dummygate {x xv} {
     global yN yP
     rect poly [expr {$x - 0.075}] [expr {$yN - 0.20}] [expr {$x + 0.075}] [expr {$yP - 0.05}]
     rect poly [expr {$x - 0.135}] [expr {$yN - 0.365}] [expr {$x + 0.135}] [expr {$yN - 0.035}]
     rect pc   [expr {$x - 0.085}] [expr {$yN - 0.285}] [expr {$x + 0.085}] [expr {$yN - 0.115}]
-    rect li   [expr {$x - 0.085}] [expr {$yN - 0.365}] [expr {$xv + 0.085}] [expr {$yN - 0.035}]
-}
-proc slice_end {h2} {
-    global DX yN yP
-    railcol [expr {$h2 + $DX}] vss
-    railcol [expr {$h2 + $DX}] vdd
-    rect metal1 [expr {$h2 + 0.305}] [expr {$yN - 0.30}] [expr {$h2 + 0.445}] [expr {$yP - 0.08}]
-    rect metal1 [expr {$h2 + 0.105}] [expr {$yN - 0.30}] [expr {$h2 + 0.445}] [expr {$yN - 0.065}]
+    rect li   [expr {[expr {min($x, $xv)}] - 0.085}] [expr {$yN - 0.365}] [expr {[expr {max($x, $xv)}] + 0.085}] [expr {$yN - 0.035}]
 }
 
 # ---- the three slices ----
+set yN10 [expr {$yN - 0.50}];  set yN105 [expr {$yN - 0.525}]; set yN04 [expr {$yN - 0.21}]
+set yP24 [expr {$yP + 1.20}];  set yP135 [expr {$yP + 0.675}]; set yP04 [expr {$yP + 0.21}]
 foreach {s in} $slices {
-    lassign $in i j k
-    set g0 [expr {$G0A + ([lsearch {A B C} $s]) * $SP}]
-    set g1 [expr {$g0 + $IG}]; set g2 [expr {$g1 + $CP}]; set g3 [expr {$g2 + $CP}]
-    set h0 [expr {$g3 + $XG}]; set h1 [expr {$h0 + $CP}]; set h2 [expr {$h1 + $CP}]
-    set yNc07 [expr {$yN - 0.35}]; set yNc15 [expr {$yN - 0.75}]; set yNc04 [expr {$yN - 0.21}]
-    set yPc17 [expr {$yP + 0.85}]; set yPc37 [expr {$yP + 1.85}]; set yPc04 [expr {$yP + 0.21}]
-    # input inverter, then the 3-stacks: the device that switches first (gate i's complement) next to x
-    place $dN07 MNI$s $g0 $yNc07
-    place $dP17 MPI$s $g0 $yPc17
-    place $dN15 MND${s}2 $g1 $yNc15
-    place $dN15 MND${s}1 $g2 $yNc15
-    place $dN15 MND${s}0 $g3 $yNc15
-    place $dP37 MPU${s}2 $g1 $yPc37
-    place $dP37 MPU${s}1 $g2 $yPc37
-    place $dP37 MPU${s}0 $g3 $yPc37
-    place $dN04 MNH${s}0 $h0 $yNc04
-    place $dN04 MNH${s}1 $h1 $yNc04
-    place $dN04 MNH${s}2 $h2 $yNc04
-    place $dP04 MPL${s}0 $h0 $yPc04
-    place $dP04 MPL${s}1 $h1 $yPc04
-    place $dP04 MPL${s}2 $h2 $yPc04
-    # gate columns and the trunk each taps (the rotation lives here only)
-    gatecol $g0 $i
-    gatecol $g1 ${k}b
-    gatecol $g2 $j
-    gatecol $g3 ${i}b
-    gatecol $h0 $i
-    gatecol $h1 $j
-    gatecol $h2 $k
-    # inverter output ib on its own met1 column west of the slice; x between the two strips
-    draincol [expr {$g0 - $DX}] [expr {$g0 - 0.55}] ${i}b
-    draincol [expr {$g3 + $DX}] [expr {$g3 + $XG / 2}] x
-    rect li [expr {$g3 + $DX}] [expr {$yN - 0.36}] [expr {$h0 - $DX}] [expr {$yN - 0.06}]
-    rect li [expr {$g3 + $DX}] [expr {$yP + 0.06}] [expr {$h0 - $DX}] [expr {$yP + 0.36}]
-    # sources to the rails: inverter, branch and holders
-    foreach xr [list [expr {$g0 + $DX}] [expr {$g1 - $DX}]] {
-        railcol $xr vss
-        railcol $xr vdd
-    }
-    slice_end $h2
+    lassign $in X Y Z
+    set s0 [expr {$S0A + ([lsearch {A B C} $s]) * $SP}]
+    set m1 [expr {$s0 + $GAP}];  set m2 [expr {$m1 + $CP}]
+    set h1 [expr {$m2 + $GAP}];  set h2 [expr {$h1 + $CP}]; set h3 [expr {$h2 + $CP}]
+    # the sum gate's group device on X: [rail | X | sg]
+    place $dN105 MNG$s $s0 $yN105
+    place $dP135 MPG$s $s0 $yP135
+    gatecol $s0 $X
+    rails [expr {$s0 - $DX}]
+    groupcol [expr {$s0 + $DX}] [expr {$s0 + $DX + 0.30}]
+    # the majority stack X over Y: [rail | Y | inner | X | m], X (the device next to m) at m's side
+    place $dN10 MNM${s}2 $m1 $yN10
+    place $dN10 MNM${s}1 $m2 $yN10
+    place $dP24 MPM${s}2 $m1 $yP24
+    place $dP24 MPM${s}1 $m2 $yP24
+    gatecol $m1 $Y
+    gatecol $m2 $X
+    rails [expr {$m1 - $DX}]
+    draincol [expr {$m2 + $DX}] [expr {$m2 + $DX + 0.30}] m
+    # the holder stack x - X - Y - Z - rail: [rail | Z | h2 | Y | h1 | X | x]
+    place $dN04 MNH${s}3 $h1 $yN04
+    place $dN04 MNH${s}2 $h2 $yN04
+    place $dN04 MNH${s}1 $h3 $yN04
+    place $dP04 MPH${s}3 $h1 $yP04
+    place $dP04 MPH${s}2 $h2 $yP04
+    place $dP04 MPH${s}1 $h3 $yP04
+    gatecol $h1 $Z
+    gatecol $h2 $Y
+    gatecol $h3 $X
+    rails [expr {$h1 - $DX}]
+    draincol [expr {$h3 + $DX}] [expr {$h3 + $DX + 0.30}] x
 }
 
-# West of slice A, the end of a slice before it (rail columns and shield, no devices): slices B and C have
-# one beside their ib column, so slice A's ab column gets the same neighbours (without it ab had 0.19 fF,
-# 2.7 %, less than bb and cb: signoff pex, 2026-12-21).
-slice_end [expr {$G0A - $EG}]
-dummygate [expr {$G0A - $EG}] [expr {$G0A - $EG + $DX}]
+# West of slice A, the end of a slice before it (no devices): slices B and C have the previous slice's last
+# holder gate and its x column west of their group strip, so slice A gets a vss poly line there and a vss met1
+# column where x's would be (tied down at the vss rail).
+set hW [expr {$S0A - $GAP}]
+dummygate $hW [expr {$hW + $DX + 0.30}]
+rect metal1 [expr {$hW + $DX + 0.30 - 0.13}] 0.2 [expr {$hW + $DX + 0.30 + 0.13}] [expr {$yP + 0.355}]
+rect mcon [expr {$hW + $DX + 0.30 - 0.085}] [expr {$yN - 0.285}] [expr {$hW + $DX + 0.30 + 0.085}] [expr {$yN - 0.115}]
 
-# ---- output inverter y = not x, east end: [vss | x | y] ----
-place $dN12 MNO $o0 [expr {$yN - 0.60}]
-place $dP17 MPO $o0 [expr {$yP + 0.85}]
-gatecol $o0 x
-dummygate $pD [expr {$o0 - $DX}]
-railcol [expr {$o0 - $DX}] vss
-railcol [expr {$o0 - $DX}] vdd
-draincol [expr {$o0 + $DX}] [expr {$o0 + 0.50}] ""
+# ---- east end: a dummy group gate, the sum gate's m pair [sg | m | x], the output inverter [vss | x | y] ----
+# East of slice C the rail column and a vss poly line where a fourth slice's group strip would start, so that
+# slice C's x column has the same neighbours as slices A's and B's.
+rails [expr {$gD - $DX}]
+dummygate $gD [expr {$gD - $DX}]
+place $dN10 MNS $gS $yN10
+place $dP30 MPS $gS [expr {$yP + 1.50}]
+gatecol $gS m
+groupcol [expr {$gS - $DX}] [expr {$gS - $DX - 0.30}]
+draincol [expr {$gS + $DX}] [expr {$gS + $DX + 0.30}] x
+place $dN12 MNO $gO [expr {$yN - 0.60}]
+place $dP155 MPO $gO [expr {$yP + 0.775}]
+gatecol $gO x
+rails [expr {$gO - $DX}]
+draincol [expr {$gO + $DX}] [expr {$gO + 0.52}] ""
 
 # ---- trunks and shields (met2) ----
-# min-width (0.14) trunks: each carries only gate charge; a wider one adds area capacitance to every input.
-foreach n {a b c ab bb cb} {
+# min-width (0.14) trunks: each carries mostly gate charge; a wider one adds area capacitance to every input.
+foreach n $nets {
     rect metal2 $xT0 [expr {$ty($n) - 0.07}] $xTe [expr {$ty($n) + 0.07}]
 }
-rect metal2 $xT0 [expr {$ty(x) - 0.07}] [expr {$o0 + 0.16}] [expr {$ty(x) + 0.07}]
 foreach n {a b c} {
     rect metal2 0 [expr {$ty($n) - 0.07}] $xT0 [expr {$ty($n) + 0.07}]
 }
@@ -277,14 +277,15 @@ set ysb [expr {$y0 - $TP / 2}]
 rect metal2 [expr {$xS - 0.16}] 0.11 [expr {$xS + 0.16}] [expr {$ysb + [llength $nets] * $TP + 0.07}]
 rect via1 [expr {$xS - 0.13}] 0.11 [expr {$xS + 0.13}] 0.37
 # y leaves east on met1, under the strap
-rect metal1 [expr {$o0 + 0.37}] [expr {$ty(ab) - 0.13}] $W [expr {$ty(ab) + 0.13}]
+set yY $ty(b)
+rect metal1 [expr {$gO + 0.39}] [expr {$yY - 0.13}] $W [expr {$yY + 0.13}]
 
 # ---- ports, in the schematic's order: a b c y vdd vss ----
 set pins [list \
     a metal2 [list 0 [expr {$ty(a) - 0.07}] 0.10 [expr {$ty(a) + 0.07}]] \
     b metal2 [list 0 [expr {$ty(b) - 0.07}] 0.10 [expr {$ty(b) + 0.07}]] \
     c metal2 [list 0 [expr {$ty(c) - 0.07}] 0.10 [expr {$ty(c) + 0.07}]] \
-    y metal1 [list [expr {$W - 0.10}] [expr {$ty(ab) - 0.13}] $W [expr {$ty(ab) + 0.13}]] \
+    y metal1 [list [expr {$W - 0.10}] [expr {$yY - 0.13}] $W [expr {$yY + 0.13}]] \
     vdd metal1 [list 0 [expr {$H - $RAIL}] $W $H] \
     vss metal1 [list 0 0 $W $RAIL]]
 set idx 1
@@ -307,7 +308,7 @@ if {$errs != 0} {
     error "Magic finds $errs drc errors"
 }
 save $cell
-writeall force $cell $dN07 $dP17 $dN15 $dP37 $dN04 $dP04
+writeall force $cell $dN10 $dN105 $dN12 $dN04 $dP24 $dP135 $dP30 $dP155 $dP04
 gds write $cell
 puts "xor3: [format %.2f $W] x [format %.2f $H] um"
 

@@ -277,6 +277,24 @@ where a committed bench now shows the fixed figure, it is named.
   misreads its steps. Holding each code three periods (sample 21, a version of the spur bench) made pi 4's and pi 8's
   tables regular but not pi 0's (bit 0 -1.5 ps, bit 2 +20.5 ps), spur -29.89 dBc. Cause not found. Not taken:
   the former pi stays in the product (signoff/pending, pi_latch_spur, duty).
+- **The output duty missed 56 % with slow devices at -40 C.** The duty benches ran at tt, ss (125 C) and ff (-40 C)
+  only; bench duty_cross (row duty_crossings: 200 MHz, the twelve crossings of 1.71/1.89 V and -40/125 C with tt, ss
+  and ff devices) read 59.40 % at ss, 1.71 V, -40 C, 51 % reference, and 57.17 and 56.16 % at two other cold
+  crossings (design runs, 2026-12-23, extracted pi and xor3). Cause: xor3, not the phases. The phases' duty error
+  held -0.27 to -0.76 % of T at every crossing (the taps' duty and the pi's input trip move 3 % of T with
+  temperature, against each other), while xor3 with obuf moved the output from +3.1 points (ss, -40 C) to -2.2
+  (125 C): each output edge passed one three-device stack, pmos on the one edge and nmos on the other, and at ss,
+  -40 C the pmos stack pulled x up 103 ps slower than the nmos stack pulled it down, at 125 C 22 ps faster (stage
+  delays in xorskew's deck). Fix: xor3 as a full adder forms its sum, m = not maj(a, b, c) from rotated two-device
+  stacks, then x from m and a group of a|b|c, then y: every output edge passes one nmos and one pmos stack of two,
+  so their drift cancels; xor3 redrawn (20.41 x 11.10 um, 40 devices). On the way: (1) the three-stacks for states
+  000 and 111 in one order put 4-7 ps of skew between the inputs (scratch decks); three rotations took it to 0.
+  (2) With the output inverter at 1.2/1.7 on the extraction duty_crossings read 46.28-55.72 %, 0.28 points inside
+  at ff, 125 C, 1.89 V; at 1.2/1.35 duty_range read 43.95 % at ss, 250 MHz, 49 % (fixed-ps errors weigh more at
+  250 MHz: the output centre falls 1.8-3.2 points from 160 to 250 MHz); 1.2/1.55 holds both, duty_crossings
+  45.92-55.35 % and duty_range 44.96-55.38 % (design runs of the redrawn xor3, 2026-12-23). What is left: xor3 and
+  obuf still move the output about 0.7 points between -40 and 125 C on the pis' own edges (their rise slower than
+  their fall when cold), and the phases' error about 1 point with supply at -40 C.
 
 ## Samplers (tbuf, sflop)
 
