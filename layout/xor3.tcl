@@ -202,38 +202,33 @@ proc dummygate {x xv} {
 # ---- the three slices ----
 set yN10 [expr {$yN - 0.50}];  set yN105 [expr {$yN - 0.525}]; set yN04 [expr {$yN - 0.21}]
 set yP24 [expr {$yP + 1.20}];  set yP135 [expr {$yP + 0.675}]; set yP04 [expr {$yP + 0.21}]
+# A strip of shared diffusion: devices MN<name> and MP<name> at gates g0, g0 + CP, ..., each gate column tapping
+# its net; the rail column west of the first gate, the signal column 0.30 east of the last gate's east contact
+# (sig: the sum gate's group node, or the trunk the drain column taps).
+proc strip {g0 dn yn dp yp names nets sig} {
+    global CP DX
+    set g $g0
+    foreach nm $names net $nets {
+        place $dn MN$nm $g $yn
+        place $dp MP$nm $g $yp
+        gatecol $g $net
+        set g [expr {$g + $CP}]
+    }
+    rails [expr {$g0 - $DX}]
+    set xc [expr {$g - $CP + $DX}]
+    if {$sig eq "sg"} { groupcol $xc [expr {$xc + 0.30}] } else { draincol $xc [expr {$xc + 0.30}] $sig }
+}
 foreach {s in} $slices {
     lassign $in X Y Z
     set s0 [expr {$S0A + ([lsearch {A B C} $s]) * $SP}]
-    set m1 [expr {$s0 + $GAP}];  set m2 [expr {$m1 + $CP}]
-    set h1 [expr {$m2 + $GAP}];  set h2 [expr {$h1 + $CP}]; set h3 [expr {$h2 + $CP}]
+    set m1 [expr {$s0 + $GAP}]
+    set h1 [expr {$m1 + $CP + $GAP}]
     # the sum gate's group device on X: [rail | X | sg]
-    place $dN105 MNG$s $s0 $yN105
-    place $dP135 MPG$s $s0 $yP135
-    gatecol $s0 $X
-    rails [expr {$s0 - $DX}]
-    groupcol [expr {$s0 + $DX}] [expr {$s0 + $DX + 0.30}]
+    strip $s0 $dN105 $yN105 $dP135 $yP135 G$s [list $X] sg
     # the majority stack X over Y: [rail | Y | inner | X | m], X (the device next to m) at m's side
-    place $dN10 MNM${s}2 $m1 $yN10
-    place $dN10 MNM${s}1 $m2 $yN10
-    place $dP24 MPM${s}2 $m1 $yP24
-    place $dP24 MPM${s}1 $m2 $yP24
-    gatecol $m1 $Y
-    gatecol $m2 $X
-    rails [expr {$m1 - $DX}]
-    draincol [expr {$m2 + $DX}] [expr {$m2 + $DX + 0.30}] m
+    strip $m1 $dN10 $yN10 $dP24 $yP24 [list M${s}2 M${s}1] [list $Y $X] m
     # the holder stack x - X - Y - Z - rail: [rail | Z | h2 | Y | h1 | X | x]
-    place $dN04 MNH${s}3 $h1 $yN04
-    place $dN04 MNH${s}2 $h2 $yN04
-    place $dN04 MNH${s}1 $h3 $yN04
-    place $dP04 MPH${s}3 $h1 $yP04
-    place $dP04 MPH${s}2 $h2 $yP04
-    place $dP04 MPH${s}1 $h3 $yP04
-    gatecol $h1 $Z
-    gatecol $h2 $Y
-    gatecol $h3 $X
-    rails [expr {$h1 - $DX}]
-    draincol [expr {$h3 + $DX}] [expr {$h3 + $DX + 0.30}] x
+    strip $h1 $dN04 $yN04 $dP04 $yP04 [list H${s}3 H${s}2 H${s}1] [list $Z $Y $X] x
 }
 
 # West of slice A, the end of a slice before it (no devices): slices B and C have the previous slice's last

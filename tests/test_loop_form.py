@@ -99,29 +99,27 @@ def test_step_turns_one_rising_sample(duty):
         assert all(g is None or b == g for b, g in zip(row, good))
 
 
-def test_duty_range_row_and_bench():
+def duty_row_and_bench(row_name, bench_name):
+    """The row of that name (its figure the bench's worst cycle, 44-56 %, every corner) and its one bench."""
     cfg = tomllib.load(open(os.path.join(ROOT, 'signoff', 'tripler.toml'), 'rb'))
-    row = [s for s in cfg['spec'] if s['name'] == 'duty_range']
+    row = [s for s in cfg['spec'] if s['name'] == row_name]
     assert len(row) == 1
     row = row[0]
-    assert row['figure'] == 'duty_range.duty_range_worst_pct'
+    assert row['figure'] == f'{bench_name}.{bench_name}_worst_pct'
     assert (row['min'], row['max']) == (44, 56)
-    assert 'corners' not in row                   # every corner
-    bench = [b for b in cfg['bench'] if b['name'] == 'duty_range']
-    assert len(bench) == 1 and bench[0]['command'] == 'bash benches/pi.sh duty_range'
+    assert 'corners' not in row                   # every corner (tt, ss and ff, each with its own passives)
+    bench = [b for b in cfg['bench'] if b['name'] == bench_name]
+    assert len(bench) == 1 and bench[0]['command'] == f'bash benches/pi.sh {bench_name}'
+    return row
+
+
+def test_duty_range_row_and_bench():
+    duty_row_and_bench('duty_range', 'duty_range')
 
 
 def test_duty_crossings_row_and_bench():
-    cfg = tomllib.load(open(os.path.join(ROOT, 'signoff', 'tripler.toml'), 'rb'))
-    row = [s for s in cfg['spec'] if s['name'] == 'duty_crossings']
-    assert len(row) == 1
-    row = row[0]
-    assert row['figure'] == 'duty_cross.duty_cross_worst_pct'
-    assert (row['min'], row['max']) == (44, 56)
-    assert 'corners' not in row                   # tt, ss and ff devices, each with its own passives
+    row = duty_row_and_bench('duty_crossings', 'duty_cross')
     assert sorted(row['at']['vdd']) == [1.71, 1.89] and sorted(row['at']['temp']) == [-40, 125]
-    bench = [b for b in cfg['bench'] if b['name'] == 'duty_cross']
-    assert len(bench) == 1 and bench[0]['command'] == 'bash benches/pi.sh duty_cross'
 
 
 def test_duty_range_outside_signoff_fails(tmp_path):
