@@ -5,7 +5,7 @@ Every finding of the design reviews of aleph-tripler, with its failing case, its
 design (or the reason there is none), the test or run that covers it, and whether that test or run has been
 executed. R1-R12 are the findings of the plan's design review; S1-S6 the cases of the second review of the
 plan; V1-V11 the review of the first transistor loop (the specification's first stage); L1-L7 the faults met
-in drawing pi and xor3 (its third stage); W1-W11 the review of the calibrated loop; X1-X6 the review of the every-die loop (with the
+in drawing pi and xor3 (its third stage); W1-W11 the review of the calibrated loop; X1-X7 the review of the every-die loop (with the
 specification's jitter and power). Severity: **high**
 (a row of the specification fails or a lock is wrong), **medium** (a margin or a budget is lost), **low**
 (words, records, tooling).
@@ -480,13 +480,14 @@ brought together (named so where a figure comes from one).
      - model bench (row bandwidth); tests on synthetic impulse responses of known -3 dB point
      - yes: run N; pytest
 
-Review of the every-die loop (X1-X6)
+Review of the every-die loop (X1-X7)
 ------------------------------------
 
 Read from a clean clone of 0f6e911 and its sign-off logs, with loop bench runs the sign-off did not make. Runs
 named in this table: **run S** is ``bash .ci/run`` in a clean clone of commit 0871bea beside the shared lock with an
 empty HOME, 2026-12-22 (see README; run R, the same on d3fe8e9, failed on the jitter bench: doc/failures.md); **design runs** are ``signoff sim signoff/tripler.toml BENCH --corner C`` on the
-tree (commit) named beside each figure, 2026-12-22, made before the changes were brought together.
+tree (commit) named beside each figure, 2026-12-22, made before the changes were brought together. **run V** is
+``bash .ci/run`` in a clean clone of commit 993e329 beside the shared lock with an empty HOME, 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -573,6 +574,12 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
        pulse (8b0829f): lock fell and lol rose 1.48 periods after the missing edge, lock back at 69.3 periods, no
        restart; run S. The two-run form later at every corner (CI's cost row); the gap bench with the arm pin at tt
        and ss, one pulse (ee1cc0e): no restart. Not run: 10 pulses (gap_flag_runs)
+   * - X7 duty when cold
+     - 59.40 % at ss, 1.71 V, -40 C
+     - high
+     - xor3 from majority and sum stages: each edge passes one nmos and one pmos stack
+     - row duty_crossings, twelve crossings
+     - yes: run V, 45.92-55.15 %
    * - jitter and power (the specification's fourth stage)
      - not built
      - high
