@@ -82,6 +82,9 @@ Run V's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, 
 xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 26 of 31 spec items passed, every
 failing item on signoff/pending (start_time_dies, flow_*), the planted faults 8 of 8 caught; pytest 240 passed;
 exit 0 in 82.5 minutes from clone to verdict on 8 cores. Only SIGNOFF PASS is signed off: the tripler is not.
+**Run W**, the same on a255cad (xor3.tcl's strip procedure, whose extraction equals 993e329's capacitor for
+capacitor, and docs), 2026-12-23: exit 0 in 76.5 minutes, 517 CPU-minutes (493 by `# cpu_s`, duty_cross 35.5), every
+row's figure equal to run V's, the same verdicts, faults 8 of 8, pytest 240 passed.
 
 Other figures of run V:
 - loop (200 MHz, codes 8, trim off), in the two-run form at every corner: the model fitted in the bench carries the
