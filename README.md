@@ -142,16 +142,16 @@ pi is one CMOS row: taps a and b enter on its west side, the code bits from the 
 three pis of the top are this one cell, stacked in a column that abuts xor3's west side. xor3 forms the sum as a
 full adder does: m = not maj(a, b, c) from three rotated two-device stacks, then x from m and a group of a|b|c
 (three-device stacks, rotated, hold the states 000 and 111, which the phases never meet), then y = not x; so every
-output edge passes one nmos and one pmos stack, and their drift with temperature cancels (a single three-device
-stack on each edge moved the output 5 points between -40 and 125 C: doc/failures.md). It is drawn as three alike
+output edge passes one nmos and one pmos stack, and their drift with temperature cancels. It is drawn as three alike
 slices (one for each input, all in one orientation) under seven equal met2 trunks between grounded shields; a, b
 and c enter on its west side and y leaves east toward obuf. Both carry their rails east-west on met1 (vdd top, vss
 bottom) with tap rows under them in place of guard rings. The pi's duty error is its fall delay minus its rise
 delay in % of a 200 MHz period with the line's slow tap edge (bench pistep). An output cycle's duty moves three times the phases' duty error (the XOR of three
 squares), so the reference's +-1 % alone moves it 6.0-7.3 points, and the rest (ibuf, d0, the pi, xor3 and obuf)
 leaves 0.62 points to the limit at ss, 160 MHz in run V (row duty_range) and 0.85 points at ss, 1.71 V, -40 C
-(row duty_crossings); the output's centre falls 1.8-3.2 points from 160 to 250 MHz, as fixed-ps errors weigh
-more at the shorter period (bench phases, `make phases`, takes each contributor apart at 160, 200 and 250 MHz). Phases built from rising tap edges only (each pi on taps k and k+6,
+(row duty_crossings); the output's centre falls 1.5-2.8 points from 160 to 250 MHz, as fixed-ps errors weigh
+more at the shorter period (bench duty_range, design runs of 993e329's circuit, 2026-12-23, whose worst cycles
+are run V's) (bench phases, `make phases`, takes each contributor apart at 160, 200 and 250 MHz). Phases built from rising tap edges only (each pi on taps k and k+6,
 a latch set by one and reset by the other ahead of its trim) held the output within 48.05-51.14 % over the
 corners, 160-250 MHz and both reference duties in scratch decks; built and drawn, it met the duty but not the spur
 and is held out of the product (doc/failures.md, the latch pi's spur over 30 samples). Drawing the blocks moved the figures against the schematic: at tt the
@@ -165,8 +165,7 @@ doc/design_review.rst.
 
 The resistor-temperature crossings (`make crossings`, doc/crossings.md) met every row copy after two mends, on the
 schematics before the blocks were drawn; they have not run since. The output duty is judged at the supply-temperature
-crossings in every sign-off (row duty_crossings, above): with the former xor3 it read 59.40 % at ss, 1.71 V, -40 C
-(design runs of 7743129, 2026-12-23).
+crossings in every sign-off (row duty_crossings, above).
 
 ## Register map
 

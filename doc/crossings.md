@@ -89,10 +89,7 @@ at the crossings after it.
 
 ## The output duty at the supply-temperature crossings (in the sign-off)
 
-The duty benches ran only at tt, ss (1.71 V, 125 C) and ff (1.89 V, -40 C), and this sweep had no duty bench, so
-the output's duty with slow devices when cold went unseen: 59.40 % at ss, 1.71 V, -40 C with a 51 % reference
-(bench duty_cross, design runs of 2026-12-23 on the extracted pi and xor3 of 7743129; limit 56 %). The row
-duty_crossings of signoff/tripler.toml now judges it in every sign-off: bench duty_cross (benches/pi.sh duty_cross,
-the duty_range bench's cut form at 200 MHz, reference duty 49 and 51 %) at each crossing of 1.71 and 1.89 V with
--40 and 125 C for tt, ss and ff devices, each with its corner's own passives. Its cause (xor3's three-device stacks)
-and the mend are in doc/failures.md; the README's Results give the row's figures.
+This sweep has no duty bench. The row duty_crossings of signoff/tripler.toml judges the output's duty in every
+sign-off: bench duty_cross (benches/pi.sh duty_cross, the duty_range bench's cut form at 200 MHz, reference duty 49
+and 51 %) at each crossing of 1.71 and 1.89 V with -40 and 125 C for tt, ss and ff devices, each with its corner's
+own passives. The README's Results give its figures; doc/failures.md the miss it found and its mend.
