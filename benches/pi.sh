@@ -16,8 +16,8 @@ NETLIST=$(realpath "${SIGNOFF_NETLIST:-$ROOT/build/cells/pi.spice}")
 RUN=${SIGNOFF_DIR:?run through signoff sim, which sets SIGNOFF_DIR}; mkdir -p "$RUN"; RUN=$(realpath "$RUN")
 # ---- phases: the duty of p0, p4, p8 (bench phases: bash benches/pi.sh phases)
 # The line (spice/line.spice) with every tap's real load as at the top (pi0, pi4, pi8 at code 8 on taps 0/2,
-# 4/6, 8/10, the dpi replica on the other taps, a dpfd and a loaded tbuf on every tap), xor3 on p0, p4, p8 and
-# obuf into 170 fF. The reference (PHASE_FREQ MHz, default 200) reaches ibuf through 50 ohm with 100 ps edges
+# 4/6, 8/10, the dpi replica on the other taps, a dpfd and a loaded tbuf on every tap), xor3 and the resting
+# spacing detector (spice/spdet.spice) on p0, p4, p8 as at the top, and obuf into 170 fF. The reference (PHASE_FREQ MHz, default 200) reaches ibuf through 50 ohm with 100 ps edges
 # at duty 49, 50 and 51 %. The band is PHASE_BAND, else the one the controller's search picks on this line
 # (MSB first, a trial band kept when 12 D(V_hi) < 6T/7, V_hi = 0.739 vdd, the pump's hold clamp); vctrl is set
 # to its lock point (D = T/12) by a secant search on short runs. Prints per reference duty R: the duty of
@@ -46,6 +46,8 @@ if [ "${1:-}" = phases ] || [ "${1:-}" = duty_range ] || [ "${1:-}" = duty_cross
 import sys, re, subprocess, resource
 import numpy as np
 mode, run, hdr, net, root, vdd, band0, freqs, duties = sys.argv[1:]
+sys.path.insert(0, root)
+from benches.top import KNOWN
 duties = [int(x) for x in duties.split()]
 vdd, band0, freqs = float(vdd), int(band0), [float(x) for x in freqs.split()]
 short = mode in ('duty_range', 'duty_cross')
@@ -88,7 +90,10 @@ def circuit():
          "xln ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vbn vbp b2 b1 b0 vdd 0 line",
          "xpi0 t0 t2 hi lo lo lo p0 vdd 0 pi", "xpi4 t4 t6 hi lo lo lo p4 vdd 0 pi", "xpi8 t8 t10 hi lo lo lo p8 vdd 0 pi",
          "* pi outputs to xor3, about 15 um each as at the top: 2 fF", "cwp0 p0 0 2f", "cwp4 p4 0 2f", "cwp8 p8 0 2f",
-         "xx p0 p4 p8 x3 vdd 0 xor3", "cwx3 x3 0 1f", "xo x3 out vdd 0 obuf", "cout out 0 170f"]
+         "xx p0 p4 p8 x3 vdd 0 xor3", "cwx3 x3 0 1f", "xo x3 out vdd 0 obuf", "cout out 0 170f",
+         # the spacing detector on p0, p4, p8 as the top wires it, resting (spdet_en, chop, cmp_sel, cmp_clk low):
+         # two averager inputs and 12 fF of wire on each phase (spice/spdet.spice); its bias from biasgen's nb2
+         f".include {root}/spice/spdet.spice", "xsd p0 p4 p8 lo lo lo lo nb2 cmp vdd 0 spdet"]
     for k in (1, 3, 5, 7, 9, 11, 12):
         L.append(f"xdpi{k} t{k} vdd 0 dpi")
     for k in range(13):
@@ -119,7 +124,9 @@ def send(cmds, name):
         sys.exit(f"pi.sh phases: ngspice ended in run {name}, see {run}/{name}.log")
     txt = "".join(out)
     open(f"{run}/{name}.log", "w").write(txt)
-    if re.search(r"(?im)^(error|.*error:)", txt):
+    for m in KNOWN.finditer(txt):        # the averagers' resistor-body message on the operating point (benches/top.py)
+        print("# ngspice: " + " ".join(m.group(0).split()))
+    if re.search(r"(?im)^(error|.*error:)", KNOWN.sub("", txt)):
         sys.exit(f"pi.sh phases: ngspice failed, see {run}/{name}.log")
     return txt
 def ref_pwl(duties, tstop):

@@ -129,3 +129,18 @@ def test_duty_range_outside_signoff_fails(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode != 0
     assert 'duty_range_worst_pct' not in r.stdout
+
+
+def test_duty_decks_load_the_phases_with_the_spacing_detector():
+    """The phases, duty_range and duty_cross deck loads p0, p4 and p8 as the top does: xor3 and the spacing
+    detector (spice/spdet.spice, resting), whose cells the three benches carry."""
+    text = open(os.path.join(ROOT, 'benches', 'pi.sh')).read()
+    assert '/spice/spdet.spice' in text
+    inst = [l for l in text.splitlines() if ' spdet"' in l]
+    assert len(inst) == 1 and '"xsd p0 p4 p8 lo lo lo lo ' in inst[0]
+    top = open(os.path.join(ROOT, 'spice', 'tripler.spice')).read()
+    assert 'xspdet p0 p4 p8 ' in top                # the top's own detector on the same three phases
+    cfg = tomllib.load(open(os.path.join(ROOT, 'signoff', 'tripler.toml'), 'rb'))
+    for name in ('phases', 'duty_range', 'duty_cross'):
+        bench = [b for b in cfg['bench'] if b['name'] == name]
+        assert len(bench) == 1 and {'avg', 'scmp', 'pi', 'xor3', 'obuf'} <= set(bench[0]['cell'])
