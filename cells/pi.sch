@@ -69,13 +69,13 @@ C {devices/lab_pin.sym} 1280 230 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l38 lab=n2}
 C {devices/lab_pin.sym} 1280 290 0 0 {name=l39 lab=n3}
 C {devices/lab_pin.sym} 1280 260 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 260 0 0 {name=MN4 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 260 0 0 {name=MN4 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l41 lab=y}
 C {devices/lab_pin.sym} 1660 260 0 0 {name=l42 lab=n3}
 C {devices/lab_pin.sym} 1700 290 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1700 260 0 0 {name=l44 lab=vss}
-T {I4: output, 0.84/2.0: drives one xor3 input (about 15 fF)} 1620 310 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=MP4 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {I4: output, 1.68/4.0: drives one xor3 input, two spacing-detector inputs and their wires (about 55 fF). At 0.84/2.0 its rise lagged its fall when cold and led it when hot, and the output duty reached 57.7 % at ss, 1.71 V, -40 C (bench duty_cross)} 1620 310 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=MP4 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 230 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 2080 260 0 0 {name=l46 lab=n3}
 C {devices/lab_pin.sym} 2120 290 0 0 {name=l47 lab=y}

@@ -10,8 +10,8 @@
 # Orientation and diffusion. Every device has vertical gates, nMOS below a 1.2 um channel and pMOS above
 # it; the n and p fingers of a column share one poly gate across the channel, which carries the gate
 # contacts and short met1 straps. Fingers of one device share their source and drain diffusions (the
-# generator's pitch, 0.48 um); wide pMOS are folded into equal fingers (3.2 = 4 x 0.8, 1.8 = 2 x 0.9,
-# 2.0 = 2 x 1.0), the nMOS partner lying under one of them.
+# generator's pitch, 0.48 um); wide pMOS are folded into equal fingers (3.2 = 4 x 0.8, 1.8 = 2 x 0.9), the
+# nMOS partner lying under one of them; I4 is 4 x 1.0 um of pMOS over 2 x 0.84 um of nMOS.
 #
 # Matching. b's path (I1B, I2B) is the mirror image of a's (I1A, I2A) about the gap between I1B and I1A,
 # where both gate contacts sit; a and b come from the west edge on met2 runs that differ by 0.6 um
@@ -181,6 +181,32 @@ proc inv {name g0 wp wn j} {
     return [dict set g xd $xdp]
 }
 
+# An inverter of nfp p fingers (wp) over nfn n fingers (wn), both even, the n fingers under the first nfn p
+# fingers (I4): even contacts are sources to the rails, odd ones drains; a drain over an n drain joins it
+# across the channel on met1, the other p drains come down to a met1 strap at 2.65 in the channel. Returns
+# the group, with the first drain's x as xd.
+proc invw {name g0 nfp wp nfn wn} {
+    set g [group $name $g0 $nfp $wp $nfn $wn 0]
+    set ns [dict get $g ns]; set ps [dict get $g ps]; set yn [dict get $g yn]; set yp [dict get $g yp]
+    for {set i 0} {$i <= $nfp} {incr i} {
+        set xs [lindex $ps $i]
+        if {$i % 2 == 0} {
+            tovdd $xs $yp
+            if {$i <= $nfn} { tovss [lindex $ns $i] $yn }
+            continue
+        }
+        mcon $xs $yp
+        if {$i <= $nfn} {
+            mcon [lindex $ns $i] $yn
+            vm1 $xs [expr {$yn-0.145}] [expr {$yp+0.145}]
+        } else {
+            vm1 $xs 2.65 [expr {$yp+0.145}]
+        }
+    }
+    if {$nfp > 2} { hm1 2.65 [lindex $ps 1] [lindex $ps [expr {$nfp-1}]] }
+    return [dict set g xd [lindex $ps 1]]
+}
+
 proc draw {} {
     global P NTOP PBOT H NPAD TN TP YCB YY unitx
     # start from nothing: a pi.mag left by an earlier run would be read back
@@ -240,7 +266,7 @@ proc draw {} {
     hm1 $NPAD [dict get $g xd] $t4                               ;# n3: I3's drain, the units, I4's gate
     # ---- I4: output (n3 -> y); gate tab on its west end on the n3 row
     set x [expr {$t4+0.42}]
-    set g [inv I4 [expr {$x+0.24}] 1.0 0.84 0]
+    set g [invw I4 [expr {$x+0.24}] 4 1.0 2 0.84]
     plate $g $t4; pcon $t4 $NPAD
     via1 [dict get $g xd] $YY
     set ywest [dict get $g xd]
