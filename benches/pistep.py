@@ -6,9 +6,11 @@ SIGNOFF_VDD. One deck, 16 pis, one a code (codes as logic levels, as the control
 Each pi has its own taps: a and b come from a 200 MHz PULSE with 100 ps edges through 50 ohm, a kit inverter
 pair that sharpens it, and a long-channel kit inverter that gives the line's slow tap edge (about 300 ps 20-80 %
 at tt, printed as tap_edge_ps) into the tap's wire (5 fF, about 40 um) and its other inputs (next dcell, tbuf,
-PFD or replica: 10 fF); b lags a by two stages (T/6). Each pi drives its next stage: the pi-to-xor3 route (2 fF,
-about 15 um, as at the top) and one input of an xor3 (its schematic, build/cells/xor3.spice; the other two inputs low), whose
-output carries the xor3-to-obuf wire (1 fF) and an obuf into the ADC's 150 fF.
+PFD or replica: 10 fF); b lags a by two stages (T/6). Each pi drives its next stages as at the top: the
+pi-to-xor3 route (2 fF, about 15 um) and one input of an xor3 (its schematic, build/cells/xor3.spice; the other
+two inputs low), whose output carries the xor3-to-obuf wire (1 fF) and an obuf into the ADC's 150 fF, and a
+resting spacing detector (spice/spdet.spice, its p0 on the pi, p4 and p8 low), whose two averager inputs and their
+wire load the phase as each of p0, p4 and p8 is loaded at the top.
 The delay of code k is the mean of the rising and falling delays from the pi's input a to its output y, in
 the first period. Prints delay_cK_ps, step_max_ps and step_min_ps (between adjacent codes), range_lo_ps and
 range_hi_ps (codes 0 and 15 against 8), duty_err_pct (the pi's own duty change, fall minus rise delay in % of
@@ -38,7 +40,8 @@ TMAX = 4e-12
 def deck(hdr, net, vdd):
     L = [f"* pistep: pi delay against code, 16 pis at {F / 1e6:.0f} MHz",
          f".include {hdr}", f".include {net}", f".include {ROOT}/build/cells/xor3.spice",
-         f".include {ROOT}/build/cells/obuf.spice",
+         f".include {ROOT}/build/cells/obuf.spice", f".include {ROOT}/build/cells/avg.spice",
+         f".include {ROOT}/build/cells/scmp.spice", f".include {ROOT}/spice/spdet.spice",
          f".param vdd={vdd}",
          ".subckt tapdrv src tap vdd vss",
          "* sharpening pair: 1/2 then 2/4 um",
@@ -62,7 +65,8 @@ def deck(hdr, net, vdd):
         L += [f"xa{k} sa a{k} vdd vss tapdrv", f"xb{k} sb b{k} vdd vss tapdrv",
               f"xpi{k} a{k} b{k} {' '.join(bits)} y{k} vdd vss pi",
               f"cwy{k} y{k} vss 2f", f"xx{k} y{k} lo lo x{k} vdd vss xor3", f"cwx{k} x{k} vss 1f",
-              f"xo{k} x{k} o{k} vdd vss obuf", f"co{k} o{k} vss 150f"]
+              f"xo{k} x{k} o{k} vdd vss obuf", f"co{k} o{k} vss 150f",
+              f"xsd{k} y{k} lo lo lo lo lo lo vdd cmp{k} vdd vss spdet"]
     # KLU: the operating point of the 16 pis takes 1 CPU-s in place of 24 with ngspice's default solver here, and the
     # transient 0.6 of its CPU, with the same delays to 0.001 ps (tt, 2026-12-21)
     L += [".options method=trap klu", ".control", "set num_threads=1", f"tran 1p {T_STOP:.4e} 0 {TMAX:.1e}"]

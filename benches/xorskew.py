@@ -4,7 +4,8 @@
 Run by signoff on signoff/xor3.toml (cell xor3, extracted): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_VDD. The three inputs carry 200 MHz square waves a third of a period apart, as p0, p4 and p8 do at
 lock (600 MHz out): each from a PULSE with 100 ps edges through 50 ohm and a kit inverter pair sized as the
-pi's last two stages (0.75/1.8 then 0.84/2.0 um), over the pi-to-xor3 route (2 fF, about 15 um, as at the top).
+pi's last two stages (0.75/1.8 then 1.68/4.0 um), over the pi-to-xor3 route (2 fF, about 15 um, as at the top);
+the three inputs also carry a resting spacing detector (spice/spdet.spice) as p0, p4 and p8 do at the top.
 The output drives its next stage: the xor3-to-obuf wire (1 fF), the obuf (its schematic, build/cells/obuf.spice) and the
 route to the ADC (18 fF) with the ADC's 150 fF.
 In this order each input's edge meets the other two in the same rotated state (the next input low and the
@@ -40,13 +41,15 @@ TMAX = 2e-12
 def deck(hdr, net, vdd):
     L = [f"* xorskew: xor3 input paths at {3 * F / 1e6:.0f} MHz out",
          f".include {hdr}", f".include {net}", f".include {ROOT}/build/cells/obuf.spice",
+         f".include {ROOT}/build/cells/avg.spice", f".include {ROOT}/build/cells/scmp.spice",
+         f".include {ROOT}/spice/spdet.spice",
          f".param vdd={vdd}",
          ".subckt drv src p vdd vss",
-         "* as the pi's last two stages (0.75/1.8, then 0.84/2.0 um)",
+         "* as the pi's last two stages (0.75/1.8, then 1.68/4.0 um)",
          "xn1 s1 src vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08",
          "xp1 s1 src vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.8 ad=0.52 as=0.52 pd=4.18 ps=4.18",
-         "xn2 p s1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26",
-         "xp2 p s1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+         "xn2 p s1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94",
+         "xp2 p s1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58",
          "* the pi-to-xor3 route, about 15 um",
          "cw p vss 2f",
          ".ends drv",
@@ -55,6 +58,7 @@ def deck(hdr, net, vdd):
         t0 = TD + i * T / 3
         L += [f"V{n} s{n}s 0 pulse(0 {{vdd}} {t0:.5e} 100p 100p {T / 2 - 100e-12:.5e} {T:.5e})",
               f"R{n} s{n}s s{n} 50", f"xd{n} s{n} {n} vdd vss drv"]
+    L += ["xsd a b c vss vss vss vss vdd cmp vdd vss spdet"]
     L += ["xdut a b c y vdd vss xor3", "cwy y vss 1f", "xo y out vdd vss obuf", "cwo out vss 18f", "cadc out vss 150f"]
     L += [".options method=trap", ".control", "set num_threads=1",
           f"tran 0.5p {TD + (PERIODS + 0.5) * T:.5e} 0 {TMAX:.1e}",

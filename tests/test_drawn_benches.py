@@ -1,6 +1,7 @@
 """Tests of the drawn blocks' benches (benches/pistep.py, benches/xorskew.py) without a simulator: the
 xorskew deck writes its vectors by name (it reads them with measure.read_wrdata), the pistep deck's code bits
-(c3..c0 as the pi's ports take them), the xorskew deck's three inputs a third of a period apart, and that a bench run outside signoff
+(c3..c0 as the pi's ports take them), the xorskew deck's three inputs a third of a period apart, both decks' phases
+loaded with the spacing detector as at the top, and that a bench run outside signoff
 (no SIGNOFF_HEADER) stops with a non-zero exit and writes no figure.
 """
 
@@ -36,6 +37,9 @@ def test_pistep_code_bits():
     # every pi drives one xor3 input, and each tap has its own driver
     assert len(re.findall(r'^xx\d+ y\d+ lo lo x\d+ vdd vss xor3$', text, re.M)) == 16
     assert len(re.findall(r'^x[ab]\d+ s[ab] [ab]\d+ vdd vss tapdrv$', text, re.M)) == 32
+    # and, as each phase at the top, a resting spacing detector's two averager inputs (its p0 on the pi)
+    assert len(re.findall(r'^xsd(\d+) y\1 lo lo lo lo lo lo vdd cmp\1 vdd vss spdet$', text, re.M)) == 16
+    assert '/spice/spdet.spice' in text
 
 
 def test_xorskew_inputs_a_third_apart():
@@ -44,6 +48,9 @@ def test_xorskew_inputs_a_third_apart():
     assert delays[1] - delays[0] == pytest.approx(xorskew.T / 3, rel=1e-4)
     assert delays[2] - delays[1] == pytest.approx(xorskew.T / 3, rel=1e-4)
     assert re.search(r'^xdut a b c y vdd vss xor3$', text, re.M)
+    # the three inputs carry a resting spacing detector as p0, p4 and p8 do at the top, and the pi's last stage
+    assert re.search(r'^xsd a b c vss vss vss vss vdd cmp vdd vss spdet$', text, re.M)
+    assert 'w=1.68 ' in text and 'w=4.0 ' in text
 
 
 @pytest.mark.parametrize('bench', ['pistep.py', 'xorskew.py'])
