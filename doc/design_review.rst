@@ -575,11 +575,11 @@ tree (commit) named beside each figure, 2026-12-22, made before the changes were
        restart; run S. The two-run form later at every corner (CI's cost row); the gap bench with the arm pin at tt
        and ss, one pulse (ee1cc0e): no restart. Not run: 10 pulses (gap_flag_runs)
    * - X7 duty when cold
-     - 59.40 % at ss, 1.71 V, -40 C
+     - 59.40 % at ss, 1.71 V, -40 C; 57.73 % with the detector's load
      - high
-     - xor3 from majority and sum stages: each edge passes one nmos and one pmos stack
-     - row duty_crossings, twelve crossings
-     - yes: run V, 45.92-55.15 %
+     - xor3 as majority then sum; pi's output inverter doubled
+     - row duty_crossings, twelve crossings, top's phase load
+     - yes: run X, 45.63-55.16 %
    * - jitter and power (the specification's fourth stage)
      - not built
      - high

@@ -33,8 +33,8 @@ every tap's load equal.
 
 ## Results
 
-Figures from **run V**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
-signoff/tripler.toml) in a clean clone of commit 993e329 beside the shared lock with an empty HOME, 2026-12-23.
+Figures from **run X**: `bash .ci/run` (which runs `signoff run` on signoff/pi.toml, signoff/xor3.toml and
+signoff/tripler.toml) in a clean clone of commit ab27f97 beside the shared lock with an empty HOME, 2026-12-24.
 The delay trim (pi) and the edge combiner (xor3) are drawn (layout/) and every bench that uses them simulates
 their extracted netlists (capacitance); every other block is a schematic with estimated wire loads, and the
 routes between blocks are estimates. The loop rows run at a 200 MHz reference (600 MHz out, as their text sets) at
@@ -53,40 +53,37 @@ top), **estimate** (a budget from simulated sensitivities and spectra, or from a
 | band_overlap | >= 5 % | 60.2 | 45.6 | 71.3 | schematic (bands, the same) | met |
 | static_error | <= 80 ps | 1.9 | 9.2 | 4.7 | schematic (pump; the PFD armed, as once locked) | met |
 | bandwidth | 3-18 MHz at 200 MHz | 8.23 | 5.64 | 14.82 | model (model): -3 dB point of the model's own tracking transfer, its step response read as the impulse response; bw_first_order_mhz printed beside it | met |
-| start_time | <= 20 us | 13.13 | 14.53 | 14.01 | model with the RTL (model): the cold start at the worst of 160, 200 and 250 MHz, nominal devices, the waits from the band (reset values) | met |
-| start_time_dies (own) | <= 20 us | **22.11** (worst of 30 dies, sample 12 at 160 MHz; median 15.06) | | | RTL with each die's band, spacing, static error and detector (spur) at 160/200/250 MHz, reset values | missed by sample 12: pending |
-| model_step | <= 20 % | 8.99, 9.22 | 6.49, 8.28 | 6.38, 8.37 | model against extracted pi, xor3 (loop) | met |
+| start_time | <= 20 us | 13.13 | 14.53 | 13.31 | model with the RTL (model): the cold start at the worst of 160, 200 and 250 MHz, nominal devices, the waits from the band (reset values) | met |
+| start_time_dies (own) | <= 20 us | **21.43** (worst of 30 dies, sample 10 at 160 MHz; median 14.70) | | | RTL with each die's band, spacing, static error and detector (spur) at 160/200/250 MHz, reset values | missed by sample 10: pending |
+| model_step | <= 20 % | 8.47, 8.23 | 6.70, 6.66 | 6.81, 8.04 | model against extracted pi, xor3 (loop) | met |
 | lock_typical | locked at tt | 1, 1 | | | extracted pi, xor3 (loop): the controller's own lock pin after its check of the transistor taps | met |
 | lock | locked, every corner | 1, 1 | 1, 1 | 1, 1 | the same, in the two-run form at every corner (below) | met |
-| duty | 44-56 % at 600 MHz | 46.87, 53.27 | 46.61, 53.35 | 47.63, 53.94 | extracted pi, xor3, with the RTL (loop), inside the controller's check window | met |
-| duty_range (own) | 44-56 % at 480 and 750 MHz | 44.96 (44.96-54.04) | 55.38 (45.02-55.38) | 45.25 (45.25-54.25) | extracted pi, xor3 (duty_range: the line at its lock point, the pis, xor3 and obuf on 170 fF; worst cycle of 160 and 250 MHz, 49 and 51 %) | met (by 0.62 points at ss, 160 MHz, 51 %) |
-| duty_crossings (own) | 44-56 % at 600 MHz, 1.71/1.89 V x -40/125 C | 46.05-54.66 | 46.63-55.15 | 45.92-54.75 | extracted pi, xor3 (duty_cross: duty_range's form at 200 MHz at each of the four supply-temperature crossings with the corner's devices and passives; each cell the lowest and highest output cycle over its four crossings, 49 and 51 %) | met (by 0.85 points at ss, 1.71 V, -40 C, 51 %) |
-| tbuf_skew (own) | <= 40 ps | 28.2 | 34.9 | 25.6 | extracted pi, xor3, with the RTL (loop) | met |
-| spur | <= -30 dBc | -33.85 (worst of 30 samples, sample 30; median -41.64) | | | extracted pi, xor3, and RTL (spur, 200 MHz) | met; stretch -35 missed by 1 sample |
-| jitter | <= 8 ps rms | 2.40 | 2.69 | 2.68 | estimate (jitter: .noise at the cycle's bias points, charge kicks, the model's transfer) | met, and the 6 ps stretch |
-| power | <= 10 mW at tt, 750 MHz | 5.29 (IP 3.87, logic 1.42) | | | schematic with extracted pi, xor3 (power: the top locked at 250 MHz into 150 fF, a supply a block); the logic's share an estimate from its synthesised netlist | met |
+| duty | 44-56 % at 600 MHz | 45.94, 52.45 | 47.06, 53.46 | 45.90, 52.11 | extracted pi, xor3, with the RTL (loop), inside the controller's check window | met |
+| duty_range (own) | 44-56 % at 480 and 750 MHz | 44.65 (44.65-53.85) | 44.67 (44.67-55.21) | 44.86 (44.86-54.02) | extracted pi, xor3 (duty_range: the line at its lock point, the pis, xor3 and the resting spacing detector on the phases as at the top, obuf on 170 fF; worst cycle of 160 and 250 MHz, 49 and 51 %) | met (by 0.65 points at tt, 250 MHz, 49 %) |
+| duty_crossings (own) | 44-56 % at 600 MHz, 1.71/1.89 V x -40/125 C | 45.77-54.49 | 46.29-54.71 | 45.63-55.16 | extracted pi, xor3 (duty_cross: duty_range's form at 200 MHz, the phases loaded as at the top, at each of the four supply-temperature crossings with the corner's devices and passives; each cell the lowest and highest output cycle over its four crossings, 49 and 51 %) | met (by 0.84 points at ff, 1.89 V, 125 C, 51 %) |
+| tbuf_skew (own) | <= 40 ps | 28.4 | 34.9 | 25.7 | extracted pi, xor3, with the RTL (loop) | met |
+| spur | <= -30 dBc | -35.17 (worst of 30 samples, sample 12; median -42.90) | | | extracted pi, xor3, and RTL (spur, 200 MHz) | met, and the -35 stretch by every sample |
+| jitter | <= 8 ps rms | 2.42 | 2.67 | 2.71 | estimate (jitter: .noise at the cycle's bias points, charge kicks, the model's transfer) | met, and the 6 ps stretch |
+| power | <= 10 mW at tt, 750 MHz | 5.31 (IP 3.89, logic 1.42) | | | schematic with extracted pi, xor3 (power: the top locked at 250 MHz into 150 fF, a supply a block); the logic's share an estimate from its synthesised netlist | met |
 | vctrl_cap (own) | 1.0-1.6 pF | 1.312 | 1.470 | 1.164 | schematic (vcap) | met |
 | acq_pull (own) | >= 100 mV | | | 917.8 | schematic (pull: band 7, 160 MHz, vctrl's fall in 3 periods from the V_hi clamp with the PFD's arming off, review X3) | met |
 | bandwidth_typ (own) | 3-18 MHz | 8.23 | | | model (model; the loop-capacitor fault's target at one corner) | met |
-| pi_step | <= 6.3 ps | 4.25 | 5.62 | 3.40 | extracted (pistep, signoff/pi.toml) | met |
-| pi_monotonic | >= 0.5 ps | 4.15 | 5.48 | 3.33 | extracted (pistep, signoff/pi.toml) | met |
-| xor3_skew | <= 2 ps | 0.159 | 0.201 | 0.127 | extracted (xorskew, signoff/xor3.toml) | met |
-| pi_area, xor3_area (stretch) | | 278.0, 226.6 um2 | | | layout (lvs) | printed |
+| pi_step | <= 6.3 ps | 4.29 | 5.68 | 3.44 | extracted (pistep, signoff/pi.toml) | met |
+| pi_monotonic | >= 0.5 ps | 4.21 | 5.57 | 3.36 | extracted (pistep, signoff/pi.toml) | met |
+| xor3_skew | <= 2 ps | 0.112 | 0.135 | 0.099 | extracted (xorskew, signoff/xor3.toml) | met |
+| pi_area, xor3_area (stretch) | | 283.1, 226.6 um2 | | | layout (lvs) | printed |
 | vwin_lo, vwin_hi (own) | +-30 mV | 2.3, 2.4 | 5.3, -0.9 | -0.2, 5.3 | schematic (vwin) | met |
 | refdet_trip (own) | <= 180 ns | 121.9 | 150.1 | 89.0 | schematic (refdet) | met |
 | refdet_no_false_trip, tflop (own) | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic (refdet) | met |
 | logic_failures, logic_scenarios | 0, >= 6 | 0, 34 | | | RTL (logic) | met |
 | flow_* | | | | | | pending: not built |
 
-Run V's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff;
+Run X's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, pex, their rows at tt, ss and ff;
 xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 26 of 31 spec items passed, every
-failing item on signoff/pending (start_time_dies, flow_*), the planted faults 8 of 8 caught; pytest 240 passed;
-exit 0 in 82.5 minutes from clone to verdict on 8 cores. Only SIGNOFF PASS is signed off: the tripler is not.
-**Run W**, the same on a255cad (xor3.tcl's strip procedure, whose extraction equals 993e329's capacitor for
-capacitor, and docs), 2026-12-23: exit 0 in 76.5 minutes, 517 CPU-minutes (493 by `# cpu_s`, duty_cross 35.5), every
-row's figure equal to run V's, the same verdicts, faults 8 of 8, pytest 240 passed.
+failing item on signoff/pending (start_time_dies, flow_*), the planted faults 8 of 8 caught; pytest 241 passed;
+exit 0 in 42.9 minutes from clone to verdict on 8 cores. Only SIGNOFF PASS is signed off: the tripler is not.
 
-Other figures of run V:
+Other figures of run X:
 - loop (200 MHz, codes 8, trim off), in the two-run form at every corner: the model fitted in the bench carries the
   settling from acquisition to its lock point, the transistor top starts there with the controller in ACQ and its
   check window open at its first clk edge, the duty, skew and reference step are read inside the window (so with
@@ -98,26 +95,25 @@ Other figures of run V:
 - spur (30 mismatch samples at tt, 200 MHz; each with the band the search picks on its own line; its PFD and pump,
   one instance read at both skews; its detector in the model bench's decks at reltol 1e-4; the controller's RTL
   from reset to lock at reset values, its comparator answering from the sample's averagers over the waits the
-  RTL waits): -55.86 to -33.85 dBc after trim, median -41.64, 1 sample over -35; start median 15.06 us at the
-  worst of 160/200/250 MHz, 22.11 us on sample 12 (25 decisions at 160 MHz, one pi 0 move); sample 17 ends in
-  trim_fail at 160, 200 and 250 MHz (signoff/pending, spur_static_spread). xor3's new device count moved the
-  bench's mismatch draws (spur_static_draw_order), so these are other dies than run T's.
+  RTL waits): -60.48 to -35.17 dBc after trim, median -42.90, none over -35; start median 14.70 us at the
+  worst of 160/200/250 MHz, 21.43 us on sample 10 (23 decisions at 160 MHz, one pi needing pi 0); sample 5 ends
+  in trim_fail at 160, 200 and 250 MHz and sample 17 at 160 MHz (signoff/pending, spur_static_spread). The pi's
+  extraction has three devices more (I4's fingers), which moves the bench's mismatch draws
+  (spur_static_draw_order), so these are other dies than run V's.
 - jitter (estimate, 600 MHz out, 10 kHz-100 MHz): lctl's reference devices (its vbn diode first) give 62 % of the
-  variance at tt, the line 18 %, biasgen 13 %, the pis, xor3, obuf and pump 0.4-2.2 % each (xor3 4.5 % at ss)
+  variance at tt, the line 18 %, biasgen 13 %, the pis, xor3, obuf and pump 0.5-3.2 % each (xor3 3.3 % at ss)
   (doc/plots/phase_noise.png; signoff/pending, jitter_lctl_share and jitter_coverage).
-- power (tt, 250 MHz, 150 fF): line 0.56 mW, lctl and biasgen 0.33, PFD and pump 0.50, pis 0.33, obuf 0.54,
+- power (tt, 250 MHz, 150 fF): line 0.56 mW, lctl and biasgen 0.33, PFD and pump 0.50, pis 0.35, obuf 0.54,
   samplers and tap buffers (with gapdet) 1.20, the tap-load replicas 0.17, vwin 0.04, refdet 0.03, spdet off; the
   logic 1.42 mW (Yosys on sky130_fd_sc_hd, its switching from an Icarus run to lock, OpenSTA's report_power, no
   clock tree).
 - logic: 34 scenarios, 0 failures, at reset values (the waits from the band), with the PFD's arm: low through
   acquisition, set by a passing check, held through a gap flag's recheck, cleared by a restart or failure.
-- CPU: 560 CPU-minutes for the whole `.ci/run` (user and system time of its process tree; 535 by the benches'
-  `# cpu_s` lines), against the 200 aimed at (signoff/pending, ci_budget): the six loop runs 179.8 (tt 1479 /
-  1581 CPU-s, ss 1242 / 1184, ff 2691 / 2608), spur 144.3, jitter 45.0, duty_cross 39.1 (twelve runs, 155-292
-  CPU-s each), pump 35.2, model 34.7, duty_range 24.0, power 13.2, bands 11.2, the rest under 4 each. The bands
-  and pump benches, whose decks hold no cell changed since run T (234 CPU-minutes, 38.3 minutes on 8 cores), took
-  3.3 and 2.9 times their CPU of that run (3.4 and 12.2), so run V's machine did less work a CPU-second;
-  duty_cross is 7.3 % of run V's `# cpu_s` total.
+- CPU: 288 CPU-minutes for the whole `.ci/run` (user and system time of its process tree; 271 by the tripler
+  benches' `# cpu_s` lines, and 7.0 by pistep and 1.9 by xorskew), against the 200 aimed at (signoff/pending,
+  ci_budget): the six loop runs 107.6 (tt 941 / 965 CPU-s, ss 795 / 816, ff 1489 / 1450), spur 65.0, jitter 22.4,
+  duty_cross 19.9 (twelve runs, 85-132 CPU-s each), model 15.4, pump 13.4, duty_range 12.4, power 7.5, bands 4.0,
+  the rest under 2 each.
 - acquisition from the V_hi clamp (`make acquire`'s form): at tt, 200 MHz (tree of 4f9c710, 49 %) lock by the
   controller at 0.3525 us; at ff, 160 MHz the tree of 0f6e911 stalled (band 7's line at V_hi is 0.565 T, outside
   the PFD's arming window: review X3); with the arming enabled by the controller's arm pin once its check passes,
@@ -135,8 +131,8 @@ Other figures of run V:
 
 | block | size | area | devices (extracted) | wiring | drc, lvs | rows on the extraction (tt / ss / ff) | the block's duty error |
 |---|---|---|---|---|---|---|---|
-| pi (layout/pi.tcl) | 52.46 x 5.30 um | 278.0 um2 | 122 | 93.4 fF | clean, matched | step 4.24 / 5.59 / 3.39 ps (at most 6.3), smallest step 4.13 / 5.44 / 3.31 ps; range -33.5/+29.1 ps at tt | 2.38 / 4.16 / 1.57 % of T at code 8 |
-| xor3 (layout/xor3.tcl) | 20.41 x 11.10 um | 226.6 um2 | 40 | 71.5 fF | clean, matched | skew 0.159 / 0.201 / 0.127 ps (at most 2) | 0.89 / 0.76 / 0.76 % at its output, 1.23 / 1.53 / 1.26 % after obuf (bench xorskew, run V, on its kit-inverter drive); in the line with the pis' own edges it moves the output 0.9-1.9 points down over the twelve crossings (bench duty_cross, design runs of 2026-12-23) |
+| pi (layout/pi.tcl) | 53.42 x 5.30 um | 283.1 um2 | 125 | 95.6 fF | clean, matched | step 4.29 / 5.68 / 3.44 ps (at most 6.3), smallest step 4.21 / 5.57 / 3.36 ps; range -34.1/+29.7 ps at tt | 2.43 / 4.10 / 1.68 % of T at code 8 |
+| xor3 (layout/xor3.tcl) | 20.41 x 11.10 um | 226.6 um2 | 40 | 71.5 fF | clean, matched | skew 0.112 / 0.135 / 0.099 ps (at most 2) | 0.83 / 0.26 / 1.30 % at its output, 1.18 / 1.03 / 1.80 % after obuf (bench xorskew, run X, driven as by the pi's last two stages); in the line with the pis' own edges it moves the output 0.7-2.2 points down over the twelve crossings, about 1 point more at -40 C than at 125 C (bench duty_cross, run X) |
 
 pi is one CMOS row: taps a and b enter on its west side, the code bits from the south, y leaves east; the
 three pis of the top are this one cell, stacked in a column that abuts xor3's west side. xor3 forms the sum as a
@@ -146,12 +142,15 @@ output edge passes one nmos and one pmos stack, and their drift with temperature
 slices (one for each input, all in one orientation) under seven equal met2 trunks between grounded shields; a, b
 and c enter on its west side and y leaves east toward obuf. Both carry their rails east-west on met1 (vdd top, vss
 bottom) with tap rows under them in place of guard rings. The pi's duty error is its fall delay minus its rise
-delay in % of a 200 MHz period with the line's slow tap edge (bench pistep). An output cycle's duty moves three times the phases' duty error (the XOR of three
-squares), so the reference's +-1 % alone moves it 6.0-7.3 points, and the rest (ibuf, d0, the pi, xor3 and obuf)
-leaves 0.62 points to the limit at ss, 160 MHz in run V (row duty_range) and 0.85 points at ss, 1.71 V, -40 C
-(row duty_crossings); the output's centre falls 1.5-2.8 points from 160 to 250 MHz, as fixed-ps errors weigh
-more at the shorter period (bench duty_range, design runs of 993e329's circuit, 2026-12-23, whose worst cycles
-are run V's) (bench phases, `make phases`, takes each contributor apart at 160, 200 and 250 MHz). Phases built from rising tap edges only (each pi on taps k and k+6,
+delay in % of a 200 MHz period with the line's slow tap edge, y loaded as at the top (bench pistep). The pi's
+output inverter I4 (1.68/4.0) drives xor3's input and the spacing detector's two averager inputs with their wires,
+about 55 fF; sized for that load, its drift with temperature no longer adds to d0's (doc/failures.md). An output
+cycle's duty moves three times the phases' duty error (the XOR of three squares), so the reference's +-1 % alone
+moves it 6.0-7.0 points, and the rest (ibuf, d0, the pi, xor3 and obuf) leaves 0.65 points to the limit at tt,
+250 MHz, 49 % in run X (row duty_range) and 0.84 points at ff, 1.89 V, 125 C, 51 % (row duty_crossings). The
+output's centre falls 1.7-2.9 points from 160 to 250 MHz: ibuf's duty error is fixed in ps (-68, -90, -122 ps at
+ff, tt, ss) while the pi's input trip counts in % of T (bench duty_range, run X; bench phases, `make phases`,
+takes each contributor apart at 160, 200 and 250 MHz). Phases built from rising tap edges only (each pi on taps k and k+6,
 a latch set by one and reset by the other ahead of its trim) held the output within 48.05-51.14 % over the
 corners, 160-250 MHz and both reference duties in scratch decks; built and drawn, it met the duty but not the spur
 and is held out of the product (doc/failures.md, the latch pi's spur over 30 samples). Drawing the blocks moved the figures against the schematic: at tt the

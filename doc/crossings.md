@@ -90,6 +90,6 @@ at the crossings after it.
 ## The output duty at the supply-temperature crossings (in the sign-off)
 
 This sweep has no duty bench. The row duty_crossings of signoff/tripler.toml judges the output's duty in every
-sign-off: bench duty_cross (benches/pi.sh duty_cross, the duty_range bench's cut form at 200 MHz, reference duty 49
-and 51 %) at each crossing of 1.71 and 1.89 V with -40 and 125 C for tt, ss and ff devices, each with its corner's
-own passives. The README's Results give its figures; doc/failures.md the miss it found and its mend.
+sign-off: bench duty_cross (benches/pi.sh duty_cross, the duty_range bench's cut form at 200 MHz, the phases
+loaded by xor3 and the resting spacing detector as at the top, reference duty 49 and 51 %) at each crossing of 1.71 and 1.89 V with -40 and 125 C for tt, ss and ff devices, each with its corner's
+own passives. The README's Results give its figures; doc/failures.md the misses it found and their mends.
