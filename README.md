@@ -82,6 +82,8 @@ Run X's verdicts: signoff/pi.toml and signoff/xor3.toml SIGNOFF PASS (drc, lvs, 
 xor3's planted layout fault caught by lvs); signoff/tripler.toml SIGNOFF OPEN, 26 of 31 spec items passed, every
 failing item on signoff/pending (start_time_dies, flow_*), the planted faults 8 of 8 caught; pytest 241 passed;
 exit 0 in 42.9 minutes from clone to verdict on 8 cores. Only SIGNOFF PASS is signed off: the tripler is not.
+**Run Y**, the same on 66a663f (docs and plots after ab27f97), 2026-12-24: exit 0 in 35.9 minutes, 236
+CPU-minutes, every row's figure equal to run X's, the same verdicts, faults 8 of 8, pytest 241 passed.
 
 Other figures of run X:
 - loop (200 MHz, codes 8, trim off), in the two-run form at every corner: the model fitted in the bench carries the
