@@ -17,8 +17,8 @@ RUN=${SIGNOFF_DIR:?run through signoff sim, which sets SIGNOFF_DIR}; mkdir -p "$
 # ---- phases: the duty of p0, p4, p8 (bench phases: bash benches/pi.sh phases)
 # The line (spice/line.spice) with every tap's real load as at the top (pi0, pi4, pi8 at code 8 on taps 0/2,
 # 4/6, 8/10, the dpi replica on the other taps, a dpfd and a loaded tbuf on every tap), xor3 and the resting
-# spacing detector (spice/spdet.spice) on p0, p4, p8 as at the top, and obuf into 170 fF. The reference (PHASE_FREQ MHz, default 200) reaches ibuf through 50 ohm with 100 ps edges
-# at duty 49, 50 and 51 %. The band is PHASE_BAND, else the one the controller's search picks on this line
+# spacing detector (spice/spdet.spice) on p0, p4, p8 as at the top, and obuf into 170 fF. The reference
+# (PHASE_FREQ MHz, default 200) reaches ibuf through 50 ohm with 100 ps edges at duty 49, 50 and 51 %. The band is PHASE_BAND, else the one the controller's search picks on this line
 # (MSB first, a trial band kept when 12 D(V_hi) < 6T/7, V_hi = 0.739 vdd, the pump's hold clamp); vctrl is set
 # to its lock point (D = T/12) by a secant search on short runs. Prints per reference duty R: the duty of
 # ibuf's output, taps 0, 1, 4, 8 and p0, p4, p8 against the ideal (R for ibuf and tap 1, 100 - R for the

@@ -298,20 +298,22 @@ where a committed bench now shows the fixed figure, it is named.
 - **The duty benches left the spacing detector off the phases, and the output duty still missed 56 % when cold.**
   The deck of benches phases, duty_range and duty_cross loaded p0, p4 and p8 with xor3 and 2 fF only; at the top
   each phase also drives two averager inputs and 12 fF of wire (25.4 fF by charge, spice/spdet.spice). With that
-  load duty_cross read 57.73 % at ss, 1.71 V, -40 C, 51 % reference (cycles 56.35, 57.73, 56.60; 55.16 % at
-  1.89 V, -40 C; 46.37 % at 1.71 V, 125 C, 49 %; design runs of the deck with the detector on 993e329's circuit,
-  2026-12-24), where the row had read 55.15 % without it. Cause: pi's output inverter I4 (0.84/2.0), sized for
-  one xor3 input, drove about 55 fF; its rise lagged its fall when cold and led it when hot (its duty add -1.30
-  against +0.69 % of T at ss, 1.71 V), on top of d0's own drift (-1.27 against +0.71 %), so the phases' duty
-  error moved 1.6 % of T with temperature and the output three times that. Fix: I4 doubled to 1.68/4.0 (4 p
-  fingers of 1.0 over 2 n fingers of 0.84); the three pis redrawn as one cell (53.42 x 5.30 um). On the way
-  (extraction, design runs of 2026-12-24): at 1.68/4.4 the crossings read 44.84-54.55 % but duty_range 43.25 % at
-  ss, 250 MHz, 49 %; at 1.68/4.2 45.21-54.84 % and 43.93 %; 1.68/4.0 holds both. The schematic alone read the
-  cold crossing 3.5 points lower than the extraction (54.25 against 57.73 % before the fix), so the sizes were
-  chosen on the extraction. Run X (clean clone of ab27f97, 2026-12-24): duty_crossings 45.63-55.16 %, duty_range
-  44.65-55.21 %, the loop's duty 45.90-53.46 %. What is left: ibuf's duty error is fixed in ps (-68, -90, -122 ps
-  at ff, tt, ss) while the pi's input trip counts in % of T, so the output's centre falls 1.7-2.9 points from 160
-  to 250 MHz, and xor3 with obuf moves the output about 1 point more down at -40 C than at 125 C.
+  load duty_cross read 57.73 % at ss, 1.71 V, -40 C, 51 % reference (cycles 56.35, 57.73, 56.60; 55.16 % at 1.89
+  V, -40 C; 46.37 % at 1.71 V, 125 C, 49 %; design runs of the deck with the detector on 993e329's circuit,
+  2026-12-24), where the row had read 55.15 % without it. On the way the deck stopped at ss, 125 C: the averagers'
+  resistor body printed its known "out of range" message on the operating point, which the deck took for a
+  failure; it now prints that one message as a comment, as the top's benches do. Cause: pi's output inverter I4
+  (0.84/2.0), sized for one xor3 input, drove about 55 fF; its rise lagged its fall when cold and led it when hot
+  (its duty add -1.30 against +0.69 % of T at ss, 1.71 V), on top of d0's own drift (-1.27 against +0.71 %), so
+  the phases' duty error moved 1.6 % of T with temperature and the output three times that. Fix: I4 doubled to
+  1.68/4.0 (4 p fingers of 1.0 over 2 n fingers of 0.84); the three pis redrawn as one cell (53.42 x 5.30 um). On
+  the way (extraction, design runs of 2026-12-24): at 1.68/4.4 the crossings read 44.84-54.55 % but duty_range
+  43.25 % at ss, 250 MHz, 49 %; at 1.68/4.2 45.21-54.84 % and 43.93 %; 1.68/4.0 holds both. The schematic alone
+  read the cold crossing 3.5 points lower than the extraction (54.25 against 57.73 % before the fix), so the sizes
+  were chosen on the extraction. Run X (clean clone of ab27f97, 2026-12-24): duty_crossings 45.63-55.16 %,
+  duty_range 44.65-55.21 %, the loop's duty 45.90-53.46 %. What is left: ibuf's duty error is fixed in ps (-68,
+  -90, -122 ps at ff, tt, ss) while the pi's input trip counts in % of T, so the output's centre falls 1.7-2.9
+  points from 160 to 250 MHz, and xor3 with obuf moves the output about 1 point more down at -40 C than at 125 C.
 
 ## Samplers (tbuf, sflop)
 
